@@ -1,0 +1,75 @@
+`timescale 1ns / 1ps
+
+// The 88 output bits leave in three ports of at most 32 bits, most
+// significant first, because the d_cosim shim reads a port wider than 32 bits
+// wrongly (33 to 64) or fails to compile (over 64). On the node list the
+// three ports read exactly as one vector dout[87:0].
+module kawa_cosim (
+    input  logic [2:0]  din,
+    output logic [23:0] dout_a,
+    output logic [31:0] dout_b,
+    output logic [31:0] dout_c
+);
+
+    logic [87:0] dout;
+
+    assign {dout_a, dout_b, dout_c} = dout;
+
+    // preset.hex: coarse, fine 1..6, pd_trim, trim 1..6 (two's complement)
+    localparam int WORDS = 14;
+
+    // Words are one bit wider than the file's so that a word the file does
+    // not reach keeps bit 8 set and a short file is caught.
+    logic [8:0] preset [WORDS];
+
+    // Stop through the C library: the shim drops its VerilatedContext after
+    // setup, and $fatal or $finish then hang on it.
+    import "DPI-C" function void exit(input int status);
+
+    // A missing file leaves every word at the sentinel.
+    initial begin
+        for (int i = 0; i < WORDS; i++)
+            preset[i] = 9'h100;
+        $readmemh("preset.hex", preset);
+        for (int i = 0; i < WORDS; i++)
+            if (preset[i][8]) begin
+                $display("%%Error: kawa_cosim: preset.hex missing or shorter than %0d words", WORDS);
+                exit(1);
+            end
+    end
+
+    logic [5:0][6:0] preset_fine;
+    logic [5:0][7:0] preset_trim;
+    logic [5:0][3:0] coarse;
+    logic [5:0][6:0] fine;
+
+    always_comb
+        for (int k = 0; k < 6; k++) begin
+            preset_fine[k] = preset[1 + k][6:0];
+            preset_trim[k] = preset[8 + k][7:0];
+        end
+
+    kawa_ctrl ctrl (
+        .clk            (din[0]),
+        .rst_n          (din[2]),
+        .q              (din[1]),
+        .preset_coarse  (preset[0][3:0]),
+        .preset_fine    (preset_fine),
+        .preset_trim    (preset_trim),
+        .preset_pd_trim (preset[7][4:0]),
+        .coarse         (coarse),
+        .fine           (fine),
+        .pd_sel_a       (dout[72:66]),
+        .pd_sel_b       (dout[79:73]),
+        .pd_trim        (dout[84:80]),
+        .cal            (dout[85]),
+        .lock           (dout[86]),
+        .lol            (dout[87])
+    );
+
+    // segment k at bit 11*k: fine in the low 7 bits, coarse above
+    always_comb
+        for (int k = 0; k < 6; k++)
+            dout[11*k +: 11] = {coarse[k], fine[k]};
+
+endmodule

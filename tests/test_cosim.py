@@ -1,0 +1,184 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import cosim_ports  # noqa: E402
+
+RUN = ROOT / "build" / "cosim_test"
+PERIOD = 16e-9
+RELEASE = 2.5 * PERIOD
+FIRST = 5
+VDD = 1.8
+
+COARSE = 0b1001
+PD_TRIM = 0b00011
+TRIMS = [0, 1, -2, 3, -4, 5]
+COMMON = 50
+DECISIONS = [1] * 5 + [0] * 3 + [1, 0] * 8 + [1] * 3
+
+
+def hex_words(fines, trims):
+    words = [COARSE, *fines, PD_TRIM, *[t & 0xFF for t in trims]]
+    return "".join(f"{w:02x}\n" for w in words)
+
+
+def reference(decisions, fines):
+    """Codes, lock and lol after each decision, as kawa_ctrl takes them."""
+    fine = list(fines)
+    pointer, gear, last, run = 0, True, None, 0
+    history, lock, lol = [], 0, 0
+    states = []
+    for q in decisions:
+        change = last is not None and q != last
+        gear = gear and not change
+        run = 1 if last is None or change else min(run + 1, 16)
+        common = [f - t for f, t in zip(fine, TRIMS)]
+        window = history[-8:]
+        changes = sum(a != b for a, b in zip(window, window[1:]))
+        guard_ok = all(12 <= c <= 115 for c in common)
+        range_end = any(f in (0, 127) for f in fine)
+        lol_next = lol or range_end or (lock and run == 16)
+        lock = int(not lol_next and (lock or (len(window) == 8 and changes >= 4 and guard_ok)))
+        lol = int(lol_next)
+        for _ in range(4 if gear else 1):
+            if q:
+                fine[pointer] = min(fine[pointer] + 1, 127)
+                pointer = (pointer + 1) % 6
+            else:
+                pointer = (pointer - 1) % 6
+                fine[pointer] = max(fine[pointer] - 1, 0)
+        last = q
+        history.append(q)
+        states.append((list(fine), lock, lol))
+    return states
+
+
+def expected_word(fine, lock, lol):
+    word = 0
+    for k in range(6):
+        word |= (fine[k] | COARSE << 7) << (11 * k)
+    word |= 0b0000001 << 66
+    word |= 0b1000000 << 73
+    word |= PD_TRIM << 80
+    word |= lock << 86 | lol << 87
+    return word
+
+
+def edge(n):
+    return 1e-9 + n * PERIOD
+
+
+def deck(decisions):
+    # rst_n rises between edges 2 and 3, edges 3 and 4 load the presets and
+    # edge 5 takes the first decision
+    q_points = [(0.0, 0.0)]
+    for n, q in enumerate(decisions):
+        t = edge(FIRST + n) - PERIOD / 2
+        q_points += [(t, q_points[-1][1]), (t + 100e-12, VDD if q else 0.0)]
+    pwl = " ".join(f"{t:.4e} {v:g}" for t, v in q_points)
+    out_nets = cosim_ports.outputs()
+    analog = [n[:-2] + "_a" for n in out_nets]
+    stop = edge(FIRST + len(decisions)) + PERIOD / 2 + 1e-9
+    lines = [
+        "kawa_cosim bit order and tracking",
+        f".param vdd={VDD}",
+        f"vclk clk 0 pulse(0 {VDD} 1n 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
+        f"vrst rst 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 100e-12:.4e} {VDD})",
+        f"vq q 0 pwl({pwl})",
+        cosim_ports.adc_bridge_model(),
+        cosim_ports.dac_bridge_model(),
+        cosim_ports.model_line(),
+        *cosim_ports.adc_bridge_lines(["clk", "q", "rst"], ["clk_d", "q_d", "rst_d"]),
+        cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_d", q="q_d", rst="rst_d"),
+                                 out_nets),
+        *cosim_ports.dac_bridge_lines(out_nets, analog),
+        *[f"r_{a} {a} 0 1meg" for a in analog],
+        ".options interp",
+        ".control",
+        f"tran 1n {stop:.4e} 0 50p",
+        f"wrdata dout.txt {' '.join(analog)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_words(path):
+    """dout word at each 1 ns point, bit 87 from the first column."""
+    words = {}
+    for row in path.read_text().split("\n"):
+        fields = row.split()
+        if not fields:
+            continue
+        values = [float(v) for v in fields[1::2]]
+        assert len(values) == 88
+        word = 0
+        for v in values:
+            word = word << 1 | (v > VDD / 2)
+        words[round(float(fields[0]) * 1e9)] = word
+    return words
+
+
+def run_deck(text, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not found")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.cir").write_text(text)
+    return subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True,
+                          text=True, timeout=50)
+
+
+@pytest.fixture(scope="module")
+def library():
+    if shutil.which("make") is None:
+        pytest.fail("make not found")
+    build = subprocess.run(["make", "-f", str(ROOT / "rtl" / "cosim.mk"), "cosim"], cwd=ROOT,
+                           capture_output=True, text=True, timeout=300)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert cosim_ports.LIBRARY.exists()
+    return cosim_ports.LIBRARY
+
+
+def test_codes_and_bit_order(library):
+    fines = [COMMON + t for t in TRIMS]
+    folder = RUN / "track"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "preset.hex").write_text(hex_words(fines, TRIMS))
+    result = run_deck(deck(DECISIONS), folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    words = read_words(folder / "dout.txt")
+
+    sample = round((edge(FIRST - 1) + PERIOD / 2) * 1e9)
+    assert words[sample] == expected_word(fines, 0, 0), f"presets: {words[sample]:022x}"
+
+    states = reference(DECISIONS, fines)
+    for n, (fine, lock, lol) in enumerate(states):
+        sample = round((edge(FIRST + n) + PERIOD / 2) * 1e9)
+        want = expected_word(fine, lock, lol)
+        assert words[sample] == want, f"decision {n}: {words[sample]:022x} != {want:022x}"
+    assert states[-1][1] == 1, "the pattern must reach lock"
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "preset.hex missing or shorter than 14 words"),
+    ("09\n32\n33\n", "preset.hex missing or shorter than 14 words"),
+])
+def test_preset_file_checked(library, content, message):
+    folder = RUN / ("missing" if content is None else "short")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "preset.hex").unlink(missing_ok=True)
+    (folder / "dout.txt").unlink(missing_ok=True)
+    if content is not None:
+        (folder / "preset.hex").write_text(content)
+    result = run_deck(deck(DECISIONS[:4]), folder)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+    assert not (folder / "dout.txt").exists()

@@ -62,22 +62,30 @@ module kawa_ctrl #(
     assign gear_now = gear_q && !change;
 
     // thermometer pointer steps
+    // A decision moves the pointer by 1 or 4 steps in one direction, so it
+    // touches a run of segments once each: the run after p when lengthening,
+    // the run before p when shortening.
+    logic [2:0] steps;
+    logic [5:0] touched;
+
+    assign steps = gear_now ? 3'(GEAR_STEPS) : 3'd1;
+
     always_comb begin
-        fine_next    = fine_q;
-        pointer_next = pointer_q;
-        for (int step = 0; step < GEAR_STEPS; step++) begin
-            if (step == 0 || gear_now) begin
-                if (q) begin
-                    if (fine_next[pointer_next] != FINE_MAX)
-                        fine_next[pointer_next] = fine_next[pointer_next] + 7'd1;
-                    pointer_next = (pointer_next == 3'd5) ? 3'd0 : pointer_next + 3'd1;
-                end else begin
-                    pointer_next = (pointer_next == 3'd0) ? 3'd5 : pointer_next - 3'd1;
-                    if (fine_next[pointer_next] != 7'd0)
-                        fine_next[pointer_next] = fine_next[pointer_next] - 7'd1;
-                end
-            end
+        for (int k = 0; k < SEGMENTS; k++) begin
+            logic [2:0] ahead;
+            ahead = (3'(k) >= pointer_q) ? 3'(k) - pointer_q : 3'(k) + 3'd6 - pointer_q;
+            touched[k] = q ? (ahead < steps) : (ahead != 3'd0 && 3'd6 - ahead <= steps);
+            fine_next[k] = fine_q[k];
+            if (touched[k] && q && fine_q[k] != FINE_MAX)
+                fine_next[k] = fine_q[k] + 7'd1;
+            if (touched[k] && !q && fine_q[k] != 7'd0)
+                fine_next[k] = fine_q[k] - 7'd1;
         end
+
+        if (q)
+            pointer_next = 3'(({1'b0, pointer_q} + {1'b0, steps}) % 4'd6);
+        else
+            pointer_next = 3'(({1'b0, pointer_q} + 4'd6 - {1'b0, steps}) % 4'd6);
     end
 
     // lock window
@@ -99,7 +107,7 @@ module kawa_ctrl #(
         guard_ok  = 1'b1;
         range_end = 1'b0;
         for (int k = 0; k < SEGMENTS; k++) begin
-            common[k] = $signed({3'b000, fine_q[k]}) - $signed({{2{trim_q[k][7]}}, trim_q[k]});
+            common[k] = $signed({3'b000, fine_q[k]}) - 10'($signed(trim_q[k]));
             if (common[k] < COMMON_LOW || common[k] > COMMON_HIGH)
                 guard_ok = 1'b0;
             if (fine_q[k] == 7'd0 || fine_q[k] == FINE_MAX)

@@ -1,0 +1,434 @@
+#!/usr/bin/env python3
+"""Closed loop at one corner, from preset codes with a phase error, the logic acting through d_cosim."""
+
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+for folder in (ROOT, ROOT / "bench", ROOT / "tools"):
+    sys.path.insert(0, str(folder))
+
+import cosim_ports  # noqa: E402
+import kit  # noqa: E402
+import line  # noqa: E402
+from model import edges, waves  # noqa: E402
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+SEGMENTS = 6
+GUARD = 12
+FINE_MAX = 127
+PHASE_ERROR_CODES = 2
+RESET_RELEASE_NS = 2.0
+WINDOW_CYCLES = 32
+LOCK_BY_NS = 200.0
+RIPPLE_CYCLES = 2
+RIPPLE_HZ = 25e6
+RIPPLE_PP = 10e-3
+STATIC_LIMIT = 12e-12
+BLOCKS = ("refbuf", "line", "bbpd", "div4", "combiner", "outdrv")
+PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q")
+
+
+def schedule():
+    ripple = LOCK_BY_NS + WINDOW_CYCLES * PERIOD * 1e9
+    return {"lock_by": LOCK_BY_NS, "ripple": ripple, "stop": ripple + RIPPLE_CYCLES / RIPPLE_HZ * 1e9}
+
+
+def supply_of(header):
+    found = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.M)
+    if not found:
+        raise SystemExit(f"no '.param vdd=' in {header}")
+    return float(found[1])
+
+
+# presets
+
+def preset_codes(coarse, fine, error_codes=PHASE_ERROR_CODES):
+    """Every segment at the lock code plus error_codes, so the line starts 6 * error_codes LSB long."""
+    fine_start = fine + error_codes
+    if not GUARD <= fine_start <= FINE_MAX - GUARD:
+        raise RuntimeError(f"preset fine code {fine_start} lies in the guard")
+    return {"coarse": coarse, "fine": [fine_start] * SEGMENTS, "trim": [0] * SEGMENTS}
+
+
+def write_preset(path, presets, pd_trim):
+    words = [presets["coarse"], *presets["fine"], pd_trim, *[value & 0xFF for value in presets["trim"]]]
+    path.write_text("".join(f"{word:02x}\n" for word in words))
+
+
+# logic through d_cosim
+
+def analog_net(signal):
+    """Net of the core that a logic output drives."""
+    found = re.fullmatch(r"(fine|coarse)(\d)\[(\d)\]", signal)
+    if found:
+        return f"{'f' if found[1] == 'fine' else 'c'}{found[2]}_{found[3]}"
+    found = re.fullmatch(r"pd_sel_([ab])\[(\d)\]", signal)
+    if found:
+        return f"{found[1]}{found[2]}"
+    found = re.fullmatch(r"pd_trim\[(\d)\]", signal)
+    if found:
+        return f"k{found[1]}"
+    return signal
+
+
+def logic_lines():
+    names = cosim_ports.output_bit_names()
+    digital = [cosim_ports.default_net(name) for name in names]
+    analog = [analog_net(name) for name in names]
+    lines = [
+        "* logic, its clock and decision inputs and its outputs",
+        cosim_ports.model_line(delay=100e-12),
+        cosim_ports.adc_bridge_model(delay=20e-12),
+        cosim_ports.dac_bridge_model(edge=100e-12),
+        "vrst rst 0 pwl(0 0 {0}n 0 {1}n {{vdd}})".format(RESET_RELEASE_NS, RESET_RELEASE_NS + 0.1),
+        *cosim_ports.adc_bridge_lines(["clk_core", "q", "rst"], ["clk_core_d", "q_d", "rst_d"]),
+        cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_core_d", q="q_d", rst="rst_d"),
+                                 cosim_ports.outputs()),
+    ]
+    # logic outputs reach the core through a standard cell's output resistance
+    for bit, name in enumerate(names):
+        lines.append(f"adac_{bit} [ {digital[bit]} ] [ {analog[bit]}_drv ] kawa_dac")
+        lines.append(f"rdrv_{bit} {analog[bit]}_drv {analog[bit]} 1k")
+    return lines
+
+
+# behavioural stand-ins, same names and ports as the transistor blocks
+
+def behavioural_line(table, coarse_code):
+    """Segment as a slewed ramp: the code sets the ramp current, so delay = C dV / I."""
+    low, high = table[coarse_code, 0], table[coarse_code, FINE_MAX]
+    step = (table[min(coarse_code + 1, 15), 0] - low) if coarse_code < 15 else (low - table[coarse_code - 1, 0])
+    lsb = (high - low) / FINE_MAX
+    coarse_weight = " + ".join(f"{1 << i}*(v(c{i})>v(vdd)/2 ? 1 : 0)" for i in range(4))
+    fine_weight = " + ".join(f"{1 << i}*(v(f{i})>v(vdd)/2 ? 1 : 0)" for i in range(7))
+    return [
+        ".subckt segment in cal_in cal c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 out vdd vss",
+        # the output's own rc and threshold add about 10 ps, taken off the ramp
+        f".param d0={low - coarse_code * step - 10e-12:.6g} dstep={step:.6g} dlsb={lsb:.6g} cr=100f",
+        "bsel x vss v = v(cal) > v(vdd)/2 ? v(cal_in) : v(in)",
+        f"bdelay dly vss v = d0 + dstep*({coarse_weight}) + dlsb*({fine_weight})",
+        "bdir up vss v = 0.5*(1 + tanh((v(x) - v(vdd)/2)/0.05))",
+        "bramp vss r i = cr*(v(vdd)/2 + 0.1)/v(dly) * (v(up)*tanh((v(vdd) + 0.1 - v(r))/0.05) "
+        "- (1 - v(up))*tanh((v(r) + 0.1)/0.05))",
+        "cr r vss {cr}",
+        "rleak r vss 10meg",
+        "bout sharp vss v = v(vdd)/2*(1 + tanh((v(r) - v(vdd)/2)/0.05))",
+        "rout sharp out 100",
+        "cout out vss 100f",
+        ".ends",
+    ]
+
+
+BEHAVIOURAL = {
+    "refbuf": [
+        ".subckt refbuf in out vdd vss",
+        "bcomp x vss v = v(vdd)/2*(1 + tanh((v(in) - v(vdd)/2)/0.05))",
+        "rslew x out 100",
+        "cslew out vss 100f",
+        ".ends",
+    ],
+    "bbpd": [
+        ".subckt bbpd t0 t1 t2 t3 t4 t5 t6 a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 k0 k1 k2 k3 k4 q qb vdd vss",
+        "abbpd_in [ t0 t6 ] [ clk_d data_d ] bbpd_adc",
+        "abbpd_ff data_d clk_d NULL NULL q_d qb_d bbpd_ff",
+        "abbpd_out [ q_d qb_d ] [ q qb ] bbpd_dac",
+        ".model bbpd_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=5p fall_delay=5p)",
+        ".model bbpd_ff d_dff(clk_delay=50p set_delay=50p reset_delay=50p ic=0 rise_delay=50p fall_delay=50p)",
+        ".model bbpd_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)",
+        ".ends",
+    ],
+    "div4": [
+        ".subckt div4 clk out vdd vss",
+        "adiv_in [ clk ] [ clk_d ] div_adc",
+        "adiv_inv clk_d clkb_d div_inv",
+        "adiv_ff1 h1b_d clkb_d NULL NULL h1_d h1b_d div_ff",
+        "adiv_ff2 h2b_d h1b_d NULL NULL h2_d h2b_d div_ff",
+        "adiv_out [ h2_d ] [ out ] div_dac",
+        ".model div_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=5p fall_delay=5p)",
+        ".model div_inv d_inverter(rise_delay=20p fall_delay=20p)",
+        ".model div_ff d_dff(clk_delay=50p set_delay=50p reset_delay=50p ic=0 rise_delay=50p fall_delay=50p)",
+        ".model div_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)",
+        ".ends",
+    ],
+    "combiner": [
+        ".subckt combiner t0 t1 t2 t3 t4 t5 out outb vdd vss",
+        "acomb_in [ t0 t1 t2 t3 t4 t5 ] [ d0 d1 d2 d3 d4 d5 ] comb_adc",
+        *[f"acomb_late{k} d{k} l{k} comb_late" for k in range(6)],
+        *[f"acomb_pulse{k} [ d{k} l{k} ] p{k} comb_and" for k in range(6)],
+        "acomb_set [ p0 p2 p4 ] set comb_or",
+        "acomb_reset [ p1 p3 p5 ] reset comb_or",
+        "acomb_latch set reset one NULL NULL q qb comb_sr",
+        "acomb_one one comb_one",
+        "acomb_out [ q qb ] [ out outb ] comb_dac",
+        ".model comb_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=5p fall_delay=5p)",
+        ".model comb_late d_inverter(rise_delay=100p fall_delay=100p)",
+        ".model comb_and d_and(rise_delay=10p fall_delay=10p)",
+        ".model comb_or d_or(rise_delay=10p fall_delay=10p)",
+        ".model comb_sr d_srlatch(sr_delay=20p enable_delay=20p set_delay=20p reset_delay=20p ic=0 "
+        "rise_delay=20p fall_delay=20p)",
+        ".model comb_one d_pullup(load=0)",
+        ".model comb_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=40p t_fall=40p)",
+        ".ends",
+    ],
+    "outdrv": [
+        ".subckt outdrv in inb out vdd vss",
+        "bdrive x vss v = v(vdd)/2*(1 + tanh((v(in) - v(inb))/0.05))",
+        "rdrive x out 150",
+        ".ends",
+    ],
+}
+
+
+def netlist_for(blocks_behavioural, netlist, table, coarse):
+    """Own netlist: the transistor blocks from the given netlist, behavioural ones in their place."""
+    text = []
+    for block in blocks_behavioural:
+        if block == "line":
+            text += behavioural_line(table, coarse)
+        else:
+            text += BEHAVIOURAL[block]
+    if blocks_behavioural:
+        keep = {"refbuf", "segment", "bbpd", "div4", "combiner", "outdrv"} - {
+            "segment" if block == "line" else block for block in blocks_behavioural}
+        text += _subckts(Path(netlist).read_text(), keep)
+    else:
+        text.append(f".include {Path(netlist).resolve()}")
+    return "\n".join(text) + "\n"
+
+
+def _subckts(text, keep):
+    """The given subcircuits of a netlist, with what they include."""
+    out, inside = [], False
+    for raw in text.splitlines():
+        line_text = raw.strip().lower()
+        if line_text.startswith(".include"):
+            target = raw.split(None, 1)[1].strip().strip("\"'")
+            out.append(_subckts(Path(target).read_text(), keep))
+            continue
+        if line_text.startswith(".subckt"):
+            inside = line_text.split()[1] in keep
+        if inside:
+            out.append(raw)
+        if line_text.startswith(".ends"):
+            inside = False
+    return "\n".join(out)
+
+
+# deck
+
+def deck(header, netlist_text, vdd, times):
+    codes_line = " ".join(" ".join([f"c{k}_{i}" for i in range(4)] + [f"f{k}_{i}" for i in range(7)])
+                          for k in range(1, SEGMENTS + 1))
+    pd_ports = " ".join([f"a{i}" for i in range(7)] + [f"b{i}" for i in range(7)] + [f"k{i}" for i in range(5)])
+    half = PERIOD / 2
+    lines = [
+        "* kawa-edge closed loop",
+        f".include {Path(header).resolve()}",
+        netlist_text,
+        f".include {ROOT / 'spice' / 'line.spice'}",
+        f".include {ROOT / 'spice' / 'kawa_top.spice'}",
+        ".options method=trap",
+        "",
+        "* supply with ripple after the static-error window",
+        "vsup vsupply 0 {vdd}",
+        f"vripple vdd vsupply sin(0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} {times['ripple'] * 1e-9:g})",
+        "",
+        "* reference through 50 ohm, 100 ps edges",
+        f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
+        "rsrc src ref 50",
+        "",
+        f"xcore ref out clk_core q cal {pd_ports}",
+        f"+ {codes_line}",
+        "+ vdd 0 kawa_top",
+        "cload out 0 200f",
+        "",
+        *logic_lines(),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set numdgt=15",
+        "set wr_vecnames",
+        f"tran 5p {times['stop']:g}n",
+        "let isup = -i(vsup)",
+        "let tap0 = v(xcore.tap0)",
+        "let tap6 = v(xcore.tap6)",
+        *[f"let {name} = v({name})" for name in ("ref", "out", "lock", "vdd", "clk_core", "q")],
+        "wrdata waves.txt " + " ".join(PROBES),
+        "rusage totiter traniter tranpoints tranaccept tranrej trantime",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(text, folder, minutes):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    (folder / "loop.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    try:
+        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"the loop deck had not finished after {minutes} minutes") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / "loop.log").write_text(log)
+    bad = [text_line for text_line in log.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|\$fatal|%Error",
+                        text_line)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"the loop deck failed: {(bad or [f'exit {done.returncode}'])[0]} (see {folder}/loop.log)")
+    return {"cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+            "wall_s": time.time() - start}
+
+
+# figures
+
+def figures(folder, vdd, times):
+    data = waves.read_wrdata(folder / "waves.txt", names=PROBES)
+    t = data["time"]
+    half = vdd / 2
+    tap0 = edges.crossings(t, data["tap0"], half, "rise")
+    tap6 = edges.crossings(t, data["tap6"], half, "rise")
+    errors = edges.line_errors(tap0, tap6, PERIOD)
+    error_times = tap0[1:1 + errors.size]
+
+    ripple = times["ripple"] * 1e-9
+    lock_by = times["lock_by"] * 1e-9
+    window = (error_times >= lock_by) & (error_times < ripple)
+    if window.sum() < WINDOW_CYCLES - 1:
+        raise RuntimeError(f"only {window.sum()} line errors in the static-error window")
+    window_errors = errors[window][-WINDOW_CYCLES:]
+
+    lock_high = data["lock"] > half
+    rises = edges.crossings(t, data["lock"], half, "rise")
+    falls = edges.crossings(t, data["lock"], half, "fall")
+    lock_time = float(rises[0]) if rises.size else float("nan")
+    held = bool(rises.size) and lock_time <= lock_by and not np.any(falls > lock_time) and bool(lock_high[-1])
+    settled = bool(np.all(np.abs(window_errors) <= STATIC_LIMIT))
+
+    out_rise = edges.crossings(t, data["out"], half, "rise")
+    out_fall = edges.crossings(t, data["out"], half, "fall")
+    after_lock = out_rise[out_rise >= (lock_time if rises.size else t[-1])]
+    duties = edges.duty_cycles(after_lock, out_fall[out_fall > after_lock[0]]) if after_lock.size > 2 else None
+    if duties is None:
+        raise RuntimeError("fewer than three output cycles after lock")
+
+    power_window = (t >= lock_by) & (t < ripple)
+    power = np.trapezoid(data["vdd"][power_window] * data["isup"][power_window], t[power_window]) / (
+        t[power_window][-1] - t[power_window][0])
+
+    rippled = out_rise[out_rise >= ripple]
+    supply_jitter = edges.tie_pp_by_phase(rippled, F_REF)
+
+    # first launch that crossed a full line, before any decision
+    first = errors[error_times > 3 * PERIOD]
+    return {
+        "locked": int(held and settled),
+        "static_error_ps": edges.static_error(window_errors, WINDOW_CYCLES) * 1e12,
+        "duty_pct": edges.worst_duty(duties),
+        "power_mw": power * 1e3,
+        "supply_jitter_pp_ps": supply_jitter * 1e12,
+        "lock_time_ns": lock_time * 1e9,
+        "initial_error_ps": float(first[0]) * 1e12 if first.size else float("nan"),
+        "window_error_max_ps": float(np.max(np.abs(window_errors))) * 1e12,
+    }, (t, data, tap0, errors, error_times)
+
+
+def plot(path, corner, series, times):
+    os.environ.setdefault("MPLCONFIGDIR", str(path.parent / "mpl"))
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t, data, _, errors, error_times = series
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    top.plot(error_times * 1e9, errors * 1e12, ".-", markersize=3)
+    top.axhspan(-12, 12, color="0.9")
+    top.set_ylabel("line delay - T (ps)")
+    top.set_title(f"closed loop, transistors, {corner}, 250 MHz")
+    bottom.plot(t * 1e9, data["lock"], label="lock")
+    bottom.axvline(times["ripple"], color="0.6", linestyle="--", label="supply ripple on")
+    bottom.set_ylabel("lock (V)")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(loc="center right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--behavioural", default="", help="blocks to replace by stand-ins: " + ",".join(BLOCKS))
+    parser.add_argument("--minutes", type=float, default=70)
+    parser.add_argument("--plot", help="also write the lock transient here")
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.dir):
+        parser.error("give --header, --netlist and --dir, or run under signoff")
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    unknown = set(behavioural) - set(BLOCKS)
+    if unknown:
+        parser.error(f"unknown blocks {sorted(unknown)}")
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = supply_of(args.header)
+    times = schedule()
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # line table and pd race at this corner
+    coarse, fine, lsb = line.lock_codes(args.header, args.netlist, folder / "line", PERIOD)
+    if "bbpd" in behavioural:
+        race = {"pd_trim": 0, "trip_before_ps": float("nan"), "trip_after_ps": float("nan")}
+    else:
+        import pdrace
+        race = pdrace.preset_trim(args.header, args.netlist, folder / "pdrace")
+    print(f"lock_coarse = {coarse}")
+    print(f"lock_fine = {fine}")
+    print(f"fine_lsb_ps = {lsb * 1e12:.4g}")
+    print(f"pd_trim = {race['pd_trim']}")
+    print(f"trip_before_ps = {race['trip_before_ps']:.4g}")
+    print(f"trip_after_ps = {race['trip_after_ps']:.4g}")
+
+    presets = preset_codes(coarse, fine)
+    run = folder / "loop"
+    run.mkdir(exist_ok=True)
+    write_preset(run / "preset.hex", presets, race["pd_trim"])
+    table = line.sweep(args.header, args.netlist, folder / "line_table",
+                       [(c, f) for c in range(16) for f in (0, FINE_MAX)]) if "line" in behavioural else None
+    text = deck(args.header, netlist_for(behavioural, args.netlist, table, coarse), vdd, times)
+    usage = simulate(text, run, args.minutes)
+    result, series = figures(run, vdd, times)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"loop_cpu_s = {usage['cpu_s']:.1f}")
+    print(f"loop_cpu_per_ns = {usage['cpu_s'] / times['stop']:.3g}")
+    print(f"bench_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+    print(f"bench_wall_s = {time.time() - started:.1f}")
+    (run / "figures.json").write_text(json.dumps({"corner": args.corner, "behavioural": behavioural,
+                                                  "presets": presets, "pd_trim": race["pd_trim"],
+                                                  **result, **usage}, indent=1))
+    plot(Path(args.plot) if args.plot else run / "lock.png", args.corner, series, times)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

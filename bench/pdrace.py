@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Null the bang-bang phase detector's skew with its trim code, from a race of tap0 against tap6."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import kit  # noqa: E402
+
+CODES = 32
+MID_CODE = 16
+SPAN_PS = 100.0
+STEPS = 10
+UNDECIDED_PS = 2.0
+PERIOD_NS = 4.0
+EDGE_NS = 0.5
+SAMPLE_NS = 2.2
+DEVICE = "ad={ad} as={ad} pd={pd} ps={pd}"
+
+
+def device(name, drain, gate, kind, width):
+    ad = round(width * 0.29, 4)
+    pd = round(2 * (width + 0.29), 4)
+    bulk = "vdd" if kind == "pfet" else "0"
+    return (f"x{name} {drain} {gate} {bulk} {bulk} sky130_fd_pr__{kind}_01v8 w={width} l=0.15 "
+            + DEVICE.format(ad=ad, pd=pd))
+
+
+def shaper(name, source, out):
+    """50 ohm feed and a segment-like output pair."""
+    return "\n".join([
+        f"r{name} {source} {name}_in 50",
+        device(f"{name}1p", f"{name}_mid", f"{name}_in", "pfet", 1.68),
+        device(f"{name}1n", f"{name}_mid", f"{name}_in", "nfet", 0.84),
+        device(f"{name}2p", out, f"{name}_mid", "pfet", 1.68),
+        device(f"{name}2n", out, f"{name}_mid", "nfet", 0.84),
+        f"cw_{name} {out} 0 10f",
+    ])
+
+
+def bisection(label):
+    """Control block: bisect the skew until q flips, bracket kept in lo and hi."""
+    return f"""
+let lo = {-SPAN_PS}e-12
+let hi = {SPAN_PS}e-12
+let step = 0
+while step < {STEPS}
+  let mid = (lo + hi) / 2
+  alterparam skew = $&mid
+  reset
+  run
+  meas tran qv find v(q) at={SAMPLE_NS - 0.05}n
+  meas tran qbv find v(qb) at={SAMPLE_NS - 0.05}n
+  set qs = "$&qv"
+  set qbs = "$&qbv"
+  setplot const
+  destroy all
+  let qn = $qs
+  let qbn = $qbs
+  if abs(qn - qbn) < 0.5 * vdd_level
+    let width = hi - lo
+    echo "race_undecided {label} $&width $&qn $&qbn"
+  end
+  if qn > qbn
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let step = step + 1
+end
+echo "trip {label} $&code $&lo $&hi"
+"""
+
+
+def deck(header, netlist, vdd):
+    select = " ".join(["vdd" if i == 0 else "0" for i in range(7)] + ["vdd" if i == 6 else "0" for i in range(7)])
+    static = "\n".join(f"rt{i} t{i} 0 50\ncw_t{i} t{i} 0 10f" for i in range(1, 6))
+    code_bits = "\n".join(f"vk{j} k{j} 0 {{vdd*(floor(code/{2 ** j}) - 2*floor(code/{2 ** (j + 1)}))}}"
+                          for j in range(5))
+    search = f"""
+let bit = {CODES // 2}
+while bit >= 1
+  let trial = code_base + bit
+  alterparam code = $&trial
+  alterparam skew = 0
+  reset
+  run
+  meas tran qv find v(q) at={SAMPLE_NS - 0.05}n
+  meas tran qbv find v(qb) at={SAMPLE_NS - 0.05}n
+  set qs = "$&qv"
+  set qbs = "$&qbv"
+  setplot const
+  destroy all
+  let qn = $qs
+  let qbn = $qbs
+  if qn < qbn
+    let code_base = trial
+  end
+  let bit = bit / 2
+end
+let code = code_base
+echo "search $&code_base"
+"""
+    return f"""* bbpd race of tap0 against tap6
+.include {header}
+.include {netlist}
+.options method=trap
+.param skew=0 code=0
+vdd vdd 0 {{vdd}}
+
+* reference edge on tap0 and its delayed copy on tap6
+vs0 s0 0 pulse(0 {{vdd}} {EDGE_NS}n 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)
+vs6 s6 0 pulse(0 {{vdd}} {{{EDGE_NS}n + skew}} 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)
+{shaper("h0", "s0", "t0")}
+{shaper("h6", "s6", "t6")}
+{static}
+
+* trim code
+{code_bits}
+
+xpd t0 t1 t2 t3 t4 t5 t6 {select} k0 k1 k2 k3 k4 q qb vdd 0 bbpd
+cw_q q 0 3f
+cw_qb qb 0 3f
+.tran 2p {SAMPLE_NS}n
+
+.control
+let vdd_level = {vdd}
+let code = 0
+alterparam code = 0
+{bisection("low")}
+let code = {MID_CODE}
+alterparam code = {MID_CODE}
+{bisection("mid")}
+let code_base = 0
+{search}
+alterparam code = $&code
+{bisection("final")}
+let code = code_base + 1
+if code < {CODES}
+  alterparam code = $&code
+  {bisection("next")}
+end
+.endc
+.end
+"""
+
+
+def parse(log):
+    # a race within a few tenths of a picosecond of the trip may stay metastable up to the sample
+    for label, width in re.findall(r"^race_undecided (\w+) (\S+)", log, re.M):
+        if float(width) > UNDECIDED_PS * 1e-12:
+            raise RuntimeError(f"latch left undecided in the {label} search, {float(width) * 1e12:.1f} ps from the trip")
+    trips = {}
+    for label, code, low, high in re.findall(r"^trip (\w+) (\S+) (\S+) (\S+)", log, re.M):
+        low_ps, high_ps = float(low) * 1e12, float(high) * 1e12
+        if min(abs(low_ps + SPAN_PS), abs(high_ps - SPAN_PS)) < 1e-3:
+            raise RuntimeError(f"trip skew of {label} lies outside +/-{SPAN_PS} ps")
+        trips[label] = (int(round(float(code))), (low_ps + high_ps) / 2)
+    found = re.search(r"^search (\S+)", log, re.M)
+    if not found or not {"low", "mid", "final"} <= trips.keys():
+        raise RuntimeError("race log incomplete")
+    return trips
+
+
+def vdd_of(header_text):
+    found = re.search(r"^\.param\s+vdd\s*=\s*\{?([0-9.eE+-]+)", header_text, re.M)
+    if found:
+        return float(found[1]), ""
+    if "SIGNOFF_VDD" in os.environ:
+        value = float(os.environ["SIGNOFF_VDD"])
+        return value, f".param vdd={value}\n"
+    raise RuntimeError("no supply level in the header or SIGNOFF_VDD")
+
+
+def preset_trim(header, netlist, folder):
+    """Race tap0 against tap6 and return the trim code that puts the trip skew nearest zero."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(header).resolve()
+    vdd, extra = vdd_of(header.read_text())
+    if extra:
+        (folder / "supply.sp").write_text(extra)
+        header_lines = f"{header}\n.include {folder / 'supply.sp'}"
+    else:
+        header_lines = str(header)
+    log = kit.run(deck(header_lines, Path(netlist).resolve(), vdd), folder)
+    trips = parse(log)
+    candidates = [trips["final"]] + ([trips["next"]] if "next" in trips else [])
+    code, after = min(candidates, key=lambda item: abs(item[1]))
+    return {"pd_trim": code, "trip_before_ps": round(trips["mid"][1], 2), "trip_after_ps": round(after, 2),
+            "trip_code0_ps": round(trips["low"][1], 2)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--corner", help="write the kit header for this corner when no header is given")
+    args = parser.parse_args()
+    if args.header is None and args.corner:
+        folder = Path(args.dir or ROOT / "build" / "pdrace" / args.corner)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.sp").write_text(kit.header(args.corner))
+        args.header, args.dir = str(folder / "header.sp"), str(folder)
+        args.netlist = args.netlist or str(ROOT / "spice" / "bbpd.spice")
+    if not (args.header and args.netlist and args.dir):
+        parser.error("needs --header, --netlist and --dir (or SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)")
+    try:
+        result = preset_trim(args.header, args.netlist, args.dir)
+    except (RuntimeError, OSError) as error:
+        print(f"pdrace: {error}", file=sys.stderr)
+        return 1
+    print(f"trip_code0_ps = {result['trip_code0_ps']}")
+    print(f"pd_trim = {result['pd_trim']}")
+    print(f"trip_before_ps = {result['trip_before_ps']}")
+    print(f"trip_after_ps = {result['trip_after_ps']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,9 +1,5 @@
 `timescale 1ns / 1ps
 
-// The 88 output bits leave in three ports of at most 32 bits, most
-// significant first, because the d_cosim shim reads a port wider than 32 bits
-// wrongly (33 to 64) or fails to compile (over 64). On the node list the
-// three ports read exactly as one vector dout[87:0].
 module kawa_cosim (
     input  logic [2:0]  din,
     output logic [23:0] dout_a,
@@ -11,6 +7,10 @@ module kawa_cosim (
     output logic [31:0] dout_c
 );
 
+    // The outputs leave in ports of at most 32 bits, most significant first,
+    // because the d_cosim shim reads a wider port wrongly (33 to 64 bits) or
+    // fails to compile (over 64). On the node list they read exactly as one
+    // vector dout[87:0].
     logic [87:0] dout;
 
     assign {dout_a, dout_b, dout_c} = dout;

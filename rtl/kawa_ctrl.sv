@@ -61,10 +61,9 @@ module kawa_ctrl #(
     assign change   = !first && (q != last_q);
     assign gear_now = gear_q && !change;
 
-    // thermometer pointer steps
-    // A decision moves the pointer by 1 or 4 steps in one direction, so it
-    // touches a run of segments once each: the run after p when lengthening,
-    // the run before p when shortening.
+    // thermometer pointer
+    // A decision touches a run of 1 or 4 segments once each: the run from p
+    // up when lengthening, the run below p when shortening.
     logic [2:0] steps;
     logic [5:0] touched;
 
@@ -124,6 +123,8 @@ module kawa_ctrl #(
     // mistaken for a loss of lock. A runaway loop still ends at a range end.
     assign lol_next = lol_q || range_end || (lock_q && run_next == RUN_LIMIT[4:0]);
 
+    // In reset the codes hold the RESET state (coarse 0, fine at the guard).
+    // The presets are loaded on the two edges of the release synchroniser.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             coarse_q  <= '0;

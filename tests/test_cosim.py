@@ -151,6 +151,7 @@ def test_codes_and_bit_order(library):
     fines = [COMMON + t for t in TRIMS]
     folder = RUN / "track"
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "dout.txt").unlink(missing_ok=True)
     (folder / "preset.hex").write_text(hex_words(fines, TRIMS))
     result = run_deck(deck(DECISIONS), folder)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -94,10 +94,12 @@ def deck(corner):
             control += [f"meas tran pw{k}{tag} trig v(xcomb.pn{k}) val={half:g} fall=1 td={start:.6g} "
                         f"targ v(xcomb.pn{k}) val={half:g} rise=1 td={start:.6g}"]
         end = SETTLE + WINDOW
-        names += [f"icomb{tag}", f"idrv{tag}", f"qin{tag}"]
+        names += [f"icomb{tag}", f"idrv{tag}", f"qin{tag}", f"taphigh{tag}"]
         control += [f"meas tran icomb{tag} avg i(vcomb) from={SETTLE:g} to={end:g}",
                     f"meas tran idrv{tag} avg i(vdrv) from={SETTLE:g} to={end:g}",
-                    f"meas tran qin{tag} integ i(vprobe) from={SETTLE + 0.7e-9:g} to={SETTLE + 1.5e-9:g}"]
+                    f"meas tran qin{tag} integ i(vprobe) from={SETTLE + 0.7e-9:g} to={SETTLE + 1.5e-9:g}",
+                    f"meas tran taphigh{tag} trig v(t0) val={half:g} rise=1 td={SETTLE:g} "
+                    f"targ v(t0) val={half:g} fall=1 td={SETTLE:g}"]
         control += [f"print {name}" for name in names]
         measures.append((duty, names))
     control += ["quit", ".endc", ".end"]
@@ -125,6 +127,7 @@ def evaluate(values, tag, vdd):
         duties.append(100 * (after[0] - rises[n]) / (rises[n + 1] - rises[n]))
     periods = [rises[n + 1] - rises[n] for n in range(CYCLES)]
     return {
+        "tap0_duty_pct": 100 * values[f"taphigh{tag}"] / PERIOD,
         "duty_min_pct": min(duties), "duty_max_pct": max(duties),
         "period_min_ps": 1e12 * min(periods), "period_max_ps": 1e12 * max(periods),
         "rise_max_ps": 1e12 * max(values[f"tr{n}{tag}"] for n in range(1, CYCLES + 1)),
@@ -145,11 +148,14 @@ def main():
     folder = Path(args.folder or ROOT / "build/combiner" / args.corner)
 
     text, vdd, measures = deck(args.corner)
-    log = kit.run(text, folder)
+    try:
+        log = kit.run(text, folder)
+    except RuntimeError as error:
+        raise SystemExit(f"combiner bench at {args.corner}: {error}") from None
     results, failures = [], []
     for run, (duty, names) in enumerate(measures):
         figures = evaluate(read(log, names), f"_{run}", vdd)
-        figures = {"corner": args.corner, "tap_duty_pct": 100 * duty, **figures}
+        figures = {"corner": args.corner, "source_duty_pct": 100 * duty, **figures}
         results.append(figures)
         checks = {"duty_min_pct": "duty_pct", "duty_max_pct": "duty_pct", "rise_max_ps": "edge_ps",
                   "fall_max_ps": "edge_ps", "pulse_min_ps": "pulse_ps", "pulse_max_ps": "pulse_ps"}

@@ -2,16 +2,17 @@
 .subckt combiner t0 t1 t2 t3 t4 t5 out outb vdd vss
 
 * channel 0, set
-xdly0n d0 p0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ discharges d once p is up and so ends the pulse, sets about 100 ps at tt
-xdly0p d0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores d while the tap is low, minimum width for the tap load
-xnd0n1 pn0 t0 nm0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pn falls in about 30 ps into 8 ff (tt 426 ua/um at 0.15)
+* d is left floating low while the tap stays high after its pulse, at most one tap high time
+xdly0n d0 p0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ discharges d once p is up, which ends the pulse at about 100 ps (tt)
+xdly0p d0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restores d while the tap is low, minimum for the tap load
+xnd0n1 pn0 t0 nm0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pn falls 42 ps after the tap (tt)
 xnd0n2 nm0 d0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xnd0p1 pn0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts pn only after the tap falls, minimum
+xnd0p1 pn0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pn high while the tap is low, minimum
 xnd0p2 pn0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ closes the pulse with a sharp rising pn
-xiv0n p0 pn0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the pull-down and d, inv_tt 1.68 fo2 rise 36 ps
+xiv0n p0 pn0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the pull-down and d, near inv_tt 1.68 fo2 (rise 36 ps)
 xiv0p p0 pn0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xdn0 outb p0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 640 ua (tt), pulls the node down in about 30 ps past a keeper
-xup0 out pn0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 430 ua (tt 143 ua/um), the pull-up of the other node
+xdn0 outb p0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 640 ua (tt 427 ua/um), the node falls in about 35 ps
+xup0 out pn0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 430 ua (tt 143 ua/um) into the mirror node
 cw_p0 p0 vss 1f
 cw_d0 d0 vss 1f
 cw_pn0 pn0 vss 1f
@@ -92,7 +93,7 @@ cw_d5 d5 vss 1f
 cw_pn5 pn5 vss 1f
 
 * state keepers
-xkp1 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: 87 ua nfet and 19 ua pfet (tt, l 0.5), a seventh of a driver
+xkp1 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, 87 ua nfet and 19 ua pfet (tt, l 0.5), a seventh of a driver at most
 xkn1 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp2 outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkn2 outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

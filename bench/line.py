@@ -14,7 +14,7 @@ GUARD = 12
 FINE_MAX = 127
 COARSE_MAX = 15
 PERIOD = 5e-9
-MEASURED_EDGE = 2
+MEASURE_FROM = "5n"
 
 
 def supply(header):
@@ -43,8 +43,8 @@ def deck(header, netlist, vdd, codes):
         "rsrc src refin 50",
         "xref refin tap0 vdd 0 refbuf",
         "vcal cal 0 0",
-        "xs1 tap0 tap0 cal c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 tap1 vdd 0 segment",
-        "xs2 tap1 tap0 cal 0 0 0 0 0 0 0 0 0 0 0 tap2 vdd 0 segment",
+        "xs1 tap0 tap0 cal 0 0 0 0 0 0 0 0 0 0 0 tap1 vdd 0 segment",
+        "xs2 tap1 tap0 cal c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 tap2 vdd 0 segment",
         "",
         "* tap loads: combiner input, two pd channels, wire",
     ]
@@ -61,7 +61,11 @@ def deck(header, netlist, vdd, codes):
         "cdiv tap0 0 2f",
         "ccal tap0 0 28f",
         "* tap2 feeds a third segment's input mux",
-        "cnext tap2 0 4f",
+        "xnp1 next_p tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62",
+        "xnp2 next_x 0 next_p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62",
+        "xnn2 next_x vdd next_n 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1",
+        "xnn1 next_n tap2 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1",
+        "cnext next_x 0 6f",
     ]
     lines += [f"v{name} {name} 0 0" for name, _ in code_sources(0, 0, vdd)]
     lines += [".control", "set noaskquit"]
@@ -70,8 +74,8 @@ def deck(header, netlist, vdd, codes):
             lines.append(f"alter v{name} dc={value:g}")
         lines += [
             "let dseg = -1",
-            "tran 20p 8n",
-            f"meas tran dseg trig v(tap0) val={half:g} rise={MEASURED_EDGE} targ v(tap1) val={half:g} rise={MEASURED_EDGE}",
+            "tran 20p 9n",
+            f"meas tran dseg trig v(tap1) val={half:g} rise=1 td={MEASURE_FROM} targ v(tap2) val={half:g} rise=1 td={MEASURE_FROM}",
             f"echo RESULT {coarse} {fine} $&dseg",
             "destroy all",
         ]
@@ -105,7 +109,7 @@ def figures(table, guard=GUARD):
         "lsb_ps": max(lsbs) * 1e12,
         "step_ps": max(steps) * 1e12,
         "step_min_ps": min(steps) * 1e12,
-        "monotonic": all(s > 0 for s in steps) and all(table[c, low] > table[c, 0] for c in range(COARSE_MAX + 1)),
+        "monotonic": all(s > 0 for s in steps) and all(table[c, FINE_MAX] > table[c, 0] for c in range(COARSE_MAX + 1)),
     }
 
 
@@ -140,7 +144,7 @@ def plot(table, path, corner):
     import matplotlib.pyplot as plt
     fig, axis = plt.subplots(figsize=(4.5, 3.2), dpi=110)
     coarse = list(range(COARSE_MAX + 1))
-    for fine, style in ((0, "o-"), (GUARD, "."), (FINE_MAX - GUARD, "."), (FINE_MAX, "s-")):
+    for fine, style in ((0, "o-"), (FINE_MAX, "s-")):
         axis.plot(coarse, [table[c, fine] * 1e12 for c in coarse], style, ms=3, lw=1, label=f"fine {fine}")
     axis.set_xlabel("coarse code")
     axis.set_ylabel("segment delay (ps)")
@@ -163,7 +167,8 @@ def main():
         if not getattr(args, name):
             parser.error(f"--{name} (or SIGNOFF_{name.upper()}) is required")
 
-    codes = [(c, f) for c in range(COARSE_MAX + 1) for f in (0, GUARD, FINE_MAX - GUARD, FINE_MAX)]
+    codes = [(c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX)]
+    codes += [(0, GUARD), (COARSE_MAX, FINE_MAX - GUARD)]
     try:
         table = sweep(args.header, args.netlist, Path(args.dir) / "line", codes)
     except (RuntimeError, OSError) as error:

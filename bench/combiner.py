@@ -143,9 +143,13 @@ def evaluate(values, tag, vdd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="tt, ss, ff, ss_cold or ff_hot")
+    parser.add_argument("--ref-mhz", type=float, default=250.0, help="reference frequency, 200 to 250")
     parser.add_argument("--folder", default=None, help="run folder (default build/combiner/CORNER)")
     args = parser.parse_args()
-    folder = Path(args.folder or ROOT / "build/combiner" / args.corner)
+    global PERIOD, SETTLE, WINDOW
+    PERIOD = 1e-6 / args.ref_mhz
+    SETTLE, WINDOW = 2 * PERIOD, 3 * PERIOD
+    folder = Path(args.folder or ROOT / "build/combiner" / f"{args.corner}_{args.ref_mhz:g}")
 
     text, vdd, measures = deck(args.corner)
     try:

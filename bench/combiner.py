@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Combiner and output driver testbench: six taps at 60 degrees, 250 MHz in, 750 MHz into 200 fF."""
+"""Combiner and output driver testbench: six taps at exactly 60 degrees, output into 200 fF."""
 
 import argparse
 import json
@@ -144,7 +144,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="tt, ss, ff, ss_cold or ff_hot")
     parser.add_argument("--ref-mhz", type=float, default=250.0, help="reference frequency, 200 to 250")
-    parser.add_argument("--folder", default=None, help="run folder (default build/combiner/CORNER)")
+    parser.add_argument("--folder", default=None, help="run folder (default build/combiner/CORNER_MHZ)")
     args = parser.parse_args()
     global PERIOD, SETTLE, WINDOW
     PERIOD = 1e-6 / args.ref_mhz
@@ -168,6 +168,11 @@ def main():
             if not low <= figures[key] <= high:
                 failures.append(f"{args.corner} tap duty {100 * duty:.0f} %: {key} {figures[key]:.2f} "
                                 f"outside {low:g} to {high:g}")
+
+    # the reference duty must not reach the output
+    spread = max(r["duty_max_pct"] for r in results) - min(r["duty_min_pct"] for r in results)
+    if spread > 0.5:
+        failures.append(f"{args.corner}: output duty moves {spread:.2f} % with the tap duty")
 
     (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     keys = list(results[0])

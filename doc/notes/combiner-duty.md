@@ -16,7 +16,7 @@ The limits checked by the testbench are a duty of 45 to 55 %, edges of 60 ps or 
 
 ## Reference duty
 
-Each corner was also run with the source duty at 45 % and 55 %, which puts 45.2 % and 55.2 % on tap0 at tt. The output duty moved by 0.01 % or less at every corner, and edges and pulse width by less than 0.1 ps. Only rising tap edges reach the latch, so the reference duty does not reach the output.
+Each corner was also run with the source duty at 45 % and 55 %, which puts 45.2 % and 55.2 % on tap0 at tt. The output duty moved by 0.01 % or less at every corner, and edges and pulse width by less than 0.1 ps. Only rising tap edges reach the latch, so the reference duty does not reach the output. The testbench fails if the output duty moves by more than 0.5 % across the three tap duties.
 
 ## 200 MHz
 

@@ -19,7 +19,6 @@ UNDECIDED_PS = 2.0
 PERIOD_NS = 4.0
 EDGE_NS = 0.5
 SAMPLE_NS = 2.2
-DEVICE = "ad={ad} as={ad} pd={pd} ps={pd}"
 
 
 def device(name, drain, gate, kind, width):
@@ -27,7 +26,7 @@ def device(name, drain, gate, kind, width):
     pd = round(2 * (width + 0.29), 4)
     bulk = "vdd" if kind == "pfet" else "0"
     return (f"x{name} {drain} {gate} {bulk} {bulk} sky130_fd_pr__{kind}_01v8 w={width} l=0.15 "
-            + DEVICE.format(ad=ad, pd=pd))
+            f"ad={ad} as={ad} pd={pd} ps={pd}")
 
 
 def shaper(name, source, out):
@@ -150,10 +149,11 @@ end
 
 
 def parse(log):
-    # a race within a few tenths of a picosecond of the trip may stay metastable up to the sample
+    # a race within a few tenths of a ps of the trip can stay metastable past the sample, so an
+    # undecided latch fails the run only while the bracket is still wide
     for label, width in re.findall(r"^race_undecided (\w+) (\S+)", log, re.M):
         if float(width) > UNDECIDED_PS * 1e-12:
-            raise RuntimeError(f"latch left undecided in the {label} search, {float(width) * 1e12:.1f} ps from the trip")
+            raise RuntimeError(f"latch left undecided in the {label} search with a {float(width) * 1e12:.1f} ps bracket")
     trips = {}
     for label, code, low, high in re.findall(r"^trip (\w+) (\S+) (\S+) (\S+)", log, re.M):
         low_ps, high_ps = float(low) * 1e12, float(high) * 1e12

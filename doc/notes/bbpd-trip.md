@@ -17,6 +17,14 @@ Command (schematic, 2026-12-20):
 | ss | -24.90 | 4.59 | 13 | -0.88 | 1.84 | 43 |
 | ff | -11.82 | 5.76 | 11 | 0.49 | 1.10 | 46 |
 
+The two crossings were run once with `--header`, from the ss and ff headers with the temperature and
+supply edited (same date, schematic):
+
+| crossing | trip at code 0 (ps) | trip at code 16 (ps) | pd_trim | trip after trim (ps) |
+|---|---|---|---|---|
+| ss, 1.71 V, -40 C | -34.08 | -3.81 | 18 | -0.10 |
+| ff, 1.71 V, 125 C | -12.60 | 11.62 | 8 | -0.29 |
+
 Code 16 is the twin's fixed code, so its column is the offset that the loop would see without trim.
 The trim step is the mean over codes 0 to 16. A positive trip means that tap6 may still arrive that
 much after tap0 and be read as q = 1.

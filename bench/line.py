@@ -116,20 +116,16 @@ def figures(table, guard=GUARD):
 def lock_codes(header, netlist, folder, period_s, guard=GUARD):
     """Coarse and fine code giving six segment delays of one period, and the fine LSB in seconds."""
     target = period_s / 6
-    ends = sweep(header, netlist, Path(folder) / "ends",
-                 [(c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX)])
-    best = None
-    for coarse in range(COARSE_MAX + 1):
-        low, high = ends[coarse, 0], ends[coarse, FINE_MAX]
-        fine = (target - low) / (high - low) * FINE_MAX
-        if guard <= fine <= FINE_MAX - guard:
-            score = abs(fine - FINE_MAX / 2)
-            if best is None or score < best[0]:
-                best = (score, coarse, fine)
-    if best is None:
-        raise RuntimeError(f"no coarse code reaches {target * 1e12:.1f} ps within the fine guard")
-    _, coarse, fine = best
-    lsb = (ends[coarse, FINE_MAX] - ends[coarse, 0]) / FINE_MAX
+    middle = FINE_MAX // 2 + 1
+    centres = sweep(header, netlist, Path(folder) / "centres", [(c, middle) for c in range(COARSE_MAX + 1)])
+    coarse = min(range(COARSE_MAX + 1), key=lambda c: abs(centres[c, middle] - target))
+
+    ends = sweep(header, netlist, Path(folder) / "ends", [(coarse, 0), (coarse, FINE_MAX)])
+    low, high = ends[coarse, 0], ends[coarse, FINE_MAX]
+    lsb = (high - low) / FINE_MAX
+    fine = (target - low) / lsb
+    if not guard <= fine <= FINE_MAX - guard:
+        raise RuntimeError(f"{target * 1e12:.1f} ps falls outside the guarded fine range of coarse {coarse}")
 
     # one secant step on the bank's slight bow
     guess = int(round(fine))

@@ -103,7 +103,9 @@ xt0ap m0 ct0 m1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 xt0bn m0 ct0 b0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xt0bp m0 cb0 b0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 cw_m0 m0 vss 1f
-xfdp fn m0 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ bank of about 60 fF, R/base tradeoff in doc/notes/line-segment.md
+
+* segment output pair, its first inverter drives the fine bank
+xfdp fn m0 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ bank of 127 units, see doc/notes/line-segment.md
 xfdn fn m0 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * fine bank, gate on the chain node and channel on the latched complement
@@ -115,8 +117,6 @@ xcf4 fb4 fn fb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd
 xcf5 fb5 fn fb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
 xcf6 fb6 fn fb6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
 cw_fn fn vss 2f
-
-* segment output pair
 xoutp out fn vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ tap load about 25 fF, 2.52/5.04 for a fanout near 4
 xoutn out fn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 cw_out out vss 4f

@@ -42,9 +42,10 @@ def deck(header, netlist, vdd, codes):
         f"vref src 0 pwl(0 0 0.3n 0 0.4n {vdd} 4n {vdd} 4.1n 0 5.3n 0 5.4n {vdd} 7.8n {vdd} 7.9n 0)",
         "rsrc src refin 50",
         "xref refin tap0 vdd 0 refbuf",
+        "xlaunch refin launch vdd 0 refbuf",
         "vcal cal 0 0",
-        "xs1 tap0 tap0 cal 0 0 0 0 0 0 0 0 0 0 0 tap1 vdd 0 segment",
-        "xs2 tap1 tap0 cal c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 tap2 vdd 0 segment",
+        "xs1 tap0 launch cal 0 0 0 0 0 0 0 0 0 0 0 tap1 vdd 0 segment",
+        "xs2 tap1 launch cal c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 tap2 vdd 0 segment",
         "",
         "* tap loads: combiner input, two pd channels, wire",
     ]
@@ -57,9 +58,9 @@ def deck(header, netlist, vdd, codes):
             f"cw_{tap} {tap} 0 5f",
         ]
     lines += [
-        "* tap0 also feeds div4 and four more cal inputs of the star",
-        "cdiv tap0 0 2f",
-        "ccal tap0 0 28f",
+        "* the launch buffer also feeds div4 and four more arms of the star",
+        "cdiv launch 0 2f",
+        "ccal launch 0 28f",
         "* tap2 feeds a third segment's input mux",
         "xnp1 next_p tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62",
         "xnp2 next_x 0 next_p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62",

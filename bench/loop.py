@@ -35,6 +35,7 @@ RIPPLE_CYCLES = 2
 RIPPLE_HZ = 25e6
 RIPPLE_PP = 10e-3
 STATIC_LIMIT = 12e-12
+STEP_PS = float(os.environ.get("KAWA_STEP_PS", 5))
 BLOCKS = ("refbuf", "line", "bbpd", "div4", "combiner", "outdrv")
 PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q")
 
@@ -201,7 +202,7 @@ def netlist_for(blocks_behavioural, netlist, table, coarse):
     if blocks_behavioural:
         keep = {"refbuf", "segment", "bbpd", "div4", "combiner", "outdrv"} - {
             "segment" if block == "line" else block for block in blocks_behavioural}
-        text += _subckts(Path(netlist).read_text(), keep)
+        text.append(_subckts(Path(netlist).read_text(), keep))
     else:
         text.append(f".include {Path(netlist).resolve()}")
     return "\n".join(text) + "\n"
@@ -259,7 +260,7 @@ def deck(header, netlist_text, vdd, times):
         "set wr_singlescale",
         "set numdgt=15",
         "set wr_vecnames",
-        f"tran 5p {times['stop']:g}n",
+        f"tran {STEP_PS:g}p {times['stop']:g}n",
         "let isup = -i(vsup)",
         "let tap0 = v(xcore.tap0)",
         "let tap6 = v(xcore.tap6)",
@@ -334,8 +335,13 @@ def figures(folder, vdd, times):
     rippled = out_rise[out_rise >= ripple]
     supply_jitter = edges.tie_pp_by_phase(rippled, F_REF)
 
-    # first launch that crossed a full line, before any decision
-    first = errors[error_times > 3 * PERIOD]
+    # the logic loads its presets on the second core clock after reset and decides on the third
+    release = RESET_RELEASE_NS * 1e-9
+    core = edges.crossings(t, data["clk_core"], half, "rise")
+    core = core[core > release]
+    if core.size < 3:
+        raise RuntimeError("the core clock did not run after reset")
+    first = errors[(error_times > core[1] + PERIOD) & (error_times < core[2])]
     return {
         "locked": int(held and settled),
         "static_error_ps": edges.static_error(window_errors, WINDOW_CYCLES) * 1e12,
@@ -343,7 +349,7 @@ def figures(folder, vdd, times):
         "power_mw": power * 1e3,
         "supply_jitter_pp_ps": supply_jitter * 1e12,
         "lock_time_ns": lock_time * 1e9,
-        "initial_error_ps": float(first[0]) * 1e12 if first.size else float("nan"),
+        "initial_error_ps": float(first[-1]) * 1e12 if first.size else float("nan"),
         "window_error_max_ps": float(np.max(np.abs(window_errors))) * 1e12,
     }, (t, data, tap0, errors, error_times)
 
@@ -378,6 +384,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to replace by stand-ins: " + ",".join(BLOCKS))
     parser.add_argument("--minutes", type=float, default=70)
     parser.add_argument("--plot", help="also write the lock transient here")
+    parser.add_argument("--timing-ns", type=float, help="only time a deck this long, no figures")
     args = parser.parse_args()
     if not (args.header and args.netlist and args.dir):
         parser.error("give --header, --netlist and --dir, or run under signoff")
@@ -412,8 +419,15 @@ def main():
     write_preset(run / "preset.hex", presets, race["pd_trim"])
     table = line.sweep(args.header, args.netlist, folder / "line_table",
                        [(c, f) for c in range(16) for f in (0, FINE_MAX)]) if "line" in behavioural else None
+    if args.timing_ns:
+        times = dict(times, stop=args.timing_ns)
     text = deck(args.header, netlist_for(behavioural, args.netlist, table, coarse), vdd, times)
     usage = simulate(text, run, args.minutes)
+    if args.timing_ns:
+        print(f"timed_ns = {args.timing_ns:g}")
+        print(f"loop_cpu_s = {usage['cpu_s']:.1f}")
+        print(f"loop_cpu_per_ns = {usage['cpu_s'] / args.timing_ns:.3g}")
+        return 0
     result, series = figures(run, vdd, times)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 

@@ -30,14 +30,17 @@ def device(name, drain, gate, kind, width):
 
 
 def shaper(name, source, out):
-    """50 ohm feed and a segment-like output pair."""
+    """50 ohm feed, a reference buffer (its last stage is the segment output pair) and a tap's loads."""
     return "\n".join([
         f"r{name} {source} {name}_in 50",
-        device(f"{name}1p", f"{name}_mid", f"{name}_in", "pfet", 1.68),
-        device(f"{name}1n", f"{name}_mid", f"{name}_in", "nfet", 0.84),
-        device(f"{name}2p", out, f"{name}_mid", "pfet", 1.68),
-        device(f"{name}2n", out, f"{name}_mid", "nfet", 0.84),
-        f"cw_{name} {out} 0 10f",
+        f"x{name}buf {name}_in {out} vdd 0 refbuf",
+        "* next segment's input channel, combiner input and routing",
+        device(f"{name}np", "vdd", out, "pfet", 2.52),
+        device(f"{name}nn", "0", out, "nfet", 1.26),
+        device(f"{name}cp", "vdd", out, "pfet", 1.0),
+        device(f"{name}cn", "0", out, "nfet", 0.5),
+        f"cw_{name}out {out} 0 4f",
+        f"cw_{name} {out} 0 5f",
     ])
 
 

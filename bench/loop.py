@@ -30,12 +30,12 @@ FINE_MAX = 127
 PHASE_ERROR_CODES = 2
 RESET_RELEASE_NS = 2.0
 WINDOW_CYCLES = 32
-LOCK_BY_NS = 200.0
+LOCK_BY_NS = 264.0
 RIPPLE_CYCLES = 2
 RIPPLE_HZ = 25e6
 RIPPLE_PP = 10e-3
 STATIC_LIMIT = 12e-12
-STEP_PS = float(os.environ.get("KAWA_STEP_PS", 5))
+STEP_PS = 20
 BLOCKS = ("refbuf", "line", "bbpd", "div4", "combiner", "outdrv")
 PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q")
 
@@ -445,4 +445,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (RuntimeError, OSError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

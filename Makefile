@@ -11,7 +11,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -r requirements.txt
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
 tables: venv
@@ -22,6 +22,8 @@ include rtl/cosim.mk
 # transistor loop at one corner, figures and lock-transient plot
 loop: venv cosim
 	signoff sim signoff/kawa.toml loop --corner $(CORNER)
+	cp build/signoff/kawa.sim.loop/spec/loop/$(CORNER)/loop/lock.png build/lock_$(CORNER).png
+	@echo "lock transient: build/lock_$(CORNER).png"
 
 unit: venv cosim
 	$(PY) -m pytest -q tests

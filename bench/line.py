@@ -36,7 +36,7 @@ def deck(header, netlist, vdd, codes):
         "* line bench, segment delay per code",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
-        ".options method=trap",
+        ".options method=trap rshunt=1e12",
         "vsup vdd 0 {vdd}",
         # first high phase is long so the latches load from any start state before the measured edge
         f"vref src 0 pwl(0 0 0.3n 0 0.4n {vdd} 4n {vdd} 4.1n 0 5.3n 0 5.4n {vdd} 7.8n {vdd} 7.9n 0)",

@@ -239,7 +239,7 @@ def deck(header, netlist_text, vdd, times):
         netlist_text,
         f".include {ROOT / 'spice' / 'line.spice'}",
         f".include {ROOT / 'spice' / 'kawa_top.spice'}",
-        ".options method=trap",
+        ".options method=trap rshunt=1e12",
         "",
         "* supply with ripple after the static-error window",
         "vsup vsupply 0 {vdd}",

@@ -44,16 +44,8 @@ def shaper(name, source, out):
     ])
 
 
-def bisection(label):
-    """Control block: bisect the skew until q flips, bracket kept in lo and hi."""
-    return f"""
-let lo = {-SPAN_PS}e-12
-let hi = {SPAN_PS}e-12
-let step = 0
-while step < {STEPS}
-  let mid = (lo + hi) / 2
-  alterparam skew = $&mid
-  reset
+# one race from the operating point, leaving q and qb in qn and qbn
+RACE = f"""  reset
   run
   meas tran qv find v(q) at={SAMPLE_NS - 0.05}n
   meas tran qbv find v(qb) at={SAMPLE_NS - 0.05}n
@@ -63,7 +55,19 @@ while step < {STEPS}
   destroy all
   let qn = $qs
   let qbn = $qbs
-  if abs(qn - qbn) < 0.5 * vdd_level
+"""
+
+
+def bisection(label):
+    """Control block: bisect the skew until q flips, bracket kept in lo and hi."""
+    return f"""
+let lo = {-SPAN_PS}e-12
+let hi = {SPAN_PS}e-12
+let step = 0
+while step < {STEPS}
+  let mid = (lo + hi) / 2
+  alterparam skew = $&mid
+{RACE}  if abs(qn - qbn) < 0.5 * vdd_level
     let width = hi - lo
     echo "race_undecided {label} $&width $&qn $&qbn"
   end
@@ -89,17 +93,7 @@ while bit >= 1
   let trial = code_base + bit
   alterparam code = $&trial
   alterparam skew = 0
-  reset
-  run
-  meas tran qv find v(q) at={SAMPLE_NS - 0.05}n
-  meas tran qbv find v(qb) at={SAMPLE_NS - 0.05}n
-  set qs = "$&qv"
-  set qbs = "$&qbv"
-  setplot const
-  destroy all
-  let qn = $qs
-  let qbn = $qbs
-  if qn < qbn
+{RACE}  if qn < qbn
     let code_base = trial
   end
   let bit = bit / 2

@@ -4,7 +4,9 @@
 import argparse
 import os
 import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
@@ -164,6 +166,7 @@ def main():
         if not getattr(args, name):
             parser.error(f"--{name} (or SIGNOFF_{name.upper()}) is required")
 
+    started = time.time()
     codes = [(c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX)]
     codes += [(0, GUARD), (COARSE_MAX, FINE_MAX - GUARD)]
     try:
@@ -180,6 +183,9 @@ def main():
     for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "lsb_ps", "step_ps", "step_min_ps"):
         print(f"{name} = {result[name]:.3f}")
     print(f"monotonic = {int(result['monotonic'])}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"bench_wall_s = {time.time() - started:.1f}")
     if args.plot:
         plot(table, args.plot, args.corner)
     return 0 if result["monotonic"] else 1

@@ -2,10 +2,12 @@
 """Reset test of the logic in Icarus: the most output bits seen unknown during and after reset."""
 
 import re
+import resource
 import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,12 +33,16 @@ def reset_unknowns(folder):
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(tempfile.mkdtemp(prefix="kawa-logic-"))
     folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
     try:
         count = reset_unknowns(folder)
     except (RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
     print(f"reset_unknowns = {count}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"bench_wall_s = {time.time() - started:.1f}")
     return 0
 
 

@@ -24,9 +24,10 @@ First review
      - blocks static error and lock
      - 5-bit skew trim after mux A with a fixed twin after mux B, preset from a race of the loaded
        muxes.
-     - ``bench/pdrace.py`` at tt: trip 8.1 ps untrimmed, -0.1 ps at code 10 (``doc/notes/bbpd-trip.md``).
-       The loop bench runs the race first and presets the trim. Pending: the PDCAL sequence, the
-       logic-bench case with a 40 ps detector offset, static error at ss.
+     - ``bench/pdrace.py`` at tt on refbuf-shaped edges with tap loads: trip 6.4 ps untrimmed,
+       -0.7 ps at code 11. The loop bench runs the race first and presets the trim, and the loop
+       at tt then settles 4.7 ps short of a period (``signoff run``, 2026-12-20). Pending: the
+       PDCAL sequence, the logic-bench case with a 40 ps detector offset, static error at ss.
    * - R2
      - The coarse step-back leaves the lock code near a fine range end, where trims push a segment to
        code 0 and the relock repeats.
@@ -80,7 +81,8 @@ First review
      - Mux channel mismatch and tap0's slew survive the swap of the detector inputs.
      - costs spacing and spur margin
      - One-hot muxes with a channel stage sized for small mismatch; refbuf's last stage is a replica
-       of the segment output pair.
+       of the segment output pair, and a second refbuf drives the calibration star and div4 so
+       that tap0 carries the same load as the other taps (``doc/notes/tap0-load.md``).
      - ``bench/bbpd_mismatch.sp``: 3.7 ps sigma at ss against the plan's 0.4 ps, unmet
        (``doc/notes/bbpd-design.md``). Pending: the trim bench at ss with mux mismatch alone.
 

@@ -25,7 +25,46 @@ Every row of the specification's limits file is listed. A figure names the run t
 figures so far come from schematic netlists with estimated wire loads (no extracted layout exists
 yet).
 
-RESULTS_TABLE
+Line figures come from the line bench (`bench/line.py`, run by `signoff run` in CI at each corner,
+2026-12-20). Loop figures come from the loop bench (`bench/loop.py`, the same run), which measures
+the line and races the detector at the corner and then runs the whole transistor deck at 250 MHz
+from preset codes with a phase error. A blank cell was not run. Rows marked unbuilt or unmet stand
+in `signoff/pending` with their reasons.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| ref_range_low, fmin | 200 MHz or less | 104.0 | 77.0 | 135.9 | met |
+| ref_range_high, fmax | 250 MHz or more | 266.7 | 196.8 | 359.3 | unmet at ss |
+| coarse_overlap | 50 % or more | 73.1 | 64.6 | 97.1 | met |
+| spacing_trimmed (10 seeds at tt and ss) | 6 ps or less | | | | unbuilt (trim bench) |
+| spacing_trimmed_corners | 6 ps or less | | | | unbuilt (trim bench) |
+| spacing_untrimmed (reported) | none | | | | unbuilt (trim bench) |
+| ref_spur (10 seeds at tt and ss) | -30 dBc or lower | | | | unbuilt (spur bench) |
+| ref_spur_corners | -30 dBc or lower | | | | unbuilt (spur bench) |
+| ref_spur_stretch | -35 dBc or lower | | | | unbuilt (spur bench) |
+| lock_typical | 1 | 1 | | | met (lock at 236 ns) |
+| lock | 1 | 1 | no run | 1 | unmet at ss (fmax row); at ff the flag rose at 263.8 ns, inside the 264 ns window by 0.2 ns |
+| static_error | 12 ps or less | 4.7 | | 1.9 | met at tt and ff, not measured at ss |
+| duty_cycle | 45 to 55 % | 49.0 | | 48.9 | met at tt and ff, not measured at ss |
+| supply_jitter | 30 ps pp or less | 33.8 | | 29.2 | unmet at tt (line supply sensitivity), not measured at ss |
+| power (tt only) | 8 mW or less | 3.03 | | | met |
+| model_agreement | 20 % or less | | | | unbuilt (loop model) |
+| cold_lock (model) | 1 | | | | unbuilt (loop model, sequencer, calibration) |
+| random_jitter (model estimate) | 5 ps rms or less | | | | unbuilt (noise budget) |
+| random_jitter_stretch | 3.5 ps rms or less | | | | unbuilt (noise budget) |
+| logic_bench | 0 failures | | | | unbuilt (bench around the model) |
+| logic_reset | 0 unknown outputs | 0 | | | met (Icarus, `bench/logic.py`) |
+| flow_violations | 0 | | | | unbuilt (OpenROAD flow script) |
+| slack_slow | 0 ns or more | | | | unbuilt (OpenROAD flow script) |
+| slack_fast | 0 ns or more | | | | unbuilt (OpenROAD flow script) |
+
+At ss the loop bench stops before the deck, because no coarse code reaches T/6 at 250 MHz within
+the fine guard (the fmax row). Every figure is from the schematic with estimated wire loads.
+
+The lock transient of the CI run at tt is in `doc/plots/lock_tt.png`. The preset line was 16.6 ps
+(15 LSB) long at tt and 40.1 ps short at ff, the detector trim came from the race at the same
+corner (code 11 at tt, 12 at ff), and at tt the loop settled with a 1.4 ps dither. Power at ff was
+3.46 mW. The delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png`.
 
 ## Sign-off
 
@@ -41,7 +80,7 @@ for d_cosim with Verilator):
 
 | command | what it does |
 |---|---|
-| `make loop` | the transistor loop at tt (line table, detector race, then the whole deck from preset codes), printing its figures and writing `build/signoff/.../lock.png` |
+| `make loop` | the transistor loop at tt (line table, detector race, then the whole deck from preset codes), printing its figures and writing the lock transient to `build/lock_tt.png` |
 | `make test` | unit tests (edge measurements, logic in Icarus, d_cosim), then `signoff run signoff/kawa.toml` |
 
 `make loop CORNER=ss` runs another corner. `make tables` rebuilds the gm/ID and inverter delay

@@ -16,11 +16,11 @@ and the cost scales with simulated time. With a 5 ps ceiling every step was at t
 measured line error of cycles with unchanged codes agreed to 0.15 ps, so the loop bench runs with
 a 20 ps ceiling.
 
-The loop run is 408 ns long: about 37 ns from reset release to the first decision (the logic loads
-its presets on the second core clock), lock by 200 ns, 32 reference cycles for the static error
-and two 25 MHz ripple periods. At 4.3 s/ns that is about 30 minutes a corner, over the 30-minute
-aim of the plan by a small margin. The first full run at tt took 1,778 s for the deck and 1,950 s
-for the whole bench including the line table and the detector race (schematic, 2026-12-20).
-signoff runs the three corners side by side, so CI spends about 35 minutes of wall time on the
-loop. The two-run form of the specification (behavioural settling run plus ten transistor
-cycles in lock) was not needed at tt and is not built.
+The loop run is 472 ns long: about 37 ns from reset release to the first decision (the logic
+loads its presets on the second core clock), lock by 264 ns, 32 reference cycles for the static
+error and two 25 MHz ripple periods. In the CI run of 2026-12-20 (`signoff run`, schematic, tt,
+three corners side by side) the deck took 2,088 s of CPU (4.4 s/ns) and the whole bench, with the
+line table and the detector race, 2,211 s. That is 37 minutes a corner, over the plan's 30-minute
+aim. The specification's two-run form (a behavioural settling run plus ten transistor cycles in
+lock) would take its place past 30 minutes, but it is not built, and the whole transistor run was
+kept because it fits the bench's 75-minute limit and CI's time.

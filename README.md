@@ -10,11 +10,11 @@ logic clocked at a quarter of the reference rate keeps the line at one period fr
 a bang-bang phase detector.
 
 ```
- ref --50R--> [refbuf] --tap0--+--> [seg1]-tap1->[seg2]-tap2-> ... ->[seg6]-tap6--> dummy load
-                               |      ^ cal launch (tap0, star) into every segment's input mux
-                               |  tap0..tap5 ------------------------> [combiner] -> [outdrv] -> 200 fF
-                               |  tap0..tap6 --> [bbpd: mux A -> skew trim -> clk, mux B -> data] -> q
-                               +--> [div4 TSPC] -> clk_core (f_ref/4)
+ ref --50R--+--> [refbuf] --tap0--> [seg1]-tap1->[seg2]-tap2-> ... ->[seg6]-tap6--> dummy load
+            |                         ^ cal launch (star) into every segment's input mux
+            +--> [refbuf] --launch----+--> [div4 TSPC] -> clk_core (f_ref/4)
+                  tap0..tap5 ------------------------> [combiner] -> [outdrv] -> 200 fF
+                  tap0..tap6 --> [bbpd: mux A -> skew trim -> clk, mux B -> data] -> q
  kawa_ctrl (SystemVerilog, clk_core): tracking, lock and loss of lock
       -> coarse[3:0] and fine[6:0] per segment, pd_sel_a/b, pd_trim[4:0], cal, lock
 ```
@@ -64,7 +64,9 @@ the fine guard (the fmax row). Every figure is from the schematic with estimated
 The lock transient of the CI run at tt is in `doc/plots/lock_tt.png`. The preset line was 16.6 ps
 (15 LSB) long at tt and 40.1 ps short at ff, the detector trim came from the race at the same
 corner (code 11 at tt, 12 at ff), and at tt the loop settled with a 1.4 ps dither. Power at ff was
-3.46 mW. The delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png`.
+3.46 mW. The delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png`
+(`bench/line.py --plot` at tt, schematic, 2026-12-20, before the launch buffer was added, which
+moved fmax by less than 0.1 MHz).
 
 ## Sign-off
 

@@ -20,7 +20,7 @@ for folder in (ROOT, ROOT / "bench", ROOT / "tools"):
 import cosim_ports  # noqa: E402
 import kit  # noqa: E402
 import line  # noqa: E402
-from model import edges, waves  # noqa: E402
+from measure import edges, waves  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1 / F_REF

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import edges, waves  # noqa: E402
+from measure import edges, waves  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12

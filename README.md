@@ -95,7 +95,8 @@ tables that the sizes were taken from.
 | `spice/` | one subcircuit a block (`refbuf`, `segment`, `bbpd`, `div4`, `combiner`, `outdrv`), and the levels above (`line`, `kawa_top`) |
 | `bench/` | the loop bench, line bench, detector race, combiner bench and the d_cosim port map |
 | `rtl/` | `kawa_ctrl` (tracking logic) and the d_cosim wrapper |
-| `model/` | edge, duty, line-error, TIE and spur measurements and the ngspice output reader |
+| `measure/` | edge, duty, line-error, TIE and spur measurements and the ngspice output reader |
+| `model/` | the loop model |
 | `tools/` | corner headers and the sizing tables |
 | `tests/` | unit tests, logic testbench, test inputs (`cases/`) |
 | `doc/` | design review record, notes on each design failure and run |

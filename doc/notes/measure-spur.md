@@ -1,6 +1,6 @@
 # Reference spur measurement
 
-The reference spur is computed from edge times in `model/edges.py` (`spur_dbc`). The output is treated as an ideal 0/1 wave, high from every rising edge to the next falling edge. It is assumed to repeat over a whole number of reference periods. Each edge contributes one exact term to the Fourier coefficient at h x f_ref, so no sampling or window function is involved. The figure is the largest tone at h = 1, 2, 4 or 5 against the carrier at h = 3. Tones of ideal edges repeat every 6 f_ref, and the edge rate at the 200 fF load removes the copies above the second carrier harmonic. For this reason the search stops at h = 5.
+The reference spur is computed from edge times in `measure/edges.py` (`spur_dbc`). The output is treated as an ideal 0/1 wave, high from every rising edge to the next falling edge. It is assumed to repeat over a whole number of reference periods. Each edge contributes one exact term to the Fourier coefficient at h x f_ref, so no sampling or window function is involved. The figure is the largest tone at h = 1, 2, 4 or 5 against the carrier at h = 3. Tones of ideal edges repeat every 6 f_ref, and the edge rate at the 200 fF load removes the copies above the second carrier harmonic. For this reason the search stops at h = 5.
 
 For small errors, a timing error e on tap k leaks a tone of pi f_ref e times the carrier at every h that is no multiple of 3. Set and reset taps enter with opposite signs, and tap k enters with the phase pi h k / 3. The tests in `tests/test_spur.py` hold the measurement to this first-order sum within 0.1 dB for single tap errors, line-length errors and patterns that favour either the low or the high harmonics.
 

@@ -46,8 +46,9 @@ def deck(header, netlist, vdd, codes):
         "xref refin tap0 vdd 0 refbuf",
         "xlaunch refin launch vdd 0 refbuf",
         "vcal cal 0 0",
-        "xs1 tap0 launch cal 0 0 0 0 0 0 0 0 0 0 0 tap1 vdd 0 segment",
-        "xs2 tap1 launch cal c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 tap2 vdd 0 segment",
+        "vld ld 0 {vdd}",
+        "xs1 tap0 launch cal ld 0 0 0 0 0 0 0 0 0 0 0 tap1 vdd 0 segment",
+        "xs2 tap1 launch cal ld c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 tap2 vdd 0 segment",
         "",
         "* tap loads: combiner input, two pd channels, wire",
     ]

@@ -229,14 +229,10 @@ module kawa_ctrl #(
     logic signed [5:0] drift;
     logic [4:0]        drift_size;
 
-    always_comb begin
-        shadow_stuck = q ? (pd_trim_q == 5'd0) : (pd_trim_q == 5'd31);
-        shadow = pd_trim_q;
-        if (!shadow_stuck)
-            shadow = q ? pd_trim_q - 5'd1 : pd_trim_q + 5'd1;
-        drift = $signed({1'b0, shadow}) - $signed({1'b0, pd_cal_q});
-        drift_size = drift[5] ? 5'(-drift) : drift[4:0];
-    end
+    assign shadow_stuck = q ? (pd_trim_q == 5'd0) : (pd_trim_q == 5'd31);
+    assign shadow       = shadow_stuck ? pd_trim_q : q ? pd_trim_q - 5'd1 : pd_trim_q + 5'd1;
+    assign drift        = $signed({1'b0, shadow}) - $signed({1'b0, pd_cal_q});
+    assign drift_size   = drift[5] ? 5'(-drift) : drift[4:0];
 
     function automatic logic [6:0] tap(input logic [2:0] number);
         return 7'd1 << number;
@@ -490,19 +486,21 @@ module kawa_ctrl #(
             sel_b_d = swapped_d ? tap(next_target + 3'd1) : TAP1;
             // segment 1 one coarse step above segment 2 for the step race
             if (index_d == STEP_INDEX) begin
-                coarse_d[0] = (base_d == COARSE_MAX) ? COARSE_MAX : base_d + 4'd1;
-                coarse_d[1] = coarse_d[0] - 4'd1;
+                logic [3:0] upper;
+                upper       = (base_d == COARSE_MAX) ? COARSE_MAX : base_d + 4'd1;
+                coarse_d[0] = upper;
+                coarse_d[1] = upper - 4'd1;
                 fine_d[0]   = GUARD_CODE;
             end
         end
 
         // TRACK entry from the sequence
         if (state_d == TRACK && (state_q == CAL || state_q == PDCAL || state_q == COARSE)) begin
-            if (cal_off || fail_d)
-                trim_d = '0;
+            // no trim is written on the last CAL cycle, so trim_q holds them
+            trim_d = (cal_off || fail_d) ? '0 : trim_q;
             for (int k = 0; k < SEGMENTS; k++) begin
                 coarse_d[k] = base_d;
-                fine_d[k]   = GUARD_CODE + 7'(trim_d[k]);
+                fine_d[k]   = GUARD_CODE + ((cal_off || fail_d) ? 7'd0 : 7'(trim_q[k]));
             end
             cal_d     = 1'b0;
             sel_a_d   = TAP0;

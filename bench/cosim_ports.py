@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "cosim" / "kawa_cosim.so"
 
 SEGMENTS = 6
-OUTPUT_WIDTH = 88
+OUTPUT_WIDTH = 90
 
 
 def output_bit_names():
@@ -30,6 +30,8 @@ def output_bit_names():
     names[85] = "cal"
     names[86] = "lock"
     names[87] = "lol"
+    names[88] = "ld"
+    names[89] = "cal_fail"
     return names
 
 
@@ -44,7 +46,7 @@ def inputs(clk, q, rst):
 
 
 def outputs(name_of_bit=default_net):
-    """A-element output nodes, dout[87] first.
+    """A-element output nodes, dout[89] first.
 
     name_of_bit maps a signal name (for example fine1[0] or lock) to a net.
     """

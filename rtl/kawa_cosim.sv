@@ -2,7 +2,7 @@
 
 module kawa_cosim (
     input  logic [2:0]  din,
-    output logic [23:0] dout_a,
+    output logic [25:0] dout_a,
     output logic [31:0] dout_b,
     output logic [31:0] dout_c
 );
@@ -10,13 +10,13 @@ module kawa_cosim (
     // The outputs leave in ports of at most 32 bits, most significant first,
     // because the d_cosim shim reads a wider port wrongly (33 to 64 bits) or
     // fails to compile (over 64). On the node list they read exactly as one
-    // vector dout[87:0].
-    logic [87:0] dout;
+    // vector dout[89:0].
+    logic [89:0] dout;
 
     assign {dout_a, dout_b, dout_c} = dout;
 
-    // preset.hex: coarse, fine 1..6, pd_trim, trim 1..6 (two's complement)
-    localparam int WORDS = 14;
+    // preset.hex: coarse, fine 1..6, pd_trim, trim 1..6 (two's complement), preset_track
+    localparam int WORDS = 15;
 
     // Words are one bit wider than the file's so that a word the file does
     // not reach keeps bit 8 set and a short file is caught.
@@ -49,22 +49,34 @@ module kawa_cosim (
             preset_trim[k] = preset[8 + k][7:0];
         end
 
+    // auto mode, calibration on, no register writes
     kawa_ctrl ctrl (
         .clk            (din[0]),
         .rst_n          (din[2]),
         .q              (din[1]),
+        .mode           (2'd0),
+        .cal_off        (1'b0),
+        .restart        (1'b0),
+        .manual_coarse  (4'd0),
+        .manual_fine    ('0),
+        .lol_window     (4'd8),
+        .preset_track   (preset[14][0]),
         .preset_coarse  (preset[0][3:0]),
         .preset_fine    (preset_fine),
         .preset_trim    (preset_trim),
         .preset_pd_trim (preset[7][4:0]),
         .coarse         (coarse),
         .fine           (fine),
+        .ld             (dout[88]),
+        .cal            (dout[85]),
         .pd_sel_a       (dout[72:66]),
         .pd_sel_b       (dout[79:73]),
         .pd_trim        (dout[84:80]),
-        .cal            (dout[85]),
         .lock           (dout[86]),
-        .lol            (dout[87])
+        .lol            (dout[87]),
+        .cal_fail       (dout[89]),
+        .state          (),
+        .trim           ()
     );
 
     // segment k at bit 11*k: fine in the low 7 bits, coarse above

@@ -23,13 +23,13 @@ COMMON = 50
 DECISIONS = [1] * 5 + [0] * 3 + [1, 0] * 8 + [1] * 3
 
 
-def hex_words(fines, trims):
-    words = [COARSE, *fines, PD_TRIM, *[t & 0xFF for t in trims]]
+def hex_words(fines, trims, track=1, coarse=COARSE, pd_trim=PD_TRIM):
+    words = [coarse, *fines, pd_trim, *[t & 0xFF for t in trims], track]
     return "".join(f"{w:02x}\n" for w in words)
 
 
 def reference(decisions, fines):
-    """Codes, lock and lol after each decision, as kawa_ctrl takes them."""
+    """Codes, lock, lol and a code change after each decision, as kawa_ctrl takes them."""
     fine = list(fines)
     pointer, gear, last, run = 0, True, None, 0
     history, lock, lol = [], 0, 0
@@ -55,23 +55,32 @@ def reference(decisions, fines):
                 fine[pointer] = max(fine[pointer] - 1, 0)
         last = q
         history.append(q)
-        states.append((list(fine), lock, lol))
+        changed = int(fine != (states[-1][0] if states else list(fines)))
+        states.append((list(fine), lock, lol, changed))
     return states
 
 
-def expected_word(fine, lock, lol):
+def expected_word(fine, lock, lol, ld, coarse=COARSE, pd_trim=PD_TRIM):
     word = 0
     for k in range(6):
-        word |= (fine[k] | COARSE << 7) << (11 * k)
+        word |= (fine[k] | coarse << 7) << (11 * k)
     word |= 0b0000001 << 66
     word |= 0b1000000 << 73
-    word |= PD_TRIM << 80
-    word |= lock << 86 | lol << 87
+    word |= pd_trim << 80
+    word |= lock << 86 | lol << 87 | ld << 88
     return word
 
 
 def edge(n):
     return 1e-9 + n * PERIOD
+
+
+def high_phase(n):
+    return round((edge(n) + PERIOD / 4) * 1e9)
+
+
+def low_phase(n):
+    return round((edge(n) + 3 * PERIOD / 4) * 1e9)
 
 
 def deck(decisions):
@@ -111,14 +120,14 @@ def deck(decisions):
 
 
 def read_words(path):
-    """dout word at each 1 ns point, bit 87 from the first column."""
+    """dout word at each 1 ns point, the top bit from the first column."""
     words = {}
     for row in path.read_text().split("\n"):
         fields = row.split()
         if not fields:
             continue
         values = [float(v) for v in fields[1::2]]
-        assert len(values) == 88
+        assert len(values) == cosim_ports.OUTPUT_WIDTH
         word = 0
         for v in values:
             word = word << 1 | (v > VDD / 2)
@@ -157,20 +166,45 @@ def test_codes_and_bit_order(library):
     assert result.returncode == 0, result.stdout + result.stderr
     words = read_words(folder / "dout.txt")
 
-    sample = round((edge(FIRST - 1) + PERIOD / 2) * 1e9)
-    assert words[sample] == expected_word(fines, 0, 0), f"presets: {words[sample]:022x}"
+    # the presets load on both synchroniser edges, so ld is high after each
+    sample = low_phase(FIRST - 1)
+    assert words[sample] == expected_word(fines, 0, 0, 1), f"presets: {words[sample]:023x}"
 
     states = reference(DECISIONS, fines)
-    for n, (fine, lock, lol) in enumerate(states):
-        sample = round((edge(FIRST + n) + PERIOD / 2) * 1e9)
-        want = expected_word(fine, lock, lol)
-        assert words[sample] == want, f"decision {n}: {words[sample]:022x} != {want:022x}"
+    for n, (fine, lock, lol, changed) in enumerate(states):
+        high = words[high_phase(FIRST + n)]
+        low = words[low_phase(FIRST + n)]
+        assert high == expected_word(fine, lock, lol, 0), f"decision {n}, clk high: {high:023x}"
+        assert low == expected_word(fine, lock, lol, changed), f"decision {n}, clk low: {low:023x}"
     assert states[-1][1] == 1, "the pattern must reach lock"
 
 
+def test_cold_start_word(library):
+    """Preset word 14 at 0: RESET codes, then one coarse step every two edges while q is 1."""
+    folder = RUN / "cold"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "dout.txt").unlink(missing_ok=True)
+    (folder / "preset.hex").write_text(hex_words([70] * 6, TRIMS, track=0))
+    decisions = [1] * 10
+    result = run_deck(deck(decisions), folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    words = read_words(folder / "dout.txt")
+
+    guard = [12] * 6
+    # edge FIRST leaves RESET, the search decides on every second edge after it
+    for n in range(len(decisions)):
+        coarse = (n + 1) // 2
+        changed = int(n % 2 == 1)
+        want = expected_word(guard, 0, 0, changed, coarse=coarse, pd_trim=16)
+        got = words[low_phase(FIRST + n)]
+        assert got == want, f"edge {FIRST + n}: {got:023x} != {want:023x}"
+
+
 @pytest.mark.parametrize("content, message", [
-    (None, "preset.hex missing or shorter than 14 words"),
-    ("09\n32\n33\n", "preset.hex missing or shorter than 14 words"),
+    (None, "preset.hex missing or shorter than 15 words"),
+    ("09\n32\n33\n", "preset.hex missing or shorter than 15 words"),
+    ("".join(f"{w:02x}\n" for w in [9, 50, 51, 48, 53, 46, 55, 3, 0, 1, 254, 3, 252, 5]),
+     "preset.hex missing or shorter than 15 words"),
 ])
 def test_preset_file_checked(library, content, message):
     folder = RUN / ("missing" if content is None else "short")

@@ -21,6 +21,22 @@ CASES = [
     "1100",
     "111000",
     "random",
+    "cold_start",
+    "trim_edge",
+    "cal_fail_high",
+    "cal_fail_low",
+    "cal_off",
+    "pd_offset_high",
+    "pd_offset_low",
+    "coarse_top",
+    "boundary_short",
+    "boundary_long",
+    "hold",
+    "manual",
+    "restart",
+    "lol_relock",
+    "recentre_long",
+    "recentre_short",
 ]
 
 
@@ -41,7 +57,7 @@ def testbench():
 @pytest.mark.parametrize("case", CASES)
 def test_case(testbench, case):
     result = subprocess.run(["vvp", "-n", str(testbench), f"+case={case}"], cwd=RUN,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert f"case {case}: 0 errors" in log, log

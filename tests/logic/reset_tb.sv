@@ -5,6 +5,13 @@ module reset_tb;
     logic            clk = 1'b0;
     logic            rst_n;
     logic            q = 1'bx;
+    logic [1:0]      mode = 2'd0;
+    logic            cal_off = 1'b0;
+    logic            restart = 1'b0;
+    logic [3:0]      manual_coarse = 4'd0;
+    logic [5:0][6:0] manual_fine = '0;
+    logic [3:0]      lol_window = 4'd8;
+    logic            preset_track = 1'b0;
     logic [3:0]      preset_coarse = 4'd5;
     logic [5:0][6:0] preset_fine = {6{7'd40}};
     logic [5:0][7:0] preset_trim = '0;
@@ -12,17 +19,20 @@ module reset_tb;
 
     logic [5:0][3:0] coarse;
     logic [5:0][6:0] fine;
+    logic [5:0][7:0] trim;
     logic [6:0]      pd_sel_a, pd_sel_b;
     logic [4:0]      pd_trim;
-    logic            cal, lock, lol;
+    logic            ld, cal, lock, lol, cal_fail;
+    logic [2:0]      state;
 
     kawa_ctrl dut (.*);
 
     always #8 clk = ~clk;
 
     function automatic int unknown_bits();
-        logic [86:0] outputs;
-        outputs = {coarse, fine, pd_sel_a, pd_sel_b, pd_trim, cal, lock, lol};
+        logic [144:0] outputs;
+        outputs = {coarse, fine, trim, pd_sel_a, pd_sel_b, pd_trim, ld, cal, lock, lol, cal_fail,
+                   state};
         unknown_bits = 0;
         foreach (outputs[i])
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)

@@ -596,9 +596,10 @@ module kawa_ctrl_tb;
             fail($sformatf("coarse top: state %0d, coarse %0d", state, coarse[0]));
     endtask
 
-    // lock code one coarse boundary either side: near m and near R - m
+    // the search ends one coarse code either side of a boundary, with the
+    // detector untrimmed; tracking then runs with the trimmed trip
     task automatic case_coarse_boundary(input real shortfall);
-        period = 6.0 * segment_delay(0, 3, GUARD) + shortfall + trip_at(16);
+        period = 6.0 * segment_delay(0, 3, GUARD) + shortfall - trip_at(16);
         cold_start();
         wait_lock(2000, "boundary");
         for (int k = 0; k < 6; k++)

@@ -2,7 +2,8 @@
 
 `rtl/kawa_cosim.sv` wraps kawa_ctrl for the d_cosim element of ngspice 45. Verilator compiles it
 into `build/cosim/kawa_cosim.so` through ngspice's `vlnggen` script. The wrapper is for
-simulation only and reads its presets from a file.
+simulation only and reads its presets from a file. The logic runs in auto mode with calibration
+on, no restart, no manual codes and a shadow window of 8.
 
 ## Build
 
@@ -32,6 +33,8 @@ set.
 
 | dout bits | signal |
 |---|---|
+| 89 | cal_fail |
+| 88 | ld |
 | 87 | lol |
 | 86 | lock |
 | 85 | cal |
@@ -41,9 +44,18 @@ set.
 | 11(k-1)+10 : 11(k-1)+7 | coarse of segment k = 1..6 |
 | 11(k-1)+6 : 11(k-1) | fine of segment k = 1..6 |
 
-The first output node is dout[87] and the last is dout[0]. The 88 bits leave the module in three
-ports (dout_a = dout[87:64], dout_b = dout[63:32], dout_c = dout[31:0]), which vlnggen lists in
-that order, so on the node list they read exactly as one vector.
+The first output node is dout[89] and the last is dout[0]. The 90 bits leave the module in three
+ports (dout_a = dout[89:64], dout_b = dout[63:32], dout_c = dout[31:0]), which vlnggen lists in
+that order, so on the node list they read exactly as one vector. The signal names of
+`output_bit_names()` are `ld` and `cal_fail` for the two top bits, so a bench that maps names to
+core nets can drive the core's `ld` net directly.
+
+`ld` is combinational in clk inside the logic. Through d_cosim it falls at the same instant as the
+codes change, one output delay after the rising clk edge, while in silicon the code flops'
+clock-to-output delay keeps the codes steady until ld is low. A segment that is in its quiet
+interval at the rising edge of clk_core can therefore see the new code while ld is still falling.
+The code is the same on every bit's bridge, so at worst the segment takes the new code a few
+reference periods early.
 
 The d_cosim output delay defaults to 1 ns and is set to 300 ps by `model_line()`. The adc_bridge
 thresholds are at vdd/2 with 10 ps delays, and the dac_bridge drives 0 to `{vdd}` with 100 ps
@@ -51,7 +63,7 @@ edges.
 
 ## Preset file
 
-`preset.hex` is read from the simulator's working directory with `$readmemh` at time 0. It holds 14
+`preset.hex` is read from the simulator's working directory with `$readmemh` at time 0. It holds 15
 hex words, one a line:
 
 | word | content |
@@ -60,18 +72,23 @@ hex words, one a line:
 | 1 to 6 | fine code of segments 1 to 6 |
 | 7 | pd_trim |
 | 8 to 13 | trim of segments 1 to 6, 8-bit two's complement |
+| 14 | 1: start TRACK from words 0 to 13; 0: cold start through the whole sequence |
 
-A missing or short file prints `%Error: kawa_cosim: preset.hex missing or shorter than 14 words`
-and ends ngspice with exit status 1.
+With word 14 at 0 the other words are read but not used. A missing or short file prints
+`%Error: kawa_cosim: preset.hex missing or shorter than 15 words` and ends ngspice with exit
+status 1, so a file of the old 14-word layout is refused.
 
 ## Verification
 
 `tests/test_cosim.py` builds the library and runs a deck with a pulse clock at 62.5 MHz, a PWL q
-pattern and reset, all through adc_bridge, and the 88 outputs through dac_bridge. The presets give
+pattern and reset, all through adc_bridge, and the 90 outputs through dac_bridge. The presets give
 every segment a different fine code (trims 0, 1, -2, 3, -4, 5 about a common code of 50), with
-asymmetric coarse and pd_trim values. The whole output word is compared after each of 27 decisions
-with a Python model of the tracking rules, including lock. Two more runs check the error on a
-missing and on a short preset file. The three runs take under a second.
+asymmetric coarse and pd_trim values. The whole output word is compared with a Python model of the
+tracking rules, including lock, after each of 27 decisions in both phases of clk: ld must be low
+in the high phase and high in the low phase after every edge that changed a code. A second run
+with word 14 at 0 and q held at 1 checks the RESET codes and a coarse step on every second edge,
+with ld low after the edges that change nothing. Three more runs check the error on a missing, a
+short and a 14-word preset file. The five runs take about 2 s.
 
 ## Problems met
 

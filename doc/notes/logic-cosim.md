@@ -53,9 +53,11 @@ core nets can drive the core's `ld` net directly.
 `ld` is combinational in clk inside the logic. Through d_cosim it falls at the same instant as the
 codes change, one output delay after the rising clk edge, while in silicon the code flops'
 clock-to-output delay keeps the codes steady until ld is low. A segment that is in its quiet
-interval at the rising edge of clk_core can therefore see the new code while ld is still falling.
-The code is the same on every bit's bridge, so at worst the segment takes the new code a few
-reference periods early.
+interval at the rising edge of clk_core can therefore see the new code while ld is still falling,
+and a bit caught mid-edge can load wrongly until the next load. A bench can model the flops'
+clock-to-output delay with a slower drive on the code nets than on ld, for example a larger
+series resistor. A delayed assignment inside the wrapper would need Verilator's `--timing`, and
+the shim's timed step uses the context that it deletes after setup.
 
 The d_cosim output delay defaults to 1 ns and is set to 300 ps by `model_line()`. The adc_bridge
 thresholds are at vdd/2 with 10 ps delays, and the dac_bridge drives 0 to `{vdd}` with 100 ps

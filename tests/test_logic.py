@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -62,3 +63,26 @@ def test_case(testbench, case):
     assert result.returncode == 0, log
     assert f"case {case}: 0 errors" in log, log
     assert "RESULT PASS" in log and "RESULT FAIL" not in log, log
+
+
+def test_lint():
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator not found")
+    lint = subprocess.run(["verilator", "--lint-only", "-Wall", str(ROOT / "rtl" / "kawa_ctrl.sv")],
+                          capture_output=True, text=True, timeout=120)
+    assert lint.returncode == 0, lint.stdout + lint.stderr
+    assert "%Warning" not in lint.stdout + lint.stderr
+
+
+def test_synthesis_has_no_latch():
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys not found")
+    script = f"read_slang {ROOT / 'rtl' / 'kawa_ctrl.sv'}; synth -top kawa_ctrl; stat"
+    synth = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=300)
+    log = synth.stdout + synth.stderr
+    assert synth.returncode == 0, log
+    cells = re.findall(r"^\s+(\d+)\s+\$_(\w+)_\s*$", log, re.M)
+    assert cells, "no cell statistics in the yosys log"
+    kinds = {kind for _, kind in cells}
+    assert any(kind.startswith("DFF") for kind in kinds), kinds
+    assert not any("LATCH" in kind.upper() for kind in kinds), kinds

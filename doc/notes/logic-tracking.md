@@ -142,7 +142,8 @@ unknown during and after reset, with q unknown, and prints `reset_unknowns`.
 The module is plain synthesisable SystemVerilog with asynchronous active-low reset and no initial
 blocks. `verilator --lint-only -Wall rtl/kawa_ctrl.sv` gives no warning. `yosys -p "read_slang
 rtl/kawa_ctrl.sv; synth -top kawa_ctrl"` gives about 4000 generic cells and 202 flops, with no
-latch. `ld` is the only output that depends on clk combinationally.
+latch. `ld` is the only output that depends on clk combinationally. `tests/test_logic.py` runs
+both commands and fails on a lint warning or a latch cell.
 
 ## Problems met
 

@@ -218,7 +218,7 @@ module kawa_ctrl #(
     assign trip_mean = 7'(({1'b0, trip_q} + {1'b0, decided} + 8'd1) >> 1);
     assign trim_found = $signed({2'b00, trip_mean}) - 9'sd64;
 
-    // PDCAL and the first CAL race lengthen on q = 0; the swapped race on q = 1
+    // a bit is kept on q = 0, in the swapped CAL race on q = 1
     always_comb
         if (state_q == PDCAL) keep = !q;
         else                  keep = (q == swapped_q);

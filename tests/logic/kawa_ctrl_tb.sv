@@ -71,15 +71,23 @@ module kawa_ctrl_tb;
     real noise       = 0.0;
     int  noise_seed  = 7;
 
-    // segment code latches, transparent while ld is high
-    logic [5:0][3:0] loaded_coarse;
-    logic [5:0][6:0] loaded_fine;
+    // Segment k takes its code while ld is high in its quiet interval, when
+    // its input and output are both high: sixths k + 1 and k + 2 of the
+    // period after tap0 in tracking, sixths 1 and 2 in CAL. A reference edge
+    // passes segment k in sixth k, so tap6 at a tap0 edge comes through the
+    // codes each segment held as the previous edge went through it.
+    localparam real REFERENCE = 4.0;
+    localparam real SIXTH = REFERENCE / 6.0;
+    localparam real FIRST_EDGE = 5.7;
 
-    always_latch
-        if (ld) begin
-            loaded_coarse = coarse;
-            loaded_fine   = fine;
-        end
+    logic [5:0][3:0] loaded_coarse, passed_coarse, used_coarse;
+    logic [5:0][6:0] loaded_fine, passed_fine, used_fine;
+
+    function automatic bit quiet(input int k, input int sixth);
+        if (cal === 1'b1)
+            return sixth == 1 || sixth == 2;
+        return sixth == (k + 1) % 6 || sixth == (k + 2) % 6;
+    endfunction
 
     function automatic real segment_delay(input int k, input int coarse_code, input int fine_code);
         return base_delay + coarse_step * coarse_code + lsb * fine_code + offset[k] + drift;
@@ -87,6 +95,10 @@ module kawa_ctrl_tb;
 
     function automatic real loaded_delay(input int k);
         return segment_delay(k, loaded_coarse[k], loaded_fine[k]);
+    endfunction
+
+    function automatic real used_delay(input int k);
+        return segment_delay(k, used_coarse[k], used_fine[k]);
     endfunction
 
     function automatic real line_delay();
@@ -115,9 +127,9 @@ module kawa_ctrl_tb;
     function automatic real tap_time(input int n);
         real t = 0.0;
         if (cal === 1'b1)
-            return (n == 0) ? 0.0 : loaded_delay(n - 1);
+            return (n == 0) ? 0.0 : used_delay(n - 1);
         for (int k = 0; k < n; k++)
-            t += loaded_delay(k);
+            t += used_delay(k);
         return t;
     endfunction
 
@@ -137,14 +149,31 @@ module kawa_ctrl_tb;
         return skew > 0.0;
     endfunction
 
-    // one race a reference edge, 2 ns previous_coarse clk rises
+    // one race a reference edge, T/2 + 0.3 ns before clk rises
+    int races = 0;
+    // Waits run to absolute times, because a sixth of 4 ns is not a whole
+    // number of ps and the rounding would walk the edges against clk.
     initial begin
         q_line = 1'b0;
-        #6;
         forever begin
-            if (use_line)
+            #(FIRST_EDGE + races * REFERENCE - $realtime);
+            races++;
+            if (use_line) begin
+                // in CAL every segment fires from this edge
+                used_coarse = (cal === 1'b1) ? loaded_coarse : passed_coarse;
+                used_fine   = (cal === 1'b1) ? loaded_fine : passed_fine;
                 q_line <= #0.5 race();
-            #4;
+                for (int sixth = 0; sixth < 6; sixth++) begin
+                    #(FIRST_EDGE + (races - 1) * REFERENCE + (sixth + 0.5) * SIXTH - $realtime);
+                    passed_coarse[sixth] = loaded_coarse[sixth];
+                    passed_fine[sixth]   = loaded_fine[sixth];
+                    for (int k = 0; k < 6; k++)
+                        if (ld === 1'b1 && quiet(k, sixth)) begin
+                            loaded_coarse[k] = coarse[k];
+                            loaded_fine[k]   = fine[k];
+                        end
+                end
+            end
         end
     end
 
@@ -156,7 +185,7 @@ module kawa_ctrl_tb;
     bit load_check = 1'b0;
     always @(posedge clk)
         if (load_check && (loaded_coarse !== coarse || loaded_fine !== fine))
-            fail("codes of the last edge not loaded previous_coarse the next capture");
+            fail("codes of the last edge not loaded before the next capture");
 
     // state entries, counted in clk cycles from the release
     int cycle = 0;
@@ -240,7 +269,7 @@ module kawa_ctrl_tb;
     endtask
 
     // reset, load the presets with every common code at base, stop on the
-    // negedge previous_coarse the first decision
+    // negedge before the first decision
     task automatic start(input int base);
         @(negedge clk);
         rst_n = 1'b0;
@@ -307,7 +336,7 @@ module kawa_ctrl_tb;
             else if (name == "111000")
                 value = (i % 6 < 3);
             else begin
-                // random, turned back well previous_coarse a range end
+                // random, turned back well before a range end
                 value = $random(seed) & 1;
                 if (common_max() > 100) value = 1'b0;
                 if (common_min() < 27) value = 1'b1;
@@ -329,7 +358,7 @@ module kawa_ctrl_tb;
         preset_pd_trim = 'x;
         q_forced = 1'bx;
         if (!outputs_unknown())
-            fail("outputs known previous_coarse the first reset: the check is blind");
+            fail("outputs known before the first reset: the check is blind");
         #1 rst_n = 1'b0;
         #1;
         if (outputs_unknown())
@@ -728,6 +757,21 @@ module kawa_ctrl_tb;
                  coarse[0], moves, fine[0], fine[5]);
     endtask
 
+    // presets at a lock point where the dither toggles one segment; in
+    // segment 1 the step reaches the line too late for the next race
+    task automatic case_dither(input int segment);
+        use_line = 1'b1;
+        pd_offset = 0.0;
+        set_trims(0, 0, 0, 0, 0, 0);
+        period = 6.0 * segment_delay(0, 9, 40) + 0.5 * lsb - trip_at(3) + segment * lsb;
+        for (int i = 0; i < 8; i++) entered[i] = -1;
+        start(40);
+        load_check = 1'b1;
+        wait_lock(100, "dither");
+        settle_check("dither", 200);
+        $display("dither: pointer %0d", dut.pointer_q);
+    endtask
+
     initial begin
         string name;
         if (!$value$plusargs("case=%s", name))
@@ -746,6 +790,9 @@ module kawa_ctrl_tb;
         else if (name == "111000") pattern("111000");
         else if (name == "random") pattern("random");
         else if (name == "cold_start") case_cold_start();
+        else if (name == "dither_segment1") case_dither(0);
+        else if (name == "dither_segment2") case_dither(1);
+        else if (name == "dither_segment6") case_dither(5);
         else if (name == "trim_edge") case_trim_edge(6.5, -5.5, 1'b0);
         else if (name == "cal_fail_high") case_trim_edge(7.5, 0.5, 1'b1);
         else if (name == "cal_fail_low") case_trim_edge(0.5, -6.5, 1'b1);

@@ -392,7 +392,7 @@ module kawa_ctrl #(
                 state_d = RESET;
         endcase
 
-        // hold and manual freeze the codes; only TRACK gives way to hold
+        // hold from TRACK only, manual from any state
         if (state_q == HOLD) begin
             if (mode == MODE_MANUAL)
                 for (int k = 0; k < SEGMENTS; k++) begin
@@ -516,7 +516,6 @@ module kawa_ctrl #(
         end
     end
 
-    // A new decision run starts on every entry to RESET.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state_q            <= RESET;
@@ -622,11 +621,8 @@ module kawa_ctrl #(
     assign load_d = (coarse_d != coarse_q) || (fine_d != fine_q);
 
     // load enable
-    // ld is high in clk's low phase after an edge that changed a code, two
-    // reference periods after the change, and falls with the next rising
-    // edge. This is a timing exception: the code flops' clock-to-output must
-    // exceed the delay of the ld gate, so that ld is low before any code bit
-    // moves. The flow's constraints hold it.
+    // Timing exception: ld is gated by clk, so the code flops' clock-to-output
+    // must exceed the delay of the ld gate. The flow's constraints hold it.
     assign ld = load_q & ~clk;
 
     // outputs

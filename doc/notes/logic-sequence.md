@@ -134,6 +134,11 @@ would fix it:
   quiet interval closes t_div before the code change, so the enable can rise with the codes. The
   line would need segment 1's ld pin on its own net, and the margin is only t_div.
 
+The first change was tried on a copy of the logic and the testbench (not in the project), with
+the first stage modelled as an f_ref/2 square wave that rises with clk and ld = load_q & clk &
+~stage. `dither_segment1` then kept 7 sign changes in 8 and locked, and the cold_start, hold,
+recentre_long and the other dither cases still passed (behavioural line, Icarus, not a schematic).
+
 ## Re-centre
 
 In TRACK, a segment is re-centred when its common code (fine less trim) enters the guard or its

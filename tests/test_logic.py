@@ -38,7 +38,11 @@ CASES = [
     "lol_relock",
     "recentre_long",
     "recentre_short",
+    "dither_segment1",
     "dither_segment2",
+    "dither_segment3",
+    "dither_segment4",
+    "dither_segment5",
     "dither_segment6",
 ]
 
@@ -65,14 +69,6 @@ def test_case(testbench, case):
     assert result.returncode == 0, log
     assert f"case {case}: 0 errors" in log, log
     assert "RESULT PASS" in log and "RESULT FAIL" not in log, log
-
-
-@pytest.mark.xfail(strict=True, reason=(
-    "ld rises in clk's low phase, t_div after segment 1 closes its quiet interval, so a step on "
-    "segment 1 misses the edge that the next capture races: a dither there runs +++--- with 2 sign "
-    "changes in 8 and lock never rises"))
-def test_dither_on_segment_1(testbench):
-    test_case(testbench, "dither_segment1")
 
 
 def test_lint():

@@ -42,8 +42,15 @@ module kawa_ctrl_tb;
 
     kawa_ctrl #(.GUARD(GUARD)) dut (.*);
 
-    // clk_core at 62.5 MHz, f_ref 250 MHz
-    always #8 clk = ~clk;
+    // clk_core at 62.5 MHz, high for one period of f_ref (250 MHz)
+    initial begin
+        #8;
+        forever begin
+            clk = 1'b1;
+            #4 clk = 1'b0;
+            #12;
+        end
+    end
 
     int errors = 0;
     int trims [6];
@@ -757,9 +764,10 @@ module kawa_ctrl_tb;
                  coarse[0], moves, fine[0], fine[5]);
     endtask
 
-    // presets at a lock point where the dither toggles one segment; in
-    // segment 1 the step reaches the line too late for the next race
+    // presets at a lock point where the dither toggles one segment
     task automatic case_dither(input int segment);
+        logic [5:0] moved;
+        logic [5:0][6:0] previous;
         use_line = 1'b1;
         pd_offset = 0.0;
         set_trims(0, 0, 0, 0, 0, 0);
@@ -769,7 +777,19 @@ module kawa_ctrl_tb;
         load_check = 1'b1;
         wait_lock(100, "dither");
         settle_check("dither", 200);
-        $display("dither: pointer %0d", dut.pointer_q);
+
+        // the dither must toggle that segment alone
+        moved = '0;
+        for (int i = 0; i < 16; i++) begin
+            previous = fine;
+            @(negedge clk);
+            for (int k = 0; k < 6; k++)
+                if (fine[k] != previous[k]) moved[k] = 1'b1;
+        end
+        if (moved != 6'(1 << segment))
+            fail($sformatf("dither: segments %06b toggled, expected segment %0d alone", moved,
+                           segment + 1));
+        $display("dither: segments %06b toggled", moved);
     endtask
 
     initial begin
@@ -792,6 +812,9 @@ module kawa_ctrl_tb;
         else if (name == "cold_start") case_cold_start();
         else if (name == "dither_segment1") case_dither(0);
         else if (name == "dither_segment2") case_dither(1);
+        else if (name == "dither_segment3") case_dither(2);
+        else if (name == "dither_segment4") case_dither(3);
+        else if (name == "dither_segment5") case_dither(4);
         else if (name == "dither_segment6") case_dither(5);
         else if (name == "trim_edge") case_trim_edge(6.5, -5.5, 1'b0);
         else if (name == "cal_fail_high") case_trim_edge(7.5, 0.5, 1'b1);

@@ -97,47 +97,22 @@ cycle and runs in the acquisition gear.
 ## Load enable
 
 Codes change only on rising edges of clk. `ld` is high during the low phase of clk that follows an
-edge on which any coarse or fine code changed, and falls with the next rising edge. It rises two
-reference periods after the change, when all eleven bits of every segment are stable, and each
-segment loads in its own quiet interval while it is high. Every code is in the line before the
-next capture.
+edge on which any coarse or fine code changed, and falls with the next rising edge. clk is high for
+one reference period in four, so ld rises one reference period after the change, when all eleven
+bits of every segment are stable, and stays high for three reference periods. Each segment loads
+in its own quiet interval while ld is high, and every code is in the line before the edge that the
+next capture compares. The timing over the core cycle is in the load enable note.
 
 `ld` is gated by clk itself. This is a timing exception: the clock-to-output delay of the code
-flops must exceed the delay of the gate, so that ld is low before any code bit moves. In reset and
-while the release synchroniser runs, ld is high in every low phase so that the segments take the
-RESET codes or the presets. `cal`, `pd_sel_a`, `pd_sel_b` and `pd_trim` do not pass through ld.
+flops must exceed the delay of the gate plus the closing of the segment strobes, so that the
+strobes are shut before any code bit moves. In reset and while the release synchroniser runs, ld
+is high in every low phase so that the segments take the RESET codes or the presets. `cal`,
+`pd_sel_a`, `pd_sel_b` and `pd_trim` do not pass through ld.
 
-## Segment 1 misses the next race
-
-The capture at a rising edge of clk reads the race at the last tap0 edge before it, which compares
-tap6 of the edge launched one period earlier. Segments 2 to 6 load in the first reference period
-of the low phase, before that edge reaches them, so a step on them is seen by the next decision.
-Segment 1 is quiet from the rise of tap1 to the fall of tap0, and clk rises t_div after the
-reference's falling edge. Its quiet interval in the first period of the low phase therefore closes
-t_div before ld rises, and segment 1 loads only after the compared edge has passed it. A step on
-segment 1 reaches the capture one decision late.
-
-When the lock point puts the dither on segment 1 (one pointer position in six), the loop runs
-+++--- with 2 sign changes in 8 decisions and lock never rises. The run rule is not armed and lol
-stays low, so a cold start that ends there waits in TRACK. The bench case `dither_segment1` shows
-it and is kept as a listed miss. Cases that dither on segments 2 and 6 keep 7 sign changes in 8.
-
-The logic cannot fix this with clk alone, because every edge that clk offers after the change
-comes too late for segment 1 or lies on the code change. Either of two changes outside the logic
-would fix it:
-
-- ld timed from div4's first stage, high for the second reference period after the change (clk
-  high and the first stage low). That period contains segment 1's whole quiet interval and part
-  of every other segment's, and it ends with the falling edge of clk, long before the codes move
-  again. The logic would need the first stage as an input.
-- a separate enable for segment 1, high during clk's high phase after a change. Segment 1's
-  quiet interval closes t_div before the code change, so the enable can rise with the codes. The
-  line would need segment 1's ld pin on its own net, and the margin is only t_div.
-
-The first change was tried on a copy of the logic and the testbench (not in the project), with
-the first stage modelled as an f_ref/2 square wave that rises with clk and ld = load_q & clk &
-~stage. `dither_segment1` then kept 7 sign changes in 8 and locked, and the cold_start, hold,
-recentre_long and the other dither cases still passed (behavioural line, Icarus, not a schematic).
+With a 50 % clk, ld rose t_div after segment 1's quiet interval had closed, and a step on segment 1
+reached the capture one decision late. A dither on segment 1 then never locked. div4 now gives a
+25 % clk, and the bench case `dither_segment1` locks with 7 sign changes in 8 like the other five
+segments (see the load enable note).
 
 ## Re-centre
 

@@ -10,7 +10,7 @@ and the hold and manual modes are in the sequence note.
 
 | port | width | direction | function |
 |---|---|---|---|
-| clk | 1 | in | clk_core, f_ref/4 (50 to 62.5 MHz) |
+| clk | 1 | in | clk_core, f_ref/4 (50 to 62.5 MHz), high for one reference period |
 | rst_n | 1 | in | asynchronous reset, active low, released through two flops |
 | q | 1 | in | detector decision, 1 = lengthen (B still high at A's edge) |
 | mode | 2 | in | 0 auto, 1 hold, 2 manual, synchronised to clk (3 acts as 0) |
@@ -98,7 +98,7 @@ taps with a trip skew that moves 1.4 ps per pd_trim code, and in CAL every tap c
 own segment.
 
 The model keeps the load timing of the line. Reference edges fall T/2 + 0.3 ns before each rising
-edge of clk (T = 4 ns). Segment k takes its code only while ld is high within its quiet interval,
+edge of clk (T = 4 ns), and clk is high for 4 ns of its 16 ns period, as div4 drives it. Segment k takes its code only while ld is high within its quiet interval,
 from k/6 to (k + 2)/6 of a period after tap0 (1/6 to 3/6 in CAL), and the race at a tap0 edge uses
 the code that each segment held as the previous edge passed through it. The testbench fails when a
 code changes while ld is high or when the codes of an edge are not loaded before the next capture.
@@ -125,14 +125,14 @@ code changes while ld is high or when the codes of an edge are not loaded before
 | restart | a pulse in lock returns to RESET, clears lol and relocks |
 | lol_relock | a 10 % longer period after lock: lol, RESET, relock with lol still set |
 | recentre_long, recentre_short | 120 ps of drift per segment either way: coarse moves one segment at a time by one code, lock stays high, no RESET |
-| dither_segment2, dither_segment6 | presets at a lock point where the dither toggles segment 2 (6): lock and at least 4 sign changes in 8 |
-| dither_segment1 | the same on segment 1: listed miss, lock never rises (see the sequence note) |
+| dither_segment1 to dither_segment6 | presets at a lock point where the dither toggles segment k alone: lock and at least 4 sign changes in 8 |
 
 Every closed-loop case that reaches lock then checks 100 to 400 decisions of steady dither: lock
 held, at least 4 sign changes in every window of 8 decisions, and the static error of the loaded
-line against the trimmed trip within 2 LSB. Every such case except the listed miss gave at least
-7 sign changes in 8 and a static error within 1.0 ps (run of `tests/test_logic.py`, behavioural
-line, not a schematic). `dither_segment1` gave 2 sign changes in 8 and no lock.
+line against the trimmed trip within 2 LSB. Every such case gave at least 7 sign changes in 8 and
+a static error within 1.0 ps (run of `tests/test_logic.py`, behavioural line, not a schematic).
+With a 50 % clk, `dither_segment1` gave 2 sign changes in 8 and no lock (see the load enable
+note).
 A copy of the logic that holds each new fine code in an extra register for one cycle gave 2 sign
 changes in 8 and never locked in the cal_off case, so the check sees one added decision of latency.
 

@@ -51,12 +51,15 @@ cycles.
 | supply power (uW) | 17.3 | 16.3 | 18.7 | 15.1 | 18.7 |
 | first rise from the operating point (ns) | 19.16 | 19.31 | 19.03 | 19.35 | 19.11 |
 
-The divider delay t_div (rise after the tap0 rise less T/2) is 0.25 to 0.45 ns, and the high time
+The divider delay t_div (rise after the tap0 rise less T/2) is 0.25 to 0.45 ns. The high time
 exceeds the reference period by 0.07 to 0.11 ns, because h1 and the NOR both make the rise of
-clk_core faster than its fall (at tt and 250 MHz, h1 falls 168 ps and rises 220 ps after the launch
-edge, and clk_core follows 96 ps and 126 ps later). The
-reference's first edge is at 1 ns. While h1 is low, h2 floats, and it moved by at most 0.10 V
-from its rail in any of these runs (ff, 1.71 V, 125 C at 200 MHz).
+clk_core faster than its fall (at tt and 250 MHz, h1 falls 168 ps and rises 220 ps after the
+launch edge, and clk_core follows 96 ps and 126 ps later). The reference's first edge is at 1 ns.
+While h1 is low, h2 floats. In the 200 MHz runs, where it floats longest, it moved by at most
+0.10 V from its rail (ff, 1.71 V, 125 C).
+
+`bench/bbpd_power.sp`, which drives div4 from a lighter two-inverter tap0 driver, gave a 16.0 ns
+period, a rise 2.23 ns after the tap0 rise and 0.020 mW at tt (schematic, same div4).
 
 Corners tt, ss and ff are the `header(corner)` settings of `tools/kit.py` (ss 1.71 V 125 C, ff
 1.89 V -40 C, passives at their matching corners). The two crossings use the ss and ff headers

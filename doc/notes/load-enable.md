@@ -62,8 +62,8 @@ closing of the segment's strobe (its ld inverter and strobe gate). A latch that 
 next code holds a mixed code until its window within the next ld, so the output edges can move by
 up to a coarse step for up to two reference periods. This is a timing exception of the logic flow,
 a minimum delay from clk to the code outputs against a maximum delay from clk through ld into the
-line. The transistor and model decks give the code bits a clock-to-output delay of at least 200 ps
-to honour it, and the logic testbench fails when a code changes while ld is high.
+line. A deck that drives the line from the logic must give the code bits a clock-to-output delay
+of at least 200 ps, and the logic testbench fails when a code changes while ld is high.
 
 The rise of ld has no such hazard, because the codes have been stable for a reference period by
 then.

@@ -2,37 +2,31 @@
 
 module reset_tb;
 
-    logic            clk = 1'b0;
-    logic            rst_n;
+    logic            clk_core = 1'b0;
+    logic            pclk = 1'b0;
+    logic            rst_n, presetn;
     logic            q = 1'bx;
-    logic [1:0]      mode = 2'd0;
-    logic            cal_off = 1'b0;
-    logic            restart = 1'b0;
-    logic [3:0]      manual_coarse = 4'd0;
-    logic [5:0][6:0] manual_fine = '0;
-    logic [3:0]      lol_window = 4'd8;
-    logic            preset_track = 1'b0;
-    logic [3:0]      preset_coarse = 4'd5;
-    logic [5:0][6:0] preset_fine = {6{7'd40}};
-    logic [5:0][7:0] preset_trim = '0;
-    logic [4:0]      preset_pd_trim = 5'd12;
+    logic            psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [7:0]      paddr = '0;
+    logic [31:0]     pwdata = '0;
 
+    logic [31:0]     prdata;
+    logic            pready, pslverr;
     logic [5:0][3:0] coarse;
     logic [5:0][6:0] fine;
-    logic [5:0][7:0] trim;
+    logic            ld, cal;
     logic [6:0]      pd_sel_a, pd_sel_b;
     logic [4:0]      pd_trim;
-    logic            ld, cal, lock, lol, cal_fail;
-    logic [2:0]      state;
+    logic            lock;
 
-    kawa_ctrl dut (.*);
+    kawa_logic dut (.*);
 
-    always #8 clk = ~clk;
+    always #8 clk_core = ~clk_core;
+    always #13.5 pclk = ~pclk;
 
     function automatic int unknown_bits();
-        logic [144:0] outputs;
-        outputs = {coarse, fine, trim, pd_sel_a, pd_sel_b, pd_trim, ld, cal, lock, lol, cal_fail,
-                   state};
+        logic [121:0] outputs;
+        outputs = {coarse, fine, ld, cal, pd_sel_a, pd_sel_b, pd_trim, lock, prdata, pready, pslverr};
         unknown_bits = 0;
         foreach (outputs[i])
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
@@ -43,17 +37,20 @@ module reset_tb;
     int worst = 0;
     initial begin
         rst_n = 1'bx;
+        presetn = 1'bx;
         #0.5 rst_n = 1'b0;
+        presetn = 1'b0;
         #0.5;
         if (unknown_bits() > worst) worst = unknown_bits();
         repeat (3) begin
-            @(negedge clk);
+            @(negedge clk_core);
             if (unknown_bits() > worst) worst = unknown_bits();
         end
         rst_n = 1'b1;
+        presetn = 1'b1;
         q = 1'b1;
-        repeat (6) begin
-            @(negedge clk);
+        repeat (8) begin
+            @(negedge clk_core);
             if (unknown_bits() > worst) worst = unknown_bits();
         end
         $display("reset_unknowns = %0d", worst);

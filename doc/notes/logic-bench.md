@@ -1,0 +1,140 @@
+# Logic testbench
+
+`bench/logic.py` runs the logic in Icarus and prints the two figures of the logic rows:
+`failures`, the failed checks of the self-checking testbench `tests/logic/kawa_logic_tb.sv`, and
+`reset_unknowns`, the most output bits of `kawa_logic` seen unknown during and after reset in
+`tests/logic/reset_tb.sv`. The fault `tests/faults/logic_lock_reset.patch` removes the reset of the
+lock flag in `kawa_ctrl` and is caught by the reset test (reset_unknowns = 1 on a patched copy).
+
+Each case runs as its own simulation of `kawa_logic` (control, registers and watchdog) and prints
+its count of failed checks. A case that does not finish or prints no count counts as one failure.
+The bench prints one line a case, so a failed case can be found by name.
+
+## Behavioural line
+
+The testbench closes the loop around a model of the analog blocks built from the per-code delay
+tables of the line bench.
+
+| part | model |
+|---|---|
+| reference | ideal clock of period T, 50 % duty, can be stopped |
+| refbuf and launch buffer | 120 ps each, so tap0 and the calibration launch are equal |
+| div4 | clk_core toggles on every second falling reference edge, rising about T/2 + 150 ps after a tap0 edge |
+| segment delay | the corner's table at the segment's loaded code, linear in fine between tabulated codes, times a temperature scale, plus a per-segment offset |
+| segment input mux | calibration launch while cal is high, else the previous tap |
+| code loading | a segment copies its code while ld, its input and its output are all high, and an edge takes the delay of the code loaded before it entered |
+| detector | muxes A and B pick one tap each, A is delayed by (pd_trim - 16) trim steps and B by the detector offset, and q is the level of B at the rising edge of A, 300 ps later |
+| detector resolution | a B edge within 0.5 ps of the A edge gives a random decision (fixed seed) |
+
+The detector trim step is the one measured for the detector at each corner: 1.42 ps at tt, 1.84 ps
+at ss and 1.10 ps at ff (`doc/notes/bbpd-design.md`). So the calibration races (all six segments
+fired from one launch edge, A = tap k and B = tap 1 then swapped) and the PDCAL race (A = B = tap1)
+are raced on the same model as tracking. Because a code counts only once loaded through ld, the
+load timing is part of the loop.
+
+The tables are `tests/cases/line_table_tt.csv`, `_ss.csv` and `_ff.csv`. They hold the segment
+delay at fine codes 0, 16, 32 and so on up to 112, and 127, for every coarse code, from the line
+bench (`bench/line.py`, refbuf and segment schematics with their wire loads, one segment loaded as
+in the loop). They are made by
+
+    .venv/bin/python tools/line_tables.py --corners tt,ss,ff
+
+which runs one ngspice at a time and rewrites the three files. The temperature ramp scales the tt
+table by 1 + 0.002 (t - 25 C).
+
+## Checks on every core cycle
+
+| check | rule |
+|---|---|
+| unknown outputs | no output bit unknown once reset is released |
+| detector selects | pd_sel_a and pd_sel_b one-hot |
+| code spread (R4) | in TRACK, codes less trims within 1 LSB among segments of equal coarse code, codes at 0 or 127 left out |
+| load hazard (R18) | no code bit changes while ld is high |
+
+## Cases
+
+A cold lock starts from both resets and must reach lock within 6000 core cycles. After lock the
+mean of line delay less T over the next cycles must be within 12 ps (which also rules out a lock at
+two periods), the lock flag must stay high with no loss of lock, and the control must not return
+to RESET.
+
+| case | set-up | checks beyond the cold lock |
+|---|---|---|
+| cold_tt_200 to cold_ff_250 | each corner's table at 200, 225 and 250 MHz | trims within 1 with matched segments |
+| offsets_plus, offsets_minus | tt, 225 MHz, segments +12, -12, +12, -12, +12, -12 ps and the reverse | trims within 1 LSB of the offsets, or cal_fail where they pass the limit |
+| boundary_short, boundary_long | tt, T set so the line at the guard code of the coarse code nearest 225 MHz is one LSB a segment short or long | lock on that coarse code or the one below |
+| saturation_ff_200 | ff, 200 MHz, segments shortened so the line at coarse 15 stays 30 ps short (q never falls) | coarse stops at 15, never wraps, and the sequence goes on |
+| pattern_alternating, _1100, _111000, _random | tt, 225 MHz, after lock q is forced to the pattern, 25,000 decisions each (1e5 in all); the random one never repeats a decision 16 times and turns back at common codes 27 and 100 | code spread on every cycle, no loss of lock |
+| dither | tt at 200, 225 and 250 MHz, detector without resolution, the line drifting 0.02 ps a core cycle so the pointer passes every segment | at least 4 sign changes in every 8 decisions (R20); a decision is an edge that moves the fine codes the way q says, and a re-centre starts the count again |
+| hold | tt, 225 MHz, lock, CTRL.mode = hold | 1000 cycles with no code change and no RESET, lock held; line 20 ps long gives lol with no code change; STATUS.lol set; release resumes TRACK on the same coarse code with no RESET; STATUS.lol clears |
+| manual | as hold, with the locked codes written to COARSE and FINE and segment 3 at fine 0 | the written codes drive the line, then as hold; segment 3 is written back before release |
+| temperature_ramp | tt, 200 MHz, lock at -40 C, then 5000 core cycles of ramp to 125 C | lock high throughout, no RESET, coarse follows (lower), static error at 125 C |
+| pd_offset_plus40, _minus40 | tt, 225 MHz, detector offset +40 and -40 ps | cold lock, so PDCAL must null the offset |
+| cal_fail | tt, 225 MHz, segment 4 40 ps slow | cal_fail set, every trim zero, lock reached with cal_fail shown in STATUS |
+| threshold_inside, _outside | segment 3 short and segment 5 long by 5.7 LSB (trims of 6 = GUARD - 2 - gear) and by 7.3 LSB, each in the LSB of its own side of code 64; the detector is sharp until TRACK | trims of exactly +6 and -6 with cal_fail clear, and cal_fail set (R21) |
+| reference_loss | tt, 225 MHz, lock, reference stopped 4 us | lock output low, STATUS shows ref_lost and no lock; lock back after the reference returns, ref_lost clear |
+| reset_mid | tt, 225 MHz, lock, rst_n low for 4 cycles | lock low and state RESET in reset, then a new lock |
+| registers | tt, 225 MHz | reset values, every register read against the outputs in hold, writes reaching clk_core, reserved mode ignored, read-only registers ignore writes, restart passes through RESET and locks again, presetn alone resets the registers |
+| unmapped | addresses 0x48, 0x4C, 0x80, 0xFC and 0x02 | PSLVERR on read and write, read data 0, no register changed, no PSLVERR anywhere from 0x00 to 0x44 |
+
+Random detector decisions inside its resolution can make a 1100 dither now and then, which has
+three sign changes in eight decisions. So the R20 count is held only in the dither case, where the
+detector has no resolution, and the other cases print the fewest sign changes seen. For the same
+reason the threshold cases race with a sharp detector: with 1 ps of resolution against a fine LSB
+of about 1 ps, a trim at the limit moves by one from run to run.
+
+## Results
+
+Run: `python3 bench/logic.py /tmp/regs/bench` on branch regs at commit 7008a7b, which holds
+`kawa_ctrl` from branch ctrl at commit 3bd7763, with the tables of that commit (line bench,
+schematic). The line is behavioural, so no figure below is a transistor result. The same figures
+came out of `signoff sim signoff/kawa.toml logic --corner tt`.
+
+| case | failed checks | result |
+|---|---|---|
+| cold_tt_200, cold_tt_225, cold_tt_250 | 0, 0, 0 | lock after 171 to 228 core cycles, mean line error within 0.3 ps |
+| cold_ss_200, cold_ss_225, cold_ss_250 | 1, 1, 1 | lock at two periods (line error 5000, 4444 and 4000 ps) |
+| cold_ff_200, cold_ff_225, cold_ff_250 | 0, 0, 0 | lock, mean line error within 0.6 ps |
+| offsets_plus, offsets_minus | 0, 0 | trims of about 22 codes needed, so cal_fail is set, trims are zero and lock follows |
+| boundary_short | 0 | 245.9 MHz, lock on coarse 1 |
+| boundary_long | 1 | 246.6 MHz, no lock in 6000 cycles (TRACK, +++--- on segment 1) |
+| saturation_ff_200 | 0 | coarse stops at 15, PDCAL follows |
+| pattern_alternating, _1100, _111000, _random | 0, 0, 0, 0 | 25,000 decisions each, spread within 1 |
+| dither | 3 | 2 sign changes in 8 decisions at 200, 225 and 250 MHz |
+| hold | 172 | frozen, lol and release correct; after release codes less trims spread 2 on most cycles |
+| manual | 82 | as hold |
+| temperature_ramp | 2 | lock falls at -9.4 C and the control returns to RESET |
+| pd_offset_plus40, pd_offset_minus40 | 1, 1 | detector trim at 31 and 0, static error -18.3 and +17.6 ps |
+| cal_fail | 0 | cal_fail set, trims zero, lock |
+| threshold_inside, threshold_outside | 0, 0 | trims +6 and -6 accepted, 7 sets cal_fail |
+| reference_loss, reset_mid | 0, 0 | |
+| registers, unmapped | 0, 0 | |
+| all | 265 | `failures = 265`, `reset_unknowns = 0`, 129.8 s CPU |
+
+The misses have these causes:
+
+- cold_ss: at ss the line at coarse 0 and the guard code (6 x 846 ps) is longer than a 200 MHz
+  period, so the search from minimum delay ends at two periods. This is the range miss of the
+  segment at ss (ref_range_high), and the control has no check that the first decision at coarse 0
+  asks for more delay.
+- boundary_long and dither: segment 1 loads a new code one decision late, because its quiet
+  interval closes t_div before ld rises in clk's low phase. When the dither sits on segment 1 the
+  loop runs +++---. The drift in the dither case walks the pointer over every segment, so the
+  case meets it at every frequency.
+- hold and manual: on release, the tracking pointer does not match the codes (codes less trims
+  76, 76, 75, 75, 75, 75 with the pointer at 3), so the first geared decisions leave a spread of 2.
+- temperature_ramp: a re-centre moves a segment by the coarse step measured in CAL, but the tt
+  table's coarse steps range from 39 to 75 ps a segment. At coarse 5 to 4 each re-centre left the
+  segment about 29 ps long, the control re-centred all six segments in a row, and the 175 ps error
+  ran 16 equal decisions into a loss of lock.
+- pd_offset: the detector trim spans 16 steps of 1.42 ps either side of mid-range at tt, 22.7 ps,
+  so 40 ps of offset cannot be nulled.
+
+## Table generation
+
+The three tables took 1288 s of CPU for ff and about the same wall time for each of tt and ss,
+about 21 minutes a corner with one ngspice at a time. At ss the table holds one falling step:
+coarse 13, fine 96 to 112 shortens the segment by 18.6 ps. The generator prints such steps and
+keeps them in the table, and the bench models them. The ss table was written from the log of
+that run after the first version of the generator stopped on the falling step. The ff table was
+made by the same command with `--corners ff`.

@@ -115,9 +115,9 @@ module kawa_regs #(
         end
 
     // configuration to clk_core
-    // The bundle is resent for as long as the bench runs, so a reset of either
-    // domain alone is followed by a fresh copy. It stays still while a request
-    // is in flight, and clk_core takes it two flops after the request toggles.
+    // The bundle is resent all the time, so a reset of either domain alone is
+    // followed by a fresh copy. It stays still while a request is in flight, and
+    // clk_core takes it two flops after the request toggles.
     logic [CONFIG_BITS-1:0] config_hold, config_live;
     logic                   config_request, config_acknowledge;
     logic [1:0]             config_acknowledge_sync;

@@ -110,7 +110,7 @@ window gets short against it.
 
 ## Implementation checks
 
-These were run on `kawa_logic` with `kawa_ctrl` from branch ctrl at commit 9dcf027:
+These were run on `kawa_logic` with `kawa_ctrl` from branch ctrl at commit 3bd7763:
 
 | check | command | result |
 |---|---|---|

@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv tables cosim loop test unit signoff clean
+.PHONY: all venv tables line-tables cosim loop test unit signoff clean
 
 all: venv cosim
 
@@ -16,6 +16,10 @@ $(VENV)/.done: requirements.txt
 
 tables: venv
 	$(PY) tools/devtables.py --corners tt,ss,ff
+
+# per-code delay tables of the logic bench (tests/cases/line_table_*.csv)
+line-tables: venv
+	$(PY) tools/line_tables.py --corners tt,ss,ff
 
 include rtl/cosim.mk
 

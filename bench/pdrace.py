@@ -13,12 +13,12 @@ import kit  # noqa: E402
 
 CODES = 32
 MID_CODE = 16
-SPAN_PS = 100.0
-STEPS = 10
+# bisection bracket (ps) and races for each search; a trimmed trip lies within a few codes of zero
+SPANS = {"low": (100.0, 9), "mid": (100.0, 9), "final": (12.5, 6), "next": (12.5, 6)}
 UNDECIDED_PS = 2.0
 PERIOD_NS = 4.0
-EDGE_NS = 0.5
-SAMPLE_NS = 2.2
+EDGE_NS = 0.3
+SAMPLE_NS = 2.4
 
 
 def device(name, drain, gate, kind, width):
@@ -30,17 +30,20 @@ def device(name, drain, gate, kind, width):
 
 
 def shaper(name, source, out):
-    """50 ohm feed, a reference buffer (its last stage is the segment output pair) and a tap's loads."""
+    """50 ohm feed and a reference buffer, whose last stage is the segment output pair."""
     return "\n".join([
         f"r{name} {source} {name}_in 50",
         f"x{name}buf {name}_in {out} vdd 0 refbuf",
-        "* next segment's input channel, combiner input and routing",
-        device(f"{name}np", "vdd", out, "pfet", 2.52),
-        device(f"{name}nn", "0", out, "nfet", 1.26),
-        device(f"{name}cp", "vdd", out, "pfet", 1.0),
-        device(f"{name}cn", "0", out, "nfet", 0.5),
-        f"cw_{name}out {out} 0 4f",
-        f"cw_{name} {out} 0 5f",
+    ])
+
+
+def tap_loads(name, tap):
+    """What the top level hangs on a tap besides the detector: the next segment and a combiner input."""
+    fine = " ".join("vdd" if bit == 6 else "0" for bit in range(7))
+    return "\n".join([
+        f"x{name}seg {tap} 0 0 vdd 0 0 0 0 {fine} {name}_next vdd 0 segment",
+        f"x{name}comb {tap} 0 0 0 0 0 {name}_set {name}_reset vdd 0 combiner",
+        f"cw_{name} {tap} 0 5f",
     ])
 
 
@@ -60,11 +63,12 @@ RACE = f"""  reset
 
 def bisection(label):
     """Control block: bisect the skew until q flips, bracket kept in lo and hi."""
+    span, steps = SPANS[label]
     return f"""
-let lo = {-SPAN_PS}e-12
-let hi = {SPAN_PS}e-12
+let lo = {-span}e-12
+let hi = {span}e-12
 let step = 0
-while step < {STEPS}
+while step < {steps}
   let mid = (lo + hi) / 2
   alterparam skew = $&mid
 {RACE}  if abs(qn - qbn) < 0.5 * vdd_level
@@ -105,6 +109,8 @@ echo "search $&code_base"
 .include {header}
 .include {netlist}
 .options method=trap
+* parked segment sections have no dc path at ff and cold
+.options rshunt=1e12
 .param skew=0 code=0
 vdd vdd 0 {{vdd}}
 
@@ -113,6 +119,8 @@ vs0 s0 0 pulse(0 {{vdd}} {EDGE_NS}n 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}
 vs6 s6 0 pulse(0 {{vdd}} {{{EDGE_NS}n + skew}} 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)
 {shaper("h0", "s0", "t0")}
 {shaper("h6", "s6", "t6")}
+{tap_loads("l0", "t0")}
+{tap_loads("l6", "t6")}
 {static}
 
 * trim code
@@ -121,7 +129,8 @@ vs6 s6 0 pulse(0 {{vdd}} {{{EDGE_NS}n + skew}} 100p 100p {PERIOD_NS / 2 - 0.1}n 
 xpd t0 t1 t2 t3 t4 t5 t6 {select} k0 k1 k2 k3 k4 q qb vdd 0 bbpd
 cw_q q 0 3f
 cw_qb qb 0 3f
-.tran 2p {SAMPLE_NS}n
+* a 10 ps step ceiling halves the cost of the loaded segments; at tt no trip moved by a trim step
+.tran 10p {SAMPLE_NS}n
 
 .control
 let vdd_level = {vdd}
@@ -154,13 +163,20 @@ def parse(log):
     trips = {}
     for label, code, low, high in re.findall(r"^trip (\w+) (\S+) (\S+) (\S+)", log, re.M):
         low_ps, high_ps = float(low) * 1e12, float(high) * 1e12
-        if min(abs(low_ps + SPAN_PS), abs(high_ps - SPAN_PS)) < 1e-3:
-            raise RuntimeError(f"trip skew of {label} lies outside +/-{SPAN_PS} ps")
+        span = SPANS.get(label, (0.0, 0))[0]
+        if min(abs(low_ps + span), abs(high_ps - span)) < 1e-3:
+            raise RuntimeError(f"trip skew of {label} lies outside +/-{span} ps")
         trips[label] = (int(round(float(code))), (low_ps + high_ps) / 2)
     found = re.search(r"^search (\S+)", log, re.M)
     if not found or not {"low", "mid", "final"} <= trips.keys():
         raise RuntimeError("race log incomplete")
     return trips
+
+
+def nearest(trips):
+    """The searched code or the one above it, whichever trips nearer zero skew."""
+    candidates = [trips["final"]] + ([trips["next"]] if "next" in trips else [])
+    return min(candidates, key=lambda item: abs(item[1]))
 
 
 def vdd_of(header_text):
@@ -186,10 +202,23 @@ def preset_trim(header, netlist, folder):
         header_lines = str(header)
     log = kit.run(deck(header_lines, Path(netlist).resolve(), vdd), folder)
     trips = parse(log)
-    candidates = [trips["final"]] + ([trips["next"]] if "next" in trips else [])
-    code, after = min(candidates, key=lambda item: abs(item[1]))
+    code, after = nearest(trips)
     return {"pd_trim": code, "trip_before_ps": round(trips["mid"][1], 2), "trip_after_ps": round(after, 2),
             "trip_code0_ps": round(trips["low"][1], 2)}
+
+
+CROSSINGS = {"ss_cold": ("ss", 1.71, -40), "ff_hot": ("ff", 1.71, 125)}
+
+
+def corner_header(corner):
+    """Kit header for a signoff corner or one of the crossings of supply and temperature."""
+    if corner in kit.CORNERS:
+        return kit.header(corner)
+    if corner not in CROSSINGS:
+        raise SystemExit(f"unknown corner {corner!r}; known: {', '.join([*kit.CORNERS, *CROSSINGS])}")
+    process, vdd, temp = CROSSINGS[corner]
+    text = re.sub(r"^\.temp .*$", f".temp {temp}", kit.header(process), flags=re.M)
+    return re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
 
 
 def main():
@@ -197,14 +226,18 @@ def main():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", help="write the kit header for this corner when no header is given")
+    parser.add_argument("--corner", help="write the kit header for this corner (tt, ss, ff, ss_cold, ff_hot) "
+                                         "when no header is given")
     args = parser.parse_args()
     if args.header is None and args.corner:
         folder = Path(args.dir or ROOT / "build" / "pdrace" / args.corner)
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "header.sp").write_text(kit.header(args.corner))
+        (folder / "header.sp").write_text(corner_header(args.corner))
         args.header, args.dir = str(folder / "header.sp"), str(folder)
-        args.netlist = args.netlist or str(ROOT / "spice" / "bbpd.spice")
+        if not args.netlist:
+            cells = ["refbuf", "segment", "combiner", "bbpd"]
+            (folder / "cells.sp").write_text("".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in cells))
+            args.netlist = str(folder / "cells.sp")
     if not (args.header and args.netlist and args.dir):
         parser.error("needs --header, --netlist and --dir (or SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)")
     try:

@@ -21,14 +21,6 @@ EDGE_NS = 0.3
 SAMPLE_NS = 2.4
 
 
-def device(name, drain, gate, kind, width):
-    ad = round(width * 0.29, 4)
-    pd = round(2 * (width + 0.29), 4)
-    bulk = "vdd" if kind == "pfet" else "0"
-    return (f"x{name} {drain} {gate} {bulk} {bulk} sky130_fd_pr__{kind}_01v8 w={width} l=0.15 "
-            f"ad={ad} as={ad} pd={pd} ps={pd}")
-
-
 def shaper(name, source, out):
     """50 ohm feed and a reference buffer, whose last stage is the segment output pair."""
     return "\n".join([

@@ -117,6 +117,24 @@ tap6 are, so the line sees a different load pattern in the two modes. A working 
 device at the bottom of the stack gave 9.06, 7.46 and 7.10 fF in the same deck, which halves that
 difference but adds 3 fF to every tap, and it was not pursued.
 
+The effect on a tap's edge was taken from a working deck that was not kept: two taps, each driven
+from the 50 ohm source through a reference buffer and loaded as in `bench/pdrace.py` (a segment, a
+combiner input and 5 fF), one with its detector channel selected in mux A and one with none selected
+(schematic, nominal models, commit 3d5217b netlists).
+
+| figure | tt | ss |
+|---|---|---|
+| selected tap later than an unselected one, present mux (ps) | 1.04 | 1.44 |
+| selected tap later than an unselected one, first mux (ps) | 0.00 | -0.04 |
+| unselected tap delay from the source, present mux less first mux (ps) | 2.9 | 3.6 |
+
+In the first mux the collector node fell after the tap had crossed half supply, so the selected
+channel's Miller charge did not reach the edge. In the present mux n falls within the tap's edge.
+In tracking, taps 1 to 5 are unselected while calibration raced each of them selected, so each of
+segments 1 to 5 runs about 1 to 1.5 ps faster than when it was trimmed, and tap k lands about k/6 of
+that early once the loop has closed on the line length. Every tap's edge is also about 3 ps slower
+than with the first mux, so the line is about 18 to 22 ps longer at the same codes.
+
 ## Figures
 
 | figure | tt | ss | ff | run |

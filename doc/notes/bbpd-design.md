@@ -128,12 +128,12 @@ combiner input and 5 fF), one with its detector channel selected in mux A and on
 | selected tap later than an unselected one, first mux (ps) | 0.00 | -0.04 |
 | unselected tap delay from the source, present mux less first mux (ps) | 2.9 | 3.6 |
 
-In the first mux the collector node fell after the tap had crossed half supply, so the selected
-channel's Miller charge did not reach the edge. In the present mux n falls within the tap's edge.
+The first mux showed no such difference, because its shared collector node falls late in the tap's
+edge. In the present mux n falls within the tap's edge.
 In tracking, taps 1 to 5 are unselected while calibration raced each of them selected, so each of
 segments 1 to 5 runs about 1 to 1.5 ps faster than when it was trimmed, and tap k lands about k/6 of
 that early once the loop has closed on the line length. Every tap's edge is also about 3 ps slower
-than with the first mux, so the line is about 18 to 22 ps longer at the same codes.
+than with the first mux, so the six segments are together about 17 to 22 ps longer at the same codes.
 
 ## Figures
 

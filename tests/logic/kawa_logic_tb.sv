@@ -28,8 +28,8 @@ module kawa_logic_tb;
 
     // line and detector timing, ps
     localparam real REFBUF = 120.0;
-    localparam real DIV_FIRST = 80.0;
-    localparam real DIV_SECOND = 70.0;
+    localparam real DIV_TOGGLE = 190.0;
+    localparam real DIV_NOR = 110.0;
     localparam real PD_BIAS = 200.0;
     localparam real PD_CLOCK_TO_Q = 300.0;
     localparam real PCLK_PERIOD = 27000.0;
@@ -91,6 +91,7 @@ module kawa_logic_tb;
     // reference and div4
     logic ref_clk = 1'b0;
     logic div_first = 1'b0;
+    logic div_second = 1'b0;
 
     always begin
         if (ref_on) begin
@@ -102,12 +103,14 @@ module kawa_logic_tb;
             #(period);
     end
 
-    // div4 runs from the inverted launch buffer output, which the line gate does not stop
+    // div4 runs from the inverted launch buffer output, which the line gate does not stop.
+    // clk_core is the NOR of the two toggles, high for one reference period in four.
     logic buffered = 1'b0;
 
     always @(ref_clk) buffered <= #(REFBUF) ref_clk;
-    always @(negedge buffered) div_first <= #(DIV_FIRST) !div_first;
-    always @(posedge div_first) clk_core <= #(DIV_SECOND) !clk_core;
+    always @(negedge buffered) div_first <= #(DIV_TOGGLE) !div_first;
+    always @(posedge div_first) div_second <= #(DIV_TOGGLE) !div_second;
+    always @(div_first or div_second) clk_core <= #(DIV_NOR) !(div_first || div_second);
     always #(PCLK_PERIOD / 2.0) pclk = !pclk;
 
     // line

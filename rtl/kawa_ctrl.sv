@@ -46,6 +46,7 @@ module kawa_ctrl #(
 
     localparam logic [6:0] TAP0 = 7'b0000001;
     localparam logic [6:0] TAP1 = 7'b0000010;
+    localparam logic [6:0] TAP4 = 7'b0010000;
     localparam logic [6:0] TAP6 = 7'b1000000;
 
     localparam logic [1:0] MODE_HOLD   = 2'd1;
@@ -62,6 +63,13 @@ module kawa_ctrl #(
         TRACK  = 3'd4,
         HOLD   = 3'd5
     } state_t;
+
+    typedef enum logic [1:0] {
+        SOLO_IDLE   = 2'd0,
+        SOLO_START  = 2'd1,
+        SOLO_GEARED = 2'd2,
+        SOLO_FINAL  = 2'd3
+    } solo_t;
 
     // release synchroniser
     logic [1:0] release_sync;
@@ -84,6 +92,7 @@ module kawa_ctrl #(
     logic [4:0]            pd_trim_q, pd_trim_d;
     logic [4:0]            pd_cal_q, pd_cal_d;
     logic [6:0]            step_q, step_d;
+    logic [3:0]            boundary_q, boundary_d;
     logic [3:0]            base_q, base_d;
     logic [6:0]            sel_a_q, sel_a_d, sel_b_q, sel_b_d;
     logic                  cal_q, cal_d;
@@ -106,6 +115,9 @@ module kawa_ctrl #(
     logic                  recentre_q, recentre_d;
     logic [2:0]            recentre_segment_q, recentre_segment_d;
     logic                  recentre_up_q, recentre_up_d;
+    solo_t                 solo_q, solo_d;
+    logic [6:0]            solo_base_q, solo_base_d;
+    logic                  probe_q, probe_d;
 
     // thermometer pointer
     // A decision touches a run of 1 or 4 segments once each: the run from p
@@ -174,8 +186,9 @@ module kawa_ctrl #(
     assign window_ok = filled_q == WINDOW[3:0] && changes >= MIN_CHANGES[3:0] && guard_ok;
 
     // The run rule is armed by lock, so a long acquisition is not taken for
-    // a loss of lock. A runaway loop still ends at a range end.
-    assign lost = range_end || (lock_q && run_next == RUN_LIMIT[4:0]);
+    // a loss of lock, and it rests while a re-centred segment tracks alone.
+    // A runaway loop still ends at a range end.
+    assign lost = range_end || (lock_q && solo_q == SOLO_IDLE && run_next == RUN_LIMIT[4:0]);
 
     // re-centre requests
     logic [5:0] need_up, need_down;
@@ -203,6 +216,54 @@ module kawa_ctrl #(
         if (step_q == 7'd0)
             recentre_found = 1'b0;
     end
+
+    // re-centred segment alone
+    // A boundary crossed for the first time leaves the segment to track on its
+    // own until its second sign change, and the step it needed is kept for the
+    // segments that follow it over the same boundary.
+    logic [3:0] crossing, crossed;
+    logic       step_known;
+    logic       solo_turned;
+    logic [6:0] solo_size, solo_old, solo_fine, solo_gain, solo_step;
+    logic       solo_valid;
+
+    assign crossing    = recentre_up_q ? coarse_q[recentre_segment_q] + 4'd1
+                                       : coarse_q[recentre_segment_q];
+    assign crossed     = recentre_up_q ? coarse_q[recentre_segment_q]
+                                       : coarse_q[recentre_segment_q] + 4'd1;
+    assign step_known  = boundary_q == crossing;
+    assign solo_turned = run_q != 5'd0 && q != last_q;
+    assign solo_size   = (solo_q == SOLO_GEARED && !solo_turned) ? 7'(GEAR_STEPS) : 7'd1;
+    assign solo_old    = fine_q[recentre_segment_q];
+    assign solo_fine   = q ? ((FINE_MAX - solo_old > solo_size) ? solo_old + solo_size : FINE_MAX)
+                           : ((solo_old > solo_size) ? solo_old - solo_size : 7'd0);
+    assign solo_gain   = recentre_up_q ? solo_base_q - solo_fine : solo_fine - solo_base_q;
+    assign solo_valid  = recentre_up_q ? solo_fine < solo_base_q : solo_fine > solo_base_q;
+    assign solo_step   = solo_valid ? solo_gain : 7'd1;
+
+    // levelled codes for a release from HOLD
+    logic signed [11:0] common_total;
+    logic [10:0]        total;
+    logic [7:0]         level;
+    logic [2:0]         extra;
+    logic [5:0][6:0]    levelled;
+    logic               coarse_equal;
+
+    function automatic logic [6:0] clamp_code(input logic signed [10:0] code);
+        return (code < 0) ? 7'd0 : (code > 11'sd127) ? FINE_MAX : code[6:0];
+    endfunction
+
+    assign common_total = 12'(common[0]) + 12'(common[1]) + 12'(common[2])
+                        + 12'(common[3]) + 12'(common[4]) + 12'(common[5]);
+    assign total        = (common_total < 0) ? '0 : common_total[10:0];
+    assign level        = 8'(total / 11'd6);
+    assign extra        = 3'(total % 11'd6);
+    assign coarse_equal = coarse_q == {SEGMENTS{coarse_q[0]}};
+
+    always_comb
+        for (int k = 0; k < SEGMENTS; k++)
+            levelled[k] = clamp_code(11'($signed(trim_q[k])) + $signed({3'b000, level})
+                                     + ((3'(k) < extra) ? 11'sd1 : 11'sd0));
 
     // binary search
     logic [2:0] target;
@@ -247,6 +308,7 @@ module kawa_ctrl #(
         pd_trim_d          = pd_trim_q;
         pd_cal_d           = pd_cal_q;
         step_d             = step_q;
+        boundary_d         = boundary_q;
         base_d             = base_q;
         sel_a_d            = sel_a_q;
         sel_b_d            = sel_b_q;
@@ -269,6 +331,9 @@ module kawa_ctrl #(
         recentre_d         = 1'b0;
         recentre_segment_d = recentre_segment_q;
         recentre_up_d      = recentre_up_q;
+        solo_d             = solo_q;
+        solo_base_d        = solo_base_q;
+        probe_d            = probe_q;
 
         case (state_q)
             RESET:
@@ -283,7 +348,23 @@ module kawa_ctrl #(
             COARSE:
                 if (settle_q)
                     settle_d = 1'b0;
-                else if (q || !seen_one_q) begin
+                else if (probe_q) begin
+                    // tap4 high at the edge means a line of T to 1.5T at minimum delay
+                    probe_d = 1'b0;
+                    if (q) begin
+                        lol_d   = 1'b1;
+                        state_d = RESET;
+                    end else begin
+                        sel_b_d  = TAP6;
+                        base_d   = base_q + 4'd1;
+                        settle_d = 1'b1;
+                    end
+                end else if (!q && !seen_one_q && base_q == 4'd0) begin
+                    // q = 0 at minimum delay comes from a line under T/2 or over T
+                    probe_d  = 1'b1;
+                    sel_b_d  = TAP4;
+                    settle_d = 1'b1;
+                end else if (q || !seen_one_q) begin
                     seen_one_d = seen_one_q || q;
                     if (base_q == COARSE_MAX)
                         state_d = PDCAL;
@@ -338,8 +419,9 @@ module kawa_ctrl #(
                         logic signed [9:0] measured;
                         measured = $signed({3'b000, trip_mean}) - 10'(GUARD)
                                  - 10'($signed(trim_q[1]));
-                        step_d = (measured < 0) ? 7'd0 : measured[6:0];
-                        state_d = TRACK;
+                        step_d     = (measured < 0) ? 7'd0 : measured[6:0];
+                        boundary_d = (base_q == COARSE_MAX) ? COARSE_MAX : base_q + 4'd1;
+                        state_d    = TRACK;
                     end
                 end
 
@@ -357,14 +439,32 @@ module kawa_ctrl #(
                         fine_d[k]   = (FINE_MAX - fine_q[k] > step_q) ? fine_q[k] + step_q
                                                                       : FINE_MAX;
                     end
-                end else if (!range_end && recentre_found) begin
+                    if (!step_known) begin
+                        solo_d      = SOLO_START;
+                        solo_base_d = fine_q[k];
+                        run_d       = '0;
+                    end
+                end else if (solo_q == SOLO_IDLE && !range_end && recentre_found) begin
                     recentre_d         = 1'b1;
                     recentre_segment_d = recentre_segment;
                     recentre_up_d      = recentre_up;
                 end else begin
-                    fine_d    = tracked;
-                    pointer_d = pointer_next;
-                    gear_d    = gear_now;
+                    if (solo_q == SOLO_IDLE) begin
+                        fine_d    = tracked;
+                        pointer_d = pointer_next;
+                        gear_d    = gear_now;
+                    end else begin
+                        // single steps, four after four equal decisions, until the second turn
+                        fine_d[recentre_segment_q] = solo_fine;
+                        if (solo_turned && solo_q != SOLO_GEARED) begin
+                            solo_d     = SOLO_IDLE;
+                            step_d     = solo_step;
+                            boundary_d = crossed;
+                        end else if (solo_turned)
+                            solo_d = SOLO_FINAL;
+                        else if (solo_q == SOLO_START && run_next == 5'(GEAR_STEPS))
+                            solo_d = SOLO_GEARED;
+                    end
                     last_d    = q;
                     history_d = {history_q[WINDOW-2:0], q};
                     if (filled_q != WINDOW[3:0])
@@ -407,6 +507,12 @@ module kawa_ctrl #(
                 history_d = '0;
                 run_d     = '0;
                 settle_d  = 1'b1;
+                // manual codes can break the thermometer, so the release levels
+                // them and puts the pointer at the boundary
+                if (coarse_equal) begin
+                    fine_d    = levelled;
+                    pointer_d = extra;
+                end
             end
         end else if (mode == MODE_MANUAL || (mode == MODE_HOLD && state_q == TRACK)) begin
             state_d    = HOLD;
@@ -427,6 +533,15 @@ module kawa_ctrl #(
                 coarse_d = coarse_q;
                 fine_d   = fine_q;
             end
+            // the decision of this edge is dropped with its codes
+            pointer_d  = pointer_q;
+            gear_d     = gear_q;
+            last_d     = last_q;
+            history_d  = history_q;
+            filled_d   = filled_q;
+            run_d      = run_q;
+            step_d     = step_q;
+            boundary_d = boundary_q;
         end
 
         if (restart) begin
@@ -435,22 +550,28 @@ module kawa_ctrl #(
         end
 
         // entry actions
+        if (state_d != state_q) begin
+            solo_d  = SOLO_IDLE;
+            probe_d = 1'b0;
+        end
+
         if (state_d != state_q)
             case (state_d)
                 RESET: begin
-                    coarse_d  = '0;
-                    fine_d    = {SEGMENTS{GUARD_CODE}};
-                    trim_d    = '0;
-                    pd_trim_d = PD_MID;
-                    pd_cal_d  = PD_MID;
-                    step_d    = '0;
-                    base_d    = '0;
-                    sel_a_d   = TAP0;
-                    sel_b_d   = TAP6;
-                    cal_d     = 1'b0;
-                    fail_d    = 1'b0;
-                    lock_d    = 1'b0;
-                    settle_d  = 1'b1;
+                    coarse_d   = '0;
+                    fine_d     = {SEGMENTS{GUARD_CODE}};
+                    trim_d     = '0;
+                    pd_trim_d  = PD_MID;
+                    pd_cal_d   = PD_MID;
+                    step_d     = '0;
+                    boundary_d = '0;
+                    base_d     = '0;
+                    sel_a_d    = TAP0;
+                    sel_b_d    = TAP6;
+                    cal_d      = 1'b0;
+                    fail_d     = 1'b0;
+                    lock_d     = 1'b0;
+                    settle_d   = 1'b1;
                 end
                 PDCAL:
                     if (cal_off)
@@ -525,6 +646,7 @@ module kawa_ctrl #(
             pd_trim_q          <= PD_MID;
             pd_cal_q           <= PD_MID;
             step_q             <= '0;
+            boundary_q         <= '0;
             base_q             <= '0;
             sel_a_q            <= TAP0;
             sel_b_q            <= TAP6;
@@ -548,6 +670,9 @@ module kawa_ctrl #(
             recentre_q         <= 1'b0;
             recentre_segment_q <= '0;
             recentre_up_q      <= 1'b0;
+            solo_q             <= SOLO_IDLE;
+            solo_base_q        <= '0;
+            probe_q            <= 1'b0;
         end else if (!run) begin
             // presets load on the two edges of the release synchroniser
             if (preset_track) begin
@@ -568,6 +693,7 @@ module kawa_ctrl #(
                 base_q    <= '0;
             end
             step_q     <= '0;
+            boundary_q <= '0;
             sel_a_q    <= TAP0;
             sel_b_q    <= TAP6;
             cal_q      <= 1'b0;
@@ -584,6 +710,8 @@ module kawa_ctrl #(
             lock_q     <= 1'b0;
             lol_q      <= 1'b0;
             recentre_q <= 1'b0;
+            solo_q     <= SOLO_IDLE;
+            probe_q    <= 1'b0;
         end else begin
             state_q            <= state_d;
             coarse_q           <= coarse_d;
@@ -592,6 +720,7 @@ module kawa_ctrl #(
             pd_trim_q          <= pd_trim_d;
             pd_cal_q           <= pd_cal_d;
             step_q             <= step_d;
+            boundary_q         <= boundary_d;
             base_q             <= base_d;
             sel_a_q            <= sel_a_d;
             sel_b_q            <= sel_b_d;
@@ -615,6 +744,9 @@ module kawa_ctrl #(
             recentre_q         <= recentre_d;
             recentre_segment_q <= recentre_segment_d;
             recentre_up_q      <= recentre_up_d;
+            solo_q             <= solo_d;
+            solo_base_q        <= solo_base_d;
+            probe_q            <= probe_d;
         end
     end
 

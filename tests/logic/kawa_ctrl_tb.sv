@@ -70,6 +70,7 @@ module kawa_ctrl_tb;
     real period      = 4000.0;
     real base_delay  = 440.0;
     real coarse_step = 60.0;
+    bit  uneven = 1'b0;
     real lsb         = 1.1;
     real offset [6]  = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
     real drift       = 0.0;
@@ -96,8 +97,18 @@ module kawa_ctrl_tb;
         return sixth == (k + 1) % 6 || sixth == (k + 2) % 6;
     endfunction
 
+    // uneven steps alternate 39 and 75 ps, as the segment's binary coarse weights can
+    function automatic real coarse_delay(input int coarse_code);
+        real sum = 0.0;
+        if (!uneven)
+            return coarse_step * coarse_code;
+        for (int c = 0; c < coarse_code; c++)
+            sum += (c % 2 == 0) ? 39.0 : 75.0;
+        return sum;
+    endfunction
+
     function automatic real segment_delay(input int k, input int coarse_code, input int fine_code);
-        return base_delay + coarse_step * coarse_code + lsb * fine_code + offset[k] + drift;
+        return base_delay + coarse_delay(coarse_code) + lsb * fine_code + offset[k] + drift;
     endfunction
 
     function automatic real loaded_delay(input int k);
@@ -650,6 +661,18 @@ module kawa_ctrl_tb;
         cold_start();
         wait_lock(2000, "hold");
         repeat (100) @(negedge clk);
+        for (int k = 0; k < 6; k++)
+            trims[k] = $signed(trim[k]);
+    endtask
+
+    // after a release the codes less trims form a thermometer with the pointer at its step
+    task automatic check_thermometer(input string label);
+        int low;
+        low = common_min();
+        for (int k = 0; k < 6; k++)
+            if (common(k) != low + ((k < int'(dut.pointer_q)) ? 1 : 0))
+                fail($sformatf("%s: common code %0d of segment %0d with %0d to %0d and pointer %0d",
+                               label, common(k), k + 1, low, common_max(), dut.pointer_q));
     endtask
 
     task automatic case_hold();
@@ -674,16 +697,20 @@ module kawa_ctrl_tb;
             fail("hold: drift of 20 ps not flagged, or codes moved");
         mode = 2'd0;
         @(negedge clk);
-        if (state !== TRACK || coarse !== coarse_frozen)
-            fail("hold: release did not resume TRACK at the same coarse");
+        if (state !== TRACK || coarse !== coarse_frozen || fine !== fine_frozen)
+            fail("hold: release did not resume TRACK with the frozen codes");
+        check_thermometer("hold release");
+        spread_check = 1'b1;
         wait_lock(300, "hold release");
         if (!lol || state !== TRACK)
             fail("hold: lol not sticky or RESET after release");
         settle_check("hold release", 100, 1'b1);
+        spread_check = 1'b0;
     endtask
 
     task automatic case_manual();
         logic [5:0][6:0] written;
+        int written_sum;
         hold_lock();
         written = fine;
         written[2] = 7'd0;
@@ -698,13 +725,27 @@ module kawa_ctrl_tb;
         end
         if (!lol || lock)
             fail("manual: a line 60 LSB short not flagged");
+
+        // the release levels the written codes, keeping their sum
+        written_sum = common_sum();
         mode = 2'd0;
-        for (int i = 0; i < 5 && state !== RESET; i++)
+        @(negedge clk);
+        if (state !== TRACK || coarse !== {6{manual_coarse}})
+            fail("manual: release did not resume TRACK on the written coarse code");
+        if (common_sum() != written_sum)
+            fail($sformatf("manual: levelling moved the sum from %0d to %0d", written_sum,
+                           common_sum()));
+        check_thermometer("manual release");
+        spread_check = 1'b1;
+        for (int i = 0; i < 2000 && !lock; i++) begin
             @(negedge clk);
-        if (state !== RESET)
-            fail("manual: release with a code at 0 did not reach RESET");
-        wait_lock(2000, "manual release");
+            if (state !== TRACK)
+                fail($sformatf("manual: state %0d after release", state));
+        end
+        if (!lock)
+            fail("manual release: no lock");
         settle_check("manual release", 100, 1'b1);
+        spread_check = 1'b0;
     endtask
 
     task automatic case_restart();
@@ -733,10 +774,11 @@ module kawa_ctrl_tb;
     endtask
 
     // temperature drift of 120 ps a segment either way, followed by re-centre
-    task automatic case_recentre(input bit longer);
+    task automatic case_recentre(input bit longer, input bit steps_uneven = 1'b0);
         int changes, moves;
         logic [5:0][3:0] previous_coarse;
         int start_coarse;
+        uneven = steps_uneven;
         hold_lock();
         start_coarse = coarse[0];
         moves = 0;
@@ -760,8 +802,43 @@ module kawa_ctrl_tb;
         if (moves < 6)
             fail($sformatf("recentre: only %0d coarse moves", moves));
         settle_check("recentre", 200);
-        $display("recentre: coarse %0d to %0d, %0d moves, fine %0d to %0d", start_coarse,
-                 coarse[0], moves, fine[0], fine[5]);
+        $display("recentre: coarse %0d to %0d, %0d moves, fine %0d to %0d, step %0d codes at boundary %0d",
+                 start_coarse, coarse[0], moves, fine[0], fine[5], dut.step_q, dut.boundary_q);
+    endtask
+
+    // the line at coarse 0 and fine m longer than T: lol, no lock, no TRACK
+    task automatic case_long_line();
+        bit tracked = 1'b0, locked = 1'b0;
+        base_delay = 700.0;
+        cold_start();
+        for (int i = 0; i < 400; i++) begin
+            @(negedge clk);
+            if (state === TRACK) tracked = 1'b1;
+            if (lock) locked = 1'b1;
+            if (coarse !== '0)
+                fail($sformatf("long line: coarse %0d", coarse[0]));
+        end
+        if (tracked || locked || !lol)
+            fail($sformatf("long line: TRACK %0b, lock %0b, lol %0b", tracked, locked, lol));
+        restart = 1'b1;
+        @(negedge clk);
+        restart = 1'b0;
+        if (lol)
+            fail("long line: restart did not clear lol");
+        repeat (20) @(negedge clk);
+        if (!lol)
+            fail("long line: lol not set again after restart");
+    endtask
+
+    // the line at coarse 0 and fine m shorter than T/2: the first q is 0 and must not be flagged
+    task automatic case_short_line();
+        base_delay = 300.0;
+        cold_start();
+        wait_lock(2000, "short line");
+        if (lol)
+            fail("short line: lol set");
+        check_calibration("short line", 1'b0);
+        settle_check("short line", 200);
     endtask
 
     // presets at a lock point where the dither toggles one segment
@@ -831,6 +908,10 @@ module kawa_ctrl_tb;
         else if (name == "lol_relock") case_lol_relock();
         else if (name == "recentre_long") case_recentre(1'b1);
         else if (name == "recentre_short") case_recentre(1'b0);
+        else if (name == "recentre_uneven_long") case_recentre(1'b1, 1'b1);
+        else if (name == "recentre_uneven_short") case_recentre(1'b0, 1'b1);
+        else if (name == "long_line") case_long_line();
+        else if (name == "short_line") case_short_line();
         else fail({"unknown case ", name});
 
         $display("case %s: %0d errors", name, errors);

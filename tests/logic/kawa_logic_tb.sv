@@ -41,6 +41,7 @@ module kawa_logic_tb;
     real   offset [0:5];
     real   temp_scale = 1.0;
     real   pd_lsb = 1.42;
+    real   pd_trip0 = -14.55;
     real   pd_offset = 0.0;
     real   pd_resolution = 1.0;
     bit    ref_on = 1'b1;
@@ -179,7 +180,7 @@ module kawa_logic_tb;
 
     always @(tap or pd_sel_a) mux_a = pick(pd_sel_a);
     always @(tap or pd_sel_b) mux_b = pick(pd_sel_b);
-    always @(mux_a) path_a <= #(PD_BIAS + (int'(pd_trim) - 16) * pd_lsb) mux_a;
+    always @(mux_a) path_a <= #(PD_BIAS + pd_trip0 + int'(pd_trim) * pd_lsb) mux_a;
     always @(mux_b) path_b <= #(PD_BIAS + pd_offset) mux_b;
     always @(path_b) last_b = $realtime;
 
@@ -369,12 +370,18 @@ module kawa_logic_tb;
             table_delay[i] = value;
         end
         $fclose(file);
-        if (corner == "ss")
+
+        // detector trip at trim code 0 and trim step, from the detector race at the corner
+        if (corner == "ss") begin
+            pd_trip0 = -24.90;
             pd_lsb = 1.84;
-        else if (corner == "ff")
+        end else if (corner == "ff") begin
+            pd_trip0 = -11.82;
             pd_lsb = 1.10;
-        else
+        end else begin
+            pd_trip0 = -14.55;
             pd_lsb = 1.42;
+        end
     endtask
 
     task automatic set_offsets(input real o1, o2, o3, o4, o5, o6);
@@ -470,13 +477,35 @@ module kawa_logic_tb;
         check(!reset_seen, $sformatf("%s: back in RESET after lock", label));
     endtask
 
+    // a line longer than T at coarse 0 and fine m must be flagged with lol and never locked
+    task automatic too_long(input string label);
+        bit tracked = 1'b0, locked = 1'b0;
+        reset_both();
+        spread_on = 1'b1;
+        for (int i = 0; i < 2000; i++) begin
+            @(posedge clk_core);
+            if (state === TRACK) tracked = 1'b1;
+            if (lock === 1'b1) locked = 1'b1;
+        end
+        $display("  %s: line %0.1f ps at coarse 0 and fine %0d, T %0.1f ps: lol %0d, TRACK %0d, lock %0d",
+                 label, 6.0 * table_at(0, GUARD) * temp_scale, GUARD, period, core_lol, tracked, locked);
+        check(core_lol === 1'b1, $sformatf("%s: no lol with the line longer than T at minimum delay", label));
+        check(!tracked && !locked, $sformatf("%s: TRACK or lock with the line longer than T", label));
+    endtask
+
     // cases
     task automatic case_cold(input string corner, input real mhz);
         bit locked;
+        string label;
         load_table(corner);
         period = 1.0e6 / mhz;
         set_offsets(0, 0, 0, 0, 0, 0);
-        cold_lock($sformatf("%s %0.0f MHz", corner, mhz), 256, locked);
+        label = $sformatf("%s %0.0f MHz", corner, mhz);
+        if (6.0 * table_at(0, GUARD) * temp_scale > period) begin
+            too_long(label);
+            return;
+        end
+        cold_lock(label, 256, locked);
         if (locked)
             for (int k = 0; k < 6; k++)
                 check($signed(trim[k]) <= 1 && $signed(trim[k]) >= -1,
@@ -528,10 +557,15 @@ module kawa_logic_tb;
         $display("  boundary at coarse %0d: %0.2f MHz", c, 1.0e6 / period);
         cold_lock(side > 0 ? "line one LSB short at the boundary" : "line one LSB long at the boundary",
                   256, locked);
-        if (locked) begin
-            check(coarse[0] == (side > 0 ? c : c - 1),
-                  $sformatf("locked at coarse %0d", coarse[0]));
-        end
+        // the search runs before PDCAL, with the detector's own trip, and re-centre can
+        // leave the segments on both sides of the boundary
+        if (locked)
+            $display("  boundary: coarse %0d %0d %0d %0d %0d %0d", coarse[0], coarse[1], coarse[2],
+                     coarse[3], coarse[4], coarse[5]);
+        if (locked)
+            for (int k = 0; k < 6; k++)
+                check(coarse[k] == c || coarse[k] == c - 1,
+                      $sformatf("segment %0d locked at coarse %0d", k + 1, coarse[k]));
     endtask
 
     task automatic case_saturation();
@@ -647,6 +681,12 @@ module kawa_logic_tb;
         end else
             write(CTRL, 1);
         repeat (20) @(posedge clk_core);
+        check(state === 3'd5, "HOLD not entered");
+        // tracking runs until the mode reaches clk_core, so hold freezes the codes of that edge
+        if (!manual) begin
+            frozen_coarse = coarse;
+            frozen_fine = fine;
+        end
         reset_seen = 1'b0;
 
         // frozen for 1000 cycles

@@ -747,7 +747,9 @@ module kawa_logic_tb;
         bit locked, lost = 1'b0;
         int start_coarse, steps = 5000;
         real lost_at;
-        real mean, worst;
+        real mean, worst, error, ramp_worst = 0.0;
+        int moves = 0;
+        logic [5:0][3:0] previous;
         load_table("tt");
         period = 5000.0;
         set_offsets(0, 0, 0, 0, 0, 0);
@@ -758,8 +760,15 @@ module kawa_logic_tb;
         start_coarse = coarse[0];
         reset_seen = 1'b0;
         for (int i = 0; i < steps; i++) begin
+            previous = coarse;
             @(posedge clk_core);
             temp_scale = 1.0 + 0.002 * (-40.0 + 165.0 * i / steps - 25.0);
+            error = line_delay() - period;
+            if (error > ramp_worst || -error > ramp_worst)
+                ramp_worst = error < 0 ? -error : error;
+            for (int k = 0; k < 6; k++)
+                if (coarse[k] != previous[k])
+                    moves++;
             if (lock !== 1'b1 && !lost) begin
                 lost = 1'b1;
                 lost_at = -40.0 + 165.0 * i / steps;
@@ -771,6 +780,8 @@ module kawa_logic_tb;
         line_error(64, mean, worst);
         $display("  ramp: coarse %0d at -40 C, %0d %0d %0d %0d %0d %0d at 125 C, line error %0.2f ps",
                  start_coarse, coarse[0], coarse[1], coarse[2], coarse[3], coarse[4], coarse[5], mean);
+        $display("  ramp: %0d re-centres, worst line error %0.1f ps, last step %0d codes at boundary %0d",
+                 moves, ramp_worst, dut.ctrl.step_q, dut.ctrl.boundary_q);
         check(!lost, "lock fell during the ramp");
         check(!reset_seen, "RESET during the ramp");
         check(coarse[0] < start_coarse, "coarse did not follow the ramp");

@@ -40,7 +40,7 @@ writes. A write to a read-only register is ignored without an error.
 | 0x00 | CTRL | cal_off | 2 | 0 | RW | skip PDCAL and CAL on the next sequence |
 | 0x00 | CTRL | restart | 3 | 0 | W | writing 1 sends the control back to RESET; reads 0 |
 | 0x04 | STATUS | lock | 0 | 0 | RO | lock flag, low while the reference is lost |
-| 0x04 | STATUS | lol | 1 | 0 | RW1C | loss of lock seen since the last clear |
+| 0x04 | STATUS | lol | 1 | 0 | RW1C | loss of lock seen since the last clear, also set while the line is longer than one period at minimum delay |
 | 0x04 | STATUS | cal_fail | 2 | 0 | RO | calibration trims out of range, trims zeroed |
 | 0x04 | STATUS | ref_lost | 3 | 0 | RO | watchdog: clk_core has stopped |
 | 0x04 | STATUS | state | 6:4 | 0 | RO | sequencer state (table below) |
@@ -75,7 +75,8 @@ In auto mode the control runs RESET, COARSE, PDCAL, CAL and TRACK and tracks fro
 freezes the codes once the control is in TRACK, and manual drives every segment from the manual
 codes. In both, decisions never send the control to RESET. A shadow tracker moves the detector trim
 instead, and when it has drifted by lol_window steps from the calibrated trim, lol is set and lock
-is cleared. Returning to auto resumes TRACK from the frozen codes. With cal_off set, the sequence
+is cleared. Returning to auto resumes TRACK from the frozen codes, levelled so that they form a
+thermometer when every segment has the same coarse code. With cal_off set, the sequence
 goes from COARSE straight to TRACK with zero trims and the detector trim at mid-range. The
 sequencer and both frozen modes belong to `kawa_ctrl`.
 

@@ -11,7 +11,7 @@ of lock are described in the tracking note.
 | state | code | codes and detector | leaves for | when |
 |---|---|---|---|---|
 | RESET | 0 | coarse 0, fine m, trims 0, pd_trim 16, A = tap0, B = tap6 | COARSE | two cycles after entry |
-| COARSE | 1 | every coarse code equal, fine m | PDCAL | q has been 1 and then 0, or coarse 15 is reached |
+| COARSE | 1 | every coarse code equal, fine m | PDCAL, RESET | q has been 1 and then 0, or coarse 15 is reached; RESET (lol set) when the line is longer than T at coarse 0 |
 | PDCAL | 2 | A = B = tap1 | CAL | the 5-bit search of pd_trim ends |
 | CAL | 3 | cal = 1, every fine code at 64 at entry | TRACK | five trims and the coarse step are measured |
 | TRACK | 4 | A = tap0, B = tap6, fine = m + trim at entry | RESET, HOLD | loss of lock, or mode 1 or 2 |
@@ -34,6 +34,7 @@ glitch on A or a line that is only partly loaded.
 | RESET after restart or loss of lock | 2 |
 | COARSE, search ending at coarse C after a step back | 2C + 3 |
 | COARSE, saturated at coarse 15 | 31 |
+| COARSE, tap4 check after a first q = 0 at coarse 0 | 2 more |
 | PDCAL | 6 |
 | CAL | 96 |
 | TRACK, from entry to the first possible lock | 10 |
@@ -63,6 +64,17 @@ code, so the line is short by less than one coarse step and the lock code lies b
 R - m. A q = 0 before any q = 1 is ignored. The code saturates at 15 and never wraps: at 15 the
 search ends whatever q says, and the sequence goes on.
 
+The detector samples B as a level, so a q = 0 at coarse 0 has two causes. The line can be shorter
+than half a period, which is allowed and happens at ff near 200 MHz with a short segment. Or it can
+be longer than T, and the search would then end at two periods. The first q = 0 at coarse 0 is
+therefore checked once on tap4: B moves to tap4 for a settle cycle and one decision. Tap4 carries
+two thirds of the line, so it is high at the reference edge for a line of T to 1.5T and low for
+every line under T that gives q = 0 on tap6, for a reference duty cycle of 45 to 55 %. A q = 1 sets
+lol and returns to RESET, so lock stays low and the check repeats until the line fits or a
+`restart` clears lol. A q = 0 returns B to tap6, and the search steps on to coarse 1 as before.
+The architecture requires D(coarse 0, fine m) < T at every corner, so the check flags only a line
+that misses that requirement.
+
 ## Detector calibration
 
 Both muxes select tap1, so the two inputs of the flop see the same edge and q gives the sign of the
@@ -87,8 +99,9 @@ the next entry to RESET.
 
 The sixth search measures the coarse step for re-centre. Segment 1 is set one coarse code above
 segment 2 (coarse 15 and 14 when the search ended at 15), with fine m, and fine_2 is searched in
-both orientations as above. The step in codes is the mean less m and less trim_2. A step of zero
-disables re-centre.
+both orientations as above. The step in codes is the mean less m and less trim_2, and it belongs
+to the boundary between segment 2's and segment 1's coarse codes. A step of zero disables
+re-centre.
 
 At the end every coarse code returns to the search result, every fine code is set to m plus its
 trim, `cal` falls and the detector returns to tap0 and tap6. The first TRACK cycle is a settle
@@ -119,11 +132,31 @@ segments (see the load enable note).
 In TRACK, a segment is re-centred when its common code (fine less trim) enters the guard or its
 actual code comes within 2 + 4 codes (2 LSB and the gear) of a range end, and its coarse code can
 still move that way. The segment with the lowest index goes first. The first cycle holds the codes
-steady and ignores the decision. On the second the segment takes coarse -1 and fine + step (codes
-low) or coarse +1 and fine - step (codes high), and the decision is again ignored. Then tracking
-resumes, so one segment at a time moves and no code changes in two ways on one edge. The
-re-centred segment's delay changes only by the error of the measured step. A range end reached
-while no re-centre is possible (coarse at 0 or 15) is a loss of lock.
+steady and ignores the decision. On the second the segment takes coarse -1 and fine + s (codes
+low) or coarse +1 and fine - s (codes high), and the decision is again ignored. One segment moves
+at a time and no code changes in two ways on one edge. A range end reached while no re-centre is
+possible (coarse at 0 or 15) is a loss of lock.
+
+s is the step in fine codes of the coarse boundary being crossed. The coarse steps of a segment
+are not equal (41 to 77 ps at tt and 21 to 95 ps at ss between the fine code m delays of the line
+tables), so a single step from CAL would leave a re-centred segment up to 36 ps off at tt. The control keeps one
+step together with its boundary, named by the upper coarse code. CAL measures the boundary above
+the search result. When a re-centre crosses the kept boundary, tracking resumes at once, and the
+residual of about one code is taken up by the thermometer.
+
+When a re-centre crosses any other boundary, the segment first tracks alone. The decisions move
+only its fine code, the pointer stands still, and the run rule of loss of lock rests. The segment
+moves one code a decision, and four once four decisions in a row agree. A sign change in single
+steps ends this phase. A sign change in steps of four returns to single steps, and the next sign
+change ends it. The distance between the segment's fine code before the re-centre and its code at
+the end is kept as the step of that boundary, and the thermometer resumes.
+
+The segment absorbs its own error, so the other segments keep their codes and are never pushed
+toward a range end by an uneven step. The segments that follow over the same boundary take the
+kept step, so every segment on a coarse code crossed with the same code offset, and their codes
+less trims stay within 1 LSB. With one step from CAL, a temperature ramp of the logic bench lost
+lock at -9.4 C, where the step between coarse 5 and 4 left each segment 29 ps long and six
+re-centres ran back to back (see the logic bench note).
 
 ## Hold and manual
 
@@ -141,8 +174,19 @@ still pushes it, lock is cleared and lol is set. A plain count of decisions woul
 line one LSB off gives a run of equal decisions just as a large drift does. A window of 0 flags at
 once, and a window below 3 can be reached by the dither alone.
 
-Mode 0 leaves HOLD for TRACK with the frozen codes. pd_trim returns to its calibrated value, the
-lock window starts empty, the gear is on when lock is low, and the first cycle is a settle cycle.
+Hold and manual are taken on a clk edge that also carries a decision. That decision is dropped
+together with its codes, so the pointer stays at the step of the frozen thermometer. A pointer
+that moved without its codes left the codes less trims 2 apart after the release.
+
+Mode 0 leaves HOLD for TRACK. When every segment has the same coarse code, which is always the case
+after manual, the codes are levelled on that edge. The common codes are summed, every segment gets
+the sum divided by six plus its own trim, the first (sum mod 6) segments get one code more, and
+the pointer is set to sum mod 6. The line keeps its length within a code, and tracking resumes on
+a thermometer, whatever manual codes were written. Codes that already form a thermometer do not
+change. With the segments on two coarse codes (hold taken during a round of re-centres) the frozen
+codes and pointer are kept. pd_trim returns to its calibrated value, the lock window starts empty,
+the gear is on when lock is low, and the first cycle is a settle cycle. A segment that was
+tracking alone when hold was taken does not resume that phase, and its step is not kept.
 The mode inputs must already be synchronised to clk, and the manual codes must change as one word.
 
 ## Presets

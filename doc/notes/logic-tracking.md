@@ -71,7 +71,7 @@ sets lol. Re-centre keeps the codes away from the ends wherever the coarse code 
 | signal | set when | cleared when |
 |---|---|---|
 | lock | at least 4 sign changes among the last 8 decisions, and every common code (fine_k - trim_k) in [GUARD, 127 - GUARD] | loss of lock, RESET, or the shadow tracker in HOLD |
-| lol | 16 equal decisions in a row while lock is high, or any actual fine code at 0 or 127, or the shadow tracker in HOLD | rst_n or restart |
+| lol | 16 equal decisions in a row while lock is high, any actual fine code at 0 or 127, the shadow tracker in HOLD, or a line longer than T at coarse 0 and fine m (tap4 check in COARSE) | rst_n or restart |
 
 A loss of lock in TRACK returns the sequencer to RESET, and the whole sequence runs again. lol
 stays set through the relock, and lock can rise again while it is set.
@@ -86,14 +86,16 @@ equal decisions by design (up to R - 2m codes on every segment), and the rule wo
 it. A loop that never converges still reaches a range end.
 
 Settle and re-centre cycles take no decision, so they enter neither the lock window nor the run
-count.
+count. While a re-centred segment tracks alone, its decisions enter the lock window but the run
+rule rests, because a large step error takes many equal decisions by design.
 
 ## Verification
 
 `tests/test_logic.py` compiles `tests/logic/kawa_ctrl_tb.sv` with Icarus (`iverilog -g2012`) and
 runs one case per simulation. The first twelve cases drive q directly from presets. The others
 close the loop around a behavioural line in the testbench: each segment's delay is a base delay
-plus a coarse step and an LSB per code plus its own offset, the detector compares the two selected
+plus a coarse step (60 ps, or 39 and 75 ps in turn in the uneven cases) and an LSB per code plus
+its own offset, the detector compares the two selected
 taps with a trip skew that moves 1.4 ps per pd_trim code, and in CAL every tap carries only its
 own segment.
 
@@ -120,11 +122,14 @@ code changes while ld is high or when the codes of an edge are not loaded before
 | pd_offset_high, pd_offset_low | detector offset of +20 (-20) ps nulled by PDCAL, lock |
 | coarse_top | q never returns to 0: coarse rises to 15, never wraps, and PDCAL follows |
 | boundary_short, boundary_long | the search ends just above (below) a coarse boundary with the detector untrimmed, and lock is reached after re-centre or a step back |
-| hold | 1000 cycles of hold with no code change and no lol, a 20 ps line shift sets lol and clears lock with the codes frozen, release resumes TRACK at the same coarse code and relocks |
-| manual | written codes with one fine code at 0 are held without RESET, lol is set, release reaches RESET through the range end and relocks |
+| hold | 1000 cycles of hold with no code change and no lol, a 20 ps line shift sets lol and clears lock with the codes frozen, release resumes TRACK with the frozen codes as a thermometer with the pointer at its step, and relocks with the spread held |
+| manual | written codes with one fine code at 0 are held without RESET and lol is set; the release levels them (sum of common codes kept, thermometer with the pointer at its step), TRACK resumes without RESET and relocks with the spread held |
 | restart | a pulse in lock returns to RESET, clears lol and relocks |
 | lol_relock | a 10 % longer period after lock: lol, RESET, relock with lol still set |
 | recentre_long, recentre_short | 120 ps of drift per segment either way: coarse moves one segment at a time by one code, lock stays high, no RESET |
+| recentre_uneven_long, recentre_uneven_short | as above with coarse steps of 39 and 75 ps in turn, so the first crossing of a boundary is learned; the last kept step is printed |
+| long_line | the line at coarse 0 and fine m longer than T: lol set, coarse stays 0, never TRACK or lock; restart clears lol and the check sets it again |
+| short_line | the line at coarse 0 and fine m shorter than T/2: the first q is 0, the tap4 check passes and the loop locks on the expected coarse code |
 | dither_segment1 to dither_segment6 | presets at a lock point where the dither toggles segment k alone: lock and at least 4 sign changes in 8 |
 
 Every closed-loop case that reaches lock then checks 100 to 400 decisions of steady dither: lock
@@ -148,8 +153,8 @@ unknown during and after reset, with q unknown, and prints `reset_unknowns`.
 
 The module is plain synthesisable SystemVerilog with asynchronous active-low reset and no initial
 blocks. `verilator --lint-only -Wall rtl/kawa_ctrl.sv` gives no warning. `yosys -p "read_slang
-rtl/kawa_ctrl.sv; synth -top kawa_ctrl"` gives about 4000 generic cells and 202 flops, with no
-latch. `ld` is the only output that depends on clk combinationally. `tests/test_logic.py` runs
+rtl/kawa_ctrl.sv; synth -top kawa_ctrl"` gives 5576 generic cells and 218 flops, with no latch
+(Yosys with its built-in slang, at the commit that added the learned re-centre step). `ld` is the only output that depends on clk combinationally. `tests/test_logic.py` runs
 both commands and fails on a lint warning or a latch cell.
 
 ## Problems met

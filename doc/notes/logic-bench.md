@@ -19,15 +19,24 @@ tables of the line bench.
 |---|---|
 | reference | ideal clock of period T, 50 % duty, can be stopped |
 | refbuf and launch buffer | 120 ps each, so tap0 and the calibration launch are equal |
-| div4 | clk_core toggles on every second falling reference edge, rising about T/2 + 150 ps after a tap0 edge |
+| div4 | two toggles, the first on falling launch edges and the second on the first's rising edges, 190 ps each, and clk_core their NOR 110 ps later, so clk_core is high for one reference period in four and rises T/2 + 300 ps after a tap0 edge |
 | segment delay | the corner's table at the segment's loaded code, linear in fine between tabulated codes, times a temperature scale, plus a per-segment offset |
 | segment input mux | calibration launch while cal is high, else the previous tap |
 | code loading | a segment copies its code while ld, its input and its output are all high, and an edge takes the delay of the code loaded before it entered |
-| detector | muxes A and B pick one tap each, A is delayed by (pd_trim - 16) trim steps and B by the detector offset, and q is the level of B at the rising edge of A, 300 ps later |
+| detector | muxes A and B pick one tap each, A is delayed by the detector's trip at its pd_trim code and B by the detector offset, and q is the level of B at the rising edge of A, 300 ps later |
 | detector resolution | a B edge within 0.5 ps of the A edge gives a random decision (fixed seed) |
 
-The detector trim step is the one measured for the detector at each corner: 1.42 ps at tt, 1.84 ps
-at ss and 1.10 ps at ff (`doc/notes/bbpd-design.md`). So the calibration races (all six segments
+The trip is the detector race's fit at each corner (detector trip note), the trip at code 0 plus
+pd_trim trim steps:
+
+| corner | trip at code 0 (ps) | trim step (ps) | trip at code 16 (ps) | trip over codes 0 to 31 (ps) |
+|---|---|---|---|---|
+| tt | -14.55 | 1.42 | 8.2 | -14.6 to 29.5 |
+| ss | -24.90 | 1.84 | 4.5 | -24.9 to 32.1 |
+| ff | -11.82 | 1.10 | 5.8 | -11.8 to 22.3 |
+
+The coarse search therefore runs with the detector's own trip at code 16, before PDCAL, as on
+silicon. The calibration races (all six segments
 fired from one launch edge, A = tap k and B = tap 1 then swapped) and the PDCAL race (A = B = tap1)
 are raced on the same model as tracking. Because a code counts only once loaded through ld, the
 load timing is part of the loop.
@@ -60,15 +69,15 @@ to RESET.
 
 | case | set-up | checks beyond the cold lock |
 |---|---|---|
-| cold_tt_200 to cold_ff_250 | each corner's table at 200, 225 and 250 MHz | trims within 1 with matched segments |
+| cold_tt_200 to cold_ff_250 | each corner's table at 200, 225 and 250 MHz | trims within 1 with matched segments; where six times the table's delay at coarse 0 and fine m exceeds T, lol instead, with no TRACK and no lock in 2000 core cycles |
 | offsets_plus, offsets_minus | tt, 225 MHz, segments +12, -12, +12, -12, +12, -12 ps and the reverse | trims within 1 LSB of the offsets, or cal_fail where they pass the limit |
-| boundary_short, boundary_long | tt, T set so the line at the guard code of the coarse code nearest 225 MHz is one LSB a segment short or long | lock on that coarse code or the one below |
+| boundary_short, boundary_long | tt, T set so the line at the guard code of the coarse code nearest 225 MHz is one LSB a segment short or long | lock with every segment on that coarse code or the one below |
 | saturation_ff_200 | ff, 200 MHz, segments shortened so the line at coarse 15 stays 30 ps short (q never falls) | coarse stops at 15, never wraps, and the sequence goes on |
 | pattern_alternating, _1100, _111000, _random | tt, 225 MHz, after lock q is forced to the pattern, 25,000 decisions each (1e5 in all); the random one never repeats a decision 16 times and turns back at common codes 27 and 100 | code spread on every cycle, no loss of lock |
 | dither | tt at 200, 225 and 250 MHz, detector without resolution, the line drifting 0.02 ps a core cycle so the pointer passes every segment | at least 4 sign changes in every 8 decisions (R20); a decision is an edge that moves the fine codes the way q says, and a re-centre starts the count again |
-| hold | tt, 225 MHz, lock, CTRL.mode = hold | 1000 cycles with no code change and no RESET, lock held; line 20 ps long gives lol with no code change; STATUS.lol set; release resumes TRACK on the same coarse code with no RESET; STATUS.lol clears |
+| hold | tt, 225 MHz, lock, CTRL.mode = hold | 1000 cycles with no code change from the codes of the edge that entered HOLD, and no RESET, lock held; line 20 ps long gives lol with no code change; STATUS.lol set; release resumes TRACK on the same coarse code with no RESET; STATUS.lol clears |
 | manual | as hold, with the locked codes written to COARSE and FINE and segment 3 at fine 0 | the written codes drive the line, then as hold; segment 3 is written back before release |
-| temperature_ramp | tt, 200 MHz, lock at -40 C, then 5000 core cycles of ramp to 125 C | lock high throughout, no RESET, coarse follows (lower), static error at 125 C |
+| temperature_ramp | tt, 200 MHz, lock at -40 C, then 5000 core cycles of ramp to 125 C | lock high throughout, no RESET, coarse follows (lower), static error at 125 C; the re-centres and the worst line error of the ramp are printed |
 | pd_offset_plus40, _minus40 | tt, 225 MHz, detector offset +40 and -40 ps | cold lock, so PDCAL must null the offset |
 | cal_fail | tt, 225 MHz, segment 4 40 ps slow | cal_fail set, every trim zero, lock reached with cal_fail shown in STATUS |
 | threshold_inside, _outside | segment 3 short and segment 5 long by 5.7 LSB (trims of 6 = GUARD - 2 - gear) and by 7.3 LSB, each in the LSB of its own side of code 64; the detector is sharp until TRACK | trims of exactly +6 and -6 with cal_fail clear, and cal_fail set (R21) |
@@ -85,50 +94,73 @@ of about 1 ps, a trim at the limit moves by one from run to run.
 
 ## Results
 
-Run: `python3 bench/logic.py /tmp/regs/bench` on branch regs at commit 7008a7b, which holds
-`kawa_ctrl` from branch ctrl at commit 3bd7763, with the tables of that commit (line bench,
-schematic). The line is behavioural, so no figure below is a transistor result. The same figures
-came out of `signoff sim signoff/kawa.toml logic --corner tt`.
+Run: `.venv/bin/python bench/logic.py /tmp/ctrlfix/final` on branch ctrlfix at commit 6fa8e6d,
+with the tables of that commit (line bench, schematic, old segment). The line is behavioural, so no
+figure below is a transistor result. `signoff sim signoff/kawa.toml logic --corner tt` at the same
+commit printed the same counts (failures = 1, reset_unknowns = 0). The column before is the same
+command at commit 53c80c2 (main before these changes, 133.8 s CPU), with a 50 % clk_core, the
+detector trip taken as zero at code 16, and `kawa_ctrl` from commit 3bd7763.
 
-| case | failed checks | result |
-|---|---|---|
-| cold_tt_200, cold_tt_225, cold_tt_250 | 0, 0, 0 | lock after 171 to 228 core cycles, mean line error within 0.3 ps |
-| cold_ss_200, cold_ss_225, cold_ss_250 | 1, 1, 1 | lock at two periods (line error 5000, 4444 and 4000 ps) |
-| cold_ff_200, cold_ff_225, cold_ff_250 | 0, 0, 0 | lock, mean line error within 0.6 ps |
-| offsets_plus, offsets_minus | 0, 0 | trims of about 22 codes needed, so cal_fail is set, trims are zero and lock follows |
-| boundary_short | 0 | 245.9 MHz, lock on coarse 1 |
-| boundary_long | 1 | 246.6 MHz, no lock in 6000 cycles (TRACK, +++--- on segment 1) |
-| saturation_ff_200 | 0 | coarse stops at 15, PDCAL follows |
-| pattern_alternating, _1100, _111000, _random | 0, 0, 0, 0 | 25,000 decisions each, spread within 1 |
-| dither | 3 | 2 sign changes in 8 decisions at 200, 225 and 250 MHz |
-| hold | 172 | frozen, lol and release correct; after release codes less trims spread 2 on most cycles |
-| manual | 82 | as hold |
-| temperature_ramp | 2 | lock falls at -9.4 C and the control returns to RESET |
-| pd_offset_plus40, pd_offset_minus40 | 1, 1 | detector trim at 31 and 0, static error -18.3 and +17.6 ps |
-| cal_fail | 0 | cal_fail set, trims zero, lock |
-| threshold_inside, threshold_outside | 0, 0 | trims +6 and -6 accepted, 7 sets cal_fail |
-| reference_loss, reset_mid | 0, 0 | |
-| registers, unmapped | 0, 0 | |
-| all | 265 | `failures = 265`, `reset_unknowns = 0`, 129.8 s CPU |
+| case | failed checks before | failed checks | result |
+|---|---|---|---|
+| cold_tt_200, cold_tt_225, cold_tt_250 | 0, 0, 0 | 0, 0, 0 | lock after 171 to 221 core cycles on coarse 3, 1 and 0, mean line error within 0.4 ps |
+| cold_ss_200, cold_ss_225, cold_ss_250 | 1, 1, 1 | 0, 0, 0 | line 5078 ps at coarse 0 and fine 12, longer than T, so lol is set and the control never reaches TRACK or lock |
+| cold_ff_200, cold_ff_225, cold_ff_250 | 0, 0, 0 | 0, 0, 0 | lock on coarse 8, 6 and 4, mean line error within 0.5 ps |
+| offsets_plus, offsets_minus | 0, 0 | 0, 0 | trims of about 22 codes needed, so cal_fail is set, trims are zero and lock follows |
+| boundary_short | 0 | 0 | 245.9 MHz, lock with every segment on coarse 1 |
+| boundary_long | 1 | 0 | 246.6 MHz, lock with segments 1 and 2 on coarse 1 and the others re-centred to coarse 0 |
+| saturation_ff_200 | 0 | 0 | coarse stops at 15, PDCAL follows |
+| pattern_alternating, _1100, _111000, _random | 0, 0, 0, 0 | 0, 0, 0, 0 | 25,000 decisions each, spread within 1 |
+| dither | 3 | 0 | at least 6 sign changes in 8 decisions at 200, 225 and 250 MHz, mean line error -0.33 ps |
+| hold | 172 | 0 | frozen, lol after 3 core cycles of a 20 ps longer line, release resumes TRACK on the same coarse code, spread within 1 |
+| manual | 82 | 0 | as hold |
+| temperature_ramp | 2 | 0 | lock held from -40 to 125 C, coarse 5 to 1 in 24 re-centres, worst line error 28.1 ps during the ramp, -0.64 ps at 125 C |
+| pd_offset_plus40 | 1 | 0 | pd_trim 31, mean line error -10.8 ps |
+| pd_offset_minus40 | 1 | 1 | pd_trim 0, mean line error +25.7 ps (listed miss) |
+| cal_fail | 0 | 0 | cal_fail set, trims zero, lock |
+| threshold_inside, threshold_outside | 0, 0 | 0, 0 | trims +6 and -6 accepted, 7 sets cal_fail |
+| reference_loss, reset_mid | 0, 0 | 0, 0 | |
+| registers, unmapped | 0, 0 | 0, 0 | |
+| all | 265 | 1 | `failures = 1`, `reset_unknowns = 0`, 128.5 s CPU |
 
-The misses have these causes:
+The fault patch was regenerated against the present `kawa_ctrl`, and a copy with it applied gave
+reset_unknowns = 1.
 
-- cold_ss: at ss the line at coarse 0 and the guard code (6 x 846 ps) is longer than a 200 MHz
-  period, so the search from minimum delay ends at two periods. This is the range miss of the
-  segment at ss (ref_range_high), and the control has no check that the first decision at coarse 0
-  asks for more delay.
-- boundary_long and dither: segment 1 loads a new code one decision late, because its quiet
-  interval closes t_div before ld rises in clk's low phase. When the dither sits on segment 1 the
-  loop runs +++---. The drift in the dither case walks the pointer over every segment, so the
-  case meets it at every frequency.
-- hold and manual: on release, the tracking pointer does not match the codes (codes less trims
-  76, 76, 75, 75, 75, 75 with the pointer at 3), so the first geared decisions leave a spread of 2.
-- temperature_ramp: a re-centre moves a segment by the coarse step measured in CAL, but the tt
-  table's coarse steps range from 39 to 75 ps a segment. At coarse 5 to 4 each re-centre left the
-  segment about 29 ps long, the control re-centred all six segments in a row, and the 175 ps error
-  ran 16 equal decisions into a loss of lock.
-- pd_offset: the detector trim spans 16 steps of 1.42 ps either side of mid-range at tt, 22.7 ps,
-  so 40 ps of offset cannot be nulled.
+## Fixes and case changes
+
+- dither and boundary_long: the testbench's own clk_core was still 50 % duty, so segment 1
+  loaded a new code one decision late (see the load enable note). clk_core now has div4's shape.
+- hold and manual: the clk edge that took hold also carried a tracking decision, and the pointer
+  moved while the codes were frozen. At release the codes less trims were 76, 76, 75, 75, 75, 75
+  with the pointer at 3, and the first geared decisions left a spread of 2. `kawa_ctrl` now drops
+  that decision with its codes and levels the codes on release (sequence note). The hold case
+  also compared the held codes with codes read before the mode had reached clk_core, so it now
+  takes them from the edge that entered HOLD.
+- temperature_ramp: re-centre used the one coarse step measured in CAL, but the tt table's steps
+  between fine code m delays range from 41 to 77 ps. Between coarse 5 and 4 each re-centre left the
+  segment 29 ps long, six ran back to back, and the 175 ps error ran 16 equal decisions into a loss
+  of lock at -9.4 C. A segment that crosses a boundary for the first time now tracks alone and
+  the step it needed is kept for the segments that follow (sequence note).
+- cold_ss: the line at coarse 0 and fine m is longer than T at ss, and the search from minimum
+  delay locked at two periods (line error 5000, 4444 and 4000 ps). `kawa_ctrl` now checks a first
+  q = 0 at coarse 0 on tap4 and sets lol instead of locking. The cases expect that flag where the
+  table's delay at coarse 0 and fine m exceeds T, and a lock at one period otherwise. The
+  architecture requires D(coarse 0, fine m) < T at every corner, so with these tables the ss corner
+  cannot lock at all. That is the segment's range miss at ss (ref_range_high), which the new
+  segment and its regenerated tables must close.
+- boundary_long: with the fitted detector the coarse search runs with a trip of +8.2 ps, so a line
+  6.6 ps long at coarse 1 and fine m reads as short and the search ends on coarse 1. Tracking then
+  re-centres four segments to coarse 0 and locks with the segments on both coarse codes. The check
+  accepts every segment on the boundary's coarse code or the one below, in place of segment 1 on
+  the code below.
+
+## Remaining miss
+
+pd_offset_minus40 stays as a listed miss. The detector trim reaches trips of -14.6 to +29.5 ps at
+tt, so an offset of +40 ps is left at 10.5 ps (the loop settles 10.8 ps short, within the 12 ps
+static limit) and an offset of -40 ps at 25.5 ps (the loop settles 25.7 ps long). The case is kept
+as the specification's review asks. Closing it needs a wider detector trim range, mostly below
+the twin's code, which is a change to the detector circuit.
 
 ## Table generation
 

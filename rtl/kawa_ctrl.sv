@@ -219,8 +219,8 @@ module kawa_ctrl #(
 
     // re-centred segment alone
     // A boundary crossed for the first time leaves the segment to track on its
-    // own until its second sign change, and the step it needed is kept for the
-    // segments that follow it over the same boundary.
+    // own until it turns in single steps, and the step it needed is kept for
+    // the segments that follow it over the same boundary.
     logic [3:0] crossing, crossed;
     logic       step_known;
     logic       solo_turned;
@@ -454,7 +454,7 @@ module kawa_ctrl #(
                         pointer_d = pointer_next;
                         gear_d    = gear_now;
                     end else begin
-                        // single steps, four after four equal decisions, until the second turn
+                        // single steps, four after four equal decisions, up to a turn in single steps
                         fine_d[recentre_segment_q] = solo_fine;
                         if (solo_turned && solo_q != SOLO_GEARED) begin
                             solo_d     = SOLO_IDLE;
@@ -553,9 +553,6 @@ module kawa_ctrl #(
         if (state_d != state_q) begin
             solo_d  = SOLO_IDLE;
             probe_d = 1'b0;
-        end
-
-        if (state_d != state_q)
             case (state_d)
                 RESET: begin
                     coarse_d   = '0;
@@ -593,6 +590,7 @@ module kawa_ctrl #(
                 end
                 default: ;
             endcase
+        end
 
         // coarse codes follow the search outside TRACK and HOLD
         if (state_d == COARSE || state_d == PDCAL || state_d == CAL)

@@ -153,7 +153,7 @@ unknown during and after reset, with q unknown, and prints `reset_unknowns`.
 
 The module is plain synthesisable SystemVerilog with asynchronous active-low reset and no initial
 blocks. `verilator --lint-only -Wall rtl/kawa_ctrl.sv` gives no warning. `yosys -p "read_slang
-rtl/kawa_ctrl.sv; synth -top kawa_ctrl"` gives 5576 generic cells and 218 flops, with no latch
+rtl/kawa_ctrl.sv; synth -top kawa_ctrl"` gives 5585 generic cells and 218 flops, with no latch
 (Yosys with its built-in slang, at the commit that added the learned re-centre step). `ld` is the only output that depends on clk combinationally. `tests/test_logic.py` runs
 both commands and fails on a lint warning or a latch cell.
 

@@ -94,7 +94,7 @@ of about 1 ps, a trim at the limit moves by one from run to run.
 
 ## Results
 
-Run: `.venv/bin/python bench/logic.py /tmp/ctrlfix/final` on branch ctrlfix at commit 6fa8e6d,
+Run: `.venv/bin/python bench/logic.py /tmp/ctrlfix/final2` on branch ctrlfix at commit be5604c,
 with the tables of that commit (line bench, schematic, old segment). The line is behavioural, so no
 figure below is a transistor result. `signoff sim signoff/kawa.toml logic --corner tt` at the same
 commit printed the same counts (failures = 1, reset_unknowns = 0). The column before is the same
@@ -121,7 +121,7 @@ detector trip taken as zero at code 16, and `kawa_ctrl` from commit 3bd7763.
 | threshold_inside, threshold_outside | 0, 0 | 0, 0 | trims +6 and -6 accepted, 7 sets cal_fail |
 | reference_loss, reset_mid | 0, 0 | 0, 0 | |
 | registers, unmapped | 0, 0 | 0, 0 | |
-| all | 265 | 1 | `failures = 1`, `reset_unknowns = 0`, 128.5 s CPU |
+| all | 265 | 1 | `failures = 1`, `reset_unknowns = 0`, 125.4 s CPU |
 
 The fault patch was regenerated against the present `kawa_ctrl`, and a copy with it applied gave
 reset_unknowns = 1.

@@ -7,9 +7,9 @@
 + c6_0 c6_1 c6_2 c6_3 f6_0 f6_1 f6_2 f6_3 f6_4 f6_5 f6_6
 + vdd vss
 
-* supply low-pass, |H(25 MHz)| 0.46 to 0.57 over the corners
+* supply low-pass, |H(25 MHz)| 0.41 at ss, 0.49 at tt and 0.56 at ff
 xrf vdd vline sky130_fd_pr__res_generic_po w=20 l=10 $ 24 ohm at tt, 31 at ss, 18 mV drop for the 0.58 mA of the line at ss
-xcf vss vline vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2048 $ about 400 pF
+xcf vss vline vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2400 $ about 470 pF
 
 * segments
 xseg1 tap0 launch cal ld c1_0 c1_1 c1_2 c1_3 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 tap1 vline vss segment

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Line bench: segment delay against coarse and fine code at one corner."""
+"""Line bench: segment delay against coarse and fine code at one corner, every tap loaded as in the loop."""
 
 import argparse
 import os
@@ -9,14 +9,30 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
 import kit  # noqa: E402
 
 GUARD = 12
 FINE_MAX = 127
 COARSE_MAX = 15
-PERIOD = 5e-9
-MEASURE_FROM = "5n"
+LOCK_PERIOD = 4e-9
+TABLE_PERIOD = 6.4e-9
+EDGE = 100e-12
+STEP_CEILING = 20e-12
+BIT_EDGE = 30e-12
+CHANGE_LEAD = 150e-12
+LD_LEAD = 200e-12
+LD_TRAIL = 200e-12
+MIN_LOAD = 900e-12
+NEIGHBOUR_SPREAD = 15e-12
+WARM_SLOTS = 2
+SEGMENTS = 3
+TABLE_SEGMENT = 1
+BIT_NAMES = [f"c{i}" for i in range(4)] + [f"f{i}" for i in range(7)]
+UNKNOWN = "unknown"
 
 
 def supply(header):
@@ -26,80 +42,366 @@ def supply(header):
     return float(found[1])
 
 
-def code_sources(coarse, fine, vdd):
-    bits = [(f"c{i}", coarse >> i & 1) for i in range(4)] + [(f"f{i}", fine >> i & 1) for i in range(7)]
-    return [(name, vdd * bit) for name, bit in bits]
+def code_bits(code):
+    coarse, fine = code
+    if not (0 <= coarse <= COARSE_MAX and 0 <= fine <= FINE_MAX):
+        raise ValueError(f"code {code} out of range")
+    return [coarse >> i & 1 for i in range(4)] + [fine >> i & 1 for i in range(7)]
 
 
-def deck(header, netlist, vdd, codes):
-    """One session: every (coarse, fine) pair is a separate transient of the same circuit."""
-    half = vdd / 2
+# stimulus
+
+class Schedule:
+    """Reference slots, the ld-low windows between them and each segment's code for every slot.
+
+    codes[k][n] times the edge of slot n in segment k. It is put on the bus just before slot n - 1's
+    reference edge, so the segment loads it in its quiet interval after that edge.
+    """
+
+    def __init__(self, codes, periods):
+        self.codes = [list(map(tuple, column)) for column in codes]
+        self.periods = list(periods)
+        if any(len(column) != len(self.periods) for column in self.codes):
+            raise ValueError("every segment needs one code per slot")
+        self.starts = [1e-9]
+        for period in self.periods[:-1]:
+            self.starts.append(self.starts[-1] + period)
+        self.stop = self.starts[-1] + self.periods[-1]
+        self.changes = [start - CHANGE_LEAD for start in self.starts]
+        self.windows = [(change - LD_LEAD - BIT_EDGE, change + BIT_EDGE + LD_TRAIL + BIT_EDGE)
+                        for change in self.changes]
+
+    def bus_code(self, segment, stretch):
+        """Code on a segment's bus in the ld-high stretch that ends at window `stretch`."""
+        return self.codes[segment][min(stretch, len(self.periods) - 1)]
+
+    def high_stretches(self, segment):
+        edges = [0.0] + [value for window in self.windows for value in window] + [np.inf]
+        return [(edges[2 * n], edges[2 * n + 1], self.bus_code(segment, n)) for n in range(len(self.windows) + 1)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def reference_source(schedule, vdd):
+    points = [(0, 0)]
+    for start, period in zip(schedule.starts, schedule.periods):
+        points += [(start, 0), (start + EDGE, vdd), (start + period / 2, vdd), (start + period / 2 + EDGE, 0)]
+    return pwl(points)
+
+
+def load_enable_source(schedule, vdd):
+    points = [(0, vdd)]
+    for begin, end in schedule.windows:
+        points += [(begin, vdd), (begin + BIT_EDGE, 0), (end - BIT_EDGE, 0), (end, vdd)]
+    return pwl(points)
+
+
+def bus_source(name, schedule, segment, bit, vdd):
+    level = lambda code: vdd * code_bits(code)[bit]
+    points = [(0, level(schedule.bus_code(segment, 0)))]
+    for n, change in enumerate(schedule.changes):
+        before, after = level(schedule.bus_code(segment, n)), level(schedule.bus_code(segment, n + 1))
+        points += [(change, before), (change + BIT_EDGE, after)]
+    return f"v{name} {name} 0 {pwl(points)}"
+
+
+def deck(header, netlist, vdd, schedule, stimulus=None):
+    """stimulus: ld and code bus source lines in place of the schedule's own."""
+    segments = len(schedule.codes)
+    taps = [f"tap{k}" for k in range(segments + 2)]
+    inputs = (taps + ["0"] * 7)[:7]
+    select = ["vdd"] + ["0"] * 6 + ["0"] * 6 + ["vdd"]
     lines = [
-        "* line bench, segment delay per code",
+        "* line bench, segment delay per code with the loop's tap loads",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
         ".options method=trap rshunt=1e12",
         "vsup vdd 0 {vdd}",
-        # first high phase is long so the latches load from any start state before the measured edge
-        f"vref src 0 pwl(0 0 0.3n 0 0.4n {vdd} 4n {vdd} 4.1n 0 5.3n 0 5.4n {vdd} 7.8n {vdd} 7.9n 0)",
-        "rsrc src refin 50",
-        "xref refin tap0 vdd 0 refbuf",
-        "xlaunch refin launch vdd 0 refbuf",
-        "vcal cal 0 0",
-        "vld ld 0 {vdd}",
-        "xs1 tap0 launch cal ld 0 0 0 0 0 0 0 0 0 0 0 tap1 vdd 0 segment",
-        "xs2 tap1 launch cal ld c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 tap2 vdd 0 segment",
         "",
-        "* tap loads: combiner input, two pd channels, wire",
+        "* reference through 50 ohm, launch buffer with its star and div4",
+        f"vref src 0 {reference_source(schedule, vdd)}",
+        "rsrc src ref 50",
+        "xref ref tap0 vdd 0 refbuf",
+        "xlaunch ref launch vdd 0 refbuf",
+        *[f"cw_cal{k} launch 0 4f" for k in range(1, 7)],
+        "xdiv4 launch clk_core vdd 0 div4",
+        "cw_clk_core clk_core 0 5f",
+        "vcal cal 0 0",
+        "",
+        "* segments under test, then the next segment of the last tap",
     ]
-    for tap in ("tap0", "tap1", "tap2"):
-        lines += [
-            f"xcp_{tap} cmb_{tap} {tap} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-            f"xcn_{tap} cmb_{tap} {tap} 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
-            f"cpda_{tap} {tap} 0 2f",
-            f"cpdb_{tap} {tap} 0 2f",
-            f"cw_{tap} {tap} 0 5f",
-        ]
+    for k in range(segments + 1):
+        bus = " ".join(f"s{k}{name}" for name in BIT_NAMES) if k < segments else " ".join(["0"] * 11)
+        lines.append(f"xs{k} tap{k} launch cal ld {bus} tap{k + 1} vdd 0 segment")
     lines += [
-        "* the launch buffer also feeds div4 and four more arms of the star",
-        "cdiv launch 0 2f",
-        "ccal launch 0 28f",
-        "* tap2 feeds a third segment's input mux",
-        "xnp1 next_p tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62",
-        "xnp2 next_x 0 next_p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62",
-        "xnn2 next_x vdd next_n 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1",
-        "xnn1 next_n tap2 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1",
-        "cnext next_x 0 6f",
+        "",
+        "* each tap drives a channel of both detector muxes, a combiner input and 5 fF of routing",
+        f"xpd {' '.join(inputs)} {' '.join(select)} 0 0 0 0 vdd q qb vdd 0 bbpd",
+        f"xcomb {' '.join(inputs[:6])} lat latb vdd 0 combiner",
+        "xdrv lat latb out vdd 0 outdrv",
+        "cload out 0 200f",
+        *[f"cw_{tap} {tap} 0 5f" for tap in taps],
+        "",
+        "* load enable and code buses",
     ]
-    lines += [f"v{name} {name} 0 0" for name, _ in code_sources(0, 0, vdd)]
-    lines += [".control", "set noaskquit"]
-    for coarse, fine in codes:
-        for name, value in code_sources(coarse, fine, vdd):
-            lines.append(f"alter v{name} dc={value:g}")
-        lines += [
-            "let dseg = -1",
-            "tran 20p 9n",
-            f"meas tran dseg trig v(tap1) val={half:g} rise=1 td={MEASURE_FROM} targ v(tap2) val={half:g} rise=1 td={MEASURE_FROM}",
-            f"echo RESULT {coarse} {fine} $&dseg",
-            "destroy all",
-        ]
-    lines += [".endc", ".end", ""]
+    if stimulus is None:
+        stimulus = [f"vld ld 0 {load_enable_source(schedule, vdd)}"]
+        for k in range(segments):
+            stimulus += [bus_source(f"s{k}{name}", schedule, k, bit, vdd) for bit, name in enumerate(BIT_NAMES)]
+    lines += stimulus
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 10p {schedule.stop:.6g} 0 {STEP_CEILING:.3g}",
+        "wrdata waves.txt " + " ".join(f"v({tap})" for tap in taps[:segments + 1]),
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
-def sweep(header, netlist, folder, codes):
-    log = kit.run(deck(header, netlist, supply(header), codes), folder)
-    table = {}
-    for coarse, fine, value in re.findall(r"^RESULT (\d+) (\d+) (\S+)", log, re.M):
-        delay = float(value)
-        if not 0 < delay < PERIOD:
-            raise RuntimeError(f"delay measure failed at coarse {coarse} fine {fine}: {value}")
-        table[int(coarse), int(fine)] = delay
-    missing = [code for code in codes if code not in table]
-    if missing:
-        raise RuntimeError(f"no delay for codes {missing[:4]} in {folder}")
-    return table
+# measurement
 
+def crossings(t, v, level, rising):
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if rising:
+        index = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    else:
+        index = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    return t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+
+
+def segment_records(in_rise, in_fall, out_rise, out_fall, stretches):
+    """(input edge time, code in force, delay) for every rising input edge.
+
+    A segment loads while its input and output are both high and ld is high. A quiet stretch of
+    MIN_LOAD or more under ld loads the bus code; a shorter one with another code may leave a
+    mixed code, so the code stays unknown until the next full load.
+    """
+    in_rise, in_fall, out_rise, out_fall = (np.sort(np.asarray(edges, float))
+                                            for edges in (in_rise, in_fall, out_rise, out_fall))
+    quiet = []
+    for rise in out_rise:
+        last_rise = in_rise[in_rise < rise]
+        last_fall = in_fall[in_fall < rise]
+        if not last_rise.size or (last_fall.size and last_fall[-1] > last_rise[-1]):
+            continue
+        ends = [edges[edges > rise][0] for edges in (in_fall, out_fall) if np.any(edges > rise)]
+        if ends:
+            quiet.append((rise, min(ends)))
+
+    state, done, records = None, 0, []
+    for index, edge in enumerate(in_rise):
+        while done < len(quiet) and quiet[done][1] <= edge:
+            begin, end = quiet[done]
+            for high_begin, high_end, code in stretches:
+                portion = min(end, high_end) - max(begin, high_begin)
+                if portion >= MIN_LOAD:
+                    state = code
+                elif portion > 0 and code != state:
+                    state = UNKNOWN
+            done += 1
+        limit = in_rise[index + 1] if index + 1 < len(in_rise) else np.inf
+        outputs = out_rise[(out_rise > edge) & (out_rise < limit)]
+        if outputs.size != 1:
+            raise ValueError(f"{outputs.size} output edges follow the input edge at {edge:.6e} s")
+        records.append((edge, state, outputs[0] - edge))
+    return records
+
+
+def tap_edges(path, vdd):
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] < 3 or not np.all(np.isfinite(data)):
+        raise RuntimeError(f"unreadable waveforms in {path}")
+    t = data[:, 0]
+    half = vdd / 2
+    return [(crossings(t, data[:, k], half, True), crossings(t, data[:, k], half, False))
+            for k in range(1, data.shape[1])]
+
+
+def measure(schedule, edges):
+    """Delay records of every segment: {segment: [(edge time, code, delay)]}, warm-up slots dropped."""
+    begin = schedule.starts[min(WARM_SLOTS, len(schedule.starts) - 1)]
+    if len(edges) != len(schedule.codes) + 1:
+        raise ValueError(f"{len(edges)} taps for {len(schedule.codes)} segments")
+    result = {}
+    for k in range(len(schedule.codes)):
+        records = segment_records(*edges[k], *edges[k + 1], schedule.high_stretches(k))
+        result[k] = [record for record in records if record[0] >= begin]
+    return result
+
+
+def simulate(header, netlist, folder, schedule):
+    vdd = supply(header)
+    folder = Path(folder)
+    kit.run(deck(header, netlist, vdd, schedule), folder)
+    return measure(schedule, tap_edges(folder / "waves.txt", vdd))
+
+
+# table: every segment on one code, the middle one measured
+
+def warm_periods(count):
+    """Slow first slots: the latches come out of the operating point on any code, and a long code
+    leaves too short a quiet interval at 250 MHz to load the next one."""
+    return [TABLE_PERIOD] * WARM_SLOTS + [None] * (count - WARM_SLOTS)
+
+
+def table_schedule(codes, period):
+    slots = [codes[0]] * WARM_SLOTS + list(codes) + [codes[-1]]
+    periods = [given or period for given in warm_periods(len(slots))]
+    return Schedule([slots] * (TABLE_SEGMENT + 1), periods)
+
+
+def sweep(header, netlist, folder, codes):
+    """Delay of one segment for each (coarse, fine), its neighbours on the same code.
+
+    One transient at 250 MHz; a code whose segment delay leaves too short a quiet interval there
+    is measured again in a second transient with a longer period.
+    """
+    codes = list(dict.fromkeys(codes))
+    table = table_from(simulate(header, netlist, Path(folder) / "fast", table_schedule(codes, LOCK_PERIOD)),
+                       codes, complete=False)
+    slow = [code for code in codes if code not in table]
+    if slow:
+        records = simulate(header, netlist, Path(folder) / "slow", table_schedule(slow, TABLE_PERIOD))
+        table.update(table_from(records, slow))
+    return {code: table[code] for code in codes}
+
+
+def table_from(records, codes, complete=True):
+    before = {round((edge + delay) * 1e13): (code, delay) for edge, code, delay in records[TABLE_SEGMENT - 1]}
+    wanted = set(codes)
+    table = {}
+    for edge, code, delay in records[TABLE_SEGMENT]:
+        if code not in wanted or code in table:
+            continue
+        neighbour, neighbour_delay = before.get(round(edge * 1e13), (None, None))
+        if neighbour != code:
+            continue
+        if not 0 < delay < TABLE_PERIOD:
+            raise RuntimeError(f"delay {delay} s out of range at code {code}")
+        # both segments loaded the same code, so their delays differ only by their input edges
+        if abs(delay - neighbour_delay) > NEIGHBOUR_SPREAD:
+            if complete:
+                raise RuntimeError(f"segments on code {code} differ by {(delay - neighbour_delay) * 1e12:.1f} ps")
+            continue
+        table[code] = delay
+    missing = [code for code in codes if code not in table]
+    if missing and complete:
+        raise RuntimeError(f"no clean delay for codes {missing[:4]}")
+    return {code: table[code] for code in codes if code in table}
+
+
+# fine sweep at one coarse code, the segments staggered over the fine range
+
+def fine_ranges(segments=SEGMENTS):
+    """Overlapping fine ranges, so every step lies inside one segment's range."""
+    bounds = np.linspace(0, FINE_MAX, segments + 1).round().astype(int)
+    return [(int(bounds[k]), int(bounds[k + 1])) for k in range(segments)]
+
+
+def fine_schedule(coarse):
+    ranges = fine_ranges()
+    length = max(high - low for low, high in ranges) + 1
+    columns = []
+    for low, high in ranges:
+        fines = [min(low + n, high) for n in range(length)]
+        columns.append([(coarse, fines[0])] * WARM_SLOTS + [(coarse, fine) for fine in fines] + [(coarse, high)])
+    return Schedule(columns, [given or LOCK_PERIOD for given in warm_periods(len(columns[0]))])
+
+
+def fine_delays(records, coarse):
+    """{segment: {fine: delay}} of the clean records at one coarse code; repeats are averaged."""
+    result = {}
+    for segment, rows in records.items():
+        collected = {}
+        for _, code, delay in rows:
+            if code in (None, UNKNOWN) or code[0] != coarse:
+                continue
+            collected.setdefault(code[1], []).append(delay)
+        result[segment] = {fine: float(np.mean(values)) for fine, values in collected.items()}
+    return result
+
+
+def fine_steps(delays):
+    """Every step fine -> fine + 1, each taken inside one segment, averaged where segments overlap."""
+    steps = {}
+    for per_fine in delays.values():
+        for fine in per_fine:
+            if fine + 1 in per_fine:
+                steps.setdefault(fine, []).append(per_fine[fine + 1] - per_fine[fine])
+    missing = [fine for fine in range(FINE_MAX) if fine not in steps]
+    if missing:
+        raise ValueError(f"no measured step from fine {missing[0]} ({len(missing)} missing)")
+    return np.array([np.mean(steps[fine]) for fine in range(FINE_MAX)])
+
+
+def step_figures(steps):
+    steps = np.asarray(steps, float)
+    if steps.shape != (FINE_MAX,) or not np.all(np.isfinite(steps)):
+        raise ValueError(f"{FINE_MAX} finite steps are needed")
+    mean = steps.sum() / FINE_MAX
+    if mean <= 0:
+        raise ValueError("the fine range does not lengthen the segment")
+    worst = int(np.argmin(steps))
+    return {"fine_step_min_lsb": steps[worst] / mean, "fine_step_min_at": worst, "fine_lsb_mean_ps": mean * 1e12}
+
+
+# the loop's own line, for comparison
+
+def top_deck(header, netlist, vdd, code, periods):
+    bus = " ".join("vdd" if bit else "0" for bit in code_bits(code))
+    select = ["vdd"] + ["0"] * 6 + ["0"] * 6 + ["vdd"] + ["0"] * 4 + ["vdd"]
+    return "\n".join([
+        "* kawa_top line at one code, codes and detector selects from sources",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f".include {ROOT / 'spice' / 'line.spice'}",
+        f".include {ROOT / 'spice' / 'kawa_top.spice'}",
+        ".options method=trap rshunt=1e12",
+        "vsup vdd 0 {vdd}",
+        f"vref src 0 pulse(0 {{vdd}} 1n {EDGE:g} {EDGE:g} {LOCK_PERIOD / 2 - EDGE:g} {LOCK_PERIOD:g})",
+        "rsrc src ref 50",
+        "vcal cal 0 0",
+        "vld ld 0 {vdd}",
+        f"xcore ref out clk_core q cal ld {' '.join(select)}",
+        "+ " + " ".join([bus] * 6),
+        "+ vdd 0 kawa_top",
+        "cload out 0 200f",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 10p {1e-9 + periods * LOCK_PERIOD:.6g} 0 {STEP_CEILING:.3g}",
+        "wrdata waves.txt " + " ".join(f"v(xcore.tap{k})" for k in range(7)),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def top_line(header, netlist, folder, code, periods=8):
+    """Delay of each of the six segments of kawa_top for the last full edge, codes held from the start."""
+    vdd = supply(header)
+    kit.run(top_deck(header, netlist, vdd, code, periods), folder)
+    data = np.loadtxt(Path(folder) / "waves.txt", skiprows=1, ndmin=2)
+    rises = [crossings(data[:, 0], data[:, k], vdd / 2, True) for k in range(1, 8)]
+    launch = rises[0][-3]
+    delays = []
+    for k in range(1, 7):
+        after = rises[k][rises[k] > launch]
+        if not after.size:
+            raise RuntimeError(f"no tap{k} edge after the launch at {launch:.6e} s")
+        delays.append(after[0] - launch)
+        launch = after[0]
+    return delays
+
+
+# figures
 
 def figures(table, guard=GUARD):
     low, high = guard, FINE_MAX - guard
@@ -115,6 +417,16 @@ def figures(table, guard=GUARD):
         "step_min_ps": min(steps) * 1e12,
         "monotonic": all(s > 0 for s in steps) and all(table[c, FINE_MAX] > table[c, 0] for c in range(COARSE_MAX + 1)),
     }
+
+
+def lock_coarse(table, period_s, guard=GUARD):
+    """Coarse code whose guarded fine range holds T/6, nearest its middle."""
+    target = period_s / 6
+    at = lambda c, fine: table[c, 0] + (table[c, FINE_MAX] - table[c, 0]) * fine / FINE_MAX
+    fits = [c for c in range(COARSE_MAX + 1) if at(c, guard) <= target <= at(c, FINE_MAX - guard)]
+    if not fits:
+        raise RuntimeError(f"no coarse code reaches {target * 1e12:.1f} ps within the guard")
+    return min(fits, key=lambda c: abs((table[c, 0] + table[c, FINE_MAX]) / 2 - target))
 
 
 def lock_codes(header, netlist, folder, period_s, guard=GUARD):
@@ -136,6 +448,16 @@ def lock_codes(header, netlist, folder, period_s, guard=GUARD):
     point = sweep(header, netlist, Path(folder) / "refine", [(coarse, guess)])[coarse, guess]
     fine = min(max(round(guess + (target - point) / lsb), guard), FINE_MAX - guard)
     return coarse, int(fine), lsb
+
+
+def write_table(path, table, coarse, anchored):
+    with open(path, "w") as out:
+        out.write("coarse,fine,delay_ps,source\n")
+        rows = {code: (delay, "table") for code, delay in table.items()}
+        rows.update({(coarse, fine): (delay, "fine sweep") for fine, delay in anchored.items()
+                     if (coarse, fine) not in table})
+        for (c, f), (delay, source) in sorted(rows.items()):
+            out.write(f"{c},{f},{delay * 1e12:.3f},{source}\n")
 
 
 def plot(table, path, corner):
@@ -162,27 +484,50 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "design"))
     parser.add_argument("--plot", help="write delay against code to this png")
+    parser.add_argument("--compare", metavar="COARSE,FINE",
+                        help="only compare this code's delay with each segment of kawa_top's line")
     args = parser.parse_args()
     for name in ("header", "netlist", "dir"):
         if not getattr(args, name):
             parser.error(f"--{name} (or SIGNOFF_{name.upper()}) is required")
 
     started = time.time()
+    folder = Path(args.dir)
+    if args.compare:
+        code = tuple(int(word) for word in args.compare.split(","))
+        bench = sweep(args.header, args.netlist, folder / "bench", [code])[code]
+        top = top_line(args.header, args.netlist, folder / "top", code)
+        print(f"bench_ps = {bench * 1e12:.2f}")
+        print("top_ps = " + " ".join(f"{delay * 1e12:.2f}" for delay in top))
+        print(f"top_mean_ps = {np.mean(top) * 1e12:.2f}")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+        return 0
     codes = [(c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX)]
     codes += [(0, GUARD), (COARSE_MAX, FINE_MAX - GUARD)]
     try:
-        table = sweep(args.header, args.netlist, Path(args.dir) / "line", codes)
-    except (RuntimeError, OSError) as error:
+        table = sweep(args.header, args.netlist, folder / "line", sorted(codes))
+        result = figures(table)
+        coarse = lock_coarse(table, LOCK_PERIOD)
+        records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse))
+        steps = fine_steps(fine_delays(records, coarse))
+        result.update(step_figures(steps))
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
 
-    with open(Path(args.dir) / "delay_table.csv", "w") as out:
-        out.write("coarse,fine,delay_ps\n")
-        for (coarse, fine), delay in sorted(table.items()):
-            out.write(f"{coarse},{fine},{delay * 1e12:.3f}\n")
-    result = figures(table)
-    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "lsb_ps", "step_ps", "step_min_ps"):
-        print(f"{name} = {result[name]:.3f}")
+    # the sweep's absolute delays carry the neighbours' offsets, so the table anchors them at fine 0
+    anchored = {0: table[coarse, 0]}
+    for fine in range(FINE_MAX):
+        anchored[fine + 1] = anchored[fine] + steps[fine]
+    write_table(folder / "delay_table.csv", table, coarse, anchored)
+
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "lsb_ps", "step_ps", "step_min_ps",
+                 "fine_step_min_lsb", "fine_lsb_mean_ps"):
+        print(f"{name} = {result[name]:.4f}")
+    print(f"lock_coarse = {coarse}")
+    print(f"fine_step_min_at = {result['fine_step_min_at']}")
+    print(f"fine_end_error_ps = {(anchored[FINE_MAX] - table[coarse, FINE_MAX]) * 1e12:.3f}")
     print(f"monotonic = {int(result['monotonic'])}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -21,9 +21,22 @@ cw_tap4 tap4 vss 5f
 cw_tap5 tap5 vss 5f
 cw_tap6 tap6 vss 5f
 
-* tap6 carries the dummy combiner input so that every tap sees the same load
-xdummyp dummy tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummyn dummy tap6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* tap6 termination, one combiner channel drawn as in the combiner with its outputs on dummy nodes
+xdmdlyn dm_d dm_p vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdmdlyp dm_d tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdmndn1 dm_pn tap6 dm_nm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdmndn2 dm_nm dm_d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdmndp1 dm_pn tap6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdmndp2 dm_pn dm_d vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xdmivn dm_p dm_pn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdmivp dm_p dm_pn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xdmdn dm_outb dm_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdmup dm_out dm_pn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cw_dm_p dm_p vss 1f
+cw_dm_d dm_d vss 1f
+cw_dm_pn dm_pn vss 1f
+cw_dm_out dm_out vss 3f
+cw_dm_outb dm_outb vss 3f
 
 cw_clk_core clk_core vss 5f
 cw_q q vss 3f

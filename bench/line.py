@@ -257,7 +257,7 @@ def table_schedule(codes, period):
     return Schedule([slots] * (TABLE_SEGMENT + 1), periods)
 
 
-def sweep(header, netlist, folder, codes):
+def sweep(header, netlist, folder, codes, slow=True):
     """Delay of one segment for each (coarse, fine), its neighbours on the same code.
 
     One transient at 250 MHz; a code whose segment delay leaves too short a quiet interval there
@@ -266,11 +266,11 @@ def sweep(header, netlist, folder, codes):
     codes = list(dict.fromkeys(codes))
     table = table_from(simulate(header, netlist, Path(folder) / "fast", table_schedule(codes, LOCK_PERIOD)),
                        codes, complete=False)
-    slow = [code for code in codes if code not in table]
-    if slow:
-        records = simulate(header, netlist, Path(folder) / "slow", table_schedule(slow, TABLE_PERIOD))
-        table.update(table_from(records, slow))
-    return {code: table[code] for code in codes}
+    remaining = [code for code in codes if code not in table]
+    if remaining and slow:
+        records = simulate(header, netlist, Path(folder) / "slow", table_schedule(remaining, TABLE_PERIOD))
+        table.update(table_from(records, remaining))
+    return {code: table[code] for code in codes if code in table}
 
 
 def table_from(records, codes, complete=True):
@@ -424,17 +424,22 @@ def lock_coarse(table, period_s, guard=GUARD):
     target = period_s / 6
     at = lambda c, fine: table[c, 0] + (table[c, FINE_MAX] - table[c, 0]) * fine / FINE_MAX
     fits = [c for c in range(COARSE_MAX + 1) if at(c, guard) <= target <= at(c, FINE_MAX - guard)]
-    if not fits:
-        raise RuntimeError(f"no coarse code reaches {target * 1e12:.1f} ps within the guard")
-    return min(fits, key=lambda c: abs((table[c, 0] + table[c, FINE_MAX]) / 2 - target))
+    # where no code reaches T/6 (the range rows fail on their own), the nearest one is swept
+    candidates = fits or range(COARSE_MAX + 1)
+    coarse = min(candidates, key=lambda c: abs((table[c, 0] + table[c, FINE_MAX]) / 2 - target))
+    return coarse, bool(fits)
 
 
 def lock_codes(header, netlist, folder, period_s, guard=GUARD):
     """Coarse and fine code giving six segment delays of one period, and the fine LSB in seconds."""
     target = period_s / 6
     middle = FINE_MAX // 2 + 1
-    centres = sweep(header, netlist, Path(folder) / "centres", [(c, middle) for c in range(COARSE_MAX + 1)])
-    coarse = min(range(COARSE_MAX + 1), key=lambda c: abs(centres[c, middle] - target))
+    # a code too long to load at 250 MHz is far beyond T/6 at any reference, so it is left out
+    centres = sweep(header, netlist, Path(folder) / "centres", [(c, middle) for c in range(COARSE_MAX + 1)],
+                    slow=False)
+    if not centres:
+        raise RuntimeError("no coarse code loaded at 250 MHz")
+    coarse = min(centres, key=lambda code: abs(centres[code] - target))[0]
 
     ends = sweep(header, netlist, Path(folder) / "ends", [(coarse, 0), (coarse, FINE_MAX)])
     low, high = ends[coarse, 0], ends[coarse, FINE_MAX]
@@ -508,7 +513,7 @@ def main():
     try:
         table = sweep(args.header, args.netlist, folder / "line", sorted(codes))
         result = figures(table)
-        coarse = lock_coarse(table, LOCK_PERIOD)
+        coarse, reached = lock_coarse(table, LOCK_PERIOD)
         records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse))
         steps = fine_steps(fine_delays(records, coarse))
         result.update(step_figures(steps))
@@ -526,6 +531,7 @@ def main():
                  "fine_step_min_lsb", "fine_lsb_mean_ps"):
         print(f"{name} = {result[name]:.4f}")
     print(f"lock_coarse = {coarse}")
+    print(f"lock_reached = {int(reached)}")
     print(f"fine_step_min_at = {result['fine_step_min_at']}")
     print(f"fine_end_error_ps = {(anchored[FINE_MAX] - table[coarse, FINE_MAX]) * 1e12:.3f}")
     print(f"monotonic = {int(result['monotonic'])}")

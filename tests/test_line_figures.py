@@ -56,3 +56,17 @@ def test_missing_code_fails():
     del delays[15, 115]
     with pytest.raises(KeyError):
         line.figures(delays)
+
+
+def test_lock_coarse_takes_the_code_that_holds_t6():
+    delays = table()
+    # 600 + 60 c + 100 f / 127 ps: T/6 of 4 ns lies in coarse 1 near fine 8, below its guard, so coarse 0
+    coarse, reached = line.lock_coarse(delays, 4e-9)
+    assert (coarse, reached) == (0, True)
+    coarse, reached = line.lock_coarse(delays, 6 * 700e-12)
+    assert (coarse, reached) == (1, True)
+
+
+def test_lock_coarse_out_of_range_is_flagged():
+    coarse, reached = line.lock_coarse(table(base=800), 4e-9)
+    assert (coarse, reached) == (0, False)

@@ -23,7 +23,7 @@ TABLE_PERIOD = 6.4e-9
 EDGE = 100e-12
 STEP_CEILING = 20e-12
 BIT_EDGE = 30e-12
-CHANGE_LEAD = 150e-12
+CHANGE_DELAY = 350e-12
 LD_LEAD = 200e-12
 LD_TRAIL = 200e-12
 MIN_LOAD = 900e-12
@@ -54,8 +54,9 @@ def code_bits(code):
 class Schedule:
     """Reference slots, the ld-low windows between them and each segment's code for every slot.
 
-    codes[k][n] times the edge of slot n in segment k. It is put on the bus just before slot n - 1's
-    reference edge, so the segment loads it in its quiet interval after that edge.
+    codes[k][n] times the edge of slot n in segment k. It is put on the bus just after slot n - 1's
+    reference edge, before the first segment's output rises, so every segment loads it in its quiet
+    interval after that edge and no quiet interval is cut by the ld-low window.
     """
 
     def __init__(self, codes, periods):
@@ -67,7 +68,7 @@ class Schedule:
         for period in self.periods[:-1]:
             self.starts.append(self.starts[-1] + period)
         self.stop = self.starts[-1] + self.periods[-1]
-        self.changes = [start - CHANGE_LEAD for start in self.starts]
+        self.changes = [start + CHANGE_DELAY for start in self.starts]
         self.windows = [(change - LD_LEAD - BIT_EDGE, change + BIT_EDGE + LD_TRAIL + BIT_EDGE)
                         for change in self.changes]
 

@@ -29,6 +29,7 @@ LD_TRAIL = 200e-12
 MIN_LOAD = 900e-12
 NEIGHBOUR_SPREAD = 15e-12
 WARM_SLOTS = 2
+SETTLE_SLOTS = WARM_SLOTS + 1
 SEGMENTS = 3
 TABLE_SEGMENT = 1
 BIT_NAMES = [f"c{i}" for i in range(4)] + [f"f{i}" for i in range(7)]
@@ -226,8 +227,12 @@ def tap_edges(path, vdd):
 
 
 def measure(schedule, edges):
-    """Delay records of every segment: {segment: [(edge time, code, delay)]}, warm-up slots dropped."""
-    begin = schedule.starts[min(WARM_SLOTS, len(schedule.starts) - 1)]
+    """Delay records of every segment: {segment: [(edge time, code, delay)]}, settling slots dropped.
+
+    The first fast slot follows a slow one, and its edge reads about 0.6 ps short at tt, so it is
+    dropped as well.
+    """
+    begin = schedule.starts[min(SETTLE_SLOTS, len(schedule.starts) - 1)]
     if len(edges) != len(schedule.codes) + 1:
         raise ValueError(f"{len(edges)} taps for {len(schedule.codes)} segments")
     result = {}
@@ -253,7 +258,7 @@ def warm_periods(count):
 
 
 def table_schedule(codes, period):
-    slots = [codes[0]] * WARM_SLOTS + list(codes) + [codes[-1]]
+    slots = [codes[0]] * SETTLE_SLOTS + list(codes) + [codes[-1]]
     periods = [given or period for given in warm_periods(len(slots))]
     return Schedule([slots] * (TABLE_SEGMENT + 1), periods)
 
@@ -312,7 +317,7 @@ def fine_schedule(coarse):
     columns = []
     for low, high in ranges:
         fines = [min(low + n, high) for n in range(length)]
-        columns.append([(coarse, fines[0])] * WARM_SLOTS + [(coarse, fine) for fine in fines] + [(coarse, high)])
+        columns.append([(coarse, fines[0])] * SETTLE_SLOTS + [(coarse, fine) for fine in fines] + [(coarse, high)])
     return Schedule(columns, [given or LOCK_PERIOD for given in warm_periods(len(columns[0]))])
 
 

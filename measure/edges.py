@@ -241,3 +241,24 @@ def taps_to_output(*tap_rises):
             fall.append(time)
         high = bool(is_set)
     return np.array(rise), np.array(fall)
+
+
+def settle_time(error_times, errors):
+    """Time at which the line error first reaches zero, interpolated linearly between two cycles.
+
+    The initial error may have either sign. An error that never changes sign raises.
+    """
+    times = _edges("error_times", error_times, 2)
+    errors = _series("errors", errors, 2)
+    if times.size != errors.size:
+        raise ValueError(f"{times.size} error times for {errors.size} errors")
+    if errors[0] == 0:
+        raise ValueError("the initial error is zero, so there is no step to settle")
+
+    crossed = np.flatnonzero(np.sign(errors[1:]) != np.sign(errors[0]))
+    if crossed.size == 0:
+        raise ValueError(f"the error never crosses zero from {errors[0]:.3e} s")
+    after = int(crossed[0]) + 1
+    before = after - 1
+    fraction = errors[before] / (errors[before] - errors[after])
+    return float(times[before] + fraction * (times[after] - times[before]))

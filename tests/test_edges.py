@@ -302,3 +302,45 @@ def test_tie_rejects_bad_input():
         edges.tie_pp_by_phase(rise, 0.0)
     with pytest.raises(ValueError):
         edges.tie_pp_by_phase(rise, F_REF, phases=0)
+
+
+# settling time
+
+def settling(initial, slope, count=40, start=10e-9):
+    times = start + np.arange(count) * T
+    return times, initial + slope * np.arange(count)
+
+
+@pytest.mark.parametrize("initial, slope", [(30 * PS, -4 * PS), (-30 * PS, 4 * PS)])
+def test_settle_time_both_signs(initial, slope):
+    times, errors = settling(initial, slope)
+    # 30 ps at 4 ps a cycle reaches zero 7.5 cycles after the first
+    assert edges.settle_time(times, errors) == pytest.approx(10e-9 + 7.5 * T, abs=1e-15)
+
+
+def test_settle_time_first_crossing_only():
+    times = 5e-9 + np.arange(8) * T
+    errors = np.array([12, 8, 4, -2, 2, -2, 2, -2]) * PS
+    # 4 ps down to -2 ps between cycles 2 and 3 crosses two thirds of the way
+    assert edges.settle_time(times, errors) == pytest.approx(5e-9 + (2 + 4 / 6) * T, abs=1e-15)
+
+
+def test_settle_time_exact_zero():
+    times = np.arange(5) * T
+    errors = np.array([-6, -3, 0, 3, 3]) * PS
+    assert edges.settle_time(times, errors) == pytest.approx(2 * T, abs=1e-15)
+
+
+@pytest.mark.parametrize("times, errors, message", [
+    (np.arange(6) * T, np.array([9, 7, 5, 3, 2, 1]) * PS, "never crosses"),
+    (np.arange(6) * T, -np.array([9, 7, 5, 3, 2, 1]) * PS, "never crosses"),
+    (np.array([0.0]), np.array([5 * PS]), "at least 2"),
+    (np.arange(4) * T, np.array([5, -5, 5]) * PS, "3 errors"),
+    (np.array([0, T, T, 3 * T]), np.array([5, 1, -1, -5]) * PS, "strictly increasing"),
+    (np.arange(4) * T, np.array([5, np.nan, -1, -5]) * PS, "NaN"),
+    (np.arange(4) * T, np.array([0, 1, -1, 2]) * PS, "initial error is zero"),
+    (np.arange(4).reshape(2, 2) * T, np.array([5, 1, -1, -5]) * PS, "one-dimensional"),
+])
+def test_settle_time_rejects_bad_input(times, errors, message):
+    with pytest.raises(ValueError, match=message):
+        edges.settle_time(times, errors)

@@ -1,0 +1,221 @@
+"""Runs of the loop model: cold start from reset, and a phase step from preset codes."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+for folder in (ROOT, ROOT / "bench", ROOT / "tools"):
+    sys.path.insert(0, str(folder))
+
+import cosim_ports  # noqa: E402
+import kit  # noqa: E402
+from measure import edges  # noqa: E402
+from model import deck, events, fit  # noqa: E402
+
+SEGMENTS = 6
+GUARD = 12
+STATIC_LIMIT = 12e-12
+WINDOW_CYCLES = 32
+HELD_DECISIONS = 64
+COLD_CORE_CYCLES = 900
+STEP_CORE_CYCLES = 200
+STATES = {"RESET": 0, "COARSE": 1, "PDCAL": 2, "CAL": 3, "TRACK": 4}
+
+
+def simulate(text, folder):
+    """Run a model deck in folder and return its CPU seconds; any error line raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    (folder / "model.sp").write_text(text)
+    (folder / "events.txt").unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / "model.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|%Error|\$fatal", line)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"the model deck failed: {(bad or [f'exit {done.returncode}'])[0]} (see {folder}/model.log)")
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def write_preset(path, coarse, fines, pd_trim, trims, track):
+    words = [coarse, *fines, pd_trim, *[trim & 0xFF for trim in trims], int(track)]
+    Path(path).write_text("".join(f"{word:02x}\n" for word in words))
+
+
+def bus(nets, name, width):
+    return [nets[f"{name}[{i}]"] for i in range(width)]
+
+
+def record_nodes():
+    nets = deck.logic_nets()
+    nodes = [f"tap{k}" for k in range(deck.TAPS)] + ["clk_core", "q"]
+    for name in ("lock", "lol", "cal", "cal_fail"):
+        nodes.append(nets[name])
+    nodes += bus(nets, "state", 3)
+    for k in range(1, SEGMENTS + 1):
+        nodes += bus(nets, f"coarse{k}", deck.COARSE_BITS) + bus(nets, f"fine{k}", deck.FINE_BITS)
+    return nodes
+
+
+def line_delays(taps, period):
+    """tap6 rise less the tap0 rise that launched it, walking back one segment at a time.
+
+    Every segment is shorter than half a period, so the launching edge of a tap is the last rise
+    of the tap before it. This tells a line of two periods from one, which pairing tap6 with the
+    next tap0 edge cannot.
+    """
+    delays = []
+    for end in taps[-1]:
+        time = end
+        for earlier in reversed(taps[:-1]):
+            before = earlier[earlier < time]
+            if before.size == 0 or time - before[-1] >= period / 2:
+                break
+            time = before[-1]
+        else:
+            delays.append((end, end - time))
+    if not delays:
+        raise ValueError("no tap6 edge traces back to a tap0 launch")
+    return np.array(delays)
+
+
+def trace(folder, period):
+    nodes = record_nodes()
+    times, levels = events.read_events(folder / "events.txt", nodes)
+    nets = deck.logic_nets()
+    taps = [events.rises(times, levels[f"tap{k}"]) for k in range(deck.TAPS)]
+    return times, levels, nets, taps
+
+
+def codes_at(times, levels, nets, when):
+    coarse = [events.value_at(times, [levels[n] for n in bus(nets, f"coarse{k}", deck.COARSE_BITS)], when)
+              for k in range(1, SEGMENTS + 1)]
+    fine = [events.value_at(times, [levels[n] for n in bus(nets, f"fine{k}", deck.FINE_BITS)], when)
+            for k in range(1, SEGMENTS + 1)]
+    return coarse, fine
+
+
+def state_changes(times, levels, nets):
+    bits = [levels[n] for n in bus(nets, "state", 3)]
+    values = sum(np.where(bit < 0, 8, bit) << i for i, bit in enumerate(bits))
+    keep = np.concatenate([[True], values[1:] != values[:-1]])
+    return times[keep], values[keep]
+
+
+def expected_trims(line, coarse, offsets):
+    """Trims that equalise each segment with segment 1 at mid-range under the fitted weights."""
+    first = fit.segment_delay(line, coarse, 64) + offsets[0]
+    trims = []
+    for offset in offsets:
+        codes = range(fit.FINE_MAX + 1)
+        best = min(codes, key=lambda f: abs(fit.segment_delay(line, coarse, f) + offset - first))
+        trims.append(best - 64)
+    return trims
+
+
+def judge_cold(folder, parameters, period, offsets):
+    """Figures of a cold start and the first reason it failed, if any."""
+    times, levels, nets, taps = trace(folder, period)
+    release = deck.RESET_RELEASE
+    result = {"cold_lock": 0, "lock_time_ns": float("nan"), "cal_fail": -1}
+
+    # sequence
+    when, states = state_changes(times, levels, nets)
+    path = [int(s) for s in states[when > release]]
+    order = [STATES[name] for name in ("COARSE", "PDCAL", "CAL", "TRACK")]
+    position = 0
+    for state in path:
+        if position < len(order) and state == order[position]:
+            position += 1
+    if position < len(order):
+        seen = [name for name, value in STATES.items() if value in path]
+        return result, f"the sequence stopped after {seen[-1] if seen else 'reset'}"
+    track = when[(states == STATES["TRACK"]) & (when > release)][0]
+
+    # calibration
+    cal_fail = levels[nets["cal_fail"]]
+    result["cal_fail"] = int(cal_fail[-1] == 1)
+    coarse, fine = codes_at(times, levels, nets, track + period)
+    trims = [f - GUARD for f in fine]
+    result.update({f"trim{k + 1}": trim for k, trim in enumerate(trims)})
+    result["lock_coarse"] = coarse[0]
+    expected = expected_trims(parameters["line"], coarse[0], offsets)
+    result.update({f"trim{k + 1}_expected": trim for k, trim in enumerate(expected)})
+
+    # lock
+    lock = levels[nets["lock"]]
+    lock_rises = events.rises(times, lock)
+    lock_rises = lock_rises[lock_rises > track]
+    if np.any(levels[nets["lol"]][times > release] == 1):
+        return result, "loss of lock was flagged"
+    if lock_rises.size == 0:
+        return result, "the lock flag never rose"
+    locked_at = lock_rises[0]
+    result["lock_time_ns"] = (locked_at - release) * 1e9
+    if np.any(events.falls(times, lock) > locked_at):
+        return result, "the lock flag fell after it rose"
+    if times[-1] - locked_at < HELD_DECISIONS * 4 * period:
+        return result, "lock rose too late to be seen holding"
+
+    # line at one period
+    delays = line_delays(taps, period)
+    window = delays[delays[:, 0] > locked_at][-WINDOW_CYCLES:]
+    if window.shape[0] < WINDOW_CYCLES:
+        return result, "too few line delays after lock"
+    errors = window[:, 1] - period
+    result["window_error_max_ps"] = float(np.max(np.abs(errors))) * 1e12
+    result["static_error_ps"] = float(abs(np.mean(errors))) * 1e12
+    if np.any(np.abs(errors) > STATIC_LIMIT):
+        periods = float(np.mean(window[:, 1]) / period)
+        return result, f"the line settled at {periods:.3f} periods, off by more than 12 ps"
+
+    if result["cal_fail"]:
+        return result, "calibration failed (cal_fail), so the trims fell back to zero"
+    wrong = [k + 1 for k in range(SEGMENTS) if abs(trims[k] - expected[k]) > 2]
+    if wrong:
+        return result, f"trims of segments {wrong} are more than 2 codes from the fitted offsets"
+    result["cold_lock"] = 1
+    return result, ""
+
+
+def cold_start(parameters, period, offsets, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_preset(folder / "preset.hex", 0, [GUARD] * SEGMENTS, 16, [0] * SEGMENTS, track=False)
+    stop = deck.RESET_RELEASE + COLD_CORE_CYCLES * 4 * period
+    cpu = simulate(deck.build(parameters, period, offsets, stop, record_nodes()), folder)
+    result, reason = judge_cold(folder, parameters, period, offsets)
+    result["model_cpu_s"] = cpu
+    return result, reason
+
+
+def step(parameters, period, coarse, fines, pd_trim, folder, offsets=(0,) * SEGMENTS):
+    """Settling time after reset release of the model started in TRACK from preset codes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_preset(folder / "preset.hex", coarse, fines, pd_trim, [0] * SEGMENTS, track=True)
+    stop = deck.RESET_RELEASE + STEP_CORE_CYCLES * 4 * period
+    cpu = simulate(deck.build(parameters, period, list(offsets), stop, record_nodes()), folder)
+    times, levels, nets, taps = trace(folder, period)
+
+    # errors from the first decision, the third core clock after release
+    core = events.rises(times, levels["clk_core"])
+    core = core[core > deck.RESET_RELEASE]
+    if core.size < 3:
+        raise RuntimeError("the core clock did not run after reset")
+    errors = edges.line_errors(taps[0], taps[-1], period)
+    error_times = taps[0][1:1 + errors.size]
+    counted = error_times > core[2]
+    settle = edges.settle_time(error_times[counted], errors[counted])
+    return {"settle_s": settle - deck.RESET_RELEASE, "initial_error_ps": float(errors[counted][0]) * 1e12,
+            "model_cpu_s": cpu}

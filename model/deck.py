@@ -99,14 +99,20 @@ def build(fit, period, offsets, stop, record):
     deck.add("")
 
     # segments
-    weights = line["coarse"] + line["fine"]
+    corrections = sorted(line.get("corrections", {}).items())
+    weights = line["coarse"] + line["fine"] + [delay for _, delay in corrections]
     for k in range(1, SEGMENTS + 1):
-        bits = ([f"{nets[f'coarse{k}[{j}]']}_late" for j in range(COARSE_BITS)]
-                + [f"{nets[f'fine{k}[{i}]']}_late" for i in range(FINE_BITS)])
-        deck.add(f"* segment {k}: input mux, then base, coarse and fine stages",
+        coarse = [f"{nets[f'coarse{k}[{j}]']}_late" for j in range(COARSE_BITS)]
+        fine = [f"{nets[f'fine{k}[{i}]']}_late" for i in range(FINE_BITS)]
+        deck.add(f"* segment {k}: input mux, then base, coarse, fine and correction stages",
                  f"ain{k} [ tap{k - 1} tap0 {nets['cal']} ] in{k} mux")
+        for code, _ in corrections:
+            deck.add(f"ais{k}_{code} [ {' '.join(coarse)} ] is{k}_{code} decode{code}")
         variable_delay(deck, f"seg{k}", f"in{k}", f"tap{k}", line["base"] + offsets[k - 1] - GATE,
-                       weights, bits, ld)
+                       weights, coarse + fine + [f"is{k}_{code}" for code, _ in corrections], ld)
+    for code, _ in corrections:
+        table = "".join("1" if value == code else "0" for value in range(1 << COARSE_BITS))
+        deck.add(f".model decode{code} d_lut(table_values=\"{table}\" rise_delay={GATE} fall_delay={GATE})")
     deck.add("")
 
     # detector

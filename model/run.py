@@ -16,7 +16,7 @@ for folder in (ROOT, ROOT / "bench", ROOT / "tools"):
 import cosim_ports  # noqa: E402
 import kit  # noqa: E402
 from measure import edges  # noqa: E402
-from model import deck, events, fit  # noqa: E402
+from . import deck, events, fit  # noqa: E402
 
 SEGMENTS = 6
 GUARD = 12
@@ -25,7 +25,6 @@ WINDOW_CYCLES = 32
 HELD_DECISIONS = 64
 COLD_CORE_CYCLES = 900
 STEP_CORE_CYCLES = 200
-STATES = {"RESET": 0, "COARSE": 1, "PDCAL": 2, "CAL": 3, "TRACK": 4}
 
 
 def simulate(text, folder):
@@ -59,9 +58,8 @@ def bus(nets, name, width):
 def record_nodes():
     nets = deck.logic_nets()
     nodes = [f"tap{k}" for k in range(deck.TAPS)] + ["clk_core", "q"]
-    for name in ("lock", "lol", "cal", "cal_fail"):
+    for name in ("lock", "lol", "cal", "cal_fail", "pd_sel_a[0]", "pd_sel_a[1]", "pd_sel_b[1]", "pd_sel_b[6]"):
         nodes.append(nets[name])
-    nodes += bus(nets, "state", 3)
     for k in range(1, SEGMENTS + 1):
         nodes += bus(nets, f"coarse{k}", deck.COARSE_BITS) + bus(nets, f"fine{k}", deck.FINE_BITS)
     return nodes
@@ -105,11 +103,25 @@ def codes_at(times, levels, nets, when):
     return coarse, fine
 
 
-def state_changes(times, levels, nets):
-    bits = [levels[n] for n in bus(nets, "state", 3)]
-    values = sum(np.where(bit < 0, 8, bit) << i for i, bit in enumerate(bits))
-    keep = np.concatenate([[True], values[1:] != values[:-1]])
-    return times[keep], values[keep]
+def phases(times, levels, nets, release):
+    """Start times of COARSE, PDCAL, CAL and TRACK, seen on the logic's outputs, or the first missing."""
+    after = times > release
+    coarse = sum(levels[n] << j for j, n in enumerate(bus(nets, "coarse1", deck.COARSE_BITS)))
+    pdcal = after & (levels[nets["pd_sel_a[1]"]] == 1) & (levels[nets["pd_sel_b[1]"]] == 1)
+    cal = after & (levels[nets["cal"]] == 1)
+    starts = {}
+    moved = after & (coarse != coarse[np.searchsorted(times, release)])
+    for name, seen in (("COARSE", moved), ("PDCAL", pdcal), ("CAL", cal)):
+        later = seen & (times >= max(starts.values(), default=release))
+        if not np.any(later):
+            return starts, name
+        starts[name] = times[np.argmax(later)]
+    track = (after & (times > starts["CAL"]) & (levels[nets["cal"]] == 0)
+             & (levels[nets["pd_sel_a[0]"]] == 1) & (levels[nets["pd_sel_b[6]"]] == 1))
+    if not np.any(track):
+        return starts, "TRACK"
+    starts["TRACK"] = times[np.argmax(track)]
+    return starts, ""
 
 
 def expected_trims(line, coarse, offsets):
@@ -130,17 +142,10 @@ def judge_cold(folder, parameters, period, offsets):
     result = {"cold_lock": 0, "lock_time_ns": float("nan"), "cal_fail": -1}
 
     # sequence
-    when, states = state_changes(times, levels, nets)
-    path = [int(s) for s in states[when > release]]
-    order = [STATES[name] for name in ("COARSE", "PDCAL", "CAL", "TRACK")]
-    position = 0
-    for state in path:
-        if position < len(order) and state == order[position]:
-            position += 1
-    if position < len(order):
-        seen = [name for name, value in STATES.items() if value in path]
-        return result, f"the sequence stopped after {seen[-1] if seen else 'reset'}"
-    track = when[(states == STATES["TRACK"]) & (when > release)][0]
+    starts, missing = phases(times, levels, nets, release)
+    if missing:
+        return result, f"the sequence never reached {missing}"
+    track = starts["TRACK"]
 
     # calibration
     cal_fail = levels[nets["cal_fail"]]
@@ -179,8 +184,12 @@ def judge_cold(folder, parameters, period, offsets):
         periods = float(np.mean(window[:, 1]) / period)
         return result, f"the line settled at {periods:.3f} periods, off by more than 12 ps"
 
+    # a failed calibration falls back to zero trims and still locks, flagged
     if result["cal_fail"]:
-        return result, "calibration failed (cal_fail), so the trims fell back to zero"
+        if any(trims):
+            return result, f"cal_fail is set but the trims are {trims}, not zero"
+        result["cold_lock"] = 1
+        return result, "calibration failed (cal_fail) and the trims fell back to zero"
     wrong = [k + 1 for k in range(SEGMENTS) if abs(trims[k] - expected[k]) > 2]
     if wrong:
         return result, f"trims of segments {wrong} are more than 2 codes from the fitted offsets"
@@ -199,11 +208,14 @@ def cold_start(parameters, period, offsets, folder):
     return result, reason
 
 
-def step(parameters, period, coarse, fines, pd_trim, folder, offsets=(0,) * SEGMENTS):
-    """Settling time after reset release of the model started in TRACK from preset codes."""
+def step(parameters, period, presets, pd_trim, folder, offsets=(0,) * SEGMENTS):
+    """Settling time after reset release of the model started in TRACK from preset codes.
+
+    presets holds coarse, fine and trim as the transistor loop bench gives them.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_preset(folder / "preset.hex", coarse, fines, pd_trim, [0] * SEGMENTS, track=True)
+    write_preset(folder / "preset.hex", presets["coarse"], presets["fine"], pd_trim, presets["trim"], track=True)
     stop = deck.RESET_RELEASE + STEP_CORE_CYCLES * 4 * period
     cpu = simulate(deck.build(parameters, period, list(offsets), stop, record_nodes()), folder)
     times, levels, nets, taps = trace(folder, period)

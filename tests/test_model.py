@@ -74,29 +74,38 @@ def synthetic_table(codes, bend=0.0):
     return {code: fit.segment_delay(line, *code) + bend * (code[0] == 5) for code in codes}
 
 
-def test_line_codes_cover_each_bit():
-    codes = fit.line_codes(5)
-    assert codes[:5] == [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0)]
-    assert codes[5:] == [(5, 0), (5, 7), (5, 8), (5, 16), (5, 32), (5, 64)]
-    assert len(fit.line_codes(0)) == 10
+def test_codes_cover_each_bit():
+    assert fit.coarse_codes() == [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0)]
+    assert fit.fine_codes(5) == [(5, 0), (5, 7), (5, 8), (5, 16), (5, 32), (5, 64)]
 
 
 def test_fit_line_recovers_weights():
-    line = fit.fit_line(synthetic_table(fit.line_codes(5)), 5)
+    line = fit.fit_line(synthetic_table(fit.coarse_codes() + fit.fine_codes(5)), 5)
     assert line["base"] == pytest.approx(BASE, abs=1e-18)
     assert line["coarse"] == pytest.approx(COARSE, abs=1e-18)
     assert line["fine"] == pytest.approx(FINE, abs=1e-18)
-    assert line["coarse_residual"] == pytest.approx(0, abs=1e-18)
+    assert line["corrections"] == {5: pytest.approx(0, abs=1e-18)}
 
 
-def test_fit_line_reports_coarse_interaction():
-    line = fit.fit_line(synthetic_table(fit.line_codes(5), bend=3 * PS), 5)
-    assert line["coarse_residual"] == pytest.approx(3 * PS, abs=1e-18)
+def test_fit_line_corrects_measured_coarse_codes_only():
+    codes = fit.coarse_codes() + fit.fine_codes(5) + [(6, 0)]
+    line = fit.fit_line(synthetic_table(codes, bend=3 * PS), 5)
+    assert sorted(line["corrections"]) == [5, 6]
+    assert line["corrections"][5] == pytest.approx(3 * PS, abs=1e-18)
+    assert line["corrections"][6] == pytest.approx(0, abs=1e-18)
     assert line["fine"] == pytest.approx(FINE, abs=1e-18)
+    assert fit.segment_delay(line, 5, 9) == pytest.approx(BASE + 280 * PS + 3 * PS + 9 * 1.1 * PS, abs=1e-18)
+    assert fit.segment_delay(line, 7, 0) == pytest.approx(BASE + 390 * PS, abs=1e-18)
+
+
+def test_fit_coarse_leaves_fine_at_zero():
+    line = fit.fit_coarse(synthetic_table(fit.coarse_codes()))
+    assert line["fine"] == [0.0] * 7
+    assert line["corrections"] == {}
 
 
 def test_fit_line_sees_a_weak_fine_bit():
-    table = synthetic_table(fit.line_codes(5))
+    table = synthetic_table(fit.coarse_codes() + fit.fine_codes(5))
     table[5, 32] -= FINE[5] / 2
     line = fit.fit_line(table, 5)
     assert line["fine"][5] == pytest.approx(FINE[5] / 2, abs=1e-18)

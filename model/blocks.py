@@ -1,0 +1,50 @@
+"""Block benches at one corner and the model parameters fitted to them."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+for folder in (ROOT / "bench", ROOT / "tools"):
+    sys.path.insert(0, str(folder))
+
+import line  # noqa: E402
+import pdrace  # noqa: E402
+
+from . import fit  # noqa: E402
+
+
+def measure(header, netlist, folder, period, race=None):
+    """Fitted line and detector at this corner; race is a preset_trim result to reuse, if any."""
+    folder = Path(folder)
+    if race is None:
+        race = pdrace.preset_trim(header, netlist, folder / "pdrace")
+    detector = fit.fit_detector(race, resolution=2 * pdrace.SPAN_PS / 2 ** pdrace.STEPS * 1e-12)
+
+    # coarse bits first, then the codes where the search will end, then the fine bits there
+    table = line.sweep(header, netlist, folder / "line_coarse", fit.coarse_codes())
+    end = fit.search_coarse(fit.fit_coarse(table), period)
+    ends = [(c, 0) for c in (end, end + 1) if c <= fit.COARSE_MAX and (c, 0) not in table]
+    if ends:
+        table.update(line.sweep(header, netlist, folder / "line_ends", ends))
+
+    # the bit weights underestimate multi-bit codes, so the estimate can be one code high
+    if end > 0 and table[end, 0] >= period / 6:
+        end -= 1
+        if (end, 0) not in table:
+            table.update(line.sweep(header, netlist, folder / "line_below", [(end, 0)]))
+    codes = [code for code in fit.fine_codes(end) if code not in table]
+    table.update(line.sweep(header, netlist, folder / "line_fine", codes))
+    return {"line": fit.fit_line(table, end), "detector": detector, "pd_trim": race["pd_trim"],
+            "table": {f"{c},{f}": delay for (c, f), delay in sorted(table.items())}}
+
+
+def figures(parameters):
+    line_fit, detector = parameters["line"], parameters["detector"]
+    values = {"line_base_ps": line_fit["base"] * 1e12, "fine_coarse": line_fit["fine_coarse"],
+               "coarse_correction_ps": max([abs(v) for v in line_fit["corrections"].values()], default=0) * 1e12,
+               "fine_lsb_ps": sum(line_fit["fine"]) / fit.FINE_MAX * 1e12}
+    values.update({f"coarse_bit{j}_ps": w * 1e12 for j, w in enumerate(line_fit["coarse"])})
+    values.update({f"fine_bit{i}_ps": w * 1e12 for i, w in enumerate(line_fit["fine"])})
+    values.update({"trip_code0_ps": detector["trip0"] * 1e12, "trim_step_ps": detector["step"] * 1e12,
+                    "trim_residual_ps": detector["trim_residual"] * 1e12, "pd_trim": parameters["pd_trim"]})
+    return values

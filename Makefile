@@ -35,3 +35,10 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# loop model cold start over the reference range at each corner, 0.5 MHz steps
+.PHONY: coldlock
+coldlock: venv cosim
+	for corner in tt ss ff; do \
+		$(PY) bench/model.py --corner $$corner --dir build/coldlock/$$corner --sweep 200 250 0.5 || exit 1; \
+	done

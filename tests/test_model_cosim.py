@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import run  # noqa: E402
+
+PS = 1e-12
+T = 4e-9
+LOCK_FINE = 60
+
+
+def parameters(base=T / 6 - LOCK_FINE * PS):
+    """A line of 1 ps fine steps that is one period long at coarse 0, fine 60, and a detector trimmed to 0."""
+    return {"line": {"base": base, "coarse": [50 * PS, 110 * PS, 230 * PS, 470 * PS],
+                     "fine": [PS * 2 ** i for i in range(7)], "corrections": {}},
+            "detector": {"trip0": -16 * PS, "step": 1 * PS, "resolution": 0.2 * PS}}
+
+
+def test_cold_start_locks_with_trims(tmp_path):
+    result, reason = run.cold_start(parameters(), T, [3 * PS, -3 * PS] * 3, tmp_path)
+    assert result["cold_lock"] == 1, reason
+    assert result["cal_fail"] == 0
+    assert result["lock_coarse"] == 0
+    # segments 2, 4 and 6 are 6 ps faster than segment 1
+    assert [result[f"trim{k}"] for k in range(1, 7)] == [0, 6, 0, 6, 0, 6]
+    assert result["window_error_max_ps"] <= 2
+
+
+def test_cold_start_fails_when_the_shortest_line_exceeds_a_period(tmp_path):
+    result, reason = run.cold_start(parameters(base=700 * PS), T, [0] * 6, tmp_path)
+    assert result["cold_lock"] == 0
+    assert reason
+
+
+@pytest.mark.parametrize("fine, initial", [(LOCK_FINE + 4, 24), (LOCK_FINE - 4, -24)])
+def test_step_settles_from_either_sign(tmp_path, fine, initial):
+    presets = {"coarse": 0, "fine": [fine] * 6, "trim": [0] * 6}
+    result = run.step(parameters(), T, presets, 16, tmp_path)
+    assert result["initial_error_ps"] == pytest.approx(initial, abs=0.01)
+    # 24 ps at 4 ps a decision is six decisions of four periods, after two core cycles of start
+    assert 28 * T < result["settle_s"] < 36 * T

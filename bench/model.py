@@ -60,8 +60,12 @@ def main():
         args.header, args.netlist = corner_files(args.corner, folder)
     started = time.time()
 
-    mhz = (args.sweep[0] + args.sweep[1]) / 2 if args.sweep else args.fref_mhz
-    parameters = blocks.measure(args.header, args.netlist, folder, 1e-6 / mhz)
+    if args.sweep:
+        first, last = args.sweep[:2]
+        parameters = blocks.measure(args.header, args.netlist, folder, 2e-6 / (first + last),
+                                    span=(1e-6 / first, 1e-6 / last))
+    else:
+        parameters = blocks.measure(args.header, args.netlist, folder, 1e-6 / args.fref_mhz)
     (folder / "fit.json").write_text(json.dumps(parameters, indent=1))
     for name, value in blocks.figures(parameters).items():
         print(f"{name} = {value:.6g}")

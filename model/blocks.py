@@ -13,8 +13,12 @@ import pdrace  # noqa: E402
 from . import fit  # noqa: E402
 
 
-def measure(header, netlist, folder, period, race=None):
-    """Fitted line and detector at this corner; race is a preset_trim result to reuse, if any."""
+def measure(header, netlist, folder, period, race=None, span=None):
+    """Fitted line and detector at this corner; race is a preset_trim result to reuse, if any.
+
+    The fine bits are measured where the search ends at period. With span, a pair of periods,
+    every coarse code where the search can end between them is measured as well.
+    """
     folder = Path(folder)
     if race is None:
         race = pdrace.preset_trim(header, netlist, folder / "pdrace")
@@ -22,8 +26,12 @@ def measure(header, netlist, folder, period, race=None):
 
     # coarse bits first, then the codes where the search will end, then the fine bits there
     table = line.sweep(header, netlist, folder / "line_coarse", fit.coarse_codes())
-    end = fit.search_coarse(fit.fit_coarse(table), period)
-    ends = [(c, 0) for c in (end, end + 1) if c <= fit.COARSE_MAX and (c, 0) not in table]
+    estimate = fit.fit_coarse(table)
+    end = fit.search_coarse(estimate, period)
+    low, high = end, end
+    if span:
+        low, high = (fit.search_coarse(estimate, bound) for bound in sorted(span))
+    ends = [(c, 0) for c in range(low, high + 2) if c <= fit.COARSE_MAX and (c, 0) not in table]
     if ends:
         table.update(line.sweep(header, netlist, folder / "line_ends", ends))
 

@@ -13,35 +13,43 @@ import pdrace  # noqa: E402
 from . import fit  # noqa: E402
 
 
-def measure(header, netlist, folder, period, race=None, span=None):
+def measure(header, netlist, folder, period, race=None, span=None, coarse=None):
     """Fitted line and detector at this corner; race is a preset_trim result to reuse, if any.
 
-    The fine bits are measured where the search ends at period. With span, a pair of periods,
-    every coarse code where the search can end between them is measured as well.
+    The fine bits are measured at the coarse code where the search ends at period, or at coarse
+    when it is given. With span, a pair of periods, every coarse code where the search can end
+    between them is measured as well.
     """
     folder = Path(folder)
     if race is None:
         race = pdrace.preset_trim(header, netlist, folder / "pdrace")
     detector = fit.fit_detector(race, resolution=2 * pdrace.SPAN_PS / 2 ** pdrace.STEPS * 1e-12)
 
-    # coarse bits first, then the codes where the search will end, then the fine bits there
+    # coarse bits, then the codes where the search can end
     table = line.sweep(header, netlist, folder / "line_coarse", fit.coarse_codes())
     estimate = fit.fit_coarse(table)
-    end = fit.search_coarse(estimate, period)
+    end = fit.search_coarse(estimate, period) if coarse is None else coarse
     low, high = end, end
     if span:
         low, high = (fit.search_coarse(estimate, bound) for bound in sorted(span))
-    ends = [(c, 0) for c in range(low, high + 2) if c <= fit.COARSE_MAX and (c, 0) not in table]
-    if ends:
-        table.update(line.sweep(header, netlist, folder / "line_ends", ends))
+    codes = [(c, 0) for c in range(min(low, end), max(high, end) + 2) if c <= fit.COARSE_MAX]
+    if coarse is None:
+        codes.append((end, fit.GUARD))
+    codes = [code for code in codes if code not in table]
+    if codes:
+        table.update(line.sweep(header, netlist, folder / "line_ends", codes))
 
-    # the bit weights underestimate multi-bit codes, so the estimate can be one code high
-    if end > 0 and table[end, 0] >= period / 6:
+    # the search runs at the guard code and the bit weights underestimate multi-bit codes, so
+    # it can end one code lower than the estimate
+    if coarse is None and end > 0 and table[end, fit.GUARD] >= period / 6:
         end -= 1
         if (end, 0) not in table:
             table.update(line.sweep(header, netlist, folder / "line_below", [(end, 0)]))
+
+    # fine bits where the search ends
     codes = [code for code in fit.fine_codes(end) if code not in table]
-    table.update(line.sweep(header, netlist, folder / "line_fine", codes))
+    if codes:
+        table.update(line.sweep(header, netlist, folder / "line_fine", codes))
     return {"line": fit.fit_line(table, end), "detector": detector, "pd_trim": race["pd_trim"],
             "table": {f"{c},{f}": delay for (c, f), delay in sorted(table.items())}}
 

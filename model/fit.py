@@ -3,7 +3,8 @@
 COARSE_BITS = 4
 COARSE_MAX = (1 << COARSE_BITS) - 1
 FINE_BITS = 7
-FINE_LOW_GROUP = 3
+FINE_LOW_GROUP = 4
+GUARD = 12
 TRIM_MID = 16
 FINE_MAX = 127
 
@@ -38,8 +39,8 @@ def fit_coarse(table):
 def fit_line(table, fine_coarse):
     """Segment delay as bit weights and corrections, with the fine bits measured at fine_coarse.
 
-    The three smallest fine bits are measured together and split 1:2:4, because each moves the
-    delay by about a picosecond, near the resolution of the bench's measure.
+    The four smallest fine bits are measured together and split in binary, because the smallest
+    moves the delay by about a picosecond, near the resolution of the bench's measure.
     """
     line = fit_coarse(table)
     reference = table[fine_coarse, 0]
@@ -56,9 +57,9 @@ def segment_delay(line, coarse, fine):
             + sum(w for i, w in enumerate(line["fine"]) if fine >> i & 1))
 
 
-def search_coarse(line, period):
-    """Highest coarse code whose fine-0 delay lies below a sixth of the period (0 if none)."""
-    below = [c for c in range(COARSE_MAX + 1) if segment_delay(line, c, 0) < period / 6]
+def search_coarse(line, period, fine=0):
+    """Highest coarse code whose delay at fine lies below a sixth of the period (0 if none)."""
+    below = [c for c in range(COARSE_MAX + 1) if segment_delay(line, c, fine) < period / 6]
     return max(below, default=0)
 
 

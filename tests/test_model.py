@@ -76,7 +76,7 @@ def synthetic_table(codes, bend=0.0):
 
 def test_codes_cover_each_bit():
     assert fit.coarse_codes() == [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0)]
-    assert fit.fine_codes(5) == [(5, 0), (5, 7), (5, 8), (5, 16), (5, 32), (5, 64)]
+    assert fit.fine_codes(5) == [(5, 0), (5, 15), (5, 16), (5, 32), (5, 64)]
 
 
 def test_fit_line_recovers_weights():

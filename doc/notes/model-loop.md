@@ -15,7 +15,7 @@ Segment k passes its input to tap k after a delay set by its latched code (c, f)
 
     in_k  = cal ? tap0 : tap(k-1)
     tap_k(t) = in_k(t - D_k)
-    D_k = D0 + sum(c_j * S_j, j = 0..3) + sum(f_i * w_i, i = 0..6) + offset_k
+    D_k = D0 + sum(c_j * S_j, j = 0..3) + R_c + sum(f_i * w_i, i = 0..6) + offset_k
 
 Rising and falling edges take the same delay. Each weight is one stage of two buffers and a mux.
 A stage takes its code bit only while both of its paths are high and ld is high, which is the
@@ -44,27 +44,49 @@ tap0 edge.
 |---|---|---|
 | segment delay at code 0 | D0 | line bench, (0, 0) |
 | coarse bit weights | S_0..S_3 | line bench, (1, 0), (2, 0), (4, 0), (8, 0) less D0 |
-| fine bit weights | w_3..w_6 | line bench, (c*, 8) .. (c*, 64) less (c*, 0) |
-| fine bits 0 to 2 | w_0..w_2 | line bench, (c*, 7) less (c*, 0), split 1:2:4 |
+| coarse corrections | R_c | line bench, (c, 0) less the sum of its bit weights, where the search can end |
+| fine bit weights | w_4..w_6 | line bench, (c*, 16), (c*, 32), (c*, 64) less (c*, 0) |
+| fine bits 0 to 3 | w_0..w_3 | line bench, (c*, 15) less (c*, 0), split 1:2:4:8 |
 | trip skew at trim 0 | theta0 | detector race, trim code 0 |
 | trim step | s | detector races at codes 0 and 16, difference / 16 |
 | resolution | r | bisection bracket of the race, 200 ps / 2^10 |
 | segment offsets | offset_k | +12, -12, +12, -12, +12, -12 ps for cold_lock |
 
+A coarse code c with a correction R_c gets one more stage in each segment, selected by a decoder
+of the coarse bits, so D_k carries R_c at that code alone.
+
 ## Fit
 
 `model/blocks.py` runs the block benches at the corner of the run, through `$SIGNOFF_HEADER`
-and `$SIGNOFF_NETLIST`. The line's delay per code comes from `line.sweep()` on ten or eleven codes.
-The coarse codes 0, 1, 2, 4 and 8 at fine 0 give D0 and the coarse weights. The fine codes 0, 7,
-8, 16, 32 and 64 are then measured at c*, the highest coarse code whose fine-0 delay lies below
-T/6, which is where the coarse search ends. The delay of any other code is the sum of its bit
-weights. The three smallest fine bits are measured together and split 1:2:4, because each is
-close to the resolution of the bench's measure. The detector comes from `pdrace.preset_trim()`,
-which races tap0 against tap6 through the loaded muxes.
+and `$SIGNOFF_NETLIST`, with `line.sweep()` and `pdrace.preset_trim()`. The line is measured at
+12 or 13 codes in four steps:
 
-The bench prints every weight, the fine LSB, the coarse residual (the measured (c*, 0) less the
-sum of its coarse weights, zero when c* is a single bit) and the trim residual (the race's trip
-after trim less theta at that code).
+1. The single-bit coarse codes at fine 0 give D0 and the coarse weights.
+2. The sum of the weights estimates c*, the highest coarse code below T/6. The codes c* and c*+1
+   at fine 0 and c* at the guard code 12 are measured.
+3. The search runs at the guard code, so when (c*, 12) is already T/6 or longer it ends at c*-1,
+   and c* moves down one code (with (c*-1, 0) measured if it is not yet).
+4. The fine bits are measured at c*.
+
+Every measured code at fine 0 that has more than one coarse bit gets its correction. The fine
+weights hold at c* exactly. The sweep of `make coldlock` measures every code where the search can
+end between 200 and 250 MHz, and the fine bits at the code for 225 MHz.
+
+The detector race gives the trip skew at trim codes 0 and 16 and at the trim it chooses. The
+trip is taken as linear in the code.
+
+A comparison with the whole line table shows what the reduced set leaves out. The table came from
+`bench/line.py` at tt on the kit's header (16 coarse codes at fine 0 and 127, schematic, segment
+as of commit 32f3a76):
+
+- the coarse codes do not add up. The sum of bit weights is short by up to 21.9 ps (coarse 15),
+  3.3 ps at coarse 3 and 6.1 ps at coarse 6, hence the measured corrections where the search ends;
+- the fine range depends on coarse bit 0. It is 139.9 to 140.9 ps at even coarse codes and 129.2
+  to 130.0 ps at odd ones, so fine weights measured at c* are about 8 % off at c* plus or minus 1,
+  where only the re-centre and the coarse step race of CAL run.
+
+The bench prints every weight, the fine LSB, the largest coarse correction and the trim residual
+(the race's trip after trim less theta at that code).
 
 ## Runs
 
@@ -92,17 +114,22 @@ The bench also prints the lock time (from reset release), the trims with their e
 the coarse code of lock, the static error and the model's CPU time.
 
 `model.run.step()` runs the model in TRACK from preset codes, as the transistor loop bench does,
-and returns the settling time after reset release. The line errors are counted from the first
-decision (the third core clock after release), and `measure.edges.settle_time()` takes the first
-zero crossing, interpolated between two cycles. The crossing exists only when the initial error
-and the loop's settled error (the detector's residual trip, under 1 ps at tt) lie on opposite
-sides of zero.
+and returns the settling time after reset release. A bench that has raced the detector already
+passes its `preset_trim()` result and its lock coarse code to `model.blocks.measure()` (`race`
+and `coarse`), which then measures the fine bits at that code and skips the race. The package
+must come ahead of `bench/` on the path, because `bench/model.py` has the same name.
+
+The line errors of a step are counted from the first decision (the third core clock after
+release), and `measure.edges.settle_time()` takes the first zero crossing, interpolated between
+two cycles. The crossing exists only when the initial error and the loop's settled error (the
+detector's residual trip, under 1 ps at tt) lie on opposite sides of zero.
 
 ## What the model leaves out
 
 - supply, temperature and device noise;
 - channel mismatch of the detector muxes and the segments' input muxes;
 - metastability beyond the hold band of width r;
-- any interaction of coarse and fine codes beyond the additive weights;
+- the coarse corrections at codes that were not measured, and the change of the fine weights
+  with coarse bit 0 away from c*;
 - a difference between rising and falling delays, and the reference's duty cycle error;
 - the combiner and output driver, which are outside the loop.

@@ -48,8 +48,8 @@ def variable_delay(deck, name, source, output, fixed, weights, bits, enable):
     """Delay of fixed + sum(bits[i] * weights[i]) from source to output.
 
     Each weight is a stage of two paths and a mux. A stage takes its bit only while both of its
-    paths are high and enable is set, so the mux never switches between unequal levels and an
-    edge in flight is never cut.
+    paths and every net of enable are high, so the mux never switches between unequal levels and
+    an edge in flight is never cut.
     """
     overhead = sum(2 * GATE + max(0.0, -weight) for weight in weights)
     node = f"{name}_b"
@@ -58,7 +58,7 @@ def variable_delay(deck, name, source, output, fixed, weights, bits, enable):
         low, high, select = f"{name}_{i}l", f"{name}_{i}h", f"{name}_{i}s"
         deck.buffer(low, node, low, GATE + max(0.0, -weight))
         deck.buffer(high, node, high, GATE + max(0.0, weight))
-        deck.add(f"a{name}_{i}e [ {low} {high} {enable} ] {name}_{i}e and3",
+        deck.add(f"a{name}_{i}e [ {low} {high} {' '.join(enable)} ] {name}_{i}e and{2 + len(enable)}",
                  f"a{name}_{i}q {bit} {name}_{i}e NULL NULL {select} NULL latch")
         node = output if i == len(weights) - 1 else f"{name}_{i}o"
         deck.add(f"a{name}_{i}m [ {low} {high} {select} ] {node} mux")
@@ -108,8 +108,10 @@ def build(fit, period, offsets, stop, record):
                  f"ain{k} [ tap{k - 1} tap0 {nets['cal']} ] in{k} mux")
         for code, _ in corrections:
             deck.add(f"ais{k}_{code} [ {' '.join(coarse)} ] is{k}_{code} decode{code}")
+        # the segment's strobe is open from its output rise to its input fall, while ld is high
         variable_delay(deck, f"seg{k}", f"in{k}", f"tap{k}", line["base"] + offsets[k - 1] - GATE,
-                       weights, coarse + fine + [f"is{k}_{code}" for code, _ in corrections], ld)
+                       weights, coarse + fine + [f"is{k}_{code}" for code, _ in corrections],
+                       [ld, f"in{k}", f"tap{k}"])
     for code, _ in corrections:
         table = "".join("1" if value == code else "0" for value in range(1 << COARSE_BITS))
         deck.add(f".model decode{code} d_lut(table_values=\"{table}\" rise_delay={GATE} fall_delay={GATE})")
@@ -123,7 +125,7 @@ def build(fit, period, offsets, stop, record):
         deck.add(f"a{side}mux [ {' '.join(f'{side}and{i}' for i in range(TAPS))} ] {side}path or7")
     trim_weights = [detector["step"] * 2 ** i for i in range(TRIM_BITS)]
     variable_delay(deck, "trim", "apath", "aclock", SAMPLER_BASE + detector["trip0"], trim_weights,
-                   [nets[f"pd_trim[{i}]"] for i in range(TRIM_BITS)], "one")
+                   [nets[f"pd_trim[{i}]"] for i in range(TRIM_BITS)], [])
     resolution = detector["resolution"]
     deck.buffer("early", "bpath", "bearly", SAMPLER_BASE + resolution / 2)
     deck.buffer("late", "bpath", "blate", SAMPLER_BASE - resolution / 2)
@@ -143,7 +145,7 @@ def build(fit, period, offsets, stop, record):
              f".model lag d_buffer(rise_delay={CODE_LAG} fall_delay={CODE_LAG})",
              f".model mux d_lut(table_values=\"{MUX_TABLE}\" rise_delay={GATE} fall_delay={GATE})",
              f".model and2 d_and(rise_delay={GATE} fall_delay={GATE})",
-             f".model and3 d_and(rise_delay={GATE} fall_delay={GATE})",
+             f".model and5 d_and(rise_delay={GATE} fall_delay={GATE})",
              f".model or7 d_or(rise_delay={GATE} fall_delay={GATE})",
              f".model inverter d_inverter(rise_delay={GATE} fall_delay={GATE})",
              f".model latch d_dlatch(data_delay={GATE} enable_delay={GATE} set_delay={GATE} reset_delay={GATE} "

@@ -163,7 +163,7 @@ def element_deck(weights, bits, fixed):
               f"init_phase=90 rise_delay={deck.GATE} fall_delay={deck.GATE})",
               "aone one pullup", "azero zero pulldown")
     nets = ["one" if bit else "zero" for bit in bits]
-    deck.variable_delay(model, "line", "tap0", "tap1", fixed, weights, nets, "one")
+    deck.variable_delay(model, "line", "tap0", "tap1", fixed, weights, nets, ["one"])
     model.add(f".model and3 d_and(rise_delay={deck.GATE} fall_delay={deck.GATE})",
               f".model mux d_lut(table_values=\"{deck.MUX_TABLE}\" rise_delay={deck.GATE} fall_delay={deck.GATE})",
               f".model latch d_dlatch(data_delay={deck.GATE} enable_delay={deck.GATE} set_delay={deck.GATE} "

@@ -18,9 +18,10 @@ Segment k passes its input to tap k after a delay set by its latched code (c, f)
     D_k = D0 + sum(c_j * S_j, j = 0..3) + R_c + sum(f_i * w_i, i = 0..6) + offset_k
 
 Rising and falling edges take the same delay. Each weight is one stage of two buffers and a mux.
-A stage takes its code bit only while both of its paths are high and ld is high, which is the
-segment's quiet interval. A code therefore never cuts an edge in flight, and a code that changes
-outside ld is never loaded, as in the transistor segment.
+A stage takes its code bit only while ld is high, the segment's input and output are both high
+(the strobe of the transistor segment) and both of its own paths are high. A code therefore never
+cuts an edge in flight, and segment 1, whose strobe closes with the fall of tap0, loads one
+reference period later than the others, as the logic's sequence note describes.
 
 The logic's outputs leave d_cosim 100 ps after its clock edge. The code bits pass through a
 further 300 ps buffer, so they move 300 ps after ld falls. This is the timing exception that the

@@ -16,7 +16,7 @@ LOCK_FINE = 62
 def parameters(base=T / 6 - LOCK_FINE * PS):
     """A line of 1 ps fine steps, one period long at coarse 0 and fine 62, and a detector trimmed to 0.
 
-    The search ends at coarse 1, fine 12, because segment 1 dithers at coarse 0 and lock never rises.
+    Coarse 1 at the guard code is exactly one period as well, so the search ends there.
     """
     return {"line": {"base": base, "coarse": [50 * PS, 110 * PS, 230 * PS, 470 * PS],
                      "fine": [PS * 2 ** i for i in range(7)], "corrections": {}},

@@ -1,0 +1,24 @@
+# Circuit fault caught by the loop model
+
+`tests/faults/segment_fine_bit.patch` gives bit 4 of the segment's fine bank the multiplier of
+bit 6 (m=64 for m=16), the slip of a line copied from the bit above without its multiplier. The
+[[fault]] entry in `signoff/kawa.toml` expects it to fail the row cold_lock.
+
+The model sees the slip through its fit, because bit 4 is one of the codes the line bench
+measures. Fine code 16 then lies about 29 ps above code 15 at tt, while the codes below 16 span
+18 ps. Where the loop's lock point falls in that gap, every decision that moves a
+segment across codes 15 and 16 moves the line by tens of ps, so the line never settles within
+12 ps of one period. The slip also adds about 28 ps to the delay at code 0, because the larger
+bank loads the chain node even when it is off.
+
+| run | fine bit 4 | segment delay at code 0 | cold_lock at tt, 250 MHz | largest line error in the last 32 cycles |
+|---|---|---|---|---|
+| without the patch | 16.9 ps | 610.2 ps | 1 | 1.7 ps |
+| with the patch | 46.5 ps | 638.7 ps | 0 | 25.1 ps |
+
+The first row is the 250 MHz run of `bench/model.py --corner tt --sweep 200 250 25` at commit
+5c7c729 (schematic, the kit's tt header). The second is `signoff sim signoff/kawa.toml model
+--corner tt --at fref_mhz=250` in a copy of the project at commit 5036485 with the patch applied
+(schematic). The fault was not run at the other corners and references. It is not caught at
+every reference: with the model of commit e8ec48e it still locked at tt and 200 MHz, where the
+lock point lies below code 16.

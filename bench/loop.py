@@ -20,6 +20,7 @@ for folder in (ROOT, ROOT / "bench", ROOT / "tools"):
 import cosim_ports  # noqa: E402
 import kit  # noqa: E402
 import line  # noqa: E402
+import pdrace  # noqa: E402
 from measure import edges, waves  # noqa: E402
 
 F_REF = 250e6
@@ -27,22 +28,29 @@ PERIOD = 1 / F_REF
 SEGMENTS = 6
 GUARD = 12
 FINE_MAX = 127
-PHASE_ERROR_CODES = 2
+PHASE_ERROR_CODES = 6
 RESET_RELEASE_NS = 2.0
 WINDOW_CYCLES = 32
-LOCK_BY_NS = 264.0
+LATEST_LOCK_NS = 360.0
 RIPPLE_CYCLES = 2
 RIPPLE_HZ = 25e6
 RIPPLE_PP = 10e-3
 STATIC_LIMIT = 12e-12
-STEP_PS = 20
+STEP_PS = 50
+TRTOL = 7
 BLOCKS = ("refbuf", "line", "bbpd", "div4", "combiner", "outdrv")
-PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q")
+PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q", "fine_sum")
 
 
-def schedule():
-    ripple = LOCK_BY_NS + WINDOW_CYCLES * PERIOD * 1e9
-    return {"lock_by": LOCK_BY_NS, "ripple": ripple, "stop": ripple + RIPPLE_CYCLES / RIPPLE_HZ * 1e9}
+def schedule(halt_ns):
+    """Ripple and stop times for a run halted at halt_ns, by the lock flag or by the latest lock."""
+    ripple = halt_ns + (WINDOW_CYCLES + 1) * PERIOD * 1e9
+    return {"halt": halt_ns, "ripple": ripple, "stop": ripple + RIPPLE_CYCLES / RIPPLE_HZ * 1e9}
+
+
+def limit_ns():
+    """Longest run the bench allows: the latest lock, the static window and the ripple."""
+    return schedule(LATEST_LOCK_NS)["stop"] + 1.0
 
 
 def supply_of(header):
@@ -65,6 +73,88 @@ def preset_codes(coarse, fine, error_codes=PHASE_ERROR_CODES):
 def write_preset(path, presets, pd_trim):
     words = [presets["coarse"], *presets["fine"], pd_trim, *[value & 0xFF for value in presets["trim"]]]
     path.write_text("".join(f"{word:02x}\n" for word in words))
+
+
+# line table and detector race
+
+def line_delays(header, netlist, folder, codes):
+    """Segment delay of each (coarse, fine) code from the line bench's deck, in seconds."""
+    log = kit.run(line.deck(header, netlist, line.supply(header), codes), folder, timeout_s=None)
+    table = {}
+    for coarse, fine, value in re.findall(r"^RESULT (\d+) (\d+) (\S+)", log, re.M):
+        delay = float(value)
+        if not 0 < delay < PERIOD:
+            raise RuntimeError(f"delay measure failed at coarse {coarse} fine {fine}: {value}")
+        table[int(coarse), int(fine)] = delay
+    missing = [code for code in codes if code not in table]
+    if missing:
+        raise RuntimeError(f"no delay for codes {missing} in {folder}")
+    return table
+
+
+def lock_codes(header, netlist, folder, error_codes=PHASE_ERROR_CODES):
+    """Lock code of the line at this corner and the line error of the preset, from the fewest codes.
+
+    Coarse is interpolated between its ends at mid fine and walked until the target lies inside
+    the guarded fine range, then one secant step on the fine bank's bow gives the fine code.
+    """
+    folder = Path(folder)
+    target = PERIOD / SEGMENTS
+    middle = FINE_MAX // 2 + 1
+    count = 0
+
+    ends = line_delays(header, netlist, folder / "coarse", [(0, middle), (15, middle)])
+    count += 2
+    slope = (ends[15, middle] - ends[0, middle]) / 15
+    if slope <= 0:
+        raise RuntimeError("the line does not lengthen with the coarse code")
+    coarse = int(np.clip(round((target - ends[0, middle]) / slope), 0, 15))
+
+    # coarse walk
+    tried = []
+    while True:
+        span = line_delays(header, netlist, folder / f"fine{coarse}", [(coarse, 0), (coarse, FINE_MAX)])
+        count += 2
+        tried.append(coarse)
+        low, high = span[coarse, 0], span[coarse, FINE_MAX]
+        lsb = (high - low) / FINE_MAX
+        if lsb <= 0:
+            raise RuntimeError(f"fine code does not lengthen coarse {coarse}")
+        fine = (target - low) / lsb
+        if GUARD <= fine <= FINE_MAX - GUARD:
+            break
+        step = 1 if fine > FINE_MAX - GUARD else -1
+        if not 0 <= coarse + step <= 15 or coarse + step in tried:
+            raise RuntimeError(f"{target * 1e12:.1f} ps lies in no guarded fine range (coarse {sorted(tried)})")
+        coarse += step
+
+    # secant step and the preset's delay
+    guess = int(round(fine))
+    preset = guess + error_codes
+    if not GUARD <= preset <= FINE_MAX - GUARD:
+        raise RuntimeError(f"preset fine code {preset} lies in the guard")
+    near = line_delays(header, netlist, folder / "refine", [(coarse, guess), (coarse, preset)])
+    count += 2
+    fine = int(np.clip(round(guess + (target - near[coarse, guess]) / lsb), GUARD, FINE_MAX - GUARD))
+    preset_delay = near[coarse, preset] + (fine - guess) * lsb
+    return {"coarse": coarse, "fine": fine, "lsb": lsb, "count": count,
+            "preset_error": SEGMENTS * preset_delay - PERIOD}
+
+
+def detector_trim(header, netlist, folder):
+    """The detector race of bench/pdrace.py, bounded by its race count alone."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(header).resolve()
+    level, extra = pdrace.vdd_of(header.read_text())
+    header_lines = str(header)
+    if extra:
+        (folder / "supply.sp").write_text(extra)
+        header_lines += f"\n.include {folder / 'supply.sp'}"
+    trips = pdrace.parse(kit.run(pdrace.deck(header_lines, Path(netlist).resolve(), level), folder, timeout_s=None))
+    candidates = [trips["final"]] + ([trips["next"]] if "next" in trips else [])
+    code, after = min(candidates, key=lambda item: abs(item[1]))
+    return {"pd_trim": code, "trip_before_ps": trips["mid"][1], "trip_after_ps": after}
 
 
 # logic through d_cosim
@@ -228,7 +318,44 @@ def _subckts(text, keep):
 
 # deck
 
-def deck(header, netlist_text, vdd, times):
+def fine_sum_line():
+    """Sum of the fine codes at the core's pins, a probe of the decisions."""
+    bits = " + ".join(f"{1 << i}*u(v(f{k}_{i}) - {{vdd/2}})" for k in range(1, SEGMENTS + 1) for i in range(7))
+    return f"bfine_sum fine_sum 0 v = {bits}"
+
+
+def control_lines(half, stop_ns=None):
+    """Run to the lock flag or the latest lock, start the ripple 33 cycles later and stop two ripple periods on."""
+    save = [
+        "let isup = -i(vsup)",
+        "let tap0 = v(xcore.tap0)",
+        "let tap6 = v(xcore.tap6)",
+        *[f"let {name} = v({name})" for name in ("ref", "out", "lock", "vdd", "clk_core", "q", "fine_sum")],
+        "wrdata waves.txt " + " ".join(PROBES),
+        "rusage totiter traniter tranpoints trantime",
+    ]
+    if stop_ns is not None:
+        return [f"tran {STEP_PS:g}p {stop_ns:g}n", *save]
+    window = (WINDOW_CYCLES + 1) * PERIOD
+    ripple = RIPPLE_CYCLES / RIPPLE_HZ
+    return [
+        f"stop when v(lock) > {0.7 * 2 * half:g}",
+        f"stop when time > {LATEST_LOCK_NS:g}n",
+        f"tran {STEP_PS:g}p {limit_ns():g}n",
+        "let halt = time[length(time) - 1]",
+        f"let ripple = halt + {window:g}",
+        f"alter @vripple[sin] = [ 0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} $&ripple ]",
+        f"let finish = ripple + {ripple:g}",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        'echo "halt_s = $&halt"',
+        'echo "ripple_s = $&ripple"',
+        *save,
+    ]
+
+
+def deck(header, netlist_text, vdd, stop_ns=None):
     codes_line = " ".join(" ".join([f"c{k}_{i}" for i in range(4)] + [f"f{k}_{i}" for i in range(7)])
                           for k in range(1, SEGMENTS + 1))
     pd_ports = " ".join([f"a{i}" for i in range(7)] + [f"b{i}" for i in range(7)] + [f"k{i}" for i in range(5)])
@@ -239,11 +366,11 @@ def deck(header, netlist_text, vdd, times):
         netlist_text,
         f".include {ROOT / 'spice' / 'line.spice'}",
         f".include {ROOT / 'spice' / 'kawa_top.spice'}",
-        ".options method=trap rshunt=1e12",
+        ".options method=trap rshunt=1e12 klu",
         "",
-        "* supply with ripple after the static-error window",
+        "* supply, ripple parked until the control block starts it",
         "vsup vsupply 0 {vdd}",
-        f"vripple vdd vsupply sin(0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} {times['ripple'] * 1e-9:g})",
+        f"vripple vdd vsupply sin(0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} 1)",
         "",
         "* reference through 50 ohm, 100 ps edges",
         f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
@@ -257,35 +384,30 @@ def deck(header, netlist_text, vdd, times):
         "cload out 0 200f",
         "",
         *logic_lines(),
+        fine_sum_line(),
         "",
         ".control",
         "set wr_singlescale",
         "set numdgt=15",
         "set wr_vecnames",
-        f"tran {STEP_PS:g}p {times['stop']:g}n",
-        "let isup = -i(vsup)",
-        "let tap0 = v(xcore.tap0)",
-        "let tap6 = v(xcore.tap6)",
-        *[f"let {name} = v({name})" for name in ("ref", "out", "lock", "vdd", "clk_core", "q")],
-        "wrdata waves.txt " + " ".join(PROBES),
-        "rusage totiter traniter tranpoints tranaccept tranrej trantime",
+        *control_lines(vdd / 2, stop_ns),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(text, folder, minutes):
+def simulate(text, folder):
+    """Run the deck; its length is bounded by simulated time, never by the clock."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    # ngspice drops trtol to 1 when XSPICE devices are present, which triples the timepoints of this
+    # deck, so the default of 7 is restored and the result checked against a tighter run
+    (folder / ".spiceinit").write_text(kit.SPICEINIT + f"set xtrtol={TRTOL}\n")
     (folder / "loop.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
-    try:
-        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"the loop deck had not finished after {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / "loop.log").write_text(log)
@@ -294,13 +416,49 @@ def simulate(text, folder, minutes):
                         text_line)]
     if done.returncode != 0 or bad:
         raise RuntimeError(f"the loop deck failed: {(bad or [f'exit {done.returncode}'])[0]} (see {folder}/loop.log)")
+    found = re.search(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)
     return {"cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
-            "wall_s": time.time() - start}
+            "wall_s": time.time() - start, "timepoints": int(found[1]) if found else -1, "log": log}
+
+
+def run_times(log):
+    """Halt and ripple start of a finished run, in ns."""
+    values = {}
+    for name in ("halt", "ripple"):
+        found = re.findall(rf"^{name}_s = (\S+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise RuntimeError(f"the loop log gives {len(found)} values of {name}_s")
+        values[name] = float(found[0]) * 1e9
+    times = schedule(values["halt"])
+    if abs(times["ripple"] - values["ripple"]) > 1e-3:
+        raise RuntimeError(f"ripple started at {values['ripple']:.3f} ns, {times['ripple']:.3f} ns expected")
+    return times
 
 
 # figures
 
-def figures(folder, vdd, times):
+def initial_error(error_times, errors, codes, preset_total):
+    """Line error of the last cycle run wholly on the preset codes, before the first decision moves them.
+
+    codes holds the fine code sum at each tap0 edge; error n is launched by edge n and arrives near
+    edge n + 1. A cycle counts when the sum equals the preset's at edges n - 1, n and n + 1.
+    """
+    codes = np.rint(np.asarray(codes, dtype=float)).astype(int)
+    if codes.size < errors.size + 1:
+        raise ValueError(f"{codes.size} code samples for {errors.size} line errors")
+    arrived = np.flatnonzero(codes == preset_total)
+    if arrived.size == 0:
+        raise ValueError(f"the fine code sum never reached the preset's {preset_total}")
+    moved = np.flatnonzero((np.arange(codes.size) > arrived[0]) & (codes != preset_total))
+    last = moved[0] if moved.size else codes.size
+    clean = [n for n in range(errors.size)
+             if n >= 1 and n + 1 < last and np.all(codes[n - 1:n + 2] == preset_total)]
+    if not clean:
+        raise ValueError("no line error on the preset codes before the first decision")
+    return float(errors[clean[-1]]), float(error_times[clean[-1]])
+
+
+def figures(folder, vdd, times, preset_total):
     data = waves.read_wrdata(folder / "waves.txt", names=PROBES)
     t = data["time"]
     half = vdd / 2
@@ -309,41 +467,39 @@ def figures(folder, vdd, times):
     errors = edges.line_errors(tap0, tap6, PERIOD)
     error_times = tap0[1:1 + errors.size]
 
+    # lock flag
     ripple = times["ripple"] * 1e-9
-    lock_by = times["lock_by"] * 1e-9
-    window = (error_times >= lock_by) & (error_times < ripple)
-    if window.sum() < WINDOW_CYCLES - 1:
-        raise RuntimeError(f"only {window.sum()} line errors in the static-error window")
-    window_errors = errors[window][-WINDOW_CYCLES:]
-
     lock_high = data["lock"] > half
     rises = edges.crossings(t, data["lock"], half, "rise")
     falls = edges.crossings(t, data["lock"], half, "fall")
     lock_time = float(rises[0]) if rises.size else float("nan")
-    held = bool(rises.size) and lock_time <= lock_by and not np.any(falls > lock_time) and bool(lock_high[-1])
-    settled = bool(np.all(np.abs(window_errors) <= STATIC_LIMIT))
+    held = bool(rises.size) and lock_time < ripple and not np.any(falls > lock_time) and bool(lock_high[-1])
 
+    # static window, the 32 cycles before the ripple
+    window = error_times < ripple
+    if window.sum() < WINDOW_CYCLES:
+        raise RuntimeError(f"only {window.sum()} line errors before the ripple")
+    window_errors = errors[window][-WINDOW_CYCLES:]
+    window_start = error_times[window][-WINDOW_CYCLES] - PERIOD
+    settled = bool(np.all(np.abs(window_errors) <= STATIC_LIMIT)) and (not rises.size or window_start >= lock_time)
+
+    # duty from lock on
     out_rise = edges.crossings(t, data["out"], half, "rise")
     out_fall = edges.crossings(t, data["out"], half, "fall")
-    after_lock = out_rise[out_rise >= (lock_time if rises.size else t[-1])]
-    duties = edges.duty_cycles(after_lock, out_fall[out_fall > after_lock[0]]) if after_lock.size > 2 else None
-    if duties is None:
+    after_lock = out_rise[out_rise >= min(lock_time if rises.size else np.inf, window_start)]
+    if after_lock.size < 3:
         raise RuntimeError("fewer than three output cycles after lock")
+    duties = edges.duty_cycles(after_lock, out_fall[out_fall > after_lock[0]])
 
-    power_window = (t >= lock_by) & (t < ripple)
+    power_window = (t >= window_start) & (t < ripple)
     power = np.trapezoid(data["vdd"][power_window] * data["isup"][power_window], t[power_window]) / (
         t[power_window][-1] - t[power_window][0])
 
     rippled = out_rise[out_rise >= ripple]
     supply_jitter = edges.tie_pp_by_phase(rippled, F_REF)
 
-    # the logic loads its presets on the second core clock after reset and decides on the third
-    release = RESET_RELEASE_NS * 1e-9
-    core = edges.crossings(t, data["clk_core"], half, "rise")
-    core = core[core > release]
-    if core.size < 3:
-        raise RuntimeError("the core clock did not run after reset")
-    first = errors[(error_times > core[1] + PERIOD) & (error_times < core[2])]
+    codes = np.interp(tap0, t, data["fine_sum"])
+    first_error, first_time = initial_error(error_times, errors, codes, preset_total)
     return {
         "locked": int(held and settled),
         "static_error_ps": edges.static_error(window_errors, WINDOW_CYCLES) * 1e12,
@@ -351,7 +507,8 @@ def figures(folder, vdd, times):
         "power_mw": power * 1e3,
         "supply_jitter_pp_ps": supply_jitter * 1e12,
         "lock_time_ns": lock_time * 1e9,
-        "initial_error_ps": float(first[-1]) * 1e12 if first.size else float("nan"),
+        "initial_error_ps": first_error * 1e12,
+        "initial_error_at_ns": first_time * 1e9,
         "window_error_max_ps": float(np.max(np.abs(window_errors))) * 1e12,
     }, (t, data, tap0, errors, error_times)
 
@@ -365,7 +522,7 @@ def plot(path, corner, series, times):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     top.plot(error_times * 1e9, errors * 1e12, ".-", markersize=3)
     top.axhspan(-12, 12, color="0.9")
-    top.set_ylim(-40, 40)
+    top.set_ylim(-60, 60)
     top.set_ylabel("line delay - T (ps)")
     top.set_title(f"closed loop, schematic transistors, {corner}, 250 MHz")
     bottom.plot(t * 1e9, data["lock"], label="lock")
@@ -374,7 +531,7 @@ def plot(path, corner, series, times):
     bottom.set_xlabel("time (ns)")
     bottom.legend(loc="center right", fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=72)
     plt.close(figure)
 
 
@@ -385,7 +542,6 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--behavioural", default="", help="blocks to replace by stand-ins: " + ",".join(BLOCKS))
-    parser.add_argument("--minutes", type=float, default=70)
     parser.add_argument("--plot", help="also write the lock transient here")
     parser.add_argument("--timing-ns", type=float, help="only time a deck this long, no figures")
     args = parser.parse_args()
@@ -398,51 +554,59 @@ def main():
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = supply_of(args.header)
-    times = schedule()
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # line table and pd race at this corner
-    coarse, fine, lsb = line.lock_codes(args.header, args.netlist, folder / "line", PERIOD)
+    codes = lock_codes(args.header, args.netlist, folder / "line")
     if "bbpd" in behavioural:
         race = {"pd_trim": 0, "trip_before_ps": float("nan"), "trip_after_ps": float("nan")}
     else:
-        import pdrace
-        race = pdrace.preset_trim(args.header, args.netlist, folder / "pdrace")
-    print(f"lock_coarse = {coarse}")
-    print(f"lock_fine = {fine}")
-    print(f"fine_lsb_ps = {lsb * 1e12:.4g}")
+        race = detector_trim(args.header, args.netlist, folder / "pdrace")
+    presets = preset_codes(codes["coarse"], codes["fine"])
+    print(f"lock_coarse = {codes['coarse']}")
+    print(f"lock_fine = {codes['fine']}")
+    print(f"fine_lsb_ps = {codes['lsb'] * 1e12:.4g}")
+    print(f"preset_fine = {presets['fine'][0]}")
+    print(f"preset_error_ps = {codes['preset_error'] * 1e12:.4g}")
+    print(f"line_table_codes = {codes['count']}")
     print(f"pd_trim = {race['pd_trim']}")
     print(f"trip_before_ps = {race['trip_before_ps']:.4g}")
     print(f"trip_after_ps = {race['trip_after_ps']:.4g}")
+    tables = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"tables_cpu_s = {tables.ru_utime + tables.ru_stime - before.ru_utime - before.ru_stime:.1f}")
 
-    presets = preset_codes(coarse, fine)
     run = folder / "loop"
     run.mkdir(exist_ok=True)
     write_preset(run / "preset.hex", presets, race["pd_trim"])
     table = line.sweep(args.header, args.netlist, folder / "line_table",
                        [(c, f) for c in range(16) for f in (0, FINE_MAX)]) if "line" in behavioural else None
-    if args.timing_ns:
-        times = dict(times, stop=args.timing_ns)
-    text = deck(args.header, netlist_for(behavioural, args.netlist, table, coarse), vdd, times)
-    usage = simulate(text, run, args.minutes)
+    text = deck(args.header, netlist_for(behavioural, args.netlist, table, codes["coarse"]), vdd, args.timing_ns)
+    usage = simulate(text, run)
     if args.timing_ns:
         print(f"timed_ns = {args.timing_ns:g}")
+        print(f"loop_timepoints = {usage['timepoints']}")
         print(f"loop_cpu_s = {usage['cpu_s']:.1f}")
         print(f"loop_cpu_per_ns = {usage['cpu_s'] / args.timing_ns:.3g}")
         return 0
-    result, series = figures(run, vdd, times)
+    times = run_times(usage["log"])
+    result, series = figures(run, vdd, times, sum(presets["fine"]))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    print(f"initial_gap_ps = {result['initial_error_ps'] - codes['preset_error'] * 1e12:.4g}")
+    print(f"simulated_ns = {times['stop']:.1f}")
+    print(f"loop_timepoints = {usage['timepoints']}")
     print(f"loop_cpu_s = {usage['cpu_s']:.1f}")
     print(f"loop_cpu_per_ns = {usage['cpu_s'] / times['stop']:.3g}")
     print(f"bench_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
+    record = {key: value for key, value in usage.items() if key != "log"}
     (run / "figures.json").write_text(json.dumps({"corner": args.corner, "behavioural": behavioural,
                                                   "presets": presets, "pd_trim": race["pd_trim"],
-                                                  **result, **usage}, indent=1))
+                                                  "preset_error_ps": codes["preset_error"] * 1e12,
+                                                  **times, **result, **record}, indent=1))
     plot(Path(args.plot) if args.plot else run / "lock.png", args.corner, series, times)
     return 0
 

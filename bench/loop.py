@@ -38,6 +38,7 @@ RIPPLE_PP = 10e-3
 STATIC_LIMIT = 12e-12
 STEP_PS = 50
 TRTOL = 7
+CODE_DELAY = 300e-12
 BLOCKS = ("refbuf", "line", "bbpd", "div4", "combiner", "outdrv")
 PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q", "fine_sum")
 
@@ -71,7 +72,8 @@ def preset_codes(coarse, fine, error_codes=PHASE_ERROR_CODES):
 
 
 def write_preset(path, presets, pd_trim):
-    words = [presets["coarse"], *presets["fine"], pd_trim, *[value & 0xFF for value in presets["trim"]]]
+    """Preset words of the cosim wrapper; the last word starts the logic in TRACK from them."""
+    words = [presets["coarse"], *presets["fine"], pd_trim, *[value & 0xFF for value in presets["trim"]], 1]
     path.write_text("".join(f"{word:02x}\n" for word in words))
 
 
@@ -186,10 +188,18 @@ def logic_lines():
         *cosim_ports.adc_bridge_lines(["clk_core", "q", "rst"], ["clk_core_d", "q_d", "rst_d"]),
         cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_core_d", q="q_d", rst="rst_d"),
                                  cosim_ports.outputs()),
+        "",
+        "* code flops' clock-to-output, so the codes move only after ld has fallen",
+        f".model code_flop d_buffer(rise_delay={CODE_DELAY:g} fall_delay={CODE_DELAY:g} input_load=1e-15)",
     ]
+
     # logic outputs reach the core through a standard cell's output resistance
     for bit, name in enumerate(names):
-        lines.append(f"adac_{bit} [ {digital[bit]} ] [ {analog[bit]}_drv ] kawa_dac")
+        source = digital[bit]
+        if re.fullmatch(r"(fine|coarse)\d\[\d\]", name):
+            lines.append(f"acode_{bit} {source} {source}q code_flop")
+            source += "q"
+        lines.append(f"adac_{bit} [ {source} ] [ {analog[bit]}_drv ] kawa_dac")
         lines.append(f"rdrv_{bit} {analog[bit]}_drv {analog[bit]} 1k")
     return lines
 
@@ -376,8 +386,6 @@ def deck(header, netlist_text, vdd, stop_ns=None):
         f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
         "rsrc src ref 50",
         "",
-        "* the logic has no load enable yet, so the segments load every quiet interval",
-        "vld ld 0 {vdd}",
         f"xcore ref out clk_core q cal ld {pd_ports}",
         f"+ {codes_line}",
         "+ vdd 0 kawa_top",
@@ -438,7 +446,7 @@ def run_times(log):
 # figures
 
 def initial_error(error_times, errors, codes, preset_total):
-    """Line error of the last cycle run wholly on the preset codes, before the first decision moves them.
+    """Index of the last line error run wholly on the preset codes, before the first decision moves them.
 
     codes holds the fine code sum at each tap0 edge; error n is launched by edge n and arrives near
     edge n + 1. A cycle counts when the sum equals the preset's at edges n - 1, n and n + 1.
@@ -455,7 +463,15 @@ def initial_error(error_times, errors, codes, preset_total):
              if n >= 1 and n + 1 < last and np.all(codes[n - 1:n + 2] == preset_total)]
     if not clean:
         raise ValueError("no line error on the preset codes before the first decision")
-    return float(errors[clean[-1]]), float(error_times[clean[-1]])
+    return clean[-1]
+
+
+def settling(error_times, errors, codes, first):
+    """Time of the first zero crossing of the line error from cycle first on, and the decisions until then."""
+    settle = edges.settle_time(error_times[first:], errors[first:])
+    sums = np.rint(np.asarray(codes, dtype=float)[first:errors.size + 1]).astype(int)
+    moved = np.diff(sums) != 0
+    return settle, int(np.count_nonzero(moved & (error_times[first:] <= settle)))
 
 
 def figures(folder, vdd, times, preset_total):
@@ -499,7 +515,11 @@ def figures(folder, vdd, times, preset_total):
     supply_jitter = edges.tie_pp_by_phase(rippled, F_REF)
 
     codes = np.interp(tap0, t, data["fine_sum"])
-    first_error, first_time = initial_error(error_times, errors, codes, preset_total)
+    first = initial_error(error_times, errors, codes, preset_total)
+    try:
+        settle, decisions = settling(error_times, errors, codes, first)
+    except ValueError:
+        settle, decisions = float("nan"), -1
     return {
         "locked": int(held and settled),
         "static_error_ps": edges.static_error(window_errors, WINDOW_CYCLES) * 1e12,
@@ -507,8 +527,10 @@ def figures(folder, vdd, times, preset_total):
         "power_mw": power * 1e3,
         "supply_jitter_pp_ps": supply_jitter * 1e12,
         "lock_time_ns": lock_time * 1e9,
-        "initial_error_ps": first_error * 1e12,
-        "initial_error_at_ns": first_time * 1e9,
+        "initial_error_ps": float(errors[first]) * 1e12,
+        "initial_error_at_ns": float(error_times[first]) * 1e9,
+        "settle_ns": settle * 1e9 - RESET_RELEASE_NS,
+        "settle_decisions": decisions,
         "window_error_max_ps": float(np.max(np.abs(window_errors))) * 1e12,
     }, (t, data, tap0, errors, error_times)
 
@@ -594,7 +616,10 @@ def main():
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
+    if not np.isfinite(result["settle_ns"]):
+        print("no settling time: the line error never crossed zero after the preset", file=sys.stderr)
     print(f"initial_gap_ps = {result['initial_error_ps'] - codes['preset_error'] * 1e12:.4g}")
     print(f"simulated_ns = {times['stop']:.1f}")
     print(f"loop_timepoints = {usage['timepoints']}")

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 
+import cosim_ports  # noqa: E402
 import loop  # noqa: E402
 
 VDD = 1.8
@@ -153,7 +154,7 @@ def test_preset_file_order(tmp_path):
     presets = {"coarse": 2, "fine": [10, 11, 12, 13, 14, 15], "trim": [0, -1, 0, 0, 0, 3]}
     loop.write_preset(tmp_path / "preset.hex", presets, 17)
     words = (tmp_path / "preset.hex").read_text().split()
-    assert words == ["02", "0a", "0b", "0c", "0d", "0e", "0f", "11", "00", "ff", "00", "00", "00", "03"]
+    assert words == ["02", "0a", "0b", "0c", "0d", "0e", "0f", "11", "00", "ff", "00", "00", "00", "03", "01"]
 
 
 def ramp(slope_ps_per_ns):
@@ -247,3 +248,39 @@ def test_lock_codes_out_of_range_fails(monkeypatch):
     monkeypatch.setattr(loop, "line_delays", delays)
     with pytest.raises(RuntimeError):
         loop.lock_codes("header", "netlist", "folder")
+
+
+def test_settling_from_the_preset(tmp_path):
+    # 30 ps at 60 ns falling 1 ps/ns crosses zero at 90 ns, after the moves at 70 and 86 ns
+    def error(t):
+        return (30e-12 - (t * 1e9 - 60) * 1e-12) if t < 100e-9 else 5e-12
+    result, _ = loop.figures(write_case(tmp_path, first_error=error), VDD, times(), PRESET_TOTAL)
+    assert result["initial_error_ps"] == pytest.approx(21.0, abs=0.05)
+    assert result["settle_ns"] == pytest.approx(90.0 - loop.RESET_RELEASE_NS, abs=0.05)
+    assert result["settle_decisions"] == 2
+
+
+def test_settling_from_below(tmp_path):
+    def error(t):
+        return (-30e-12 + (t * 1e9 - 60) * 1e-12) if t < 100e-9 else -5e-12
+    result, _ = loop.figures(write_case(tmp_path, first_error=error), VDD, times(), PRESET_TOTAL)
+    assert result["initial_error_ps"] == pytest.approx(-21.0, abs=0.05)
+    assert result["settle_ns"] == pytest.approx(90.0 - loop.RESET_RELEASE_NS, abs=0.05)
+
+
+def test_unsettled_loop_has_no_settling_time(tmp_path):
+    result, _ = loop.figures(write_case(tmp_path), VDD, times(), PRESET_TOTAL)
+    assert np.isnan(result["settle_ns"])
+    assert result["settle_decisions"] == -1
+
+
+def test_codes_leave_after_ld():
+    text = "\n".join(loop.logic_lines())
+    assert "d_buffer(rise_delay=3e-10 fall_delay=3e-10" in text
+    assert loop.CODE_DELAY >= 200e-12
+    assert "acode_0 fine1_0_d fine1_0_dq code_flop" in text
+    assert "adac_0 [ fine1_0_dq ] [ f1_0_drv ] kawa_dac" in text
+    ld = cosim_ports.output_bit("ld")
+    assert f"adac_{ld} [ ld_d ] [ ld_drv ] kawa_dac" in text
+    assert f"rdrv_{ld} ld_drv ld 1k" in text
+    assert f"acode_{ld} " not in text

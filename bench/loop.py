@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-for folder in (ROOT, ROOT / "bench", ROOT / "tools"):
+# the model package goes ahead of bench/model.py
+for folder in (ROOT / "bench", ROOT / "tools", ROOT):
     sys.path.insert(0, str(folder))
 
 import cosim_ports  # noqa: E402
@@ -22,6 +23,8 @@ import kit  # noqa: E402
 import line  # noqa: E402
 import pdrace  # noqa: E402
 from measure import edges, waves  # noqa: E402
+from model import blocks  # noqa: E402
+from model import run as model_run  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -156,7 +159,15 @@ def detector_trim(header, netlist, folder):
     trips = pdrace.parse(kit.run(pdrace.deck(header_lines, Path(netlist).resolve(), level), folder, timeout_s=None))
     candidates = [trips["final"]] + ([trips["next"]] if "next" in trips else [])
     code, after = min(candidates, key=lambda item: abs(item[1]))
-    return {"pd_trim": code, "trip_before_ps": trips["mid"][1], "trip_after_ps": after}
+    return {"pd_trim": code, "trip_before_ps": trips["mid"][1], "trip_after_ps": after,
+            "trip_code0_ps": trips["low"][1]}
+
+
+def model_error(settle_model, settle_transistor):
+    """Settling-time disagreement of the model in percent of the transistor loop's."""
+    if not (np.isfinite(settle_model) and np.isfinite(settle_transistor)) or settle_transistor <= 0:
+        raise ValueError(f"settling times {settle_model!r} and {settle_transistor!r} can't be compared")
+    return 100 * abs(settle_model - settle_transistor) / settle_transistor
 
 
 # logic through d_cosim
@@ -613,18 +624,29 @@ def main():
         return 0
     times = run_times(usage["log"])
     result, series = figures(run, vdd, times, sum(presets["fine"]))
+
+    # the model from the same preset, fitted at this corner
+    parameters = blocks.measure(args.header, args.netlist, folder / "model", PERIOD, race=race,
+                                coarse=codes["coarse"])
+    step = model_run.step(parameters, PERIOD, presets, race["pd_trim"], folder / "model" / "step")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for name, value in result.items():
         if np.isfinite(value):
             print(f"{name} = {value:.6g}")
-    if not np.isfinite(result["settle_ns"]):
-        print("no settling time: the line error never crossed zero after the preset", file=sys.stderr)
+    settle_model = step["settle_s"] * 1e9
+    print(f"settle_model_ns = {settle_model:.6g}")
+    print(f"model_initial_error_ps = {step['initial_error_ps']:.4g}")
+    if np.isfinite(result["settle_ns"]):
+        print(f"model_error_pct = {model_error(settle_model, result['settle_ns']):.4g}")
+    else:
+        print("no model_error_pct: the transistor line error never crossed zero after the preset", file=sys.stderr)
     print(f"initial_gap_ps = {result['initial_error_ps'] - codes['preset_error'] * 1e12:.4g}")
     print(f"simulated_ns = {times['stop']:.1f}")
     print(f"loop_timepoints = {usage['timepoints']}")
     print(f"loop_cpu_s = {usage['cpu_s']:.1f}")
     print(f"loop_cpu_per_ns = {usage['cpu_s'] / times['stop']:.3g}")
+    print(f"model_cpu_s = {step['model_cpu_s']:.1f}")
     print(f"bench_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
     record = {key: value for key, value in usage.items() if key != "log"}

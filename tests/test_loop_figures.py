@@ -284,3 +284,16 @@ def test_codes_leave_after_ld():
     assert f"adac_{ld} [ ld_d ] [ ld_drv ] kawa_dac" in text
     assert f"rdrv_{ld} ld_drv ld 1k" in text
     assert f"acode_{ld} " not in text
+
+
+@pytest.mark.parametrize("model, transistor, expected", [(110.0, 100.0, 10.0), (90.0, 100.0, 10.0),
+                                                         (100.0, 125.0, 20.0), (125.0, 100.0, 25.0)])
+def test_model_error_known_answers(model, transistor, expected):
+    assert loop.model_error(model, transistor) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model, transistor", [(float("nan"), 100.0), (100.0, float("nan")), (100.0, 0.0),
+                                               (100.0, -5.0)])
+def test_model_error_without_a_settling_time_fails(model, transistor):
+    with pytest.raises(ValueError):
+        loop.model_error(model, transistor)

@@ -34,13 +34,13 @@ FINE_MAX = 127
 PHASE_ERROR_CODES = 6
 RESET_RELEASE_NS = 2.0
 WINDOW_CYCLES = 32
-LATEST_LOCK_NS = 360.0
+# three core clocks of start-up, 10 decisions to settle, 8 for the lock count and 2 spare
+LATEST_LOCK_NS = RESET_RELEASE_NS + (3 + 10 + 8 + 2) * 4 * PERIOD * 1e9
 RIPPLE_CYCLES = 2
 RIPPLE_HZ = 25e6
 RIPPLE_PP = 10e-3
 STATIC_LIMIT = 12e-12
-STEP_PS = 50
-TRTOL = 7
+STEP_PS = 20
 CODE_DELAY = 300e-12
 BLOCKS = ("refbuf", "line", "bbpd", "div4", "combiner", "outdrv")
 PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q", "fine_sum")
@@ -419,9 +419,7 @@ def deck(header, netlist_text, vdd, stop_ns=None):
 def simulate(text, folder):
     """Run the deck; its length is bounded by simulated time, never by the clock."""
     folder.mkdir(parents=True, exist_ok=True)
-    # ngspice drops trtol to 1 when XSPICE devices are present, which triples the timepoints of this
-    # deck, so the default of 7 is restored and the result checked against a tighter run
-    (folder / ".spiceinit").write_text(kit.SPICEINIT + f"set xtrtol={TRTOL}\n")
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
     (folder / "loop.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
@@ -555,7 +553,7 @@ def plot(path, corner, series, times):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     top.plot(error_times * 1e9, errors * 1e12, ".-", markersize=3)
     top.axhspan(-12, 12, color="0.9")
-    top.set_ylim(-60, 60)
+    top.set_ylim(-100, 100)
     top.set_ylabel("line delay - T (ps)")
     top.set_title(f"closed loop, schematic transistors, {corner}, 250 MHz")
     bottom.plot(t * 1e9, data["lock"], label="lock")

@@ -297,3 +297,18 @@ def test_model_error_known_answers(model, transistor, expected):
 def test_model_error_without_a_settling_time_fails(model, transistor):
     with pytest.raises(ValueError):
         loop.model_error(model, transistor)
+
+
+def test_deck_halts_at_the_lock_flag_and_the_latest_lock():
+    lines = loop.control_lines(0.9)
+    assert "stop when v(lock) > 1.26" in lines
+    assert f"stop when time > {loop.LATEST_LOCK_NS:g}n" in lines
+    assert f"tran {loop.STEP_PS:g}p {loop.limit_ns():g}n" in lines
+    assert lines.index("delete all") < lines.index("resume")
+    assert any(line.startswith("alter @vripple[sin]") and "$&ripple" in line for line in lines)
+
+
+def test_timing_deck_runs_a_fixed_length():
+    lines = loop.control_lines(0.9, stop_ns=50)
+    assert f"tran {loop.STEP_PS:g}p 50n" in lines
+    assert not any(line.startswith("stop") for line in lines)

@@ -1,26 +1,85 @@
 # CPU time of the transistor loop
 
-Before the loop run was sized, a 50 ns deck of the whole core was timed at tt (`bench/loop.py
---timing-ns 50`, schematic, ngspice 45, one thread, 2026-12-20). The deck holds 1,277 kit devices
-(six segments of 179, the detector's 87, the combiner's 64, refbuf, div4, outdrv and dummies) and
-the logic through d_cosim with 88 output bridges.
+The loop bench runs the whole core as transistors, 1,277 kit devices with the logic through
+d_cosim and 90 output bridges, from preset codes until the lock flag rises. It then runs 33
+reference cycles for the static window and two 25 MHz ripple periods, and stops. The line table,
+the detector race, the model fit and the model's step response run first at the same corner. The
+aim is 25 CPU minutes a corner on a machine 1.7 times slower than this one, so about 14.5 CPU
+minutes (870 s) here for the whole bench. The whole transistor run does not fit that aim at any
+corner with the deck options that keep its edges accurate (see below).
 
-| maximum step | timepoints in 50 ns | CPU (s) | CPU per simulated ns (s) |
-|---|---|---|---|
-| 5 ps | 10,292 | 367 | 7.33 |
-| 20 ps | 5,196 | 212 | 4.24 |
+## Schedule
 
-The line always holds a rising and a falling edge in flight, so the solver never takes long steps
-and the cost scales with simulated time. With a 5 ps ceiling every step was at the ceiling. With a
-20 ps ceiling the local error control still takes 2 to 5 ps steps through every edge, and the
-measured line error of cycles with unchanged codes agreed to 0.15 ps, so the loop bench runs with
-a 20 ps ceiling.
+| phase | length |
+|---|---|
+| reset, presets into the line through ld | about 30 ns |
+| settling from a preset 6 fine codes long in every segment (36 pointer steps) | 9 decisions at the gear of 4 |
+| lock count (4 sign changes in the last 8 decisions) | 4 to 8 decisions |
+| static window, after the lock flag | 33 reference cycles (132 ns) |
+| supply ripple, 10 mV pp at 25 MHz | 2 periods (80 ns) |
 
-The loop run is 472 ns long: about 37 ns from reset release to the first decision (the logic
-loads its presets on the second core clock), lock by 264 ns, 32 reference cycles for the static
-error and two 25 MHz ripple periods. In the CI run of 2026-12-20 (`signoff run`, schematic, tt,
-three corners side by side) the deck took 2,088 s of CPU (4.4 s/ns) and the whole bench, with the
-line table and the detector race, 2,211 s. That is 37 minutes a corner, over the plan's 30-minute
-aim. The specification's two-run form (a behavioural settling run plus ten transistor cycles in
-lock) would take its place past 30 minutes, but it is not built, and the whole transistor run was
-kept because it fits the bench's 75-minute limit and CI's time.
+A decision takes one core cycle (16 ns at 250 MHz). The control block stops the transient at the
+lock flag with `stop when`, starts the ripple 33 cycles later with `alter` and resumes, so no
+spare time is simulated before the window. The bench's limit is simulated time. The transient
+halts at the latest lock of 370 ns (three core clocks of start-up, 10 decisions to settle, 8 for
+the lock count and 2 spare) even if the flag has not risen, so no run is longer than 583 ns. A
+loop that locks after the halt is reported with its lock time and `locked = 0`. The signoff entry
+keeps a 120-minute outer guard only, because a whole run takes about an hour on this machine.
+
+The line table needs 6 codes in 3 decks: coarse 0 and 15 at mid fine to interpolate the coarse
+code, both fine ends of that code (and of a neighbour if the target falls in the guard), then the
+lock estimate and the preset code for one secant step and the preset's own delay. With the old
+table of all 16 coarse codes, table and race took about 200 s at tt. With the new one they took
+147 s of CPU in run r1. The detector race is unchanged (45 races), because the model fit uses its
+trips at trim codes 0 and 16.
+
+## Deck options
+
+ngspice lowers trtol from 7 to 1 when XSPICE devices are present. Restoring 7 (`set xtrtol=7`)
+with a 50 ps ceiling cut the timepoints by three, but it moved the line delay by about 35 ps. KLU
+replaced the default sparse solver and was kept. All runs below are at tt, schematic, from the
+same presets (coarse 0, fine 55, pd_trim 11), on a machine shared with five to seven other ngspice
+processes, so CPU seconds can vary by about 20 %.
+
+| run | solver | trtol | ceiling | simulated (ns) | timepoints | CPU (s) |
+|---|---|---|---|---|---|---|
+| start-up | sparse | 1 | 20 ps | 10 | 1,019 | 89 |
+| start-up | KLU | 1 | 20 ps | 10 | 1,051 | 56 |
+| start-up | KLU | 1 | 20 ps | 20 | 2,184 | 124 |
+| start-up | KLU | 7 | 50 ps | 20 | 737 | 47 |
+| ripple from 20 ns, vld tied high | KLU | 7 | 50 ps | 100 | | 206 |
+| same | KLU | 7 | 100 ps | 100 | | 234 |
+| ripple from 20 ns, ld from the logic | KLU | 7 | 50 ps | 100 | 3,702 | 224 |
+| same | KLU | 1 | 20 ps | 100 | 11,325 | 743 |
+
+The last two runs are the same deck and differ only in trtol and ceiling. The logic made the same
+decisions in both, but the loose run's line was 32 ps longer on average (40 ps at most), its
+output edges moved by up to 44 ps and its output duty by up to 2.6 points. Only the supply power
+agreed (3.025 and 3.023 mW). The loose options were therefore dropped. The bench runs with trtol
+1 and a 20 ps ceiling, which agreed with a 5 ps ceiling to 0.15 ps of line error in the first
+loop, and with KLU. KLU and the sparse solver gave tap0 edges within 0.64 ps in the first 10 ns,
+where they started from different operating points of the divider and latches. No tighter run of
+KLU alone was made.
+
+## Whole runs
+
+| run | options | simulated (ns) | timepoints | deck CPU (s) | bench CPU (s) |
+|---|---|---|---|---|---|
+| r1, tt, `bench/loop.py`, vld tied high | KLU, trtol 7, 50 ps | 572 | 20,908 | 1,119 | 1,266 |
+| r2, tt, `signoff sim signoff/kawa.toml loop --corner tt` | KLU, trtol 1, 20 ps | R2_NS | R2_TP | R2_DECK | R2_BENCH |
+
+Run r1 used the loose options and is kept only for its CPU figures. Its line started 80 ps long
+against the 40 ps that the line table gave for the preset, and 35 ps of that gap was the
+integration error found above.
+
+## Decision
+
+With accurate options the deck costs about 6 CPU seconds per simulated ns here, so the whole
+transistor run of about 480 ns needs close to 50 CPU minutes at tt before the tables and the
+model, against 14.5. No change of schedule closes that: the static window and the ripple are
+212 ns by themselves. The specification's two-run form is therefore needed at every corner (a
+settling run with behavioural blocks fitted at the corner, ten reference cycles on transistors
+started in lock, and a transistor step response of at least 8 decisions for the model
+comparison). It is not built. Until it is, the bench keeps the whole transistor run at every
+corner, which takes about an hour of CPU a corner, and the loop run time stays listed in
+`signoff/pending`.

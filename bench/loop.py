@@ -32,7 +32,10 @@ SEGMENTS = 6
 GUARD = 12
 FINE_MAX = 127
 PHASE_ERROR_CODES = 6
-RESET_RELEASE_NS = 2.0
+# the line's supply low-pass (about 31 ohm and 400 pF at ss) starts at the full supply, so the
+# logic stays in reset for 5 RC of switching and no decision is made on an unsettled rail
+FILTER_RC_NS = 12.4
+RESET_RELEASE_NS = 1.0 + 5 * FILTER_RC_NS
 WINDOW_CYCLES = 32
 # three core clocks of start-up, 10 decisions to settle, 8 for the lock count and 2 spare
 LATEST_LOCK_NS = RESET_RELEASE_NS + (3 + 10 + 8 + 2) * 4 * PERIOD * 1e9
@@ -83,14 +86,8 @@ def write_preset(path, presets, pd_trim):
 # line table and detector race
 
 def line_delays(header, netlist, folder, codes):
-    """Segment delay of each (coarse, fine) code from the line bench's deck, in seconds."""
-    log = kit.run(line.deck(header, netlist, line.supply(header), codes), folder, timeout_s=None)
-    table = {}
-    for coarse, fine, value in re.findall(r"^RESULT (\d+) (\d+) (\S+)", log, re.M):
-        delay = float(value)
-        if not 0 < delay < PERIOD:
-            raise RuntimeError(f"delay measure failed at coarse {coarse} fine {fine}: {value}")
-        table[int(coarse), int(fine)] = delay
+    """Segment delay of each (coarse, fine) code from the line bench, in seconds."""
+    table = line.sweep(header, netlist, folder, codes)
     missing = [code for code in codes if code not in table]
     if missing:
         raise RuntimeError(f"no delay for codes {missing} in {folder}")

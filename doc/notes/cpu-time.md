@@ -12,7 +12,8 @@ corner with the deck options that keep its edges accurate (see below).
 
 | phase | length |
 |---|---|
-| reset, presets into the line through ld | about 30 ns |
+| reset, held for 5 RC of the line's supply filter | 63 ns |
+| presets into the line through ld | about 30 ns |
 | settling from a preset 6 fine codes long in every segment (36 pointer steps) | 9 decisions at the gear of 4 |
 | lock count (4 sign changes in the last 8 decisions) | 4 to 8 decisions |
 | static window, after the lock flag | 33 reference cycles (132 ns) |
@@ -21,10 +22,13 @@ corner with the deck options that keep its edges accurate (see below).
 A decision takes one core cycle (16 ns at 250 MHz). The control block stops the transient at the
 lock flag with `stop when`, starts the ripple 33 cycles later with `alter` and resumes, so no
 spare time is simulated before the window. The bench's limit is simulated time. The transient
-halts at the latest lock of 370 ns (three core clocks of start-up, 10 decisions to settle, 8 for
-the lock count and 2 spare) even if the flag has not risen, so no run is longer than 583 ns. A
-loop that locks after the halt is reported with its lock time and `locked = 0`. The signoff entry
-keeps a 120-minute outer guard only, because a whole run takes about an hour on this machine.
+halts at the latest lock, 368 ns after reset release (three core clocks of start-up, 10 decisions
+to settle, 8 for the lock count and 2 spare), even if the flag has not risen, so no run is longer
+than 644 ns. A loop that locks after the halt is reported with its lock time and `locked = 0`.
+The line's supply filter (about 31 ohm and 400 pF at ss) starts at the full supply, so the logic
+is held in reset for 5 RC (62 ns) and no decision is taken on an unsettled rail. Run r2 below
+was made before the filter was merged and released reset at 2 ns. The signoff entry
+keeps a 120-minute outer guard only, because a whole run took 70 CPU minutes at tt on this machine.
 
 The line table needs 6 codes in 3 decks: coarse 0 and 15 at mid fine to interpolate the coarse
 code, both fine ends of that code (and of a neighbour if the target falls in the guard), then the
@@ -66,20 +70,23 @@ KLU alone was made.
 | run | options | simulated (ns) | timepoints | deck CPU (s) | bench CPU (s) |
 |---|---|---|---|---|---|
 | r1, tt, `bench/loop.py`, vld tied high | KLU, trtol 7, 50 ps | 572 | 20,908 | 1,119 | 1,266 |
-| r2, tt, `signoff sim signoff/kawa.toml loop --corner tt` | KLU, trtol 1, 20 ps | R2_NS | R2_TP | R2_DECK | R2_BENCH |
+| r2, tt, `signoff sim signoff/kawa.toml loop --corner tt` | KLU, trtol 1, 20 ps | 582 | 65,952 | 3,955 | 4,175 |
 
-Run r1 used the loose options and is kept only for its CPU figures. Its line started 80 ps long
+Run r2 halted at the latest lock because its lock flag stayed low (`loop-corners.md`), so it ran
+the longest schedule. It cost 6.8 s per simulated ns, and the bench took 70 CPU minutes, of which
+136 s were the line table and race and 1.4 s the model's step response. Run r1 used the loose
+options and is kept only for its CPU figures. Its line started 80 ps long
 against the 40 ps that the line table gave for the preset, and 35 ps of that gap was the
 integration error found above.
 
 ## Decision
 
-With accurate options the deck costs about 6 CPU seconds per simulated ns here, so the whole
-transistor run of about 480 ns needs close to 50 CPU minutes at tt before the tables and the
-model, against 14.5. No change of schedule closes that: the static window and the ripple are
+With accurate options the deck costs about 7 CPU seconds per simulated ns here, so even a run that
+locks on time (about 480 ns) needs close to 55 CPU minutes at tt before the tables and the model,
+against 14.5. No change of schedule closes that: the static window and the ripple are
 212 ns by themselves. The specification's two-run form is therefore needed at every corner (a
 settling run with behavioural blocks fitted at the corner, ten reference cycles on transistors
 started in lock, and a transistor step response of at least 8 decisions for the model
 comparison). It is not built. Until it is, the bench keeps the whole transistor run at every
-corner, which takes about an hour of CPU a corner, and the loop run time stays listed in
+corner, which takes about 70 CPU minutes a corner, and the loop run time stays listed in
 `signoff/pending`.

@@ -1,10 +1,10 @@
 # CPU time of the transistor loop
 
-The loop bench runs the whole core as transistors, 1,277 kit devices with the logic through
-d_cosim and 90 output bridges, from preset codes until the lock flag rises. It then runs 33
-reference cycles for the static window and two 25 MHz ripple periods, and stops. The line table,
-the detector race, the model fit and the model's step response run first at the same corner. The
-aim is 25 CPU minutes a corner on a machine 1.7 times slower than this one, so about 14.5 CPU
+The loop bench runs the whole core as transistors (1,277 kit devices in the first loop) with the
+logic through d_cosim and 90 output bridges, from preset codes until the lock flag rises. It then
+runs 33 reference cycles for the static window and two 25 MHz ripple periods, and stops. The line
+table, the detector race, the model fit and the model's step response run first at the same corner.
+The aim is 25 CPU minutes a corner on a machine 1.7 times slower than this one, so about 14.5 CPU
 minutes (870 s) here for the whole bench. The whole transistor run does not fit that aim at any
 corner with the deck options that keep its edges accurate (see below).
 
@@ -20,21 +20,21 @@ corner with the deck options that keep its edges accurate (see below).
 | supply ripple, 10 mV pp at 25 MHz | 2 periods (80 ns) |
 
 A decision takes one core cycle (16 ns at 250 MHz). The control block stops the transient at the
-lock flag with `stop when`, starts the ripple 33 cycles later with `alter` and resumes, so no
-spare time is simulated before the window. The bench's limit is simulated time. The transient
-halts at the latest lock, 368 ns after reset release (three core clocks of start-up, 10 decisions
-to settle, 8 for the lock count and 2 spare), even if the flag has not risen, so no run is longer
-than 644 ns. A loop that locks after the halt is reported with its lock time and `locked = 0`.
-The line's supply filter (about 31 ohm and 400 pF at ss) starts at the full supply, so the logic
-is held in reset for 5 RC (62 ns) and no decision is taken on an unsettled rail. Run r2 below
-was made before the filter was merged and released reset at 2 ns. The signoff entry
-keeps a 120-minute outer guard only, because a whole run took 70 CPU minutes at tt on this machine.
+lock flag with `stop when`, starts the ripple 33 cycles later with `alter` and resumes, so no spare
+time is simulated before the window. The bench's limit is simulated time. The transient halts at
+the latest lock, 368 ns after reset release (three core clocks of start-up, 10 decisions to settle,
+8 for the lock count and 2 spare), even if the flag has not risen, so no run is longer than 644 ns.
+A loop that locks after the halt is reported with its lock time and `locked = 0`. The line's supply
+filter (about 31 ohm and 400 pF at ss) starts at the full supply, so the logic is held in reset for
+5 RC (62 ns) and no decision is taken on an unsettled rail. Run r2 below was made before the filter
+was merged and released reset at 2 ns. The signoff entry keeps a 120-minute outer guard only,
+because a whole run took 70 CPU minutes at tt on this machine.
 
 The line table needs 6 codes in 3 decks: coarse 0 and 15 at mid fine to interpolate the coarse
 code, both fine ends of that code (and of a neighbour if the target falls in the guard), then the
 lock estimate and the preset code for one secant step and the preset's own delay. With the old
 table of all 16 coarse codes, table and race took about 200 s at tt. With the new one they took
-147 s of CPU in run r1. The detector race is unchanged (45 races), because the model fit uses its
+147 s of CPU in run r1 and 136 s in r2. The detector race is unchanged (45 races), because the model fit uses its
 trips at trim codes 0 and 16.
 
 ## Deck options

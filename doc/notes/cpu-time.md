@@ -75,7 +75,8 @@ KLU alone was made.
 Run r2 halted at the latest lock because its lock flag stayed low (`loop-corners.md`), so it ran
 the longest schedule. It cost 6.8 s per simulated ns, and the bench took 70 CPU minutes, of which
 136 s were the line table and race and 1.4 s the model's step response. Run r1 used the loose
-options and is kept only for its CPU figures.
+options and is kept only for its CPU figures. Its line started 80 ps long against the 40 ps that
+the line table gave for the preset, and 35 ps of that gap was the integration error found above.
 
 After the merge of the redesigned segment with its supply filter, the line bench with real tap
 loads and the resized detector (branch commit 74e5d8b), only a check run was made:
@@ -83,9 +84,7 @@ loads and the resized detector (branch commit 74e5d8b), only a check run was mad
 error 41.65 ps, LSB 1.167 ps) and pd_trim 12, and ran 5 ns of the deck through the operating point
 with the filter (521 timepoints, 43 s). The line table and race took 408 s of CPU there, because
 every sweep of the new line bench is a three-segment deck with the real tap loads. No whole run
-was made on this state. Its line started 80 ps long
-against the 40 ps that the line table gave for the preset, and 35 ps of that gap was the
-integration error found above.
+was made on this state.
 
 ## Decision
 

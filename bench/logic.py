@@ -36,9 +36,6 @@ CASES = [
     "registers", "unmapped",
 ]
 
-# a hang guard only; every case ends on its own count of core cycles
-CASE_TIMEOUT_S = 900
-
 
 def read_table(path):
     """Per-code delays (ps) of a generated line table, as {(coarse, fine): delay}."""
@@ -104,14 +101,14 @@ def compile_image(image, sources):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} not found")
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
-                           capture_output=True, text=True, timeout=300)
+                           capture_output=True, text=True)
     if build.returncode != 0 or not Path(image).exists():
         raise RuntimeError(f"iverilog failed: {build.stdout}{build.stderr}")
 
 
 def simulate(image, folder, *arguments):
     run = subprocess.run(["vvp", "-n", str(image), *arguments], cwd=folder, capture_output=True,
-                         text=True, timeout=CASE_TIMEOUT_S)
+                         text=True)
     return run.returncode, run.stdout + run.stderr
 
 

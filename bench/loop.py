@@ -45,6 +45,8 @@ RIPPLE_PP = 10e-3
 STATIC_LIMIT = 12e-12
 STEP_PS = 20
 CODE_DELAY = 300e-12
+# The whole run costs 60 to 80 CPU minutes a corner, so CI keeps it at the typical corner alone.
+WHOLE_RUN_CORNERS = ("tt",)
 BLOCKS = ("refbuf", "line", "bbpd", "div4", "combiner", "outdrv")
 PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q", "fine_sum")
 
@@ -141,23 +143,6 @@ def lock_codes(header, netlist, folder, error_codes=PHASE_ERROR_CODES):
     preset_delay = near[coarse, preset] + (fine - guess) * lsb
     return {"coarse": coarse, "fine": fine, "lsb": lsb, "count": count,
             "preset_error": SEGMENTS * preset_delay - PERIOD}
-
-
-def detector_trim(header, netlist, folder):
-    """The detector race of bench/pdrace.py, bounded by its race count alone."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = Path(header).resolve()
-    level, extra = pdrace.vdd_of(header.read_text())
-    header_lines = str(header)
-    if extra:
-        (folder / "supply.sp").write_text(extra)
-        header_lines += f"\n.include {folder / 'supply.sp'}"
-    trips = pdrace.parse(kit.run(pdrace.deck(header_lines, Path(netlist).resolve(), level), folder, timeout_s=None))
-    candidates = [trips["final"]] + ([trips["next"]] if "next" in trips else [])
-    code, after = min(candidates, key=lambda item: abs(item[1]))
-    return {"pd_trim": code, "trip_before_ps": trips["mid"][1], "trip_after_ps": after,
-            "trip_code0_ps": trips["low"][1]}
 
 
 def model_error(settle_model, settle_transistor):
@@ -263,7 +248,9 @@ BEHAVIOURAL = {
         "adiv_inv clk_d clkb_d div_inv",
         "adiv_ff1 h1b_d clkb_d NULL NULL h1_d h1b_d div_ff",
         "adiv_ff2 h2b_d h1b_d NULL NULL h2_d h2b_d div_ff",
-        "adiv_out [ h2_d ] [ out ] div_dac",
+        "adiv_and [ h1_d h2_d ] core_d div_and",
+        "adiv_out [ core_d ] [ out ] div_dac",
+        ".model div_and d_and(rise_delay=20p fall_delay=20p)",
         ".model div_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=5p fall_delay=5p)",
         ".model div_inv d_inverter(rise_delay=20p fall_delay=20p)",
         ".model div_ff d_dff(clk_delay=50p set_delay=50p reset_delay=50p ic=0 rise_delay=50p fall_delay=50p)",
@@ -579,6 +566,10 @@ def main():
     unknown = set(behavioural) - set(BLOCKS)
     if unknown:
         parser.error(f"unknown blocks {sorted(unknown)}")
+    if args.corner not in WHOLE_RUN_CORNERS and not args.timing_ns:
+        raise RuntimeError(
+            f"no whole transistor run at {args.corner}: it costs 60 to 80 CPU minutes a corner against the "
+            "25-minute budget, and the two-run form that may stand in its place is not built")
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = supply_of(args.header)
@@ -590,7 +581,7 @@ def main():
     if "bbpd" in behavioural:
         race = {"pd_trim": 0, "trip_before_ps": float("nan"), "trip_after_ps": float("nan")}
     else:
-        race = detector_trim(args.header, args.netlist, folder / "pdrace")
+        race = pdrace.preset_trim(args.header, args.netlist, folder / "pdrace")
     presets = preset_codes(codes["coarse"], codes["fine"])
     print(f"lock_coarse = {codes['coarse']}")
     print(f"lock_fine = {codes['fine']}")

@@ -23,7 +23,8 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None):
     folder = Path(folder)
     if race is None:
         race = pdrace.preset_trim(header, netlist, folder / "pdrace")
-    detector = fit.fit_detector(race, resolution=2 * pdrace.SPAN_PS / 2 ** pdrace.STEPS * 1e-12)
+    span, steps = pdrace.SPANS["final"]
+    detector = fit.fit_detector(race, resolution=2 * span / 2 ** steps * 1e-12)
 
     # coarse bits, then the codes where the search can end
     table = line.sweep(header, netlist, folder / "line_coarse", fit.coarse_codes())

@@ -18,7 +18,7 @@ TAPS = 7
 GATE = 1e-12
 LD_DELAY = 100e-12
 CODE_LAG = 300e-12
-DIVIDER_DELAY = 150e-12
+DIVIDER_DELAY = 300e-12
 SAMPLER_BASE = 100e-12
 FIRST_EDGE = 1e-9
 RESET_RELEASE = 2e-9
@@ -154,7 +154,7 @@ def build(fit, period, offsets, stop, record):
              f"rise_delay={GATE} fall_delay={GATE})",
              f".model decision d_srff(clk_delay={GATE} set_delay={GATE} reset_delay={GATE} ic=0 "
              f"rise_delay={GATE} fall_delay={GATE})",
-             f".model div4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={DIVIDER_DELAY} "
+             f".model div4 d_fdiv(div_factor=4 high_cycles=1 i_count=0 rise_delay={DIVIDER_DELAY} "
              f"fall_delay={DIVIDER_DELAY})",
              ".model pullup d_pullup(load=0)", "")
 

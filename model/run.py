@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 for folder in (ROOT, ROOT / "bench", ROOT / "tools"):
     sys.path.insert(0, str(folder))
 
-import cosim_ports  # noqa: E402
 import kit  # noqa: E402
 from measure import edges  # noqa: E402
 from . import deck, events, fit  # noqa: E402

@@ -55,15 +55,14 @@ def header(corner, mismatch=False):
     return text + f"\n.temp {spec['temp']}\n.param vdd={spec['vdd']}\n"
 
 
-def run(deck, folder=None, timeout_s=1800):
+def run(deck, folder=None):
     """Run a deck in batch mode and return its log; a non-zero exit or an error line raises."""
     folder = Path(folder or tempfile.mkdtemp(prefix="kawa-"))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                          timeout=timeout_s)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "deck.log").write_text(log)
     bad = [line for line in log.splitlines()

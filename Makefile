@@ -35,7 +35,9 @@ unit: venv cosim
 signoff: venv cosim
 	signoff run signoff/kawa.toml
 
-test: unit signoff
+# unit tests beside the signoff run, which is far longer
+test: venv cosim
+	$(MAKE) --no-print-directory -j2 unit signoff
 
 clean:
 	rm -rf build

@@ -9,4 +9,4 @@ the reference low for only 1.2 ns before the measured edge. Segment 2 received a
 The code devices in each stack are static, so they were widened (1.68 um in the low select, 5.04 um
 in its last entry, 1.68 to 2.52 um in the high select) without loading x or y. The pin devices stay
 small. With that change the ss runs completed, with D(0, 12) = 526 ps (scratch run of segment 2 in
-the line bench deck, schematic).
+the line bench deck, commit 540b1fe, schematic).

@@ -12,4 +12,4 @@ through its own feedback nmos, the rail and the other latch, which is a ratioed 
 
 Each latch now has its own feedback switch (an nmos between the feedback inverter and the storage
 node, off while the strobe is high), so no path joins two latches. The line bench at tt then loaded
-every coarse code (run `signoff sim signoff/kawa.toml line --corner tt`, schematic).
+every coarse code (commit 540b1fe, `signoff sim signoff/kawa.toml line --corner tt`, schematic).

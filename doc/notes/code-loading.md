@@ -41,4 +41,4 @@ A bus that changes while the strobe is open is loaded as whatever it shows when 
 - The latches stay open after the input falls. Bits that moved 100 to 250 ps after the 50 % crossing of the input were still taken in (31 to 32 at +100 ps loaded fine 0, so f0 to f4 were taken and f5 was not).
 - The latches also stay open after ld falls. With the first bit 200 ps after the fall of ld, f0 (the first bit to move, 30 ps wide) was still taken in all three trials, which left the code 1 LSB short. The logic's rule that the bits change at least 200 ps after ld falls is therefore not enough at tt. A bit that moved 230 ps or more after the fall was not taken.
 
-No trial with every bit 450 ps or more ahead of the close loaded anything but the new code, and 31 to 32 with the first bit 120 ps ahead read +0.27 LSB, between the two codes, which the 0.5 LSB test cannot resolve for a one-LSB change. ss, ff and the crossings were not run.
+No trial with every bit 450 ps or more ahead of the close loaded anything but the new code, and 31 to 32 with the first bit 120 ps ahead read +0.27 LSB, between the two codes, which the 0.5 LSB test cannot resolve for a one-LSB change. ss, ff and the crossings were not run. The segment of 262ae0d (bank drivers of bits 3 to 6 resized, a larger line filter capacitor) came after these runs and has not been run here.

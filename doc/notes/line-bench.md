@@ -44,7 +44,7 @@ All figures below are schematic. The run on the redesigned segment (branch `segm
 | `fine_end_error_ps` | -3.16 |
 | `bench_cpu_s` | 1088.6 |
 
-The fine bank of the redesigned segment is not monotonic at tt. The steps below half an LSB at coarse 3 are 93 to 94 (0.17 ps), 110 to 111 (0.11 ps), 119 to 120 (-0.17 ps) and 123 to 124 (-0.55 ps), all in the upper third of the range, so `fine_monotonic` (0.25 LSB) fails at tt. ss, ff and the two crossings have not been run on the redesigned segment.
+The fine bank of the redesigned segment is not monotonic at tt. The steps below half an LSB at coarse 3 are 93 to 94 (0.17 ps), 110 to 111 (0.11 ps), 119 to 120 (-0.17 ps) and 123 to 124 (-0.55 ps), all in the upper third of the range, so `fine_monotonic` (0.25 LSB) fails at tt. ss, ff and the two crossings have not been run on the redesigned segment. The segment of 262ae0d (bank drivers of bits 3 to 6 resized, a larger line filter capacitor) came after these runs and has not been run here.
 
 On the segment before the select redesign the same bench (commits da4f649 to 502842b, schematic) gave at tt fmin 103.8 MHz, fmax 266.6 MHz, overlap 78.7 % and `fine_step_min_lsb` -1.02 at step 31 to 32 (coarse 0; 7 to 8 gave 0.02 ps, 63 to 64 -0.25 ps, 95 to 96 -0.61 ps), and at ss fmin 76.7 MHz, fmax 196.7 MHz and overlap 73.1 %, where no coarse code reached T/6 and the fine sweep did not load (see below).
 

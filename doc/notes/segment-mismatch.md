@@ -26,4 +26,4 @@ Run `bench/segment_mismatch.py --corner tt --coarse 3 --fine 59 --lsb-ps 1.16` o
 
 The sigma of a segment-to-segment difference is 5.73 ps at tt. In the mean fine step of coarse 3 that the line testbench measured (1.137 ps) it is 5.04 LSB, which gives m = 4 x 5.04 + 2 + 4 = 26.2, so 27 codes (26 with the 1.16 ps step given to the script). The plan's first estimate was 12. The fine range still holds a coarse step plus 2m at tt: the coarse step is 44 to 49 codes (50.1 to 56.1 ps), and 49 + 54 = 103 codes is within 127. A trim beyond m - 2 - gear = 21 codes would set cal_fail.
 
-The run at ss, where the plan expects the largest sigma, was not made, so m is not yet sized for every corner. Ten seeds give sigma to about 20 %.
+The run at ss, where the plan expects the largest sigma, was not made, so m is not yet sized for every corner. Ten seeds give sigma to about 20 %. The segment of 262ae0d (bank drivers of bits 3 to 6 resized, a larger line filter capacitor) came after these runs and has not been run here.

@@ -4,7 +4,8 @@ Design review record
 The plan was reviewed before design work by reviewers who had no part in it, and a second set of
 cases was worked later from the plan and the specification. The tables keep each finding, its
 severity, the fix or the reason for none, and the test or run that covers it. A test that belongs
-to later work is marked pending, and the same item stands in ``signoff/pending``.
+to later work is marked pending, and the same item stands in ``signoff/pending``. All runs are
+schematic; "CI run" means ``signoff run signoff/kawa.toml`` on the commit that added the row.
 
 First review
 ------------
@@ -24,43 +25,48 @@ First review
      - blocks static error and lock
      - 5-bit skew trim after mux A with a fixed twin after mux B, preset from a race of the loaded
        muxes.
-     - ``bench/pdrace.py`` at tt on refbuf-shaped edges with tap loads: trip 6.4 ps untrimmed,
-       -0.7 ps at code 11. The loop bench runs the race first and presets the trim, and the loop
-       at tt then settles 4.7 ps short of a period (``signoff run``, 2026-12-20). Pending: the
-       PDCAL sequence, the logic-bench case with a 40 ps detector offset, static error at ss.
+     - ``bench/pdrace.py`` with real segment and combiner loads on the raced taps: trim code 12
+       at tt (+0.20 ps after trim), 15 at ss, 12 at ff, 18 and 7 at the crossings
+       (``doc/notes/bbpd-design.md``, ``doc/notes/crossings.md``). PDCAL is in ``rtl/kawa_ctrl.sv``.
+       Logic bench: +40 ps offset nulled, -40 ps not (trim range, ``doc/notes/bbpd-trim-range.md``,
+       listed miss). Static error at ss not run (whole loop at tt only).
    * - R2
      - The coarse step-back leaves the lock code near a fine range end, where trims push a segment to
        code 0 and the relock repeats.
      - blocks lock over bands of f_ref
      - Search with fine codes at the guard m = 12, fine range of at least s + 2m, 7-bit fine code,
        lock tested on the common code.
-     - Line bench overlap figure (``bench/line.py``). Pending: the model cold-lock sweep and the
-       logic-bench cases either side of a coarse boundary, which need the sequencer.
+     - Line bench overlap figure (``bench/line.py``). Logic bench cases boundary_short and
+       boundary_long. ``make coldlock`` on the model: 80 of 101 references at tt and 81 of 101 at
+       ff on the earlier segment and 50 % core clock (``doc/notes/model-coldlock.md``); not rerun
+       on the present design.
    * - R3
      - At ff and 200 MHz the longest code is shorter than a period, so the search never ends.
      - blocks cold lock
      - Range rows taken at the guarded codes; the search saturates at coarse 15.
-     - Line bench fmin and fmax at the guarded codes. Pending: the search (sequencer) and cold lock
-       at ff, 200 MHz.
+     - Line bench fmin and fmax at the guarded codes. Logic bench case saturation_ff_200 (coarse
+       stops at 15 and the sequence goes on); cold_lock at ff, 200 MHz in the model bench.
    * - R4
      - A pointer that advances on every decision drifts odd and even segments apart.
      - blocks lock, spur and duty
      - Thermometer pointer (lengthen: fine[p] + 1 then p + 1; shorten: p - 1 then fine[p] - 1).
      - ``tests/test_logic.py``: codes less trims differ by at most 1 at every clk_core edge for
-       alternating, 1100, 111000 and random decisions over 1e5 decisions each (Icarus). Pending: the
-       model run of 1e4 decisions at each corner.
+       alternating, 1100, 111000 and random decisions (Icarus). The logic bench runs the four
+       patterns at 25,000 decisions each. Pending: the model run of 1e4 decisions at each corner.
    * - R5
      - Hold and manual modes freeze the line one LSB off and the loss-of-lock rule resets it.
      - blocks two modes
      - Decisions never drive the sequencer in hold and manual; a shadow tracker sets loss of lock.
-     - Pending: modes are not built.
+     - Logic bench cases hold and manual (no code change and no RESET over 1000 cycles, a 20 ps
+       shift sets loss of lock, release resumes tracking with the codes levelled).
    * - R6
      - Delay drifts 0.2 %/C, so fine headroom is used up after 10 to 25 C and the loop relocks.
      - loses lock in operation
      - Re-centre in tracking, one segment at a time, through codes latched inside the segment on its
        own quiet interval.
-     - The segment latches coarse and fine codes together. Pending: re-centre logic, the
-       temperature-ramp model run and the transistor re-centre run.
+     - Re-centre in ``rtl/kawa_ctrl.sv``, with the step kept per coarse boundary. Logic bench case
+       temperature_ramp: lock held from -40 to 125 C through 24 re-centres. Pending: the transistor
+       re-centre run.
    * - R7
      - Reading one latch node puts a keeper delay into the high time (about 42.5 % duty at ss).
      - blocks duty at ss
@@ -71,20 +77,21 @@ First review
      - Rows with seeds run only at tt, where mismatch matters least.
      - hides spacing and spur misses
      - Spacing and spur rows take their seeds at tt and ss.
-     - Pending: the trim and spur benches.
+     - Pending: the trim bench.
    * - R9
      - The benches cost 380 to 570 core-minutes, over the 30-minute aim.
      - costs margin
      - A timed 50 ns deck sizes the loop run; CPU is printed per bench.
-     - ``doc/notes/cpu-time.md``; the loop bench prints its CPU and wall time.
+     - ``doc/notes/cpu-time.md``; every bench prints its CPU and ``.ci/run`` prints the total.
+       See R16.
    * - R10
      - Mux channel mismatch and tap0's slew survive the swap of the detector inputs.
      - costs spacing and spur margin
      - One-hot muxes with a channel stage sized for small mismatch; refbuf's last stage is a replica
        of the segment output pair, and a second refbuf drives the calibration star and div4 so
        that tap0 carries the same load as the other taps (``doc/notes/tap0-load.md``).
-     - ``bench/bbpd_mismatch.sp``: 3.7 ps sigma at ss against the plan's 0.4 ps, unmet
-       (``doc/notes/bbpd-design.md``). Pending: the trim bench at ss with mux mismatch alone.
+     - ``bench/bbpd_mismatch.py``: see R14. Pending: the trim bench at ss with mux mismatch
+       alone.
 
 Second review
 -------------
@@ -104,7 +111,9 @@ Second review
      - costs spacing on most chips
      - Run the calibration races with segment 1 and the search centred at mid-range, then set each
        fine code to m plus its trim.
-     - Not built yet (calibration). Listed in ``signoff/pending``.
+     - CAL in ``rtl/kawa_ctrl.sv`` races from fine 64 and sets m plus the trim.
+       ``tests/test_logic.py``: trims of +/-6 accepted, +/-7 set cal_fail; logic bench cases
+       offsets_plus and offsets_minus.
    * - S2
      - Lock tested each actual code against the guard, so a negative trim could hold lock low while the
        line matches the period.
@@ -126,4 +135,111 @@ Second review
      - displaces or loses output pulses
      - Hold the new code steady one core cycle before one load strobe per segment, synchronised to
        the segment's own edge.
-     - Not built yet (re-centre). Listed in ``signoff/pending``.
+     - Every code change, re-centre included, loads through ``ld`` (R18). Logic bench case
+       temperature_ramp.
+
+Review of the first loop
+------------------------
+
+The first closed loop was read block by block, with its benches rerun at the crossings and at
+200 MHz. Each fix below was made on the schematic and is covered by the named run or test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R11
+     - At ss, 1.71 V, -40 C the ratioed code latches stored 0.66 V, six coarse codes gave less delay
+       than coarse 0 and fine 0 and 127 gave one delay.
+     - the line stops responding to codes
+     - Clocked latches: a transmission-gate write and an nmos feedback switch that is off while the
+       strobe is high, so no write fights a keeper.
+     - Scratch line decks at both crossings: every code loaded (``doc/notes/crossings.md``). Rows
+       coarse_overlap_cold, coarse_overlap_hot_low, fine_monotonic_cold and fine_monotonic_hot_low
+       in the line bench. Every other block's shortest bench at both crossings, recorded there.
+   * - R12
+     - The segment's fixed path was 625 ps at tt, so fmax was 196.8 MHz at ss.
+     - blocks fmax and the loop rows at ss
+     - Two one-hot select levels (OAI31 and AOI31 entries), transmission-gate input mux.
+     - D(0, 12) of 438 ps at tt and 564 ps at ss, fmax 295.6 MHz at ss (scratch line deck,
+       ``doc/notes/line-segment.md``). Row ref_range_high in the line bench.
+   * - R13
+     - The line moved about 4 ps/mV, 33.8 ps pp of supply jitter at tt.
+     - blocks supply_jitter
+     - A poly-resistor and MOS-capacitor low-pass (24 ohm at tt, 470 pF) feeds the six segments.
+     - Static sensitivity times the filter's response: 1.92, 1.59 and 1.78 ps/mV at tt, ss and ff
+       against 2.4 (``doc/notes/line-segment.md``). supply_jitter itself was 38.2 ps at tt in a
+       loop run made before the filter (pending).
+   * - R14
+     - A segment's trim is off by half the difference of its channels' delay sums; the channels
+       differed by 2.4 to 4.7 ps sigma at ss.
+     - blocks spacing and spur
+     - Each mux channel has its own NAND and pfet onto a shared node.
+     - ``bench/bbpd_mismatch.py``, all seven channels of a copy in one transient, 30 copies over
+       seeds 1 to 10: 1.40 ps (1.30 to 1.50) at ss, 1.03 ps at tt (``doc/notes/bbpd-design.md``).
+   * - R15
+     - The loop's line was 51 ps shorter than the line bench's at ff.
+     - model fitted to a wrong line
+     - The line bench and the race load their taps with real segments, detector and combiner;
+       kawa_top terminates tap6 with a real combiner channel and line.spice with a segment input.
+     - ``doc/notes/line-bench.md``: the old ideal loads explain at most 0.7 ps a segment at ff. The
+       loop bench prints initial_error_ps beside preset_error_ps (gap 5.7 ps at tt in run r2,
+       ``doc/notes/loop-corners.md``). Not yet compared at ss and ff.
+   * - R16
+     - The whole loop cost 37 to 62 CPU minutes a corner, and CI passed its budget.
+     - CI over 120 minutes
+     - Bench limits by count, not seconds; CI prints its CPU total; the whole transistor loop runs
+       at tt alone.
+     - ``doc/notes/cpu-time.md``: about 70 CPU minutes at tt with accurate deck options. Pending:
+       the two-run form, the cost of the line and model benches, CI's 200 core-minute budget.
+   * - R17
+     - CAL started at the guard edge, and lock tested actual codes against the guard.
+     - most dies untrimmed, lock never rising
+     - CAL races from fine 64, then fine is m plus the trim; lock tests the common code.
+     - ``tests/test_logic.py`` trim cases; logic bench offsets_plus, offsets_minus, threshold
+       cases; cold_lock rows in the model bench.
+   * - R18
+     - A code landing on a strobe close could be loaded half changed.
+     - a tap up to 70 ps off for a cycle
+     - Every code change loads through ``ld``, high in clk_core's low phase; div4 makes clk_core
+       high for one reference period in four, so every segment's window lies inside ``ld``.
+     - ``bench/codeload.py`` at tt: bits that move 230 ps or more after ``ld`` falls are never
+       taken, at 200 ps one was (``doc/notes/code-loading.md``); the loop and model decks give the
+       code bits 300 ps. Pending: the flow's constraint on the code bus.
+   * - R19
+     - The filtered rail drops and starts at the full supply.
+     - range at ss, wrong-sign first decisions
+     - R for at most 20 mV at ss (18 mV measured); the loop bench holds the logic in reset for
+       5 RC of the filter.
+     - ``doc/notes/line-segment.md``; ``bench/loop.py``. The line bench's range figures leave out
+       the drop (``doc/notes/line-bench.md``).
+   * - R20
+     - A load enable that added a decision of latency kept lock low.
+     - lock flag never rises
+     - Quarter-duty core clock; the code of decision n is in the line before the next capture.
+     - ``tests/test_logic.py`` dither cases on every segment, 7 sign changes in 8; logic bench
+       dither case, at least 6 in 8 at 200, 225 and 250 MHz (``doc/notes/load-enable.md``).
+   * - R21
+     - Trims up to the guard put a fine code at 0 at tracking entry.
+     - relock loop
+     - cal_fail beyond +/-(m - 2 - gear); re-centre when an actual code nears a range end.
+     - Logic bench threshold cases. ``bench/segment_mismatch.py`` at tt: 5.73 ps sigma, so m should
+       be 27 codes against the 12 in use (pending, ``doc/notes/segment-mismatch.md``).
+   * - R22
+     - The bank's channel drivers were not scaled with the bit, and the bench checked end codes only.
+     - calibration stops codes off
+     - Drivers scaled with the bit weight; the line bench measures all 127 fine steps at the lock
+       coarse code through ``ld``.
+     - Row fine_monotonic at every corner and both crossings. The first cut gave -0.48 LSB at tt
+       (``doc/notes/line-bench.md``); the final drivers gave 0.61 to 0.90 LSB on 21 codes around
+       the carries.
+   * - R23
+     - Figures in the notes that no run made.
+     - figures without a source
+     - Every figure names its run; figures whose runs were lost were removed.
+     - Reading of the README and notes at each review.

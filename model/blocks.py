@@ -23,8 +23,8 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None):
     folder = Path(folder)
     if race is None:
         race = pdrace.preset_trim(header, netlist, folder / "pdrace")
-    span, steps = pdrace.SPANS["final"]
-    detector = fit.fit_detector(race, resolution=2 * span / 2 ** steps * 1e-12)
+    bracket, steps = pdrace.SPANS["final"]
+    detector = fit.fit_detector(race, resolution=2 * bracket / 2 ** steps * 1e-12)
 
     # coarse bits, then the codes where the search can end
     table = line.sweep(header, netlist, folder / "line_coarse", fit.coarse_codes())

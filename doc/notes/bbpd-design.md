@@ -149,7 +149,7 @@ than with the first mux, so the six segments are together about 17 to 22 ps long
 All are schematic runs at commit 3d5217b. The power deck drives tap0 every cycle and tap6 every other
 cycle, so q toggles, and tap3 toggles in neither mux. The first mux drew 0.206 mW and gave 0.59 ns
 from tap0 to q in the same deck at tt. The races are described in `bbpd-trip.md`, and the crossings
-of supply and temperature are in `crossings-blocks.md`.
+of supply and temperature are in `crossings.md`.
 
 The power deck is run from a folder holding `header.sp` (the corner's `kit.header`), `bbpd.spice`
 and `div4.spice`, for example:

@@ -17,4 +17,4 @@ both sides, so they add no offset.
 The runs that showed both faults were not kept, so their figures are not given here. The races of
 `bench/pdrace.py` flag an undecided latch whenever the bisection bracket is still wider than 2 ps,
 and none was flagged at the three corners or the two crossings (`bbpd-trip.md`,
-`crossings-blocks.md`).
+`crossings.md`).

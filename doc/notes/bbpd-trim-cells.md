@@ -8,5 +8,5 @@ code was not monotonic at the bit 3 and bit 4 carries. Each code inverter is now
 
 The runs that showed the fault were not kept, so their figures are not given here. The present step
 is measured by the race, as the mean over codes 0 to 16 (1.05 to 1.81 ps over the corners and
-crossings, `bbpd-trip.md` and `crossings-blocks.md`). The race checks only codes 0 and 16 and the
+crossings, `bbpd-trip.md` and `crossings.md`). The race checks only codes 0 and 16 and the
 codes next to the trip, so monotonicity over all 32 codes has not been rechecked on the present mux.

@@ -28,7 +28,7 @@ Command (schematic, commit 3d5217b):
 | ss | -25.20 | 1.76 | 15 | 0.59 | 1.69 | 216 |
 | ff | -12.70 | 4.10 | 12 | 0.20 | 1.05 | 223 |
 
-The trim step is the mean over codes 0 to 16. The crossing runs are in `crossings-blocks.md`.
+The trim step is the mean over codes 0 to 16. The crossing runs are in `crossings.md`.
 
 The loaded segments make up most of the cost of a race, so the transient has a 10 ps step ceiling.
 A tt run of the same deck with a 2 ps ceiling, ten races a bisection and the edge at 0.5 ns (a

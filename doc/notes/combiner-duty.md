@@ -1,6 +1,6 @@
 # Combiner and output driver: duty, edges and power (R7 run)
 
-These figures come from the schematic netlists `spice/combiner.spice` and `spice/outdrv.spice`, simulated by `bench/combiner.py` with ngspice 45. Each run is one ngspice session per corner, for example `.venv/bin/python bench/combiner.py --corner ss` (and `--ref-mhz 200` for the 200 MHz figures). The tt, ss and ff rows and the 200 MHz figures were run at commit 274deb8, the two crossing rows at commit 3d5217b (`crossings-blocks.md`). The combiner, driver and testbench are the same in both.
+These figures come from the schematic netlists `spice/combiner.spice` and `spice/outdrv.spice`, simulated by `bench/combiner.py` with ngspice 45. Each run is one ngspice session per corner, for example `.venv/bin/python bench/combiner.py --corner ss` (and `--ref-mhz 200` for the 200 MHz figures). The tt, ss and ff rows and the 200 MHz figures were run at commit 274deb8, the two crossing rows at commit 3d5217b (`crossings.md`). The combiner, driver and testbench are the same in both.
 
 The testbench drives t0 to t5 at exactly 60 degrees of a 250 MHz reference (750 MHz out). Each tap comes from a 50 ohm source with 100 ps edges through a copy of the segment output pair (0.42/0.84 then 1.26/2.52) and carries the segment's 4 fF wire and 6 fF of other tap loads. The output driver works into 200 fF. Duty is taken at the 200 fF load at half supply over nine output cycles after two settling reference periods, and the table gives the worst cycle. Edges are 20 to 80 % and the worst of nine. The pulse width is the low time of `pn` at half supply, the same in all six channels to 0.1 ps. Power is the mean supply power over three reference periods.
 

@@ -105,7 +105,7 @@ delay against code is doc/plots/tuning_tt.png.
 
 The line bench of `signoff sim signoff/kawa.toml line` was run on commit 540b1fe at tt and ss (with
 their crossing runs). The present high sections replaced that cut after its ss and -40 C run gave
-32.5 % overlap (crossings-line.md).
+32.5 % overlap (crossings.md).
 
 ## Supply
 

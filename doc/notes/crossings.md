@@ -1,0 +1,117 @@
+# Blocks at the crossings
+
+Every block's shortest bench was run once, outside CI, at the two crossings of supply and
+temperature that the specification's ranges allow beyond the three corners: slow devices cold (ss,
+1.71 V, -40 C, passives high) and fast devices hot at low supply (ff, 1.71 V, 125 C, passives low).
+The line's range and overlap at both crossings and its fine steps are also rows of the line bench in
+CI (`coarse_overlap_cold`, `coarse_overlap_hot_low`, `fine_monotonic_cold`, `fine_monotonic_hot_low`).
+The divider with its quarter-duty output was run at both crossings as well; its figures are in
+`bbpd-div4.md`. Passives at the other extreme were not run for any block.
+
+## Line and segment
+
+The segment's range, overlap, fine steps and code loading were run once at the two crossings that
+the specification's ranges allow, slow devices cold (ss, 1.71 V, -40 C, res and cap high) and fast
+devices hot at low supply (ff, 1.71 V, 125 C, res and cap low). The runs are scratch runs of
+segment 2 in the line bench deck of `bench/line.py` (its `sweep` and `figures` functions, schematic),
+with the kit header of the corner edited for temperature and supply. Each run swept every coarse
+code at fine 0 and 127, D(0, 12) and D(15, 115), then 21 fine codes around the binary carries at the
+coarse code of lock at 250 MHz (coarse 0, fine 77 cold and coarse 4, fine 72 hot). The fine steps were not swept
+over all 127 codes at the crossings. The range columns come from commit e200fdc and the fine-step
+column from the present file.
+
+| crossing | fmax (MHz) | fmin (MHz) | overlap (%) | LSB (ps) | coarse step (ps) | smallest fine step (LSB) |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C | 283.4 | 93.0 | 73.5 | 1.21 | 63.6 to 87.4 | 0.90 |
+| ff, 1.71 V, 125 C | 405.0 | 131.6 | 131.9 | 1.04 | 35.6 to 55.5 | 0.61 |
+
+Every code latch loaded at both crossings. Each coarse code lengthened the segment and the fine range
+of every coarse code was within 5 % of the others, which a latch that failed to load would break (the
+first segment at ss and -40 C gave equal delays at fine 0 and 127).
+
+An earlier cut of this segment missed the overlap at ss and -40 C (32.5 % in
+`signoff sim signoff/kawa.toml line --corner ss`, schematic), because the high-select sections were
+one inverter pair too long and the steps at their boundaries grew to 114 ps. The sections were cut to
+three pairs with one long inverter each, which gives the figures above.
+
+### Bit 6 at ff and 125 C
+
+With bank drivers of 0.1 um of nmos a unit and a pull-up of half that width, the step from fine 63 to
+64 at ff, 1.71 V and 125 C was only 0.18 of the mean step (commit e200fdc), below the 0.25 that the
+specification asks. A stored 1 is held by the nmos feedback switch at vdd less one threshold, which
+at ff and 125 C leaves the wide pull-up of the bit-6 driver partly on against its nmos, and the
+channel of the 64 units then sits above ground while `fn` falls. The drivers of bits 3 to 6 now have
+0.16 um of nmos a unit and a minimum pull-up (the off state needs no strength), and the smallest step
+at that crossing became 0.61 of the mean step.
+
+## Detector, divider, combiner and output driver
+
+Each block's shortest bench was run once, outside CI, at the two crossings of supply and
+temperature that the specification's ranges allow beyond the three corners:
+
+| crossing | process | supply | temperature | passives |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot | ff | 1.71 V | 125 C | low |
+
+The header is the corner's `kit.header` with `.temp` and `vdd` replaced (`pdrace.corner_header`, and
+the same table in `bench/combiner.py`). Every figure below is a schematic run at commit 3d5217b.
+Nothing stopped working and no figure was missed, so no block was changed for the crossings.
+
+### Detector race
+
+    .venv/bin/python bench/pdrace.py --corner ss_cold     # and ff_hot
+
+| corner | trip at code 0 (ps) | trip at code 16 (ps) | pd_trim | trip after trim (ps) | trim step (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss_cold | -33.01 | -4.10 | 18 | -0.59 | 1.81 | 170 |
+| ff_hot | -10.74 | 11.91 | 7 | -0.59 | 1.42 | 145 |
+
+Both codes lie inside the trim's 0 to 31, and the trip after trim is within half a step of zero. No
+race was left undecided. The ff_hot code (7) is the one furthest from the twin's 16.
+
+### Detector and divider power deck
+
+`bench/bbpd_power.sp`, run in a folder as in `bbpd-design.md` with the crossing's header. The divider in this deck is the earlier one with a 50 % output; the quarter-duty divider has its own crossing runs in `bbpd-div4.md`.
+
+| corner | detector power (mW) | tap0 to q (ns) | div4 power (mW) | clk_core period (ns) | clk_core after tap0 (ns) | first clk_core rise (ns) | tap load, selected in A / neither (fF) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0.234 | 0.83 | 0.016 | 16.0 | 2.42 | 11.63 | 7.33 / 3.95 |
+| ff_hot | 0.240 | 0.60 | 0.019 | 16.0 | 2.29 | 11.45 | 7.99 / 4.21 |
+
+tap0 to q at ss_cold (0.83 ns) is the slowest of all five cases, and clk_core samples q 2.42 ns after
+the tap0 edge, so q is captured with about 1.6 ns to spare. The divider counts from the operating
+point in both cases.
+
+### Combiner and output driver
+
+    .venv/bin/python bench/combiner.py --corner ss_cold     # and ff_hot
+
+| corner | duty (%) | rise (ps) | fall (ps) | pulse (ps) | combiner (mW) | outdrv (mW) | tap load (fF) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 49.21 | 51.6 | 44.9 | 134.2 | 0.21 | 0.98 | 1.95 | 24 |
+| ff_hot | 49.72 | 42.7 | 45.3 | 93.5 | 0.23 | 1.01 | 2.11 | 28 |
+
+Each row holds for source duties of 45, 50 and 55 %, and the testbench's limits (duty 45 to 55 %,
+edges of 60 ps or less, pulse 70 to 150 ps) pass. The pulse at ss_cold is the longest of all corners,
+16 ps below the 150 ps limit and 88 ps below the 222 ps of 60 degrees at 250 MHz. These figures equal
+the crossing rows already in `combiner-duty.md`.
+
+### Rows and lists
+
+The crossings have no row of their own in the locked limits for these blocks. They should stay listed
+here rather than become rows, with two exceptions that are worth a row because a change elsewhere can
+move them:
+
+- The detector race at ss_cold and ff_hot, because its code is the one furthest from the twin's
+  (18 and 7 of 0 to 31) and the loop's preset depends on it. A row would hold pd_trim inside 2 to 29
+  and the trip after trim within one trim step.
+- The combiner pulse at ss_cold (134.2 ps against 150), which is the smallest margin of any figure here.
+
+The divider and the detector power have wide margins at both crossings and can stay listed.
+
+### Not run
+
+Passives at the other extreme (ss with low, ff with high passives) were not run for these blocks.
+They hold no kit resistor or capacitor, so only the junction and wire estimates would change.
+Mismatch was not run at the crossings.

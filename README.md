@@ -10,63 +10,64 @@ logic clocked at a quarter of the reference rate keeps the line at one period fr
 a bang-bang phase detector.
 
 ```
- ref --50R--+--> [refbuf] --tap0--> [seg1]-tap1->[seg2]-tap2-> ... ->[seg6]-tap6--> dummy load
+ ref --50R--+--> [refbuf] --tap0--> [seg1]-tap1->[seg2]-tap2-> ... ->[seg6]-tap6--> terminations
             |                         ^ cal launch (star) into every segment's input mux
-            +--> [refbuf] --launch----+--> [div4 TSPC] -> clk_core (f_ref/4)
+            +--> [refbuf] --launch----+--> [div4 TSPC] -> clk_core (f_ref/4, high one period in four)
                   tap0..tap5 ------------------------> [combiner] -> [outdrv] -> 200 fF
                   tap0..tap6 --> [bbpd: mux A -> skew trim -> clk, mux B -> data] -> q
- kawa_ctrl (SystemVerilog, clk_core): tracking, lock and loss of lock
-      -> coarse[3:0] and fine[6:0] per segment, pd_sel_a/b, pd_trim[4:0], cal, lock
+ segments on a filtered rail (poly resistor, MOS capacitor)
+ kawa_logic (SystemVerilog): kawa_ctrl on clk_core, kawa_regs on the APB clock, watchdog
+      -> coarse[3:0] and fine[6:0] per segment, ld, cal, pd_sel_a/b, pd_trim[4:0], lock
 ```
+
+The logic starts from reset at minimum delay, searches the coarse code with every fine code at the
+guard, nulls the detector's skew (PDCAL), equalises the segments with swapped races from the
+calibration launch (CAL) and then tracks with a thermometer pointer, re-centring one segment at a
+time as the temperature drifts. Every code change reaches the segments through the load enable
+`ld`, which is high in clk_core's low phase, and each segment loads on its own quiet interval. The
+sequence, the modes and the register map are in `doc/notes/logic-sequence.md` and
+`doc/notes/logic-registers.md`.
 
 ## Results
 
-Every row of the specification's limits file is listed. A figure names the run that made it. All
-figures so far come from schematic netlists with estimated wire loads (no extracted layout exists
-yet).
-
-Line figures come from the line bench (`bench/line.py`, run by `signoff run` in CI at each corner,
-2026-12-20). Loop figures come from the loop bench (`bench/loop.py`, the same run), which measures
-the line and races the detector at the corner and then runs the whole transistor deck at 250 MHz
-from preset codes with a phase error. A blank cell was not run. Rows marked unbuilt or unmet stand
-in `signoff/pending` with their reasons.
+Every row of the specification's limits file is listed. All figures come from schematic netlists
+with estimated wire loads; no extracted layout exists yet. Line and model figures come from one
+`signoff run signoff/kawa.toml` on commit 7dced8d (2026-12-20, clean clone, `.ci/run`); the loop
+figures at tt come from run r2 of the loop bench (`signoff sim signoff/kawa.toml loop --corner tt`,
+2026-12-20), which was made on the earlier segment and detector with a 50 % core clock
+(`doc/notes/loop-corners.md`); the tt loop of the CI run on 7dced8d was still running when this table was written. A blank cell was not run. Rows marked unmet or unbuilt stand in
+`signoff/pending` with their reasons.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| ref_range_low, fmin | 200 MHz or less | 104.0 | 77.0 | 135.9 | met |
-| ref_range_high, fmax | 250 MHz or more | 266.7 | 196.8 | 359.3 | unmet at ss |
-| coarse_overlap | 50 % or more | 73.1 | 64.6 | 97.1 | met |
-| spacing_trimmed (10 seeds at tt and ss) | 6 ps or less | | | | unbuilt (trim bench) |
-| spacing_trimmed_corners | 6 ps or less | | | | unbuilt (trim bench) |
-| spacing_untrimmed (reported) | none | | | | unbuilt (trim bench) |
-| ref_spur (10 seeds at tt and ss) | -30 dBc or lower | | | | unbuilt (spur bench) |
-| ref_spur_corners | -30 dBc or lower | | | | unbuilt (spur bench) |
-| ref_spur_stretch | -35 dBc or lower | | | | unbuilt (spur bench) |
-| lock_typical | 1 | 1 | | | met (lock at 236 ns) |
-| lock | 1 | 1 | no run | 1 | unmet at ss (fmax row); at ff the flag rose at 263.8 ns, inside the 264 ns window by 0.2 ns |
-| static_error | 12 ps or less | 4.7 | | 1.9 | met at tt and ff, not measured at ss |
-| duty_cycle | 45 to 55 % | 49.0 | | 48.9 | met at tt and ff, not measured at ss |
-| supply_jitter | 30 ps pp or less | 33.8 | | 29.2 | unmet at tt (line supply sensitivity), not measured at ss |
-| power (tt only) | 8 mW or less | 3.03 | | | met |
-| model_agreement | 20 % or less | | | | unbuilt (loop model) |
-| cold_lock (model) | 1 | | | | unbuilt (loop model, sequencer, calibration) |
-| random_jitter (model estimate) | 5 ps rms or less | | | | unbuilt (noise budget) |
-| random_jitter_stretch | 3.5 ps rms or less | | | | unbuilt (noise budget) |
-| logic_bench | 0 failures | | | | unbuilt (bench around the model) |
-| logic_reset | 0 unknown outputs | 0 | | | met (Icarus, `bench/logic.py`) |
-| flow_violations | 0 | | | | unbuilt (OpenROAD flow script) |
-| slack_slow | 0 ns or more | | | | unbuilt (OpenROAD flow script) |
-| slack_fast | 0 ns or more | | | | unbuilt (OpenROAD flow script) |
+| ref_range_low, fmin (MHz) | 200 or less | 120.4 | 89.7 | 156.7 | met |
+| ref_range_high, fmax (MHz) | 250 or more | 371.5 | 288.8 | 477.2 | met |
+| coarse_overlap (%) | 50 or more | 161.5 | 132.5 | 153.5 | met |
+| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 73.6 | | met |
+| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 170.6 | met |
+| fine_monotonic (LSB) | 0.25 or more | -0.06 | 0.52 | -2.99 | unmet at tt and ff |
+| fine_monotonic_cold (LSB) | 0.25 or more | | 0.62 | | met |
+| fine_monotonic_hot_low (LSB) | 0.25 or more | | | -0.11 | unmet |
+| spacing_trimmed, spacing_trimmed_corners, spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) |
+| ref_spur, ref_spur_corners, ref_spur_stretch | -30 (-35) dBc or lower | | | | unbuilt (trim bench) |
+| lock_typical | 1 | 0 (r2) | | | met in the first loop; r2 dithered with about 5 ps of dead band and its flag stayed low |
+| lock | 1 | 0 (r2) | | | not run at ss and ff (CPU budget) |
+| static_error (ps) | 12 or less | 7.3 (r2) | | | not run at ss and ff |
+| duty_cycle (%) | 45 to 55 | 48.8 (r2) | | | not run at ss and ff |
+| supply_jitter (ps pp) | 30 or less | 38.2 (r2) | | | unmet at tt before the supply filter; not run at ss and ff |
+| power (mW, tt) | 8 or less | 3.01 (r2) | | | met |
+| model_agreement (%) | 20 or less | 1.05 (r2) | | | not run at ss and ff |
+| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, with cal_fail set in every run (guard too small, see pending) |
+| random_jitter, random_jitter_stretch (model estimate) | 5 (3.5) ps rms or less | | | | unbuilt (noise budget) |
+| logic_bench (failures) | 0 | 1 | | | unmet: -40 ps detector offset beyond the trim range |
+| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) |
+| flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | | | | unbuilt (OpenROAD flow script) |
 
-At ss the loop bench stops before the deck, because no coarse code reaches T/6 at 250 MHz within
-the fine guard (the fmax row). Every figure is from the schematic with estimated wire loads.
-
-The lock transient of the CI run at tt is in `doc/plots/lock_tt.png`. The preset line was 16.6 ps
-(15 LSB) long at tt and 40.1 ps short at ff, the detector trim came from the race at the same
-corner (code 11 at tt, 12 at ff), and at tt the loop settled with a 1.4 ps dither. Power at ff was
-3.46 mW. The delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png`
-(`bench/line.py --plot` at tt, schematic, 2026-12-20, before the launch buffer was added, which
-moved fmax by less than 0.1 MHz).
+The cold starts of the model locked in 2.0 to 3.6 us. The line's smallest fine steps fall in the
+upper part of the bank (codes 99 to 124), where the bank's channel is weakest. The line bench took
+20 to 23 CPU minutes a setting and the model bench about 12 a setting, so CI passes its 200
+core-minute budget (listed in `signoff/pending`). The delay-against-code curve of the line at tt is
+in `doc/plots/tuning_tt.png` and the lock transient of run r2 in `doc/plots/lock_tt.png`.
 
 ## Sign-off
 
@@ -82,24 +83,27 @@ for d_cosim with Verilator):
 
 | command | what it does |
 |---|---|
-| `make loop` | the transistor loop at tt (line table, detector race, then the whole deck from preset codes), printing its figures and writing the lock transient to `build/lock_tt.png` |
-| `make test` | unit tests (edge measurements, logic in Icarus, d_cosim), then `signoff run signoff/kawa.toml` |
+| `make loop` | the transistor loop at tt (line table, detector race, the whole deck from preset codes, then the model's step from the same preset), printing its figures and writing the lock transient to `build/lock_tt.png` |
+| `make test` | unit tests (measurements, logic in Icarus, d_cosim, model), beside `signoff run signoff/kawa.toml` |
 
-`make loop CORNER=ss` runs another corner. `make tables` rebuilds the gm/ID and inverter delay
-tables that the sizes were taken from.
+| further target | what it does |
+|---|---|
+| `make tables` | gm/ID and inverter delay tables that the sizes were taken from |
+| `make line-tables` | per-code delay tables of the logic bench (`tests/cases/line_table_*.csv`) |
+| `make coldlock` | the model's cold start from 200 to 250 MHz in 0.5 MHz steps at each corner |
 
 ## Tree
 
 | path | contents |
 |---|---|
 | `spice/` | one subcircuit a block (`refbuf`, `segment`, `bbpd`, `div4`, `combiner`, `outdrv`), and the levels above (`line`, `kawa_top`) |
-| `bench/` | the loop bench, line bench, detector race, combiner bench and the d_cosim port map |
-| `rtl/` | `kawa_ctrl` (tracking logic) and the d_cosim wrapper |
-| `measure/` | edge, duty, line-error, TIE and spur measurements and the ngspice output reader |
-| `model/` | the loop model |
-| `tools/` | corner headers and the sizing tables |
-| `tests/` | unit tests, logic testbench, test inputs (`cases/`) |
-| `doc/` | design review record, notes on each design failure and run |
+| `bench/` | the loop, line, model and logic benches, the detector race and mismatch bench, the combiner bench, the code-loading and segment-mismatch benches, the d_cosim port map |
+| `rtl/` | `kawa_ctrl` (sequencer, calibration, tracking), `kawa_regs` (APB3 registers), `kawa_logic` (top) and the d_cosim wrapper |
+| `measure/` | edge, duty, line-error, settling, TIE and spur measurements and the ngspice output reader |
+| `model/` | the loop model: fit, deck and runs |
+| `tools/` | corner headers, the sizing tables and the logic bench's table generator |
+| `tests/` | unit tests, logic testbenches, test inputs (`cases/`) and deliberate test bugs (`faults/`) |
+| `doc/` | design review record, notes on each design failure and run, plots |
 
 ## Packages
 

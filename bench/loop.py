@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner, from preset codes with a phase error, the logic acting through d_cosim."""
+"""Closed loop at one corner in the two-run form: the loop model settles from preset codes with a
+phase error, and the transistor loop settles from the same presets and holds ten reference cycles."""
 
 import argparse
 import json
@@ -23,11 +24,12 @@ import kit  # noqa: E402
 import line  # noqa: E402
 import pdrace  # noqa: E402
 from measure import edges, waves  # noqa: E402
-from model import blocks  # noqa: E402
+from model import blocks, fit  # noqa: E402
 from model import run as model_run  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
+CORE = 4 * PERIOD
 SEGMENTS = 6
 GUARD = 12
 FINE_MAX = 127
@@ -36,30 +38,34 @@ PHASE_ERROR_CODES = 6
 # logic stays in reset for 5 RC of switching and no decision is made on an unsettled rail
 FILTER_RC_NS = 12.4
 RESET_RELEASE_NS = 1.0 + 5 * FILTER_RC_NS
-WINDOW_CYCLES = 32
-# three core clocks of start-up, 10 decisions to settle, 8 for the lock count and 2 spare
-LATEST_LOCK_NS = RESET_RELEASE_NS + (3 + 10 + 8 + 2) * 4 * PERIOD * 1e9
+# The reset codes sit in the guard, so q asks for a longer line until the presets have loaded
+# and raced; the crossing detector is armed only after that.
+ARM_NS = RESET_RELEASE_NS + 4 * CORE * 1e9
+# three core clocks of start-up and 14 decisions, against the 9 that the preset needs
+LATEST_SETTLE_NS = RESET_RELEASE_NS + (3 + 14) * CORE * 1e9
+HELD_CYCLES = 10
 RIPPLE_CYCLES = 2
 RIPPLE_HZ = 25e6
 RIPPLE_PP = 10e-3
 STATIC_LIMIT = 12e-12
+MIN_SIGNED_DECISIONS = 3
 STEP_PS = 20
 CODE_DELAY = 300e-12
-# The whole run costs 60 to 80 CPU minutes a corner, so CI keeps it at the typical corner alone.
-WHOLE_RUN_CORNERS = ("tt",)
 BLOCKS = ("refbuf", "line", "bbpd", "div4", "combiner", "outdrv")
 PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q", "fine_sum")
 
 
 def schedule(halt_ns):
-    """Ripple and stop times for a run halted at halt_ns, by the lock flag or by the latest lock."""
-    ripple = halt_ns + (WINDOW_CYCLES + 1) * PERIOD * 1e9
-    return {"halt": halt_ns, "ripple": ripple, "stop": ripple + RIPPLE_CYCLES / RIPPLE_HZ * 1e9}
+    """Held window and ripple of a run halted at halt_ns, by the detector's first crossing or by the latest settle."""
+    window = halt_ns + PERIOD * 1e9
+    ripple = window + HELD_CYCLES * PERIOD * 1e9
+    return {"halt": halt_ns, "window": window, "ripple": ripple,
+            "stop": ripple + RIPPLE_CYCLES / RIPPLE_HZ * 1e9}
 
 
 def limit_ns():
-    """Longest run the bench allows: the latest lock, the static window and the ripple."""
-    return schedule(LATEST_LOCK_NS)["stop"] + 1.0
+    """Longest run the bench allows: the latest settle, the held cycles and the ripple."""
+    return schedule(LATEST_SETTLE_NS)["stop"] + 1.0
 
 
 def supply_of(header):
@@ -85,64 +91,25 @@ def write_preset(path, presets, pd_trim):
     path.write_text("".join(f"{word:02x}\n" for word in words))
 
 
-# line table and detector race
+# lock code
 
-def line_delays(header, netlist, folder, codes):
-    """Segment delay of each (coarse, fine) code from the line bench, in seconds."""
-    table = line.sweep(header, netlist, folder, codes)
-    missing = [code for code in codes if code not in table]
-    if missing:
-        raise RuntimeError(f"no delay for codes {missing} in {folder}")
-    return table
+def lock_codes(line_fit, error_codes=PHASE_ERROR_CODES):
+    """Lock code of the fitted line at T/6 and the line error of the preset, from the model's own fit.
 
-
-def lock_codes(header, netlist, folder, error_codes=PHASE_ERROR_CODES):
-    """Lock code of the line at this corner and the line error of the preset, from the fewest codes.
-
-    Coarse is interpolated between its ends at mid fine and walked until the target lies inside
-    the guarded fine range, then one secant step on the fine bank's bow gives the fine code.
+    The fine weights are fitted at the coarse code where the logic's search ends, so the lock code
+    is taken there and must lie in the guarded fine range.
     """
-    folder = Path(folder)
     target = PERIOD / SEGMENTS
-    middle = FINE_MAX // 2 + 1
-    count = 0
-
-    ends = line_delays(header, netlist, folder / "coarse", [(0, middle), (15, middle)])
-    count += 2
-    slope = (ends[15, middle] - ends[0, middle]) / 15
-    if slope <= 0:
-        raise RuntimeError("the line does not lengthen with the coarse code")
-    coarse = int(np.clip(round((target - ends[0, middle]) / slope), 0, 15))
-
-    # coarse walk
-    tried = []
-    while True:
-        span = line_delays(header, netlist, folder / f"fine{coarse}", [(coarse, 0), (coarse, FINE_MAX)])
-        count += 2
-        tried.append(coarse)
-        low, high = span[coarse, 0], span[coarse, FINE_MAX]
-        lsb = (high - low) / FINE_MAX
-        if lsb <= 0:
-            raise RuntimeError(f"fine code does not lengthen coarse {coarse}")
-        fine = (target - low) / lsb
-        if GUARD <= fine <= FINE_MAX - GUARD:
-            break
-        step = 1 if fine > FINE_MAX - GUARD else -1
-        if not 0 <= coarse + step <= 15 or coarse + step in tried:
-            raise RuntimeError(f"{target * 1e12:.1f} ps lies in no guarded fine range (coarse {sorted(tried)})")
-        coarse += step
-
-    # secant step and the preset's delay
-    guess = int(round(fine))
-    preset = guess + error_codes
-    if not GUARD <= preset <= FINE_MAX - GUARD:
+    coarse = line_fit["fine_coarse"]
+    delays = [fit.segment_delay(line_fit, coarse, fine) for fine in range(FINE_MAX + 1)]
+    fine = min(range(GUARD, FINE_MAX - GUARD + 1), key=lambda code: abs(delays[code] - target))
+    if not min(delays[GUARD], delays[FINE_MAX - GUARD]) <= target <= max(delays[GUARD], delays[FINE_MAX - GUARD]):
+        raise RuntimeError(f"T/6 = {target * 1e12:.1f} ps lies outside the guarded fine range of coarse {coarse}")
+    preset = fine + error_codes
+    if preset > FINE_MAX - GUARD:
         raise RuntimeError(f"preset fine code {preset} lies in the guard")
-    near = line_delays(header, netlist, folder / "refine", [(coarse, guess), (coarse, preset)])
-    count += 2
-    fine = int(np.clip(round(guess + (target - near[coarse, guess]) / lsb), GUARD, FINE_MAX - GUARD))
-    preset_delay = near[coarse, preset] + (fine - guess) * lsb
-    return {"coarse": coarse, "fine": fine, "lsb": lsb, "count": count,
-            "preset_error": SEGMENTS * preset_delay - PERIOD}
+    return {"coarse": coarse, "fine": fine, "lsb": (delays[FINE_MAX] - delays[0]) / FINE_MAX,
+            "preset_error": SEGMENTS * delays[preset] - PERIOD}
 
 
 def model_error(settle_model, settle_transistor):
@@ -329,8 +296,13 @@ def fine_sum_line():
     return f"bfine_sum fine_sum 0 v = {bits}"
 
 
+def crossing_line(half):
+    """High once the detector, armed after the presets have raced, first asks for a longer line."""
+    return f"bcrossed crossed 0 v = (time > {ARM_NS * 1e-9:g}) && (v(q) > {half:g}) ? 1 : 0"
+
+
 def control_lines(half, stop_ns=None):
-    """Run to the lock flag or the latest lock, start the ripple 33 cycles later and stop two ripple periods on."""
+    """Run to the first crossing or the latest settle, hold ten cycles, then two ripple periods."""
     save = [
         "let isup = -i(vsup)",
         "let tap0 = v(xcore.tap0)",
@@ -341,14 +313,14 @@ def control_lines(half, stop_ns=None):
     ]
     if stop_ns is not None:
         return [f"tran {STEP_PS:g}p {stop_ns:g}n", *save]
-    window = (WINDOW_CYCLES + 1) * PERIOD
+    held = (1 + HELD_CYCLES) * PERIOD
     ripple = RIPPLE_CYCLES / RIPPLE_HZ
     return [
-        f"stop when v(lock) > {0.7 * 2 * half:g}",
-        f"stop when time > {LATEST_LOCK_NS:g}n",
+        "stop when v(crossed) > 0.5",
+        f"stop when time > {LATEST_SETTLE_NS:g}n",
         f"tran {STEP_PS:g}p {limit_ns():g}n",
         "let halt = time[length(time) - 1]",
-        f"let ripple = halt + {window:g}",
+        f"let ripple = halt + {held:g}",
         f"alter @vripple[sin] = [ 0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} $&ripple ]",
         f"let finish = ripple + {ripple:g}",
         "delete all",
@@ -388,6 +360,7 @@ def deck(header, netlist_text, vdd, stop_ns=None):
         "",
         *logic_lines(),
         fine_sum_line(),
+        crossing_line(vdd / 2),
         "",
         ".control",
         "set wr_singlescale",
@@ -467,6 +440,28 @@ def settling(error_times, errors, codes, first):
     return settle, int(np.count_nonzero(moved & (error_times[first:] <= settle)))
 
 
+def decision_signs(error_times, errors, codes, first, before):
+    """Code moves before time `before` against the sign of the line error that preceded each move.
+
+    codes holds the fine code sum at each tap0 edge, and error n arrives near edge n + 1, so a move
+    between edges n and n + 1 can follow error n - 1 at the latest. Returns the moves judged
+    (|error| above the static limit) and those that went the wrong way, from line error first on,
+    the first on the preset codes, so the preset's own load is not taken for a decision.
+    """
+    codes = np.rint(np.asarray(codes, dtype=float)).astype(int)
+    if codes.size < errors.size + 1:
+        raise ValueError(f"{codes.size} code samples for {errors.size} line errors")
+    judged = wrong = 0
+    for n in range(first + 1, min(errors.size + 1, codes.size - 1)):
+        move = codes[n + 1] - codes[n]
+        error = errors[n - 1]
+        if move == 0 or error_times[n - 1] >= before or abs(error) <= STATIC_LIMIT:
+            continue
+        judged += 1
+        wrong += int(np.sign(move) == np.sign(error))
+    return judged, wrong
+
+
 def figures(folder, vdd, times, preset_total):
     data = waves.read_wrdata(folder / "waves.txt", names=PROBES)
     t = data["time"]
@@ -475,56 +470,59 @@ def figures(folder, vdd, times, preset_total):
     tap6 = edges.crossings(t, data["tap6"], half, "rise")
     errors = edges.line_errors(tap0, tap6, PERIOD)
     error_times = tap0[1:1 + errors.size]
+    halt, window, ripple = (times[name] * 1e-9 for name in ("halt", "window", "ripple"))
 
-    # lock flag
-    ripple = times["ripple"] * 1e-9
-    lock_high = data["lock"] > half
-    rises = edges.crossings(t, data["lock"], half, "rise")
-    falls = edges.crossings(t, data["lock"], half, "fall")
-    lock_time = float(rises[0]) if rises.size else float("nan")
-    held = bool(rises.size) and lock_time < ripple and not np.any(falls > lock_time) and bool(lock_high[-1])
-
-    # static window, the 32 cycles before the ripple
-    window = error_times < ripple
-    if window.sum() < WINDOW_CYCLES:
-        raise RuntimeError(f"only {window.sum()} line errors before the ripple")
-    window_errors = errors[window][-WINDOW_CYCLES:]
-    window_start = error_times[window][-WINDOW_CYCLES] - PERIOD
-    settled = bool(np.all(np.abs(window_errors) <= STATIC_LIMIT)) and (not rises.size or window_start >= lock_time)
-
-    # duty from lock on
-    out_rise = edges.crossings(t, data["out"], half, "rise")
-    out_fall = edges.crossings(t, data["out"], half, "fall")
-    after_lock = out_rise[out_rise >= min(lock_time if rises.size else np.inf, window_start)]
-    if after_lock.size < 3:
-        raise RuntimeError("fewer than three output cycles after lock")
-    duties = edges.duty_cycles(after_lock, out_fall[out_fall > after_lock[0]])
-
-    power_window = (t >= window_start) & (t < ripple)
-    power = np.trapezoid(data["vdd"][power_window] * data["isup"][power_window], t[power_window]) / (
-        t[power_window][-1] - t[power_window][0])
-
-    rippled = out_rise[out_rise >= ripple]
-    supply_jitter = edges.tie_pp_by_phase(rippled, F_REF)
-
+    # step response from the preset
     codes = np.interp(tap0, t, data["fine_sum"])
     first = initial_error(error_times, errors, codes, preset_total)
     try:
         settle, decisions = settling(error_times, errors, codes, first)
     except ValueError:
         settle, decisions = float("nan"), -1
+    crossed = halt < LATEST_SETTLE_NS * 1e-9 - PERIOD / 2
+    judged, wrong = decision_signs(error_times, errors, codes, first, halt)
+
+    # ten reference cycles held after the crossing; the launching tap0 edge of each line error
+    # lies one period before it
+    launched = error_times - PERIOD
+    held = (launched >= window - PERIOD / 4) & (launched < ripple - PERIOD / 4)
+    held_errors = errors[held]
+    if held_errors.size != HELD_CYCLES:
+        raise RuntimeError(f"{held_errors.size} line errors in the held window, {HELD_CYCLES} expected")
+    start = launched[held][0] - PERIOD / 6
+    out_rise = edges.crossings(t, data["out"], half, "rise")
+    out_fall = edges.crossings(t, data["out"], half, "fall")
+    count = int(np.count_nonzero((out_rise >= start) & (out_rise < start + HELD_CYCLES * PERIOD)))
+    settled = bool(np.all(np.abs(held_errors) <= STATIC_LIMIT))
+
+    # duty of every output cycle from the window on
+    after = out_rise[out_rise >= start]
+    if after.size < 3:
+        raise RuntimeError("fewer than three output cycles after the crossing")
+    duties = edges.duty_cycles(after, out_fall[out_fall > after[0]])
+
+    span = (t >= start) & (t < start + HELD_CYCLES * PERIOD)
+    power = np.trapezoid(data["vdd"][span] * data["isup"][span], t[span]) / (t[span][-1] - t[span][0])
+    supply_jitter = edges.tie_pp_by_phase(out_rise[out_rise >= ripple], F_REF)
+
+    transistors_ok = (crossed and settled and count == 3 * HELD_CYCLES
+                      and judged >= MIN_SIGNED_DECISIONS and wrong == 0)
     return {
-        "locked": int(held and settled),
-        "static_error_ps": edges.static_error(window_errors, WINDOW_CYCLES) * 1e12,
+        "transistor_held": int(transistors_ok),
+        "static_error_ps": edges.static_error(held_errors, HELD_CYCLES) * 1e12,
+        "held_error_max_ps": float(np.max(np.abs(held_errors))) * 1e12,
+        "output_count": count,
+        "signed_decisions": judged,
+        "wrong_decisions": wrong,
         "duty_pct": edges.worst_duty(duties),
         "power_mw": power * 1e3,
         "supply_jitter_pp_ps": supply_jitter * 1e12,
-        "lock_time_ns": lock_time * 1e9,
+        "crossing_ns": halt * 1e9 if crossed else float("nan"),
         "initial_error_ps": float(errors[first]) * 1e12,
         "initial_error_at_ns": float(error_times[first]) * 1e9,
         "settle_ns": settle * 1e9 - RESET_RELEASE_NS,
         "settle_decisions": decisions,
-        "window_error_max_ps": float(np.max(np.abs(window_errors))) * 1e12,
+        "lock_flag_end": int(data["lock"][-1] > half),
     }, (t, data, tap0, errors, error_times)
 
 
@@ -539,10 +537,11 @@ def plot(path, corner, series, times):
     top.axhspan(-12, 12, color="0.9")
     top.set_ylim(-100, 100)
     top.set_ylabel("line delay - T (ps)")
-    top.set_title(f"closed loop, schematic transistors, {corner}, 250 MHz")
-    bottom.plot(t * 1e9, data["lock"], label="lock")
+    top.set_title(f"transistor loop from preset codes, schematic, {corner}, 250 MHz")
+    bottom.plot(t * 1e9, data["fine_sum"], label="sum of fine codes")
+    bottom.axvline(times["window"], color="0.3", linestyle=":", label="ten cycles held")
     bottom.axvline(times["ripple"], color="0.6", linestyle="--", label="supply ripple on")
-    bottom.set_ylabel("lock (V)")
+    bottom.set_ylabel("fine code sum")
     bottom.set_xlabel("time (ns)")
     bottom.legend(loc="center right", fontsize=8)
     figure.tight_layout()
@@ -566,38 +565,42 @@ def main():
     unknown = set(behavioural) - set(BLOCKS)
     if unknown:
         parser.error(f"unknown blocks {sorted(unknown)}")
-    if args.corner not in WHOLE_RUN_CORNERS and not args.timing_ns:
-        raise RuntimeError(
-            f"no whole transistor run at {args.corner}: it costs 60 to 80 CPU minutes a corner against the "
-            "25-minute budget, and the two-run form that may stand in its place is not built")
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = supply_of(args.header)
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # line table and pd race at this corner
-    codes = lock_codes(args.header, args.netlist, folder / "line")
-    if "bbpd" in behavioural:
-        race = {"pd_trim": 0, "trip_before_ps": float("nan"), "trip_after_ps": float("nan")}
-    else:
-        race = pdrace.preset_trim(args.header, args.netlist, folder / "pdrace")
+    # block benches and the model fit at this corner
+    race = pdrace.preset_trim(args.header, args.netlist, folder / "pdrace")
+    parameters = blocks.measure(args.header, args.netlist, folder / "model", PERIOD, race=race)
+    codes = lock_codes(parameters["line"])
     presets = preset_codes(codes["coarse"], codes["fine"])
+    pd_trim = 0 if "bbpd" in behavioural else race["pd_trim"]
     print(f"lock_coarse = {codes['coarse']}")
     print(f"lock_fine = {codes['fine']}")
     print(f"fine_lsb_ps = {codes['lsb'] * 1e12:.4g}")
     print(f"preset_fine = {presets['fine'][0]}")
     print(f"preset_error_ps = {codes['preset_error'] * 1e12:.4g}")
-    print(f"line_table_codes = {codes['count']}")
-    print(f"pd_trim = {race['pd_trim']}")
+    print(f"pd_trim = {pd_trim}")
     print(f"trip_before_ps = {race['trip_before_ps']:.4g}")
     print(f"trip_after_ps = {race['trip_after_ps']:.4g}")
     tables = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"tables_cpu_s = {tables.ru_utime + tables.ru_stime - before.ru_utime - before.ru_stime:.1f}")
 
+    # settling run: the model from the same presets
+    step = model_run.step(parameters, PERIOD, presets, pd_trim, folder / "model" / "step")
+    print(f"model_locked = {step['locked']}")
+    if step["reason"]:
+        print(f"model run: {step['reason']}")
+    for name in ("lock_ns", "static_error_ps", "window_error_max_ps"):
+        if np.isfinite(step[name]):
+            print(f"model_{name} = {step[name]:.4g}")
+
+    # transistor run from the same presets
     run = folder / "loop"
     run.mkdir(exist_ok=True)
-    write_preset(run / "preset.hex", presets, race["pd_trim"])
+    write_preset(run / "preset.hex", presets, pd_trim)
     table = line.sweep(args.header, args.netlist, folder / "line_table",
                        [(c, f) for c in range(16) for f in (0, FINE_MAX)]) if "line" in behavioural else None
     text = deck(args.header, netlist_for(behavioural, args.netlist, table, codes["coarse"]), vdd, args.timing_ns)
@@ -610,13 +613,9 @@ def main():
         return 0
     times = run_times(usage["log"])
     result, series = figures(run, vdd, times, sum(presets["fine"]))
-
-    # the model from the same preset, fitted at this corner
-    parameters = blocks.measure(args.header, args.netlist, folder / "model", PERIOD, race=race,
-                                coarse=codes["coarse"])
-    step = model_run.step(parameters, PERIOD, presets, race["pd_trim"], folder / "model" / "step")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    result["locked"] = int(step["locked"] and result["transistor_held"])
     for name, value in result.items():
         if np.isfinite(value):
             print(f"{name} = {value:.6g}")
@@ -637,8 +636,9 @@ def main():
     print(f"bench_wall_s = {time.time() - started:.1f}")
     record = {key: value for key, value in usage.items() if key != "log"}
     (run / "figures.json").write_text(json.dumps({"corner": args.corner, "behavioural": behavioural,
-                                                  "presets": presets, "pd_trim": race["pd_trim"],
+                                                  "presets": presets, "pd_trim": pd_trim,
                                                   "preset_error_ps": codes["preset_error"] * 1e12,
+                                                  "model": {k: v for k, v in step.items()},
                                                   **times, **result, **record}, indent=1))
     plot(Path(args.plot) if args.plot else run / "lock.png", args.corner, series, times)
     return 0

@@ -207,8 +207,39 @@ def cold_start(parameters, period, offsets, folder):
     return result, reason
 
 
+def judge_step(times, levels, nets, taps, period):
+    """Lock of a run started in TRACK: the flag rises, holds, and the last 32 line delays are within 12 ps."""
+    result = {"locked": 0, "lock_ns": float("nan"), "static_error_ps": float("nan"),
+              "window_error_max_ps": float("nan")}
+    release = deck.RESET_RELEASE
+    lock = levels[nets["lock"]]
+    rises = events.rises(times, lock)
+    rises = rises[rises > release]
+    if np.any(levels[nets["lol"]][times > release] == 1):
+        return result, "loss of lock was flagged"
+    if rises.size == 0:
+        return result, "the lock flag never rose"
+    locked_at = rises[0]
+    result["lock_ns"] = (locked_at - release) * 1e9
+    if np.any(events.falls(times, lock) > locked_at):
+        return result, "the lock flag fell after it rose"
+    if times[-1] - locked_at < HELD_DECISIONS * 4 * period:
+        return result, "lock rose too late to be seen holding"
+    delays = line_delays(taps, period)
+    window = delays[delays[:, 0] > locked_at][-WINDOW_CYCLES:]
+    if window.shape[0] < WINDOW_CYCLES:
+        return result, "too few line delays after lock"
+    errors = window[:, 1] - period
+    result["static_error_ps"] = float(abs(np.mean(errors))) * 1e12
+    result["window_error_max_ps"] = float(np.max(np.abs(errors))) * 1e12
+    if np.any(np.abs(errors) > STATIC_LIMIT):
+        return result, "the line is off by more than 12 ps after lock"
+    result["locked"] = 1
+    return result, ""
+
+
 def step(parameters, period, presets, pd_trim, folder, offsets=(0,) * SEGMENTS):
-    """Settling time after reset release of the model started in TRACK from preset codes.
+    """Settling time after reset release of the model started in TRACK from preset codes, and its lock.
 
     presets holds coarse, fine and trim as the transistor loop bench gives them.
     """
@@ -228,5 +259,6 @@ def step(parameters, period, presets, pd_trim, folder, offsets=(0,) * SEGMENTS):
     error_times = taps[0][1:1 + errors.size]
     counted = error_times > core[2]
     settle = edges.settle_time(error_times[counted], errors[counted])
+    lock, reason = judge_step(times, levels, nets, taps, period)
     return {"settle_s": settle - deck.RESET_RELEASE, "initial_error_ps": float(errors[counted][0]) * 1e12,
-            "model_cpu_s": cpu}
+            "model_cpu_s": cpu, **lock, "reason": reason}

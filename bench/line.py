@@ -30,6 +30,10 @@ MIN_LOAD = 900e-12
 NEIGHBOUR_SPREAD = 15e-12
 WARM_SLOTS = 2
 SETTLE_SLOTS = WARM_SLOTS + 1
+LOAD_ROOM = 1.0e-9
+FALL_ROOM = 0.6e-9
+CHAIN_ROOM = 0.25e-9
+FINE_MARGIN = 1.05
 SEGMENTS = 3
 TABLE_SEGMENT = 1
 BIT_NAMES = [f"c{i}" for i in range(4)] + [f"f{i}" for i in range(7)]
@@ -50,6 +54,12 @@ def code_bits(code):
     return [coarse >> i & 1 for i in range(4)] + [fine >> i & 1 for i in range(7)]
 
 
+def delay_bound(code):
+    """Segment delay above every setting of the limits file, (15, 127) at ss reads about 1.88 ns."""
+    coarse, fine = code
+    return 0.65e-9 + 0.09e-9 * coarse + 2e-12 * fine
+
+
 # stimulus
 
 class Schedule:
@@ -57,14 +67,19 @@ class Schedule:
 
     codes[k][n] times the edge of slot n in segment k. It is put on the bus just after slot n - 1's
     reference edge, before the first segment's output rises, so every segment loads it in its quiet
-    interval after that edge and no quiet interval is cut by the ld-low window.
+    interval after that edge and no quiet interval is cut by the ld-low window. The reference is high
+    for highs[n] of slot n (half the period unless given), and the first `settle` slots are not measured.
     """
 
-    def __init__(self, codes, periods):
+    def __init__(self, codes, periods, highs=None, settle=SETTLE_SLOTS):
         self.codes = [list(map(tuple, column)) for column in codes]
         self.periods = list(periods)
-        if any(len(column) != len(self.periods) for column in self.codes):
+        self.highs = list(highs) if highs is not None else [period / 2 for period in self.periods]
+        self.settle = settle
+        if any(len(column) != len(self.periods) for column in self.codes) or len(self.highs) != len(self.periods):
             raise ValueError("every segment needs one code per slot")
+        if not all(0 < high < period for high, period in zip(self.highs, self.periods)):
+            raise ValueError("the reference must be high for part of every slot")
         self.starts = [1e-9]
         for period in self.periods[:-1]:
             self.starts.append(self.starts[-1] + period)
@@ -88,8 +103,8 @@ def pwl(points):
 
 def reference_source(schedule, vdd):
     points = [(0, 0)]
-    for start, period in zip(schedule.starts, schedule.periods):
-        points += [(start, 0), (start + EDGE, vdd), (start + period / 2, vdd), (start + period / 2 + EDGE, 0)]
+    for start, high in zip(schedule.starts, schedule.highs):
+        points += [(start, 0), (start + EDGE, vdd), (start + high, vdd), (start + high + EDGE, 0)]
     return pwl(points)
 
 
@@ -119,17 +134,17 @@ def deck(header, netlist, vdd, schedule, stimulus=None):
         "* line bench, segment delay per code with the loop's tap loads",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
-        ".options method=trap rshunt=1e12",
+        ".options method=trap rshunt=1e12 klu",
         "vsup vdd 0 {vdd}",
         "",
-        "* reference through 50 ohm, launch buffer with its star and div4",
+        "* reference through 50 ohm",
         f"vref src 0 {reference_source(schedule, vdd)}",
         "rsrc src ref 50",
         "xref ref tap0 vdd 0 refbuf",
-        "xlaunch ref launch vdd 0 refbuf",
-        *[f"cw_cal{k} launch 0 4f" for k in range(1, 7)],
-        "xdiv4 launch clk_core vdd 0 div4",
-        "cw_clk_core clk_core 0 5f",
+        "",
+        "* Launch is held low without its buffer, star and div4. With cal low it reaches a segment only",
+        "* through the off transmission gate of its input mux.",
+        "vlaunch launch 0 0",
         "vcal cal 0 0",
         "",
         "* segments under test, then the next segment of the last tap",
@@ -154,10 +169,12 @@ def deck(header, netlist, vdd, schedule, stimulus=None):
             stimulus += [bus_source(f"s{k}{name}", schedule, k, bit, vdd) for bit, name in enumerate(BIT_NAMES)]
     lines += stimulus
     lines += [
+        ".save " + " ".join(f"v({tap})" for tap in taps[:segments + 1]),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 10p {schedule.stop:.6g} 0 {STEP_CEILING:.3g}",
+        "rusage tranpoints",
         "wrdata waves.txt " + " ".join(f"v({tap})" for tap in taps[:segments + 1]),
         ".endc",
         ".end",
@@ -229,10 +246,10 @@ def tap_edges(path, vdd):
 def measure(schedule, edges):
     """Delay records of every segment: {segment: [(edge time, code, delay)]}, settling slots dropped.
 
-    The first fast slot follows a slow one, and its edge reads about 0.6 ps short at tt, so it is
-    dropped as well.
+    The first regular slot follows a slow one, and its edge reads about 0.6 ps short at tt, so it
+    is dropped as well.
     """
-    begin = schedule.starts[min(SETTLE_SLOTS, len(schedule.starts) - 1)]
+    begin = schedule.starts[min(schedule.settle, len(schedule.starts) - 1)]
     if len(edges) != len(schedule.codes) + 1:
         raise ValueError(f"{len(edges)} taps for {len(schedule.codes)} segments")
     result = {}
@@ -242,10 +259,20 @@ def measure(schedule, edges):
     return result
 
 
+PROFILE = []
+
+
 def simulate(header, netlist, folder, schedule):
     vdd = supply(header)
     folder = Path(folder)
-    kit.run(deck(header, netlist, vdd, schedule), folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = kit.run(deck(header, netlist, vdd, schedule), folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    points = re.search(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)
+    if not points:
+        raise RuntimeError(f"no transient timepoints in {folder}/deck.log")
+    PROFILE.append({"run": folder.name, "ns": schedule.stop * 1e9, "timepoints": int(points[1]),
+                    "cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime})
     return measure(schedule, tap_edges(folder / "waves.txt", vdd))
 
 
@@ -257,24 +284,37 @@ def warm_periods(count):
     return [TABLE_PERIOD] * WARM_SLOTS + [None] * (count - WARM_SLOTS)
 
 
-def table_schedule(codes, period):
-    slots = [codes[0]] * SETTLE_SLOTS + list(codes) + [codes[-1]]
-    periods = [given or period for given in warm_periods(len(slots))]
-    return Schedule([slots] * (TABLE_SEGMENT + 1), periods)
+def table_schedule(codes, period=None):
+    """One warm slot, one dropped slot, then one slot a code.
+
+    Each slot is sized to its code's delay bound: high for the bound and a full load, low until the
+    second segment's quiet interval has ended before the next ld-low window. With `period` every
+    slot after the warm one lasts that long instead, high for half of it.
+    """
+    slots = [codes[0], codes[0], *codes]
+    highs, periods = [TABLE_PERIOD / 2], [TABLE_PERIOD]
+    for code in slots[1:]:
+        if period:
+            high, low = period / 2, period / 2
+        else:
+            high, low = delay_bound(code) + LOAD_ROOM, delay_bound(code) + FALL_ROOM
+        highs.append(high)
+        periods.append(high + low)
+    return Schedule([slots] * (TABLE_SEGMENT + 1), periods, highs, settle=2)
 
 
 def sweep(header, netlist, folder, codes, slow=True):
     """Delay of one segment for each (coarse, fine), its neighbours on the same code.
 
-    One transient at 250 MHz; a code whose segment delay leaves too short a quiet interval there
-    is measured again in a second transient with a longer period.
+    One transient, each code in a slot sized to its delay bound. A code that does not load cleanly
+    there is measured again in a second transient of 6.4 ns slots.
     """
     codes = list(dict.fromkeys(codes))
-    table = table_from(simulate(header, netlist, Path(folder) / "fast", table_schedule(codes, LOCK_PERIOD)),
+    table = table_from(simulate(header, netlist, Path(folder) / "codes", table_schedule(codes)),
                        codes, complete=False)
     remaining = [code for code in codes if code not in table]
     if remaining and slow:
-        records = simulate(header, netlist, Path(folder) / "slow", table_schedule(remaining, TABLE_PERIOD))
+        records = simulate(header, netlist, Path(folder) / "long", table_schedule(remaining, TABLE_PERIOD))
         table.update(table_from(records, remaining))
     return {code: table[code] for code in codes if code in table}
 
@@ -311,14 +351,23 @@ def fine_ranges(segments=SEGMENTS):
     return [(int(bounds[k]), int(bounds[k + 1])) for k in range(segments)]
 
 
-def fine_schedule(coarse):
+def fine_schedule(coarse, longest):
+    """One warm slot, one dropped slot, then one fine code a slot in each segment.
+
+    longest is the longest delay expected in the sweep. The reference stays high for it and a full
+    load, and low until the last segment's quiet interval has ended before the next ld-low window.
+    """
     ranges = fine_ranges()
     length = max(high - low for low, high in ranges) + 1
     columns = []
     for low, high in ranges:
         fines = [min(low + n, high) for n in range(length)]
-        columns.append([(coarse, fines[0])] * SETTLE_SLOTS + [(coarse, fine) for fine in fines] + [(coarse, high)])
-    return Schedule(columns, [given or LOCK_PERIOD for given in warm_periods(len(columns[0]))])
+        columns.append([(coarse, fines[0])] * 2 + [(coarse, fine) for fine in fines])
+    high = longest + LOAD_ROOM
+    low = max(longest + FALL_ROOM, (SEGMENTS - 1) * longest + CHAIN_ROOM, high)
+    count = len(columns[0])
+    return Schedule(columns, [TABLE_PERIOD] + [high + low] * (count - 1),
+                    [TABLE_PERIOD / 2] + [high] * (count - 1), settle=2)
 
 
 def fine_delays(records, coarse):
@@ -520,7 +569,9 @@ def main():
         table = sweep(args.header, args.netlist, folder / "line", sorted(codes))
         result = figures(table)
         coarse, reached = lock_coarse(table, LOCK_PERIOD)
-        records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse))
+        # a segment fed by a neighbour on another fine code can read a few ps longer than in the table
+        longest = FINE_MARGIN * max(table[coarse, 0], table[coarse, FINE_MAX])
+        records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse, longest))
         steps = fine_steps(fine_delays(records, coarse))
         result.update(step_figures(steps))
     except (RuntimeError, ValueError, OSError) as error:
@@ -541,6 +592,10 @@ def main():
     print(f"fine_step_min_at = {result['fine_step_min_at']}")
     print(f"fine_end_error_ps = {(anchored[FINE_MAX] - table[coarse, FINE_MAX]) * 1e12:.3f}")
     print(f"monotonic = {int(result['monotonic'])}")
+    for run in PROFILE:
+        print(f"{run['run']}_cpu_s = {run['cpu_s']:.1f}")
+        print(f"{run['run']}_ns = {run['ns']:.1f}")
+        print(f"{run['run']}_timepoints = {run['timepoints']}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")

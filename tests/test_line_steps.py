@@ -12,6 +12,7 @@ import line  # noqa: E402
 PS = 1e-12
 COARSE = 2
 BUFFER_DELAY = 200 * PS
+LONGEST = 750 * PS
 
 
 def delay_of(fine, odd_steps):
@@ -26,7 +27,7 @@ def delay_of(fine, odd_steps):
 def synthetic_edges(schedule, odd_steps):
     """Tap edges of a line whose segments take the scheduled code of every slot."""
     tap_rise = [[start + BUFFER_DELAY for start in schedule.starts]]
-    tap_fall = [[start + period / 2 + BUFFER_DELAY for start, period in zip(schedule.starts, schedule.periods)]]
+    tap_fall = [[start + high + BUFFER_DELAY for start, high in zip(schedule.starts, schedule.highs)]]
     for k in range(line.SEGMENTS):
         delays = [delay_of(code[1], odd_steps) for code in schedule.codes[k]]
         tap_rise.append([t + d for t, d in zip(tap_rise[-1], delays)])
@@ -35,7 +36,7 @@ def synthetic_edges(schedule, odd_steps):
 
 
 def min_step(odd_steps, edges=None):
-    schedule = line.fine_schedule(COARSE)
+    schedule = line.fine_schedule(COARSE, LONGEST)
     edges = edges or synthetic_edges(schedule, odd_steps)
     records = line.measure(schedule, edges)
     return line.step_figures(line.fine_steps(line.fine_delays(records, COARSE)))
@@ -47,7 +48,7 @@ def expected(odd_steps, worst):
 
 
 def test_every_code_is_loaded_in_order():
-    schedule = line.fine_schedule(COARSE)
+    schedule = line.fine_schedule(COARSE, LONGEST)
     records = line.measure(schedule, synthetic_edges(schedule, {}))
     for k, (low, high) in enumerate(line.fine_ranges()):
         fines = [code[1] for _, code, _ in records[k]]
@@ -81,7 +82,7 @@ def test_the_smaller_step_wins_in_either_order(small, smaller):
 
 
 def test_a_missing_output_edge_fails():
-    schedule = line.fine_schedule(COARSE)
+    schedule = line.fine_schedule(COARSE, LONGEST)
     edges = synthetic_edges(schedule, {})
     rise, fall = edges[2]
     edges[2] = (np.delete(rise, 20), fall)
@@ -90,7 +91,7 @@ def test_a_missing_output_edge_fails():
 
 
 def test_a_segment_that_never_loads_fails():
-    schedule = line.fine_schedule(COARSE)
+    schedule = line.fine_schedule(COARSE, LONGEST)
     edges = synthetic_edges(schedule, {})
     # the input of the middle segment falls before its output rises, so it has no quiet interval
     rise, fall = edges[1]

@@ -1,0 +1,116 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import line  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+BUFFER_DELAY = 150 * PS
+CODES = [(0, 0), (0, 12), (0, 127), (7, 0), (15, 115), (15, 127)]
+
+
+def linear_delay(code):
+    """A line near the ss corner: 560 ps plus 82 ps a coarse code and 1.5 ps a fine code."""
+    return (560 + 82 * code[0] + 1.5 * code[1]) * PS
+
+
+def edges_of(schedule, delay_of):
+    """Tap edges of a chain whose segments hold the scheduled code of every slot."""
+    rise = [np.array([start + BUFFER_DELAY for start in schedule.starts])]
+    fall = [np.array([start + high + BUFFER_DELAY for start, high in zip(schedule.starts, schedule.highs)])]
+    for column in schedule.codes:
+        delays = np.array([delay_of(code) for code in column])
+        rise.append(rise[-1] + delays)
+        fall.append(fall[-1] + delays)
+    return list(zip(rise, fall))
+
+
+def quiet_after_window(schedule, delay_of, segment):
+    """Quiet time of a segment under ld after each slot's window, from the slot timing alone."""
+    room = []
+    for n, (start, high) in enumerate(zip(schedule.starts, schedule.highs)):
+        delay = delay_of(schedule.codes[segment][n])
+        begin = max(start + BUFFER_DELAY + (segment + 1) * delay, schedule.windows[n][1])
+        room.append(start + high + BUFFER_DELAY + segment * delay - begin)
+    return room
+
+
+def test_table_slots_follow_the_bound():
+    schedule = line.table_schedule(CODES)
+    assert schedule.settle == 2
+    assert schedule.periods[0] == pytest.approx(line.TABLE_PERIOD)
+    for code, high, period in zip(CODES, schedule.highs[2:], schedule.periods[2:]):
+        bound = line.delay_bound(code)
+        assert high == pytest.approx(bound + line.LOAD_ROOM)
+        assert period - high == pytest.approx(bound + line.FALL_ROOM)
+    # the longest code gets the longest slot, the shortest the shortest
+    assert max(schedule.periods[2:]) == schedule.periods[-1]
+    assert min(schedule.periods[2:]) == schedule.periods[2]
+
+
+def test_every_table_code_loads_and_reads_back():
+    schedule = line.table_schedule(CODES)
+    for segment in range(line.TABLE_SEGMENT + 1):
+        assert min(quiet_after_window(schedule, linear_delay, segment)[1:]) >= line.MIN_LOAD
+    records = line.measure(schedule, edges_of(schedule, linear_delay))
+    table = line.table_from(records, CODES)
+    assert table == {code: pytest.approx(linear_delay(code), abs=1e-15) for code in CODES}
+
+
+def test_a_code_beyond_its_bound_leaves_the_next_code_unknown():
+    too_long = (7, 0)
+
+    def delay_of(code):
+        # its slot then leaves less than a full load for the next code
+        return line.delay_bound(code) + 0.3 * NS if code == too_long else linear_delay(code)
+
+    schedule = line.table_schedule(CODES)
+    records = line.measure(schedule, edges_of(schedule, delay_of))
+    table = line.table_from(records, CODES, complete=False)
+    assert table[too_long] == pytest.approx(delay_of(too_long), abs=1e-15)
+    assert (15, 115) not in table
+    assert table[15, 127] == pytest.approx(linear_delay((15, 127)), abs=1e-15)
+    with pytest.raises(RuntimeError):
+        line.table_from(records, CODES)
+
+
+def test_uniform_slots_for_the_long_rerun():
+    schedule = line.table_schedule(CODES, line.TABLE_PERIOD)
+    assert schedule.periods == pytest.approx([line.TABLE_PERIOD] * len(schedule.periods))
+    assert schedule.highs == pytest.approx([line.TABLE_PERIOD / 2] * len(schedule.periods))
+
+
+@pytest.mark.parametrize("longest", [0.62 * NS, 0.78 * NS, 1.2 * NS])
+def test_fine_slots_leave_a_full_load_and_a_closed_chain(longest):
+    schedule = line.fine_schedule(3, longest)
+    high, period = schedule.highs[2], schedule.periods[2]
+    assert high == pytest.approx(longest + line.LOAD_ROOM)
+    assert period - high >= (line.SEGMENTS - 1) * longest + line.CHAIN_ROOM
+    assert period - high >= high
+    fixed = lambda code: longest
+    for segment in range(line.SEGMENTS):
+        assert min(quiet_after_window(schedule, fixed, segment)[1:]) >= line.MIN_LOAD
+    # the last segment is quiet no longer than the next window begins
+    last_end = schedule.starts[2] + high + BUFFER_DELAY + (line.SEGMENTS - 1) * longest
+    assert last_end < schedule.windows[3][0]
+
+
+def test_fine_slots_grow_with_the_delay():
+    short, long = line.fine_schedule(3, 0.6 * NS), line.fine_schedule(3, 0.9 * NS)
+    assert long.periods[2] > short.periods[2]
+    assert len(short.periods) == len(long.periods) == 2 + max(high - low for low, high in line.fine_ranges()) + 1
+
+
+def test_garbled_schedules_fail():
+    with pytest.raises(ValueError):
+        line.Schedule([[(0, 0)] * 3], [4 * NS] * 3, [2 * NS] * 2)
+    with pytest.raises(ValueError):
+        line.Schedule([[(0, 0)] * 3], [4 * NS] * 3, [2 * NS, 4 * NS, 2 * NS])
+    with pytest.raises(ValueError):
+        line.code_bits((16, 0))

@@ -114,3 +114,11 @@ def test_garbled_schedules_fail():
         line.Schedule([[(0, 0)] * 3], [4 * NS] * 3, [2 * NS, 4 * NS, 2 * NS])
     with pytest.raises(ValueError):
         line.code_bits((16, 0))
+
+
+def test_a_run_without_timepoints_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    monkeypatch.setattr(line.kit, "run", lambda deck, folder: "Transient analysis time = 1.0\n")
+    with pytest.raises(RuntimeError):
+        line.simulate(header, tmp_path / "cells.spice", tmp_path / "run", line.fine_schedule(3, 0.7 * NS))

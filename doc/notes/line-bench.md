@@ -2,7 +2,7 @@
 
 ## Design
 
-The line testbench (`bench/line.py`) measures the segment delay against coarse and fine code on transistors, with every measured tap loaded by the same circuits as in `kawa_top`. The reference comes from a 50 ohm source with 100 ps edges into refbuf (tap0). A second refbuf drives the launch net with its six star arms and div4, as in the top level. The segments under test form a chain from tap0, and one more segment follows the last measured tap, so every measured tap drives a real segment input mux.
+The line testbench (`bench/line.py`) measures the segment delay against coarse and fine code on transistors, with every measured tap loaded by the same circuits as in `kawa_top`. The reference comes from a 50 ohm source with 100 ps edges into refbuf (tap0). The segments under test form a chain from tap0, and one more segment follows the last measured tap, so every measured tap drives a real segment input mux.
 
 | load on every tap | instance in the deck |
 |---|---|
@@ -11,42 +11,84 @@ The line testbench (`bench/line.py`) measures the segment delay against coarse a
 | combiner input | a real `combiner` channel, its outputs into `outdrv` and 200 fF |
 | routing | 5 fF, the `cw_tap*` of `kawa_top` |
 
-Codes reach the segments as the logic applies them. The code bits change 350 ps after a reference edge, inside a window in which ld is low. ld falls 200 ps before the bits change and rises 200 ps after them. At that time no segment is quiet, because the first output has not risen yet and the last input has fallen. Each segment takes the new code in its quiet interval after that edge, so the code times the next edge.
+The launch net is held low, without the second refbuf, its six star arms and div4 of the top level. With cal low, launch reaches a segment only through the off transmission gate of its input mux. Holding it low moved the first segment of a chain by 0.39 ps and the second by 0.03 ps (fine sweep deck at coarse 3, tt, schematic, four slots), and it saves about a tenth of the CPU time.
 
-The bench does not assume this. It reads the quiet intervals (input and output high) from the tap waveforms and intersects them with the ld-high stretches. A segment is taken to hold a code only after 0.9 ns of quiet interval under ld with that code on its bus, and a shorter overlap with another code marks its code as unknown until the next full load. The first two periods last 6.4 ns, so the latches leave whatever code the operating point gave them. Every delay is a rising tap edge to the next rising tap edge at vdd/2, from the simulator's own time points with a 20 ps step ceiling.
+Codes reach the segments as the logic applies them. The code bits change 350 ps after a reference edge, inside a window in which ld is low. ld falls 200 ps before the bits change and rises 200 ps after them. The bench does not assume that a code has loaded. It reads the quiet intervals (input and output high) from the tap waveforms and intersects them with the ld-high stretches. A segment is taken to hold a code only after 0.9 ns of quiet interval under ld with that code on its bus, and a shorter overlap with another code marks its code as unknown until the next full load.
+
+Every transient starts with one warm slot of 6.4 ns, so the latches leave whatever code the operating point gave them, and one regular slot whose edge is not measured, because the first edge after a slow slot reads about 0.6 ps short. Every delay is a rising tap edge to the next rising tap edge at vdd/2, from the simulator's own time points with a 20 ps step ceiling, `method=trap` and the KLU solver.
 
 ### Delay table
 
-The table holds D(c, 0) and D(c, 127) for every coarse code c, with D(0, 12) and D(15, 115) for the range rows. Two segments share one code bus and the second one is measured, so its input edge comes from a segment on the same code, as in the loop. One code is applied per reference period at 250 MHz. A code that does not load there, or whose two segments differ by more than 15 ps (a sign of a partial load), is measured again in a second transient with a 6.4 ns period, where a quiet interval of 0.9 ns allows segment delays up to 2.3 ns. The figures `fmin_mhz`, `fmax_mhz` and `overlap_pct` are taken at the guarded codes (guard 12) as before.
+The table holds D(c, 0) and D(c, 127) for every coarse code c, with D(0, 12) and D(15, 115) for the range rows. Two segments share one code bus and the second one is measured, so its input edge comes from a segment on the same code, as in the loop. All 34 codes are measured in one transient, one code a slot, and each slot is sized to a delay bound of its code:
+
+    bound = 0.65 ns + 90 ps x coarse + 2 ps x fine
+
+The bound lies above every setting of the limits file. At ss, (15, 115) reads 1.86 ns (fmin 89.7 MHz in the CI run of 7dced8d) against a bound of 2.23 ns. The reference is high for the bound and 1.0 ns, so the second segment is quiet for more than 0.9 ns after its edge, and low for the bound and 0.6 ns, so its quiet interval has ended before the next ld-low window and the falling edge has left both segments. The slots run from 2.9 ns at (0, 0) to 6.1 ns at (15, 127). A code that still does not load, or whose two segments differ by more than 15 ps (a sign of a partial load), is measured again in a second transient of 6.4 ns slots. None did at tt and ff.
+
+The figures `fmin_mhz`, `fmax_mhz` and `overlap_pct` are taken at the guarded codes (guard 12).
 
 ### Fine steps
 
-The coarse code of lock at 250 MHz is the one whose guarded fine range holds T/6, nearest its middle. Where no code reaches T/6 the nearest one is swept and `lock_reached = 0` is printed. At that code three segments step through overlapping thirds of the fine range (0 to 42, 42 to 85 and 85 to 127), one code per reference period at 250 MHz, so every step is measured inside one segment and all 127 steps come from one transient of 47 periods. The predecessor of each measured segment steps with it, as the loop's segments move together. `fine_step_min_lsb` is the smallest step divided by the mean step of that code, (sum of the 127 steps) / 127.
+The coarse code of lock at 250 MHz is the one whose guarded fine range holds T/6, nearest its middle. Where no code reaches T/6 the nearest one is swept and `lock_reached = 0` is printed. At that code three segments step through overlapping thirds of the fine range (0 to 42, 42 to 85 and 85 to 127), one code a slot, so every step is measured inside one segment and all 127 steps come from one transient of 46 slots. The predecessor of each measured segment steps with it, as the loop's segments move together. `fine_step_min_lsb` is the smallest step divided by the mean step of that code, (sum of the 127 steps) / 127.
+
+The slot length comes from the table. With L the longer of D(c, 0) and D(c, 127), raised by 5 % because a segment fed from a neighbour on another fine code reads a few ps longer, the reference is high for L + 1.0 ns and low for the longer of that and 2 L + 0.25 ns. The low time lets the third segment's quiet interval end before the next ld-low window. At tt this gives 3.6 ns slots instead of the 4 ns of the reference.
 
 `delay_table.csv` in the run folder holds every measured code. The table codes are the measured delays. The 128 fine codes of the lock coarse code are D(c, 0) from the table plus the measured steps, because the sweep's absolute delays carry the input edges of neighbours on other codes. `fine_end_error_ps` prints the anchored D(c, 127) less the table's, as a check of the two transients against each other.
 
 The segments of the bench take their supply from the main rail. The line's supply low-pass (in `line.spice`) is not in the deck, so the range figures leave out its DC drop.
 
+## Run time
+
+The bench prints the CPU time, simulated time and time points of each transient (`codes_*`, `fine_*`, and `long_*` when the second table transient runs). The time step stays near the 20 ps ceiling, and a time point of these decks costs about 4 Newton iterations, so the CPU time follows the simulated time and the number of transistors.
+
+| transient, tt, schematic | simulated (ns) | slots | time points | MOSFETs | CPU (s) |
+|---|---|---|---|---|---|
+| table at 4 ns, e80faaf | 157.8 | 38 | 9262 | 871 | 437 |
+| long codes at 6.4 ns, e80faaf | 84.2 | 13 | not run | 871 | not run |
+| fine sweep at 4 ns, e80faaf | 197.8 | 48 | not run | 1073 | not run |
+| table, this bench | 163.4 | 36 | 9695 | 823 | 319 |
+| fine sweep at 3.6 ns, this bench | 169.8 | 46 | 10417 | 1025 | 421 |
+
+The rows of e80faaf come from `signoff sim signoff/kawa.toml line --corner tt` on that commit, stopped after its first transient. At that commit 9 codes did not load at 4 ns, (11, 0) and every code from (12, 0) on, and were measured again. The CI run of 7dced8d took 1297 CPU seconds at tt.
+
+The changes were timed on four slots of the fine sweep deck at coarse 3 (tt, schematic, 17 ns). Analysis took 62.9 s with the sparse solver, 47.8 s with KLU and 41.3 s with KLU, launch held low and only the taps saved. Delays moved by at most 0.01 ps with KLU. Device bypass (`.options bypass=1`) took 39.9 s but moved delays by up to 0.1 ps, so it is not used. Loading the models costs about 11 s a transient.
+
+This bench takes 740 CPU seconds at tt and 733 at ff, against about 1300 before. It does not reach 300 s. Both transients are close to their floor under the rules of the bench. Every table code needs a slot of about twice its delay and 1 ns at the least (a full load in the high time, the falling edge and the ld window in the low time), about 120 ns for the table at ss. The fine sweep needs 128 segment slots. A chain of more than three measured segments leaves no room for the ld-low window at these delays, and fewer segments carry the fixed loads over more slots, so the sweep needs 46 slots of about 3.3 ns at the least. At about 2.0 CPU seconds per simulated ns for the table deck and 2.5 for the fine deck, that comes to about 600 s a setting. Reaching 300 s needs a cheaper time point (the 20 ps ceiling, device bypass) or fewer measured codes, and either moves the figures or the meaning of a row.
+
 ## Results
 
-All figures below are schematic. The run on the redesigned segment (branch `segment` at e200fdc, merged) is `bench/line.py --header HEADER --netlist CELLS --dir DIR` at tt, with HEADER the tt header that `signoff sim signoff/kawa.toml line --corner tt` writes and CELLS the six leaf cells of the merged tree, on the bench as of commit 502842b. That revision still measured the first code of each third right after a slow period, which reads about 0.6 ps short, so the steps from fine 0, 42 and 85 came out about 0.5 LSB low (0.52 at 42 and 0.53 at 85). Commit d5da63b drops that edge and has not been rerun.
+All figures below are schematic, from one run of the bench of commit fd03523. The tt run is `bench/line.py --header HEADER --netlist CELLS --dir DIR` with the header and cells that `signoff sim signoff/kawa.toml line --corner tt` writes on e80faaf. The ff run is `signoff sim signoff/kawa.toml line --corner ff` (its ff setting only). The CI column is the CI run of 7dced8d. ss and the two crossings have not been run on this bench.
 
-| figure | tt |
-|---|---|
-| `fmin_mhz` | 120.72 |
-| `fmax_mhz` | 370.10 |
-| `overlap_pct` | 157.0 |
-| `lsb_ps` (largest mean step of a coarse code) | 1.172 |
-| coarse step (ps) | 50.1 to 56.1 |
-| `lock_coarse` at 250 MHz | 3 (lock near fine 58) |
-| `fine_lsb_mean_ps` | 1.137 |
-| `fine_step_min_lsb` | -0.48, step 123 to 124 |
-| `fine_end_error_ps` | -3.16 |
-| `bench_cpu_s` | 1088.6 |
+| figure | tt | tt, CI | ff | ff, CI |
+|---|---|---|---|---|
+| `fmin_mhz` | 120.35 | 120.4 | 156.42 | 156.7 |
+| `fmax_mhz` | 372.08 | 371.5 | 477.86 | 477.2 |
+| `overlap_pct` | 167.97 | 161.5 | 154.32 | 153.5 |
+| `fine_step_min_lsb` | 0.058 (step 19) | -0.06 (step 107) | -2.84 (step 102) | -2.99 (step 123) |
+| `lsb_ps` | 1.224 | | 1.007 | |
+| `lock_coarse` | 3 | | 7 | |
+| `fine_lsb_mean_ps` | 1.206 | | 0.965 | |
+| `fine_end_error_ps` | 0.443 | | -2.155 | |
+| `bench_cpu_s` | 739.8 | 1297 | 732.6 | 1200 |
 
-The fine bank of the redesigned segment is not monotonic at tt. The steps below half an LSB at coarse 3 are 93 to 94 (0.17 ps), 110 to 111 (0.11 ps), 119 to 120 (-0.17 ps) and 123 to 124 (-0.55 ps), all in the upper third of the range, so `fine_monotonic` (0.25 LSB) fails at tt. ss, ff and the two crossings have not been run on the redesigned segment. The segment of 262ae0d (bank drivers of bits 3 to 6 resized, a larger line filter capacitor) came after these runs and has not been run here.
+The range figures move because every table code is now measured in a slot of its own length. Before, short codes had 4 ns slots and the 9 long codes 6.4 ns slots of a second transient. Against the first transient of e80faaf at tt, the 25 codes measured in both differ by -1.2 to +2.0 ps, the short codes reading shorter and the long ones longer. fmax moves by 0.6 MHz at tt and ff (D(0, 12) by -0.7 ps at tt). Its slot of 1.67 ns high and 1.27 ns low now lies nearer the 1.34 ns half period that the loop has at that frequency.
 
-On the segment before the select redesign the same bench (commits da4f649 to 502842b, schematic) gave at tt fmin 103.8 MHz, fmax 266.6 MHz, overlap 78.7 % and `fine_step_min_lsb` -1.02 at step 31 to 32 (coarse 0; 7 to 8 gave 0.02 ps, 63 to 64 -0.25 ps, 95 to 96 -0.61 ps), and at ss fmin 76.7 MHz, fmax 196.7 MHz and overlap 73.1 %, where no coarse code reached T/6 and the fine sweep did not load (see below).
+`overlap_pct` moves from 161.5 to 168.0 % at tt. At e80faaf the smallest overlap lay at coarse 10, between (10, 127), read in a 4 ns slot in which the falling edge reached the segment 0.88 ns after its output rose, and (11, 0), read in the 6.4 ns transient. In a slot of its own length (10, 127) reads 2.0 ps longer, the overlap at coarse 10 becomes 169.5 %, and the smallest is now at coarse 6 (168.0 %, 168.8 % at e80faaf). The e80faaf table was completed by running its second transient alone from the stopped run (tt, schematic), which gives fmin 120.36 MHz, fmax 371.51 MHz and overlap 161.5 %, the CI figures. At ff the range figures move by 0.3 to 0.8 (MHz or %), which was not broken down by code. `fine_step_min_lsb` moves as described below.
+
+## Resolution of the fine steps
+
+The fine steps of this bench are not repeatable to better than about 1 LSB when the context of a slot changes. The same fine codes of one segment at coarse 3, tt, read as follows (ps, schematic):
+
+| step | fine sweep of fd03523, 3.6 ns slots | codes 17 to 23 alone, 3.6 ns slots | the same codes, 6.4 ns slots |
+|---|---|---|---|
+| 17 to 18 | 1.22 | 2.19 | 1.69 |
+| 18 to 19 | 1.27 | 0.42 | 0.80 |
+| 19 to 20 | 0.07 | 1.93 | 1.08 |
+| 20 to 21 | 1.29 | 1.30 | 1.31 |
+| 21 to 22 | 2.23 | 1.33 | 1.22 |
+| 22 to 23 | 1.21 | 1.09 | 2.15 |
+
+The last two columns come from one scratch transient of the bench's deck (segment 1 on fine 17 to 23, segments 2 and 3 on 48 to 54 and 104 to 110, first in 3.6 ns slots and then in 6.4 ns slots). Step 107 to 108, -0.06 LSB in the CI run of 7dced8d, read 2.92 ps in the sweep above and 1.00 and 0.90 ps in the scratch transient. Cubic interpolation of the crossings moves single steps by up to 0.4 ps against linear interpolation and keeps the pattern of small and large steps, and a code held for two slots in an unchanged context repeats to 0.001 ps. The spread therefore comes from the context of the slot (the slot timing and the neighbours' codes and edges), several times the 0.25 LSB limit of `fine_monotonic`. Whether it is numerical (the time step sequence at the 20 ps ceiling) or lies in the circuit has not been found. Until it is, `fine_step_min_lsb` says only whether a step of about 1 LSB or more is missing, and the position of the smallest step is not a property of the bank.
 
 ## Agreement with the loop's line
 
@@ -73,8 +115,5 @@ The ideal 2 fF detector loads and the small combiner inverter of the previous be
 
 ## Load time of the code latches
 
-On the segment before the select redesign a code change was lost or mixed when the quiet interval under ld was shorter than about 0.75 ns at tt (coarse change after a segment delay of 1.25 to 1.4 ns at 250 MHz: segment 1 read 1066 ps for (12, 0) against 1297 ps measured in a 6.4 ns period) and 0.72 ns at ss (a segment at coarse 0 with fine codes from 85 stopped loading). A segment whose latches leave the operating point on a long code can then never load at 250 MHz. The bench's 0.9 ns threshold and slow first periods follow from this. The redesigned segment has not been checked for it.
+On the segment before the select redesign a code change was lost or mixed when the quiet interval under ld was shorter than about 0.75 ns at tt (coarse change after a segment delay of 1.25 to 1.4 ns at 250 MHz: segment 1 read 1066 ps for (12, 0) against 1297 ps measured in a 6.4 ns period) and 0.72 ns at ss (a segment at coarse 0 with fine codes from 85 stopped loading). A segment whose latches leave the operating point on a long code can then never load at 250 MHz. The bench's 0.9 ns threshold and its slow first slot follow from this. The redesigned segment has not been checked for it.
 
-## CPU time
-
-The tt run above took 1,089 CPU seconds, about 18 minutes against the 4-minute aim: roughly 6 minutes for the table at 250 MHz, 3 minutes for the long codes at 6.4 ns and 9 minutes for the fine sweep (193 ns of four segments with their loads). The deck costs about 2.7 CPU seconds per simulated ns. The 20 ps step ceiling cannot be relaxed: the same line with a 100 ps ceiling gave segment delays scattered by 10 ps from period to period, and `trtol=1` with a 200 ps ceiling took more time points than the 20 ps ceiling and scattered by 0.7 ps, while the 20 ps ceiling repeats to 0.01 ps. Five CI settings of this bench come to about 90 CPU minutes, which the CI budget cannot carry, so the bench needs a cheaper form (fewer table codes at 6.4 ns, or the table and the sweep in one transient) before it is run in CI at every setting.

@@ -77,18 +77,20 @@ The range figures move because every table code is now measured in a slot of its
 
 ## Resolution of the fine steps
 
-The fine steps of this bench are not repeatable to better than about 1 LSB when the context of a slot changes. The same fine codes of one segment at coarse 3, tt, read as follows (ps, schematic):
+At the 20 ps step ceiling the fine steps of this bench are wrong by up to about 1 ps (1 LSB), because single delays carry an error of that size that depends on the time step sequence around the edge. The same fine codes of the first segment at coarse 3, tt, read as follows (ps, schematic):
 
-| step | fine sweep of fd03523, 3.6 ns slots | codes 17 to 23 alone, 3.6 ns slots | the same codes, 6.4 ns slots |
-|---|---|---|---|
-| 17 to 18 | 1.22 | 2.19 | 1.69 |
-| 18 to 19 | 1.27 | 0.42 | 0.80 |
-| 19 to 20 | 0.07 | 1.93 | 1.08 |
-| 20 to 21 | 1.29 | 1.30 | 1.31 |
-| 21 to 22 | 2.23 | 1.33 | 1.22 |
-| 22 to 23 | 1.21 | 1.09 | 2.15 |
+| step | fine sweep of fd03523 | codes 17 to 23 alone | the same, 6.4 ns slots | codes 17 to 23 alone, 5 ps ceiling |
+|---|---|---|---|---|
+| 17 to 18 | 1.22 | 2.19 | 1.69 | 1.20 |
+| 18 to 19 | 1.27 | 0.42 | 0.80 | 1.24 |
+| 19 to 20 | 0.07 | 1.93 | 1.08 | 1.02 |
+| 20 to 21 | 1.29 | 1.30 | 1.31 | 1.21 |
+| 21 to 22 | 2.23 | 1.33 | 1.22 | 1.19 |
+| 22 to 23 | 1.21 | 1.09 | 2.15 | 1.23 |
 
-The last two columns come from one scratch transient of the bench's deck (segment 1 on fine 17 to 23, segments 2 and 3 on 48 to 54 and 104 to 110, first in 3.6 ns slots and then in 6.4 ns slots). Step 107 to 108, -0.06 LSB in the CI run of 7dced8d, read 2.92 ps in the sweep above and 1.00 and 0.90 ps in the scratch transient. Cubic interpolation of the crossings moves single steps by up to 0.4 ps against linear interpolation and keeps the pattern of small and large steps, and a code held for two slots in an unchanged context repeats to 0.001 ps. The spread therefore comes from the context of the slot (the slot timing and the neighbours' codes and edges), several times the 0.25 LSB limit of `fine_monotonic`. Whether it is numerical (the time step sequence at the 20 ps ceiling) or lies in the circuit has not been found. Until it is, `fine_step_min_lsb` says only whether a step of about 1 LSB or more is missing, and the position of the smallest step is not a property of the bank.
+The columns after the first come from scratch transients of the bench's deck, with the first segment on fine 17 to 23 and the second and third on 48 to 54 and 104 to 110, in 3.6 ns slots unless marked. With the 5 ps ceiling the other two segments step by 1.05 to 1.20 ps and 0.99 to 1.16 ps, step 107 to 108 included (-0.06 LSB in the CI run of 7dced8d, 2.92 ps in the sweep of fd03523, 0.99 ps at 5 ps), and every delay of the three segments reads 3.1 to 6.1 ps shorter than at 20 ps (614.70 against 619.29 ps at fine 17). Cubic interpolation of the crossings moves single steps by up to 0.4 ps against linear interpolation and keeps the pattern, and a code held for two slots in an unchanged context repeats to 0.001 ps at 20 ps, so the error lies in the integration and not in the reading of the crossings.
+
+`fine_step_min_lsb` at the 20 ps ceiling therefore says only whether a step of about 1 LSB or more is missing, and the place of the smallest step is not a property of the bank. If the table codes carry the same error of 0.4 to 0.9 % of the delay, fmin and fmax read low by as much, which has not been measured. The 5 ps transient took 7509 time points for 35 ns, about 2.7 times the CPU time at 20 ps. `trtol=1` at the 20 ps ceiling (3760 time points, about 1.7 times) gave steps of 1.05 to 1.27 ps in the first segment but still 0.55 to 2.12 ps in the other two. This bench keeps the 20 ps ceiling, so its figures stay comparable with the CI run, and a finer ceiling for the fine sweep is left to a decision on the CPU budget.
 
 ## Agreement with the loop's line
 

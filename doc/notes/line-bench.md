@@ -44,16 +44,16 @@ The bench prints the CPU time, simulated time and time points of each transient 
 | transient, tt, schematic | simulated (ns) | slots | time points | MOSFETs | CPU (s) |
 |---|---|---|---|---|---|
 | table at 4 ns, e80faaf | 157.8 | 38 | 9262 | 871 | 437 |
-| long codes at 6.4 ns, e80faaf | 84.2 | 13 | not run | 871 | not run |
+| long codes at 6.4 ns, e80faaf | 84.2 | 13 | 4688 | 871 | about 205 |
 | fine sweep at 4 ns, e80faaf | 197.8 | 48 | not run | 1073 | not run |
 | table, this bench | 163.4 | 36 | 9695 | 823 | 319 |
 | fine sweep at 3.6 ns, this bench | 169.8 | 46 | 10417 | 1025 | 421 |
 
-The rows of e80faaf come from `signoff sim signoff/kawa.toml line --corner tt` on that commit, stopped after its first transient. At that commit 9 codes did not load at 4 ns, (11, 0) and every code from (12, 0) on, and were measured again. The CI run of 7dced8d took 1297 CPU seconds at tt.
+The rows of e80faaf come from `signoff sim signoff/kawa.toml line --corner tt` on that commit, stopped after its first transient, and from its second deck run alone afterwards. Their CPU times are wall clock of one ngspice thread. At that commit 9 codes did not load at 4 ns, (11, 0) and every code from (12, 0) on, and were measured again. The CI run of 7dced8d took 1297 CPU seconds at tt.
 
 The changes were timed on four slots of the fine sweep deck at coarse 3 (tt, schematic, 17 ns). Analysis took 62.9 s with the sparse solver, 47.8 s with KLU and 41.3 s with KLU, launch held low and only the taps saved. Delays moved by at most 0.01 ps with KLU. Device bypass (`.options bypass=1`) took 39.9 s but moved delays by up to 0.1 ps, so it is not used. Loading the models costs about 11 s a transient.
 
-This bench takes 740 CPU seconds at tt and 733 at ff, against about 1300 before. It does not reach 300 s. Both transients are close to their floor under the rules of the bench. Every table code needs a slot of about twice its delay and 1 ns at the least (a full load in the high time, the falling edge and the ld window in the low time), about 120 ns for the table at ss. The fine sweep needs 128 segment slots. A chain of more than three measured segments leaves no room for the ld-low window at these delays, and fewer segments carry the fixed loads over more slots, so the sweep needs 46 slots of about 3.3 ns at the least. At about 2.0 CPU seconds per simulated ns for the table deck and 2.5 for the fine deck, that comes to about 600 s a setting. Reaching 300 s needs a cheaper time point (the 20 ps ceiling, device bypass) or fewer measured codes, and either moves the figures or the meaning of a row.
+This bench takes 740 CPU seconds at tt and 733 at ff, against about 1300 before. It does not reach 300 s. Both transients are close to their floor under the rules of the bench. Every table code needs a slot of about twice its delay and 1 ns at the least (a full load in the high time, the falling edge and the ld window in the low time), about 120 ns for the table at ss. The fine sweep needs 128 segment slots. A chain of more than three measured segments leaves no room for the ld-low window at these delays, and fewer segments carry the fixed loads over more slots, so the sweep needs 46 slots of about 3.3 ns at the least. At about 2.0 CPU seconds per simulated ns for the table deck and 2.5 for the fine deck, that comes to about 600 s a setting. Reaching 300 s needs fewer measured codes, which changes the meaning of a row, or a cheaper time point, while the next sections show that the 20 ps ceiling is already too coarse for the fine steps.
 
 ## Results
 

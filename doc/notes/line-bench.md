@@ -57,7 +57,7 @@ This bench takes 740 CPU seconds at tt and 733 at ff, against about 1300 before.
 
 ## Results
 
-All figures below are schematic, from one run of the bench of commit fd03523. The tt run is `bench/line.py --header HEADER --netlist CELLS --dir DIR` with the header and cells that `signoff sim signoff/kawa.toml line --corner tt` writes on e80faaf. The ff run is `signoff sim signoff/kawa.toml line --corner ff` (its ff setting only). The CI column is the CI run of 7dced8d. ss and the two crossings have not been run on this bench.
+All figures below are schematic, from one run each of the bench of commit fd03523. The tt run was made on the working tree just before that commit, which differs from it only in a deck comment and in the error raised when a run prints no time point count. It is `bench/line.py --header HEADER --netlist CELLS --dir DIR` with the header and cells that `signoff sim signoff/kawa.toml line --corner tt` writes on e80faaf. The ff run is `signoff sim signoff/kawa.toml line --corner ff` (its ff setting only). The CI column is the CI run of 7dced8d. ss and the two crossings have not been run on this bench.
 
 | figure | tt | tt, CI | ff | ff, CI |
 |---|---|---|---|---|

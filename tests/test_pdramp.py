@@ -98,8 +98,9 @@ def edge(t, at, rise=60e-12):
     return np.clip((t - at) / rise + 0.5, 0.0, 1.0) * VDD
 
 
-def synthetic(trip_up, trip_down, centre, kick_ps=0.0):
-    """Waves of a detector with the given trips, tap6 later by kick_ps after a q = 1 decision."""
+def synthetic(trip_up, trip_down, centre, kick_ps=0.0, slow=None):
+    """Waves of a detector with the given trips, tap6 later by kick_ps after a q = 1 decision and the
+    flop taking 400 ps instead of 150 ps in the cycle slow."""
     offsets, up, down = pdramp.schedule(1.0, 0.25)
     cycles = offsets.size
     t = np.arange(0.0, (cycles * pdramp.PERIOD_NS + 1.0) * 1e-9, 1e-12)
@@ -116,7 +117,8 @@ def synthetic(trip_up, trip_down, centre, kick_ps=0.0):
         window = (t >= starts[cycle]) & (t < starts[cycle] + pdramp.PERIOD_NS * 1e-9)
         data["tap0"][window] = edge(t[window], tap0) - edge(t[window], tap0 + 2e-9)
         data["tap6"][window] = edge(t[window], tap6) - edge(t[window], tap6 + 2e-9)
-        split = edge(t[window], tap0 + 150e-12) - edge(t[window], tap0 + 1.9e-9)
+        delay = 400e-12 if cycle == slow else 150e-12
+        split = edge(t[window], tap0 + delay) - edge(t[window], tap0 + 1.9e-9)
         data["sn" if decision else "rn"][window] = VDD - split
         data["rn" if decision else "sn"][window] = VDD
         settled = t[window] >= tap0 + 200e-12
@@ -137,6 +139,14 @@ def test_analyse_synthetic_ramp(trip_up, trip_down):
     assert result["kickback_tap6_ps"] == pytest.approx(0.0, abs=0.02)
     assert result["resolve_typical_ns"] == pytest.approx(0.15, abs=0.01)
     assert tap_skews[up][0] == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("slow", [5, 20])
+def test_analyse_reports_the_slowest_decision(slow):
+    data, offsets, up, down = synthetic(2.1, 1.9, 2.0, slow=slow)
+    result, _, _ = pdramp.analyse(data, VDD, 2.0, offsets, up, down)
+    assert result["resolve_max_ns"] == pytest.approx(0.4, abs=0.01)
+    assert result["resolve_typical_ns"] == pytest.approx(0.15, abs=0.01)
 
 
 def test_analyse_finds_kickback():

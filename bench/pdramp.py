@@ -277,6 +277,13 @@ def dead_band(table):
     return {"trip_low_ps": max(ones), "trip_high_ps": min(zeros), "direction_gap_ps": gaps}
 
 
+def followed(table):
+    """Core cycles whose code step has the sign of the q taken at the end of the cycle before, and the count."""
+    pairs = list(zip(table, table[1:]))
+    matches = sum(1 for before, after in pairs if after["step"] == 2 * before["decisions"][-1] - 1)
+    return matches, len(pairs)
+
+
 def vdd_of(header_text):
     found = re.search(r"^\.param\s+vdd\s*=\s*\{?([0-9.eE+-]+)", header_text, re.M)
     if not found:
@@ -332,7 +339,9 @@ def loop_report(path, corner, window):
         skews = " ".join(f"{skew:7.2f}" for skew in row["skews"])
         print(f"{row['time'] * 1e9:8.2f} ns  fine_sum {row['fine_sum']:5.0f} {row['step']:+d}  skews {skews}  "
               f"q {''.join(map(str, row['decisions']))}")
+    matches, count = followed(table)
     print(f"core_clock_high_ns = {high * 1e9:.3f}")
+    print(f"steps_following_q = {matches} of {count}")
     print(f"trip_low_ps = {band['trip_low_ps']:.3f}")
     print(f"trip_high_ps = {band['trip_high_ps']:.3f}")
     for code, gap in band["direction_gap_ps"].items():

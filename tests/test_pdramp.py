@@ -237,6 +237,9 @@ def test_loop_report_known_answer():
     assert band["direction_gap_ps"][290] == pytest.approx(1.0, abs=0.01)
     assert band["direction_gap_ps"][289] == pytest.approx(2.5, abs=0.01)
     assert pdramp.high_time(data["time"], data["clk_core"], VDD) == pytest.approx(4.1e-9, abs=5e-12)
+    assert pdramp.followed(table) == (5, 5)
+    table[2]["step"] = 1
+    assert pdramp.followed(table) == (4, 5)
 
 
 def test_dead_band_needs_both_decisions():

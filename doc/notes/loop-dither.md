@@ -24,12 +24,15 @@ ripple starts.
 | figure | r2 |
 |---|---|
 | clk_core high time (ns) | 8.06 |
-| decisions taken in the window | 18 |
+| core cycles in the window | 18 |
+| code steps with the sign of the q taken before them | 17 of 17 |
 | highest compared skew decided q = 1 (ps) | -5.46 |
 | lowest compared skew decided q = 0 (ps) | -4.76 |
 
-Every compared skew at or below -5.46 ps gave q = 1 and every one at or above -4.76 ps gave q = 0,
-after decisions of either sign, so the detector acted as a fixed trip in between. The dead band
+Every code step had the sign of the q taken at the end of the core cycle before it, so q reached
+the logic in time and its sampling added no latency. Every compared skew at or below -5.46 ps gave
+q = 1 and every one at or above -4.76 ps gave q = 0, after decisions of either sign, so the
+detector acted as a fixed trip in between. The dead band
 lies in the line's response. The compared skew at one fine-code sum depends on the direction from
 which the loop reached it.
 

@@ -24,6 +24,8 @@ SETTLE_CYCLES = 2
 # staircase that finds the trip for the ramp, falling from +LOCATE_SPAN_PS
 LOCATE_SPAN_PS = 12.0
 LOCATE_STEP_PS = 3.0
+RACE_SPAN_PS = 25.0
+RACES = 8
 PROBES = ("tap0", "tap6", "q", "qb", "sn", "rn")
 CROSSINGS = {"ss_cold": ("ss", 1.71, -40), "ff_hot": ("ff", 1.71, 125)}
 
@@ -77,7 +79,50 @@ def tap6_source(offsets, vdd):
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, code, offsets, centre_ps):
+RAMP_CONTROL = """run
+let sn = v(xpd.sn)
+let rn = v(xpd.rn)
+let tap0 = v(t0)
+let tap6 = v(t6)
+wrdata ramp.txt {probes}
+echo "ramp done"
+""".format(probes=" ".join(PROBES))
+
+
+def race_control(vdd, races, span_ps):
+    """Bisection of the trip over races that each start from the operating point, as the trim race does."""
+    sample_ns = EDGE_NS + SAMPLE_NS
+    return f"""let lo = {-span_ps}e-12
+let hi = {span_ps}e-12
+let race = 0
+while race < {races}
+  let mid = (lo + hi) / 2
+  alterparam centre = $&mid
+  reset
+  run
+  meas tran qv find v(q) at={sample_ns}n
+  meas tran qbv find v(qb) at={sample_ns}n
+  set qs = "$&qv"
+  set qbs = "$&qbv"
+  setplot const
+  destroy all
+  let qn = $qs
+  let qbn = $qbs
+  if abs(qn - qbn) < {0.5 * vdd}
+    echo "race_undecided"
+  end
+  if qn > qbn
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let race = race + 1
+end
+echo "race_bracket $&lo $&hi"
+"""
+
+
+def deck(header, netlist, vdd, code, offsets, centre_ps, control=RAMP_CONTROL):
     select = " ".join(["vdd" if i == 0 else "0" for i in range(7)] + ["vdd" if i == 6 else "0" for i in range(7)])
     static = "\n".join(f"rt{i} t{i} 0 50\ncw_t{i} t{i} 0 10f" for i in range(1, 6))
     trim = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5))
@@ -105,14 +150,7 @@ cw_qb qb 0 3f
 .tran 10p {stop_ns:.3f}n
 
 .control
-run
-let sn = v(xpd.sn)
-let rn = v(xpd.rn)
-let tap0 = v(t0)
-let tap6 = v(t6)
-wrdata ramp.txt {" ".join(PROBES)}
-echo "ramp done"
-.endc
+{control}.endc
 .end
 """
 
@@ -324,6 +362,28 @@ def ramp(header, netlist, folder, code, span_ps, step_ps):
     return analyse(data, vdd, centre, offsets, up, down)
 
 
+def parse_race(log, span_ps):
+    """Midpoint of the race bracket (ps); an undecided race, a missing line or a trip at the span end fails."""
+    if re.search(r"^race_undecided", log, re.M):
+        raise RuntimeError("a race left the latch undecided")
+    found = re.search(r"^race_bracket (\S+) (\S+)\s*$", log, re.M)
+    if not found:
+        raise RuntimeError("race log incomplete")
+    low, high = float(found[1]) * 1e12, float(found[2]) * 1e12
+    if min(abs(low + span_ps), abs(high - span_ps)) < 1e-3:
+        raise RuntimeError(f"race trip lies outside +/-{span_ps} ps")
+    return (low + high) / 2
+
+
+def race(header, netlist, folder, code):
+    """Trip of single races from the operating point, bisected over +/-RACE_SPAN_PS."""
+    header = Path(header).resolve()
+    vdd = vdd_of(header.read_text())
+    text = deck(header, Path(netlist).resolve(), vdd, code, np.zeros(1), 0.0,
+                control=race_control(vdd, RACES, RACE_SPAN_PS))
+    return parse_race(kit.run(text, folder), RACE_SPAN_PS)
+
+
 def loop_report(path, corner, window):
     names = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q", "fine_sum")
     try:
@@ -355,6 +415,8 @@ def main():
     parser.add_argument("--code", type=int, default=16, help="detector trim code")
     parser.add_argument("--span", type=float, default=2.5, help="ramp reach either side of the staircase trip (ps)")
     parser.add_argument("--step", type=float, default=0.5, help="skew step a reference cycle (ps)")
+    parser.add_argument("--race", action="store_true",
+                        help="bisect the trip with single races from the operating point instead of ramping")
     parser.add_argument("--dir", help="run folder")
     parser.add_argument("--waves", help="read a loop run's waves.txt instead of simulating")
     parser.add_argument("--window", type=float, nargs=2, default=(200.0, 500.0), metavar=("FROM", "TO"),
@@ -370,7 +432,10 @@ def main():
     cells = ["refbuf", "segment", "combiner", "bbpd"]
     (folder / "cells.sp").write_text("".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in cells))
     try:
-        result, _, _ = ramp(folder / "header.sp", folder / "cells.sp", folder, args.code, args.span, args.step)
+        if args.race:
+            result = {"race_trip_ps": race(folder / "header.sp", folder / "cells.sp", folder / "race", args.code)}
+        else:
+            result, _, _ = ramp(folder / "header.sp", folder / "cells.sp", folder, args.code, args.span, args.step)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"pdramp: {error}", file=sys.stderr)
         return 1

@@ -258,3 +258,28 @@ def test_loop_waves_without_core_clock_fail():
 def test_loop_report_fails_on_a_missing_file(tmp_path, capsys):
     assert pdramp.loop_report(tmp_path / "waves.txt", "tt", (0.0, 100.0)) == 1
     assert "no wrdata file" in capsys.readouterr().err
+
+
+def test_parse_race_known_answer():
+    assert pdramp.parse_race("race_bracket 5.859E-12 6.055E-12\n", 25.0) == pytest.approx(5.957)
+    assert pdramp.parse_race("race_bracket -6.055E-12 -5.859E-12\n", 25.0) == pytest.approx(-5.957)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "race_bracket x y\n",
+    "race_undecided\nrace_bracket 5.8E-12 6.0E-12\n",
+    "race_bracket 2.48E-11 2.5E-11\n",
+    "race_bracket -2.5E-11 -2.48E-11\n",
+])
+def test_parse_race_fails_on_a_bad_log(log):
+    with pytest.raises((RuntimeError, ValueError)):
+        pdramp.parse_race(log, 25.0)
+
+
+def test_race_deck_bisects_from_the_operating_point():
+    text = pdramp.deck("header.sp", "cells.sp", VDD, 16, np.zeros(1), 0.0,
+                       control=pdramp.race_control(VDD, 8, 25.0))
+    assert "alterparam centre = $&mid" in text and "reset\n  run" in text
+    assert "while race < 8" in text and "wrdata" not in text
+    assert re.search(r"^\.tran 10p 2\.450n$", text, re.M)

@@ -19,5 +19,6 @@ gate delays to the tap0-to-q delay.
 The ramp deck of that fix was not kept. `bench/pdramp.py` now ramps the skew of tap6 against tap0
 0.5 ps a reference cycle up and then down in one transient, on the present muxes and with the
 race's tap loads. At tt, ss and ff the trip was the same in both directions to within the 0.5 ps
-step, and the tap edges moved by less than 0.1 ps with the previous decision (`loop-dither.md`).
+step (0.125 ps in a finer tt run), and the tap edges moved by about 0.1 ps or less with the
+previous decision (`loop-dither.md`).
 The runs of three in loop run r2 came from the core clock of that run, not from the detector.

@@ -76,32 +76,40 @@ decision, over the ramp.
 | CPU (s) | 391 | 401 | 397 |
 
 All are schematic runs at code 16 of the bench of commit 8ea77ff on the netlists of commit
-cbd4e9c. The ramp resolves 0.5 ps, so a hysteresis under that reads as zero. The longest
-decision of each ramp includes the cycles 0.25 ps from the trip and still leaves at least 0.78 ns
-before q is read, so no metastable dead band of that width reaches the logic.
+cbd4e9c. The ramp resolves 0.5 ps, so a hysteresis under that reads as zero. A finer tt run
+(`--span 2 --step 0.125`, 787 s CPU) gave a trip of 3.06 ps in both directions, which puts the
+hysteresis at tt below 0.125 ps, with kickbacks of -0.12 ps on tap0 and 0.00 ps on tap6. The
+longest decision of each ramp includes the cycles 0.25 ps from the trip and still leaves at least
+0.78 ns before q is read, so no metastable dead band of that width reaches the logic.
 
 ## Race trip against repeated cycles
 
 The races of `bench/pdrace.py` each start from the operating point, and there the trip lies higher
-than in repeated cycles.
+than in repeated cycles. `bench/pdramp.py --race` bisects the trip in the same way, with eight
+races over +/-25 ps on the ramp deck, so the two figures below differ only in the history of the
+detector.
 
-| corner | race trip at code 16 (ps) | trip in repeated cycles at code 16 (ps) | difference (ps) |
+    .venv/bin/python bench/pdramp.py --corner tt --code 16 --race     # also ss, ff
+
+| corner | trip of single races (ps) | trip in repeated cycles (ps) | difference (ps) |
 |---|---|---|---|
-| tt | 5.66 | 3.25 | 2.4 |
-| ss | 1.76 | -2.75 | 4.5 |
-| ff | 4.10 | 2.25 | 1.9 |
+| tt | 5.96 | 3.25 | 2.7 |
+| ss | 1.86 | -2.75 | 4.6 |
+| ff | 4.20 | 2.25 | 2.0 |
 
-The race column is from `bbpd-trip.md` (commit 3d5217b), the other from the ramp runs above. A
-bisection from the operating point in a working copy of the ramp deck on the present netlists (tt,
-code 16, eight races, not kept) gave 5.98 ps. A trim found by those races leaves the loop's trip
-lower by the difference, and the loop settles that much short of T. Run r2 had the same flop, so
-part of its 7 ps shortfall at tt is expected from this offset. The rest was not traced.
+The races are schematic runs at code 16 of commit 0fc525c on the netlists of commit cbd4e9c (60 to
+75 s CPU each), and the repeated-cycle trips are the ramp runs above. A trim found by single races
+leaves the loop's trip lower by the difference, and the loop settles that much short of T. Run r2
+had the same flop, so part of its 7 ps shortfall at tt is expected from this offset. The rest was
+not traced.
 
-The offset comes from the flop's tail node. At the operating point the tail sits at 1.42 V, charged
-through the reference input, whose gate wb is high while the clock is low. In repeated cycles the
-tail is discharged at every decision and recovers only to 1.09 V by the next clock edge. These
-voltages were read at tt from a working copy of the ramp deck that wrote the detector's internal
-nodes, and that copy was not kept. The logic's own PDCAL races on every reference edge, so on
+The one detector node that starts a repeated cycle far from its operating-point voltage is the
+flop's tail. At the operating point the tail sits at 1.42 V, charged through the reference input,
+whose gate wb is high while the clock is low. In repeated cycles the tail is discharged at every
+decision and recovers only to 1.09 V by the next clock edge, while the shared mux nodes xa and xb
+start 25 mV above ground and every other node within 10 mV of its operating point. These voltages
+were read at tt, code 16, from a working copy of the ramp deck that wrote the detector's internal
+nodes, and that copy was not kept. The tail was not forced to confirm it as the cause. The logic's own PDCAL races on every reference edge, so on
 silicon the trim is found in repeated cycles, and only the preset that the race gives the loop
 bench carries the offset. Racing each skew for a few reference cycles and reading q on the last one
 would remove it.

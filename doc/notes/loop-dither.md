@@ -5,21 +5,21 @@ in runs of three decisions each way, with two sign changes in eight decisions, s
 stayed low. Its core clock was high for two reference periods, because the run predates the
 divider of commit 05698dc. With that clock a step on segment 1 reaches the compared edge one
 decision late (`load-enable.md`), which turns the 1100 dither of a bang-bang loop into 111000. The
-detector has no hysteresis, kickback or metastable dead band that could account for it. The
-run also showed two effects that r2 alone does not explain, an offset of the detector's trip
-against its race and a skew pattern within the core cycle, both described below.
+detector has no hysteresis, kickback or metastable dead band that could account for it. Two
+further effects are described below: an offset of the detector's trip in repeated cycles against
+its race from the operating point and a skew pattern within the core cycle of r2.
 
 ## Run r2 at the compared edges
 
 `bench/pdramp.py --waves` reads the `waves.txt` of a loop run. For every tap0 edge it takes the
 skew of the nearest tap6 edge at half supply and q a little over one third of a period later, and
 it groups the edges by the clk_core edge that takes the last one's q. The figures below come from
+the reader of commit 92cd627 on the waves of run r2 (`signoff sim signoff/kawa.toml loop --corner
+tt`, schematic, netlists as listed in `loop-corners.md`).
 
     .venv/bin/python bench/pdramp.py --waves waves.txt --window 200 505
 
-on the waves of run r2 (`signoff sim signoff/kawa.toml loop --corner tt`, schematic, netlists as
-listed in `loop-corners.md`). The window starts after the geared steps and ends before the supply
-ripple starts.
+The window starts after the geared steps and ends before the supply ripple starts.
 
 | figure | r2 |
 |---|---|

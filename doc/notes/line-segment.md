@@ -25,9 +25,9 @@ The fine bank sits on `fn`, the node driven by the first inverter of the output 
 NMOS capacitor units (w 0.42 um, l 0.45 um) in binary groups of 1 to 64. The gate of every unit is on
 `fn` and the source and drain are on the latched complement of its bit, so a bit of 1 holds the channel
 low and the unit loads the falling edge of `fn` with its whole gate capacitance. The inverter that
-drives each group's channel is the latch's own forward inverter, and its width grows with the bit
-(0.1 um of nmos a unit above bit 2, minimum below), so the channel of every group stays at its rail
-while `fn` moves.
+drives each group's channel is the latch's forward inverter. Its nmos grows with the bit (0.16 um a
+unit from bit 3, minimum below), so the channel of every selected group stays at ground while `fn`
+moves, and its pmos is minimum in every bit because an unselected channel only has to sit at vdd.
 
 Each code bit has a clocked latch: a transmission gate from the code pin to the storage node, a
 forward inverter, a feedback inverter and an nmos feedback switch. The strobe turns the pass gate on

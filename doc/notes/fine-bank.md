@@ -1,0 +1,95 @@
+# Fine bank monotonicity
+
+## Design
+
+The fine bank is the group of 127 NMOS capacitor units on `fn` described in line-segment.md. Each
+bit's channel is driven by the forward inverter of its code latch. Bits 0 to 2 use the minimum
+inverter (0.42 um nmos for 1, 2 and 4 units), and bits 3 to 6 use 0.16 um of nmos a unit. Bit 2
+therefore has the longest channel time constant of the bank, and bits 0 and 1 the shortest, so a
+carry into bit 2 (xxxx011 to xxxx100) is expected to be the smallest step.
+
+## Failing steps of the line bench
+
+The CI line bench of commit 7dced8d (`signoff sim signoff/kawa.toml line`, schematic) gave
+`fine_step_min_lsb` of -0.06 at tt (step 107 to 108, coarse 3), -2.99 at ff (step 123 to 124,
+coarse 7) and -0.11 at ff, 1.71 V, 125 C (step 99 to 100, coarse 4). Its steps do not follow the
+bits. At ff they alternate in sign from one code to the next (121 to 126 gave -2.47, 4.12, -2.94,
+2.60, -1.12 and 3.60 LSB), and at tt the low codes alternate as well (steps 0 and 1 gave 1.84 and
+0.22 LSB). In the waveforms of that ff run the third segment read 746.76, 745.25 and 745.24 ps on
+three consecutive periods of the same code (7, 127).
+
+The scatter comes from the time step, not from the bank. The line bench deck with the measured
+segment behind one segment held at (7, 100) was run at ff with each code held for three periods
+(scratch runs of `line.deck` and `line.measure`, schematic):
+
+| step ceiling | (7, 123) (ps) | (7, 124) (ps) | step 123 to 124 (ps) |
+|---|---|---|---|
+| 20 ps | 747.14, 747.14, 745.12 | 745.91, 748.05, 745.91 | -1.2 to 2.9 over the pairs of readings |
+| 5 ps | 734.18, 734.17, 734.17 | 735.01, 735.01, 735.00 | 0.839 |
+| 2.5 ps | 733.52 | 734.36 | 0.837 |
+
+At a 20 ps ceiling one code reads two delays 2 ps apart, and the delay is 12 to 15 ps longer than
+in the 2.5 ps run. At 5 ps a code repeats to 0.01 ps, and the step agrees with the 2.5 ps run to
+0.002 ps. The same
+deck at tt gave 0.92 to 0.96 ps for step 107 to 108 at 20 ps and 0.99 to 1.00 ps at 5 ps, with the
+delay 6 ps long at 20 ps.
+
+No change was made to the segment, because the smallest step measured at a 10 ps ceiling is above
+0.8 LSB.
+
+## Fine bank bench
+
+`bench/finebank.py` runs one segment on the tap0 refbuf of the line bench deck (`line.deck`), so
+the reference comes from 50 ohm through refbuf, and the measured tap carries the next segment's
+input, one channel of each detector mux, a combiner input and 5 fF of routing. The codes are
+loaded through ld as in the line bench. After the settling slots the segment takes fine 0, every
+code of the window in order and fine 127, one code per 4 ns period, so the length of a run is set
+by the window. The step ceiling is 10 ps. The figure is the smallest step of the window over the
+mean step of the whole range, (D(127) - D(0)) / 127.
+
+```
+bench/finebank.py --corner ff --coarse 7 --low 0 --high 127 --dir DIR
+```
+
+`--temp` and `--vdd` replace the corner's temperature and supply for the crossings. The coarse code
+is given, not searched, and the lock codes of the CI line bench were used.
+
+## Results
+
+All runs are schematic.
+
+| corner | coarse | window | smallest step (LSB) | at step | LSB (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| ff | 7 | 0 to 127 | 0.82 | 107 to 108 | 0.978 | 1497 |
+| tt | 3 | 64 to 127 | 0.82 | 123 to 124 | 1.203 | 808 |
+
+At ff the sixteen carries into bit 2 (xxxx011 to xxxx100) gave 0.82 to 0.90 LSB, and the eight
+smallest steps of the range are among them. Every other step is 0.89 LSB or more. The carries into bits 5 and 6 are the largest (31 to 32 gave 1.97 LSB, 63 to 64 gave
+2.83 LSB), and the steps that only set bit 0 average 0.97 LSB. At tt the eight carries into bit 2 of the upper
+half gave 0.82 to 0.87 LSB and every other step 0.89 LSB or more. Step 107 to 108 gave 0.84 LSB.
+
+## Runs
+
+| run | corner | what changed | result |
+|---|---|---|---|
+| scratch, measured segment behind one at (7, 100), 20 ps | ff | codes 126, 127, 126, 123, 124 held three periods each | same code read up to 2.1 ps apart |
+| same deck, 5 ps | ff | ceiling only | step 123 to 124 0.839 ps, repeats to 0.01 ps |
+| same deck, 2.5 ps | ff | ceiling only | step 123 to 124 0.837 ps |
+| scratch, measured segment behind one at (3, 100), 20 ps and 5 ps | tt | codes 107 and 108 | step 0.92 to 0.96 ps at 20 ps, 0.99 to 1.00 ps at 5 ps |
+| one segment on refbuf, 10 ps | ff | codes 123 and 124 twice | 0.840 to 0.846 ps |
+| `bench/finebank.py --corner ff --coarse 7 --low 122 --high 124` | ff | | 0.93 and 0.86 LSB |
+| `bench/finebank.py --corner ff --coarse 7` | ff | whole range | 0.82 LSB at 107 to 108 |
+| `bench/finebank.py --corner tt --coarse 3 --low 64 --high 127` | tt | upper half | 0.82 LSB at 123 to 124 |
+
+## Open items
+
+`fine_step_min_lsb` of the line bench stays unmet until its fine sweep runs at a ceiling of 10 ps
+or less. The fine sweep of the line bench costs about 9 CPU minutes at 20 ps. A whole range of one
+segment at 10 ps cost 25 CPU minutes at ff.
+
+ss, ss at -40 C and ff at 1.71 V and 125 C were not run with `bench/finebank.py`, and the lower half
+at tt was not run. The line bench's range figures carry the same error. The 20 ps ceiling lengthened
+the delay by 12 to 15 ps at ff and 6 ps at tt in the runs above, which lowers `fmax_mhz` and `fmin_mhz`.
+
+The carries into bit 2 are the weakest steps. Bit 2's driver at 0.64 um (0.16 um a unit, as in bits
+3 to 6) would shorten its time constant, but that was not tried.

@@ -34,8 +34,8 @@ in the 2.5 ps run. At 5 ps a code repeats to 0.01 ps, and the step agrees with t
 deck at tt gave 0.92 to 0.96 ps for step 107 to 108 at 20 ps and 0.99 to 1.00 ps at 5 ps, with the
 delay 6 ps long at 20 ps.
 
-No change was made to the segment, because the smallest step measured at a 10 ps ceiling is above
-0.8 LSB.
+No change was made to the segment, because the smallest step measured at a 10 ps ceiling is
+0.75 LSB.
 
 ## Fine bank bench
 
@@ -62,11 +62,14 @@ All runs are schematic.
 |---|---|---|---|---|---|---|
 | ff | 7 | 0 to 127 | 0.82 | 107 to 108 | 0.978 | 1497 |
 | tt | 3 | 64 to 127 | 0.82 | 123 to 124 | 1.203 | 808 |
+| ff, 1.71 V, 125 C | 4 | 88 to 127 | 0.75 | 91 to 92 | 1.135 | 473 |
 
 At ff the sixteen carries into bit 2 (xxxx011 to xxxx100) gave 0.82 to 0.90 LSB, and the eight
 smallest steps of the range are among them. Every other step is 0.89 LSB or more. The carries into bits 5 and 6 are the largest (31 to 32 gave 1.97 LSB, 63 to 64 gave
 2.83 LSB), and the steps that only set bit 0 average 0.97 LSB. At tt the eight carries into bit 2 of the upper
 half gave 0.82 to 0.87 LSB and every other step 0.89 LSB or more. Step 107 to 108 gave 0.84 LSB.
+At ff, 1.71 V and 125 C the five carries into bit 2 of the window gave 0.75 to 0.79 LSB, step 99 to
+100 gave 0.75 LSB, and every other step of the window 0.89 LSB or more.
 
 ## Runs
 
@@ -80,6 +83,7 @@ half gave 0.82 to 0.87 LSB and every other step 0.89 LSB or more. Step 107 to 10
 | `bench/finebank.py --corner ff --coarse 7 --low 122 --high 124` | ff | | 0.93 and 0.86 LSB |
 | `bench/finebank.py --corner ff --coarse 7` | ff | whole range | 0.82 LSB at 107 to 108 |
 | `bench/finebank.py --corner tt --coarse 3 --low 64 --high 127` | tt | upper half | 0.82 LSB at 123 to 124 |
+| `bench/finebank.py --corner ff --temp 125 --vdd 1.71 --coarse 4 --low 88 --high 127` | ff, 1.71 V, 125 C | window 88 to 127 | 0.75 LSB at 91 to 92 |
 
 ## Open items
 
@@ -87,9 +91,9 @@ half gave 0.82 to 0.87 LSB and every other step 0.89 LSB or more. Step 107 to 10
 or less. The fine sweep of the line bench costs about 9 CPU minutes at 20 ps. A whole range of one
 segment at 10 ps cost 25 CPU minutes at ff.
 
-ss, ss at -40 C and ff at 1.71 V and 125 C were not run with `bench/finebank.py`, and the lower half
-at tt was not run. The line bench's range figures carry the same error. The 20 ps ceiling lengthened
+ss and ss at -40 C were not run with `bench/finebank.py`, nor the lower half at tt and codes 0 to
+87 at ff, 1.71 V, 125 C. The line bench's range figures carry the same error. The 20 ps ceiling lengthened
 the delay by 12 to 15 ps at ff and 6 ps at tt in the runs above, which lowers `fmax_mhz` and `fmin_mhz`.
 
-The carries into bit 2 are the weakest steps. Bit 2's driver at 0.64 um (0.16 um a unit, as in bits
+The carries into bit 2 are the weakest steps, and they fall to 0.75 LSB at ff, 1.71 V, 125 C. Bit 2's driver at 0.64 um (0.16 um a unit, as in bits
 3 to 6) would shorten its time constant, but that was not tried.

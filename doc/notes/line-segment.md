@@ -104,7 +104,8 @@ segment and refbuf), which printed fmin 122.3 MHz, fmax 383.3 MHz, 160.4 % overl
 delay against code is doc/plots/tuning_tt.png.
 
 The fine steps of the line bench scatter by up to 3 ps at ff because of its 20 ps step ceiling. The
-steps at a 10 ps ceiling, where the smallest is 0.82 LSB at tt and ff, are in fine-bank.md.
+steps at a 10 ps ceiling, where the smallest is 0.82 LSB at tt and ff and 0.75 LSB at ff, 1.71 V,
+125 C, are in fine-bank.md.
 
 The line bench of `signoff sim signoff/kawa.toml line` was run on commit 540b1fe at tt and ss (with
 their crossing runs). The present high sections replaced that cut after its ss and -40 C run gave

@@ -25,9 +25,9 @@ The fine bank sits on `fn`, the node driven by the first inverter of the output 
 NMOS capacitor units (w 0.42 um, l 0.45 um) in binary groups of 1 to 64. The gate of every unit is on
 `fn` and the source and drain are on the latched complement of its bit, so a bit of 1 holds the channel
 low and the unit loads the falling edge of `fn` with its whole gate capacitance. The inverter that
-drives each group's channel is the latch's own forward inverter, and its width grows with the bit
-(0.1 um of nmos a unit above bit 2, minimum below), so the channel of every group stays at its rail
-while `fn` moves.
+drives each group's channel is the latch's forward inverter. Its nmos grows with the bit (0.16 um a
+unit from bit 3, minimum below), so the channel of every selected group stays at ground while `fn`
+moves, and its pmos is minimum in every bit because an unselected channel only has to sit at vdd.
 
 Each code bit has a clocked latch: a transmission gate from the code pin to the storage node, a
 forward inverter, a feedback inverter and an nmos feedback switch. The strobe turns the pass gate on
@@ -102,6 +102,10 @@ The present file was also run through `bench/line.py --plot` at tt (kit header f
 segment and refbuf), which printed fmin 122.3 MHz, fmax 383.3 MHz, 160.4 % overlap, an LSB of
 1.17 ps, coarse steps of 49.9 to 55.8 ps and monotonic 1, in 266.5 CPU seconds for its 34 codes. Its
 delay against code is doc/plots/tuning_tt.png.
+
+The fine steps of the line bench scatter by up to 3 ps at ff because of its 20 ps step ceiling. The
+steps at a 10 ps ceiling, where the smallest is 0.82 LSB at tt and ff and 0.75 LSB at ff, 1.71 V,
+125 C, are in fine-bank.md.
 
 The line bench of `signoff sim signoff/kawa.toml line` was run on commit 540b1fe at tt and ss (with
 their crossing runs). The present high sections replaced that cut after its ss and -40 C run gave

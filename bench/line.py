@@ -22,6 +22,8 @@ LOCK_PERIOD = 4e-9
 TABLE_PERIOD = 6.4e-9
 EDGE = 100e-12
 STEP_CEILING = 20e-12
+# a 20 ps ceiling reads one code up to 2 ps apart from period to period, above a fine step
+FINE_STEP_CEILING = 10e-12
 BIT_EDGE = 30e-12
 CHANGE_DELAY = 350e-12
 LD_LEAD = 200e-12
@@ -124,7 +126,7 @@ def bus_source(name, schedule, segment, bit, vdd):
     return f"v{name} {name} 0 {pwl(points)}"
 
 
-def deck(header, netlist, vdd, schedule, stimulus=None):
+def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING):
     """stimulus: ld and code bus source lines in place of the schedule's own."""
     segments = len(schedule.codes)
     taps = [f"tap{k}" for k in range(segments + 2)]
@@ -173,7 +175,7 @@ def deck(header, netlist, vdd, schedule, stimulus=None):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 10p {schedule.stop:.6g} 0 {STEP_CEILING:.3g}",
+        f"tran 10p {schedule.stop:.6g} 0 {ceiling:.3g}",
         "rusage tranpoints",
         "wrdata waves.txt " + " ".join(f"v({tap})" for tap in taps[:segments + 1]),
         ".endc",
@@ -262,11 +264,11 @@ def measure(schedule, edges):
 PROFILE = []
 
 
-def simulate(header, netlist, folder, schedule):
+def simulate(header, netlist, folder, schedule, ceiling=STEP_CEILING):
     vdd = supply(header)
     folder = Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = kit.run(deck(header, netlist, vdd, schedule), folder)
+    log = kit.run(deck(header, netlist, vdd, schedule, ceiling=ceiling), folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = re.search(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)
     if not points:
@@ -571,7 +573,8 @@ def main():
         coarse, reached = lock_coarse(table, LOCK_PERIOD)
         # a segment fed by a neighbour on another fine code can read a few ps longer than in the table
         longest = FINE_MARGIN * max(table[coarse, 0], table[coarse, FINE_MAX])
-        records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse, longest))
+        records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse, longest),
+                           ceiling=FINE_STEP_CEILING)
         steps = fine_steps(fine_delays(records, coarse))
         result.update(step_figures(steps))
     except (RuntimeError, ValueError, OSError) as error:

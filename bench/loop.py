@@ -41,8 +41,10 @@ RESET_RELEASE_NS = 1.0 + 5 * FILTER_RC_NS
 # The reset codes sit in the guard, so q asks for a longer line until the presets have loaded
 # and raced; the crossing detector is armed only after that.
 ARM_NS = RESET_RELEASE_NS + 4 * CORE * 1e9
-# three core clocks of start-up and 14 decisions, against the 9 that the preset needs
-LATEST_SETTLE_NS = RESET_RELEASE_NS + (3 + 14) * CORE * 1e9
+# Three core clocks of start-up and 24 decisions. The preset asks for 9, but the line bench runs
+# its segments on the main rail, and the filter's drop lengthens the loop's line by about as much
+# again as the preset's own error (47 ps more at tt in run r3).
+LATEST_SETTLE_NS = RESET_RELEASE_NS + (3 + 24) * CORE * 1e9
 HELD_CYCLES = 10
 RIPPLE_CYCLES = 2
 RIPPLE_HZ = 25e6
@@ -505,12 +507,14 @@ def figures(folder, vdd, times, preset_total):
     power = np.trapezoid(data["vdd"][span] * data["isup"][span], t[span]) / (t[span][-1] - t[span][0])
     supply_jitter = edges.tie_pp_by_phase(out_rise[out_rise >= ripple], F_REF)
 
-    transistors_ok = (crossed and settled and count == 3 * HELD_CYCLES
-                      and judged >= MIN_SIGNED_DECISIONS and wrong == 0)
+    # the two-run form asks the transistors for the right count and corrections of the right sign,
+    # from a crossing; the line error of the held cycles is judged by the static error row
+    transistors_ok = crossed and count == 3 * HELD_CYCLES and judged >= MIN_SIGNED_DECISIONS and wrong == 0
     return {
         "transistor_held": int(transistors_ok),
         "static_error_ps": edges.static_error(held_errors, HELD_CYCLES) * 1e12,
         "held_error_max_ps": float(np.max(np.abs(held_errors))) * 1e12,
+        "held_within_limit": int(settled),
         "output_count": count,
         "signed_decisions": judged,
         "wrong_decisions": wrong,

@@ -102,6 +102,7 @@ def write_case(folder, line_error=5e-12, duty=0.48, tie_amplitude=4e-12, current
 def test_known_figures(tmp_path):
     result, _ = loop.figures(write_case(tmp_path), VDD, times(), PRESET_TOTAL)
     assert result["transistor_held"] == 1
+    assert result["held_within_limit"] == 1
     assert result["static_error_ps"] == pytest.approx(5.0, abs=0.05)
     assert result["held_error_max_ps"] == pytest.approx(5.0, abs=0.05)
     assert result["output_count"] == 30
@@ -129,9 +130,12 @@ def test_short_line_gives_the_same_magnitude(tmp_path):
     assert result["transistor_held"] == 1
 
 
-def test_error_over_limit_is_not_held(tmp_path):
+def test_error_over_limit_is_flagged_and_left_to_the_static_row(tmp_path):
     result, _ = loop.figures(write_case(tmp_path, line_error=13e-12), VDD, times(), PRESET_TOTAL)
-    assert result["transistor_held"] == 0
+    assert result["held_within_limit"] == 0
+    assert result["held_error_max_ps"] == pytest.approx(13.0, abs=0.05)
+    assert result["static_error_ps"] == pytest.approx(13.0, abs=0.05)
+    assert result["transistor_held"] == 1
 
 
 def test_halt_at_the_latest_settle_is_not_held(tmp_path):

@@ -69,6 +69,8 @@ def main():
     (folder / "fit.json").write_text(json.dumps(parameters, indent=1))
     for name, value in blocks.figures(parameters).items():
         print(f"{name} = {value:.6g}")
+    for name, value in parameters["cpu_s"].items():
+        print(f"{name}_cpu_s = {value:.1f}")
 
     if args.sweep:
         first, last, step = args.sweep

@@ -13,12 +13,15 @@ import kit  # noqa: E402
 
 CODES = 32
 MID_CODE = 16
-# bisection bracket (ps) and races for each search; a trimmed trip lies within a few codes of zero
-SPANS = {"low": (100.0, 9), "mid": (100.0, 9), "final": (12.5, 6), "next": (12.5, 6)}
+# half-width of the bisection bracket (ps) and races for each trip; low and mid resolve 0.78 ps,
+# final and next 0.39 ps around the trip predicted from low and mid
+SPANS = {"low": (50.0, 7), "mid": (25.0, 6), "final": (3.125, 4), "next": (3.125, 4)}
+# the mid bracket is centred this far above the trip at code 0 (16 steps of 1 to 3 ps)
+MID_OFFSET_PS = 30.0
 UNDECIDED_PS = 2.0
 PERIOD_NS = 4.0
-EDGE_NS = 0.3
-SAMPLE_NS = 2.4
+EDGE_NS = 0.15
+SAMPLE_NS = 1.75
 
 
 def shaper(name, source, out):
@@ -39,11 +42,17 @@ def tap_loads(name, tap):
     ])
 
 
-# one race from the operating point, leaving q and qb in qn and qbn
-RACE = f"""  reset
+def race(vdd):
+    """Control lines: one race from the operating point at skew mid, leaving q and qb in qn and qbn.
+
+    The skew and the trim code are set with alter, which keeps the parsed circuit between races.
+    """
+    wave = f"0 {vdd} $&delay 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n"
+    return f"""  let delay = {EDGE_NS}e-9 + mid
+  alter @vs6[pulse] = [ {wave} ]
   run
-  meas tran qv find v(q) at={SAMPLE_NS - 0.05}n
-  meas tran qbv find v(qb) at={SAMPLE_NS - 0.05}n
+  meas tran qv find v(q) at={SAMPLE_NS}n
+  meas tran qbv find v(qb) at={SAMPLE_NS}n
   set qs = "$&qv"
   set qbs = "$&qbv"
   setplot const
@@ -53,17 +62,20 @@ RACE = f"""  reset
 """
 
 
-def bisection(label):
-    """Control block: bisect the skew until q flips, bracket kept in lo and hi."""
+def bisection(label, vdd):
+    """Control lines: bisect the skew at trim code `code` around `centre` until q flips."""
     span, steps = SPANS[label]
+    bits = "".join(f"let level = {vdd} * (floor(code / {2 ** j}) - 2 * floor(code / {2 ** (j + 1)}))\n"
+                   f"alter @vk{j}[dc] = $&level\n" for j in range(5))
     return f"""
-let lo = {-span}e-12
-let hi = {span}e-12
+{bits}let lo = centre - {span}e-12
+let hi = centre + {span}e-12
+let first_lo = lo
+let first_hi = hi
 let step = 0
 while step < {steps}
   let mid = (lo + hi) / 2
-  alterparam skew = $&mid
-{RACE}  if abs(qn - qbn) < 0.5 * vdd_level
+{race(vdd)}  if abs(qn - qbn) < {0.5 * vdd}
     let width = hi - lo
     echo "race_undecided {label} $&width $&qn $&qbn"
   end
@@ -74,41 +86,25 @@ while step < {steps}
   end
   let step = step + 1
 end
-echo "trip {label} $&code $&lo $&hi"
+echo "trip {label} $&code $&lo $&hi $&first_lo $&first_hi"
 """
 
 
 def deck(header, netlist, vdd):
     select = " ".join(["vdd" if i == 0 else "0" for i in range(7)] + ["vdd" if i == 6 else "0" for i in range(7)])
     static = "\n".join(f"rt{i} t{i} 0 50\ncw_t{i} t{i} 0 10f" for i in range(1, 6))
-    code_bits = "\n".join(f"vk{j} k{j} 0 {{vdd*(floor(code/{2 ** j}) - 2*floor(code/{2 ** (j + 1)}))}}"
-                          for j in range(5))
-    search = f"""
-let bit = {CODES // 2}
-while bit >= 1
-  let trial = code_base + bit
-  alterparam code = $&trial
-  alterparam skew = 0
-{RACE}  if qn < qbn
-    let code_base = trial
-  end
-  let bit = bit / 2
-end
-let code = code_base
-echo "search $&code_base"
-"""
+    code_bits = "\n".join(f"vk{j} k{j} 0 0" for j in range(5))
     return f"""* bbpd race of tap0 against tap6
 .include {header}
 .include {netlist}
 .options method=trap
 * parked segment sections have no dc path at ff and cold
 .options rshunt=1e12
-.param skew=0 code=0
 vdd vdd 0 {{vdd}}
 
 * reference edge on tap0 and its delayed copy on tap6
 vs0 s0 0 pulse(0 {{vdd}} {EDGE_NS}n 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)
-vs6 s6 0 pulse(0 {{vdd}} {{{EDGE_NS}n + skew}} 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)
+vs6 s6 0 pulse(0 {{vdd}} {EDGE_NS}n 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)
 {shaper("h0", "s0", "t0")}
 {shaper("h6", "s6", "t6")}
 {tap_loads("l0", "t0")}
@@ -122,24 +118,47 @@ xpd t0 t1 t2 t3 t4 t5 t6 {select} k0 k1 k2 k3 k4 q qb vdd 0 bbpd
 cw_q q 0 3f
 cw_qb qb 0 3f
 * a 10 ps step ceiling halves the cost of the loaded segments; at tt no trip moved by a trim step
-.tran 10p {SAMPLE_NS}n
+.tran 10p {SAMPLE_NS + 0.05:g}n
 
 .control
-let vdd_level = {vdd}
 let code = 0
-alterparam code = 0
-{bisection("low")}
+let centre = 0
+{bisection("low", vdd)}
+let trip_low = (lo + hi) / 2
 let code = {MID_CODE}
-alterparam code = {MID_CODE}
-{bisection("mid")}
-let code_base = 0
-{search}
-alterparam code = $&code
-{bisection("final")}
-let code = code_base + 1
-if code < {CODES}
-  alterparam code = $&code
-  {bisection("next")}
+let centre = trip_low + {MID_OFFSET_PS}e-12
+{bisection("mid", vdd)}
+let slope = ((lo + hi) / 2 - trip_low) / {MID_CODE}
+
+* the trip is near linear in the code, so the code nearest zero skew is predicted from the two trips
+let code = {MID_CODE}
+if slope > 0
+  let code = floor(0.5 - trip_low / slope)
+end
+if code < 0
+  let code = 0
+end
+if code > {CODES - 1}
+  let code = {CODES - 1}
+end
+echo "guess $&code"
+let centre = trip_low + code * slope
+{bisection("final", vdd)}
+let trip_final = (lo + hi) / 2
+
+* the neighbour towards zero only when the final trip is more than half a step out
+let other = code + 1
+if trip_final > 0
+  let other = code - 1
+end
+if abs(trip_final) > slope / 2
+  if other >= 0
+    if other < {CODES}
+      let centre = trip_final + (other - code) * slope
+      let code = other
+      {bisection("next", vdd)}
+    end
+  end
 end
 .endc
 .end
@@ -153,20 +172,22 @@ def parse(log):
         if float(width) > UNDECIDED_PS * 1e-12:
             raise RuntimeError(f"latch left undecided in the {label} search with a {float(width) * 1e12:.1f} ps bracket")
     trips = {}
-    for label, code, low, high in re.findall(r"^trip (\w+) (\S+) (\S+) (\S+)", log, re.M):
-        low_ps, high_ps = float(low) * 1e12, float(high) * 1e12
-        span = SPANS.get(label, (0.0, 0))[0]
-        if min(abs(low_ps + span), abs(high_ps - span)) < 1e-3:
-            raise RuntimeError(f"trip skew of {label} lies outside +/-{span} ps")
-        trips[label] = (int(round(float(code))), (low_ps + high_ps) / 2)
-    found = re.search(r"^search (\S+)", log, re.M)
+    for label, code, low, high, first_low, first_high in re.findall(
+            r"^trip (\w+) (\S+) (\S+) (\S+) (\S+) (\S+)", log, re.M):
+        low, high, first_low, first_high = (float(value) * 1e12 for value in (low, high, first_low, first_high))
+        if min(abs(low - first_low), abs(high - first_high)) < 1e-3:
+            raise RuntimeError(f"trip skew of {label} lies outside {first_low:.2f} to {first_high:.2f} ps")
+        trips[label] = (int(round(float(code))), (low + high) / 2)
+    found = re.search(r"^guess (\S+)", log, re.M)
     if not found or not {"low", "mid", "final"} <= trips.keys():
         raise RuntimeError("race log incomplete")
+    if trips["mid"][1] <= trips["low"][1]:
+        raise RuntimeError(f"the trip does not rise from code 0 to {MID_CODE}")
     return trips
 
 
 def nearest(trips):
-    """The searched code or the one above it, whichever trips nearer zero skew."""
+    """The predicted code or its neighbour towards zero, whichever trips nearer zero skew."""
     candidates = [trips["final"]] + ([trips["next"]] if "next" in trips else [])
     return min(candidates, key=lambda item: abs(item[1]))
 

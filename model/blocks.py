@@ -1,5 +1,6 @@
 """Block benches at one corner and the model parameters fitted to them."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -13,6 +14,11 @@ import pdrace  # noqa: E402
 from . import fit  # noqa: E402
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def measure(header, netlist, folder, period, race=None, span=None, coarse=None):
     """Fitted line and detector at this corner; race is a preset_trim result to reuse, if any.
 
@@ -21,37 +27,45 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None):
     between them is measured as well.
     """
     folder = Path(folder)
+    cpu = {}
+    started = children_cpu()
     if race is None:
         race = pdrace.preset_trim(header, netlist, folder / "pdrace")
+        cpu["pdrace"] = children_cpu() - started
     bracket, steps = pdrace.SPANS["final"]
     detector = fit.fit_detector(race, resolution=2 * bracket / 2 ** steps * 1e-12)
 
-    # coarse bits, then the codes where the search can end
-    table = line.sweep(header, netlist, folder / "line_coarse", fit.coarse_codes())
-    estimate = fit.fit_coarse(table)
-    end = fit.search_coarse(estimate, period) if coarse is None else coarse
-    low, high = end, end
+    # estimate of the end code
+    started = children_cpu()
+    table = line.sweep(header, netlist, folder / "line_estimate", fit.estimate_codes())
+    cpu["line_estimate"] = children_cpu() - started
+    missing = [code for code in fit.estimate_codes() if code not in table]
+    if missing:
+        raise RuntimeError(f"no delay for the estimate codes {missing}")
+    end = fit.estimate_end(table, period) if coarse is None else coarse
+    extra = []
     if span:
-        low, high = (fit.search_coarse(estimate, bound) for bound in sorted(span))
-    codes = [(c, 0) for c in range(min(low, end), max(high, end) + 2) if c <= fit.COARSE_MAX]
-    if coarse is None:
-        codes.append((end, fit.GUARD))
-    codes = [code for code in codes if code not in table]
-    if codes:
-        table.update(line.sweep(header, netlist, folder / "line_ends", codes))
+        low, high = (fit.estimate_end(table, bound) for bound in sorted(span))
+        extra = [(c, 0) for c in range(low, high + 2) if c <= fit.COARSE_MAX]
 
-    # the search runs at the guard code and the bit weights underestimate multi-bit codes, so
-    # it can end one code lower than the estimate
-    if coarse is None and end > 0 and table[end, fit.GUARD] >= period / 6:
-        end -= 1
-        if (end, 0) not in table:
-            table.update(line.sweep(header, netlist, folder / "line_below", [(end, 0)]))
-
-    # fine bits where the search ends
-    codes = [code for code in fit.fine_codes(end) if code not in table]
-    if codes:
-        table.update(line.sweep(header, netlist, folder / "line_fine", codes))
-    return {"line": fit.fit_line(table, end), "detector": detector, "pd_trim": race["pd_trim"],
+    # the codes at the end, then again wherever the fitted search ends elsewhere
+    for attempt in range(3):
+        codes = [code for code in fit.end_codes(end) + extra if code not in table]
+        if codes:
+            started = children_cpu()
+            table.update(line.sweep(header, netlist, folder / f"line_end{attempt}", codes))
+            cpu[f"line_end{attempt}"] = children_cpu() - started
+        missing = [code for code in codes if code not in table]
+        if missing:
+            raise RuntimeError(f"no delay for codes {missing}")
+        line_fit = fit.fit_line(table, end)
+        found = fit.search_coarse(line_fit, period, fit.GUARD)
+        if coarse is not None or found == end:
+            break
+        end = found
+    else:
+        raise RuntimeError(f"the fitted search does not settle on one coarse code (last {end})")
+    return {"line": line_fit, "detector": detector, "pd_trim": race["pd_trim"], "cpu_s": cpu,
             "table": {f"{c},{f}": delay for (c, f), delay in sorted(table.items())}}
 
 

@@ -6,12 +6,18 @@ FINE_BITS = 7
 FINE_LOW_GROUP = 4
 GUARD = 12
 TRIM_MID = 16
+ESTIMATE_COARSE = 4
 FINE_MAX = 127
 
 
-def coarse_codes():
-    """Codes that give the base delay and each coarse bit's weight."""
-    return [(0, 0)] + [(1 << j, 0) for j in range(COARSE_BITS)]
+def estimate_codes():
+    """Codes that give the base delay, a coarse slope and a fine LSB for the first estimate."""
+    return [(0, 0), (ESTIMATE_COARSE, 0), (0, FINE_MAX)]
+
+
+def end_codes(coarse):
+    """Codes measured where the search ends: that code and the next at fine 0, and the fine bits."""
+    return [(c, 0) for c in (coarse, coarse + 1) if c <= COARSE_MAX] + fine_codes(coarse)
 
 
 def fine_codes(coarse):
@@ -26,14 +32,28 @@ def additive(line, coarse):
 def fit_coarse(table):
     """Base delay, coarse bit weights and per-code corrections, with every fine weight at zero.
 
-    Every coarse code measured at fine 0 beyond the single bits gets a correction, its measured
-    delay less the sum of its bit weights, because the select network does not add up exactly.
+    A bit measured alone at fine 0 takes its measured weight. Any other bit takes the mean coarse
+    step of the highest code measured at fine 0, scaled to the bit. Every other measured code at
+    fine 0 gets a correction, its measured delay less the sum of its bit weights, because the
+    select network does not add up exactly.
     """
-    line = {"base": table[0, 0], "coarse": [table[1 << j, 0] - table[0, 0] for j in range(COARSE_BITS)],
-            "fine": [0.0] * FINE_BITS}
-    line["corrections"] = {coarse: table[coarse, 0] - additive(line, coarse)
-                           for (coarse, fine) in sorted(table) if fine == 0 and coarse & (coarse - 1)}
+    base = table[0, 0]
+    measured = sorted(c for (c, f) in table if f == 0 and c > 0)
+    if not measured:
+        raise ValueError("no coarse code above 0 was measured at fine 0")
+    slope = (table[measured[-1], 0] - base) / measured[-1]
+    coarse = [table[1 << j, 0] - base if (1 << j, 0) in table else slope * (1 << j) for j in range(COARSE_BITS)]
+    line = {"base": base, "coarse": coarse, "fine": [0.0] * FINE_BITS}
+    line["corrections"] = {c: table[c, 0] - additive(line, c) for c in measured if c & (c - 1)}
     return line
+
+
+def estimate_end(table, period):
+    """Coarse code where the search at the guard code is expected to end, from the estimate codes."""
+    line = fit_coarse(table)
+    lsb = (table[0, FINE_MAX] - table[0, 0]) / FINE_MAX
+    line["fine"] = [lsb * (1 << i) for i in range(FINE_BITS)]
+    return search_coarse(line, period, GUARD)
 
 
 def fit_line(table, fine_coarse):

@@ -11,11 +11,11 @@ import pdrace  # noqa: E402
 def log(final=(12, -1.1e-12, -0.9e-12), extra=""):
     code, low, high = final
     return "\n".join([
-        "trip low 0 -2.06e-11 -2.04e-11",
-        "trip mid 16 6.0e-12 6.2e-12",
-        "search 12",
-        f"trip final {code} {low} {high}",
-        "trip next 13 4.0e-13 6.0e-13",
+        "trip low 0 -2.06e-11 -2.04e-11 -5e-11 5e-11",
+        "trip mid 16 6.0e-12 6.2e-12 -1.05e-11 3.95e-11",
+        "guess 12",
+        f"trip final {code} {low} {high} -3.1e-12 3.15e-12",
+        "trip next 13 4.0e-13 6.0e-13 -1.6e-12 4.65e-12",
         extra,
     ]) + "\n"
 
@@ -48,12 +48,21 @@ def test_narrow_undecided_race_passes():
     assert "final" in pdrace.parse(log(extra="race_undecided final 2.0e-13 0.9 0.9"))
 
 
-def test_trip_at_the_span_edge_fails():
+@pytest.mark.parametrize("final", [(31, 2.9e-12, 3.15e-12), (0, -3.1e-12, -2.9e-12)])
+def test_trip_at_either_bracket_edge_fails(final):
     with pytest.raises(RuntimeError, match="outside"):
-        pdrace.parse(log(final=(31, 1.2e-11, 1.25e-11)))
+        pdrace.parse(log(final=final))
 
 
-@pytest.mark.parametrize("text", ["", "trip low 0 -2e-11 -1.9e-11\nsearch 3\n", "trip low 0 x y\n"])
+def test_trip_falling_with_code_fails():
+    text = log().replace("trip mid 16 6.0e-12 6.2e-12", "trip mid 16 -2.2e-11 -2.1e-11")
+    with pytest.raises(RuntimeError, match="does not rise"):
+        pdrace.parse(text)
+
+
+@pytest.mark.parametrize("text", ["", "trip low 0 -2e-11 -1.9e-11 -5e-11 5e-11\nguess 3\n",
+                                  "trip low 0 x y -5e-11 5e-11\n", log().replace(" -5e-11 5e-11", ""),
+                                  log().replace("guess 12\n", "")])
 def test_incomplete_or_garbled_log_fails(text):
     with pytest.raises((RuntimeError, ValueError)):
         pdrace.parse(text)

@@ -100,6 +100,9 @@ def deck(header, netlist, vdd):
 .options method=trap
 * parked segment sections have no dc path at ff and cold
 .options rshunt=1e12
+* direct iteration fails at ss and the gmin ladder after it took 10 s a race; gmin stepping from
+* the start takes under a second
+.options noopiter
 vdd vdd 0 {{vdd}}
 
 * reference edge on tap0 and its delayed copy on tap6

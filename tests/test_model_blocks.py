@@ -1,0 +1,73 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, fit  # noqa: E402
+
+PS = 1e-12
+RACE = {"pd_trim": 12, "trip_code0_ps": -16.0, "trip_before_ps": 6.0, "trip_after_ps": 0.5}
+
+
+def true_delay(bend):
+    """Segment delay with a 55 ps coarse step, a 1.1 ps LSB and `bend` added from coarse 5 up."""
+    return lambda code: 600 * PS + 55 * PS * code[0] + bend * (code[0] >= 5) + 1.1 * PS * code[1]
+
+
+class FakeSweep:
+    def __init__(self, delay, drop=()):
+        self.delay, self.drop, self.calls = delay, set(drop), []
+
+    def __call__(self, header, netlist, folder, codes):
+        self.calls.append(list(codes))
+        return {code: self.delay(code) for code in codes if code not in self.drop}
+
+
+def measure(monkeypatch, sweep, period, **options):
+    monkeypatch.setattr(blocks.line, "sweep", sweep)
+    return blocks.measure("header.sp", "netlist.sp", "/nonexistent", period, race=RACE, **options)
+
+
+def test_two_transients_when_the_estimate_holds(monkeypatch):
+    # the guard code adds 13.2 ps, so coarse 3 (778.2 ps) is the last below 790 ps, and (4, 0)
+    # is known from the estimate
+    sweep = FakeSweep(true_delay(0.0))
+    result = measure(monkeypatch, sweep, 6 * 790 * PS)
+    assert sweep.calls[0] == fit.estimate_codes()
+    assert len(sweep.calls) == 2
+    assert set(sweep.calls[1]) == {(3, 0), (3, 15), (3, 16), (3, 32), (3, 64)}
+    line = result["line"]
+    assert line["fine_coarse"] == 3
+    assert fit.segment_delay(line, 3, 40) == pytest.approx(true_delay(0.0)((3, 40)), abs=1e-18)
+    assert result["detector"]["step"] == pytest.approx(1.375 * PS)
+
+
+def test_a_wrong_estimate_is_measured_again(monkeypatch):
+    # code 5 is 20 ps longer than the slope of code 4 says, so the search ends at 4, not 5
+    sweep = FakeSweep(true_delay(20 * PS))
+    result = measure(monkeypatch, sweep, 6 * 890 * PS)
+    assert [call[0] for call in sweep.calls[1:]] == [(5, 0), (4, 15)]
+    assert result["line"]["fine_coarse"] == 4
+    assert fit.search_coarse(result["line"], 6 * 890 * PS, fit.GUARD) == 4
+
+
+def test_given_coarse_code_is_kept(monkeypatch):
+    sweep = FakeSweep(true_delay(0.0))
+    result = measure(monkeypatch, sweep, 6 * 790 * PS, coarse=6)
+    assert len(sweep.calls) == 2
+    assert result["line"]["fine_coarse"] == 6
+
+
+def test_missing_delay_fails(monkeypatch):
+    sweep = FakeSweep(true_delay(0.0), drop=[(3, 32)])
+    with pytest.raises(RuntimeError, match="no delay"):
+        measure(monkeypatch, sweep, 6 * 790 * PS)
+
+
+def test_missing_estimate_fails(monkeypatch):
+    sweep = FakeSweep(true_delay(0.0), drop=[(0, 127)])
+    with pytest.raises(RuntimeError, match="estimate"):
+        measure(monkeypatch, sweep, 6 * 790 * PS)

@@ -12,11 +12,41 @@ the two taps carries what the top level hangs on a tap besides the detector: a w
 (cal low, coarse 0, fine 64, ld high) as the next segment, a whole `combiner` with the tap on its
 first input, and 5 fF of routing. Tap1 to tap5 are held low through 50 ohm with 10 fF each.
 
-Each race starts from the operating point and q is read 2.35 ns after the start, the source edge
-being at 0.3 ns. The trip at code 0 and at code 16 is bisected over +/-100 ps in nine races (0.39 ps).
-The trim code is then searched bit by bit with a race at zero skew, and the trips of the code found
-and the next one are bisected over +/-12.5 ps in six races each. The code whose trip lies nearer zero
-is returned. The loop bench takes `preset_trim` from this script.
+Each race starts from the operating point with the source edge at 0.15 ns, and q is read at
+1.75 ns. The skew and the trim code are set with `alter` between races, so the circuit is parsed
+once for the whole search. The trip at code 0 is bisected over +/-50 ps in seven races (0.78 ps),
+and the trip at code 16 over +/-25 ps around the trip at code 0 plus 30 ps in six races (0.78 ps).
+The code nearest zero skew is predicted from these two trips, and its trip is bisected over
++/-3.125 ps around the predicted trip in four races (0.39 ps). When that trip lies more than half
+a mean step from zero, the neighbour towards zero is bisected in the same way, and the code whose
+trip lies nearer zero is returned. A trip that ends on an edge of its bracket fails the run. The
+loop bench takes `preset_trim` from this script.
+
+The race is read 1.6 ns after the source edge. At ss, 1.71 V and -40 C, the slowest setting, q
+crossed q_b 1.02 ns after the tap edges in a race 0.1 ps from the trip (a copy of the race deck of
+commit e80faaf at code 18, schematic), so an undecided latch is left only within a fraction of a
+ps of the trip, where it is allowed (`bbpd-flop.md`).
+
+The operating point is found by gmin stepping from the start (`.options noopiter`). At ss the
+direct iteration failed in every race and the gmin ladder after it took about 10 s, most of the
+race. Gmin stepping alone takes under a second, and it leaves the output latch in the other state
+at ss (q high instead of low). The trips at ss did not move (run p2 below against the same race
+without the option).
+
+Command (schematic, commit c88ed21), with the kit's corner header written by `bench/model.py`:
+
+    .venv/bin/python bench/pdrace.py --header HEADER --netlist NETLIST --dir DIR
+
+| run | corner | trip at code 0 (ps) | trip at code 16 (ps) | pd_trim | trip after trim (ps) | trim step (ps) | races | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| p1 | tt | -16.02 | 5.78 | 12 | 0.53 | 1.36 | 17 | 110 |
+| p2 | ss | -25.39 | 1.87 | 15 | 0.37 | 1.70 | 17 | 86 |
+
+The same race without `noopiter` (commit acb4534, inside `bench/model.py --corner ss --fref-mhz 200`)
+gave the same four trips at ss in 312 s. The new race was not run at ff or at the crossings.
+
+The earlier race (edge at 0.3 ns, q read at 2.35 ns, 35 races with a bit-by-bit code search and
++/-100 ps brackets) gave the figures below.
 
 Command (schematic, commit 3d5217b):
 

@@ -60,18 +60,21 @@ of the coarse bits, so D_k carries R_c at that code alone.
 
 `model/blocks.py` runs the block benches at the corner of the run, through `$SIGNOFF_HEADER`
 and `$SIGNOFF_NETLIST`, with `line.sweep()` and `pdrace.preset_trim()`. The line is measured at
-12 or 13 codes in four steps:
+8 codes in two transients:
 
-1. The single-bit coarse codes at fine 0 give D0 and the coarse weights.
-2. The sum of the weights estimates c*, the highest coarse code below T/6. The codes c* and c*+1
-   at fine 0 and c* at the guard code 12 are measured.
-3. The search runs at the guard code, so when (c*, 12) is already T/6 or longer it ends at c*-1,
-   and c* moves down one code (with (c*-1, 0) measured if it is not yet).
-4. The fine bits are measured at c*.
+1. Codes (0, 0), (4, 0) and (0, 127) give D0, a mean coarse step and a fine LSB. From these the
+   end code c* is predicted, the highest coarse code whose delay at the guard code 12 lies below
+   T/6, which is where the logic's search ends.
+2. The codes c* and c*+1 at fine 0 and the fine bits at c* (fine 15, 16, 32 and 64) are measured.
 
-Every measured code at fine 0 that has more than one coarse bit gets its correction. The fine
-weights hold at c* exactly. The sweep of `make coldlock` measures every code where the search can
-end between 200 and 250 MHz, and the fine bits at the code for 225 MHz.
+The search of the fitted line at the guard code is then run again. When it ends at another code
+than c*, that code's codes are measured in a further transient and the fit is repeated, up to
+three times. A coarse bit measured alone takes its measured weight, and the other bits take the
+mean step of the highest code measured at fine 0. Every other measured code at fine 0 gets its
+correction, so the fitted delay is exact at 0, 4, c* and c*+1, and the fine weights hold at c*.
+The codes between them, which the search passes on its way up, follow the mean step. The sweep
+of `make coldlock` also measures every code at fine 0 where the search can end between 200 and
+250 MHz, and the fine bits at the code for 225 MHz.
 
 The detector race gives the trip skew at trim codes 0 and 16 and at the trim it chooses. The
 trip is taken as linear in the code.

@@ -97,8 +97,14 @@ line transients.
 
 ## What remains
 
-Neither run reached the 150 s aim. The two line transients now cost about 180 to 200 s, and
-each carries the same 21.8 ns of warm-up, dropped and trailing slots as before, so the line's own
-cost per transient sets what is left. The detector race is near 90 s at tt and ss. Its cost is now
-the analysis itself, 17 races of about 180 time points at the 10 ps ceiling. The race was not run at
-ff in this form.
+Neither run reached the 150 s aim. The two line transients cost about 180 to 200 s, and each
+carries the same 21.8 ns of warm-up, dropped and trailing slots as before, so the cost per
+transient of `line.sweep` sets most of what is left. A copy of commit c88ed21 with `bench/line.py`
+of commit fd03523 (branch linefast, slots sized to each code's delay, one warm slot, KLU; not
+merged here) took 226.1 s in the same tt 250 MHz run: 120.1 s of race, 40.8 and 58.7 s for the
+two line transients and 6.5 s of model, with cold_lock 1, fine_coarse 4 and pd_trim 12. That run
+met a heavier load than f1, where the same race took 89.5 s.
+
+The detector race is then the largest part. Its cost is the analysis itself, 17 races of about
+180 time points at the 10 ps ceiling, which a wider ceiling or KLU would cut only by moving the
+trips. The race was not run at ff in its present form.

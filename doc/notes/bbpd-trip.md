@@ -33,17 +33,21 @@ race. Gmin stepping alone takes under a second, and it leaves the output latch i
 at ss (q high instead of low). The trips at ss did not move (run p2 below against the same race
 without the option).
 
-Command (schematic, commit c88ed21), with the kit's corner header written by `bench/model.py`:
+Command (schematic, commit c88ed21), with the kit's corner header written by `bench/model.py`
+for p1 and p2:
 
     .venv/bin/python bench/pdrace.py --header HEADER --netlist NETLIST --dir DIR
+    .venv/bin/python bench/pdrace.py --corner ff --dir DIR      # p3
 
 | run | corner | trip at code 0 (ps) | trip at code 16 (ps) | pd_trim | trip after trim (ps) | trim step (ps) | races | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | p1 | tt | -16.02 | 5.78 | 12 | 0.53 | 1.36 | 17 | 110 |
 | p2 | ss | -25.39 | 1.87 | 15 | 0.37 | 1.70 | 17 | 86 |
+| p3 | ff | -12.89 | 4.22 | 12 | -0.25 | 1.07 | 17 | 137 |
 
 The same race without `noopiter` (commit acb4534, inside `bench/model.py --corner ss --fref-mhz 200`)
-gave the same four trips at ss in 312 s. The new race was not run at ff or at the crossings.
+gave the same four trips at ss in 312 s. The new race was not run at the crossings. At ff
+an operating point alone took 2.8 s in a copy of the race deck, against about 9 s for a race.
 
 The earlier race (edge at 0.3 ns, q read at 2.35 ns, 35 races with a bit-by-bit code search and
 +/-100 ps brackets) gave the figures below.

@@ -107,4 +107,5 @@ met a heavier load than f1, where the same race took 89.5 s.
 
 The detector race is then the largest part. Its cost is the analysis itself, 17 races of about
 180 time points at the 10 ps ceiling, which a wider ceiling or KLU would cut only by moving the
-trips. The race was not run at ff in its present form.
+trips. At ff the race alone took 137 s (`bbpd-trip.md`, run p3), and an operating point there
+took 2.8 s of the 9 s of a race. The whole bench was not run at ff.

@@ -1,58 +1,89 @@
 # Transistor loop at the corners
 
-The loop bench (`bench/loop.py`) starts the tracking logic in TRACK from preset codes through the
-preset word, with every segment 6 fine codes above the lock code that the line table gives. The
-logic drives the core's ld, and the code bits reach the core 300 ps after ld through an XSPICE
-d_buffer that stands in for the code flops' clock-to-output delay. The run stops at the lock flag
-(or at the latest lock), runs 33 reference cycles for the static window and then two periods of
-10 mV pp ripple at 25 MHz. The model then runs the same preset at the same corner.
+The whole transistor loop costs about 70 CPU minutes a corner (`cpu-time.md`), so the loop bench
+(`bench/loop.py`) runs the specification's two-run form at every corner. Both runs start from the
+same preset codes with a phase error and are fitted or measured at the same corner in the same
+bench.
+
+1. The settling run is the loop model (`model/`), fitted to the line and detector benches that the
+   bench runs first. It starts in TRACK from the presets and runs 200 core cycles. It counts as
+   locked when the lock flag rises, never falls, no loss of lock is flagged and the last 32 line
+   delays after lock lie within 12 ps of T.
+2. The transistor run is the whole core as transistors with the logic through d_cosim, from the
+   same presets. The logic stays in reset for 5 RC of the line's supply filter, then settles. A
+   crossing detector in the deck (q asking for a longer line, armed four core cycles after reset
+   release, when the presets have raced) halts the transient. Ten reference cycles are held from
+   the next reference edge, then two 25 MHz ripple periods of 10 mV pp follow.
+
+`locked` is 1 when the model locked and the transistor run crossed before its latest settle
+(three core clocks and 24 decisions after release), gave exactly 30 output rising edges in the
+ten held cycles, and moved its codes against the sign of the line error at every decision taken
+while that error exceeded 12 ps, with at least three such decisions. The line error of the held
+cycles is judged by `static_error` (|mean| over the ten cycles), and `held_error_max_ps` and
+`held_within_limit` report its largest value. Duty is the worst output cycle from the held
+cycles on, power the mean over the held cycles, and supply jitter the TIE of the output over the
+ripple. `model_error_pct` compares the settling times (first zero crossing of the line error
+after reset release) of the two runs.
+
+The preset sets every segment 6 fine codes above the lock code that the model's fitted line gives
+at T/6, which the fit expects to settle in 9 decisions. The code bits reach the core 300 ps after
+ld through an XSPICE d_buffer that stands in for the code flops' clock-to-output delay.
 
 ## Results
 
-Run r2 is `signoff sim signoff/kawa.toml loop --corner tt`, schematic, on branch commit 9ff67f6
-(merged: ctrl 22ae66f, model e8ec48e; segment, segchecks and bbpd as of 32f3a76), with trtol 1, a
-20 ps ceiling and KLU. The logic left reset at 2 ns, because the line had no supply filter yet.
+Run r3 is `signoff sim signoff/kawa.toml loop --corner C` at commit cbd4e9c (schematic, trtol 1,
+20 ps ceiling, KLU), with the latest settle at 14 decisions, which that commit used. Both corners
+reached the latest settle before the crossing, so their held cycles fell before the crossing and
+the ripple overlapped the end of settling. The bench now waits 24 decisions.
 
-| figure | tt (r2) |
-|---|---|
-| locked | 0 |
-| lock flag rises (ns) | 555.9 (halt at 370.0) |
-| static error (ps), last 32 cycles before the ripple | 7.3 (12.1 at most) |
-| duty cycle (%), worst after lock | 48.8 |
-| supply jitter (ps pp) | 38.2 |
-| power (mW) | 3.01 |
-| preset error (ps), line table | 40.3 |
-| initial error (ps), loop | 46.0 |
-| settling time after reset release (ns), transistors | 187.0 (9 decisions) |
-| settling time (ns), model | 188.9 |
-| model error (%) | 1.05 |
-| lock code, preset code, pd_trim | coarse 0 fine 49, fine 55, 11 |
-| simulated time (ns), timepoints | 582, 65,952 |
-| CPU (s): tables and race, deck, model, bench | 136, 3,955, 1.4, 4,175 |
+| figure | tt (r3) | ss (r3) |
+|---|---|---|
+| lock code (coarse, fine), preset fine | 4, 14, 20 | 1, 21, 27 |
+| fine LSB (ps) | 1.237 | 1.596 |
+| pd_trim, trip after trim (ps, race) | 11, -0.59 | 15, 0.20 |
+| model: locked, lock after release (ns), static error (ps) | 1, 289.4, 0.95 | 1, 305.4, 0.08 |
+| preset error, model's fit (ps) | 47.4 | 60.7 |
+| initial error, transistors (ps) | 93.9 | 130.7 |
+| settling, transistors (ns, decisions) | 321.1, 18 | 326.6, 19 |
+| settling, model (ns) | 183.7 | 186.0 |
+| model error (%) | 42.8 | 43.1 |
+| corrections of the right sign | 16 of 16 | 16 of 16 |
+| output edges in the held cycles | 30 | 30 |
+| static error over the held cycles (ps) | 7.7 (before the crossing) | 22.0 (before the crossing) |
+| duty (%), worst | 48.8 | 51.2 |
+| supply jitter (ps pp) | 26.7 | 24.2 |
+| power (mW) | 3.00 | 2.72 |
+| tables and race CPU (s) | 527 | 822 |
 
-The preset error is 6 times the line table's delay at the preset code, less T. The initial error
-is the line error of the last cycle that ran wholly on the preset codes before the first decision.
+The ff run of r3 was still in its transistor deck when this note was written.
 
-The loop settled as planned: the line error crossed zero 9 decisions after the preset, and the
-initial error was 5.7 ps above the preset's, within 2 LSB a segment (13 ps). It then dithered in
-runs of three to four decisions each way between -4.4 and -9.4 ps, which gives two sign changes in
-eight decisions, so the lock flag stayed low until the ripple moved the line at 556 ns. The
-detector therefore trips about 7 ps short of T in the loop with a dead band of about 5 ps,
-although the race trimmed its trip to -0.7 ps. The same runs of four were seen in the first loop
-(`bbpd-hysteresis.md`). The supply jitter includes the code steps of that dither and the lock
-transition, so it is no clean measure of the line's supply sensitivity in this run.
+## Line on its filtered rail
 
-ss and ff were not run on this state, and no corner was run after the merge of the segment
-redesign (540b1fe, with the line's supply filter), the line bench with real tap loads (da4f649)
-and the resized detector muxes (1d23877). A whole run took 70 CPU minutes at tt, and runs
-were made one at a time.
+The transistor line started 46.6 ps (tt) and 70.0 ps (ss) longer than the fitted line said. The
+line bench runs its segments on the main rail, and the line of `kawa_top` runs behind its supply
+low-pass. The gap is the filter's DC drop times the line's supply sensitivity: 0.58 mA at ss
+drops 18 mV across 31 ohm, and 18 mV x 3.92 ps/mV is 70.6 ps (`line-segment.md`); at tt
+46.6 ps / 3.96 ps/mV is 11.8 mV. So the model's line is about 8 ps a segment short at tt, its
+preset error is half the transistors', and the transistors need twice the decisions to settle,
+which is the whole of the 43 % model error at both corners. The model and the presets will agree
+with the transistors only when the line's fit carries the drop. A line bench with the filter and
+six segments' current, or a rail run of `line` at the lock code, is needed for that. Until then
+`model_agreement` stays unmet and the transistor run is given 24 decisions to cross.
 
-## Earlier run
+## Detector trip in the loop
 
-Run r1 (`bench/loop.py` at tt, schematic, vld tied high, trtol 7 and a 50 ps ceiling) started 80.6
-ps long against a preset error of 40.3 ps, crossed zero after 17 decisions and raised the lock
-flag at 395.9 ns, after its halt at 360 ns, so it gave `locked = 0`. Its static error was 0.4 ps
-(7.2 ps at most in the window), duty 51.6 %, supply jitter 35.1 ps pp and power 3.02 mW. The
-check against a tighter run (`cpu-time.md`) showed that those options lengthen the line by about
-35 ps, which accounts for most of the gap between its initial and preset errors, so r1's figures
-are not used.
+After the crossing at tt the detector still said "long" at -10.3 ps and said "short" at
+-13.2 ps, although the race had trimmed its trip to -0.6 ps. The 25 MHz ripple was already on in
+that part of r3, so the figure is not clean. The trip of repeated cycles lies 2.0 to 4.6 ps below
+the race's from the operating point (`loop-dither.md`), which explains part of it. Run r2 (older
+divider, no ripple) dithered between -4.4 and -9.4 ps. The rest is not traced yet. An offset of
+that size takes most of the 12 ps static error limit.
+
+## Earlier runs
+
+Run r2 was the whole transistor loop at tt on commit 9ff67f6, with the earlier segment, no supply
+filter and a core clock high for two reference periods. It settled in 9 decisions (model error
+1.05 %), its static error was 7.3 ps, duty 48.8 %, supply jitter 38.2 ps pp and power 3.01 mW.
+Its lock flag stayed low, because the two-period clock delayed segment 1's step by a decision
+and the loop dithered in runs of three (`loop-dither.md`). Run r1 used loose deck options and its
+figures are not used (`cpu-time.md`).

@@ -126,8 +126,13 @@ def bus_source(name, schedule, segment, bit, vdd):
     return f"v{name} {name} 0 {pwl(points)}"
 
 
-def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING):
-    """stimulus: ld and code bus source lines in place of the schedule's own."""
+def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, segment_supply=None):
+    """stimulus: ld and code bus source lines in place of the schedule's own.
+
+    segment_supply puts the segments on a rail of their own at that voltage, as the line's filtered
+    rail is in the loop; the other blocks stay on vdd.
+    """
+    rail = "vdd" if segment_supply is None else "vseg"
     segments = len(schedule.codes)
     taps = [f"tap{k}" for k in range(segments + 2)]
     inputs = (taps + ["0"] * 7)[:7]
@@ -138,6 +143,7 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING):
         f".include {Path(netlist).resolve()}",
         ".options method=trap rshunt=1e12 klu",
         "vsup vdd 0 {vdd}",
+        *([] if segment_supply is None else [f"vsegment vseg 0 {segment_supply:.6g}"]),
         "",
         "* reference through 50 ohm",
         f"vref src 0 {reference_source(schedule, vdd)}",
@@ -153,7 +159,7 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING):
     ]
     for k in range(segments + 1):
         bus = " ".join(f"s{k}{name}" for name in BIT_NAMES) if k < segments else " ".join(["0"] * 11)
-        lines.append(f"xs{k} tap{k} launch cal ld {bus} tap{k + 1} vdd 0 segment")
+        lines.append(f"xs{k} tap{k} launch cal ld {bus} tap{k + 1} {rail} 0 segment")
     lines += [
         "",
         "* each tap drives a channel of both detector muxes, a combiner input and 5 fF of routing",
@@ -264,11 +270,11 @@ def measure(schedule, edges):
 PROFILE = []
 
 
-def simulate(header, netlist, folder, schedule, ceiling=STEP_CEILING):
+def simulate(header, netlist, folder, schedule, ceiling=STEP_CEILING, segment_supply=None):
     vdd = supply(header)
     folder = Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = kit.run(deck(header, netlist, vdd, schedule, ceiling=ceiling), folder)
+    log = kit.run(deck(header, netlist, vdd, schedule, ceiling=ceiling, segment_supply=segment_supply), folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = re.search(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)
     if not points:
@@ -305,18 +311,20 @@ def table_schedule(codes, period=None):
     return Schedule([slots] * (TABLE_SEGMENT + 1), periods, highs, settle=2)
 
 
-def sweep(header, netlist, folder, codes, slow=True):
+def sweep(header, netlist, folder, codes, slow=True, segment_supply=None):
     """Delay of one segment for each (coarse, fine), its neighbours on the same code.
 
     One transient, each code in a slot sized to its delay bound. A code that does not load cleanly
-    there is measured again in a second transient of 6.4 ns slots.
+    there is measured again in a second transient of 6.4 ns slots. segment_supply, in volts, runs
+    the segments on a rail of their own.
     """
     codes = list(dict.fromkeys(codes))
-    table = table_from(simulate(header, netlist, Path(folder) / "codes", table_schedule(codes)),
-                       codes, complete=False)
+    table = table_from(simulate(header, netlist, Path(folder) / "codes", table_schedule(codes),
+                                segment_supply=segment_supply), codes, complete=False)
     remaining = [code for code in codes if code not in table]
     if remaining and slow:
-        records = simulate(header, netlist, Path(folder) / "long", table_schedule(remaining, TABLE_PERIOD))
+        records = simulate(header, netlist, Path(folder) / "long", table_schedule(remaining, TABLE_PERIOD),
+                           segment_supply=segment_supply)
         table.update(table_from(records, remaining))
     return {code: table[code] for code in codes if code in table}
 

@@ -54,7 +54,10 @@ MIN_SIGNED_DECISIONS = 3
 STEP_PS = 20
 CODE_DELAY = 300e-12
 BLOCKS = ("refbuf", "line", "bbpd", "div4", "combiner", "outdrv")
-PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q", "fine_sum")
+PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q", "fine_sum", "vline")
+# the rail run: 3.2 RC of the filter at tt, three samples 3 periods apart for the extrapolation
+RAIL_PERIODS = 10
+RAIL_SPACING = 3
 
 
 def schedule(halt_ns):
@@ -95,6 +98,12 @@ def write_preset(path, presets, pd_trim):
 
 # lock code
 
+def lock_fine_estimate(line_fit):
+    """Fine code nearest T/6 at the fitted coarse code, anywhere in the range."""
+    coarse = line_fit["fine_coarse"]
+    return min(range(FINE_MAX + 1), key=lambda code: abs(fit.segment_delay(line_fit, coarse, code) - PERIOD / SEGMENTS))
+
+
 def lock_codes(line_fit, error_codes=PHASE_ERROR_CODES):
     """Lock code of the fitted line at T/6 and the line error of the preset, from the model's own fit.
 
@@ -112,6 +121,78 @@ def lock_codes(line_fit, error_codes=PHASE_ERROR_CODES):
         raise RuntimeError(f"preset fine code {preset} lies in the guard")
     return {"coarse": coarse, "fine": fine, "lsb": (delays[FINE_MAX] - delays[0]) / FINE_MAX,
             "preset_error": SEGMENTS * delays[preset] - PERIOD}
+
+
+# the line's filtered rail
+
+def rail_deck(header, netlist, vdd, coarse, fine, pd_trim):
+    """The core with every segment held on one code and no logic, for the line's filtered rail."""
+    codes = []
+    for k in range(1, SEGMENTS + 1):
+        codes += [(f"c{k}_{i}", coarse >> i & 1) for i in range(4)]
+        codes += [(f"f{k}_{i}", fine >> i & 1) for i in range(7)]
+    selects = [("a0", 1), ("b6", 1)] + [(f"a{i}", 0) for i in range(1, 7)] + [(f"b{i}", 0) for i in range(6)]
+    selects += [(f"k{i}", pd_trim >> i & 1) for i in range(5)]
+    pd_ports = " ".join([f"a{i}" for i in range(7)] + [f"b{i}" for i in range(7)] + [f"k{i}" for i in range(5)])
+    half = PERIOD / 2
+    lines = [
+        "* kawa-edge line rail at one code",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f".include {ROOT / 'spice' / 'line.spice'}",
+        f".include {ROOT / 'spice' / 'kawa_top.spice'}",
+        ".options method=trap rshunt=1e12 klu",
+        "vsup vdd 0 {vdd}",
+        f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
+        "rsrc src ref 50",
+        f"xcore ref out clk_core q cal ld {pd_ports}",
+        "+ " + " ".join(name for name, _ in codes),
+        "+ vdd 0 kawa_top",
+        "cload out 0 200f",
+        "vcal cal 0 0",
+        "vld ld 0 {vdd}",
+        *[f"v{name} {name} 0 {{vdd*{level}}}" for name, level in codes + selects],
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP_PS:g}p {1e-9 + RAIL_PERIODS * PERIOD:g}",
+        "let vline = v(xcore.xline.vline)",
+        "wrdata rail.txt vline",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def period_means(t, v, start, period, count):
+    """Mean of v over each of count periods from start."""
+    means = []
+    for k in range(count):
+        inside = (t >= start + k * period) & (t <= start + (k + 1) * period)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"no samples in period {k}")
+        means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return np.array(means)
+
+
+def settled_value(means, spacing):
+    """Final value of a first-order settling from three period means `spacing` apart (Aitken)."""
+    if means.size < 2 * spacing + 1:
+        raise ValueError(f"{means.size} period means for a spacing of {spacing}")
+    first, middle, last = means[-1 - 2 * spacing], means[-1 - spacing], means[-1]
+    ratio = (last - middle) / (middle - first) if middle != first else float("nan")
+    if not 0 < ratio < 0.9:
+        raise ValueError(f"the rail is not settling geometrically (ratio {ratio:.3g})")
+    return float(last + (last - middle) * ratio / (1 - ratio))
+
+
+def rail_voltage(header, netlist, folder, vdd, coarse, fine, pd_trim):
+    """Settled voltage of the line's filtered rail at one code and the reference rate."""
+    folder = Path(folder)
+    usage = simulate(rail_deck(header, netlist, vdd, coarse, fine, pd_trim), folder, name="rail")
+    data = waves.read_wrdata(folder / "rail.txt", names=("vline",))
+    means = period_means(data["time"], data["vline"], 1e-9, PERIOD, RAIL_PERIODS)
+    return settled_value(means, RAIL_SPACING), usage["cpu_s"]
 
 
 def model_error(settle_model, settle_transistor):
@@ -309,6 +390,7 @@ def control_lines(half, stop_ns=None):
         "let isup = -i(vsup)",
         "let tap0 = v(xcore.tap0)",
         "let tap6 = v(xcore.tap6)",
+        "let vline = v(xcore.xline.vline)",
         *[f"let {name} = v({name})" for name in ("ref", "out", "lock", "vdd", "clk_core", "q", "fine_sum")],
         "wrdata waves.txt " + " ".join(PROBES),
         "rusage totiter traniter tranpoints trantime",
@@ -375,23 +457,23 @@ def deck(header, netlist_text, vdd, stop_ns=None):
     return "\n".join(lines) + "\n"
 
 
-def simulate(text, folder):
+def simulate(text, folder, name="loop"):
     """Run the deck; its length is bounded by simulated time, never by the clock."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    (folder / "loop.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
-    (folder / "loop.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     bad = [text_line for text_line in log.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|\$fatal|%Error",
                         text_line)]
     if done.returncode != 0 or bad:
-        raise RuntimeError(f"the loop deck failed: {(bad or [f'exit {done.returncode}'])[0]} (see {folder}/loop.log)")
+        raise RuntimeError(f"the {name} deck failed: {(bad or [f'exit {done.returncode}'])[0]} (see {folder}/{name}.log)")
     found = re.search(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)
     return {"cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
             "wall_s": time.time() - start, "timepoints": int(found[1]) if found else -1, "log": log}
@@ -504,7 +586,9 @@ def figures(folder, vdd, times, preset_total):
     duties = edges.duty_cycles(after, out_fall[out_fall > after[0]])
 
     span = (t >= start) & (t < start + HELD_CYCLES * PERIOD)
-    power = np.trapezoid(data["vdd"][span] * data["isup"][span], t[span]) / (t[span][-1] - t[span][0])
+    duration = t[span][-1] - t[span][0]
+    power = np.trapezoid(data["vdd"][span] * data["isup"][span], t[span]) / duration
+    rail_drop = np.trapezoid(data["vdd"][span] - data["vline"][span], t[span]) / duration
     supply_jitter = edges.tie_pp_by_phase(out_rise[out_rise >= ripple], F_REF)
 
     # the two-run form asks the transistors for the right count and corrections of the right sign,
@@ -520,6 +604,7 @@ def figures(folder, vdd, times, preset_total):
         "wrong_decisions": wrong,
         "duty_pct": edges.worst_duty(duties),
         "power_mw": power * 1e3,
+        "rail_drop_held_mv": rail_drop * 1e3,
         "supply_jitter_pp_ps": supply_jitter * 1e12,
         "crossing_ns": halt * 1e9 if crossed else float("nan"),
         "initial_error_ps": float(errors[first]) * 1e12,
@@ -575,9 +660,15 @@ def main():
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # block benches and the model fit at this corner
+    # block benches and the model fit at this corner, the line's on its filtered rail
     race = pdrace.preset_trim(args.header, args.netlist, folder / "pdrace")
-    parameters = blocks.measure(args.header, args.netlist, folder / "model", PERIOD, race=race)
+    first = blocks.measure(args.header, args.netlist, folder / "main_rail", PERIOD, race=race)
+    estimate = first["line"]["fine_coarse"], lock_fine_estimate(first["line"])
+    rail, rail_cpu = rail_voltage(args.header, args.netlist, folder / "rail", vdd, *estimate, race["pd_trim"])
+    print(f"rail_code = {estimate[0]} {estimate[1]}")
+    print(f"rail_drop_mv = {(vdd - rail) * 1e3:.4g}")
+    print(f"rail_cpu_s = {rail_cpu:.1f}")
+    parameters = blocks.measure(args.header, args.netlist, folder / "model", PERIOD, race=race, segment_supply=rail)
     codes = lock_codes(parameters["line"])
     presets = preset_codes(codes["coarse"], codes["fine"])
     pd_trim = 0 if "bbpd" in behavioural else race["pd_trim"]

@@ -19,12 +19,13 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(header, netlist, folder, period, race=None, span=None, coarse=None):
+def measure(header, netlist, folder, period, race=None, span=None, coarse=None, segment_supply=None):
     """Fitted line and detector at this corner; race is a preset_trim result to reuse, if any.
 
     The fine bits are measured at the coarse code where the search ends at period, or at coarse
     when it is given. With span, a pair of periods, every coarse code where the search can end
-    between them is measured as well.
+    between them is measured as well. segment_supply, in volts, runs the measured segments on a
+    rail of their own, as the line's filtered rail is in the loop.
     """
     folder = Path(folder)
     cpu = {}
@@ -37,7 +38,8 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None):
 
     # estimate of the end code
     started = children_cpu()
-    table = line.sweep(header, netlist, folder / "line_estimate", fit.estimate_codes())
+    table = line.sweep(header, netlist, folder / "line_estimate", fit.estimate_codes(),
+                       segment_supply=segment_supply)
     cpu["line_estimate"] = children_cpu() - started
     missing = [code for code in fit.estimate_codes() if code not in table]
     if missing:
@@ -53,7 +55,8 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None):
         codes = [code for code in fit.end_codes(end) + extra if code not in table]
         if codes:
             started = children_cpu()
-            table.update(line.sweep(header, netlist, folder / f"line_end{attempt}", codes))
+            table.update(line.sweep(header, netlist, folder / f"line_end{attempt}", codes,
+                                      segment_supply=segment_supply))
             cpu[f"line_end{attempt}"] = children_cpu() - started
         missing = [code for code in codes if code not in table]
         if missing:

@@ -122,3 +122,16 @@ def test_a_run_without_timepoints_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(line.kit, "run", lambda deck, folder: "Transient analysis time = 1.0\n")
     with pytest.raises(RuntimeError):
         line.simulate(header, tmp_path / "cells.spice", tmp_path / "run", line.fine_schedule(3, 0.7 * NS))
+
+
+def test_segments_on_their_own_rail_only_when_asked():
+    schedule = line.table_schedule([(0, 0), (3, 64)])
+    shared = line.deck("header.sp", "cells.sp", 1.8, schedule)
+    own = line.deck("header.sp", "cells.sp", 1.8, schedule, segment_supply=1.7885)
+    segments = [text for text in own.splitlines() if text.startswith("xs")]
+    assert segments and all(text.split()[-3:] == ["vseg", "0", "segment"] for text in segments)
+    assert "vsegment vseg 0 1.7885" in own.splitlines()
+    assert "vseg" not in shared
+    assert all(text.split()[-3] == "vdd" for text in shared.splitlines() if text.startswith("xs"))
+    # the detector, combiner and reference buffer stay on vdd
+    assert [text for text in own.splitlines() if text.startswith("xpd")][0].split()[-3:] == ["vdd", "0", "bbpd"]

@@ -91,6 +91,7 @@ def write_case(folder, line_error=5e-12, duty=0.48, tie_amplitude=4e-12, current
     columns = {name: np.interp(axis, *signals[name]) for name in signals}
     columns["vdd"] = np.full(axis.size, VDD)
     columns["isup"] = np.full(axis.size, current)
+    columns["vline"] = np.full(axis.size, VDD - 0.012)
     columns["fine_sum"] = np.interp(axis, *fine_sum(stop, direction))
     table = np.column_stack([axis] + [columns[name] for name in loop.PROBES])
     folder.mkdir(parents=True, exist_ok=True)
@@ -108,6 +109,7 @@ def test_known_figures(tmp_path):
     assert result["output_count"] == 30
     assert result["duty_pct"] == pytest.approx(48.0, abs=0.05)
     assert result["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert result["rail_drop_held_mv"] == pytest.approx(12.0, abs=1e-6)
     assert result["supply_jitter_pp_ps"] == pytest.approx(8.0, rel=0.05)
     assert result["crossing_ns"] == pytest.approx(HALT_NS)
     # moves at 70 to 182 ns follow errors above 12 ps
@@ -285,3 +287,50 @@ def test_lock_codes_outside_the_guarded_range_fail(base_ps):
         loop.lock_codes(fitted_line(base_ps, 1.0))
 
 
+
+
+def settling_rail(final, step, tau, periods=loop.RAIL_PERIODS, count=40):
+    """A rail settling from final + step with time constant tau, sampled finely from 0."""
+    t = np.linspace(0, 1e-9 + periods * T, count * periods + 1)
+    return t, final + step * np.exp(-t / tau)
+
+
+@pytest.mark.parametrize("final, step", [(1.788, 0.012), (1.69, 0.02), (1.80, -0.005)])
+def test_settled_rail_from_three_period_means(final, step):
+    t, v = settling_rail(final, step, 11e-9)
+    means = loop.period_means(t, v, 1e-9, T, loop.RAIL_PERIODS)
+    assert loop.settled_value(means, loop.RAIL_SPACING) == pytest.approx(final, abs=2e-5)
+    # the last mean alone is still off by about a tenth of the step
+    assert abs(means[-1] - final) > 0.02 * abs(step)
+
+
+def test_a_rail_that_does_not_settle_fails():
+    t = np.linspace(0, 1e-9 + loop.RAIL_PERIODS * T, 401)
+    for v in (1.8 - 1e5 * t, np.full(t.size, 1.79)):
+        means = loop.period_means(t, v, 1e-9, T, loop.RAIL_PERIODS)
+        with pytest.raises(ValueError):
+            loop.settled_value(means, loop.RAIL_SPACING)
+
+
+def test_period_means_need_samples_in_every_period():
+    t = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        loop.period_means(t, np.ones(3), 1e-9, T, 3)
+
+
+def test_rail_deck_holds_every_segment_on_the_code():
+    text = loop.rail_deck("header.sp", "cells.sp", 1.8, 5, 0b1010011, 12)
+    sources = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("v")}
+    assert sources["c3_0"] == "{vdd*1}" and sources["c3_1"] == "{vdd*0}" and sources["c3_2"] == "{vdd*1}"
+    assert [sources[f"f6_{i}"] for i in range(7)] == ["{vdd*1}", "{vdd*1}", "{vdd*0}", "{vdd*0}", "{vdd*1}",
+                                                      "{vdd*0}", "{vdd*1}"]
+    assert [sources[f"k{i}"] for i in range(5)] == ["{vdd*0}", "{vdd*0}", "{vdd*1}", "{vdd*1}", "{vdd*0}"]
+    assert sources["ld"] == "{vdd}" and sources["a0"] == "{vdd*1}" and sources["b6"] == "{vdd*1}"
+
+
+def test_lock_fine_estimate_reaches_into_the_guard():
+    # coarse 3 adds 150 ps, so fine 6.7 reaches T/6 with a 510 ps base
+    assert loop.lock_fine_estimate(fitted_line(510.0, 1.0)) == 7
+    with pytest.raises(RuntimeError):
+        loop.lock_codes(fitted_line(510.0, 1.0))
+    assert loop.lock_fine_estimate(fitted_line(660.0, 1.0)) == 0

@@ -19,10 +19,11 @@ def true_delay(bend):
 
 class FakeSweep:
     def __init__(self, delay, drop=()):
-        self.delay, self.drop, self.calls = delay, set(drop), []
+        self.delay, self.drop, self.calls, self.supplies = delay, set(drop), [], []
 
-    def __call__(self, header, netlist, folder, codes):
+    def __call__(self, header, netlist, folder, codes, segment_supply=None):
         self.calls.append(list(codes))
+        self.supplies.append(segment_supply)
         return {code: self.delay(code) for code in codes if code not in self.drop}
 
 
@@ -71,3 +72,13 @@ def test_missing_estimate_fails(monkeypatch):
     sweep = FakeSweep(true_delay(0.0), drop=[(0, 127)])
     with pytest.raises(RuntimeError, match="estimate"):
         measure(monkeypatch, sweep, 6 * 790 * PS)
+
+
+def test_segment_supply_reaches_every_sweep(monkeypatch):
+    sweep = FakeSweep(true_delay(0.0))
+    measure(monkeypatch, sweep, 6 * 790 * PS, segment_supply=1.788)
+    assert len(sweep.supplies) == 2
+    assert sweep.supplies == [1.788, 1.788]
+    sweep = FakeSweep(true_delay(0.0))
+    measure(monkeypatch, sweep, 6 * 790 * PS)
+    assert sweep.supplies == [None, None]

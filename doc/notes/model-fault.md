@@ -22,3 +22,9 @@ The first row is the 250 MHz run of `bench/model.py --corner tt --sweep 200 250 
 (schematic). The fault was not run at the other corners and references. It is not caught at
 every reference: with the model of commit e8ec48e it still locked at tt and 200 MHz, where the
 lock point lies below code 16.
+
+With the cheaper model bench (the line fit from an estimate and the end code, `model-cpu.md`),
+`bench/model.py --corner tt --fref-mhz 250` in a copy of commit 51d93a8 with the patch applied
+(schematic) still failed its cold start: the line settled at 1.006 periods, a static error of
+22.2 ps, in 200 CPU seconds. The [[fault]] entry reruns the model bench at all nine settings, about
+30 CPU minutes in CI.

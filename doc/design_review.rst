@@ -173,8 +173,8 @@ The first closed loop was read block by block, with its benches rerun at the cro
      - blocks supply_jitter
      - A poly-resistor and MOS-capacitor low-pass (24 ohm at tt, 470 pF) feeds the six segments.
      - Static sensitivity times the filter's response: 1.92, 1.59 and 1.78 ps/mV at tt, ss and ff
-       against 2.4 (``doc/notes/line-segment.md``). supply_jitter itself was 38.2 ps at tt in a
-       loop run made before the filter (pending).
+       against 2.4 (``doc/notes/line-segment.md``). supply_jitter in the transistor loop with the
+       filter (run r5, ``doc/notes/loop-corners.md``): 26.1 ps at tt, 24.0 ps at ss.
    * - R14
      - A segment's trim is off by half the difference of its channels' delay sums; the channels
        differed by 2.4 to 4.7 ps sigma at ss.
@@ -193,10 +193,12 @@ The first closed loop was read block by block, with its benches rerun at the cro
    * - R16
      - The whole loop cost 37 to 62 CPU minutes a corner, and CI passed its budget.
      - CI over 120 minutes
-     - Bench limits by count, not seconds; CI prints its CPU total; the whole transistor loop runs
-       at tt alone.
-     - ``doc/notes/cpu-time.md``: about 70 CPU minutes at tt with accurate deck options. Pending:
-       the two-run form, the cost of the line and model benches, CI's 200 core-minute budget.
+     - Bench limits by count, not seconds; CI prints its CPU total; the loop bench runs the
+       specification's two-run form at every corner (model settling run, transistor step response
+       to the first crossing, ten held cycles, ripple).
+     - ``doc/notes/cpu-time.md``, ``doc/notes/loop-corners.md``: the loop bench took 3,186 CPU s at
+       tt and 2,141 at ss in run r5 (whole run about 4,200). Pending: loop, line and model bench
+       run times and CI's 200 core-minute budget.
    * - R17
      - CAL started at the guard edge, and lock tested actual codes against the guard.
      - most dies untrimmed, lock never rising
@@ -217,7 +219,10 @@ The first closed loop was read block by block, with its benches rerun at the cro
      - R for at most 20 mV at ss (18 mV measured); the loop bench holds the logic in reset for
        5 RC of the filter.
      - ``doc/notes/line-segment.md``; ``bench/loop.py``. The line bench's range figures leave out
-       the drop (``doc/notes/line-bench.md``).
+       the drop (``doc/notes/line-bench.md``). The drop lengthened the loop's line by 46.6 ps at tt
+       and 70.0 ps at ss against a model fitted on the main rail (run r3), so the loop bench now
+       measures the filtered rail at the lock code and fits the model on a rail at that voltage
+       (run r5: model error 25.1 % at tt, 19.6 % at ss, ``doc/notes/loop-corners.md``).
    * - R20
      - A load enable that added a decision of latency kept lock low.
      - lock flag never rises
@@ -237,7 +242,9 @@ The first closed loop was read block by block, with its benches rerun at the cro
        coarse code through ``ld``.
      - Row fine_monotonic at every corner and both crossings. The first cut gave -0.48 LSB at tt
        (``doc/notes/line-bench.md``); the final drivers gave 0.61 to 0.90 LSB on 21 codes around
-       the carries.
+       the carries. At a 20 ps step ceiling one code read up to 2 ps apart from period to period,
+       so the line bench's fine sweep runs at 10 ps (``doc/notes/fine-bank.md``): 0.71 LSB at tt,
+       0.71 at ss, 0.83 at ss -40 C, 0.66 at ff 125 C 1.71 V, and -0.27 at ff (step 106, pending).
    * - R23
      - Figures in the notes that no run made.
      - figures without a source

@@ -91,9 +91,26 @@ was made on this state.
 With accurate options the deck costs about 7 CPU seconds per simulated ns here, so even a run that
 locks on time (about 480 ns) needs close to 55 CPU minutes at tt before the tables and the model,
 against 14.5. No change of schedule closes that: the static window and the ripple are
-212 ns by themselves. The specification's two-run form is therefore needed at every corner (a
-settling run with behavioural blocks fitted at the corner, ten reference cycles on transistors
-started in lock, and a transistor step response of at least 8 decisions for the model
-comparison). It is not built. Until it is, the bench keeps the whole transistor run at every
-corner, which takes about 70 CPU minutes a corner, and the loop run time stays listed in
-`signoff/pending`.
+212 ns by themselves. The bench therefore runs the specification's two-run form at every corner
+(`loop-corners.md`): the model settles and locks from the presets, and the transistor deck keeps
+only what the two-run form and the model comparison need from transistors, namely the step
+response to the first crossing, ten held reference cycles and the two ripple periods.
+
+| phase of the transistor deck | length |
+|---|---|
+| reset, held for 5 RC of the line's supply filter | 63 ns |
+| start-up and presets through ld | 3 core clocks (48 ns) |
+| step response from a preset 6 fine codes long (36 pointer steps) | 9 decisions at the gear of 4 (144 ns) |
+| held cycles after the crossing | 11 reference cycles (44 ns) |
+| supply ripple, 10 mV pp at 25 MHz | 2 periods (80 ns) |
+
+That is about 380 ns, or about 45 CPU minutes at tt here, against 70 for the whole run. It does
+not meet 14.5 minutes. A ceiling of 40 ps in place of 20 ps gave the same number of time points
+on a 40 ns piece of the deck (4,881 against 4,742, `bench/loop.py` deck at tt from coarse 3, fine
+55, schematic), so the step is set by the edges and the tolerance, not by the ceiling.
+
+The line bench, the model bench and the loop's own block benches were made cheaper in the same
+step: one line transient for every table code, a detector race by `alter` with a predicted trim
+code, and a line fit from eight codes (`line-bench.md`, `model-cpu.md`). The line bench's fine
+sweep now runs at a 10 ps ceiling, because at 20 ps one code read up to 2 ps apart from period to
+period (`fine-bank.md`), which costs about 600 s of its 850 to 920 s a setting.

@@ -29,35 +29,74 @@ The preset sets every segment 6 fine codes above the lock code that the model's 
 at T/6, which the fit expects to settle in 9 decisions. The code bits reach the core 300 ps after
 ld through an XSPICE d_buffer that stands in for the code flops' clock-to-output delay.
 
+## Line on its filtered rail
+
+The segments run behind the line's supply low-pass in the loop, and the line bench runs them on the
+main rail. Before the model is fitted, the bench therefore runs the core with every segment held
+on the code that a first fit (main rail) gives for T/6, for ten reference periods with no logic
+(`rail_deck`). The settled voltage of the filtered rail is extrapolated from three period means
+three periods apart, because the filter's RC (about 11 ns) does not settle within the run. The
+line is then measured again with its segments on a rail at that voltage (`line.sweep` with
+`segment_supply`), and the model and the presets come from that fit. On the rail run of the tt
+check, the period means were 1798.8 mV in the first period and 1786.9 mV in the tenth, and
+spacings of 2, 3 and 4 periods gave the same settled voltage within 4 uV (1786.3 mV).
+
 ## Results
 
-Run r3 is `signoff sim signoff/kawa.toml loop --corner C` at commit cbd4e9c (schematic, trtol 1,
-20 ps ceiling, KLU), with the latest settle at 14 decisions, which that commit used. Both corners
-reached the latest settle before the crossing, so their held cycles fell before the crossing and
-the ripple overlapped the end of settling. The bench now waits 24 decisions.
+Run r5 is `signoff sim signoff/kawa.toml loop --corner C` at commit 51d93a8 (schematic, trtol 1,
+20 ps ceiling, KLU).
+
+| figure | tt (r5) | ss (r5) |
+|---|---|---|
+| rail code, rail drop from the rail run (mV) | (4, 14), 13.67 | (1, 22), 16.73 |
+| rail drop in the held cycles of the loop (mV) | 16.17 | 16.04 |
+| lock code (coarse, fine), preset fine | 3, 49, 55 | 1, 14, 20 |
+| fine LSB (ps) | 1.266 | 1.617 |
+| pd_trim, trip after trim (ps, race) | 12, 0.53 | 15, 0.37 |
+| model: locked, lock after release (ns), static error (ps) | 1, 369.4, 0.48 | 1, 257.4, 0.11 |
+| preset error, model (ps) | 47.0 | 57.9 |
+| initial error, transistors (ps) | 33.6 | 61.3 |
+| crossing, transistors (ns) | 214.0 | 214.3 |
+| settling, transistors (ns after release, decisions) | 147.4, 8 | 211.8, 12 |
+| settling, model (ns after release) | 184.4 | 170.2 |
+| model error (%) | 25.1 | 19.6 |
+| corrections of the right sign | 6 of 6 | 8 of 8 |
+| output edges in the ten held cycles | 30 | 30 |
+| static error over the held cycles (ps) | 6.0 | 8.2 |
+| largest line error in the held cycles (ps) | 12.06 | 11.42 |
+| duty (%), worst | 48.8 | 51.0 |
+| supply jitter (ps pp) | 26.1 | 24.0 |
+| power (mW) | 3.24 | 2.72 |
+| locked | 1 | 1 |
+| transistor deck: simulated (ns), time points, CPU (s) | 338.0, 40,194, 2,765 | 338.3, 32,498, 1,752 |
+| bench CPU (s) | 3,186 | 2,141 |
+
+At tt the rail run held the segments at (4, 14), where the first fit put T/6, and the fit on the
+lower rail then moved lock to (3, 49). The loop drew more current there, so its rail sat 2.5 mV
+lower than the rail run's and the transistor line started 13.4 ps shorter than the model's
+preset error. The model, started longer, settled 37 ns later, which is the 25 % model error at
+tt. A second rail run at the lock code of the refitted line would remove most of it; it has not
+been built or run. The lock flag was still low at the end of both transistor runs, which end ten
+held cycles after the crossing, before the logic's lock count can fill.
+
+## Run r3
+
+Run r3 (commit cbd4e9c, the model fitted on the main rail, 14 decisions to the crossing) showed
+the rail's effect first. Both corners reached the latest settle before the crossing, so their
+held cycles fell before the crossing and the ripple overlapped the end of settling.
 
 | figure | tt (r3) | ss (r3) |
 |---|---|---|
 | lock code (coarse, fine), preset fine | 4, 14, 20 | 1, 21, 27 |
-| fine LSB (ps) | 1.237 | 1.596 |
-| pd_trim, trip after trim (ps, race) | 11, -0.59 | 15, 0.20 |
-| model: locked, lock after release (ns), static error (ps) | 1, 289.4, 0.95 | 1, 305.4, 0.08 |
 | preset error, model's fit (ps) | 47.4 | 60.7 |
 | initial error, transistors (ps) | 93.9 | 130.7 |
 | settling, transistors (ns, decisions) | 321.1, 18 | 326.6, 19 |
 | settling, model (ns) | 183.7 | 186.0 |
 | model error (%) | 42.8 | 43.1 |
-| corrections of the right sign | 16 of 16 | 16 of 16 |
-| output edges in the held cycles | 30 | 30 |
-| static error over the held cycles (ps) | 7.7 (before the crossing) | 22.0 (before the crossing) |
-| duty (%), worst | 48.8 | 51.2 |
-| supply jitter (ps pp) | 26.7 | 24.2 |
-| power (mW) | 3.00 | 2.72 |
+| duty (%), supply jitter (ps pp), power (mW) | 48.8, 26.7, 3.00 | 51.2, 24.2, 2.72 |
 | tables and race CPU (s) | 527 | 822 |
 
-The ff run of r3 was still in its transistor deck when this note was written.
-
-## Line on its filtered rail
+## The rail's drop in run r3
 
 The transistor line started 46.6 ps (tt) and 70.0 ps (ss) longer than the fitted line said. The
 line bench runs its segments on the main rail, and the line of `kawa_top` runs behind its supply
@@ -65,16 +104,15 @@ low-pass. The gap is the filter's DC drop times the line's supply sensitivity: 0
 drops 18 mV across 31 ohm, and 18 mV x 3.92 ps/mV is 70.6 ps (`line-segment.md`); at tt
 46.6 ps / 3.96 ps/mV is 11.8 mV. So the model's line is about 8 ps a segment short at tt, its
 preset error is half the transistors', and the transistors need twice the decisions to settle,
-which is the whole of the 43 % model error at both corners. The model and the presets will agree
-with the transistors only when the line's fit carries the drop. A line bench with the filter and
-six segments' current, or a rail run of `line` at the lock code, is needed for that. Until then
-`model_agreement` stays unmet and the transistor run is given 24 decisions to cross.
+which is the whole of the 43 % model error at both corners. The rail run above was added for it,
+and the transistor run is given 24 decisions to cross.
 
 ## Detector trip in the loop
 
-After the crossing at tt the detector still said "long" at -10.3 ps and said "short" at
+After the crossing at tt in r3 the detector still said "long" at -10.3 ps and said "short" at
 -13.2 ps, although the race had trimmed its trip to -0.6 ps. The 25 MHz ripple was already on in
-that part of r3, so the figure is not clean. The trip of repeated cycles lies 2.0 to 4.6 ps below
+that part of r3, so the figure is not clean. In r5 the held cycles, free of ripple, gave a static
+error of 6.0 ps at tt and 8.2 ps at ss. The trip of repeated cycles lies 2.0 to 4.6 ps below
 the race's from the operating point (`loop-dither.md`), which explains part of it. Run r2 (older
 divider, no ripple) dithered between -4.4 and -9.4 ps. The rest is not traced yet. An offset of
 that size takes most of the 12 ps static error limit.

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 for folder in (ROOT / "tools", ROOT):
     sys.path.insert(0, str(folder))
 import kit  # noqa: E402
+from pdrace import shaper, tap_loads  # noqa: E402
 from measure import edges, waves  # noqa: E402
 
 PERIOD_NS = 4.0
@@ -47,22 +48,6 @@ def staircase(span_ps, step_ps):
     offsets, _, down = schedule(span_ps, step_ps)
     stairs = np.concatenate([np.full(SETTLE_CYCLES, span_ps), offsets[down]])
     return stairs, slice(SETTLE_CYCLES, stairs.size)
-
-
-def shaper(name, source, out):
-    return "\n".join([
-        f"r{name} {source} {name}_in 50",
-        f"x{name}buf {name}_in {out} vdd 0 refbuf",
-    ])
-
-
-def tap_loads(name, tap):
-    fine = " ".join("vdd" if bit == 6 else "0" for bit in range(7))
-    return "\n".join([
-        f"x{name}seg {tap} 0 0 vdd 0 0 0 0 {fine} {name}_next vdd 0 segment",
-        f"x{name}comb {tap} 0 0 0 0 0 {name}_set {name}_reset vdd 0 combiner",
-        f"cw_{name} {tap} 0 5f",
-    ])
 
 
 def tap6_source(offsets, vdd):

@@ -156,32 +156,11 @@ def judge_cold(folder, parameters, period, offsets):
     expected = expected_trims(parameters["line"], coarse[0], offsets)
     result.update({f"trim{k + 1}_expected": trim for k, trim in enumerate(expected)})
 
-    # lock
-    lock = levels[nets["lock"]]
-    lock_rises = events.rises(times, lock)
-    lock_rises = lock_rises[lock_rises > track]
-    if np.any(levels[nets["lol"]][times > release] == 1):
-        return result, "loss of lock was flagged"
-    if lock_rises.size == 0:
-        return result, "the lock flag never rose"
-    locked_at = lock_rises[0]
-    result["lock_time_ns"] = (locked_at - release) * 1e9
-    if np.any(events.falls(times, lock) > locked_at):
-        return result, "the lock flag fell after it rose"
-    if times[-1] - locked_at < HELD_DECISIONS * 4 * period:
-        return result, "lock rose too late to be seen holding"
-
-    # line at one period
-    delays = line_delays(taps, period)
-    window = delays[delays[:, 0] > locked_at][-WINDOW_CYCLES:]
-    if window.shape[0] < WINDOW_CYCLES:
-        return result, "too few line delays after lock"
-    errors = window[:, 1] - period
-    result["window_error_max_ps"] = float(np.max(np.abs(errors))) * 1e12
-    result["static_error_ps"] = float(abs(np.mean(errors))) * 1e12
-    if np.any(np.abs(errors) > STATIC_LIMIT):
-        periods = float(np.mean(window[:, 1]) / period)
-        return result, f"the line settled at {periods:.3f} periods, off by more than 12 ps"
+    # lock and the line at one period
+    held, reason = held_lock(times, levels, nets, taps, period, track)
+    result.update(held)
+    if reason:
+        return result, reason
 
     # a failed calibration falls back to zero trims and still locks, flagged
     if result["cal_fail"]:
@@ -207,20 +186,19 @@ def cold_start(parameters, period, offsets, folder):
     return result, reason
 
 
-def judge_step(times, levels, nets, taps, period):
-    """Lock of a run started in TRACK: the flag rises, holds, and the last 32 line delays are within 12 ps."""
-    result = {"locked": 0, "lock_ns": float("nan"), "static_error_ps": float("nan"),
-              "window_error_max_ps": float("nan")}
+def held_lock(times, levels, nets, taps, period, after):
+    """Lock flag risen after `after` and held, and the last 32 line delays within 12 ps of T."""
     release = deck.RESET_RELEASE
+    result = {"lock_time_ns": float("nan"), "static_error_ps": float("nan"), "window_error_max_ps": float("nan")}
     lock = levels[nets["lock"]]
     rises = events.rises(times, lock)
-    rises = rises[rises > release]
+    rises = rises[rises > after]
     if np.any(levels[nets["lol"]][times > release] == 1):
         return result, "loss of lock was flagged"
     if rises.size == 0:
         return result, "the lock flag never rose"
     locked_at = rises[0]
-    result["lock_ns"] = (locked_at - release) * 1e9
+    result["lock_time_ns"] = (locked_at - release) * 1e9
     if np.any(events.falls(times, lock) > locked_at):
         return result, "the lock flag fell after it rose"
     if times[-1] - locked_at < HELD_DECISIONS * 4 * period:
@@ -230,12 +208,19 @@ def judge_step(times, levels, nets, taps, period):
     if window.shape[0] < WINDOW_CYCLES:
         return result, "too few line delays after lock"
     errors = window[:, 1] - period
-    result["static_error_ps"] = float(abs(np.mean(errors))) * 1e12
     result["window_error_max_ps"] = float(np.max(np.abs(errors))) * 1e12
+    result["static_error_ps"] = float(abs(np.mean(errors))) * 1e12
     if np.any(np.abs(errors) > STATIC_LIMIT):
-        return result, "the line is off by more than 12 ps after lock"
-    result["locked"] = 1
+        periods = float(np.mean(window[:, 1]) / period)
+        return result, f"the line settled at {periods:.3f} periods, off by more than 12 ps"
     return result, ""
+
+
+def judge_step(times, levels, nets, taps, period):
+    """Lock of a run started in TRACK: the flag rises, holds, and the last 32 line delays are within 12 ps."""
+    held, reason = held_lock(times, levels, nets, taps, period, deck.RESET_RELEASE)
+    return {"locked": int(not reason), "lock_ns": held["lock_time_ns"], "static_error_ps": held["static_error_ps"],
+            "window_error_max_ps": held["window_error_max_ps"]}, reason
 
 
 def step(parameters, period, presets, pd_trim, folder, offsets=(0,) * SEGMENTS):

@@ -83,7 +83,7 @@ for d_cosim with Verilator):
 
 | command | what it does |
 |---|---|
-| `make loop` | the transistor loop at tt (line table, detector race, the whole deck from preset codes, then the model's step from the same preset), printing its figures and writing the lock transient to `build/lock_tt.png` |
+| `make loop` | the loop bench at tt in the two-run form (detector race, line fit on the filtered rail, the model's settling run and the transistor run from the same presets), printing its figures and writing the step response to `build/lock_tt.png` |
 | `make test` | unit tests (measurements, logic in Icarus, d_cosim, model), beside `signoff run signoff/kawa.toml` |
 
 | further target | what it does |

@@ -43,41 +43,48 @@ spacings of 2, 3 and 4 periods gave the same settled voltage within 4 uV (1786.3
 
 ## Results
 
-Run r5 is `signoff sim signoff/kawa.toml loop --corner C` at commit 51d93a8 (schematic, trtol 1,
+Run r5 is `signoff sim signoff/kawa.toml loop --corner C` at commit 51d93a8 (the ss and ff runs in copies of that commit) (schematic, trtol 1,
 20 ps ceiling, KLU).
 
-| figure | tt (r5) | ss (r5) |
-|---|---|---|
-| rail code, rail drop from the rail run (mV) | (4, 14), 13.67 | (1, 22), 16.73 |
-| rail drop in the held cycles of the loop (mV) | 16.17 | 16.04 |
-| lock code (coarse, fine), preset fine | 3, 49, 55 | 1, 14, 20 |
-| fine LSB (ps) | 1.266 | 1.617 |
-| pd_trim, trip after trim (ps, race) | 12, 0.53 | 15, 0.37 |
-| model: locked, lock after release (ns), static error (ps) | 1, 369.4, 0.48 | 1, 257.4, 0.11 |
-| preset error, model (ps) | 47.0 | 57.9 |
-| initial error, transistors (ps) | 33.6 | 61.3 |
-| crossing, transistors (ns) | 214.0 | 214.3 |
-| settling, transistors (ns after release, decisions) | 147.4, 8 | 211.8, 12 |
-| settling, model (ns after release) | 184.4 | 170.2 |
-| model error (%) | 25.1 | 19.6 |
-| corrections of the right sign | 6 of 6 | 8 of 8 |
-| output edges in the ten held cycles | 30 | 30 |
-| static error over the held cycles (ps) | 6.0 | 8.2 |
-| largest line error in the held cycles (ps) | 12.06 | 11.42 |
-| duty (%), worst | 48.8 | 51.0 |
-| supply jitter (ps pp) | 26.1 | 24.0 |
-| power (mW) | 3.24 | 2.72 |
-| locked | 1 | 1 |
-| transistor deck: simulated (ns), time points, CPU (s) | 338.0, 40,194, 2,765 | 338.3, 32,498, 1,752 |
-| bench CPU (s) | 3,186 | 2,141 |
+| figure | tt (r5) | ss (r5) | ff (r5) |
+|---|---|---|---|
+| rail code, rail drop from the rail run (mV) | (4, 14), 13.67 | (1, 22), 16.73 | (7, 40), 14.80 |
+| rail drop in the held cycles of the loop (mV) | 16.17 | 16.04 | 14.60 |
+| lock code (coarse, fine), preset fine | 3, 49, 55 | 1, 14, 20 | 7, 34, 40 |
+| fine LSB (ps) | 1.266 | 1.617 | 0.923 |
+| pd_trim, trip after trim (ps, race) | 12, 0.53 | 15, 0.37 | 12, -0.25 |
+| model: locked, lock after release (ns), static error (ps) | 1, 369.4, 0.48 | 1, 257.4, 0.11 | 1, 353.4, 0.14 |
+| preset error, model (ps) | 47.0 | 57.9 | 31.0 |
+| initial error, transistors (ps) | 33.6 | 61.3 | -5.3 |
+| crossing, transistors (ns) | 214.0 | 214.3 | 127.0 (at the arming time) |
+| settling, transistors (ns after release, decisions) | 147.4, 8 | 211.8, 12 | 139.2, 7 |
+| settling, model (ns after release) | 184.4 | 170.2 | 184.8 |
+| model error (%) | 25.1 | 19.6 | 32.8 |
+| corrections of the right sign | 6 of 6 | 8 of 8 | none judged |
+| output edges in the ten held cycles | 30 | 30 | 30 |
+| static error over the held cycles (ps) | 6.0 | 8.2 | 4.0 |
+| largest line error in the held cycles (ps) | 12.06 | 11.42 | 7.43 |
+| duty (%), worst | 48.8 | 51.0 | 48.8 |
+| supply jitter (ps pp) | 26.1 | 24.0 | 24.0 |
+| power (mW) | 3.24 | 2.72 | 3.68 |
+| locked | 1 | 1 | 0 |
+| transistor deck: simulated (ns), time points, CPU (s) | 338.0, 40,194, 2,765 | 338.3, 32,498, 1,752 | 251.0, 40,884, 4,501 |
+| bench CPU (s) | 3,186 | 2,141 | 5,031 |
 
 At tt the rail run held the segments at (4, 14), where the first fit put T/6, and the fit on the
 lower rail then moved lock to (3, 49). The loop drew more current there, so its rail sat 2.5 mV
 lower than the rail run's and the transistor line started 13.4 ps shorter than the model's
 preset error. The model, started longer, settled 37 ns later, which is the 25 % model error at
 tt. A second rail run at the lock code of the refitted line would remove most of it; it has not
-been built or run. The lock flag was still low at the end of both transistor runs, which end ten
+been built or run. The lock flag was still low at the end of every transistor run, which end ten
 held cycles after the crossing, before the logic's lock count can fill.
+
+At ff the transistor line started 5.3 ps short, against the model's preset error of +31.0 ps, so
+the detector asked for a longer line as soon as the crossing detector was armed. No decision was
+taken against an error above 12 ps, the sign check had nothing to judge, and `locked` is 0 at ff.
+The 36.3 ps gap is of the size the line bench showed against the loop's line at ff before (R15,
+`line-bench.md`), so it is not the rail's. The ff deck also cost 17.9 CPU seconds a simulated ns,
+against 8.2 at tt.
 
 ## Run r3
 

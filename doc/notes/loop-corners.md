@@ -82,8 +82,8 @@ held cycles after the crossing, before the logic's lock count can fill.
 At ff the transistor line started 5.3 ps short, against the model's preset error of +31.0 ps, so
 the detector asked for a longer line as soon as the crossing detector was armed. No decision was
 taken against an error above 12 ps, the sign check had nothing to judge, and `locked` is 0 at ff.
-The 36.3 ps gap is of the size the line bench showed against the loop's line at ff before (R15,
-`line-bench.md`), so it is not the rail's. The ff deck also cost 17.9 CPU seconds a simulated ns,
+The cause of the 36.3 ps gap is not traced. It is of the size of the gap between the line bench
+and the loop's line that was seen at ff before (R15, `line-bench.md`). The ff deck also cost 17.9 CPU seconds a simulated ns,
 against 8.2 at tt.
 
 ## Run r3

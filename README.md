@@ -31,43 +31,45 @@ sequence, the modes and the register map are in `doc/notes/logic-sequence.md` an
 ## Results
 
 Every row of the specification's limits file is listed. All figures come from schematic netlists
-with estimated wire loads; no extracted layout exists yet. Line and model figures come from one
-`signoff run signoff/kawa.toml` on commit 7dced8d (2026-12-20, clean clone, `.ci/run`); the loop
-figures at tt come from run r2 of the loop bench (`signoff sim signoff/kawa.toml loop --corner tt`,
-2026-12-20), which was made on the earlier segment and detector with a 50 % core clock
-(`doc/notes/loop-corners.md`); the tt loop of the CI run on 7dced8d was still running when this table was written. A blank cell was not run. Rows marked unmet or unbuilt stand in
-`signoff/pending` with their reasons.
+with estimated wire loads; no extracted layout exists yet. Line, model and logic figures come from
+`.ci/run` on a clean clone of commit d9520cd (2026-12-20, `signoff run signoff/kawa.toml`). Loop
+figures come from run r5 of the loop bench (`signoff sim signoff/kawa.toml loop --corner C` on
+commit 51d93a8, the same bench as d9520cd), which runs the specification's two-run form at every
+corner (`doc/notes/loop-corners.md`). A blank cell was not run. Rows marked unmet or unbuilt stand
+in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| ref_range_low, fmin (MHz) | 200 or less | 120.4 | 89.7 | 156.7 | met |
-| ref_range_high, fmax (MHz) | 250 or more | 371.5 | 288.8 | 477.2 | met |
-| coarse_overlap (%) | 50 or more | 161.5 | 132.5 | 153.5 | met |
-| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 73.6 | | met |
-| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 170.6 | met |
-| fine_monotonic (LSB) | 0.25 or more | -0.06 | 0.52 | -2.99 | unmet at tt and ff |
-| fine_monotonic_cold (LSB) | 0.25 or more | | 0.62 | | met |
-| fine_monotonic_hot_low (LSB) | 0.25 or more | | | -0.11 | unmet |
+| ref_range_low, fmin (MHz) | 200 or less | 120.4 | 89.7 | 156.4 | met |
+| ref_range_high, fmax (MHz) | 250 or more | 372.1 | 289.4 | 477.9 | met |
+| coarse_overlap (%) | 50 or more | 168.0 | 129.1 | 154.3 | met |
+| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 65.8 | | met |
+| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 169.2 | met |
+| fine_monotonic (LSB) | 0.25 or more | 0.71 | 0.71 | -0.27 | unmet at ff |
+| fine_monotonic_cold (LSB) | 0.25 or more | | 0.83 | | met |
+| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.66 | met |
 | spacing_trimmed, spacing_trimmed_corners, spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) |
 | ref_spur, ref_spur_corners, ref_spur_stretch | -30 (-35) dBc or lower | | | | unbuilt (trim bench) |
-| lock_typical | 1 | 0 (r2) | | | met in the first loop; r2 dithered with about 5 ps of dead band and its flag stayed low |
-| lock | 1 | 0 (r2) | | | not run at ss and ff (CPU budget) |
-| static_error (ps) | 12 or less | 7.3 (r2) | | | not run at ss and ff |
-| duty_cycle (%) | 45 to 55 | 48.8 (r2) | | | not run at ss and ff |
-| supply_jitter (ps pp) | 30 or less | 38.2 (r2) | | | unmet at tt before the supply filter; not run at ss and ff |
-| power (mW, tt) | 8 or less | 3.01 (r2) | | | met |
-| model_agreement (%) | 20 or less | 1.05 (r2) | | | not run at ss and ff |
+| lock_typical | 1 | 1 | | | met |
+| lock | 1 | 1 | 1 | 0 | unmet at ff (the transistor line started 5.3 ps short of the preset's +31 ps) |
+| static_error (ps) | 12 or less | 6.0 | 8.2 | 4.0 | met |
+| duty_cycle (%) | 45 to 55 | 48.8 | 51.0 | 48.8 | met |
+| supply_jitter (ps pp) | 30 or less | 26.1 | 24.0 | 24.0 | met |
+| power (mW, tt) | 8 or less | 3.24 | 2.72 | 3.68 | met |
+| model_agreement (%) | 20 or less | 25.1 | 19.6 | 32.8 | unmet at tt and ff |
 | cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, with cal_fail set in every run (guard too small, see pending) |
 | random_jitter, random_jitter_stretch (model estimate) | 5 (3.5) ps rms or less | | | | unbuilt (noise budget) |
 | logic_bench (failures) | 0 | 1 | | | unmet: -40 ps detector offset beyond the trim range |
 | logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) |
 | flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | | | | unbuilt (OpenROAD flow script) |
 
-The cold starts of the model locked in 2.0 to 3.6 us. The line's smallest fine steps fall in the
-upper part of the bank (codes 99 to 124), where the bank's channel is weakest. The line bench took
-20 to 23 CPU minutes a setting and the model bench about 12 a setting, so CI passes its 200
-core-minute budget (listed in `signoff/pending`). The delay-against-code curve of the line at tt is
-in `doc/plots/tuning_tt.png` and the lock transient of run r2 in `doc/plots/lock_tt.png`.
+Loop figures other than the lock come from ten reference cycles held on transistors after the
+first crossing of the step response and from two ripple periods after them. The cold starts of
+the model locked in 2.0 to 3.8 us. The line bench took 744 to 845 CPU seconds a setting, the model
+bench 164 to 285 s a run and the loop bench 2,141 (ss) to 5,031 (ff) s a corner, so CI passes its
+200 core-minute budget (listed in `signoff/pending`). The delay-against-code curve of the line at
+tt is in `doc/plots/tuning_tt.png` and the step response of run r5 at tt in
+`doc/plots/lock_tt.png`.
 
 ## Sign-off
 

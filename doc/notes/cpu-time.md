@@ -114,3 +114,8 @@ step: one line transient for every table code, a detector race by `alter` with a
 code, and a line fit from eight codes (`line-bench.md`, `model-cpu.md`). The line bench's fine
 sweep now runs at a 10 ps ceiling, because at 20 ps one code read up to 2 ps apart from period to
 period (`fine-bank.md`), which costs about 600 s of its 850 to 920 s a setting.
+
+The CI rehearsal on a clean clone of commit d9520cd (`.ci/run`, eight cores) took 5,439 s of wall
+time and 17,584 CPU seconds (293 core-minutes). The loop benches took 2,872 (tt), 1,952 (ss) and
+4,662 (ff) CPU seconds, the five line settings 744 to 845 s each, the nine model runs 164 to 285 s
+each and the two faults 547 s of wall time.

@@ -65,12 +65,16 @@ def main():
         parameters = blocks.measure(args.header, args.netlist, folder, 2e-6 / (first + last),
                                     span=(1e-6 / first, 1e-6 / last))
     else:
-        parameters = blocks.measure(args.header, args.netlist, folder, 1e-6 / args.fref_mhz)
+        parameters = blocks.measure(args.header, args.netlist, folder, 1e-6 / args.fref_mhz, corner=args.corner)
     (folder / "fit.json").write_text(json.dumps(parameters, indent=1))
     for name, value in blocks.figures(parameters).items():
         print(f"{name} = {value:.6g}")
     for name, value in parameters["cpu_s"].items():
         print(f"{name}_cpu_s = {value:.1f}")
+    for name, value in parameters["simulated_ns"].items():
+        print(f"{name}_ns = {value:.1f}")
+    if parameters["races"] is not None:
+        print(f"pdrace_races = {parameters['races']}")
 
     if args.sweep:
         first, last, step = args.sweep

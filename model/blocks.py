@@ -11,7 +11,7 @@ for folder in (ROOT / "bench", ROOT / "tools"):
 import line  # noqa: E402
 import pdrace  # noqa: E402
 
-from . import fit  # noqa: E402
+from . import fit, prior, race as detector_race  # noqa: E402
 
 
 def children_cpu():
@@ -19,32 +19,42 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(header, netlist, folder, period, race=None, span=None, coarse=None, segment_supply=None):
+def timed_sweep(name, cpu, simulated, header, netlist, folder, codes, segment_supply):
+    started, first = children_cpu(), len(line.PROFILE)
+    table = line.sweep(header, netlist, Path(folder) / name, codes, segment_supply=segment_supply)
+    cpu[name] = children_cpu() - started
+    simulated[name] = sum(run["ns"] for run in line.PROFILE[first:])
+    return table
+
+
+def measure(header, netlist, folder, period, race=None, span=None, coarse=None, segment_supply=None,
+            corner=None):
     """Fitted line and detector at this corner; race is a preset_trim result to reuse, if any.
 
     The fine bits are measured at the coarse code where the search ends at period, or at coarse
     when it is given. With span, a pair of periods, every coarse code where the search can end
     between them is measured as well. segment_supply, in volts, runs the measured segments on a
-    rail of their own, as the line's filtered rail is in the loop.
+    rail of their own, as the line's filtered rail is in the loop. corner names the prior that
+    centres the race brackets and guesses the end code, so the estimate transient is skipped.
     """
     folder = Path(folder)
-    cpu = {}
+    cpu, simulated = {}, {}
     started = children_cpu()
     if race is None:
-        race = pdrace.preset_trim(header, netlist, folder / "pdrace")
+        race = detector_race.trips(header, netlist, folder / "pdrace", prior.TRIPS.get(corner))
         cpu["pdrace"] = children_cpu() - started
     bracket, steps = pdrace.SPANS["final"]
     detector = fit.fit_detector(race, resolution=2 * bracket / 2 ** steps * 1e-12)
 
-    # estimate of the end code
-    started = children_cpu()
-    table = line.sweep(header, netlist, folder / "line_estimate", fit.estimate_codes(),
-                       segment_supply=segment_supply)
-    cpu["line_estimate"] = children_cpu() - started
-    missing = [code for code in fit.estimate_codes() if code not in table]
-    if missing:
-        raise RuntimeError(f"no delay for the estimate codes {missing}")
-    end = fit.estimate_end(table, period) if coarse is None else coarse
+    table = {}
+    end = prior.end_guess(corner, period) if coarse is None and not span else None
+    if end is None:
+        table = timed_sweep("line_estimate", cpu, simulated, header, netlist, folder, fit.estimate_codes(),
+                            segment_supply)
+        missing = [code for code in fit.estimate_codes() if code not in table]
+        if missing:
+            raise RuntimeError(f"no delay for the estimate codes {missing}")
+        end = fit.estimate_end(table, period) if coarse is None else coarse
     extra = []
     if span:
         low, high = (fit.estimate_end(table, bound) for bound in sorted(span))
@@ -52,12 +62,10 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None, 
 
     # the codes at the end, then again wherever the fitted search ends elsewhere
     for attempt in range(3):
-        codes = [code for code in fit.end_codes(end) + extra if code not in table]
+        codes = [code for code in dict.fromkeys([(0, 0)] + fit.end_codes(end) + extra) if code not in table]
         if codes:
-            started = children_cpu()
-            table.update(line.sweep(header, netlist, folder / f"line_end{attempt}", codes,
-                                      segment_supply=segment_supply))
-            cpu[f"line_end{attempt}"] = children_cpu() - started
+            table.update(timed_sweep(f"line_end{attempt}", cpu, simulated, header, netlist, folder, codes,
+                                     segment_supply))
         missing = [code for code in codes if code not in table]
         if missing:
             raise RuntimeError(f"no delay for codes {missing}")
@@ -69,6 +77,7 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None, 
     else:
         raise RuntimeError(f"the fitted search does not settle on one coarse code (last {end})")
     return {"line": line_fit, "detector": detector, "pd_trim": race["pd_trim"], "cpu_s": cpu,
+            "simulated_ns": simulated, "races": race.get("races"),
             "table": {f"{c},{f}": delay for (c, f), delay in sorted(table.items())}}
 
 
@@ -80,5 +89,7 @@ def figures(parameters):
     values.update({f"coarse_bit{j}_ps": w * 1e12 for j, w in enumerate(line_fit["coarse"])})
     values.update({f"fine_bit{i}_ps": w * 1e12 for i, w in enumerate(line_fit["fine"])})
     values.update({"trip_code0_ps": detector["trip0"] * 1e12, "trim_step_ps": detector["step"] * 1e12,
-                    "trim_residual_ps": detector["trim_residual"] * 1e12, "pd_trim": parameters["pd_trim"]})
+                    "pd_trim": parameters["pd_trim"]})
+    if detector["trim_residual"] is not None:
+        values["trim_residual_ps"] = detector["trim_residual"] * 1e12
     return values

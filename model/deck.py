@@ -69,8 +69,11 @@ def logic_nets():
     return {name: cosim_ports.default_net(name) for name in names}
 
 
-def build(fit, period, offsets, stop, record):
-    """Model deck text, run in a folder that holds preset.hex."""
+def build(fit, period, offsets, stop, record, hold=None):
+    """Model deck text, run in a folder that holds preset.hex.
+
+    With hold, the run ends that long after the lock flag first rises, or at stop if it never does.
+    """
     nets = logic_nets()
     line, detector = fit["line"], fit["detector"]
     deck = Deck()
@@ -158,8 +161,22 @@ def build(fit, period, offsets, stop, record):
              f"fall_delay={DIVIDER_DELAY})",
              ".model pullup d_pullup(load=0)", "")
 
-    deck.add(".control",
-             f"tran 1n {stop:.6g}",
+    run = [f"tran 1n {stop:.6g}"]
+    if hold is not None:
+        deck.add("* lock watch for the early end",
+                 f"awatch [ {nets['lock']} ] [ watch ] watch",
+                 "rwatch watch 0 1k",
+                 ".model watch dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-10 t_fall=1e-10)", "")
+        # the first stop halts at the lock rise and is then replaced by a stop at the end of the hold
+        run = ["stop when v(watch) > 0.5", *run,
+               "let halted = time[length(time) - 1]",
+               f"if halted < {stop * (1 - 1e-9):.9g}",
+               f"  let finish = halted + {hold:.6g}",
+               "  delete all",
+               "  stop when time > $&finish",
+               "  resume",
+               "end"]
+    deck.add(".control", *run,
              f"eprint {' '.join(record)} > events.txt",
              "rusage trantime",
              ".endc", ".end")

@@ -88,5 +88,7 @@ def fit_detector(race, resolution):
     trip0 = race["trip_code0_ps"] * 1e-12
     step = (race["trip_before_ps"] - race["trip_code0_ps"]) * 1e-12 / TRIM_MID
     predicted = trip0 + step * race["pd_trim"]
+    # a trim that was predicted and not raced has no residual
+    after = race.get("trip_after_ps")
     return {"trip0": trip0, "step": step, "resolution": resolution,
-            "trim_residual": race["trip_after_ps"] * 1e-12 - predicted}
+            "trim_residual": None if after is None else after * 1e-12 - predicted}

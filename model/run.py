@@ -23,6 +23,8 @@ STATIC_LIMIT = 12e-12
 WINDOW_CYCLES = 32
 HELD_DECISIONS = 64
 COLD_CORE_CYCLES = 900
+# a cold start ends this many decisions after the lock flag rises, twice the hold that is judged
+COLD_HOLD_DECISIONS = 2 * HELD_DECISIONS
 STEP_CORE_CYCLES = 200
 
 
@@ -180,7 +182,8 @@ def cold_start(parameters, period, offsets, folder):
     folder.mkdir(parents=True, exist_ok=True)
     write_preset(folder / "preset.hex", 0, [GUARD] * SEGMENTS, 16, [0] * SEGMENTS, track=False)
     stop = deck.RESET_RELEASE + COLD_CORE_CYCLES * 4 * period
-    cpu = simulate(deck.build(parameters, period, offsets, stop, record_nodes()), folder)
+    hold = COLD_HOLD_DECISIONS * 4 * period
+    cpu = simulate(deck.build(parameters, period, offsets, stop, record_nodes(), hold=hold), folder)
     result, reason = judge_cold(folder, parameters, period, offsets)
     result["model_cpu_s"] = cpu
     return result, reason

@@ -82,3 +82,50 @@ def test_segment_supply_reaches_every_sweep(monkeypatch):
     sweep = FakeSweep(true_delay(0.0))
     measure(monkeypatch, sweep, 6 * 790 * PS)
     assert sweep.supplies == [None, None]
+
+
+def guard_prior(monkeypatch, delay):
+    ladder = [delay((c, fit.GUARD)) * 1e12 for c in range(2, 9)]
+    monkeypatch.setattr(blocks.prior, "GUARD_DELAYS", {"test": (2, ladder)})
+
+
+def test_one_transient_when_the_prior_holds(monkeypatch):
+    guard_prior(monkeypatch, true_delay(0.0))
+    sweep = FakeSweep(true_delay(0.0))
+    result = measure(monkeypatch, sweep, 6 * 790 * PS, corner="test")
+    assert sweep.calls == [[(0, 0), (3, 0), (4, 0), (3, 15), (3, 16), (3, 32), (3, 64)]]
+    assert result["line"]["fine_coarse"] == 3
+    assert fit.segment_delay(result["line"], 3, 40) == pytest.approx(true_delay(0.0)((3, 40)), abs=1e-18)
+
+
+@pytest.mark.parametrize("bend, period, end", [(-50 * PS, 790, 3), (20 * PS, 835, 4)])
+def test_a_wrong_prior_is_measured_again(monkeypatch, bend, period, end):
+    # the prior's line is off from coarse 3 up, so its guess is one code above or below the end
+    guard_prior(monkeypatch, lambda code: true_delay(0.0)(code) + bend * (code[0] >= 3))
+    sweep = FakeSweep(true_delay(0.0))
+    result = measure(monkeypatch, sweep, 6 * period * PS, corner="test")
+    assert len(sweep.calls) == 2
+    assert sweep.calls[1][-1] == (end, 64)
+    assert not set(sweep.calls[0]) & set(sweep.calls[1])
+    assert result["line"]["fine_coarse"] == end
+
+
+def test_unknown_corner_runs_the_estimate(monkeypatch):
+    sweep = FakeSweep(true_delay(0.0))
+    measure(monkeypatch, sweep, 6 * 790 * PS, corner="nonexistent")
+    assert sweep.calls[0] == fit.estimate_codes()
+
+
+def test_missing_delay_after_a_prior_fails(monkeypatch):
+    guard_prior(monkeypatch, true_delay(0.0))
+    sweep = FakeSweep(true_delay(0.0), drop=[(0, 0)])
+    with pytest.raises(RuntimeError, match="no delay"):
+        measure(monkeypatch, sweep, 6 * 790 * PS, corner="test")
+
+
+@pytest.mark.parametrize("first, period, guess", [(0, 790, 3), (0, 700, 1), (0, 620, 0), (0, 560, 0), (2, 560, None),
+                                                  (0, 1200, None), (11, 1200, 15), (11, 700, 12)])
+def test_end_guess(monkeypatch, first, period, guess):
+    monkeypatch.setattr(blocks.prior, "GUARD_DELAYS", {"test": (first, [600.0, 655.0, 710.0, 765.0, 820.0])})
+    assert blocks.prior.end_guess("test", 6 * period * PS) == guess
+    assert blocks.prior.end_guess("other", 6 * period * PS) is None

@@ -46,3 +46,11 @@ def test_step_settles_from_either_sign(tmp_path, fine, initial):
     assert result["initial_error_ps"] == pytest.approx(initial, abs=0.01)
     # 24 ps at 4 ps a decision is six decisions of four periods, after two core cycles of start
     assert 28 * T < result["settle_s"] < 36 * T
+
+
+def test_cold_start_ends_after_its_hold(tmp_path):
+    result, reason = run.cold_start(parameters(), T, [3 * PS, -3 * PS] * 3, tmp_path)
+    assert result["cold_lock"] == 1, reason
+    times = run.trace(tmp_path, T)[0]
+    held = (times[-1] - run.deck.RESET_RELEASE) * 1e9 - result["lock_time_ns"]
+    assert held == pytest.approx(run.COLD_HOLD_DECISIONS * 4 * T * 1e9, abs=4 * T * 1e9)

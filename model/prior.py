@@ -1,0 +1,28 @@
+"""Detector trips and guard-code delays seen at each corner, used only to centre the first races
+and to guess the end code. A wrong guess costs a further race or line transient and leaves every figure at its resolution."""
+
+COARSE_MAX = 15
+
+# trip at trim code 0 and trim step (ps), from the races of runs p2 (tt 250 MHz), f2 (ss 200 MHz)
+# and p1 (ff 200 MHz) of doc/notes/model-cpu.md
+TRIPS = {"tt": (-16.0, 1.36), "ss": (-25.4, 1.70), "ff": (-12.9, 1.07)}
+
+# first coarse code and the segment delays (ps) at fine 12 from it up, ladder runs of the same note
+GUARD_DELAYS = {
+    "tt": (2, [555.3, 610.4, 664.5, 718.5, 770.9, 827.8, 882.8]),
+    "ss": (0, [575.8, 650.7, 720.4, 795.3, 878.1, 952.8]),
+    "ff": (7, [638.9, 677.4, 716.5, 758.7, 800.9, 839.3]),
+}
+
+
+def end_guess(corner, period):
+    """Coarse code where the search at the guard code should end, or None where the prior can't tell."""
+    if corner not in GUARD_DELAYS:
+        return None
+    first, delays = GUARD_DELAYS[corner]
+    below = [first + index for index, delay in enumerate(delays) if delay * 1e-12 < period / 6]
+    if not below:
+        return 0 if first == 0 else None
+    if below[-1] == first + len(delays) - 1 < COARSE_MAX:
+        return None
+    return below[-1]

@@ -19,9 +19,38 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def timed_sweep(name, cpu, simulated, header, netlist, folder, codes, segment_supply):
+def table_schedule(codes, bound):
+    """line.table_schedule with every slot sized to bound(code) in place of line.delay_bound."""
+    slots = [codes[0], codes[0], *codes]
+    highs, periods = [line.TABLE_PERIOD / 2], [line.TABLE_PERIOD]
+    for code in slots[1:]:
+        high, low = bound(code) + line.LOAD_ROOM, bound(code) + line.FALL_ROOM
+        highs.append(high)
+        periods.append(high + low)
+    return line.Schedule([slots] * (line.TABLE_SEGMENT + 1), periods, highs, settle=2)
+
+
+def sweep(header, netlist, folder, codes, segment_supply=None, corner=None):
+    """line.sweep, with slots sized to the corner's prior where it has one.
+
+    A code that does not load cleanly in its slot is measured again by line.sweep itself.
+    """
+    bound = lambda code: prior.delay_bound(corner, code) or line.delay_bound(code)
+    if not any(prior.delay_bound(corner, code) for code in codes):
+        return line.sweep(header, netlist, folder, codes, segment_supply=segment_supply)
+    codes = list(dict.fromkeys(codes))
+    records = line.simulate(header, netlist, Path(folder) / "codes", table_schedule(codes, bound),
+                            segment_supply=segment_supply)
+    table = line.table_from(records, codes, complete=False)
+    remaining = [code for code in codes if code not in table]
+    if remaining:
+        table.update(line.sweep(header, netlist, Path(folder) / "bound", remaining, segment_supply=segment_supply))
+    return {code: table[code] for code in codes if code in table}
+
+
+def timed_sweep(name, cpu, simulated, header, netlist, folder, codes, segment_supply, corner=None):
     started, first = children_cpu(), len(line.PROFILE)
-    table = line.sweep(header, netlist, Path(folder) / name, codes, segment_supply=segment_supply)
+    table = sweep(header, netlist, Path(folder) / name, codes, segment_supply=segment_supply, corner=corner)
     cpu[name] = children_cpu() - started
     simulated[name] = sum(run["ns"] for run in line.PROFILE[first:])
     return table
@@ -65,7 +94,7 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None, 
         codes = [code for code in dict.fromkeys([(0, 0)] + fit.end_codes(end) + extra) if code not in table]
         if codes:
             table.update(timed_sweep(f"line_end{attempt}", cpu, simulated, header, netlist, folder, codes,
-                                     segment_supply))
+                                     segment_supply, corner))
         missing = [code for code in codes if code not in table]
         if missing:
             raise RuntimeError(f"no delay for codes {missing}")

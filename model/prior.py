@@ -2,6 +2,11 @@
 and to guess the end code. A wrong guess costs a further race or line transient and leaves every figure at its resolution."""
 
 COARSE_MAX = 15
+GUARD = 12
+# a slot sized to 1.2 times the expected delay still holds a full load; 2 ps a fine code is above
+# the fine LSB at every corner
+MARGIN = 1.2
+FINE_PS = 2.0
 
 # trip at trim code 0 and trim step (ps), from the races of runs p2 (tt 250 MHz), f2 (ss 200 MHz)
 # and p1 (ff 200 MHz) of doc/notes/model-cpu.md
@@ -26,3 +31,12 @@ def end_guess(corner, period):
     if below[-1] == first + len(delays) - 1 < COARSE_MAX:
         return None
     return below[-1]
+
+
+def delay_bound(corner, code):
+    """A bound on the segment delay at code (s) from the prior, or None outside it."""
+    first, delays = GUARD_DELAYS.get(corner, (0, []))
+    coarse, fine = code
+    if not first <= coarse < first + len(delays):
+        return None
+    return MARGIN * (delays[coarse - first] + FINE_PS * (fine - GUARD)) * 1e-12

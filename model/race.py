@@ -14,7 +14,7 @@ import kit  # noqa: E402
 import pdrace  # noqa: E402
 
 # half-width (ps) and races of each bisection, all resolving 0.78 ps as pdrace's low and mid do
-NARROW = (6.25, 4)
+NARROW = (3.125, 3)
 WIDE = {"low": (50.0, 7), "mid": (25.0, 6)}
 LABELS = {"low": 0, "mid": pdrace.MID_CODE}
 

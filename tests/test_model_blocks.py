@@ -21,14 +21,14 @@ class FakeSweep:
     def __init__(self, delay, drop=()):
         self.delay, self.drop, self.calls, self.supplies = delay, set(drop), [], []
 
-    def __call__(self, header, netlist, folder, codes, segment_supply=None):
+    def __call__(self, header, netlist, folder, codes, segment_supply=None, corner=None):
         self.calls.append(list(codes))
         self.supplies.append(segment_supply)
         return {code: self.delay(code) for code in codes if code not in self.drop}
 
 
 def measure(monkeypatch, sweep, period, **options):
-    monkeypatch.setattr(blocks.line, "sweep", sweep)
+    monkeypatch.setattr(blocks, "sweep", sweep)
     return blocks.measure("header.sp", "netlist.sp", "/nonexistent", period, race=RACE, **options)
 
 
@@ -129,3 +129,36 @@ def test_end_guess(monkeypatch, first, period, guess):
     monkeypatch.setattr(blocks.prior, "GUARD_DELAYS", {"test": (first, [600.0, 655.0, 710.0, 765.0, 820.0])})
     assert blocks.prior.end_guess("test", 6 * period * PS) == guess
     assert blocks.prior.end_guess("other", 6 * period * PS) is None
+
+
+def test_slots_follow_the_bound():
+    bounds = {(0, 0): 400 * PS, (5, 64): 900 * PS}
+    schedule = blocks.table_schedule([(0, 0), (5, 64)], bounds.get)
+    room = blocks.line.LOAD_ROOM + blocks.line.FALL_ROOM
+    assert schedule.periods[0] == blocks.line.TABLE_PERIOD
+    assert schedule.periods[1:] == pytest.approx([800 * PS + room, 800 * PS + room, 1800 * PS + room])
+    assert schedule.highs[3] == pytest.approx(900 * PS + blocks.line.LOAD_ROOM)
+    assert schedule.codes[blocks.line.TABLE_SEGMENT] == [(0, 0), (0, 0), (0, 0), (5, 64)]
+
+
+def test_sized_sweep_measures_unloaded_codes_again(monkeypatch):
+    monkeypatch.setattr(blocks.prior, "GUARD_DELAYS", {"test": (2, [555.0, 610.0])})
+    schedules, again = [], []
+    monkeypatch.setattr(blocks.line, "simulate", lambda *args, **options: schedules.append(args[3]))
+    monkeypatch.setattr(blocks.line, "table_from", lambda records, codes, complete: {(0, 0): 1.0, (3, 0): 2.0})
+    monkeypatch.setattr(blocks.line, "sweep", lambda h, n, f, codes, segment_supply=None:
+                        again.append(codes) or {code: 3.0 for code in codes})
+    table = blocks.sweep("h", "n", "/nonexistent", [(0, 0), (3, 0), (3, 64), (3, 0)], corner="test")
+    assert table == {(0, 0): 1.0, (3, 0): 2.0, (3, 64): 3.0}
+    assert again == [[(3, 64)]]
+    # coarse 3 at fine 64 is sized from the prior, coarse 0 from the line bench's own bound
+    room = blocks.line.LOAD_ROOM + blocks.line.FALL_ROOM
+    assert schedules[0].periods[-1] == pytest.approx(2 * 1.2 * (610 + 2 * 52) * PS + room)
+    assert schedules[0].periods[1] == pytest.approx(2 * blocks.line.delay_bound((0, 0)) + room)
+
+
+def test_sweep_without_prior_is_the_line_bench(monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks.line, "sweep", lambda h, n, f, codes, segment_supply=None: calls.append(codes) or {})
+    blocks.sweep("h", "n", "/nonexistent", [(0, 0)], corner="other")
+    assert calls == [[(0, 0)]]

@@ -35,15 +35,15 @@ def test_narrow_brackets_hold_the_trips(tmp_path):
     trips, races = run_control(tmp_path, -16.3, 5.1, PRIOR)
     assert trips["low"] == (0, pytest.approx(-16.3, abs=0.4))
     assert trips["mid"] == (16, pytest.approx(5.1, abs=0.4))
-    assert races == 8
+    assert races == 6
 
 
-@pytest.mark.parametrize("trip0, trip16", [(-30.3, 5.1), (-2.0, 31.0)])
+@pytest.mark.parametrize("trip0, trip16", [(-30.3, 5.1), (-2.0, 31.0), (-18.9, 5.1)])
 def test_a_trip_outside_the_prior_is_raced_again_wide(tmp_path, trip0, trip16):
     trips, races = run_control(tmp_path, trip0, trip16, PRIOR)
     assert trips["low"][1] == pytest.approx(trip0, abs=0.4)
     assert trips["mid"][1] == pytest.approx(trip16, abs=0.4)
-    assert races > 8
+    assert races > 6
 
 
 def test_without_prior_the_wide_brackets_run(tmp_path):

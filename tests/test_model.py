@@ -157,6 +157,13 @@ def test_fit_detector_known_race():
     assert detector["trim_residual"] == pytest.approx(-1 * PS)
 
 
+def test_fit_detector_without_a_raced_trim():
+    race = {"trip_code0_ps": -16.0, "trip_before_ps": 8.0, "trip_after_ps": None, "pd_trim": 11}
+    detector = fit.fit_detector(race, 0.2 * PS)
+    assert detector["step"] == pytest.approx(1.5 * PS)
+    assert detector["trim_residual"] is None
+
+
 # line delay through the taps
 
 def tap_edges(segment_delays, launches=4, start=1e-9):

@@ -162,3 +162,14 @@ def test_sweep_without_prior_is_the_line_bench(monkeypatch):
     monkeypatch.setattr(blocks.line, "sweep", lambda h, n, f, codes, segment_supply=None: calls.append(codes) or {})
     blocks.sweep("h", "n", "/nonexistent", [(0, 0)], corner="other")
     assert calls == [[(0, 0)]]
+
+
+def test_figures_leave_out_a_residual_that_was_not_raced(monkeypatch):
+    guard_prior(monkeypatch, true_delay(0.0))
+    result = measure(monkeypatch, FakeSweep(true_delay(0.0)), 6 * 790 * PS, corner="test")
+    assert blocks.figures(result)["trim_residual_ps"] == pytest.approx(0.5 - (-16.0 + 1.375 * 12))
+    result["detector"]["trim_residual"] = None
+    values = blocks.figures(result)
+    assert "trim_residual_ps" not in values
+    assert values["trim_step_ps"] == pytest.approx(1.375)
+    assert values["fine_coarse"] == 3

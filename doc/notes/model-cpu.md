@@ -1,111 +1,169 @@
 # CPU time of the model bench
 
 The model bench (`bench/model.py`, signoff bench `model`) runs in CI at tt, ss and ff and at 200,
-225 and 250 MHz, nine runs in all. Each run measures the detector race and the line on transistors
-at its corner, fits the model and starts it from reset once. The aim is 150 CPU seconds a run on
-this machine, so that the nine runs stay within their share of CI on a machine 1.7 times slower.
-The model deck itself takes 3 to 6 s. The rest is ngspice on the transistor decks, whose cost
-is set by the simulated time at the 10 ps (race) and 20 ps (line) step ceilings.
+225 and 250 MHz, nine runs, and nine more for the model fault. Each run races the detector and
+measures the line on transistors at its corner, fits the model and starts it from reset once. The
+aim is 150 CPU seconds a run on this machine.
+
+Nearly all of the time is ngspice on the transistor decks. A deck's cost follows its simulated time
+at the step ceiling (10 ps in the race, 20 ps in the line), because the time points are spread
+evenly at about 60 a ns. A race at ff costs 6 to 9 CPU seconds, of which the operating point is
+about a third (2.4 s of 7.8 s in a copy of the race deck at ff, schematic). A line transient costs
+about 2 CPU seconds a simulated ns at tt and ff. Parsing the kit's models costs about 3 s a deck.
+
+## Bench
+
+The detector is raced by `model/race.py`, which runs pdrace's circuit with a control block of its
+own. It bisects the trip at trim codes 0 and 16 only, the two trips that the fit uses. Each
+bisection starts from a bracket of +/-3.125 ps around the corner's prior trip (`model/prior.py`)
+and reaches 0.78 ps, the resolution of pdrace's own races at these codes, in three races. When the
+trip ends in an outer cell of that bracket, the code is raced again over pdrace's wide bracket
+(seven races at code 0, six at code 16). A corner without a prior gets the wide brackets alone. The
+trim code is predicted from the two trips as pdrace predicts it and is not raced, so the bench
+prints no trim_residual_ps. The loop bench still passes its own `preset_trim()` result.
+
+The end code of the coarse search is guessed from the prior's segment delays at fine 12. One line
+transient then measures seven codes: (0, 0), the end code and the code above it at fine 0, and
+fine 15, 16, 32 and 64 at the end code. Its slots are sized to 1.2 times the prior delay of each
+code, with 2 ps a fine code, in place of `line.delay_bound()`, which covers the slowest setting. A
+code that does not load cleanly in its slot is measured again by `line.sweep()`. When the fitted
+search ends at another code, that code's codes are measured in a further transient, up to three
+transients in all. The estimate transient of (0, 0), (4, 0) and (0, 127) runs only for a corner
+without a prior, for `--sweep` and for the loop bench.
+
+A cold start ends 128 decisions after the lock flag first rises, twice the hold that the judge
+needs, in place of 900 core cycles. A lock that falls later than that is no longer seen. A run
+whose lock flag never rises still runs 900 core cycles.
+
+A wrong prior costs races or a transient and does not change a fitted figure beyond its
+resolution. The priors are listed below.
+
+| corner | trip at code 0 (ps) | trim step (ps) | first coarse code | segment delay at fine 12 from that code up (ps) |
+|---|---|---|---|---|
+| tt | -16.0 | 1.36 | 2 | 555.3, 610.4, 664.5, 718.5, 770.9, 827.8, 882.8 |
+| ss | -25.4 | 1.70 | 0 | 575.8, 650.7, 720.4, 795.3, 878.1, 952.8 |
+| ff | -12.9 | 1.07 | 7 | 638.9, 677.4, 716.5, 758.7, 800.9, 839.3 |
+
+The trips come from runs p2 and p1 below and from run f2 at ss (`bench/model.py --corner ss
+--fref-mhz 200` at commit c88ed21, schematic, the same trips as run p2 of `bbpd-trip.md`). The
+delays come from ladder runs l1 to l3, one `line.sweep()` of the codes (c, 12) on the kit's corner
+header at commit 10aeb44, schematic, which cost 71.6 s (tt), 51.5 s (ss) and 80.1 s (ff).
 
 ## Profile before the change
 
-Run b0: `bench/model.py --corner tt --fref-mhz 250 --dir DIR` at commit e80faaf, tt, schematic,
-on a lightly loaded machine (wall time within 2 % of CPU time, so the parts below are wall times
-taken from the run folder).
+Runs p1 and p2: `bench/model.py --corner ff --fref-mhz 200 --dir DIR` and `--corner tt
+--fref-mhz 250` at commit 10aeb44, schematic, the kit's corner headers.
 
-| part | content | simulated | CPU (s) |
+| part | p1, ff 200 MHz | p2, tt 250 MHz |
+|---|---|---|
+| detector race | 17 races, 107.3 s | 17 races, 93.6 s |
+| estimate transient, (0, 0), (4, 0), (0, 127) | 20.2 ns, 1,280 points, 41.3 s | 20.2 ns, 1,228 points, 34.7 s |
+| first end transient | end 12, six codes, 43.5 ns, 2,594 points, 79.7 s | end 4, five codes, 30.0 ns, 1,806 points, 47.7 s |
+| second end transient | end 11, five codes, 37.2 ns, 2,230 points, 76.7 s | not run |
+| model deck, 900 core cycles | 7.3 s | 4.0 s |
+| bench_cpu_s | 312.3 | 180.0 |
+
+Run p1 costs more than the runs at 225 and 250 MHz for two reasons. The estimate puts the end at
+coarse 12 from the mean step up to code 4, but the segment at coarse 12 is 7.9 ps longer than that
+step predicts (827.8 against 819.9 ps at fine 0), so code 12 at fine 12 lies above T/6 (833.3 ps).
+The fitted search then ends at 11 and a third transient runs. The end codes at ff 200 MHz are also
+the highest of the nine settings, and `line.delay_bound()` grows by 90 ps a coarse code, so each
+slot there is about 1.4 ns longer than at coarse 4.
+
+## Runs after the change
+
+Runs n1 and n2 are p1 and p2 at commit 7f31c2e (four races a bracket, slots from
+`line.delay_bound()`), and n3 is p1 at commit 033ef75 (the present bench). Between these runs the
+machine carried five to seven other ngspice processes, and the race's CPU time divided by its
+races (the deck's parse included) varied from 4.8 to 9.3 s.
+
+| part | n1, ff 200 MHz | n2, tt 250 MHz | n3, ff 200 MHz |
 |---|---|---|---|
-| detector race | 35 races of 2.4 ns, each from its own `reset` | 84 ns | 226 |
-| line_coarse | codes (0,0), (1,0), (2,0), (4,0), (8,0) | 41.8 ns | 123 |
-| line_ends | codes (5,0), (4,12) | 29.8 ns | 78 |
-| line_fine | codes (4,15), (4,16), (4,32), (4,64) | 37.8 ns | 114 |
-| model deck | cold start, 900 core cycles | | 6 |
-| whole bench | | | 543 |
+| detector race | 8 races, 65.9 s | 8 races, 55.7 s | 6 races, 56.1 s |
+| line transient | 43.2 ns, 2,636 points, 85.4 s | 35.6 ns, 2,173 points, 68.3 s | 34.7 ns, 2,210 points, 74.5 s |
+| model deck | 1.9 s | 1.0 s | 2.3 s |
+| bench_cpu_s | 153.3 | 125.0 | 132.9 |
+| cold_lock | 1 | 1 | 1 |
 
-One race cost 5.4 s of analysis (257 time points at the 10 ps ceiling) and about 1 s more to
-reload the circuit after `reset`. Every line transient carries 21.8 ns that measure nothing (the
-first nanosecond, two warm slots of 6.4 ns, a dropped slot and a trailing slot of 4 ns) and then
-4 ns a code. The model never reads coarse bit 3 at tt 250 MHz, because the search ends at code 4.
+Between p1 and n3 (ff 200 MHz) these figures moved:
 
-## Changes
+| figure | p1 | n3 |
+|---|---|---|
+| trip at code 0 (ps) | -12.89 | -13.29 |
+| trim step (ps) | 1.069 | 1.094 |
+| pd_trim | 12 (raced) | 12 (predicted) |
+| coarse bit 2 (ps) | 161.09 | 163.69 |
+| fine bits 0 to 3 together, (11, 15) less (11, 0) (ps) | 13.81 | 12.09 |
+| fine bits 4, 5 and 6 (ps) | 17.54, 30.25, 64.37 | 16.43, 31.21, 63.34 |
+| lock time after reset (ns) | 3,761.9 | 3,881.9 |
+| largest line error in the last 32 cycles (ps) | 0.67 | 0.97 |
 
-The race now keeps one parsed circuit and sets the skew and trim code with `alter`. On three races
-at tt this gave the same q levels and tap edges as `reset` and cut their CPU from 18.2 to 15.2 s.
-The race is 1.8 ns long instead of 2.4 ns (`bbpd-trip.md` gives the decision times). The bit-by-bit
-code search is replaced by a prediction from the trips at codes 0 and 16, so a preset trim costs
-17 races, or 21 when the neighbouring code must be raced as well. At ss the direct iteration for
-the operating point failed in every race and the gmin ladder after it took about 10 s a race, so
-the ss race cost 312 s in a run at commit acb4534 (`--corner ss --fref-mhz 200`). The race now
-starts with gmin stepping (`noopiter`), which gave the same trips at ss in 86 s.
+The trips moved by less than their 0.78 ps resolution, because the new brackets put the cells
+elsewhere. Coarse bit 2 now takes the mean step of code 12, because (4, 0) is no longer measured.
+The delays at codes 0, 11 and 12 at fine 0 agree within 0.8 ps between the three runs. The fine
+codes at coarse 11 read up to 3.3 ps apart between p1 and n1, whose slots are the same, and up to
+1.6 ps apart between n1 and n3, whose slots differ, so the slot sizing is not separated from the
+spread of the 20 ps step ceiling. The lock time moved by six core cycles.
 
-The line is measured at (0,0), (4,0) and (0,127) in a first transient, which predicts the end code
-of the search, and at the end code, the code above it and the four fine codes in a second one
-(`model-loop.md`). At tt 250 MHz that is 8 codes in 2 transients (75.6 ns) against 12 codes in 3
-(109.4 ns).
+## Results
+
+Runs s1 (tt), s2 (ff) and s3 (ss): `signoff sim -j 1 --out DIR signoff/kawa.toml model --corner
+CORNER` at commit 8635655, schematic, one run at a time beside five to seven other ngspice
+processes. The line figures are the sums over the run's line transients.
+
+| figure | tt 200 | tt 225 | tt 250 | ss 200 | ss 225 | ss 250 | ff 200 | ff 225 | ff 250 |
+|---|---|---|---|---|---|---|---|---|---|
+| cold_lock | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| lock time after reset (ns) | 2821.9 | 2668.3 | 2113.4 | 3141.9 | 2455.0 | 2129.4 | 3881.9 | 2970.5 | 2705.4 |
+| lock coarse code | 7 | 5 | 4 | 3 | 2 | 1 | 11 | 9 | 7 |
+| fine_coarse (end code) | 7 | 5 | 4 | 3 | 2 | 1 | 11 | 9 | 7 |
+| cal_fail | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| largest line error in the last 32 cycles (ps) | 2.35 | 1.74 | 2.03 | 1.13 | 0.87 | 0.82 | 0.97 | 0.92 | 0.56 |
+| trip at code 0 (ps) | -15.61 | -15.61 | -15.61 | -25.01 | -25.01 | -25.01 | -13.29 | -13.29 | -13.29 |
+| trim step (ps) | 1.34 | 1.34 | 1.34 | 1.68 | 1.68 | 1.68 | 1.09 | 1.09 | 1.09 |
+| pd_trim (predicted) | 12 | 12 | 12 | 15 | 15 | 15 | 12 | 12 | 12 |
+| line_base_ps | 433.0 | 433.0 | 433.0 | 557.3 | 557.3 | 557.3 | 336.6 | 336.6 | 336.6 |
+| fine_lsb_ps | 1.25 | 1.25 | 1.24 | 1.62 | 1.62 | 1.61 | 0.97 | 1.07 | 0.99 |
+| races | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| race CPU (s) | 37.3 | 34.3 | 41.2 | 46.1 | 38.5 | 41.4 | 48.7 | 48.6 | 49.9 |
+| line transients | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| line simulated (ns) | 35.1 | 33.5 | 32.8 | 34.8 | 33.7 | 32.6 | 34.7 | 33.5 | 32.4 |
+| line CPU (s) | 56.1 | 51.3 | 58.9 | 60.2 | 55.1 | 51.4 | 76.7 | 70.9 | 67.9 |
+| model deck CPU (s) | 1.22 | 1.62 | 1.72 | 1.79 | 1.46 | 1.79 | 2.83 | 1.71 | 2.61 |
+| bench_cpu_s | 94.7 | 87.2 | 101.9 | 108.1 | 95.1 | 94.6 | 128.3 | 121.2 | 120.3 |
+
+Every run guessed its end code and ran one line transient, and every trip lay inside its narrow
+bracket. The nine runs took 87 to 128 CPU seconds, 951 s together, against 164 to 285 s a run in
+the CI rehearsal of commit d9520cd (`cpu-time.md`).
+
+The model fault was run at tt only: `signoff sim -j 1 signoff/kawa.toml model --corner tt` in a
+copy of commit 033ef75 with `tests/faults/segment_fine_bit.patch` applied, schematic. The fault
+lengthens the segment at fine 0 by about 25 ps, so the prior's guess was one code off at every
+reference and a second line transient ran.
+
+| reference | cold_lock | reason | static error (ps) | largest line error in the last 32 cycles (ps) | bench_cpu_s |
+|---|---|---|---|---|---|
+| 200 MHz | 0 | line settled at 0.995 periods | 24.3 | 51.2 | 135.5 |
+| 225 MHz | 0 | line settled at 1.001 periods | 2.9 | 30.1 | 126.4 |
+| 250 MHz | 0 | line settled at 1.005 periods | 18.2 | 45.1 | 122.7 |
 
 ## Tried and dropped
 
 - A 20 ps step ceiling in the race cut the CPU of twelve races from 86.5 to 64.4 s, but the trip
-  at code 11 moved from -0.68 to +0.10 ps, more than the 0.39 ps resolution.
+  at code 11 moved from -0.68 to +0.10 ps, more than the resolution.
 - KLU in the race cut three races from 15.2 to 12.9 s of CPU, but tap6 rose 1.9 ps earlier and the
   race at -0.5 ps skew changed its decision.
 
 Both were scratch copies of the race deck at tt, schematic.
 
-## Results
-
-Runs f1 and f2: `bench/model.py --corner tt --fref-mhz 250 --dir DIR` and `--corner ss --fref-mhz 200`
-at commit c88ed21, schematic. Run b0 is the profile above. CPU seconds on this machine vary by
-about 20 % with the load of other jobs, and f1 and f2 ran beside six other ngspice processes.
-
-| figure | b0, tt 250 MHz | f1, tt 250 MHz | f2, ss 200 MHz |
-|---|---|---|---|
-| detector race CPU (s) | 226 | 89.5 | 87.5 |
-| line CPU (s) | 315 | 180.9 (2 transients) | 202.8 (2 transients) |
-| model deck CPU (s) | 6.3 | 4.3 | 6.0 |
-| bench_cpu_s | 543.4 | 274.7 | 296.4 |
-| cold_lock | 1 | 1 | 1 |
-| lock time after reset (ns) | 2001.4 | 2081.4 | 3101.9 |
-| largest line error in the last 32 cycles (ps) | 1.56 | 2.43 | 1.44 |
-| fine_coarse | 4 | 4 | 3 |
-| pd_trim | 11 | 12 | 15 |
-| trip at code 0 (ps) | -16.21 | -16.02 | -25.39 |
-| trim step (ps) | 1.391 | 1.363 | 1.704 |
-| trim residual (ps) | 0.32 | 0.20 | 0.20 |
-| line_base_ps | 433.90 | 433.90 | 558.34 |
-| fine_lsb_ps | 1.2367 | 1.2359 | 1.5946 |
-| coarse bit 0, 1, 2, 3 (ps) | 54.96, 106.94, 215.92, 433.59 | 54.25, 108.50, 215.94, 434.01 | 75.40, 150.80, 301.60, 603.20 |
-| coarse_correction_ps | 0.38 | 1.07 | 5.54 |
-
-Between b0 and f1 these fitted figures moved by more than their resolution:
-
-- Coarse bits 0, 1 and 3 are no longer measured alone at tt 250 MHz. They take the mean step of
-  code 5 (54.25 ps), the highest code measured, so they moved by 0.7, 1.6 and 0.4 ps. The largest
-  correction is now that of code 5 against these weights (1.07 ps). The fitted delays at codes
-  0, 4 and 5 are measured as before, and the search, which ends at 4, passes codes 1 to 3 at
-  least 55 ps below T/6.
-- The trips at codes 0 and 16 are bisected to 0.78 ps instead of 0.39 ps, and both moved by less
-  than that (0.19 and 0.27 ps). The trim step moved by 0.03 ps, inside its resolution of 0.05 ps.
-- pd_trim moved from 11 to 12. In b0 the trips of codes 11 and 12 were -0.59 and +0.59 ps, equally
-  near zero at the 0.39 ps resolution, and the earlier race kept the lower code. The present race
-  predicts code 12, finds its trip within half a step of zero, and does not race code 11.
-- The lock time grew by 80 ns (five core cycles), from the trip and step that the model's own PDCAL
-  works with.
-
-The fine weights moved by 0.08 ps at most, which is the spread of one code's delay between two
-line transients.
-
 ## What remains
 
-Neither run reached the 150 s aim. The two line transients cost about 180 to 200 s, and each
-carries the same 21.8 ns of warm-up, dropped and trailing slots as before, so the cost per
-transient of `line.sweep` sets most of what is left. A copy of commit c88ed21 with `bench/line.py`
-of commit fd03523 (branch linefast, slots sized to each code's delay, one warm slot, KLU; not
-merged here) took 226.1 s in the same tt 250 MHz run: 120.1 s of race, 40.8 and 58.7 s for the
-two line transients and 6.5 s of model, with cold_lock 1, fine_coarse 4 and pd_trim 12. That run
-met a heavier load than f1, where the same race took 89.5 s.
+The race and the line transient now cost about the same. A race's operating point is about a third
+of it, and it is found again for every race although it changes only with the trim code. The line
+transient carries about 10 ns that measure nothing (the first nanosecond, the 6.4 ns warm slot and
+the dropped slot). Neither was changed here, because both sit in `bench/pdrace.py` and
+`bench/line.py`, which the loop bench shares.
 
-The detector race is then the largest part. Its cost is the analysis itself, 17 races of about
-180 time points at the 10 ps ceiling, which a wider ceiling or KLU would cut only by moving the
-trips. At ff the race alone took 137 s (`bbpd-trip.md`, run p3), and an operating point there
-took 2.8 s of the 9 s of a race. The whole bench was not run at ff.
+The prior at tt 250 MHz guesses coarse 4, whose delay at fine 12 lies 2.2 ps below T/6, so a run
+there can end at coarse 3 and then run a second transient. The fault was not run at ss and ff.
+`make coldlock` (`--sweep`) was not run with the present bench.

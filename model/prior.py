@@ -1,5 +1,6 @@
-"""Detector trips and guard-code delays seen at each corner, used only to centre the first races
-and to guess the end code. A wrong guess costs a further race or line transient and leaves every figure at its resolution."""
+"""Detector trips and guard-code delays seen at each corner, used only to centre the first races,
+size the line slots and guess the end code. A wrong guess costs further races or a further line
+transient and moves no figure beyond its resolution."""
 
 COARSE_MAX = 15
 GUARD = 12

@@ -124,6 +124,21 @@ processes. The line figures are the sums over the run's line transients.
 | pd_trim (predicted) | 12 | 12 | 12 | 15 | 15 | 15 | 12 | 12 | 12 |
 | line_base_ps | 433.0 | 433.0 | 433.0 | 557.3 | 557.3 | 557.3 | 336.6 | 336.6 | 336.6 |
 | fine_lsb_ps | 1.25 | 1.25 | 1.24 | 1.62 | 1.62 | 1.61 | 0.97 | 1.07 | 0.99 |
+| static error (ps) | 1.10 | 1.13 | 0.81 | 0.31 | 0.08 | 0.03 | 0.16 | 0.38 | 0.07 |
+| largest coarse correction (ps) | 0.07 | 0.93 | 0.33 | 6.73 | 2.64 | 0.00 | 4.31 | 1.43 | 2.26 |
+| coarse bit 0 (ps) | 54.2 | 53.9 | 54.1 | 75.5 | 73.6 | 74.8 | 40.9 | 40.7 | 41.0 |
+| coarse bit 1 (ps) | 108.5 | 107.8 | 108.3 | 151.1 | 144.5 | 144.8 | 81.8 | 81.5 | 82.0 |
+| coarse bit 2 (ps) | 217.0 | 215.6 | 216.2 | 302.2 | 294.3 | 289.6 | 163.7 | 162.9 | 164.0 |
+| coarse bit 3 (ps) | 433.9 | 431.2 | 433.1 | 604.4 | 588.6 | 579.2 | 327.4 | 325.9 | 328.0 |
+| fine bit 0 (ps) | 1.25 | 1.21 | 1.22 | 1.64 | 1.58 | 1.59 | 0.81 | 1.08 | 0.96 |
+| fine bit 1 (ps) | 2.49 | 2.42 | 2.45 | 3.27 | 3.16 | 3.17 | 1.61 | 2.16 | 1.92 |
+| fine bit 2 (ps) | 4.99 | 4.83 | 4.89 | 6.54 | 6.31 | 6.35 | 3.23 | 4.31 | 3.85 |
+| fine bit 3 (ps) | 9.98 | 9.67 | 9.79 | 13.1 | 12.6 | 12.7 | 6.45 | 8.63 | 7.70 |
+| fine bit 4 (ps) | 20.3 | 20.3 | 20.0 | 26.5 | 25.9 | 25.9 | 16.4 | 18.0 | 15.8 |
+| fine bit 5 (ps) | 40.2 | 40.7 | 39.9 | 51.6 | 52.2 | 51.8 | 31.2 | 33.2 | 33.1 |
+| fine bit 6 (ps) | 79.6 | 79.5 | 79.5 | 103.2 | 103.5 | 103.1 | 63.3 | 68.4 | 62.5 |
+| trims 1 to 6 | 0 0 0 0 0 0 | 0 0 0 0 0 0 | 0 0 0 0 0 0 | 0 0 0 0 0 0 | 0 0 0 0 0 0 | 0 0 0 0 0 0 | 0 0 0 0 0 0 | 0 0 0 0 0 0 | 0 0 0 0 0 0 |
+| expected trims 1 to 6 | 0 19 0 19 0 19 | 0 19 0 19 0 19 | 0 19 0 19 0 19 | 0 15 0 15 0 15 | 0 15 0 15 0 15 | 0 15 0 15 0 15 | 0 25 0 25 0 25 | 0 22 0 22 0 22 | 0 25 0 25 0 25 |
 | races | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
 | race CPU (s) | 37.3 | 34.3 | 41.2 | 46.1 | 38.5 | 41.4 | 48.7 | 48.6 | 49.9 |
 | line transients | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
@@ -133,7 +148,7 @@ processes. The line figures are the sums over the run's line transients.
 | bench_cpu_s | 94.7 | 87.2 | 101.9 | 108.1 | 95.1 | 94.6 | 128.3 | 121.2 | 120.3 |
 
 Every run guessed its end code and ran one line transient, and every trip lay inside its narrow
-bracket. The nine runs took 87 to 128 CPU seconds, 951 s together, against 164 to 285 s a run in
+bracket. Every run set cal_fail, so the trims fell back to zero (`model-coldlock.md`). The nine runs took 87 to 128 CPU seconds, 951 s together, against 164 to 285 s a run in
 the CI rehearsal of commit d9520cd (`cpu-time.md`).
 
 The model fault was run at tt only: `signoff sim -j 1 signoff/kawa.toml model --corner tt` in a

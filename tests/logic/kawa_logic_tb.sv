@@ -40,8 +40,8 @@ module kawa_logic_tb;
     real   table_delay [0:2047];
     real   offset [0:5];
     real   temp_scale = 1.0;
-    real   pd_lsb = 1.42;
-    real   pd_trip0 = -14.55;
+    real   pd_lsb = 2.49;
+    real   pd_trip0 = -36.32;
     real   pd_offset = 0.0;
     real   pd_resolution = 1.0;
     bit    ref_on = 1'b1;
@@ -373,14 +373,14 @@ module kawa_logic_tb;
 
         // detector trip at trim code 0 and trim step, from the detector race at the corner
         if (corner == "ss") begin
-            pd_trip0 = -24.90;
-            pd_lsb = 1.84;
+            pd_trip0 = -47.27;
+            pd_lsb = 3.02;
         end else if (corner == "ff") begin
-            pd_trip0 = -11.82;
-            pd_lsb = 1.10;
+            pd_trip0 = -33.21;
+            pd_lsb = 2.19;
         end else begin
-            pd_trip0 = -14.55;
-            pd_lsb = 1.42;
+            pd_trip0 = -36.32;
+            pd_lsb = 2.49;
         end
     endtask
 

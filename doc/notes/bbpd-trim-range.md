@@ -128,6 +128,8 @@ figure here is a transistor result.
 | pd_offset_minus40 | 0 | 3.88 | 4.87 | pass |
 
 Every other case passed, so the bench gives `failures = 0` and `reset_unknowns = 0` (124 s CPU).
+`signoff sim signoff/kawa.toml logic --corner tt` at commit 704ba89 printed the same counts, and
+both rows (logic_bench, logic_reset) were met.
 
 ### What limits the range at tt
 
@@ -153,9 +155,16 @@ the detector's port list, the logic and the model, and it also needs the wider b
 | trip skew after trim (ps) | 1.15 | 0.90 | -0.51 | 0.53, 0.37, -0.25 |
 | detector supply power at 250 MHz, q toggling (mW) | 0.253 | 0.206 | 0.320 | 0.262, 0.213, 0.332 |
 | tap0 rising edge to q (ns) | 0.619 | 0.788 | 0.492 | 0.627, 0.797, 0.497 |
+| two-channel difference at ss, sigma (ps) | | 1.37 (1.27 to 1.47) | | 1.40 (1.30 to 1.50) |
+| trim error at ss, sigma (ps) | | 1.01 | | 1.07 |
 
 The trips of attempt 1 are runs p1 to p3 of `bbpd-trip.md`. The trip after trim is within half a
 step of zero at each corner, so it is larger than before because the step is larger. The power and
 delay rows are the deck `bench/bbpd_power.sp` (code 16) run with this netlist and with the netlist
 of commit 10aeb44 (attempt 1), schematic. The power fell by about 3.5 % and the delay by 5 to
 9 ps. The tap loads in the same deck did not move (7.69, 4.07 and 6.09 fF at tt).
+
+The mismatch rows are `.venv/bin/python bench/bbpd_mismatch.py --corner ss --seeds 1,2,3,4,5,6,7,8,9,10`
+(30 copies, schematic, commit 704ba89), with 95 % bounds in parentheses. The earlier figure is from
+`bbpd-design.md`. The two figures agree within their bounds, as expected, because the trim bank is
+common to every channel of mux A. The mismatch was not run at tt or ff.

@@ -141,11 +141,20 @@ at ss may exceed the tt step by no more than about 15 % (12 % with half a step t
 the 20 % of this bank. A range of 84 ps at tt (+/-40 ps with half a step to spare) with a 5-bit
 trim needs a tt step of 2.71 ps, which is 3.25 ps at ss.
 
-Two changes would close it. A wider bracket for code 0 in `bench/pdrace.py` (+/-60 ps) would let
-the twin move to code 17 and the unit grow by about 7 %. From the fitted lines, the trip would then
-run from about -41.7 to +40.7 ps at tt with a step of about 3.2 ps at ss (estimated, not run). A sixth
-trim bit would meet the 3 ps step with a range of well over 80 ps at every corner, but it changes
-the detector's port list, the logic and the model, and it also needs the wider bracket.
+Two changes would close it. The first is a wider bracket for code 0 in `bench/pdrace.py`, which
+lets the unit grow and the twin move to code 17. A copy of the netlist with a 0.90/0.22 unit and the
+twin at code 17 was raced with a copy of the race whose code-0 bracket was +/-60 ps in eight races
+(schematic, neither copy kept):
+
+| corner | trip at code 0 (ps) | trip at code 16 (ps) | pd_trim | trip after trim (ps) | fitted step (ps) | trip at code 31, estimated (ps) |
+|---|---|---|---|---|---|---|
+| tt | -41.95 | 0.94 | 16 | 0.74 | 2.68 | 41.2 |
+| ss | -54.14 | -1.87 | 17 | 0.81 | 3.23 | 46.0 |
+
+That variant covers -40 to +40 ps at tt with about 1 ps to spare, at a step of 3.23 ps at ss. The
+logic bench was not run with it. The second change is a sixth trim bit, which would meet the 3 ps
+step with a range of well over 80 ps at every corner. It changes the detector's port list, the
+logic and the model, and it also needs the wider bracket.
 
 ### Other detector figures
 

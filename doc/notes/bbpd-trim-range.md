@@ -151,8 +151,10 @@ twin at code 17 was raced with a copy of the race whose code-0 bracket was +/-60
 | tt | -41.95 | 0.94 | 16 | 0.74 | 2.68 | 41.2 |
 | ss | -54.14 | -1.87 | 17 | 0.81 | 3.23 | 46.0 |
 
-That variant covers -40 to +40 ps at tt with about 1 ps to spare, at a step of 3.23 ps at ss. The
-logic bench was not run with it. The second change is a sixth trim bit, which would meet the 3 ps
+That variant covers -40 to +40 ps at tt with about 1 ps to spare, at a step of 3.23 ps at ss. With
+its tt line in the testbench (a working change that was not kept), the -40 ps and +40 ps cases of
+the logic bench settled at -2.18 ps (code 0) and -1.27 ps (code 30), and only those two cases,
+cold_tt_225 and boundary_long were run. The second change is a sixth trim bit, which would meet the 3 ps
 step with a range of well over 80 ps at every corner. It changes the detector's port list, the
 logic and the model, and it also needs the wider bracket.
 

@@ -153,10 +153,12 @@ twin at code 17 was raced with a copy of the race whose code-0 bracket was +/-60
 
 That variant covers -40 to +40 ps at tt with about 1 ps to spare, at a step of 3.23 ps at ss. With
 its tt line in the testbench (a working change that was not kept), the -40 ps and +40 ps cases of
-the logic bench settled at -2.18 ps (code 0) and -1.27 ps (code 30), and only those two cases,
-cold_tt_225 and boundary_long were run. The second change is a sixth trim bit, which would meet the 3 ps
-step with a range of well over 80 ps at every corner. It changes the detector's port list, the
-logic and the model, and it also needs the wider bracket.
+the logic bench settled at -2.18 ps (code 0) and -1.27 ps (code 30). Only those two cases,
+cold_tt_225 and boundary_long were run with it, and all four passed.
+
+The second change is a sixth trim bit, which would meet the 3 ps step with a range of well over
+80 ps at every corner. It changes the detector's port list, the logic and the model, and it also
+needs the wider bracket.
 
 ### Other detector figures
 

@@ -9,9 +9,9 @@ GUARD = 12
 MARGIN = 1.2
 FINE_PS = 2.0
 
-# trip at trim code 0 and trim step (ps), from the races of runs p2 (tt 250 MHz), f2 (ss 200 MHz)
-# and p1 (ff 200 MHz) of doc/notes/model-cpu.md
-TRIPS = {"tt": (-16.0, 1.36), "ss": (-25.4, 1.70), "ff": (-12.9, 1.07)}
+# trip at trim code 0 and trim step (ps), from the races at codes 0 and 16 of the pfet trim bank
+# (bench/pdrace.py at tt, ss and ff, doc/notes/bbpd-trim-range.md, attempt 3)
+TRIPS = {"tt": (-36.3, 2.49), "ss": (-47.3, 3.02), "ff": (-33.2, 2.19)}
 
 # first coarse code and the segment delays (ps) at fine 12 from it up, ladder runs of the same note
 GUARD_DELAYS = {

@@ -25,10 +25,13 @@ the discharge of the private node n. A minimum pfet on the tap restores n after 
 minimum pfet on the select holds n high in an unselected channel, so an unselected tap never reaches
 the shared node. The channel pfet is 5.04/0.15.
 
-The trim on path A is five binary-weighted nfet MOS capacitors (unit 0.84/0.22, m = 1 to 16) on the
-mux A output, with their channels on the code complement, as in the segment's fine bank. Each code
-inverter is scaled with its bit. Path B carries the same capacitors tied at code 16, so the trim can
-move the trip either way. Path B also has a fixed inverter pair that cancels most of the flop's
+The trim on path A is five binary-weighted pfet MOS capacitors (unit 0.84/0.22, m = 1 to 16) with
+their gates on the mux A output and their channels on the buffered code. Each bit passes through a
+minimum inverter and then an inverter scaled with the bit. Path B carries the same capacitors tied
+at code 16, so the trim can move the trip either way. The pfet bank's step grows 1.20 times from tt
+to ss against 1.30 for the earlier nfet bank, so one range covers a 40 ps offset of either sign at
+ss without too coarse a step at tt (detector trim range note): 2.49 ps a code at tt, 3.02 at ss and
+2.19 at ff, trips of -36.3 to 40.9 ps at tt. Path B also has a fixed inverter pair that cancels most of the flop's
 sampling delay.
 
 The flop compares the B path's data with its own complement (the node one inverter earlier) and is
@@ -39,12 +42,12 @@ through two inverters (see bbpd-hysteresis).
 | group | devices |
 |---|---|
 | two muxes (7 channels of 5, a load and two inverters each) | 80 |
-| trim, code inverters and twin | 20 |
+| trim, two code inverters a bit and twin | 30 |
 | path buffers (A 4, B 8) | 12 |
 | StrongARM flop with bleeders | 13 |
 | latch drivers | 8 |
 | NAND latch | 8 |
-| total | 141 |
+| total | 151 |
 
 ## Channel matching
 

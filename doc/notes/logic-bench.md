@@ -31,9 +31,12 @@ pd_trim trim steps:
 
 | corner | trip at code 0 (ps) | trim step (ps) | trip at code 16 (ps) | trip over codes 0 to 31 (ps) |
 |---|---|---|---|---|
-| tt | -14.55 | 1.42 | 8.2 | -14.6 to 29.5 |
-| ss | -24.90 | 1.84 | 4.5 | -24.9 to 32.1 |
-| ff | -11.82 | 1.10 | 5.8 | -11.8 to 22.3 |
+| tt | -36.32 | 2.49 | 3.4 | -36.3 to 40.9 |
+| ss | -47.27 | 3.02 | 1.1 | -47.3 to 46.2 |
+| ff | -33.21 | 2.19 | 1.9 | -33.2 to 34.6 |
+
+These are the races of the pfet trim bank (`bench/pdrace.py --corner C`, schematic, detector trim
+range note, attempt 3). The earlier nfet bank reached -14.6 to 29.5 ps at tt.
 
 The coarse search therefore runs with the detector's own trip at code 16, before PDCAL, as on
 silicon. The calibration races (all six segments
@@ -154,13 +157,13 @@ reset_unknowns = 1.
   accepts every segment on the boundary's coarse code or the one below, in place of segment 1 on
   the code below.
 
-## Remaining miss
+## Detector offset of 40 ps
 
-pd_offset_minus40 stays as a listed miss. The detector trim reaches trips of -14.6 to +29.5 ps at
-tt, so an offset of +40 ps is left at 10.5 ps (the loop settles 10.8 ps short, within the 12 ps
-static limit) and an offset of -40 ps at 25.5 ps (the loop settles 25.7 ps long). The case is kept
-as the specification's review asks. Closing it needs a wider detector trim range, mostly below
-the twin's code, which is a change to the detector circuit.
+With the nfet trim bank, pd_offset_minus40 failed: the trim reached -14.6 ps at tt and the loop
+settled 25.7 ps long. With the pfet bank and its constants above, `bench/logic.py` (commit
+86e573d) gives failures = 0 and reset_unknowns = 0. The +40 ps case settles at pd_trim 30 with
+-1.22 ps of line error and the -40 ps case at pd_trim 0 with +3.88 ps. The -40 ps case is nulled
+only to the code-0 trip of -36.3 ps at tt, so 3.7 ps of the offset stays in the line error.
 
 ## Table generation
 

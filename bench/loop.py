@@ -34,10 +34,11 @@ SEGMENTS = 6
 GUARD = 12
 FINE_MAX = 127
 PHASE_ERROR_CODES = 6
-# the line's supply low-pass (about 31 ohm and 400 pF at ss) starts at the full supply, so the
-# logic stays in reset for 5 RC of switching and no decision is made on an unsettled rail
-FILTER_RC_NS = 12.4
-RESET_RELEASE_NS = 1.0 + 5 * FILTER_RC_NS
+# The line's filtered rail starts at the rail run's settled voltage, so reset is released one ns
+# after the first reference edge, as in the model. The presets load on the first core clock after
+# release. The rail rises by a few mV until then, because the line draws less current before the
+# reference and on the reset codes, and it has settled back by the first decision.
+RESET_RELEASE_NS = 2.0
 # The reset codes sit in the guard, so q asks for a longer line until the presets have loaded
 # and raced; the crossing detector is armed only after that.
 ARM_NS = RESET_RELEASE_NS + 4 * CORE * 1e9
@@ -58,6 +59,11 @@ PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q", 
 # the rail run: 3.2 RC of the filter at tt, three samples 3 periods apart for the extrapolation
 RAIL_PERIODS = 10
 RAIL_SPACING = 3
+RAIL_RUNS = 2
+RAIL_NODE = "xcore.xline.vline"
+# rail in the initial error's cycle against its mean over the held cycles; 1 mV moves the line by
+# about 4 ps
+RAIL_START_LIMIT = 1e-3
 
 
 def schedule(halt_ns):
@@ -193,6 +199,29 @@ def rail_voltage(header, netlist, folder, vdd, coarse, fine, pd_trim):
     data = waves.read_wrdata(folder / "rail.txt", names=("vline",))
     means = period_means(data["time"], data["vline"], 1e-9, PERIOD, RAIL_PERIODS)
     return settled_value(means, RAIL_SPACING), usage["cpu_s"]
+
+
+def fit_on_rail(header, netlist, folder, vdd, race, code):
+    """Rail voltage, line fit and lock codes with the segments on the filtered rail.
+
+    The rail run holds the segments on code. Where the fit on that rail moves the lock code, the
+    rail is run again at the new code and the line refitted, at most RAIL_RUNS rail runs in all.
+    """
+    for attempt in range(RAIL_RUNS):
+        rail, cpu = rail_voltage(header, netlist, folder / f"rail{attempt}", vdd, *code, race["pd_trim"])
+        print(f"rail{attempt}_code = {code[0]} {code[1]}")
+        print(f"rail{attempt}_drop_mv = {(vdd - rail) * 1e3:.4g}")
+        print(f"rail{attempt}_cpu_s = {cpu:.1f}")
+        parameters = blocks.measure(header, netlist, folder / f"model{attempt}", PERIOD, race=race,
+                                    segment_supply=rail)
+        codes = lock_codes(parameters["line"])
+        print(f"rail{attempt}_lock_code = {codes['coarse']} {codes['fine']}")
+        if (codes["coarse"], codes["fine"]) == tuple(code):
+            break
+        code = codes["coarse"], codes["fine"]
+    print(f"rail_runs = {attempt + 1}")
+    print(f"rail_drop_mv = {(vdd - rail) * 1e3:.4g}")
+    return rail, parameters, codes
 
 
 def model_error(settle_model, settle_transistor):
@@ -416,7 +445,7 @@ def control_lines(half, stop_ns=None):
     ]
 
 
-def deck(header, netlist_text, vdd, stop_ns=None):
+def deck(header, netlist_text, vdd, rail, stop_ns=None):
     codes_line = " ".join(" ".join([f"c{k}_{i}" for i in range(4)] + [f"f{k}_{i}" for i in range(7)])
                           for k in range(1, SEGMENTS + 1))
     pd_ports = " ".join([f"a{i}" for i in range(7)] + [f"b{i}" for i in range(7)] + [f"k{i}" for i in range(5)])
@@ -428,6 +457,9 @@ def deck(header, netlist_text, vdd, stop_ns=None):
         f".include {ROOT / 'spice' / 'line.spice'}",
         f".include {ROOT / 'spice' / 'kawa_top.spice'}",
         ".options method=trap rshunt=1e12 klu",
+        "",
+        "* line's filtered rail at its settled voltage",
+        f".ic v({RAIL_NODE})={rail:.6g}",
         "",
         "* supply, ripple parked until the control block starts it",
         "vsup vsupply 0 {vdd}",
@@ -589,6 +621,10 @@ def figures(folder, vdd, times, preset_total):
     duration = t[span][-1] - t[span][0]
     power = np.trapezoid(data["vdd"][span] * data["isup"][span], t[span]) / duration
     rail_drop = np.trapezoid(data["vdd"][span] - data["vline"][span], t[span]) / duration
+    rail_held = np.trapezoid(data["vline"][span], t[span]) / duration
+    rail_release = np.interp(RESET_RELEASE_NS * 1e-9, t, data["vline"]) - rail_held
+    cycle = (t >= error_times[first] - PERIOD) & (t <= error_times[first])
+    rail_initial = np.trapezoid(data["vline"][cycle], t[cycle]) / (t[cycle][-1] - t[cycle][0]) - rail_held
     supply_jitter = edges.tie_pp_by_phase(out_rise[out_rise >= ripple], F_REF)
 
     # the two-run form asks the transistors for the right count and corrections of the right sign,
@@ -605,6 +641,9 @@ def figures(folder, vdd, times, preset_total):
         "duty_pct": edges.worst_duty(duties),
         "power_mw": power * 1e3,
         "rail_drop_held_mv": rail_drop * 1e3,
+        "rail_release_mv": rail_release * 1e3,
+        "rail_initial_mv": rail_initial * 1e3,
+        "rail_initial_ok": int(abs(rail_initial) <= RAIL_START_LIMIT),
         "supply_jitter_pp_ps": supply_jitter * 1e12,
         "crossing_ns": halt * 1e9 if crossed else float("nan"),
         "initial_error_ps": float(errors[first]) * 1e12,
@@ -613,6 +652,13 @@ def figures(folder, vdd, times, preset_total):
         "settle_decisions": decisions,
         "lock_flag_end": int(data["lock"][-1] > half),
     }, (t, data, tap0, errors, error_times)
+
+
+def check_rail(result):
+    """Fail the run when the line started on a rail away from its settled level."""
+    if not result["rail_initial_ok"]:
+        raise RuntimeError(f"the rail in the initial error's cycle lies {result['rail_initial_mv']:.3g} mV from its "
+                           f"level in the held cycles, more than {RAIL_START_LIMIT * 1e3:g} mV")
 
 
 def plot(path, corner, series, times):
@@ -663,13 +709,9 @@ def main():
     # block benches and the model fit at this corner, the line's on its filtered rail
     race = pdrace.preset_trim(args.header, args.netlist, folder / "pdrace")
     first = blocks.measure(args.header, args.netlist, folder / "main_rail", PERIOD, race=race)
-    estimate = first["line"]["fine_coarse"], lock_fine_estimate(first["line"])
-    rail, rail_cpu = rail_voltage(args.header, args.netlist, folder / "rail", vdd, *estimate, race["pd_trim"])
-    print(f"rail_code = {estimate[0]} {estimate[1]}")
-    print(f"rail_drop_mv = {(vdd - rail) * 1e3:.4g}")
-    print(f"rail_cpu_s = {rail_cpu:.1f}")
-    parameters = blocks.measure(args.header, args.netlist, folder / "model", PERIOD, race=race, segment_supply=rail)
-    codes = lock_codes(parameters["line"])
+    rail_code = first["line"]["fine_coarse"], lock_fine_estimate(first["line"])
+
+    rail, parameters, codes = fit_on_rail(args.header, args.netlist, folder, vdd, race, rail_code)
     presets = preset_codes(codes["coarse"], codes["fine"])
     pd_trim = 0 if "bbpd" in behavioural else race["pd_trim"]
     print(f"lock_coarse = {codes['coarse']}")
@@ -684,7 +726,7 @@ def main():
     print(f"tables_cpu_s = {tables.ru_utime + tables.ru_stime - before.ru_utime - before.ru_stime:.1f}")
 
     # settling run: the model from the same presets
-    step = model_run.step(parameters, PERIOD, presets, pd_trim, folder / "model" / "step")
+    step = model_run.step(parameters, PERIOD, presets, pd_trim, folder / "step")
     print(f"model_locked = {step['locked']}")
     if step["reason"]:
         print(f"model run: {step['reason']}")
@@ -698,7 +740,8 @@ def main():
     write_preset(run / "preset.hex", presets, pd_trim)
     table = line.sweep(args.header, args.netlist, folder / "line_table",
                        [(c, f) for c in range(16) for f in (0, FINE_MAX)]) if "line" in behavioural else None
-    text = deck(args.header, netlist_for(behavioural, args.netlist, table, codes["coarse"]), vdd, args.timing_ns)
+    text = deck(args.header, netlist_for(behavioural, args.netlist, table, codes["coarse"]), vdd, rail,
+                args.timing_ns)
     usage = simulate(text, run)
     if args.timing_ns:
         print(f"timed_ns = {args.timing_ns:g}")
@@ -736,6 +779,7 @@ def main():
                                                   "model": {k: v for k, v in step.items()},
                                                   **times, **result, **record}, indent=1))
     plot(Path(args.plot) if args.plot else run / "lock.png", args.corner, series, times)
+    check_rail(result)
     return 0
 
 

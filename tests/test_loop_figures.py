@@ -55,7 +55,7 @@ def fine_sum(stop, direction=-1, preset_at=30e-9, first_move=70e-9):
 
 
 def write_case(folder, line_error=5e-12, duty=0.48, tie_amplitude=4e-12, current=1e-3, settling=falling_error,
-               direction=-1, halt_ns=HALT_NS, missing_out=None):
+               direction=-1, halt_ns=HALT_NS, missing_out=None, rail=lambda t: VDD - 0.012):
     times = loop.schedule(halt_ns)
     stop = times["stop"] * 1e-9
     ripple = times["ripple"] * 1e-9
@@ -91,7 +91,7 @@ def write_case(folder, line_error=5e-12, duty=0.48, tie_amplitude=4e-12, current
     columns = {name: np.interp(axis, *signals[name]) for name in signals}
     columns["vdd"] = np.full(axis.size, VDD)
     columns["isup"] = np.full(axis.size, current)
-    columns["vline"] = np.full(axis.size, VDD - 0.012)
+    columns["vline"] = np.array([rail(t) for t in axis])
     columns["fine_sum"] = np.interp(axis, *fine_sum(stop, direction))
     table = np.column_stack([axis] + [columns[name] for name in loop.PROBES])
     folder.mkdir(parents=True, exist_ok=True)
@@ -112,6 +112,8 @@ def test_known_figures(tmp_path):
     assert result["rail_drop_held_mv"] == pytest.approx(12.0, abs=1e-6)
     assert result["supply_jitter_pp_ps"] == pytest.approx(8.0, rel=0.05)
     assert result["crossing_ns"] == pytest.approx(HALT_NS)
+    assert result["rail_release_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["rail_initial_ok"] == 1
     # moves at 70 to 182 ns follow errors above 12 ps
     assert result["signed_decisions"] == 8
     assert result["wrong_decisions"] == 0
@@ -334,3 +336,90 @@ def test_lock_fine_estimate_reaches_into_the_guard():
     with pytest.raises(RuntimeError):
         loop.lock_codes(fitted_line(510.0, 1.0))
     assert loop.lock_fine_estimate(fitted_line(660.0, 1.0)) == 0
+
+
+def rail_step(offset, start=0.0, stop=75e-9):
+    """Rail offset from its held level between start and stop."""
+    return lambda t: VDD - 0.012 + (offset if start <= t < stop else 0.0)
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3])
+def test_rail_away_from_its_held_level_in_the_initial_cycle_is_flagged(tmp_path, offset):
+    # the preset's last clean cycle runs from 65 to 69 ns
+    result, _ = loop.figures(write_case(tmp_path, rail=rail_step(offset, 60e-9)), VDD, times(), PRESET_TOTAL)
+    assert result["rail_initial_mv"] == pytest.approx(offset * 1e3, abs=0.02)
+    assert result["rail_release_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["rail_initial_ok"] == 0
+
+
+@pytest.mark.parametrize("offset", [0.8e-3, -0.8e-3])
+def test_rail_near_its_held_level_passes(tmp_path, offset):
+    result, _ = loop.figures(write_case(tmp_path, rail=rail_step(offset, 60e-9)), VDD, times(), PRESET_TOTAL)
+    assert result["rail_initial_mv"] == pytest.approx(offset * 1e3, abs=0.02)
+    assert result["rail_initial_ok"] == 1
+
+
+def test_rail_check_fails_the_run(tmp_path):
+    result, _ = loop.figures(write_case(tmp_path, rail=rail_step(-1.5e-3, 60e-9)), VDD, times(), PRESET_TOTAL)
+    with pytest.raises(RuntimeError, match="initial error"):
+        loop.check_rail(result)
+    result["rail_initial_ok"] = 1
+    loop.check_rail(result)
+
+
+def test_rail_away_at_release_alone_passes(tmp_path):
+    result, _ = loop.figures(write_case(tmp_path, rail=rail_step(3e-3, 0.0, 30e-9)), VDD, times(), PRESET_TOTAL)
+    assert result["rail_release_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert result["rail_initial_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["rail_initial_ok"] == 1
+
+
+def test_loop_deck_presets_the_rail_without_uic():
+    text = loop.deck("header.sp", "* cells", 1.8, 1.78412)
+    assert ".ic v(xcore.xline.vline)=1.78412" in text.splitlines()
+    assert "uic" not in text.lower()
+
+
+class RailBench:
+    """Stand-ins for the rail run and the fit on the rail: each rail run returns the next voltage,
+    and each fit puts lock at the next code."""
+
+    def __init__(self, monkeypatch, rails, locks):
+        self.rails, self.locks, self.runs, self.fits = list(rails), list(locks), [], []
+        monkeypatch.setattr(loop, "rail_voltage", self.rail_voltage)
+        monkeypatch.setattr(loop.blocks, "measure", self.measure)
+        monkeypatch.setattr(loop, "lock_codes", lambda line_fit: line_fit)
+
+    def rail_voltage(self, header, netlist, folder, vdd, coarse, fine, pd_trim):
+        self.runs.append((coarse, fine))
+        return self.rails[len(self.runs) - 1], 100.0
+
+    def measure(self, header, netlist, folder, period, race=None, segment_supply=None):
+        self.fits.append(segment_supply)
+        coarse, fine = self.locks[len(self.fits) - 1]
+        return {"line": {"coarse": coarse, "fine": fine, "lsb": 1e-12, "preset_error": 40e-12}}
+
+
+def fit(tmp_path):
+    return loop.fit_on_rail("header.sp", "cells.sp", tmp_path, 1.8, {"pd_trim": 12}, (4, 14))
+
+
+def test_rail_run_once_when_the_fit_keeps_the_code(tmp_path, monkeypatch):
+    bench = RailBench(monkeypatch, [1.7863], [(4, 14)])
+    rail, _, codes = fit(tmp_path)
+    assert bench.runs == [(4, 14)] and bench.fits == [1.7863]
+    assert rail == 1.7863 and (codes["coarse"], codes["fine"]) == (4, 14)
+
+
+def test_rail_run_again_at_the_refitted_code(tmp_path, monkeypatch):
+    bench = RailBench(monkeypatch, [1.7863, 1.7838], [(3, 49), (3, 49)])
+    rail, _, codes = fit(tmp_path)
+    assert bench.runs == [(4, 14), (3, 49)] and bench.fits == [1.7863, 1.7838]
+    assert rail == 1.7838 and (codes["coarse"], codes["fine"]) == (3, 49)
+
+
+def test_rail_runs_stop_at_the_count(tmp_path, monkeypatch):
+    bench = RailBench(monkeypatch, [1.7863, 1.7838, 1.7850], [(3, 49), (3, 46), (3, 49)])
+    rail, _, codes = fit(tmp_path)
+    assert len(bench.runs) == loop.RAIL_RUNS == 2
+    assert rail == 1.7838 and (codes["coarse"], codes["fine"]) == (3, 46)

@@ -98,14 +98,19 @@ response to the first crossing, ten held reference cycles and the two ripple per
 
 | phase of the transistor deck | length |
 |---|---|
-| reset, held for 5 RC of the line's supply filter | 63 ns |
+| reset, with the line's filtered rail preset to its settled voltage | 2 ns |
 | start-up and presets through ld | 3 core clocks (48 ns) |
 | step response from a preset 6 fine codes long (36 pointer steps) | 9 decisions at the gear of 4 (144 ns) |
 | held cycles after the crossing | 11 reference cycles (44 ns) |
 | supply ripple, 10 mV pp at 25 MHz | 2 periods (80 ns) |
 
-That is about 380 ns, or about 45 CPU minutes at tt here, against 70 for the whole run. It does
-not meet 14.5 minutes. A ceiling of 40 ps in place of 20 ps gave the same number of time points
+That is about 320 ns, or about 40 CPU minutes at tt here, against 70 for the whole run. It does
+not meet 14.5 minutes. Up to run r5 the logic was held in reset for 5 RC of the line's supply
+filter (63 ns), because the rail started at the full supply. The deck now starts the rail at the
+voltage of the rail run with an `.ic` on its capacitor node, which is the only node of the filter
+with a long time constant, and releases reset at 2 ns (`loop-corners.md`). That saves 61 ns of the
+deck, about 450 CPU seconds at tt (7.4 s a ns in run r5) and 870 at ff (14.2 s a ns in the reset
+phase, below). A ceiling of 40 ps in place of 20 ps gave the same number of time points
 on a 40 ns piece of the deck (4,881 against 4,742, `bench/loop.py` deck at tt from coarse 3, fine
 55, schematic), so the step is set by the edges and the tolerance, not by the ceiling.
 
@@ -119,3 +124,33 @@ The CI rehearsal on a clean clone of commit d9520cd (`.ci/run`, eight cores) too
 time and 17,584 CPU seconds (293 core-minutes). The loop benches took 2,872 (tt), 1,952 (ss) and
 4,662 (ff) CPU seconds, the five line settings 744 to 845 s each, the nine model runs 164 to 285 s
 each and the two faults 547 s of wall time.
+
+## Cost of the ff deck
+
+In run r5 the ff deck cost 16.6 CPU seconds a simulated ns against 7.4 at tt (loop CPU over
+simulated time), and ngspice reported 8.8 Newton iterations a time point at ff against 5.2 at tt
+and 4.1 at ss. Short pieces of the loop deck were profiled with `rusage all` to find where the
+difference lies. Every piece is the r5 deck of that corner (schematic, trtol 1, 20 ps ceiling,
+KLU, `rshunt=1e12`) run alone on this machine, with the changes named in the table. Analysis time
+is the transient's CPU time as ngspice gives it.
+
+| piece | corner | simulated (ns) | time points | rejected | iterations | iterations a point | analysis time (s) |
+|---|---|---|---|---|---|---|---|
+| reset held, on the reset codes | ff | 20 | 2,843 | 779 | 20,702 | 7.3 | 283 |
+| rail preset, release at 2 ns, presets from 4 ns | ff | 20 | 2,893 | 782 | 24,688 | 8.5 | 332 |
+| same with `itl4=40` | ff | 20 | 2,893 | 782 | 24,688 | 8.5 | 351 |
+| rail preset, release at 2 ns, presets from 16 ns | tt | 30 | 3,508 | 894 | 14,546 | 4.1 | 196 |
+
+On the preset codes, ff takes 1.2 times the accepted points a ns of tt and twice the iterations a
+point, and each iteration costs the same (13.4 ms), with three quarters of it in device loads.
+About a quarter of the time points are rejected at both corners, all by the truncation error test,
+because raising the Newton limit `itl4` from 10 to 40 gave the same points, iterations and line
+errors to the last digit. The extra points are spread over the whole reference cycle (57 to 64
+points in each half ns of the first 2.5 ns of the cycle at ff, against 41 to 52 at tt) and the
+median step is 8.7 ps at ff against 11.0 ps at tt, so no single edge, source or XSPICE event causes
+them. Only 5 % of the steps at ff reach the 20 ps ceiling, against 15 % at tt. The rshunt option
+adds 1 pS to each node and was left alone. The cause is the faster and steeper switching of the ff
+devices at -40 C and 1.89 V under the same tolerances, and no option change was kept, because the
+tolerances that would cut it moved the line by 35 ps. A piece at ff with the temperature set to
+25 C was not run, so the share of the temperature is not known. Note that the reset phase at ff
+cost 1.4 times the points a ns of the later phases in run r5, which the preset rail removes.

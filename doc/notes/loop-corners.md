@@ -10,7 +10,8 @@ bench.
    locked when the lock flag rises, never falls, no loss of lock is flagged and the last 32 line
    delays after lock lie within 12 ps of T.
 2. The transistor run is the whole core as transistors with the logic through d_cosim, from the
-   same presets. The logic stays in reset for 5 RC of the line's supply filter, then settles. A
+   same presets, with the line's filtered rail started at its settled voltage. Reset is released
+   at 2 ns, as in the model, and the presets load on the first core clock after it. A
    crossing detector in the deck (q asking for a longer line, armed four core cycles after reset
    release, when the presets have raced) halts the transient. Ten reference cycles are held from
    the next reference edge, then two 25 MHz ripple periods of 10 mV pp follow.
@@ -40,6 +41,25 @@ line is then measured again with its segments on a rail at that voltage (`line.s
 `segment_supply`), and the model and the presets come from that fit. On the rail run of the tt
 check, the period means were 1798.8 mV in the first period and 1786.9 mV in the tenth, and
 spacings of 2, 3 and 4 periods gave the same settled voltage within 4 uV (1786.3 mV).
+
+The fit on the lower rail can move the lock code, and the line's current depends on the code (at
+tt in run r5 the rail run at (4, 14) dropped 2.5 mV less than the loop locked at (3, 49)). Where
+the refitted lock code differs from the rail run's code, the bench therefore runs the rail again
+at the refitted code and fits the line once more. It makes at most two rail runs, and the model,
+the presets and the rail preset come from the last fit.
+
+The transistor run starts the filter's capacitor node (`xcore.xline.vline`) at the last rail
+run's voltage with an `.ic` and no `uic`, so the operating point holds it there. The filter's
+resistor has no node of its own, so that node is the only one with a long time constant. The rail
+does not stay at the preset until the presets load, because the line draws no switching current
+before the first reference edge and less on the reset codes than on the lock codes. On a 30 ns
+piece of the tt deck (r5 presets, rail preset 1783.83 mV, schematic) the rail had risen by
+2.3 mV at the release, reached 1787.8 mV by the preset load at 16 ns and was 2.0 mV above the
+preset at 29 ns, falling with a time constant of about 15 ns. At ff the first core clock came at
+3.5 ns (the divider starts in another state at tt), so the presets load sooner. The bench
+reports the rail at release (`rail_release_mv`) and in the cycle of the initial line error
+(`rail_initial_mv`), each against the rail's mean over the held cycles, and the run fails when
+the second lies more than 1 mV away, which moves the line by about 4 ps.
 
 ## Results
 

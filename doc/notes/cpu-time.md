@@ -21,14 +21,14 @@ corner with the deck options that keep its edges accurate (see below).
 
 A decision takes one core cycle (16 ns at 250 MHz). The control block stops the transient at the
 lock flag with `stop when`, starts the ripple 33 cycles later with `alter` and resumes, so no spare
-time is simulated before the window. The bench's limit is simulated time. The transient halts at
-the latest lock, 368 ns after reset release (three core clocks of start-up, 10 decisions to settle,
-8 for the lock count and 2 spare), even if the flag has not risen, so no run is longer than 644 ns.
-A loop that locks after the halt is reported with its lock time and `locked = 0`. The line's supply
-filter (about 31 ohm and 400 pF at ss) starts at the full supply, so the logic is held in reset for
-5 RC (62 ns) and no decision is taken on an unsettled rail. Run r2 below was made before the filter
-was merged and released reset at 2 ns. The signoff entry keeps a 120-minute outer guard only,
-because a whole run took 70 CPU minutes at tt on this machine.
+time is simulated before the window. The bench's limit is simulated time. The transient halts at the
+latest lock, 368 ns after reset release (three core clocks of start-up, 10 decisions to settle, 8
+for the lock count and 2 spare), even if the flag has not risen, so no run is longer than 644 ns. A
+loop that locks after the halt is reported with its lock time and `locked = 0`. The line's supply
+filter (about 31 ohm and 400 pF at ss) started at the full supply, so the logic was held in reset
+for 5 RC (62 ns) up to run r5, and the rail is now preset instead (below). Run r2 below was made
+before the filter was merged and released reset at 2 ns. The signoff entry keeps a 120-minute outer
+guard only, because a whole run took 70 CPU minutes at tt on this machine.
 
 The line table needs 6 codes in 3 decks: coarse 0 and 15 at mid fine to interpolate the coarse
 code, both fine ends of that code (and of a neighbour if the target falls in the guard), then the
@@ -104,21 +104,40 @@ response to the first crossing, ten held reference cycles and the two ripple per
 | held cycles after the crossing | 11 reference cycles (44 ns) |
 | supply ripple, 10 mV pp at 25 MHz | 2 periods (80 ns) |
 
-That is about 320 ns, or about 40 CPU minutes at tt here, against 70 for the whole run. It does
-not meet 14.5 minutes. Up to run r5 the logic was held in reset for 5 RC of the line's supply
-filter (63 ns), because the rail started at the full supply. The deck now starts the rail at the
-voltage of the rail run with an `.ic` on its capacitor node, which is the only node of the filter
-with a long time constant, and releases reset at 2 ns (`loop-corners.md`). That saves 61 ns of the
-deck, about 450 CPU seconds at tt (7.4 s a ns in run r5) and 870 at ff (14.2 s a ns in the reset
-phase, below). A ceiling of 40 ps in place of 20 ps gave the same number of time points
-on a 40 ns piece of the deck (4,881 against 4,742, `bench/loop.py` deck at tt from coarse 3, fine
-55, schematic), so the step is set by the edges and the tolerance, not by the ceiling.
+That is about 320 ns, or about 40 CPU minutes at tt here, against 70 for the whole run. It does not
+meet 14.5 minutes. Up to run r5 the logic was held in reset for 5 RC of the line's supply filter (63
+ns), because the rail started at the full supply. The deck now starts the rail at the voltage of the
+rail run with an `.ic` on its capacitor node, which is the only node of the filter with a long time
+constant, and releases reset at 2 ns (`loop-corners.md`). That saves 61 ns of the deck, about 450
+CPU seconds at tt (7.4 s a ns in the CI rehearsal below) and 870 at ff (14.2 s a ns in the reset
+phase, below). A ceiling of 40 ps in place of 20 ps gave the same number of time points on a 40 ns
+piece of the deck (4,881 against 4,742, `bench/loop.py` deck at tt from coarse 3, fine 55,
+schematic), so the step is set by the edges and the tolerance, not by the ceiling.
 
 The line bench, the model bench and the loop's own block benches were made cheaper in the same
 step: one line transient for every table code, a detector race by `alter` with a predicted trim
 code, and a line fit from eight codes (`line-bench.md`, `model-cpu.md`). The line bench's fine
 sweep now runs at a 10 ps ceiling, because at 20 ps one code read up to 2 ps apart from period to
 period (`fine-bank.md`), which costs about 600 s of its 850 to 920 s a setting.
+
+Run r6 (`loop-corners.md`, commit 60bd332, schematic) ran the bench with the preset rail and up
+to two rail runs at tt and ff. Both corners ran at the same time on this machine.
+
+| corner | deck: simulated (ns), time points, CPU (s) | CPU a ns (s) | rest of the bench (s) | second rail run (s) | bench CPU (s) |
+|---|---|---|---|---|---|
+| tt (r5) | 338.0, 40,194, 2,765 | 8.2 | 421 | none | 3,186 |
+| tt (r6) | 274.0, 32,661, 1,957 | 7.1 | 590 | 139 | 2,547 |
+| ff (r5) | 251.0, 40,884, 4,501 | 17.9 | 530 | none | 5,031 |
+| ff (r6) | 193.8, 30,681, 2,880 | 14.9 | 724 | 166 | 3,604 |
+
+The rest of the bench is its CPU less the deck's: the line tables, the detector race, the rail
+runs, the fits and the model. The deck was 64 ns shorter at tt and 57 ns at ff, mostly the reset
+that the rail preset removed, and cost 808 s less at tt and 1,621 s less at ff. The second rail run
+and the second fit added about 170 s at tt and 190 s at ff to the rest of the bench (the
+difference of those figures, which also carry the load of the shared machine), so the bench saved
+639 s at tt and 1,427 s at ff. At ff the crossing came at the arming time in both runs, so the
+deck is as short as the schedule allows there. Neither corner meets the 870 s aimed at, and the
+second rail run costs about a fifth of what the preset saves at tt.
 
 The CI rehearsal on a clean clone of commit d9520cd (`.ci/run`, eight cores) took 5,439 s of wall
 time and 17,584 CPU seconds (293 core-minutes). The loop benches took 2,872 (tt), 1,952 (ss) and
@@ -127,30 +146,33 @@ each and the two faults 547 s of wall time.
 
 ## Cost of the ff deck
 
-In run r5 the ff deck cost 16.6 CPU seconds a simulated ns against 7.4 at tt (loop CPU over
-simulated time), and ngspice reported 8.8 Newton iterations a time point at ff against 5.2 at tt
-and 4.1 at ss. Short pieces of the loop deck were profiled with `rusage all` to find where the
-difference lies. Every piece is the r5 deck of that corner (schematic, trtol 1, 20 ps ceiling,
-KLU, `rshunt=1e12`) run alone on this machine, with the changes named in the table. Analysis time
-is the transient's CPU time as ngspice gives it.
+In the CI rehearsal of commit d9520cd, with the loop bench and circuits of run r5, the ff deck cost
+16.6 CPU seconds a simulated ns against 7.4 at tt (loop CPU over simulated time), and ngspice
+reported 8.8 Newton iterations a time point at ff against 5.2 at tt and 4.1 at ss. Short pieces of
+the loop deck were profiled with `rusage all` to find where the difference lies. Every piece is the
+rehearsal's deck of that corner (schematic, trtol 1, 20 ps ceiling, KLU, `rshunt=1e12`) on this
+machine shared with other ngspice processes, with the changes named in the table. Analysis time is
+the transient's CPU time as ngspice gives it.
 
 | piece | corner | simulated (ns) | time points | rejected | iterations | iterations a point | analysis time (s) |
 |---|---|---|---|---|---|---|---|
 | reset held, on the reset codes | ff | 20 | 2,843 | 779 | 20,702 | 7.3 | 283 |
-| rail preset, release at 2 ns, presets from 4 ns | ff | 20 | 2,893 | 782 | 24,688 | 8.5 | 332 |
+| rail preset to the held level of r5, release at 2 ns, presets from 4 ns | ff | 20 | 2,893 | 782 | 24,688 | 8.5 | 332 |
 | same with `itl4=40` | ff | 20 | 2,893 | 782 | 24,688 | 8.5 | 351 |
-| rail preset, release at 2 ns, presets from 16 ns | tt | 30 | 3,508 | 894 | 14,546 | 4.1 | 196 |
+| same with `.temp 25`, for diagnosis only | ff | 20 | 2,505 | 637 | 9,785 | 3.9 | 114 |
+| rail preset to the held level of r5, release at 2 ns, presets from 16 ns | tt | 30 | 3,508 | 894 | 14,546 | 4.1 | 196 |
 
 On the preset codes, ff takes 1.2 times the accepted points a ns of tt and twice the iterations a
-point, and each iteration costs the same (13.4 ms), with three quarters of it in device loads.
-About a quarter of the time points are rejected at both corners, all by the truncation error test,
-because raising the Newton limit `itl4` from 10 to 40 gave the same points, iterations and line
-errors to the last digit. The extra points are spread over the whole reference cycle (57 to 64
-points in each half ns of the first 2.5 ns of the cycle at ff, against 41 to 52 at tt) and the
-median step is 8.7 ps at ff against 11.0 ps at tt, so no single edge, source or XSPICE event causes
-them. Only 5 % of the steps at ff reach the 20 ps ceiling, against 15 % at tt. The rshunt option
-adds 1 pS to each node and was left alone. The cause is the faster and steeper switching of the ff
-devices at -40 C and 1.89 V under the same tolerances, and no option change was kept, because the
-tolerances that would cut it moved the line by 35 ps. A piece at ff with the temperature set to
-25 C was not run, so the share of the temperature is not known. Note that the reset phase at ff
-cost 1.4 times the points a ns of the later phases in run r5, which the preset rail removes.
+point, and each iteration costs the same (13.4 ms), with three quarters of it in device loads. About
+a quarter of the time points are rejected at both corners, by the truncation error test or at XSPICE
+events and none by Newton failures, because raising the Newton limit `itl4` from 10 to 40 gave the
+same points, iterations and line errors to the last digit. The extra points are spread over the
+whole reference cycle (57 to 64 points in each half ns of the first 2.5 ns of the cycle at ff,
+against 41 to 52 at tt) and the median step is 8.7 ps at ff against 11.0 ps at tt, so no single
+edge, source or XSPICE event causes them. Only 5 % of the steps at ff reach the 20 ps ceiling,
+against 15 % at tt. The rshunt option adds 1 pS to each node and was left alone. The cause is the
+temperature. The same ff piece at 25 C took 3.9 iterations a point and 5.7 s a ns, less than the 6.5
+s of tt, so the ff models at -40 C need twice the Newton iterations and 13 % more accepted points
+than at 25 C under the same tolerances. No option change was kept, because the tolerances that would
+cut it moved the line by 35 ps. Note that the reset phase at ff cost 1.4 times the points a ns of
+the later phases in the rehearsal, which the preset rail removes.

@@ -48,23 +48,79 @@ the refitted lock code differs from the rail run's code, the bench therefore run
 at the refitted code and fits the line once more. It makes at most two rail runs, and the model,
 the presets and the rail preset come from the last fit.
 
-The transistor run starts the filter's capacitor node (`xcore.xline.vline`) at the last rail
-run's voltage with an `.ic` and no `uic`, so the operating point holds it there. The filter's
-resistor has no node of its own, so that node is the only one with a long time constant. The rail
-does not stay at the preset until the presets load, because the line draws no switching current
-before the first reference edge and less on the reset codes than on the lock codes. On a 30 ns
-piece of the tt deck (r5 presets, rail preset 1783.83 mV, schematic) the rail had risen by
-2.3 mV at the release, reached 1787.8 mV by the preset load at 16 ns and was 2.0 mV above the
-preset at 29 ns, falling with a time constant of about 15 ns. At ff the first core clock came at
-3.5 ns (the divider starts in another state at tt), so the presets load sooner. The bench
-reports the rail at release (`rail_release_mv`) and in the cycle of the initial line error
-(`rail_initial_mv`), each against the rail's mean over the held cycles, and the run fails when
-the second lies more than 1 mV away, which moves the line by about 4 ps.
+The transistor run starts the filter's capacitor node (`xcore.xline.vline`) at the last rail run's
+voltage with an `.ic` and no `uic`, so the operating point holds it there. The filter's resistor has
+no node of its own, so that node is the only one with a long time constant. The rail does not stay
+at the preset until the presets load, because the line draws no switching current before the first
+reference edge and less on the reset codes than on the lock codes. On a 30 ns piece of the tt deck
+of the CI rehearsal of d9520cd (r5 presets, rail preset to r5's held level of 1783.83 mV, schematic)
+the rail had risen by 2.3 mV at the release, reached 1787.8 mV by the preset load at 16 ns and was
+2.0 mV above the preset at 29 ns, falling with a time constant of about 15 ns. At ff the first core
+clock came at 3.5 ns (the divider starts in another state at tt), so the presets load sooner. The
+bench reports the rail at release (`rail_release_mv`) and in the cycle of the initial line error
+(`rail_initial_mv`), each against the rail's mean over the held cycles, and the run fails when the
+second lies more than 1 mV away, which moves the line by about 4 ps.
 
 ## Results
 
-Run r5 is `signoff sim signoff/kawa.toml loop --corner C` at commit 51d93a8 (the ss and ff runs in copies of that commit) (schematic, trtol 1,
-20 ps ceiling, KLU).
+Run r6 is `signoff sim signoff/kawa.toml loop --corner tt` and `... --corner ff` at commit
+60bd332 (the ff run in a copy of that commit, both at the same time), schematic, trtol 1, 20 ps
+ceiling, KLU, with the rail preset, reset released at 2 ns and up to two rail runs. The ss corner
+was not run.
+
+| figure | tt (r6) | ff (r6) |
+|---|---|---|
+| first rail run: code, drop (mV) | (4, 14), 13.67 | (7, 40), 14.80 |
+| second rail run: code, drop (mV) | (3, 49), 16.33 | (7, 34), 14.51 |
+| rail drop in the held cycles of the loop (mV) | 16.16 | 14.59 |
+| rail against the held cycles, at release and in the initial error's cycle (mV) | 2.18, 0.46 | 2.35, 0.53 |
+| lock code (coarse, fine), preset fine | 3, 48, 54 | 7, 34, 40 |
+| fine LSB (ps) | 1.269 | 0.917 |
+| pd_trim, trip after trim (ps, race) | 12, 0.53 | 12, -0.25 |
+| model: locked, lock after release (ns), static error (ps) | 1, 353.4, 0.17 | 1, 385.4, 0.06 |
+| preset error, model (ps) | 48.5 | 28.6 |
+| presets loaded in the transistor run (ns) | 16.1 | 4.0 |
+| initial error, transistors (ps) | 26.9 | -5.4 |
+| crossing, transistors (ns) | 150.0 | 69.8 (at the arming time) |
+| settling, transistors (ns after release, decisions) | 130.6, 6 | 140.3, 7 |
+| settling, model (ns after release) | 185.1 | 174.7 |
+| model error (%) | 41.7 | 24.5 |
+| corrections of the right sign | 4 of 4 | none judged |
+| output edges in the ten held cycles | 30 | 30 |
+| static error over the held cycles (ps) | 4.2 | 3.8 |
+| largest line error in the held cycles (ps) | 9.41 | 7.61 |
+| duty (%), worst | 48.9 | 48.9 |
+| supply jitter (ps pp) | 24.7 | 21.6 |
+| power (mW) | 3.24 | 3.68 |
+| locked | 1 | 0 |
+| transistor deck: simulated (ns), time points, CPU (s) | 274.0, 32,661, 1,957 | 193.8, 30,681, 2,880 |
+| tables, race and rail runs CPU (s) | 589 | 722 |
+| bench CPU (s) | 2,547 | 3,604 |
+
+At both corners the fit on the first rail moved the lock code, so the bench ran the rail again at
+the refitted code. The second rail run then agreed with the loop's held cycles to 0.17 mV (tt) and
+0.08 mV (ff), and the second fit kept the lock code at ff and moved it by one fine code at tt. The
+rail in the initial error's cycle was within 0.53 mV of the held level at both corners, and the
+rail check passed.
+
+The transistor line still started shorter than the fitted line on the same rail, by 21.6 ps at tt
+and 34.1 ps at ff. The tt gap was 13.4 ps in run r5, when the loop's rail sat 2.5 mV below the rail
+run's and so lengthened the loop's line by about 10 ps (3.96 ps/mV, `line-segment.md`), close to the
+8.2 ps by which the gap grew. The gap at tt is therefore not caused by the rail, and it has the sign
+and about two thirds of the size of the gap at ff. Its cause is not traced. It causes the model
+error at tt, where the model, started 21.6 ps longer, took 185 ns to settle against 131 ns, and at
+ff the transistor line again started short, so no decision was judged and `locked` is 0.
+
+The transistor divider starts from its operating point, and its first rising edge came at 15.6 ns
+at tt and 3.5 ns at ff, against 3.3 ns in the model, so the transistor presets loaded 12.8 ns
+later than the model's at tt. That delay is part of the transistor settling time at tt. The rail
+rose by 2.2 to 2.4 mV before release (`Line on its filtered rail`).
+
+## Run r5
+
+Run r5 is `signoff sim signoff/kawa.toml loop --corner C` at commit 51d93a8 (the ss and ff runs in
+copies of that commit), schematic, trtol 1, 20 ps ceiling, KLU, with reset held for 63 ns and one
+rail run.
 
 | figure | tt (r5) | ss (r5) | ff (r5) |
 |---|---|---|---|
@@ -93,18 +149,18 @@ Run r5 is `signoff sim signoff/kawa.toml loop --corner C` at commit 51d93a8 (the
 
 At tt the rail run held the segments at (4, 14), where the first fit put T/6, and the fit on the
 lower rail then moved lock to (3, 49). The loop drew more current there, so its rail sat 2.5 mV
-lower than the rail run's and the transistor line started 13.4 ps shorter than the model's
+lower than the rail run's, and the transistor line started 13.4 ps shorter than the model's
 preset error. The model, started longer, settled 37 ns later, which is the 25 % model error at
-tt. A second rail run at the lock code of the refitted line would remove most of it; it has not
-been built or run. The lock flag was still low at the end of every transistor run, which end ten
-held cycles after the crossing, before the logic's lock count can fill.
+tt. A lower rail lengthens the line, so the rail did not cause the short start, and run r6 shows
+that it hid part of it. The lock flag was still low at the end of every transistor run, which end
+ten held cycles after the crossing, before the logic's lock count can fill.
 
 At ff the transistor line started 5.3 ps short, against the model's preset error of +31.0 ps, so
 the detector asked for a longer line as soon as the crossing detector was armed. No decision was
 taken against an error above 12 ps, the sign check had nothing to judge, and `locked` is 0 at ff.
 The cause of the 36.3 ps gap is not traced. It is of the size of the gap between the line bench
-and the loop's line that was seen at ff before (R15, `line-bench.md`). The ff deck also cost 17.9 CPU seconds a simulated ns,
-against 8.2 at tt.
+and the loop's line that was seen at ff before (R15, `line-bench.md`). The ff deck also cost 17.9
+CPU seconds a simulated ns, against 8.2 at tt (`cpu-time.md`).
 
 ## Run r3
 

@@ -42,9 +42,8 @@ RESET_RELEASE_NS = 2.0
 # The reset codes sit in the guard, so q asks for a longer line until the presets have loaded
 # and raced; the crossing detector is armed only after that.
 ARM_NS = RESET_RELEASE_NS + 4 * CORE * 1e9
-# Three core clocks of start-up and 24 decisions. The preset asks for 9, but the line bench runs
-# its segments on the main rail, and the filter's drop lengthens the loop's line by about as much
-# again as the preset's own error (47 ps more at tt in run r3).
+# Three core clocks of start-up and 24 decisions, over twice the 9 that the preset asks for,
+# because the loop's line has started up to 47 ps away from the fitted line.
 LATEST_SETTLE_NS = RESET_RELEASE_NS + (3 + 24) * CORE * 1e9
 HELD_CYCLES = 10
 RIPPLE_CYCLES = 2

@@ -11,10 +11,10 @@ bench.
    delays after lock lie within 12 ps of T.
 2. The transistor run is the whole core as transistors with the logic through d_cosim, from the
    same presets, with the line's filtered rail started at its settled voltage. Reset is released
-   at 2 ns, as in the model, and the presets load on the first core clock after it. A
-   crossing detector in the deck (q asking for a longer line, armed four core cycles after reset
-   release, when the presets have raced) halts the transient. Ten reference cycles are held from
-   the next reference edge, then two 25 MHz ripple periods of 10 mV pp follow.
+   at 2 ns, as in the model, and the presets load on the first core clock after it. A crossing
+   detector in the deck (q asking for a longer line, armed four core cycles after reset release,
+   when the presets have raced) halts the transient. Ten reference cycles are held from the next
+   reference edge, then two 25 MHz ripple periods of 10 mV pp follow.
 
 `locked` is 1 when the model locked and the transistor run crossed before its latest settle
 (three core clocks and 24 decisions after release), gave exactly 30 output rising edges in the
@@ -45,8 +45,8 @@ spacings of 2, 3 and 4 periods gave the same settled voltage within 4 uV (1786.3
 The fit on the lower rail can move the lock code, and the line's current depends on the code (at
 tt in run r5 the rail run at (4, 14) dropped 2.5 mV less than the loop locked at (3, 49)). Where
 the refitted lock code differs from the rail run's code, the bench therefore runs the rail again
-at the refitted code and fits the line once more. It makes at most two rail runs, and the model,
-the presets and the rail preset come from the last fit.
+at the refitted code and fits the line once more. It makes at most two rail runs. The model and
+the presets come from the last fit, and the rail preset from the last rail run.
 
 The transistor run starts the filter's capacitor node (`xcore.xline.vline`) at the last rail run's
 voltage with an `.ic` and no `uic`, so the operating point holds it there. The filter's resistor has

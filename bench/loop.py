@@ -587,7 +587,12 @@ def figures(folder, vdd, times, preset_total):
     error_times = tap0[1:1 + errors.size]
     halt, window, ripple = (times[name] * 1e-9 for name in ("halt", "window", "ripple"))
 
-    # step response from the preset
+    # step response from the preset, timed from the first decision (third core clock after release)
+    # because the divider's start-up state differs between the two runs
+    core = edges.crossings(t, data["clk_core"], half, "rise")
+    core = core[core > RESET_RELEASE_NS * 1e-9]
+    if core.size < 3:
+        raise RuntimeError("the core clock did not rise three times after reset release")
     codes = np.interp(tap0, t, data["fine_sum"])
     first = initial_error(error_times, errors, codes, preset_total)
     try:
@@ -647,7 +652,8 @@ def figures(folder, vdd, times, preset_total):
         "crossing_ns": halt * 1e9 if crossed else float("nan"),
         "initial_error_ps": float(errors[first]) * 1e12,
         "initial_error_at_ns": float(error_times[first]) * 1e9,
-        "settle_ns": settle * 1e9 - RESET_RELEASE_NS,
+        "settle_ns": (settle - core[2]) * 1e9,
+        "first_decision_ns": core[2] * 1e9,
         "settle_decisions": decisions,
         "lock_flag_end": int(data["lock"][-1] > half),
     }, (t, data, tap0, errors, error_times)

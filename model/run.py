@@ -227,7 +227,7 @@ def judge_step(times, levels, nets, taps, period):
 
 
 def step(parameters, period, presets, pd_trim, folder, offsets=(0,) * SEGMENTS):
-    """Settling time after reset release of the model started in TRACK from preset codes, and its lock.
+    """Settling time from the first decision of the model started in TRACK from preset codes, and its lock.
 
     presets holds coarse, fine and trim as the transistor loop bench gives them.
     """
@@ -248,5 +248,5 @@ def step(parameters, period, presets, pd_trim, folder, offsets=(0,) * SEGMENTS):
     counted = error_times > core[2]
     settle = edges.settle_time(error_times[counted], errors[counted])
     lock, reason = judge_step(times, levels, nets, taps, period)
-    return {"settle_s": settle - deck.RESET_RELEASE, "initial_error_ps": float(errors[counted][0]) * 1e12,
+    return {"settle_s": settle - core[2], "initial_error_ps": float(errors[counted][0]) * 1e12,
             "model_cpu_s": cpu, **lock, "reason": reason}

@@ -123,8 +123,10 @@ def test_settling_from_the_preset(tmp_path):
     result, _ = loop.figures(write_case(tmp_path), VDD, times(), PRESET_TOTAL)
     assert result["initial_error_ps"] == pytest.approx(40.0, abs=0.05)
     assert result["initial_error_at_ns"] == pytest.approx(69.0, abs=0.1)
-    # zero at 230 ns, reached after the moves at 70 to 214 ns
-    assert result["settle_ns"] == pytest.approx(230.0 - loop.RESET_RELEASE_NS, abs=0.5)
+    # zero at 230 ns, reached after the moves at 70 to 214 ns; the third core clock after release
+    # rises at 35 ns
+    assert result["first_decision_ns"] == pytest.approx(35.0, abs=0.1)
+    assert result["settle_ns"] == pytest.approx(230.0 - 35.0, abs=0.5)
     assert result["settle_decisions"] == 10
 
 

@@ -44,8 +44,8 @@ def test_step_settles_from_either_sign(tmp_path, fine, initial):
     presets = {"coarse": 0, "fine": [fine] * 6, "trim": [0] * 6}
     result = run.step(parameters(), T, presets, 16, tmp_path)
     assert result["initial_error_ps"] == pytest.approx(initial, abs=0.01)
-    # 24 ps at 4 ps a decision is six decisions of four periods, after two core cycles of start
-    assert 28 * T < result["settle_s"] < 36 * T
+    # 24 ps at 4 ps a decision is six decisions of four periods from the first decision
+    assert 20 * T < result["settle_s"] < 28 * T
 
 
 def test_cold_start_ends_after_its_hold(tmp_path):

@@ -23,8 +23,10 @@ while that error exceeded 12 ps, with at least three such decisions. The line er
 cycles is judged by `static_error` (|mean| over the ten cycles), and `held_error_max_ps` and
 `held_within_limit` report its largest value. Duty is the worst output cycle from the held
 cycles on, power the mean over the held cycles, and supply jitter the TIE of the output over the
-ripple. `model_error_pct` compares the settling times (first zero crossing of the line error
-after reset release) of the two runs.
+ripple. `model_error_pct` compares the settling times of the two runs, each from its first
+decision (the third core clock after reset release) to the first zero crossing of the line error.
+Runs up to r6 timed both from reset release. The transistor divider starts in a different state
+from the model's, and at tt in r6 its first edge came 12.3 ns later, which then counted as settling.
 
 The preset sets every segment 6 fine codes above the lock code that the model's fitted line gives
 at T/6, which the fit expects to settle in 9 decisions. The code bits reach the core 300 ps after

@@ -34,9 +34,9 @@ WARM_SLOTS = 2
 SETTLE_SLOTS = WARM_SLOTS + 1
 LOAD_ROOM = 1.0e-9
 FALL_ROOM = 0.6e-9
-CHAIN_ROOM = 0.25e-9
 FINE_MARGIN = 1.05
 SEGMENTS = 3
+FINE_SEGMENTS = 4
 TABLE_SEGMENT = 1
 BIT_NAMES = [f"c{i}" for i in range(4)] + [f"f{i}" for i in range(7)]
 UNKNOWN = "unknown"
@@ -71,10 +71,13 @@ class Schedule:
     reference edge, before the first segment's output rises, so every segment loads it in its quiet
     interval after that edge and no quiet interval is cut by the ld-low window. The reference is high
     for highs[n] of slot n (half the period unless given), and the first `settle` slots are not measured.
+    With `parallel` every segment takes its input from tap0 and drives a next segment of its own,
+    instead of forming a chain.
     """
 
-    def __init__(self, codes, periods, highs=None, settle=SETTLE_SLOTS):
+    def __init__(self, codes, periods, highs=None, settle=SETTLE_SLOTS, parallel=False):
         self.codes = [list(map(tuple, column)) for column in codes]
+        self.parallel = parallel
         self.periods = list(periods)
         self.highs = list(highs) if highs is not None else [period / 2 for period in self.periods]
         self.settle = settle
@@ -134,7 +137,13 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
     """
     rail = "vdd" if segment_supply is None else "vseg"
     segments = len(schedule.codes)
-    taps = [f"tap{k}" for k in range(segments + 2)]
+    if schedule.parallel:
+        taps = [f"tap{k}" for k in range(segments + 1)]
+        chain = [(k, "tap0", f"tap{k + 1}") for k in range(segments)]
+        chain += [(None, f"tap{k + 1}", f"next{k + 1}") for k in range(segments)]
+    else:
+        taps = [f"tap{k}" for k in range(segments + 2)]
+        chain = [(k, f"tap{k}", f"tap{k + 1}") for k in range(segments)] + [(None, f"tap{segments}", f"tap{segments + 1}")]
     inputs = (taps + ["0"] * 7)[:7]
     select = ["vdd"] + ["0"] * 6 + ["0"] * 6 + ["vdd"]
     lines = [
@@ -155,11 +164,11 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
         "vlaunch launch 0 0",
         "vcal cal 0 0",
         "",
-        "* segments under test, then the next segment of the last tap",
+        "* segments under test, then the next segment of every measured tap",
     ]
-    for k in range(segments + 1):
-        bus = " ".join(f"s{k}{name}" for name in BIT_NAMES) if k < segments else " ".join(["0"] * 11)
-        lines.append(f"xs{k} tap{k} launch cal ld {bus} tap{k + 1} {rail} 0 segment")
+    for index, (k, source, drain) in enumerate(chain):
+        bus = " ".join(f"s{k}{name}" for name in BIT_NAMES) if k is not None else " ".join(["0"] * 11)
+        lines.append(f"xs{index} {source} launch cal ld {bus} {drain} {rail} 0 segment")
     lines += [
         "",
         "* each tap drives a channel of both detector muxes, a combiner input and 5 fF of routing",
@@ -262,7 +271,8 @@ def measure(schedule, edges):
         raise ValueError(f"{len(edges)} taps for {len(schedule.codes)} segments")
     result = {}
     for k in range(len(schedule.codes)):
-        records = segment_records(*edges[k], *edges[k + 1], schedule.high_stretches(k))
+        source = edges[0] if schedule.parallel else edges[k]
+        records = segment_records(*source, *edges[k + 1], schedule.high_stretches(k))
         result[k] = [record for record in records if record[0] >= begin]
     return result
 
@@ -353,19 +363,19 @@ def table_from(records, codes, complete=True):
     return {code: table[code] for code in codes if code in table}
 
 
-# fine sweep at one coarse code, the segments staggered over the fine range
+# fine sweep at one coarse code, segments on tap0 staggered over the fine range
 
-def fine_ranges(segments=SEGMENTS):
+def fine_ranges(segments=FINE_SEGMENTS):
     """Overlapping fine ranges, so every step lies inside one segment's range."""
     bounds = np.linspace(0, FINE_MAX, segments + 1).round().astype(int)
     return [(int(bounds[k]), int(bounds[k + 1])) for k in range(segments)]
 
 
 def fine_schedule(coarse, longest):
-    """One warm slot, one dropped slot, then one fine code a slot in each segment.
+    """One warm slot, one dropped slot, then one fine code a slot in each segment, all on tap0.
 
     longest is the longest delay expected in the sweep. The reference stays high for it and a full
-    load, and low until the last segment's quiet interval has ended before the next ld-low window.
+    load, and low for it and the falling edge, as in a table slot.
     """
     ranges = fine_ranges()
     length = max(high - low for low, high in ranges) + 1
@@ -373,11 +383,10 @@ def fine_schedule(coarse, longest):
     for low, high in ranges:
         fines = [min(low + n, high) for n in range(length)]
         columns.append([(coarse, fines[0])] * 2 + [(coarse, fine) for fine in fines])
-    high = longest + LOAD_ROOM
-    low = max(longest + FALL_ROOM, (SEGMENTS - 1) * longest + CHAIN_ROOM, high)
+    high, low = longest + LOAD_ROOM, longest + FALL_ROOM
     count = len(columns[0])
     return Schedule(columns, [TABLE_PERIOD] + [high + low] * (count - 1),
-                    [TABLE_PERIOD / 2] + [high] * (count - 1), settle=2)
+                    [TABLE_PERIOD / 2] + [high] * (count - 1), settle=2, parallel=True)
 
 
 def fine_delays(records, coarse):
@@ -579,7 +588,7 @@ def main():
         table = sweep(args.header, args.netlist, folder / "line", sorted(codes))
         result = figures(table)
         coarse, reached = lock_coarse(table, LOCK_PERIOD)
-        # a segment fed by a neighbour on another fine code can read a few ps longer than in the table
+        # the sweep's segments share a slower tap0 edge and can read a few ps longer than the table
         longest = FINE_MARGIN * max(table[coarse, 0], table[coarse, FINE_MAX])
         records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse, longest),
                            ceiling=FINE_STEP_CEILING)

@@ -86,25 +86,65 @@ def test_uniform_slots_for_the_long_rerun():
     assert schedule.highs == pytest.approx([line.TABLE_PERIOD / 2] * len(schedule.periods))
 
 
+def parallel_edges_of(schedule, delay_of):
+    """Tap edges of segments that all take their input from tap0."""
+    rise = np.array([start + BUFFER_DELAY for start in schedule.starts])
+    fall = np.array([start + high + BUFFER_DELAY for start, high in zip(schedule.starts, schedule.highs)])
+    edges = [(rise, fall)]
+    for column in schedule.codes:
+        delays = np.array([delay_of(code) for code in column])
+        edges.append((rise + delays, fall + delays))
+    return edges
+
+
 @pytest.mark.parametrize("longest", [0.62 * NS, 0.78 * NS, 1.2 * NS])
-def test_fine_slots_leave_a_full_load_and_a_closed_chain(longest):
+def test_fine_slots_leave_a_full_load_and_a_falling_edge(longest):
     schedule = line.fine_schedule(3, longest)
+    assert schedule.parallel
     high, period = schedule.highs[2], schedule.periods[2]
     assert high == pytest.approx(longest + line.LOAD_ROOM)
-    assert period - high >= (line.SEGMENTS - 1) * longest + line.CHAIN_ROOM
-    assert period - high >= high
-    fixed = lambda code: longest
-    for segment in range(line.SEGMENTS):
-        assert min(quiet_after_window(schedule, fixed, segment)[1:]) >= line.MIN_LOAD
-    # the last segment is quiet no longer than the next window begins
-    last_end = schedule.starts[2] + high + BUFFER_DELAY + (line.SEGMENTS - 1) * longest
-    assert last_end < schedule.windows[3][0]
+    assert period - high == pytest.approx(longest + line.FALL_ROOM)
+    for n, (start, high) in enumerate(zip(schedule.starts[2:], schedule.highs[2:]), 2):
+        # every segment is quiet from its output edge to the fall of tap0
+        begin = max(start + BUFFER_DELAY + longest, schedule.windows[n][1])
+        assert start + high + BUFFER_DELAY - begin >= line.MIN_LOAD
+        if n + 1 < len(schedule.starts):
+            assert start + high + BUFFER_DELAY < schedule.windows[n + 1][0]
+
+
+def test_parallel_segments_load_every_fine_code():
+    schedule = line.fine_schedule(3, 0.78 * NS)
+    fixed = lambda code: 0.78 * NS
+    records = line.measure(schedule, parallel_edges_of(schedule, fixed))
+    assert len(records) == line.FINE_SEGMENTS
+    delays = line.fine_delays(records, 3)
+    assert sorted(fine for per_fine in delays.values() for fine in per_fine) == sorted(
+        fine for low, high in line.fine_ranges(line.FINE_SEGMENTS) for fine in range(low, high + 1))
+
+
+def test_parallel_deck_feeds_every_segment_from_tap0():
+    schedule = line.fine_schedule(3, 0.78 * NS)
+    text = line.deck("header.sp", "cells.sp", 1.8, schedule)
+    segments = [words.split() for words in text.splitlines() if words.startswith("xs")]
+    assert len(segments) == 2 * line.FINE_SEGMENTS
+    measured, following = segments[:line.FINE_SEGMENTS], segments[line.FINE_SEGMENTS:]
+    assert [words[1] for words in measured] == ["tap0"] * line.FINE_SEGMENTS
+    assert [words[16] for words in measured] == [f"tap{k + 1}" for k in range(line.FINE_SEGMENTS)]
+    assert [words[1] for words in following] == [f"tap{k + 1}" for k in range(line.FINE_SEGMENTS)]
+    assert all(words[5:16] == ["0"] * 11 for words in following)
+    # every measured tap drives an input of the detector (both muxes) and of the combiner
+    detector = [words for words in text.splitlines() if words.startswith("xpd")][0].split()
+    combiner = [words for words in text.splitlines() if words.startswith("xcomb")][0].split()
+    for k in range(line.FINE_SEGMENTS + 1):
+        assert f"tap{k}" in detector[1:8]
+        assert f"tap{k}" in combiner[1:7]
 
 
 def test_fine_slots_grow_with_the_delay():
     short, long = line.fine_schedule(3, 0.6 * NS), line.fine_schedule(3, 0.9 * NS)
     assert long.periods[2] > short.periods[2]
-    assert len(short.periods) == len(long.periods) == 2 + max(high - low for low, high in line.fine_ranges()) + 1
+    ranges = line.fine_ranges(line.FINE_SEGMENTS)
+    assert len(short.periods) == len(long.periods) == 2 + max(high - low for low, high in ranges) + 1
 
 
 def test_garbled_schedules_fail():

@@ -25,14 +25,14 @@ def delay_of(fine, odd_steps):
 
 
 def synthetic_edges(schedule, odd_steps):
-    """Tap edges of a line whose segments take the scheduled code of every slot."""
-    tap_rise = [[start + BUFFER_DELAY for start in schedule.starts]]
-    tap_fall = [[start + high + BUFFER_DELAY for start, high in zip(schedule.starts, schedule.highs)]]
-    for k in range(line.SEGMENTS):
-        delays = [delay_of(code[1], odd_steps) for code in schedule.codes[k]]
-        tap_rise.append([t + d for t, d in zip(tap_rise[-1], delays)])
-        tap_fall.append([t + d for t, d in zip(tap_fall[-1], delays)])
-    return [(np.array(rise), np.array(fall)) for rise, fall in zip(tap_rise, tap_fall)]
+    """Tap edges of segments on tap0 that take the scheduled code of every slot."""
+    tap_rise = np.array([start + BUFFER_DELAY for start in schedule.starts])
+    tap_fall = np.array([start + high + BUFFER_DELAY for start, high in zip(schedule.starts, schedule.highs)])
+    edges = [(tap_rise, tap_fall)]
+    for column in schedule.codes:
+        delays = np.array([delay_of(code[1], odd_steps) for code in column])
+        edges.append((tap_rise + delays, tap_fall + delays))
+    return edges
 
 
 def min_step(odd_steps, edges=None):
@@ -50,7 +50,7 @@ def expected(odd_steps, worst):
 def test_every_code_is_loaded_in_order():
     schedule = line.fine_schedule(COARSE, LONGEST)
     records = line.measure(schedule, synthetic_edges(schedule, {}))
-    for k, (low, high) in enumerate(line.fine_ranges()):
+    for k, (low, high) in enumerate(line.fine_ranges(line.FINE_SEGMENTS)):
         fines = [code[1] for _, code, _ in records[k]]
         assert fines[:high - low + 1] == list(range(low, high + 1))
 
@@ -93,9 +93,9 @@ def test_a_missing_output_edge_fails():
 def test_a_segment_that_never_loads_fails():
     schedule = line.fine_schedule(COARSE, LONGEST)
     edges = synthetic_edges(schedule, {})
-    # the input of the middle segment falls before its output rises, so it has no quiet interval
-    rise, fall = edges[1]
-    edges[1] = (rise, rise + 10 * PS)
+    # tap0 falls before any output rises, so no segment has a quiet interval
+    rise, fall = edges[0]
+    edges[0] = (rise, rise + 10 * PS)
     with pytest.raises(ValueError):
         min_step({}, edges)
 

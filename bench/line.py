@@ -164,7 +164,7 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
         "vlaunch launch 0 0",
         "vcal cal 0 0",
         "",
-        "* segments under test, then the next segment of every measured tap",
+        "* segments under test and the segments that follow them",
     ]
     for index, (k, source, drain) in enumerate(chain):
         bus = " ".join(f"s{k}{name}" for name in BIT_NAMES) if k is not None else " ".join(["0"] * 11)

@@ -37,6 +37,48 @@ delay 6 ps long at 20 ps.
 No change was made to the segment, because the smallest step measured at a 10 ps ceiling is
 0.75 LSB.
 
+## The negative step at ff
+
+The line bench of d9520cd (CI rehearsal, `signoff sim signoff/kawa.toml line --corner ff`,
+schematic, 10 ps ceiling) gave -0.27 LSB for step 106 to 107 at coarse 7. The step is an error of the
+measurement, not of the line. That bench stepped three segments in a chain (fine 0 to 42, 42 to 85 and
+85 to 127), so the input edge of the second segment moved by about 1 ps a slot and that of the third by
+about 2 ps a slot. The waveforms of that run were read again and compared with the whole-range run of
+`bench/finebank.py --corner ff --coarse 7` (one segment on tap0, 10 ps):
+
+| segment of the chain | fine codes | steps against `finebank.py`, rms (ps) | largest difference (ps) |
+|---|---|---|---|
+| first, input from tap0 | 0 to 42 | 0.016 | 0.042 |
+| second | 42 to 85 | 0.29 | 0.56 |
+| third | 85 to 127 | 0.53 | 1.18 |
+
+The error of the second segment repeats about every ten codes and that of the third about every five,
+which is the 10 ps ceiling divided by the drift of the input edge per slot. The delay error of a segment
+depends on where its input edge falls on the time grid. Where the input edge holds its place after
+the reference breakpoint, as for a segment on tap0, the error is nearly the same from one code to the
+next and drops out of the step.
+
+A short piece of the same chain with the third segment on fine 104 to 109 (the second on 61 to 66,
+so its carry 63 to 64 falls in the slot of step 106 to 107) was run at ff with both ceilings (scratch,
+`line.simulate` on the chain schedule of d9520cd, schematic):
+
+| step | chain, 10 ps (ps) | chain, 5 ps (ps) | `finebank.py`, 10 ps (ps) |
+|---|---|---|---|
+| 104 to 105 | 1.269 | 0.858 | 0.959 |
+| 105 to 106 | 0.256 | 0.930 | 0.961 |
+| 106 to 107 | -0.285 | 0.915 | 0.915 |
+| 107 to 108 | 1.974 | 0.805 | 0.802 |
+| 108 to 109 | 1.469 | 0.923 | 0.882 |
+
+At 5 ps the chain reads step 106 to 107 as the one-segment bench does, with the second segment's
+largest carry in the same slot, so a neighbour's code change does not disturb the measured segment.
+The chain still differs by up to 0.1 ps at 5 ps. The line bench now steps four segments that all take
+their input from tap0 (`line-bench.md`). On a piece of that deck at ff (fine 8 to 13, 40 to 45, 72 to
+77 and 103 to 108, scratch runs of `line.simulate` on `line.fine_schedule`, schematic) every step at
+10 ps lies within 0.04 ps of the same step at 5 ps and within 0.007 ps of `finebank.py`. Step 106 to 107
+reads 0.918 ps at 10 ps and 0.943 ps at 5 ps. At a 14 ps ceiling the same piece differed from 5 ps by up
+to 0.08 ps (step 107 to 108), and it saved only 19 % of the CPU time.
+
 ## Fine bank bench
 
 `bench/finebank.py` runs one segment on the tap0 refbuf of the line bench deck (`line.deck`), so
@@ -84,12 +126,18 @@ At ff, 1.71 V and 125 C the five carries into bit 2 of the window gave 0.75 to 0
 | `bench/finebank.py --corner ff --coarse 7` | ff | whole range | 0.82 LSB at 107 to 108 |
 | `bench/finebank.py --corner tt --coarse 3 --low 64 --high 127` | tt | upper half | 0.82 LSB at 123 to 124 |
 | `bench/finebank.py --corner ff --temp 125 --vdd 1.71 --coarse 4 --low 88 --high 127` | ff, 1.71 V, 125 C | window 88 to 127 | 0.75 LSB at 91 to 92 |
+| waveforms of the CI rehearsal of d9520cd read again | ff | three segments in a chain, 10 ps | first segment within 0.042 ps of `finebank.py`, the others up to 1.18 ps off |
+| scratch, chain of d9520cd, third segment on fine 104 to 109, 10 ps | ff | | step 106 to 107 -0.285 ps |
+| same deck, 5 ps | ff | ceiling only | step 106 to 107 0.915 ps, others within 0.1 ps of `finebank.py` |
+| scratch, four segments on tap0, six slots from fine 8, 40, 72 and 103, 10 ps | ff | | within 0.007 ps of `finebank.py`, 197 CPU s |
+| same deck, 5 ps | ff | ceiling only | within 0.04 ps of 10 ps, 332 CPU s |
+| same deck, 14 ps | ff | ceiling only | up to 0.08 ps from 5 ps, 159 CPU s |
+| `signoff sim signoff/kawa.toml line --corner ff` on c07dd30, four segments on tap0, 10 ps | ff | whole range | 0.819 LSB at 107 to 108, every step within 0.09 ps of `finebank.py` |
+| same fine sweep, 5 ps (scratch) | ff | ceiling only | 0.836 LSB at 107 to 108 |
+| `signoff sim -j 1 signoff/kawa.toml line --corner tt` on c07dd30 | tt | whole range | 0.807 LSB at 115 to 116 |
+| scratch, four segments on tap0, six slots from fine 17, 49, 81 and 112, 5 ps | tt | | within 0.069 ps of the tt run, step 115 to 116 1.009 ps against 0.968 ps |
 
 ## Open items
-
-`fine_step_min_lsb` of the line bench stays unmet until its fine sweep runs at a ceiling of 10 ps
-or less. The fine sweep of the line bench costs about 9 CPU minutes at 20 ps. A whole range of one
-segment at 10 ps cost 25 CPU minutes at ff.
 
 ss and ss at -40 C were not run with `bench/finebank.py`, nor the lower half at tt and codes 0 to
 87 at ff, 1.71 V, 125 C. The line bench's range figures carry the same error. The 20 ps ceiling lengthened

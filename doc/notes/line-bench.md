@@ -2,7 +2,7 @@
 
 ## Design
 
-The line testbench (`bench/line.py`) measures the segment delay against coarse and fine code on transistors, with every measured tap loaded by the same circuits as in `kawa_top`. The reference comes from a 50 ohm source with 100 ps edges into refbuf (tap0). The segments under test form a chain from tap0, and one more segment follows the last measured tap, so every measured tap drives a real segment input mux.
+The line testbench (`bench/line.py`) measures the segment delay against coarse and fine code on transistors, with every measured tap loaded by the same circuits as in `kawa_top`. The reference comes from a 50 ohm source with 100 ps edges into refbuf (tap0). For the delay table the segments under test form a chain from tap0, and one more segment follows the last measured tap. For the fine sweep every measured segment takes its input from tap0 and drives a next segment of its own. Either way every measured tap drives a real segment input mux.
 
 | load on every tap | instance in the deck |
 |---|---|
@@ -15,7 +15,7 @@ The launch net is held low, without the second refbuf, its six star arms and div
 
 Codes reach the segments as the logic applies them. The code bits change 350 ps after a reference edge, inside a window in which ld is low. ld falls 200 ps before the bits change and rises 200 ps after them. The bench does not assume that a code has loaded. It reads the quiet intervals (input and output high) from the tap waveforms and intersects them with the ld-high stretches. A segment is taken to hold a code only after 0.9 ns of quiet interval under ld with that code on its bus, and a shorter overlap with another code marks its code as unknown until the next full load.
 
-Every transient starts with one warm slot of 6.4 ns, so the latches leave whatever code the operating point gave them, and one regular slot whose edge is not measured, because the first edge after a slow slot reads about 0.6 ps short. Every delay is a rising tap edge to the next rising tap edge at vdd/2, from the simulator's own time points with a 20 ps step ceiling, `method=trap` and the KLU solver.
+Every transient starts with one warm slot of 6.4 ns, so the latches leave whatever code the operating point gave them, and one regular slot whose edge is not measured, because the first edge after a slow slot reads about 0.6 ps short. Every delay is a rising input edge to the rising output edge at vdd/2, from the simulator's own time points with `method=trap` and the KLU solver. The step ceiling is 20 ps for the table and 10 ps for the fine sweep.
 
 ### Delay table
 
@@ -29,33 +29,82 @@ The figures `fmin_mhz`, `fmax_mhz` and `overlap_pct` are taken at the guarded co
 
 ### Fine steps
 
-The coarse code of lock at 250 MHz is the one whose guarded fine range holds T/6, nearest its middle. Where no code reaches T/6 the nearest one is swept and `lock_reached = 0` is printed. At that code three segments step through overlapping thirds of the fine range (0 to 42, 42 to 85 and 85 to 127), one code a slot, so every step is measured inside one segment and all 127 steps come from one transient of 46 slots. The predecessor of each measured segment steps with it, as the loop's segments move together. `fine_step_min_lsb` is the smallest step divided by the mean step of that code, (sum of the 127 steps) / 127.
+The coarse code of lock at 250 MHz is the one whose guarded fine range holds T/6, nearest its middle. Where no code reaches T/6 the nearest one is swept and `lock_reached = 0` is printed. At that code four segments step through overlapping quarters of the fine range (0 to 32, 32 to 64, 64 to 95 and 95 to 127), one code a slot, so every step is measured inside one segment and all 127 steps come from one transient of 35 slots. `fine_step_min_lsb` is the smallest step divided by the mean step of that code, (sum of the 127 steps) / 127.
 
-The slot length comes from the table. With L the longer of D(c, 0) and D(c, 127), raised by 5 % because a segment fed from a neighbour on another fine code reads a few ps longer, the reference is high for L + 1.0 ns and low for the longer of that and 2 L + 0.25 ns. The low time lets the third segment's quiet interval end before the next ld-low window. At tt this gives 3.6 ns slots instead of the 4 ns of the reference.
+The four segments all take their input from tap0, and each drives a next segment of its own on code (0, 0), so every measured tap carries the loads of the table above. The steps must not be taken in a chain. There the input edge of a later segment moves by the steps of the segments before it, about 1 ps a slot, and its delay error at a 10 ps ceiling changes with the place of that edge on the time grid, by up to 1.2 ps at ff (`fine-bank.md`). An input edge that keeps its place after the reference breakpoint carries nearly the same error from one code to the next, so the error drops out of the step. With four segment inputs on tap0 its edge rises in about 110 ps (20 to 80 %) instead of 60 ps, and at ff the swept segments read about 15 ps longer than one segment on tap0. Their steps agree with that one-segment bench (`bench/finebank.py`) to 0.007 ps at ff.
 
-`delay_table.csv` in the run folder holds every measured code. The table codes are the measured delays. The 128 fine codes of the lock coarse code are D(c, 0) from the table plus the measured steps, because the sweep's absolute delays carry the input edges of neighbours on other codes. `fine_end_error_ps` prints the anchored D(c, 127) less the table's, as a check of the two transients against each other.
+The slot length comes from the table. With L the longer of D(c, 0) and D(c, 127), raised by 5 % for the slower tap0 edge, the reference is high for L + 1.0 ns and low for L + 0.6 ns, as in a table slot. At ff this gives 3.17 ns slots.
+
+`delay_table.csv` in the run folder holds every measured code. The table codes are the measured delays. The 128 fine codes of the lock coarse code are D(c, 0) from the table plus the measured steps, because the sweep's absolute delays carry the slower tap0 edge. `fine_end_error_ps` prints the anchored D(c, 127) less the table's, as a check of the two transients against each other.
 
 The segments of the bench take their supply from the main rail. The line's supply low-pass (in `line.spice`) is not in the deck, so the range figures leave out its DC drop.
 
 ## Run time
 
-The bench prints the CPU time, simulated time and time points of each transient (`codes_*`, `fine_*`, and `long_*` when the second table transient runs). The time step stays near the 20 ps ceiling, and a time point of these decks costs about 4 Newton iterations, so the CPU time follows the simulated time and the number of transistors.
+The bench prints the CPU time, simulated time and time points of each transient (`codes_*`, `fine_*`, and `long_*` when the second table transient runs). The time step stays near its ceiling, and a time point costs about 4 Newton iterations, so the CPU time follows the simulated time, the ceiling and the number of transistors.
+
+| transient, schematic | corner | ceiling (ps) | simulated (ns) | slots | segments in the deck | time points | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| table, c07dd30 | ff | 20 | 163.4 | 36 | 3 | 10011 | 295.3 |
+| fine sweep, three in a chain, d9520cd | ff | 10 | 169.8 | 46 | 4 | 18656 | 574.3 |
+| fine sweep, four on tap0, c07dd30 | ff | 10 | 115.3 | 35 | 8 | 12610 | 661.8 |
+| table, c07dd30 | tt | 20 | 163.4 | 36 | 3 | 9695 | 288.7 |
+| fine sweep, three in a chain, d9520cd | tt | 10 | 169.8 | 46 | 4 | 18388 | 529.2 |
+| fine sweep, four on tap0, c07dd30 | tt | 10 | 115.3 | 35 | 8 | 12610 | 618.5 |
+
+The d9520cd rows are the CI rehearsal of that commit, and the c07dd30 rows come from the runs under Results. The fine sweep on tap0 costs about as much as the chain once the load of the machine is allowed for (Results), although it simulates a third less time, because every measured segment needs a next segment of its own. Its deck holds eight segments instead of four, and a time point costs 52 ms instead of 31 ms. Counted by segments and slots, three or six segments on tap0 would cost about the same (not run), since a measured segment always brings its next segment with it. A 14 ps ceiling would save 19 % of the sweep but moves single steps by up to 0.08 ps (`fine-bank.md`).
+
+The older rows below are tt runs. Those of e80faaf come from `signoff sim signoff/kawa.toml line --corner tt` on that commit, stopped after its first transient, and from its second deck run alone afterwards, and those of fd03523 from the tt run under Results of fd03523. Their CPU times are wall clock of one ngspice thread. At that commit 9 codes did not load at 4 ns, (11, 0) and every code from (12, 0) on, and were measured again. The CI run of 7dced8d took 1297 CPU seconds at tt.
 
 | transient, tt, schematic | simulated (ns) | slots | time points | MOSFETs | CPU (s) |
 |---|---|---|---|---|---|
 | table at 4 ns, e80faaf | 157.8 | 38 | 9262 | 871 | 437 |
 | long codes at 6.4 ns, e80faaf | 84.2 | 13 | 4688 | 871 | about 205 |
-| fine sweep at 4 ns, e80faaf | 197.8 | 48 | not run | 1073 | not run |
-| table, this bench | 163.4 | 36 | 9695 | 823 | 319 |
-| fine sweep at 3.6 ns, this bench | 169.8 | 46 | 10417 | 1025 | 421 |
-
-The rows of e80faaf come from `signoff sim signoff/kawa.toml line --corner tt` on that commit, stopped after its first transient, and from its second deck run alone afterwards. Their CPU times are wall clock of one ngspice thread. At that commit 9 codes did not load at 4 ns, (11, 0) and every code from (12, 0) on, and were measured again. The CI run of 7dced8d took 1297 CPU seconds at tt.
+| table, fd03523 | 163.4 | 36 | 9695 | 823 | 319 |
+| fine sweep at 3.6 ns and 20 ps, fd03523 | 169.8 | 46 | 10417 | 1025 | 421 |
 
 The changes were timed on four slots of the fine sweep deck at coarse 3 (tt, schematic, 17 ns). Analysis took 62.9 s with the sparse solver, 47.8 s with KLU and 41.3 s with KLU, launch held low and only the taps saved. Delays moved by at most 0.01 ps with KLU. Device bypass (`.options bypass=1`) took 39.9 s but moved delays by up to 0.1 ps, so it is not used. Loading the models costs about 11 s a transient.
 
-This bench takes 740 CPU seconds at tt and 733 at ff, against about 1300 before. It does not reach 300 s. Both transients are close to their floor under the rules of the bench. Every table code needs a slot of about twice its delay and 1 ns at the least (a full load in the high time, the falling edge and the ld window in the low time), about 120 ns for the table at ss. The fine sweep needs 128 segment slots. A chain of more than three measured segments leaves no room for the ld-low window at these delays, and fewer segments carry the fixed loads over more slots, so the sweep needs 46 slots of about 3.3 ns at the least. At about 2.0 CPU seconds per simulated ns for the table deck and 2.5 for the fine deck, that comes to about 600 s a setting. Reaching 300 s needs fewer measured codes, which changes the meaning of a row, or a cheaper time point, while the next sections show that the 20 ps ceiling is already too coarse for the fine steps.
+The bench took 907 CPU seconds at tt and 957 at ff, against 776 and 845 in the CI rehearsal of d9520cd, and does not reach 300 s. Every table code needs a slot of about twice its delay and 1 ns at the least (a full load in the high time, the falling edge and the ld window in the low time), about 120 ns for the table at ss, and the table transient alone costs about 300 s. Reaching 300 s a setting needs fewer measured codes, which changes the meaning of a row, or a cheaper time point.
 
 ## Results
+
+All figures below are schematic. The c07dd30 columns are `signoff sim signoff/kawa.toml line --corner ff` and `signoff sim -j 1 signoff/kawa.toml line --corner tt` on commit c07dd30, the plain ff and tt settings only. The crossings that the same commands start (ff and tt at -40 C, and at 125 C and 1.71 V) were stopped, and ss was not run. The d9520cd columns are the CI rehearsal of that commit, whose fine sweep stepped three segments in a chain. The table transient is the same in both commits.
+
+| figure | tt, c07dd30 | tt, d9520cd | ff, c07dd30 | ff, d9520cd |
+|---|---|---|---|---|
+| `fmin_mhz` | 120.35 | 120.35 | 156.42 | 156.42 |
+| `fmax_mhz` | 372.08 | 372.08 | 477.86 | 477.86 |
+| `overlap_pct` | 167.97 | 167.97 | 154.32 | 154.32 |
+| `lsb_ps` | 1.224 | 1.224 | 1.007 | 1.007 |
+| `step_ps` | 57.16 | 57.16 | 48.37 | 48.37 |
+| `step_min_ps` | 49.03 | 49.03 | 36.10 | 36.10 |
+| `monotonic` | 1 | 1 | 1 | 1 |
+| `lock_coarse` | 3 | 3 | 7 | 7 |
+| `lock_reached` | 1 | 1 | 1 | 1 |
+| `fine_step_min_lsb` | 0.807 (step 115) | 0.706 (step 89) | 0.819 (step 107) | -0.270 (step 106) |
+| `fine_lsb_mean_ps` | 1.199 | 1.206 | 0.978 | 0.971 |
+| `fine_end_error_ps` | -0.412 | 0.472 | -0.592 | -1.442 |
+| `codes_cpu_s` | 288.7 | 246.3 | 295.3 | 270.7 |
+| `fine_cpu_s` | 618.5 | 529.2 | 661.8 | 574.3 |
+| `bench_cpu_s` | 907.2 | 775.5 | 957.2 | 845.0 |
+
+The table transient is the same in both commits and took 17 % more CPU time at tt and 9 % more at ff in the c07dd30 runs, which ran on a busier machine than the CI rehearsal. Scaled by the same factors, the fine sweep on tap0 costs about as much as the chain (528 against 529 s at tt, 607 against 574 s at ff).
+
+At ff all 127 steps of c07dd30 agree with the whole-range run of `bench/finebank.py --corner ff --coarse 7` (10 ps) to 0.011 ps rms. The largest difference is 0.09 ps at the carry 63 to 64, a step of 2.77 ps. Both benches put the smallest step at 107 to 108 (0.819 and 0.820 LSB), a carry into bit 2. The fine sweep of the ff run was repeated at a 5 ps ceiling on the same deck, schedule and table (scratch run of `line.simulate` on `line.fine_schedule` with the header and cells of that run, schematic, 1043 CPU seconds for 24093 time points):
+
+| figure, ff | 10 ps, c07dd30 | 5 ps |
+|---|---|---|
+| `fine_step_min_lsb` | 0.8192 (step 107) | 0.8357 (step 107) |
+| `fine_lsb_mean_ps` | 0.9778 | 0.9786 |
+| single steps, rms difference (ps) | | 0.024 |
+| largest single difference | | 0.080 ps (0.085 LSB) at 63 to 64 |
+
+`fine_step_min_lsb` moves by 0.017 LSB. The largest single move lies on the largest step of the range (2.77 ps), far from the smallest.
+
+At tt a 5 ps piece of the same deck was run with the table and header of the tt run (six steps in each segment, from fine 17, 49, 81 and 112, scratch, schematic, 273 CPU seconds). Its steps lie within 0.069 ps (0.058 LSB) of the 10 ps sweep, and the smallest of the tt run, step 115 to 116, reads 1.009 ps against 0.968 ps, which would raise `fine_step_min_lsb` from 0.807 to 0.841. The steps of the tt run also differ from the upper-half run of `bench/finebank.py` (`fine-bank.md`, 10 ps) by 0.048 ps rms and 0.12 ps at most, with most steps 0.03 ps smaller and a few near every eighth code up to 0.12 ps larger. That pattern repeats at the ceiling divided by the step, so a 10 ps ceiling still leaves an error of about 0.1 LSB in single steps at tt. The smallest steps of both corners are carries into bit 2, as in `fine-bank.md`.
+
+### Results of fd03523
 
 All figures below are schematic, from one run each of the bench of commit fd03523. The tt run was made on the working tree just before that commit, which differs from it only in a deck comment and in the error raised when a run prints no time point count. It is `bench/line.py --header HEADER --netlist CELLS --dir DIR` with the header and cells that `signoff sim signoff/kawa.toml line --corner tt` writes on e80faaf. The ff run is `signoff sim signoff/kawa.toml line --corner ff` (its ff setting only). The CI column is the CI run of 7dced8d. ss and the two crossings have not been run on this bench.
 
@@ -90,7 +139,7 @@ At the 20 ps step ceiling the fine steps of this bench are wrong by up to about 
 
 The columns after the first come from scratch transients of the bench's deck, with the first segment on fine 17 to 23 and the second and third on 48 to 54 and 104 to 110, in 3.6 ns slots unless marked. With the 5 ps ceiling the other two segments step by 1.05 to 1.20 ps and 0.99 to 1.16 ps, step 107 to 108 included (-0.06 LSB in the CI run of 7dced8d, 2.92 ps in the sweep of fd03523, 0.99 ps at 5 ps), and every delay of the three segments reads 3.1 to 6.1 ps shorter than at 20 ps (614.70 against 619.29 ps at fine 17). Cubic interpolation of the crossings moves single steps by up to 0.4 ps against linear interpolation and keeps the pattern, and a code held for two slots in an unchanged context repeats to 0.001 ps at 20 ps, so the error lies in the integration and not in the reading of the crossings.
 
-`fine_step_min_lsb` at the 20 ps ceiling therefore says only whether a step of about 1 LSB or more is missing, and the place of the smallest step is not a property of the bank. If the table codes carry the same error of 0.4 to 0.9 % of the delay, fmin and fmax read low by as much, which has not been measured. The 5 ps transient took 7509 time points for 35 ns, about 2.7 times the CPU time at 20 ps. `trtol=1` at the 20 ps ceiling (3760 time points, about 1.7 times) gave steps of 1.05 to 1.27 ps in the first segment but still 0.55 to 2.12 ps in the other two. The fine sweep now runs at a 10 ps ceiling (`FINE_STEP_CEILING`), and the table stays at 20 ps. The runs of `signoff sim signoff/kawa.toml line --corner C` (schematic) on commits 24a3a03 (tt, ff) and c7dd14a (ss) gave `fine_step_min_lsb` of 0.71 at tt, 0.71 at ss, 0.83 at ss -40 C and 0.66 at ff 125 C 1.71 V, and -0.27 at ff (step 106 to 107), where the one-segment bench of `fine-bank.md` gives 0.82 LSB or more at the same ceiling. That difference is not traced. The fine transient took 586 to 624 CPU seconds at ff, and the bench 847 to 923 s.
+`fine_step_min_lsb` at the 20 ps ceiling therefore says only whether a step of about 1 LSB or more is missing, and the place of the smallest step is not a property of the bank. If the table codes carry the same error of 0.4 to 0.9 % of the delay, fmin and fmax read low by as much, which has not been measured. The 5 ps transient took 7509 time points for 35 ns, about 2.7 times the CPU time at 20 ps. `trtol=1` at the 20 ps ceiling (3760 time points, about 1.7 times) gave steps of 1.05 to 1.27 ps in the first segment but still 0.55 to 2.12 ps in the other two. The fine sweep now runs at a 10 ps ceiling (`FINE_STEP_CEILING`), and the table stays at 20 ps. The runs of `signoff sim signoff/kawa.toml line --corner C` (schematic) on commits 24a3a03 (tt, ff) and c7dd14a (ss) gave `fine_step_min_lsb` of 0.71 at tt, 0.71 at ss, 0.83 at ss -40 C and 0.66 at ff 125 C 1.71 V, and -0.27 at ff (step 106 to 107). Those runs still stepped three segments in a chain, whose later segments carry an error that changes with the place of their input edge on the time grid (`fine-bank.md`). The fine sweep now takes every segment's input from tap0.
 
 ## Agreement with the loop's line
 

@@ -140,8 +140,8 @@ At ff, 1.71 V and 125 C the five carries into bit 2 of the window gave 0.75 to 0
 ## Open items
 
 ss and ss at -40 C were not run with `bench/finebank.py`, nor the lower half at tt and codes 0 to
-87 at ff, 1.71 V, 125 C. The line bench's range figures carry the same error. The 20 ps ceiling lengthened
-the delay by 12 to 15 ps at ff and 6 ps at tt in the runs above, which lowers `fmax_mhz` and `fmin_mhz`.
+87 at ff, 1.71 V, 125 C. The line bench's range figures carry the same error. Its table runs at 20 ps and read
+0.2 to 20.2 ps longer than at 10 ps at ff (`line-bench.md`).
 
 The carries into bit 2 are the weakest steps, and they fall to 0.75 LSB at ff, 1.71 V, 125 C. Bit 2's driver at 0.64 um (0.16 um a unit, as in bits
 3 to 6) would shorten its time constant, but that was not tried.

@@ -104,6 +104,20 @@ At ff all 127 steps of c07dd30 agree with the whole-range run of `bench/finebank
 
 At tt a 5 ps piece of the same deck was run with the table and header of the tt run (six steps in each segment, from fine 17, 49, 81 and 112, scratch, schematic, 273 CPU seconds). Its steps lie within 0.069 ps (0.058 LSB) of the 10 ps sweep, and the smallest of the tt run, step 115 to 116, reads 1.009 ps against 0.968 ps, which would raise `fine_step_min_lsb` from 0.807 to 0.841. The steps of the tt run also differ from the upper-half run of `bench/finebank.py` (`fine-bank.md`, 10 ps) by 0.048 ps rms and 0.12 ps at most, with most steps 0.03 ps smaller and a few near every eighth code up to 0.12 ps larger. That pattern repeats at the ceiling divided by the step, so a 10 ps ceiling still leaves an error of about 0.1 LSB in single steps at tt. The smallest steps of both corners are carries into bit 2, as in `fine-bank.md`.
 
+The table transient was also repeated at a 10 ps ceiling with the header and cells of the ff run (scratch run of `line.sweep` on the same codes, schematic, 17617 time points, 346.7 CPU seconds against 295.3). At 20 ps every table code reads 0.2 to 20.2 ps longer than at 10 ps, and the error grows with the coarse code (1.9 % at coarse 15). The range figures therefore move by more than the fine figures:
+
+| figure, ff | table at 20 ps, c07dd30 | table at 10 ps |
+|---|---|---|
+| `fmin_mhz` | 156.42 | 158.88 |
+| `fmax_mhz` | 477.86 | 478.94 |
+| `overlap_pct` | 154.32 (coarse 14) | 192.48 (coarse 6 and 10) |
+| `lsb_ps` | 1.007 | 0.995 |
+| `step_ps` | 48.37 | 42.78 |
+| `step_min_ps` | 36.10 | 37.89 |
+| `lock_coarse` | 7 | 7 |
+
+`fmin_mhz` moves because D(15, 115) reads 1065.5 ps at 20 ps and 1049.0 ps at 10 ps. `overlap_pct` moves because a coarse step is the difference of two table codes, each with its own error, and the step from 14 to 15 reads 48.4 ps at 20 ps against 41.9 ps at 10 ps. Every figure keeps its verdict against the limits file. The table stays at 20 ps because `line.sweep` also feeds the model and loop benches. A 10 ps table would cost about 50 CPU seconds more a setting at ff, and it has not been compared with a 5 ps table.
+
 ### Results of fd03523
 
 All figures below are schematic, from one run each of the bench of commit fd03523. The tt run was made on the working tree just before that commit, which differs from it only in a deck comment and in the error raised when a run prints no time point count. It is `bench/line.py --header HEADER --netlist CELLS --dir DIR` with the header and cells that `signoff sim signoff/kawa.toml line --corner tt` writes on e80faaf. The ff run is `signoff sim signoff/kawa.toml line --corner ff` (its ff setting only). The CI column is the CI run of 7dced8d. ss and the two crossings have not been run on this bench.

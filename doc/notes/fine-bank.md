@@ -135,6 +135,7 @@ At ff, 1.71 V and 125 C the five carries into bit 2 of the window gave 0.75 to 0
 | `signoff sim signoff/kawa.toml line --corner ff` on c07dd30, four segments on tap0, 10 ps | ff | whole range | 0.819 LSB at 107 to 108, every step within 0.09 ps of `finebank.py` |
 | same fine sweep, 5 ps (scratch) | ff | ceiling only | 0.836 LSB at 107 to 108 |
 | `signoff sim -j 1 signoff/kawa.toml line --corner tt` on c07dd30 | tt | whole range | 0.807 LSB at 115 to 116 |
+| `bench/line.py` on c07dd30 with the header and cells of the ff, 1.71 V, 125 C setting | ff, 1.71 V, 125 C | whole range, coarse 4 | 0.683 LSB at 3 to 4 |
 | scratch, four segments on tap0, six slots from fine 17, 49, 81 and 112, 5 ps | tt | | within 0.069 ps of the tt run, step 115 to 116 1.009 ps against 0.968 ps |
 
 ## Open items

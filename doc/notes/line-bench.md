@@ -104,6 +104,8 @@ At ff all 127 steps of c07dd30 agree with the whole-range run of `bench/finebank
 
 At tt a 5 ps piece of the same deck was run with the table and header of the tt run (six steps in each segment, from fine 17, 49, 81 and 112, scratch, schematic, 273 CPU seconds). Its steps lie within 0.069 ps (0.058 LSB) of the 10 ps sweep, and the smallest of the tt run, step 115 to 116, reads 1.009 ps against 0.968 ps, which would raise `fine_step_min_lsb` from 0.807 to 0.841. The steps of the tt run also differ from the upper-half run of `bench/finebank.py` (`fine-bank.md`, 10 ps) by 0.048 ps rms and 0.12 ps at most, with most steps 0.03 ps smaller and a few near every eighth code up to 0.12 ps larger. That pattern repeats at the ceiling divided by the step, so a 10 ps ceiling still leaves an error of about 0.1 LSB in single steps at tt. The smallest steps of both corners are carries into bit 2, as in `fine-bank.md`.
 
+The ff crossing at 125 C and 1.71 V was run as `bench/line.py --header HEADER --netlist CELLS --dir DIR --corner ff` on c07dd30 with the header and cells that `signoff sim signoff/kawa.toml line --corner ff` wrote for that setting (schematic). It gave `fine_step_min_lsb` 0.683 at step 3 to 4 (0.66 in the CI rehearsal of d9520cd), a carry into bit 2, with `lock_coarse` 4, `fine_lsb_mean_ps` 1.132, `fine_end_error_ps` -7.03, `fmin_mhz` 129.09, `fmax_mhz` 395.67, `overlap_pct` 169.19, `lsb_ps` 1.207, `step_ps` 56.19, `step_min_ps` 32.36, `monotonic` 1, `lock_reached` 1, and `bench_cpu_s` 853.0 (table 211.3 s, fine sweep 641.6 s). `bench/finebank.py` has not been run on codes 0 to 87 at this setting. The end error of -7 ps means the table's fine range at coarse 4 reads 7 ps wider than the sum of the 10 ps steps, which fits the table's error at 20 ps below.
+
 The table transient was also repeated at a 10 ps ceiling with the header and cells of the ff run (scratch run of `line.sweep` on the same codes, schematic, 17617 time points, 346.7 CPU seconds against 295.3). At 20 ps every table code reads 0.2 to 20.2 ps longer than at 10 ps, and the error grows with the coarse code (1.9 % at coarse 15). The range figures therefore move by more than the fine figures:
 
 | figure, ff | table at 20 ps, c07dd30 | table at 10 ps |

@@ -23,13 +23,13 @@ First review
      - The detector samples 10 to 25 ps after its clock edge and mux A carries more load than mux B,
        so tracking settles 20 to 40 ps off one period at ss.
      - blocks static error and lock
-     - 5-bit skew trim after mux A with a fixed twin after mux B, preset from a race of the loaded
-       muxes.
-     - ``bench/pdrace.py`` with real segment and combiner loads on the raced taps: trim code 12
-       at tt (+0.20 ps after trim), 15 at ss, 12 at ff, 18 and 7 at the crossings
-       (``doc/notes/bbpd-design.md``, ``doc/notes/crossings.md``). PDCAL is in ``rtl/kawa_ctrl.sv``.
-       Logic bench: +40 ps offset nulled, -40 ps not (trim range, ``doc/notes/bbpd-trim-range.md``,
-       listed miss). Static error at ss not run (whole loop at tt only).
+     - 5-bit skew trim of pfet capacitors after mux A with a fixed twin after mux B, preset from a
+       race of the loaded muxes.
+     - ``bench/pdrace.py`` with real segment and combiner loads on the raced taps: trim code 15 at
+       tt (+1.15 ps after trim), 16 at ss, 15 at ff, trips of -36.3 to +40.9 ps at tt
+       (``doc/notes/bbpd-trim-range.md``, attempt 3). PDCAL is in ``rtl/kawa_ctrl.sv``. Logic
+       bench: both the +40 ps and the -40 ps offset settle within 12 ps (``bench/logic.py``,
+       failures 0). Static error at every corner in the loop bench (two-run form).
    * - R2
      - The coarse step-back leaves the lock code near a fine range end, where trims push a segment to
        code 0 and the relock repeats.

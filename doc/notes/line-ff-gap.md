@@ -119,17 +119,21 @@ which makes its line about 8 ps longer (3.96 ps/mV, `line-segment.md`).
 | model fit | 20 ps | 1 | +22.31 (lock (3, 52), LSB 1.268 ps) | 1786.33 |
 | model fit | 5 ps | 7 | +14.18 (lock (3, 53), LSB 1.267 ps) | 1786.33 |
 | loop deck, run r5 | 20 ps | 1 | +33.60 | 1784.32 |
+| short loop deck | 5 ps | 1 | +25.56 | 1784.34 |
 
 | pair | gap, loop less fit (ps) | with the loop on the fit's rail (ps) |
 |---|---|---|
 | r5 as run | -13.4 | -21.4 |
 | fit at trtol 1 against r5 | +11.3 | +3.3 |
+| both at 5 ps | +11.4 | +3.5 |
 
 The gap of r5 at tt is therefore not near zero once the rail is accounted for. A lower rail
 lengthens the line, so the 2.5 mV lower rail of the held cycles does not explain why the
 transistor line started short. The tolerance does, as at ff, with a smaller error because the
 edges are slower. The line bench reads (3, 55) 5.6 ps a segment long at 20 ps against 5 ps
-(673.17 against 667.61 ps, segment 1).
+(673.17 against 667.61 ps, segment 1), and the loop deck 1.3 ps a segment long (+33.60 against
++25.56 ps on the same rail). The short loop deck at tt ran as at ff, with the presets of r5 (pd_trim
+12), the filter node preset to 1786.33 mV and reset released at 5 ns.
 
 At ss r5 gave a gap of +3.4 ps, +6.8 ps with the loop on the fit's rail (0.85 mV, 3.92 ps/mV). No
 ss run was made here.
@@ -139,7 +143,8 @@ ss run was made here.
 The model's line is measured at trtol 7 and the transistor loop runs at trtol 1, both at a 20 ps
 ceiling. At ff the first reads a segment 9.3 ps long of the 5 ps figure and the second 2.2 ps long,
 so the fit puts every code about 7 ps a segment too long against the loop, and the preset that
-it places at +31 ps starts near -5 ps. R15 saw the same gap (51 ps) before the rail run existed.
+it places at +31 ps starts near -5 ps. At tt the same mismatch accounts for the -21 ps that r5
+showed on one rail. R15 saw the same gap (51 ps) before the rail run existed.
 Its decks of constant codes had no XSPICE device, so they agreed with the line bench and did not
 find it.
 
@@ -160,7 +165,7 @@ every table code reads shorter. At ff a 20 ps ceiling and trtol 7 read (7, 40) 1
 against 5 ps and (0, 0) 0.1 % long, so fmax hardly moves. The longest codes, which set fmin, were
 not run.
 
-Both decks at a 5 ps ceiling leave a gap of 4.2 ps, but the loop deck then costs 41 CPU seconds a
+Both decks at a 5 ps ceiling leave a gap of 4.2 ps at ff and 3.5 ps at tt on one rail, but the loop deck then costs 41 CPU seconds a
 simulated ns at ff (2,074 s for the 50 ns short deck) against 14 s at 20 ps (713 s), which the CI
 budget does not allow.
 

@@ -46,7 +46,8 @@ project's own functions:
   12). Reset is released at 5 ns instead of 63 ns, the filter node is preset by `.ic`, and the run
   stops at 50 ns.
 
-The segment rail is 1.8752 V (14.8 mV below vdd, the rail run of r5) in the line decks and the
+The loop waveforms of r5 are those of the CI rehearsal of d9520cd, whose loop figures at tt, ss and
+ff equal r5's. The segment rail is 1.8752 V (14.8 mV below vdd, the rail run of r5) in the line decks and the
 `.ic` value of the filter node in the others. Each initial error is taken as `loop.initial_error`
 takes it, on the last cycle before the first decision moves the fine code sum.
 
@@ -144,9 +145,8 @@ The model's line is measured at trtol 7 and the transistor loop runs at trtol 1,
 ceiling. At ff the first reads a segment 9.3 ps long of the 5 ps figure and the second 2.2 ps long,
 so the fit puts every code about 7 ps a segment too long against the loop, and the preset that
 it places at +31 ps starts near -5 ps. At tt the same mismatch accounts for the -21 ps that r5
-showed on one rail. R15 saw the same gap (51 ps) before the rail run existed.
-Its decks of constant codes had no XSPICE device, so they agreed with the line bench and did not
-find it.
+showed on one rail. R15 saw the same gap (51 ps) before the rail run existed. Its decks of
+constant codes had no XSPICE device, so they agreed with the line bench and did not find it.
 
 ## Fix
 
@@ -165,9 +165,9 @@ every table code reads shorter. At ff a 20 ps ceiling and trtol 7 read (7, 40) 1
 against 5 ps and (0, 0) 0.1 % long, so fmax hardly moves. The longest codes, which set fmin, were
 not run.
 
-Both decks at a 5 ps ceiling leave a gap of 4.2 ps at ff and 3.5 ps at tt on one rail, but the loop deck then costs 41 CPU seconds a
-simulated ns at ff (2,074 s for the 50 ns short deck) against 14 s at 20 ps (713 s), which the CI
-budget does not allow.
+Both decks at a 5 ps ceiling leave a gap of 6.8 ps at ff and 3.5 ps at tt on one rail, but the
+loop deck then costs 41 CPU seconds a simulated ns at ff (2,074 s for the 50 ns short deck)
+against 14 s at 20 ps (713 s), which the CI budget does not allow.
 
 The remaining 4 to 7 ps at 5 ps (under 1.2 ps a segment) lies between kawa_top and the line bench
 and has not been traced. The loop run at ff with the fix applied has not been run.

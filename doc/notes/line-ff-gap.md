@@ -170,4 +170,8 @@ loop deck then costs 41 CPU seconds a simulated ns at ff (2,074 s for the 50 ns 
 against 14 s at 20 ps (713 s), which the CI budget does not allow.
 
 The remaining 4 to 7 ps at 5 ps (under 1.2 ps a segment) lies between kawa_top and the line bench
-and has not been traced. The loop run at ff with the fix applied has not been run.
+and has not been traced.
+
+The fix is applied in commits f3bd5ec (loop deck, rail run and the detector race, whose deck had
+no XSPICE device either) and 4fed913 (`line.deck` and `line.top_deck`). The first loop runs with it
+are those of the CI run of the landing commit (`loop-corners.md`).

@@ -97,8 +97,7 @@ def deck(header, netlist, vdd):
     return f"""* bbpd race of tap0 against tap6
 .include {header}
 .include {netlist}
-* trtol 1 as in the loop deck, where the XSPICE logic forces it
-.options method=trap trtol=1
+.options method=trap
 * parked segment sections have no dc path at ff and cold
 .options rshunt=1e12
 * direct iteration fails at ss and the gmin ladder after it took 10 s a race; gmin stepping from

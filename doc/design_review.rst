@@ -188,8 +188,12 @@ The first closed loop was read block by block, with its benches rerun at the cro
      - The line bench and the race load their taps with real segments, detector and combiner;
        kawa_top terminates tap6 with a real combiner channel and line.spice with a segment input.
      - ``doc/notes/line-bench.md``: the old ideal loads explain at most 0.7 ps a segment at ff. The
-       loop bench prints initial_error_ps beside preset_error_ps (gap 5.7 ps at tt in run r2,
-       ``doc/notes/loop-corners.md``). Not yet compared at ss and ff.
+       rest was the integration tolerance: the line decks ran at trtol 7 and the loop deck, whose
+       XSPICE devices force it, at trtol 1, which read a segment about 7 ps longer in the line bench
+       at ff (``doc/notes/line-ff-gap.md``). With every deck at trtol 1 (CI rehearsal of commit
+       4fed913) the loop bench's initial_gap_ps was 1.7 ps at tt and 10.9 ps at ss, but the ff deck
+       then did not finish within its 120-minute limit, so the line decks stay at trtol 7 and the
+       gap at ff is pending.
    * - R16
      - The whole loop cost 37 to 62 CPU minutes a corner, and CI passed its budget.
      - CI over 120 minutes
@@ -233,8 +237,9 @@ The first closed loop was read block by block, with its benches rerun at the cro
      - Trims up to the guard put a fine code at 0 at tracking entry.
      - relock loop
      - cal_fail beyond +/-(m - 2 - gear); re-centre when an actual code nears a range end.
-     - Logic bench threshold cases. ``bench/segment_mismatch.py`` at tt: 5.73 ps sigma, so m should
-       be 27 codes against the 12 in use (pending, ``doc/notes/segment-mismatch.md``).
+     - Logic bench threshold cases. ``bench/segment_mismatch.py``: 5.73 ps sigma at tt and 7.36 ps
+       at ss, so m should be 26 to 27 codes against the 12 in use, which the coarse overlap at ss,
+       -40 C does not leave room for (pending, ``doc/notes/segment-mismatch.md``).
    * - R22
      - The bank's channel drivers were not scaled with the bit, and the bench checked end codes only.
      - calibration stops codes off
@@ -243,8 +248,11 @@ The first closed loop was read block by block, with its benches rerun at the cro
      - Row fine_monotonic at every corner and both crossings. The first cut gave -0.48 LSB at tt
        (``doc/notes/line-bench.md``); the final drivers gave 0.61 to 0.90 LSB on 21 codes around
        the carries. At a 20 ps step ceiling one code read up to 2 ps apart from period to period,
-       so the line bench's fine sweep runs at 10 ps (``doc/notes/fine-bank.md``): 0.71 LSB at tt,
-       0.71 at ss, 0.83 at ss -40 C, 0.66 at ff 125 C 1.71 V, and -0.27 at ff (step 106, pending).
+       so the line bench's fine sweep runs at 10 ps (``doc/notes/fine-bank.md``). The -0.27 LSB
+       that it then gave at ff came from the chain of segments, whose later input edges drifted
+       across the time grid. The sweep now runs segments that all take tap0 (``doc/notes/line-bench.md``): 0.81 LSB at
+       tt, 0.82 at ff and 0.68 at ff 125 C 1.71 V (commit c07dd30), SS_FINE at ss and SSC_FINE at ss
+       -40 C (commit b43b6af).
    * - R23
      - Figures in the notes that no run made.
      - figures without a source

@@ -118,7 +118,8 @@ The line bench, the model bench and the loop's own block benches were made cheap
 step: one line transient for every table code, a detector race by `alter` with a predicted trim
 code, and a line fit from eight codes (`line-bench.md`, `model-cpu.md`). The line bench's fine
 sweep now runs at a 10 ps ceiling, because at 20 ps one code read up to 2 ps apart from period to
-period (`fine-bank.md`), which costs about 600 s of its 850 to 920 s a setting.
+period (`fine-bank.md`), which costs about 600 s of its 850 to 920 s a setting. The sweep on tap0
+(commit c07dd30) costs about the same, 620 to 660 s of 850 to 960 s (`line-bench.md`).
 
 Run r6 (`loop-corners.md`, commit 60bd332, schematic) ran the bench with the preset rail and up
 to two rail runs at tt and ff. Both corners ran at the same time on this machine.

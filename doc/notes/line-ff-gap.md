@@ -172,6 +172,11 @@ against 14 s at 20 ps (713 s), which the CI budget does not allow.
 The remaining 4 to 7 ps at 5 ps (under 1.2 ps a segment) lies between kawa_top and the line bench
 and has not been traced.
 
-The fix is applied in commits f3bd5ec (loop deck, rail run and the detector race, whose deck had
-no XSPICE device either) and 4fed913 (`line.deck` and `line.top_deck`). The first loop runs with it
-are those of the CI run of the landing commit (`loop-corners.md`).
+The fix was applied in commits f3bd5ec (loop deck, rail run and the detector race, whose deck
+had no XSPICE device either) and 4fed913 (`line.deck` and `line.top_deck`), and taken out again in
+ad84157 and b43b6af. In the CI rehearsal of 4fed913 (`.ci/run` on a clean clone, schematic) the
+transistor line started 1.7 ps (tt) and 10.9 ps (ss) from the model's preset error, both corners
+locked, and the model errors were 6.4 % and 8.9 %. At ff the loop then ran a whole step of about
+ten decisions, and its transistor deck had not finished when signoff stopped the bench at its
+120-minute limit, 97 minutes into the deck. CI as a whole has 120 minutes, so the fix waits for an
+ff deck that fits, and until then the line decks run at trtol 7 and the gap at ff stands.

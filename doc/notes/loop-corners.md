@@ -118,6 +118,31 @@ at tt and 3.5 ns at ff, against 3.3 ns in the model, so the transistor presets l
 later than the model's at tt. That delay is part of the transistor settling time at tt. The rail
 rose by 2.2 to 2.4 mV before release (`Line on its filtered rail`).
 
+## Every deck at trtol 1 (CI rehearsal of 4fed913)
+
+Commits f3bd5ec and 4fed913 ran the line bench, the rail run and the detector race at trtol 1, as
+the loop deck runs (`line-ff-gap.md`), with the pfet trim bank of the detector and the settling
+timed from the first decision. `.ci/run` on a clean clone of 4fed913 gave, schematic:
+
+| figure | tt | ss |
+|---|---|---|
+| rail runs: code, drop (mV) | (4, 16) 13.79, (3, 52) 16.48 | (1, 22) 16.73, (1, 15) 16.28 |
+| lock code, preset fine, LSB (ps) | 3, 51, 57, 1.269 | 1, 15, 21, 1.610 |
+| pd_trim, trip after trim (ps) | 15, 0.71 | 16, 0.90 |
+| preset error, model; initial error, transistors (ps) | 47.65; 49.33 | 60.98; 71.90 |
+| settling from the first decision, model and transistors (ns) | 152.4, 162.9 | 150.4, 165.1 |
+| model error (%) | 6.4 | 8.9 |
+| corrections of the right sign | 9 of 9 | 10 of 10 |
+| static error, largest held error (ps) | 2.7, 6.6 | 5.0, 8.3 |
+| duty (%), supply jitter (ps pp), power (mW) | 48.8, 25.1, 3.23 | 50.8, 20.5, 2.70 |
+| locked | 1 | 1 |
+| deck: simulated ns, CPU (s); bench CPU (s) | 338.0, 2,348; 3,294 | 318.2, 1,750; 2,553 |
+
+At ff the fit put the preset far enough from lock that the transistor run had a whole step to
+settle, and the deck had run 97 minutes without finishing when signoff stopped the bench at its
+120-minute limit. The change was therefore taken out again (ad84157, b43b6af), and the figures
+of the results table above stand.
+
 ## Run r5
 
 Run r5 is `signoff sim signoff/kawa.toml loop --corner C` at commit 51d93a8 (the ss and ff runs in

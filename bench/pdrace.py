@@ -62,9 +62,15 @@ def race(vdd):
 """
 
 
-def bisection(label, vdd):
-    """Control lines: bisect the skew at trim code `code` around `centre` until q flips."""
-    span, steps = SPANS[label]
+def bisection(label, vdd, span=None, steps=None, race_lines=None):
+    """Control lines: bisect the skew at trim code `code` around `centre` until q flips.
+
+    span (ps) and steps default to the label's own in SPANS, race_lines to the race of race(vdd).
+    """
+    if span is None:
+        span, steps = SPANS[label]
+    if race_lines is None:
+        race_lines = race(vdd)
     bits = "".join(f"let level = {vdd} * (floor(code / {2 ** j}) - 2 * floor(code / {2 ** (j + 1)}))\n"
                    f"alter @vk{j}[dc] = $&level\n" for j in range(5))
     return f"""
@@ -75,7 +81,7 @@ let first_hi = hi
 let step = 0
 while step < {steps}
   let mid = (lo + hi) / 2
-{race(vdd)}  if abs(qn - qbn) < {0.5 * vdd}
+{race_lines}  if abs(qn - qbn) < {0.5 * vdd}
     let width = hi - lo
     echo "race_undecided {label} $&width $&qn $&qbn"
   end

@@ -20,33 +20,8 @@ LABELS = {"low": 0, "mid": pdrace.MID_CODE}
 
 
 def bisection(label, span, steps, vdd, race):
-    """Control lines: bisect the skew at trim `code` within span (ps) of `centre`.
-
-    race holds the control lines of one race at skew `mid`, which leave the latch levels in qn and qbn.
-    """
-    bits = "".join(f"let level = {vdd} * (floor(code / {2 ** j}) - 2 * floor(code / {2 ** (j + 1)}))\n"
-                   f"alter @vk{j}[dc] = $&level\n" for j in range(5))
-    return f"""
-{bits}let lo = centre - {span}e-12
-let hi = centre + {span}e-12
-let first_lo = lo
-let first_hi = hi
-let step = 0
-while step < {steps}
-  let mid = (lo + hi) / 2
-{race}  if abs(qn - qbn) < {0.5 * vdd}
-    let width = hi - lo
-    echo "race_undecided {label} $&width $&qn $&qbn"
-  end
-  if qn > qbn
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let step = step + 1
-end
-echo "trip {label} $&code $&lo $&hi $&first_lo $&first_hi"
-"""
+    """Control lines: bisect the skew at trim `code` within span (ps) of `centre`."""
+    return pdrace.bisection(label, vdd, span, steps, race)
 
 
 def search(label, centre, vdd, race):

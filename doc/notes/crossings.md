@@ -70,6 +70,12 @@ Nothing stopped working and no figure was missed, so no block was changed for th
 Both codes lie inside the trim's 0 to 31, and the trip after trim is within half a step of zero. No
 race was left undecided. The ff_hot code (7) is the one furthest from the twin's 16.
 
+With the pfet trim bank (commit 15b2416, `bbpd-trim-range.md`, attempt 3) the same command gave
+pd_trim 12 and -1.04 ps after trim at ff_hot. At ss_cold it found pd_trim 17 with 0.31 ps after
+trim and then stopped with an error, because the trip at code 0 lies below the race's bracket of
+-50 ps. The detector trims there, but the race bench cannot report it, so this case is listed
+(`signoff/pending`, crossings-rows) until the race's code-0 bracket is widened.
+
 ### Detector and divider power deck
 
 `bench/bbpd_power.sp`, run in a folder as in `bbpd-design.md` with the crossing's header. The divider in this deck is the earlier one with a 50 % output; the quarter-duty divider has its own crossing runs in `bbpd-div4.md`.

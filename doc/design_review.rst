@@ -251,7 +251,7 @@ The first closed loop was read block by block, with its benches rerun at the cro
        so the line bench's fine sweep runs at 10 ps (``doc/notes/fine-bank.md``). The -0.27 LSB
        that it then gave at ff came from the chain of segments, whose later input edges drifted
        across the time grid. The sweep now runs segments that all take tap0 (``doc/notes/line-bench.md``): 0.81 LSB at
-       tt, 0.82 at ff and 0.68 at ff 125 C 1.71 V (commit c07dd30), SS_FINE at ss and SSC_FINE at ss
+       tt, 0.82 at ff and 0.68 at ff 125 C 1.71 V (commit c07dd30), 0.71 at ss and 0.89 at ss
        -40 C (commit b43b6af).
    * - R23
      - Figures in the notes that no run made.

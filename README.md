@@ -50,8 +50,8 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 | coarse_overlap (%) | 50 or more | 168.0 | 129.1 | 154.3 | met | CI d9520cd |
 | coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 65.8 | | met | CI d9520cd |
 | coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 169.2 | met | CI d9520cd |
-| fine_monotonic (LSB) | 0.25 or more | 0.81 | SS_FINE | 0.82 | met | line c07dd30, b43b6af |
-| fine_monotonic_cold (LSB) | 0.25 or more | | SSC_FINE | | met | line b43b6af |
+| fine_monotonic (LSB) | 0.25 or more | 0.81 | 0.71 | 0.82 | met | line c07dd30, b43b6af |
+| fine_monotonic_cold (LSB) | 0.25 or more | | 0.89 | | met | line b43b6af |
 | fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.68 | met | line c07dd30 |
 | spacing_trimmed, spacing_trimmed_corners, spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) | |
 | ref_spur, ref_spur_corners, ref_spur_stretch | -30 (-35) dBc or lower | | | | unbuilt (trim bench) | |
@@ -76,7 +76,7 @@ long there (`doc/notes/line-ff-gap.md`). With every deck at trtol 1 (CI rehearsa
 4fed913), tt and ss locked with model errors of 6.4 % and 8.9 %, but the ff transistor deck then
 ran a whole ten-decision step and did not finish within the bench's 120-minute limit, so that
 change is not in this commit. The cold starts of the model locked in 2.1 to 3.3 us. The line bench
-took about 900 to 960 CPU seconds a setting, the model bench 87 to 128 s a run and the loop bench
+took about 790 to 960 CPU seconds a setting, the model bench 87 to 128 s a run and the loop bench
 2,547 (tt) to 3,604 (ff) s a corner, so CI passes its 200 core-minute budget (listed in
 `signoff/pending`). The delay-against-code curve of the line at tt is in
 `doc/plots/tuning_tt.png` and the step response of loop run r5 at tt in `doc/plots/lock_tt.png`.

@@ -201,7 +201,8 @@ The first closed loop was read block by block, with its benches rerun at the cro
        specification's two-run form at every corner (model settling run, transistor step response
        to the first crossing, ten held cycles, ripple).
      - ``doc/notes/cpu-time.md``, ``doc/notes/loop-corners.md``: the loop bench took 3,186 CPU s at
-       tt and 2,141 at ss in run r5 (whole run about 4,200). Pending: loop, line and model bench
+       tt and 2,141 at ss in run r5, and 2,547 at tt and 3,604 at ff in run r6 with the rail
+       preset (whole run about 4,200). Pending: loop, line and model bench
        run times and CI's 200 core-minute budget.
    * - R17
      - CAL started at the guard edge, and lock tested actual codes against the guard.
@@ -220,13 +221,16 @@ The first closed loop was read block by block, with its benches rerun at the cro
    * - R19
      - The filtered rail drops and starts at the full supply.
      - range at ss, wrong-sign first decisions
-     - R for at most 20 mV at ss (18 mV measured); the loop bench holds the logic in reset for
-       5 RC of the filter.
+     - R for at most 20 mV at ss (18 mV measured); the loop bench starts the filter's capacitor
+       at the rail run's settled voltage and fails a run whose rail sits more than 1 mV off its
+       held level in the initial error's cycle.
      - ``doc/notes/line-segment.md``; ``bench/loop.py``. The line bench's range figures leave out
        the drop (``doc/notes/line-bench.md``). The drop lengthened the loop's line by 46.6 ps at tt
        and 70.0 ps at ss against a model fitted on the main rail (run r3), so the loop bench now
-       measures the filtered rail at the lock code and fits the model on a rail at that voltage
-       (run r5: model error 25.1 % at tt, 19.6 % at ss, ``doc/notes/loop-corners.md``).
+       measures the filtered rail at the lock code and fits the model on a rail at that voltage,
+       again at the refitted code where it moves (run r6: rail within 0.5 mV of the held cycles at
+       tt and ff, ``doc/notes/loop-corners.md``). The rest of the model error is the trtol gap of
+       R15.
    * - R20
      - A load enable that added a decision of latency kept lock low.
      - lock flag never rises

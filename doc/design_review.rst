@@ -202,8 +202,8 @@ The first closed loop was read block by block, with its benches rerun at the cro
        to the first crossing, ten held cycles, ripple).
      - ``doc/notes/cpu-time.md``, ``doc/notes/loop-corners.md``: the loop bench took 3,186 CPU s at
        tt and 2,141 at ss in run r5, and 2,547 at tt and 3,604 at ff in run r6 with the rail
-       preset (whole run about 4,200). Pending: loop, line and model bench
-       run times and CI's 200 core-minute budget.
+       preset (whole run about 4,200). The model bench took 87 to 128 s a run (commit 8635655).
+       Pending: loop and line bench run times and CI's 200 core-minute budget.
    * - R17
      - CAL started at the guard edge, and lock tested actual codes against the guard.
      - most dies untrimmed, lock never rising

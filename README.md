@@ -39,7 +39,7 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 | CI d9520cd | `.ci/run` on a clean clone (line table figures; the table is unchanged since) | d9520cd |
 | line c07dd30 | `signoff sim signoff/kawa.toml line --corner C` (fine sweep on tap0) | c07dd30 |
 | line b43b6af | the same at ss and at ss, 1.71 V, -40 C | b43b6af |
-| loop r5, r6 | `signoff sim signoff/kawa.toml loop --corner C` (`doc/notes/loop-corners.md`) | 51d93a8, 60bd332 |
+| loop r5, r6, r8 | `signoff sim signoff/kawa.toml loop --corner C` (`doc/notes/loop-corners.md`); r8 at tt alone, with the pfet trim bank | 51d93a8, 60bd332, b43b6af |
 | model 8635655 | `signoff sim -j 1 signoff/kawa.toml model --corner C` | 8635655 |
 | logic 704ba89 | `signoff sim signoff/kawa.toml logic --corner tt` | 704ba89 |
 
@@ -55,13 +55,13 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 | fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.68 | met | line c07dd30 |
 | spacing_trimmed, spacing_trimmed_corners, spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) | |
 | ref_spur, ref_spur_corners, ref_spur_stretch | -30 (-35) dBc or lower | | | | unbuilt (trim bench) | |
-| lock_typical | 1 | 1 | | | met | loop r6 |
-| lock | 1 | 1 | 1 | 0 | unmet at ff (the line bench reads the line long at ff, see below) | loop r6 (tt, ff), r5 (ss) |
-| static_error (ps) | 12 or less | 4.2 | 8.2 | 3.8 | met | loop r6, r5 |
-| duty_cycle (%) | 45 to 55 | 48.9 | 51.0 | 48.9 | met | loop r6, r5 |
-| supply_jitter (ps pp) | 30 or less | 24.7 | 24.0 | 21.6 | met | loop r6, r5 |
-| power (mW, tt) | 8 or less | 3.24 | 2.72 | 3.68 | met | loop r6, r5 |
-| model_agreement (%) | 20 or less | 41.7 | 19.6 | 24.5 | unmet at tt and ff | loop r6, r5 |
+| lock_typical | 1 | 1 | | | met | loop r8 |
+| lock | 1 | 1 | 1 | 0 | unmet at ff (the line bench reads the line long at ff, see below) | loop r8 (tt), r5 (ss), r6 (ff) |
+| static_error (ps) | 12 or less | 4.3 | 8.2 | 3.8 | met | loop r8, r5, r6 |
+| duty_cycle (%) | 45 to 55 | 49.0 | 51.0 | 48.9 | met | loop r8, r5, r6 |
+| supply_jitter (ps pp) | 30 or less | 20.5 | 24.0 | 21.6 | met | loop r8, r5, r6 |
+| power (mW, tt) | 8 or less | 3.23 | 2.72 | 3.68 | met | loop r8, r5, r6 |
+| model_agreement (%) | 20 or less | 77.4 | 19.6 | 24.5 | unmet at tt and ff | loop r8, r5, r6 |
 | cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, with cal_fail set in every run (guard too small, see pending) | model 8635655 |
 | random_jitter, random_jitter_stretch (model estimate) | 5 (3.5) ps rms or less | | | | unbuilt (noise budget) | |
 | logic_bench (failures) | 0 | 0 | | | met | logic 704ba89 |
@@ -70,14 +70,14 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 
 Loop figures other than the lock come from ten reference cycles held on transistors after the
 first crossing of the step response and from two ripple periods after them. The loop runs r5 and
-r6 used the earlier detector trim bank. At ff the model's line is fitted to line decks that run
+r6 used the earlier detector trim bank, and r8 times settling from the first decision. At ff the model's line is fitted to line decks that run
 at trtol 7, while the loop deck runs at trtol 1, and the line decks read a segment about 7 ps
 long there (`doc/notes/line-ff-gap.md`). With every deck at trtol 1 (CI rehearsal of commit
 4fed913), tt and ss locked with model errors of 6.4 % and 8.9 %, but the ff transistor deck then
 ran a whole ten-decision step and did not finish within the bench's 120-minute limit, so that
 change is not in this commit. The cold starts of the model locked in 2.1 to 3.3 us. The line bench
 took about 790 to 960 CPU seconds a setting, the model bench 87 to 128 s a run and the loop bench
-2,547 (tt) to 3,604 (ff) s a corner, so CI passes its 200 core-minute budget (listed in
+2,232 (tt, r8) to 3,604 (ff, r6) s a corner, so CI passes its 200 core-minute budget (listed in
 `signoff/pending`). The delay-against-code curve of the line at tt is in
 `doc/plots/tuning_tt.png` and the step response of loop run r5 at tt in `doc/plots/lock_tt.png`.
 

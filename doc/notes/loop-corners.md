@@ -118,6 +118,19 @@ at tt and 3.5 ns at ff, against 3.3 ns in the model, so the transistor presets l
 later than the model's at tt. That delay is part of the transistor settling time at tt. The rail
 rose by 2.2 to 2.4 mV before release (`Line on its filtered rail`).
 
+## Run r8
+
+Run r8 is `signoff sim signoff/kawa.toml loop --corner tt` at commit b43b6af (pfet trim bank, line
+decks at trtol 7, settling timed from the first decision), schematic. The rail runs held (4, 14)
+at 13.67 mV and (3, 49) at 16.33 mV of drop, lock came at (3, 48) with preset fine 54 and an
+LSB of 1.269 ps, and pd_trim was 15 (1.15 ps after trim). The model's preset error was 48.5 ps
+and the transistor line started at 27.2 ps, 21.4 ps short, which is the trtol gap of
+`line-ff-gap.md`. The transistors crossed at 146.0 ns and settled 85.6 ns after the first
+decision in 6 decisions, against 151.8 ns for the model, so the model error is 77.4 %. The lock
+held with 4 of 4 corrections of the right sign, 30 output edges, static error 4.3 ps (largest
+9.1 ps), duty 49.0 %, supply jitter 20.5 ps pp and power 3.23 mW. The deck simulated 270 ns in
+1,678 CPU seconds, and the bench took 2,232.
+
 ## Every deck at trtol 1 (CI rehearsal of 4fed913)
 
 Commits f3bd5ec and 4fed913 ran the line bench, the rail run and the detector race at trtol 1, as

@@ -193,7 +193,9 @@ The first closed loop was read block by block, with its benches rerun at the cro
        at ff (``doc/notes/line-ff-gap.md``). With every deck at trtol 1 (CI rehearsal of commit
        4fed913) the loop bench's initial_gap_ps was 1.7 ps at tt and 10.9 ps at ss, but the ff deck
        then did not finish within its 120-minute limit, so the line decks stay at trtol 7 and the
-       gap at ff is pending.
+       gap at ff is pending. With the ripple in a second deck (runs r9 and r10, branch ``split``,
+       not merged) tt locked with a model error of 12.9 %, and the ff decks took about 21 CPU s a
+       simulated ns and did not finish within the limit either (``doc/notes/loop-corners.md``).
    * - R16
      - The whole loop cost 37 to 62 CPU minutes a corner, and CI passed its budget.
      - CI over 120 minutes

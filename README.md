@@ -40,6 +40,7 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 | line c07dd30 | `signoff sim signoff/kawa.toml line --corner C` (fine sweep on tap0) | c07dd30 |
 | line b43b6af | the same at ss and at ss, 1.71 V, -40 C | b43b6af |
 | loop r5, r6, r8 | `signoff sim signoff/kawa.toml loop --corner C` (`doc/notes/loop-corners.md`); r8 at tt alone, with the pfet trim bank | 51d93a8, 60bd332, b43b6af |
+| loop r9, r10 | the same on branch `split` (every deck at trtol 1, the ripple in a second deck), not merged; r9 at ff, r10 at tt and ff | b7b1e8d, 384afdd |
 | model 8635655 | `signoff sim -j 1 signoff/kawa.toml model --corner C` | 8635655 |
 | logic 704ba89 | `signoff sim signoff/kawa.toml logic --corner tt` | 704ba89 |
 
@@ -75,7 +76,11 @@ at trtol 7, while the loop deck runs at trtol 1, and the line decks read a segme
 long there (`doc/notes/line-ff-gap.md`). With every deck at trtol 1 (CI rehearsal of commit
 4fed913), tt and ss locked with model errors of 6.4 % and 8.9 %, but the ff transistor deck then
 ran a whole ten-decision step and did not finish within the bench's 120-minute limit, so that
-change is not in this commit. The cold starts of the model locked in 2.1 to 3.3 us. The line bench
+change is not in this commit. A fourth attempt on branch `split` runs the supply ripple in a
+second transistor deck beside the step deck and fits the line first on the rail that a prior
+expects. At tt it locked with a model error of 12.9 % (run r10), but at ff its decks needed about
+21 CPU seconds a simulated ns and had not finished within the bench's limit, so it is not merged
+(`doc/notes/loop-corners.md`). The cold starts of the model locked in 2.1 to 3.3 us. The line bench
 took about 790 to 960 CPU seconds a setting, the model bench 87 to 128 s a run and the loop bench
 2,232 (tt, r8) to 3,604 (ff, r6) s a corner, so CI passes its 200 core-minute budget (listed in
 `signoff/pending`). The delay-against-code curve of the line at tt is in

@@ -177,3 +177,17 @@ s of tt, so the ff models at -40 C need twice the Newton iterations and 13 % mor
 than at 25 C under the same tolerances. No option change was kept, because the tolerances that would
 cut it moved the line by 35 ps. Note that the reset phase at ff cost 1.4 times the points a ns of
 the later phases in the rehearsal, which the preset rail removes.
+
+## The ff deck with every deck at trtol 1
+
+With the line decks at trtol 1 the fit puts the ff preset where the transistor line starts, so the
+ff transistor run has a whole step to settle (`line-ff-gap.md`). Branch `split` ran the supply
+ripple in a deck of its own beside the step deck, so the step deck stops after its held cycles,
+and fitted the line first on the rail that a prior expects (`loop-corners.md`, runs r9 and r10).
+At tt that bench took 3,870 CPU s and 2,320 s of wall time (run r10). At ff the ripple deck alone
+took 4,047 CPU s for 194 ns (20.9 s a ns, 11.0 Newton iterations a point against 4.8 at tt, with
+four to six ngspice processes on the machine), and the step decks of r9 and r10 had not finished
+when the run was stopped. The ff step with its held cycles is about 230 ns, so the bench needs
+about 90 minutes before CI's own load, against CI's 120 minutes for everything, and the branch is
+not merged. The iterations a point of the ff deck also rise from 5.6 over its first 20 ns to 11.0
+over the ripple deck; the devices that need them were not traced.

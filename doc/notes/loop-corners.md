@@ -156,6 +156,60 @@ settle, and the deck had run 97 minutes without finishing when signoff stopped t
 120-minute limit. The change was therefore taken out again (ad84157, b43b6af), and the figures
 of the results table above stand.
 
+## Step and ripple in two decks (branch split, not merged)
+
+Branch `split` holds a fourth attempt at the ff rows. It puts every deck at trtol 1 again
+(4d700c1, 94d8044) and makes the ff step shorter in wall time:
+
+- b7b1e8d: the supply ripple runs in a second transistor deck, started on the model's lock codes
+  with the same rail preset, beside the step deck in its own ngspice process. Its two 25 MHz
+  periods start seven core clocks after release (114 ns) and the deck stops at 194 ns. The step
+  deck stops one period after its ten held cycles. The latest settle is three core clocks and 15
+  decisions.
+- 4579f9d: the first fit is made on the rail that a per-corner prior expects at lock (16.48 mV of
+  drop at tt, 16.28 at ss, 14.80 at ff), and it is kept when the rail run lands within 0.25 mV.
+- 384afdd: both runs settle where the line error first reaches the detector's trip after trim. At
+  4579f9d the model at tt came to rest dithering between +0.50 and +1.75 ps around a trip of
+  +0.71 ps, never crossed zero, and the bench stopped without figures at tt and at ff.
+
+All runs are `signoff sim -j 1 signoff/kawa.toml loop --corner C` in a detached copy of the
+commit, schematic, with four to six ngspice processes on the machine at once.
+
+| figure | r10 tt (384afdd) | r10 ff (384afdd) | r9 ff (b7b1e8d) |
+|---|---|---|---|
+| rail runs, drop (mV); first fit kept | 1, 16.42; yes | 1, 14.84; yes | 2, 15.22 and 14.80; no |
+| lock code, preset fine, LSB (ps) | (3, 51), 57, 1.269 | (7, 42), 48, 1.008 | (7, 42), 48, 1.023 |
+| pd_trim, trip after trim (ps) | 15, 0.71 | 16, 0.90 | 16, 0.90 |
+| tables, race and rail runs, CPU (s) | 431 | 485 | 1,310 |
+| preset error, model; initial error, transistors (ps) | 45.38; 49.17 | 36.99; not reached | 39.69; not reached |
+| settling from the first decision, model and transistors (ns) | 141.0, 162.0 | | |
+| model error (%) | 12.9 | | |
+| corrections of the right sign | 9 of 9 | | |
+| static error, largest held error (ps) | 6.16, 11.35 | | |
+| duty (%), supply jitter (ps pp), power (mW) | 48.8, 25.4, 3.23 | | |
+| step deck: simulated (ns), time points, CPU (s) | 262.0, 30,756, 1,882 | not finished after 4,400 s, run going on | not finished after about 5,900 s (98 minutes) |
+| ripple deck: time points, Newton iterations, CPU (s) | 23,039, 111,406, 1,556 | 33,006, 363,002, 4,047 | not finished after about 5,900 s |
+| locked | 1 | | |
+
+At tt the split form locked and met model_agreement at 12.9 %, and the first fit on the prior's
+rail cut the bench's tables from 944 CPU seconds (CI rehearsal of 4fed913) to 431, and at ff from
+1,310 (r9) to 485. At ff the ripple deck alone
+needed 4,047 CPU seconds for its 194 ns, 20.9 s a simulated ns, with 11.0 Newton iterations a time
+point against 4.8 at tt. The step deck of r9 had run 98 minutes when signoff stopped the bench at
+its 120-minute limit, and the ff step, about 230 ns with its held cycles, needs about 80 minutes at
+that rate before CI's own load, so the branch cannot land within CI's 120 minutes. The iterations
+rise after the start: the first 20 ns of the ff deck of the CI rehearsal of 4fed913 took 5.6 a point
+(15,480 iterations, 2,780 points, 185 s of transient), and the same deck at 27 C took 3.9
+(9,975, 2,576). Its operating point at -40 C took 5,196 iterations (direct iteration and both gmin
+ladders failed, source stepping converged), about 80 s a deck. Which devices need the iterations
+was not traced.
+
+The ripple deck was also run on its own on the fits of the CI rehearsal of 4fed913 (tt: lock (3,
+51), pd_trim 15, rail 1.78352 V; ss: (1, 15), 16, 1.69372 V), built by `loop.deck(part="ripple")` of
+b7b1e8d: supply jitter 25.9 ps at tt and 26.6 ps at ss, duty 48.8 and 51.0 %, mean line error over
+the ripple -5.5 and +11.1 ps, 1,271 and 985 CPU s. In that rehearsal's single deck, where the
+ripple followed the held cycles, they were 25.1 and 20.5 ps.
+
 ## Run r5
 
 Run r5 is `signoff sim signoff/kawa.toml loop --corner C` at commit 51d93a8 (the ss and ff runs in

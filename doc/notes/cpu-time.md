@@ -187,7 +187,7 @@ and fitted the line first on the rail that a prior expects (`loop-corners.md`, r
 At tt that bench took 3,870 CPU s and 2,320 s of wall time (run r10). At ff the ripple deck alone
 took 4,047 CPU s for 194 ns (20.9 s a ns, 11.0 Newton iterations a point against 4.8 at tt, with
 four to six ngspice processes on the machine), and the step decks of r9 and r10 had not finished
-when the run was stopped. The ff step with its held cycles is about 230 ns, so the bench needs
-about 90 minutes before CI's own load, against CI's 120 minutes for everything, and the branch is
-not merged. The iterations a point of the ff deck also rise from 5.6 over its first 20 ns to 11.0
+after 98 and 112 minutes, when signoff stopped the benches at their 120-minute limit. The ff step
+with its held cycles is 230 to 338 ns, so the bench needs 90 minutes or more before CI's own load,
+against CI's 120 minutes for everything, and the branch is not merged. The iterations a point of the ff deck also rise from 5.6 over its first 20 ns to 11.0
 over the ripple deck; the devices that need them were not traced.

@@ -187,7 +187,7 @@ commit, schematic, with four to six ngspice processes on the machine at once.
 | corrections of the right sign | 9 of 9 | | |
 | static error, largest held error (ps) | 6.16, 11.35 | | |
 | duty (%), supply jitter (ps pp), power (mW) | 48.8, 25.4, 3.23 | | |
-| step deck: simulated (ns), time points, CPU (s) | 262.0, 30,756, 1,882 | not finished after 4,400 s, run going on | not finished after about 5,900 s (98 minutes) |
+| step deck: simulated (ns), time points, CPU (s) | 262.0, 30,756, 1,882 | not finished after about 6,600 s (112 minutes), when the bench was stopped at its limit | not finished after about 5,900 s (98 minutes) |
 | ripple deck: time points, Newton iterations, CPU (s) | 23,039, 111,406, 1,556 | 33,006, 363,002, 4,047 | not finished after about 5,900 s |
 | locked | 1 | | |
 
@@ -195,9 +195,11 @@ At tt the split form locked and met model_agreement at 12.9 %, and the first fit
 rail cut the bench's tables from 944 CPU seconds (CI rehearsal of 4fed913) to 431, and at ff from
 1,310 (r9) to 485. At ff the ripple deck alone
 needed 4,047 CPU seconds for its 194 ns, 20.9 s a simulated ns, with 11.0 Newton iterations a time
-point against 4.8 at tt. The step deck of r9 had run 98 minutes when signoff stopped the bench at
-its 120-minute limit, and the ff step, about 230 ns with its held cycles, needs about 80 minutes at
-that rate before CI's own load, so the branch cannot land within CI's 120 minutes. The iterations
+point against 4.8 at tt. The step decks of r9 and r10 had run 98 and 112 minutes when signoff
+stopped the benches at their 120-minute limit. At the ripple deck's rate the ff step with its held
+cycles needs 80 minutes (about 230 ns, crossing on time) to 118 minutes (338 ns, halted at the
+latest settle) before CI's own load, so the branch cannot land within CI's 120 minutes. Whether
+the step decks had crossed is not known, because a stopped deck writes no waveforms. The iterations
 rise after the start: the first 20 ns of the ff deck of the CI rehearsal of 4fed913 took 5.6 a point
 (15,480 iterations, 2,780 points, 185 s of transient), and the same deck at 27 C took 3.9
 (9,975, 2,576). Its operating point at -40 C took 5,196 iterations (direct iteration and both gmin

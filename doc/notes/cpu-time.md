@@ -191,3 +191,20 @@ after 98 and 112 minutes, when signoff stopped the benches at their 120-minute l
 with its held cycles is 230 to 338 ns, so the bench needs 90 minutes or more before CI's own load,
 against CI's 120 minutes for everything, and the branch is not merged. The iterations a point of the ff deck also rise from 5.6 over its first 20 ns to 11.0
 over the ripple deck; the devices that need them were not traced.
+
+Where the ff deck spends its time was measured once on the ripple deck of r9 (commit b7b1e8d,
+lock codes (7, 42), pd_trim 16, rail preset 1.8752 V), run to 120 ns with a halt every 10 ns and
+ngspice's transient time and time points at each halt (scratch deck, same machine load):
+
+| interval (ns) | time points | transient CPU (s) | CPU a ns (s) |
+|---|---|---|---|
+| 0 to 10 | 1,260 | 61 | 6.1 |
+| 10 to 20 | 3,769 | 1,247 | 124.7 |
+| 20 to 50 | 4,921 | 1,055 | 35.2 |
+| 50 to 120 | 11,212 | 1,000 | 14.3 |
+
+A tenth of the ns to 120 ns took over a third of the CPU. The interval holds the first core clocks
+after reset release, when the presets load through ld and the line's taps and the detector's
+inputs start on codes near lock; which devices need the time there was not traced. The first 20 ns
+of the step deck of the CI rehearsal of 4fed913 (presets 6 codes long, at ff) took 185 s, so the
+cost is not the same on every deck at that time.

@@ -203,8 +203,8 @@ ngspice's transient time and time points at each halt (scratch deck, same machin
 | 20 to 50 | 4,921 | 1,055 | 35.2 |
 | 50 to 120 | 11,212 | 1,000 | 14.3 |
 
-A tenth of the ns to 120 ns took over a third of the CPU. The interval holds the first core clocks
-after reset release, when the presets load through ld and the line's taps and the detector's
-inputs start on codes near lock; which devices need the time there was not traced. The first 20 ns
+A twelfth of the 120 ns took over a third of the CPU. The interval lies 8 to 18 ns after reset
+release, on the first core clocks, with the line on codes near lock; what the circuit does there
+and which devices need the time were not traced. The first 20 ns
 of the step deck of the CI rehearsal of 4fed913 (presets 6 codes long, at ff) took 185 s, so the
 cost is not the same on every deck at that time.

@@ -36,55 +36,53 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 
 | run | command | commit |
 |---|---|---|
-| CI d9520cd | `.ci/run` on a clean clone (line table figures; the table is unchanged since) | d9520cd |
-| line c07dd30 | `signoff sim signoff/kawa.toml line --corner C` (fine sweep on tap0) | c07dd30 |
-| line b43b6af | the same at ss and at ss, 1.71 V, -40 C | b43b6af |
+| CI 07cd664 | `.ci/run` on a clean clone: `signoff run signoff/kawa.toml`, every row below | 07cd664 |
 | loop r5, r6, r8 | `signoff sim signoff/kawa.toml loop --corner C` (`doc/notes/loop-corners.md`); r8 at tt alone, with the pfet trim bank | 51d93a8, 60bd332, b43b6af |
 | loop r9, r10 | the same on branch `split` (every deck at trtol 1, the ripple in a second deck), not merged; r9 at ff, r10 at tt and ff | b7b1e8d, 384afdd |
-| model 8635655 | `signoff sim -j 1 signoff/kawa.toml model --corner C` | 8635655 |
-| logic 704ba89 | `signoff sim signoff/kawa.toml logic --corner tt` | 704ba89 |
 
 | row | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|
-| ref_range_low, fmin (MHz) | 200 or less | 120.4 | 89.7 | 156.4 | met | CI d9520cd |
-| ref_range_high, fmax (MHz) | 250 or more | 372.1 | 289.4 | 477.9 | met | CI d9520cd |
-| coarse_overlap (%) | 50 or more | 168.0 | 129.1 | 154.3 | met | CI d9520cd |
-| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 65.8 | | met | CI d9520cd |
-| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 169.2 | met | CI d9520cd |
-| fine_monotonic (LSB) | 0.25 or more | 0.81 | 0.71 | 0.82 | met | line c07dd30, b43b6af |
-| fine_monotonic_cold (LSB) | 0.25 or more | | 0.89 | | met | line b43b6af |
-| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.68 | met | line c07dd30 |
+| ref_range_low, fmin (MHz) | 200 or less | 120.4 | 89.7 | 156.5 | met | CI 07cd664 |
+| ref_range_high, fmax (MHz) | 250 or more | 372.1 | 289.4 | 477.8 | met | CI 07cd664 |
+| coarse_overlap (%) | 50 or more | 168.0 | 129.1 | 171.2 | met | CI 07cd664 |
+| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 65.8 | | met | CI 07cd664 |
+| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 169.2 | met | CI 07cd664 |
+| fine_monotonic (LSB) | 0.25 or more | 0.81 | 0.71 | 0.82 | met | CI 07cd664 |
+| fine_monotonic_cold (LSB) | 0.25 or more | | 0.89 | | met | CI 07cd664 |
+| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.68 | met | CI 07cd664 |
 | spacing_trimmed, spacing_trimmed_corners, spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) | |
 | ref_spur, ref_spur_corners, ref_spur_stretch | -30 (-35) dBc or lower | | | | unbuilt (trim bench) | |
-| lock_typical | 1 | 1 | | | met | loop r8 |
-| lock | 1 | 1 | 1 | 0 | unmet at ff (the line bench reads the line long at ff, see below) | loop r8 (tt), r5 (ss), r6 (ff) |
-| static_error (ps) | 12 or less | 4.3 | 8.2 | 3.8 | met | loop r8, r5, r6 |
-| duty_cycle (%) | 45 to 55 | 49.0 | 51.0 | 48.9 | met | loop r8, r5, r6 |
-| supply_jitter (ps pp) | 30 or less | 20.5 | 24.0 | 21.6 | met | loop r8, r5, r6 |
-| power (mW, tt) | 8 or less | 3.23 | 2.72 | 3.68 | met | loop r8, r5, r6 |
-| model_agreement (%) | 20 or less | 77.4 | 19.6 | 24.5 | unmet at tt and ff | loop r8, r5, r6 |
-| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, with cal_fail set in every run (guard too small, see pending) | model 8635655 |
+| lock_typical | 1 | 1 | | | met | CI 07cd664 |
+| lock | 1 | 1 | 1 | 0 | unmet at ff (the line bench reads the line long at ff, see below) | CI 07cd664 |
+| static_error (ps) | 12 or less | 4.3 | 8.3 | 4.1 | met | CI 07cd664 |
+| duty_cycle (%) | 45 to 55 | 49.0 | 51.0 | 48.8 | met | CI 07cd664 |
+| supply_jitter (ps pp) | 30 or less | 20.5 | 24.4 | 20.5 | met | CI 07cd664 |
+| power (mW, tt) | 8 or less | 3.23 | 2.71 | 3.67 | met | CI 07cd664 |
+| model_agreement (%) | 20 or less | 77.4 | 24.5 | 38.8 | unmet at every corner | CI 07cd664 |
+| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, with cal_fail set in every run (guard too small, see pending) | CI 07cd664 |
 | random_jitter, random_jitter_stretch (model estimate) | 5 (3.5) ps rms or less | | | | unbuilt (noise budget) | |
-| logic_bench (failures) | 0 | 0 | | | met | logic 704ba89 |
-| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) | logic 704ba89 |
+| logic_bench (failures) | 0 | 0 | | | met | CI 07cd664 |
+| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) | CI 07cd664 |
 | flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | | | | unbuilt (OpenROAD flow script) | |
 
 Loop figures other than the lock come from ten reference cycles held on transistors after the
-first crossing of the step response and from two ripple periods after them. The loop runs r5 and
-r6 used the earlier detector trim bank, and r8 times settling from the first decision. At ff the model's line is fitted to line decks that run
-at trtol 7, while the loop deck runs at trtol 1, and the line decks read a segment about 7 ps
-long there (`doc/notes/line-ff-gap.md`). With every deck at trtol 1 (CI rehearsal of commit
-4fed913), tt and ss locked with model errors of 6.4 % and 8.9 %, but the ff transistor deck then
-ran a whole ten-decision step and did not finish within the bench's 120-minute limit, so that
-change is not in this commit. A fourth attempt on branch `split` runs the supply ripple in a
-second transistor deck beside the step deck and fits the line first on the rail that a prior
-expects. At tt it locked with a model error of 12.9 % (run r10), but at ff its decks needed about
-21 CPU seconds a simulated ns and had not finished within the bench's limit, so it is not merged
-(`doc/notes/loop-corners.md`). The cold starts of the model locked in 2.1 to 3.3 us. The line bench
-took about 790 to 960 CPU seconds a setting, the model bench 87 to 128 s a run and the loop bench
-2,232 (tt, r8) to 3,604 (ff, r6) s a corner, so CI passes its 200 core-minute budget (listed in
-`signoff/pending`). The delay-against-code curve of the line at tt is in
-`doc/plots/tuning_tt.png` and the step response of loop run r5 at tt in `doc/plots/lock_tt.png`.
+first crossing of the step response and from two ripple periods after them. Settling is timed
+from the first decision. At ff the model's line is fitted to line decks that run at trtol 7,
+while the loop deck runs at trtol 1, and the line decks read a segment about 7 ps long there
+(`doc/notes/line-ff-gap.md`), so the ff transistor line started 37.8 ps short of the model's
+preset and no decision was judged. At tt it started 21.4 ps short, which sets the model error
+there. With every deck at trtol 1 (CI rehearsal of commit 4fed913), tt and ss locked with model
+errors of 6.4 % and 8.9 %, but the ff transistor deck then ran a whole ten-decision step and did
+not finish within the bench's 120-minute limit, so that change is not in this commit. A fourth
+attempt on branch `split` runs the supply ripple in a second transistor deck beside the step deck
+and fits the line first on the rail that a prior expects. At tt it locked with a model error of
+12.9 % (run r10), but at ff its decks needed about 21 CPU seconds a simulated ns and had not
+finished within the bench's limit, so it is not merged (`doc/notes/loop-corners.md`). In CI
+07cd664 the line bench took 752 to 845 CPU seconds a setting, the model bench 71 to 102 s a run
+and the loop bench 2,256 (tt), 1,878 (ss) and 3,168 (ff) s; CI took 3,959 s of wall time and 226
+core-minutes, over its 200 core-minute budget (listed in `signoff/pending`). The
+delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png` and the step response
+of loop run r5 at tt in `doc/plots/lock_tt.png`.
 
 ## Sign-off
 

@@ -205,7 +205,11 @@ The first closed loop was read block by block, with its benches rerun at the cro
      - ``doc/notes/cpu-time.md``, ``doc/notes/loop-corners.md``: the loop bench took 3,186 CPU s at
        tt and 2,141 at ss in run r5, and 2,547 at tt and 3,604 at ff in run r6 with the rail
        preset (whole run about 4,200). The model bench took 87 to 128 s a run (commit 8635655).
-       Pending: loop and line bench run times and CI's 200 core-minute budget.
+       In the CI run of 07cd664 the loop bench took 2,256, 1,878 and 3,168 CPU s at tt, ss and ff
+       and CI 226 core-minutes. With every deck at trtol 1 the ff decks take about 21 CPU s a
+       simulated ns and a whole ff step does not finish within the bench's limit (runs r9 and r10,
+       ``doc/notes/cpu-time.md``). Pending: loop and line bench run times and CI's 200
+       core-minute budget.
    * - R17
      - CAL started at the guard edge, and lock tested actual codes against the guard.
      - most dies untrimmed, lock never rising

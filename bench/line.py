@@ -13,9 +13,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+import guard  # noqa: E402
 import kit  # noqa: E402
 
-GUARD = 12
+GUARD = guard.GUARD
 FINE_MAX = 127
 COARSE_MAX = 15
 LOCK_PERIOD = 4e-9

@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+PACKAGE = ROOT / "rtl" / "kawa_pkg.sv"
 RTL = [ROOT / "rtl" / "kawa_logic.sv", ROOT / "rtl" / "kawa_regs.sv", ROOT / "rtl" / "kawa_ctrl.sv"]
 TESTBENCH = ROOT / "tests" / "logic" / "kawa_logic_tb.sv"
 RESET_TESTBENCH = ROOT / "tests" / "logic" / "reset_tb.sv"
@@ -117,7 +118,7 @@ def main():
     parser.add_argument("folder", nargs="?", help="run folder (default: a new temporary folder)")
     parser.add_argument("--case", action="append", help="run only these cases")
     args = parser.parse_args()
-    folder = Path(args.folder or tempfile.mkdtemp(prefix="kawa-logic-"))
+    folder = Path(args.folder or tempfile.mkdtemp(prefix="kawa-logic-")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cases = args.case or CASES
     started = time.time()
@@ -128,14 +129,14 @@ def main():
             (folder / f"table_{corner}.txt").write_text("\n".join(f"{d:.3f}" for d in delays) + "\n")
 
         reset_image = folder / "reset_tb.vvp"
-        compile_image(reset_image, [RESET_TESTBENCH, *RTL])
+        compile_image(reset_image, [PACKAGE, RESET_TESTBENCH, *RTL])
         code, log = simulate(reset_image, folder)
         if code != 0:
             raise RuntimeError(f"reset test did not finish: {log}")
         unknowns = reset_unknowns(log)
 
         image = folder / "kawa_logic_tb.vvp"
-        compile_image(image, [TESTBENCH, *RTL])
+        compile_image(image, [PACKAGE, TESTBENCH, *RTL])
     except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1

@@ -20,6 +20,7 @@ for folder in (ROOT / "bench", ROOT / "tools", ROOT):
     sys.path.insert(0, str(folder))
 
 import cosim_ports  # noqa: E402
+import guard  # noqa: E402
 import kit  # noqa: E402
 import line  # noqa: E402
 import pdrace  # noqa: E402
@@ -31,7 +32,7 @@ F_REF = 250e6
 PERIOD = 1 / F_REF
 CORE = 4 * PERIOD
 SEGMENTS = 6
-GUARD = 12
+GUARD = guard.GUARD
 FINE_MAX = 127
 PHASE_ERROR_CODES = 6
 # The line's filtered rail starts at the rail run's settled voltage, so reset is released one ns

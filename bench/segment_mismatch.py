@@ -15,12 +15,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "tools"))
+import guard  # noqa: E402
 import kit  # noqa: E402
 import line  # noqa: E402
 
 SEEDS = range(1, 11)
 SLOTS = 5
-GEAR = 4
+GEAR = guard.GEAR_STEPS
 SIGMAS = 4
 MARGIN_LSB = 2
 

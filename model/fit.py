@@ -1,10 +1,16 @@
 """Model parameters from the line bench and the detector race at one corner."""
 
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import guard  # noqa: E402
+
 COARSE_BITS = 4
 COARSE_MAX = (1 << COARSE_BITS) - 1
 FINE_BITS = 7
 FINE_LOW_GROUP = 4
-GUARD = 12
+GUARD = guard.GUARD
 TRIM_MID = 16
 ESTIMATE_COARSE = 4
 FINE_MAX = 127

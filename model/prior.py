@@ -2,8 +2,14 @@
 size the line slots and guess the end code. A wrong guess costs further races or a further line
 transient and moves no figure beyond its resolution."""
 
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import guard  # noqa: E402
+
 COARSE_MAX = 15
-GUARD = 12
+GUARD = guard.GUARD
 # a slot sized to 1.2 times the expected delay still holds a full load; 2 ps a fine code is above
 # the fine LSB at every corner
 MARGIN = 1.2

@@ -13,12 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 for folder in (ROOT, ROOT / "bench", ROOT / "tools"):
     sys.path.insert(0, str(folder))
 
+import guard  # noqa: E402
 import kit  # noqa: E402
 from measure import edges  # noqa: E402
 from . import deck, events, fit  # noqa: E402
 
 SEGMENTS = 6
-GUARD = 12
+GUARD = guard.GUARD
 STATIC_LIMIT = 12e-12
 WINDOW_CYCLES = 32
 HELD_DECISIONS = 64

@@ -3,7 +3,7 @@
 COSIM_RTL := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 COSIM_DIR := $(abspath $(COSIM_RTL)/../build/cosim)
 COSIM_LIB := $(COSIM_DIR)/kawa_cosim.so
-COSIM_SOURCES := $(COSIM_RTL)/kawa_cosim.sv $(COSIM_RTL)/kawa_ctrl.sv
+COSIM_SOURCES := $(COSIM_RTL)/kawa_cosim.sv $(COSIM_RTL)/kawa_pkg.sv $(COSIM_RTL)/kawa_ctrl.sv
 
 .PHONY: cosim
 cosim: $(COSIM_LIB)
@@ -16,7 +16,7 @@ $(COSIM_LIB): $(COSIM_SOURCES) $(COSIM_RTL)/cosim.mk
 	rm -rf $(COSIM_DIR)/kawa_cosim_obj_dir $@
 	mkdir -p $(COSIM_DIR)
 	cp $(COSIM_RTL)/kawa_cosim.sv $(COSIM_DIR)/kawa_cosim.v
-	cd $(COSIM_DIR) && ngspice vlnggen kawa_cosim.v $(COSIM_RTL)/kawa_ctrl.sv \
+	cd $(COSIM_DIR) && ngspice vlnggen kawa_cosim.v $(COSIM_RTL)/kawa_pkg.sv $(COSIM_RTL)/kawa_ctrl.sv \
 		> vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "cosim: $@ not built"; exit 1; }
 	test "$$(grep -o 'VL_[A-Z0-9]*(&[a-z_]*' $(COSIM_DIR)/kawa_cosim_obj_dir/Vlng.h | tr '\n' ' ')" \

@@ -1,6 +1,6 @@
-module kawa_ctrl #(
-    parameter int GUARD = 12
-) (
+module kawa_ctrl
+    import kawa_pkg::*;
+(
     input  logic            clk,
     input  logic            rst_n,
     input  logic            q,
@@ -34,7 +34,6 @@ module kawa_ctrl #(
     localparam logic [6:0] FINE_MID = 7'd64;
     localparam logic [3:0] COARSE_MAX = 4'd15;
     localparam logic [4:0] PD_MID = 5'd16;
-    localparam int GEAR_STEPS = 4;
     localparam int RUN_LIMIT = 16;
     localparam int WINDOW = 8;
     localparam int MIN_CHANGES = 4;
@@ -42,7 +41,7 @@ module kawa_ctrl #(
     localparam logic [6:0] END_MARGIN = 7'(2 + GEAR_STEPS);
     localparam logic signed [9:0] COMMON_LOW  = 10'(GUARD);
     localparam logic signed [9:0] COMMON_HIGH = 10'(127 - GUARD);
-    localparam logic signed [8:0] TRIM_LIMIT  = 9'(GUARD - 2 - GEAR_STEPS);
+    localparam logic signed [8:0] TRIM_BOUND  = 9'(TRIM_LIMIT);
 
     localparam logic [6:0] TAP0 = 7'b0000001;
     localparam logic [6:0] TAP1 = 7'b0000010;
@@ -407,7 +406,7 @@ module kawa_ctrl #(
                         settle_d       = 1'b1;
                     end else if (index_q != STEP_INDEX) begin
                         trim_d[target] = trim_found[7:0];
-                        if (trim_found > TRIM_LIMIT || trim_found < -TRIM_LIMIT)
+                        if (trim_found > TRIM_BOUND || trim_found < -TRIM_BOUND)
                             fail_d = 1'b1;
                         fine_d[target] = FINE_MID;
                         index_d        = index_q + 3'd1;

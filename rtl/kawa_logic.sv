@@ -1,5 +1,4 @@
 module kawa_logic #(
-    parameter int GUARD = 12,
     parameter int WATCHDOG_CYCLES = 64
 ) (
     input  logic             clk_core,
@@ -52,7 +51,7 @@ module kawa_logic #(
     logic [5:0][7:0] trim;
     logic            ref_lost;
 
-    kawa_ctrl #(.GUARD(GUARD)) ctrl (
+    kawa_ctrl ctrl (
         .clk            (clk_core),
         .rst_n          (core_rst_n),
         .q              (q),

@@ -7,7 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "logic"
-SOURCES = [ROOT / "tests" / "logic" / "kawa_ctrl_tb.sv", ROOT / "rtl" / "kawa_ctrl.sv"]
+PACKAGE = ROOT / "rtl" / "kawa_pkg.sv"
+SOURCES = [PACKAGE, ROOT / "tests" / "logic" / "kawa_ctrl_tb.sv", ROOT / "rtl" / "kawa_ctrl.sv"]
 
 CASES = [
     "reset",
@@ -78,7 +79,7 @@ def test_case(testbench, case):
 def test_lint():
     if shutil.which("verilator") is None:
         pytest.fail("verilator not found")
-    lint = subprocess.run(["verilator", "--lint-only", "-Wall", str(ROOT / "rtl" / "kawa_ctrl.sv")],
+    lint = subprocess.run(["verilator", "--lint-only", "-Wall", str(PACKAGE), str(ROOT / "rtl" / "kawa_ctrl.sv")],
                           capture_output=True, text=True, timeout=120)
     assert lint.returncode == 0, lint.stdout + lint.stderr
     assert "%Warning" not in lint.stdout + lint.stderr
@@ -87,7 +88,7 @@ def test_lint():
 def test_synthesis_has_no_latch():
     if shutil.which("yosys") is None:
         pytest.fail("yosys not found")
-    script = f"read_slang {ROOT / 'rtl' / 'kawa_ctrl.sv'}; synth -top kawa_ctrl; stat"
+    script = f"read_slang {PACKAGE} {ROOT / 'rtl' / 'kawa_ctrl.sv'}; synth -top kawa_ctrl; stat"
     synth = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=300)
     log = synth.stdout + synth.stderr
     assert synth.returncode == 0, log

@@ -2,9 +2,9 @@
 
 module kawa_ctrl_tb;
 
-    localparam int GUARD = 12;
+    import kawa_pkg::*;
+
     localparam int PATTERN_DECISIONS = 100000;
-    localparam int TRIM_LIMIT = GUARD - 6;
 
     localparam logic [2:0] RESET  = 3'd0;
     localparam logic [2:0] COARSE = 3'd1;
@@ -40,7 +40,7 @@ module kawa_ctrl_tb;
 
     assign q = use_line ? q_line : q_forced;
 
-    kawa_ctrl #(.GUARD(GUARD)) dut (.*);
+    kawa_ctrl dut (.*);
 
     // clk_core at 62.5 MHz, high for one period of f_ref (250 MHz)
     initial begin

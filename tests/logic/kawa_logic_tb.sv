@@ -2,9 +2,8 @@
 
 module kawa_logic_tb;
 
-    localparam int GUARD = 12;
-    localparam int GEAR = 4;
-    localparam int TRIM_LIMIT = GUARD - 2 - GEAR;
+    import kawa_pkg::*;
+
     localparam real STATIC_LIMIT = 12.0;
     localparam int PATTERN_DECISIONS = 25000;
 

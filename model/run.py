@@ -126,15 +126,23 @@ def phases(times, levels, nets, release):
     return starts, ""
 
 
+def centred(trims):
+    """Trims less their mean, rounded half away from zero as the logic does."""
+    total = sum(trims)
+    size = (abs(total) + 3) // 6
+    mean = size if total >= 0 else -size
+    return [trim - mean for trim in trims]
+
+
 def expected_trims(line, coarse, offsets):
-    """Trims that equalise each segment with segment 1 at mid-range under the fitted weights."""
+    """Trims that equalise each segment with segment 1 at mid-range under the fitted weights, centred."""
     first = fit.segment_delay(line, coarse, 64) + offsets[0]
     trims = []
     for offset in offsets:
         codes = range(fit.FINE_MAX + 1)
         best = min(codes, key=lambda f: abs(fit.segment_delay(line, coarse, f) + offset - first))
         trims.append(best - 64)
-    return trims
+    return centred(trims)
 
 
 def judge_cold(folder, parameters, period, offsets):
@@ -165,12 +173,11 @@ def judge_cold(folder, parameters, period, offsets):
     if reason:
         return result, reason
 
-    # a failed calibration falls back to zero trims and still locks, flagged
+    # a lock whose calibration failed is not a cold lock
     if result["cal_fail"]:
         if any(trims):
             return result, f"cal_fail is set but the trims are {trims}, not zero"
-        result["cold_lock"] = 1
-        return result, "calibration failed (cal_fail) and the trims fell back to zero"
+        return result, "calibration failed (cal_fail): locked with the trims at zero"
     wrong = [k + 1 for k in range(SEGMENTS) if abs(trims[k] - expected[k]) > 2]
     if wrong:
         return result, f"trims of segments {wrong} are more than 2 codes from the fitted offsets"

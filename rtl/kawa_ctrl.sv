@@ -41,7 +41,6 @@ module kawa_ctrl
     localparam logic [6:0] END_MARGIN = 7'(2 + GEAR_STEPS);
     localparam logic signed [9:0] COMMON_LOW  = 10'(GUARD);
     localparam logic signed [9:0] COMMON_HIGH = 10'(127 - GUARD);
-    localparam logic signed [8:0] TRIM_BOUND  = 9'(TRIM_LIMIT);
 
     localparam logic [6:0] TAP0 = 7'b0000001;
     localparam logic [6:0] TAP1 = 7'b0000010;
@@ -269,14 +268,41 @@ module kawa_ctrl
     logic [6:0] searched, decided, bit_mask;
     logic       keep;
     logic [6:0] trip_mean;
-    logic signed [8:0] trim_found;
+    logic signed [7:0] trim_found;
 
     assign target    = (index_q == STEP_INDEX) ? 3'd1 : index_q + 3'd1;
     assign searched  = (state_q == PDCAL) ? {2'b00, pd_trim_q} : fine_q[target];
     assign bit_mask  = 7'd1 << bit_q;
     assign decided   = keep ? searched : searched & ~bit_mask;
     assign trip_mean = 7'(({1'b0, trip_q} + {1'b0, decided} + 8'd1) >> 1);
-    assign trim_found = $signed({2'b00, trip_mean}) - 9'sd64;
+    assign trim_found = $signed({1'b0, trip_mean}) - 8'sd64;
+
+    // centred trims
+    // CAL measures every segment against segment 1. The rounded mean of the
+    // six is taken from each, so the window holds a segment's deviation from
+    // the die's mean and the trims leave the line's length alone.
+    logic signed [11:0] trim_sum, trim_mean;
+    logic        [11:0] trim_size;
+    logic [5:0][7:0]    centred;
+    logic               centred_out;
+
+    always_comb begin
+        trim_sum = '0;
+        for (int k = 0; k < SEGMENTS; k++)
+            trim_sum = trim_sum + 12'($signed(trim_q[k]));
+        // half away from zero
+        trim_size = (trim_sum < 0) ? 12'(-trim_sum) : 12'(trim_sum);
+        trim_size = (trim_size + 12'd3) / 12'd6;
+        trim_mean = (trim_sum < 0) ? -$signed(trim_size) : $signed(trim_size);
+        centred_out = 1'b0;
+        for (int k = 0; k < SEGMENTS; k++) begin
+            logic signed [11:0] value;
+            value = 12'($signed(trim_q[k])) - trim_mean;
+            centred[k] = value[7:0];
+            if (value > 12'sd0 + 12'(TRIM_LIMIT) || value < 12'sd0 - 12'(TRIM_LIMIT))
+                centred_out = 1'b1;
+        end
+    end
 
     // a bit is kept on q = 0, in the swapped CAL race on q = 1
     always_comb
@@ -405,9 +431,7 @@ module kawa_ctrl
                         bit_d          = 3'd6;
                         settle_d       = 1'b1;
                     end else if (index_q != STEP_INDEX) begin
-                        trim_d[target] = trim_found[7:0];
-                        if (trim_found > TRIM_BOUND || trim_found < -TRIM_BOUND)
-                            fail_d = 1'b1;
+                        trim_d[target] = trim_found;
                         fine_d[target] = FINE_MID;
                         index_d        = index_q + 3'd1;
                         swapped_d      = 1'b0;
@@ -615,10 +639,12 @@ module kawa_ctrl
         // TRACK entry from the sequence
         if (state_d == TRACK && (state_q == CAL || state_q == PDCAL || state_q == COARSE)) begin
             // no trim is written on the last CAL cycle, so trim_q holds them
-            trim_d = (cal_off || fail_d) ? '0 : trim_q;
+            if (state_q == CAL && centred_out)
+                fail_d = 1'b1;
+            trim_d = (cal_off || fail_d) ? '0 : centred;
             for (int k = 0; k < SEGMENTS; k++) begin
                 coarse_d[k] = base_d;
-                fine_d[k]   = GUARD_CODE + ((cal_off || fail_d) ? 7'd0 : 7'(trim_q[k]));
+                fine_d[k]   = GUARD_CODE + 7'(trim_d[k]);
             end
             cal_d     = 1'b0;
             sel_a_d   = TAP0;

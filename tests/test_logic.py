@@ -25,6 +25,7 @@ CASES = [
     "random",
     "cold_start",
     "trim_edge",
+    "trim_centred",
     "cal_fail_high",
     "cal_fail_low",
     "cal_off",

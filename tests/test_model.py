@@ -232,3 +232,15 @@ def test_variable_delay_in_ngspice(tmp_path, weights, bits):
 def test_variable_delay_rejects_too_short():
     with pytest.raises(ValueError, match="below one gate"):
         element_deck([40 * PS, 80 * PS], [1, 1], 3 * PS)
+
+
+@pytest.mark.parametrize("trims, expected", [
+    ([0, 6, 0, 6, 0, 6], [-3, 3, -3, 3, -3, 3]),
+    ([0, -6, 0, -6, 0, -6], [3, -3, 3, -3, 3, -3]),
+    ([0, 3, 0, 0, 0, 0], [-1, 2, -1, -1, -1, -1]),
+    ([0, -3, 0, 0, 0, 0], [1, -2, 1, 1, 1, 1]),
+    ([0, 2, 0, 0, 0, 0], [0, 2, 0, 0, 0, 0]),
+    ([0, 20, 20, 20, 20, 20], [-17, 3, 3, 3, 3, 3]),
+])
+def test_centred_trims_round_half_away_from_zero(trims, expected):
+    assert run.centred(trims) == expected

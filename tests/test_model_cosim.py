@@ -10,11 +10,12 @@ from model import run  # noqa: E402
 
 PS = 1e-12
 T = 4e-9
-LOCK_FINE = 62
+# coarse 1 at the guard code is one period
+LOCK_FINE = run.GUARD + 50
 
 
 def parameters(base=T / 6 - LOCK_FINE * PS):
-    """A line of 1 ps fine steps, one period long at coarse 0 and fine 62, and a detector trimmed to 0.
+    """A line of 1 ps fine steps, one period long at coarse 0 and fine LOCK_FINE, and a detector trimmed to 0.
 
     Coarse 1 at the guard code is exactly one period as well, so the search ends there.
     """
@@ -28,9 +29,18 @@ def test_cold_start_locks_with_trims(tmp_path):
     assert result["cold_lock"] == 1, reason
     assert result["cal_fail"] == 0
     assert result["lock_coarse"] == 1
-    # segments 2, 4 and 6 are 6 ps faster than segment 1
-    assert [result[f"trim{k}"] for k in range(1, 7)] == [0, 6, 0, 6, 0, 6]
+    # segments 2, 4 and 6 are 6 ps faster than segment 1, so 3 codes each side of the mean
+    assert [result[f"trim{k}"] for k in range(1, 7)] == [-3, 3, -3, 3, -3, 3]
     assert result["window_error_max_ps"] <= 3
+
+
+def test_cold_start_beyond_the_window_is_no_cold_lock(tmp_path):
+    size = run.guard.TRIM_LIMIT + 2
+    result, reason = run.cold_start(parameters(), T, [size * PS, -size * PS] * 3, tmp_path)
+    assert result["cal_fail"] == 1
+    assert result["cold_lock"] == 0
+    assert "calibration failed" in reason
+    assert [result[f"trim{k}"] for k in range(1, 7)] == [0] * 6
 
 
 def test_cold_start_fails_when_the_shortest_line_exceeds_a_period(tmp_path):

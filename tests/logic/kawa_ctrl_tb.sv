@@ -535,7 +535,7 @@ module kawa_ctrl_tb;
 
     task automatic check_calibration(input string label, input bit expect_fail);
         int coarse_expected;
-        real exact;
+        real exact, mean;
         coarse_expected = expected_coarse();
         if (coarse[0] != 4'(coarse_expected))
             fail($sformatf("%s: coarse %0d, expected %0d", label, coarse[0], coarse_expected));
@@ -548,10 +548,14 @@ module kawa_ctrl_tb;
                                trip_at(pd_trim), pd_trim));
             if (cal_fail !== expect_fail)
                 fail($sformatf("%s: cal_fail %0b, expected %0b", label, cal_fail, expect_fail));
+            // trims against segment 1, less their mean
+            mean = 0.0;
+            for (int k = 0; k < 6; k++)
+                mean += (offset[0] - offset[k]) / lsb / 6.0;
             for (int k = 0; k < 6; k++) begin
-                exact = (offset[0] - offset[k]) / lsb;
+                exact = (offset[0] - offset[k]) / lsb - mean;
                 if (expect_fail ? trim[k] != 8'd0
-                                : ($signed(trim[k]) > exact + 1.0 || $signed(trim[k]) < exact - 1.0))
+                                : ($signed(trim[k]) > exact + 1.5 || $signed(trim[k]) < exact - 1.5))
                     fail($sformatf("%s: trim %0d of segment %0d, exact %0.2f", label,
                                    $signed(trim[k]), k + 1, exact));
             end
@@ -605,6 +609,18 @@ module kawa_ctrl_tb;
         if (!expect_fail && ($signed(trim[2]) != int'(x3 - 0.5) || $signed(trim[4]) != int'(x5 - 0.5)))
             fail($sformatf("trim edge: trims %0d and %0d", $signed(trim[2]), $signed(trim[4])));
         settle_check("trim edge", 200);
+    endtask
+
+    // segments 2 and 3 fast by more than the window against segment 1, so
+    // only centring keeps their trims inside it
+    task automatic case_trim_centred();
+        offset = '{0.0, -(TRIM_LIMIT + 2.0) * lsb, -(TRIM_LIMIT + 2.0) * lsb, 0.0, 0.0, 0.0};
+        cold_start();
+        wait_lock(2000, "trim centred");
+        check_calibration("trim centred", 1'b0);
+        if ($signed(trim[0]) >= 0 || $signed(trim[1]) <= 0)
+            fail($sformatf("trim centred: trims %0d and %0d", $signed(trim[0]), $signed(trim[1])));
+        settle_check("trim centred", 200);
     endtask
 
     task automatic case_cal_off();
@@ -893,9 +909,10 @@ module kawa_ctrl_tb;
         else if (name == "dither_segment4") case_dither(3);
         else if (name == "dither_segment5") case_dither(4);
         else if (name == "dither_segment6") case_dither(5);
-        else if (name == "trim_edge") case_trim_edge(6.5, -5.5, 1'b0);
-        else if (name == "cal_fail_high") case_trim_edge(7.5, 0.5, 1'b1);
-        else if (name == "cal_fail_low") case_trim_edge(0.5, -6.5, 1'b1);
+        else if (name == "trim_edge") case_trim_edge(TRIM_LIMIT + 0.5, 0.5 - TRIM_LIMIT, 1'b0);
+        else if (name == "cal_fail_high") case_trim_edge(TRIM_LIMIT + 1.5, 0.5 - TRIM_LIMIT, 1'b1);
+        else if (name == "cal_fail_low") case_trim_edge(TRIM_LIMIT - 0.5, -0.5 - TRIM_LIMIT, 1'b1);
+        else if (name == "trim_centred") case_trim_centred();
         else if (name == "cal_off") case_cal_off();
         else if (name == "pd_offset_high") case_pd_offset(20.0);
         else if (name == "pd_offset_low") case_pd_offset(-20.0);

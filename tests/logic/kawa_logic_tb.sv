@@ -514,7 +514,7 @@ module kawa_logic_tb;
     task automatic case_offsets(input real sign);
         bit locked;
         int c;
-        real lsb, expected;
+        real lsb, expected, mean;
         load_table("tt");
         period = 1.0e6 / 225.0;
         set_offsets(12 * sign, -12 * sign, 12 * sign, -12 * sign, 12 * sign, -12 * sign);
@@ -523,17 +523,25 @@ module kawa_logic_tb;
         cold_lock($sformatf("offsets %0s12 ps", sign > 0 ? "+" : "-"), 256, locked);
         if (!locked)
             return;
-        // trims against segment 1
-        expected = 24.0 * sign / lsb;
-        if (expected > TRIM_LIMIT + 1 || expected < -TRIM_LIMIT - 1)
+        // trims against segment 1, less their mean
+        mean = 0.0;
+        for (int k = 0; k < 6; k++)
+            mean += (offset[0] - offset[k]) / lsb / 6.0;
+        expected = 0.0;
+        for (int k = 0; k < 6; k++)
+            if ((offset[0] - offset[k]) / lsb - mean > expected)
+                expected = (offset[0] - offset[k]) / lsb - mean;
+            else if (mean - (offset[0] - offset[k]) / lsb > expected)
+                expected = mean - (offset[0] - offset[k]) / lsb;
+        if (expected > TRIM_LIMIT + 1)
             check(cal_fail === 1'b1, $sformatf("expected trims of %0.1f LSB but no cal_fail", expected));
-        else if (expected < TRIM_LIMIT - 1 && expected > -TRIM_LIMIT + 1)
+        else if (expected < TRIM_LIMIT - 1)
             check(cal_fail === 1'b0, $sformatf("cal_fail with trims of %0.1f LSB", expected));
         if (cal_fail === 1'b0)
-            for (int k = 1; k < 6; k++) begin
+            for (int k = 0; k < 6; k++) begin
                 real want;
-                want = (offset[0] - offset[k]) / lsb;
-                check($signed(trim[k]) - want <= 1.0 && want - $signed(trim[k]) <= 1.0,
+                want = (offset[0] - offset[k]) / lsb - mean;
+                check($signed(trim[k]) - want <= 1.5 && want - $signed(trim[k]) <= 1.5,
                       $sformatf("trim %0d is %0d, expected %0.1f", k + 1, $signed(trim[k]), want));
             end
         else

@@ -1,4 +1,7 @@
-"""Detector trips at trim codes 0 and 16 for the model fit, from pdrace's own race deck."""
+"""Detector trips at trim codes 0 and 16 for the model fit, from pdrace's own race deck.
+
+Each race reads q after pdrace.CYCLES reference edges at its skew, as pdrace's own races do.
+"""
 
 import math
 import re
@@ -15,7 +18,7 @@ import pdrace  # noqa: E402
 
 # half-width (ps) and races of each bisection, all resolving 0.78 ps as pdrace's low and mid do
 NARROW = (3.125, 3)
-WIDE = {"low": (50.0, 7), "mid": (25.0, 6)}
+WIDE = {label: pdrace.SPANS[label] for label in ("low", "mid")}
 LABELS = {"low": 0, "mid": pdrace.MID_CODE}
 
 
@@ -30,7 +33,7 @@ def search(label, centre, vdd, race):
     centre is an expression in ps, or None for the wide bracket alone.
     """
     span, steps = WIDE[label]
-    wide_centre = "0" if label == "low" else f"trip_low + {pdrace.MID_OFFSET_PS}e-12"
+    wide_centre = f"{pdrace.LOW_CENTRE_PS}e-12" if label == "low" else f"trip_low + {pdrace.MID_OFFSET_PS}e-12"
     text = f"let code = {LABELS[label]}\n"
     if centre is None:
         return text + f"let centre = {wide_centre}\n" + bisection(label, span, steps, vdd, race)

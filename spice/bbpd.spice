@@ -159,6 +159,8 @@ xbb2n din wb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 cw_din din vss 3f
 
 * strongarm flop, precharged while clk is low
+* left to the input pair, the tail charged only to 1.1 V in repeated cycles against 1.42 V at the
+* operating point, so a race from the operating point tripped 2 to 4.6 ps off the loop's trip
 xsat tail clk vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xsai1 x1 din tail vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xsai2 x2 wb tail vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ data complement as the mid-rail reference
@@ -172,6 +174,7 @@ xsar1 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xsar2 rn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsar3 x1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsar4 x2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsart tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum: clk is low for only about 0.7 ns at ss and 250 MHz, and this brings the tail within 15 mV of vdd 0.3 ns after clk falls
 cw_sn sn vss 1f
 cw_rn rn vss 1f
 

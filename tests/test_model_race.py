@@ -53,9 +53,16 @@ def test_without_prior_the_wide_brackets_run(tmp_path):
     assert races == 13
 
 
-def test_a_trip_beyond_the_wide_bracket_fails(tmp_path):
+def test_a_cold_trip_below_minus_50_ps_is_held(tmp_path):
+    trips, _ = run_control(tmp_path, -56.2, -4.1, None)
+    assert trips["low"][1] == pytest.approx(-56.2, abs=0.4)
+    assert trips["mid"][1] == pytest.approx(-4.1, abs=0.4)
+
+
+@pytest.mark.parametrize("trip0, trip16", [(-90.0, -50.0), (40.0, 80.0)])
+def test_a_trip_beyond_the_wide_bracket_fails(tmp_path, trip0, trip16):
     with pytest.raises(RuntimeError, match="outside"):
-        run_control(tmp_path, -70.0, -40.0, PRIOR)
+        run_control(tmp_path, trip0, trip16, PRIOR)
 
 
 def log(low="-1.67812E-11 -1.6E-11 -2.225E-11 -9.75E-12", mid="4.58813E-12 5.36938E-12 -8.80625E-13 1.16194E-11"):

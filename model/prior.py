@@ -9,9 +9,10 @@ GUARD = 12
 MARGIN = 1.2
 FINE_PS = 2.0
 
-# trip at trim code 0 and trim step (ps), from the races at codes 0 and 16 of the pfet trim bank
-# (bench/pdrace.py at tt, ss and ff, doc/notes/bbpd-trim-range.md, attempt 3)
-TRIPS = {"tt": (-36.3, 2.49), "ss": (-47.3, 3.02), "ff": (-33.2, 2.19)}
+# trip at trim code 0 and trim step (ps), from the repeated-cycle races at codes 0 and 16 with the
+# tail precharge and the twin at code 19 (bench/pdrace.py at tt, ss and ff, commit 1b55de0, runs P3
+# to P5 of doc/notes/bbpd-precharge.md)
+TRIPS = {"tt": (-37.9, 2.51), "ss": (-48.1, 2.99), "ff": (-34.0, 2.11)}
 
 # first coarse code and the segment delays (ps) at fine 12 from it up, ladder runs of the same note
 GUARD_DELAYS = {

@@ -1,8 +1,9 @@
 # bbpd trip skew before and after trim
 
 The trip skew is the delay of tap6 behind tap0 at which q changes, with A = tap0 and B = tap6. A
-positive trip means that tap6 may still arrive that much after tap0 and be read as q = 1. Code 16 is
-the twin's fixed code, so the trip there is the offset that the loop would see without trim.
+positive trip means that tap6 may still arrive that much after tap0 and be read as q = 1. The trip
+at code 16 is given as the offset before trim. The twin sat at code 16 until the tail precharge
+(`bbpd-precharge.md`) and now sits at code 19.
 
 ## Race
 
@@ -12,15 +13,23 @@ the two taps carries what the top level hangs on a tap besides the detector: a w
 (cal low, coarse 0, fine 64, ld high) as the next segment, a whole `combiner` with the tap on its
 first input, and 5 fF of routing. Tap1 to tap5 are held low through 50 ohm with 10 fF each.
 
-Each race starts from the operating point with the source edge at 0.15 ns, and q is read at
-1.75 ns. The skew and the trim code are set with `alter` between races, so the circuit is parsed
-once for the whole search. The trip at code 0 is bisected over +/-50 ps in seven races (0.78 ps),
-and the trip at code 16 over +/-25 ps around the trip at code 0 plus 30 ps in six races (0.78 ps).
-The code nearest zero skew is predicted from these two trips, and its trip is bisected over
-+/-3.125 ps around the predicted trip in four races (0.39 ps). When that trip lies more than half
-a mean step from zero, the neighbour towards zero is bisected in the same way, and the code whose
-trip lies nearer zero is returned. A trip that ends on an edge of its bracket fails the run. The
-loop bench takes `preset_trim` from this script.
+Each race starts from the operating point with the source edge at 0.15 ns, runs three 4 ns
+reference periods at one skew, and reads q 1.75 ns after the third source edge, so the detector
+decides with the history of repeated cycles (`bbpd-precharge.md`). The skew and the trim code are
+set with `alter` between races, so the circuit is parsed once for the whole search. The trip at
+code 0 is bisected over -75 to +25 ps in seven races (0.78 ps), and the trip at code 16 over
++/-25 ps around the trip at code 0 plus 35 ps in six races (0.78 ps). The code nearest zero skew is
+predicted from these two trips, and its trip is bisected over +/-3.125 ps around the predicted trip
+in four races (0.39 ps). When that trip lies more than half a mean step from zero, the neighbour
+towards zero is bisected in the same way, and the code whose trip lies nearer zero is returned. A
+trip that ends on an edge of its bracket fails the run. The loop bench takes `preset_trim` from
+this script. Run from the command line, the script also bisects the trip at code 16 to 0.1 ps in
+repeated cycles and in single races from the operating point, prints both, and fails when they
+differ by more than 0.5 ps.
+
+The races described below, up to run p3 and the table of commit 3d5217b, each read q after the
+first edge from the operating point, with the bracket of +/-50 ps at code 0 and the mid bracket
+centred 30 ps above it.
 
 The race is read 1.6 ns after the source edge. At ss, 1.71 V and -40 C, the slowest setting, q
 crossed q_b 1.02 ns after the tap edges in a race 0.1 ps from the trip (a copy of the race deck of

@@ -28,6 +28,11 @@ LOCATE_STEP_PS = 3.0
 RACE_SPAN_PS = 25.0
 RACES = 8
 PROBES = ("tap0", "tap6", "q", "qb", "sn", "rn")
+CODES = 32
+# the code moves this long after each source edge, once the taps have fallen, so it has settled
+# before the next rising edge of path A
+CODE_CHANGE_NS = 2.6
+SWEEP_PROBES = ("tap0", "clk")
 CROSSINGS = {"ss_cold": ("ss", 1.71, -40), "ff_hot": ("ff", 1.71, 125)}
 
 
@@ -307,6 +312,86 @@ def followed(table):
     return matches, len(pairs)
 
 
+def code_sources(codes, vdd):
+    """PWL sources of the five trim bits, code codes[n] from cycle n on."""
+    lines = []
+    for bit in range(5):
+        points = [f"0 {vdd if (codes[0] >> bit) & 1 else 0:g}"]
+        for cycle in range(1, len(codes)):
+            before = vdd if (codes[cycle - 1] >> bit) & 1 else 0
+            after = vdd if (codes[cycle] >> bit) & 1 else 0
+            if before != after:
+                change = (cycle - 1) * PERIOD_NS + EDGE_NS + CODE_CHANGE_NS
+                points += [f"{change:.3f}n {before:g}", f"{change + 0.05:.3f}n {after:g}"]
+        lines.append(f"vk{bit} k{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+SWEEP_CONTROL = """run
+let tap0 = v(t0)
+let clk = v(xpd.clk)
+wrdata sweep.txt {probes}
+echo "sweep done"
+""".format(probes=" ".join(SWEEP_PROBES))
+
+
+def sweep_codes():
+    """Trim code of every cycle: code 0 while the deck settles, then one cycle at each code."""
+    return [0] * SETTLE_CYCLES + list(range(CODES))
+
+
+def sweep_deck(header, netlist, vdd, codes):
+    """The ramp deck with tap6 on tap0's edge and the trim code stepped once a cycle."""
+    text = deck(header, netlist, vdd, 0, np.zeros(len(codes)), 0.0, control=SWEEP_CONTROL)
+    fixed = " 0 0 0 0 0 q qb vdd 0 bbpd"
+    if text.count(fixed) != 1:
+        raise RuntimeError("the ramp deck has no single detector line")
+    text = text.replace(fixed, " k0 k1 k2 k3 k4 q qb vdd 0 bbpd")
+    return text.replace("\n.tran ", f"\n* trim code, one a cycle\n{code_sources(codes, vdd)}\n.tran ", 1)
+
+
+def code_delays(data, vdd, codes):
+    """Delay (ps) from tap0 to the flop clock at half supply for each code, the last cycle of each."""
+    t = data["time"]
+    tap0 = edges.crossings(t, data["tap0"], vdd / 2, "rise")
+    clock = edges.crossings(t, data["clk"], vdd / 2, "rise")
+    if tap0.size != len(codes) or clock.size != len(codes):
+        raise RuntimeError(f"{tap0.size} tap0 and {clock.size} clock edges for {len(codes)} cycles")
+    delays = (clock - tap0) * 1e12
+    if np.any(delays <= 0) or np.any(delays > PERIOD_NS * 1e3 / 2):
+        raise RuntimeError("a clock edge is not paired with its tap0 edge")
+    found = {}
+    for code, delay in zip(codes, delays):
+        found[code] = float(delay)
+    return found
+
+
+def steps(delays):
+    """Step (ps) from each code to the next; a code that does not add delay fails."""
+    codes = sorted(delays)
+    if codes != list(range(CODES)):
+        raise RuntimeError(f"delays for codes {codes[:3]}... instead of 0 to {CODES - 1}")
+    values = np.diff([delays[code] for code in codes])
+    flat = [code + 1 for code, value in enumerate(values) if value <= 0]
+    if flat:
+        raise RuntimeError(f"the trim does not step up at codes {flat}")
+    return {"step_min_ps": float(values.min()), "step_max_ps": float(values.max()),
+            "step_mean_ps": float(values.mean()), "range_ps": float(delays[CODES - 1] - delays[0]),
+            "step_min_code": int(np.argmin(values)) + 1}
+
+
+def code_sweep(header, netlist, folder, codes=None):
+    """Per-code steps of the trim at the flop clock, every code in one transient."""
+    codes = sweep_codes() if codes is None else codes
+    header = Path(header).resolve()
+    vdd = vdd_of(header.read_text())
+    log = kit.run(sweep_deck(header, Path(netlist).resolve(), vdd, codes), folder)
+    if not re.search(r"^sweep done", log, re.M):
+        raise RuntimeError(f"the deck in {folder} stopped before its waves were written")
+    data = waves.read_wrdata(Path(folder) / "sweep.txt", names=SWEEP_PROBES)
+    return steps(code_delays(data, vdd, codes))
+
+
 def vdd_of(header_text):
     found = re.search(r"^\.param\s+vdd\s*=\s*\{?([0-9.eE+-]+)", header_text, re.M)
     if not found:
@@ -402,6 +487,8 @@ def main():
     parser.add_argument("--step", type=float, default=0.5, help="skew step a reference cycle (ps)")
     parser.add_argument("--race", action="store_true",
                         help="bisect the trip with single races from the operating point instead of ramping")
+    parser.add_argument("--sweep", action="store_true",
+                        help="step the trim through every code, tap6 on tap0's edge, and time path A to the flop clock")
     parser.add_argument("--dir", help="run folder")
     parser.add_argument("--waves", help="read a loop run's waves.txt instead of simulating")
     parser.add_argument("--window", type=float, nargs=2, default=(200.0, 500.0), metavar=("FROM", "TO"),
@@ -417,7 +504,9 @@ def main():
     cells = ["refbuf", "segment", "combiner", "bbpd"]
     (folder / "cells.sp").write_text("".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in cells))
     try:
-        if args.race:
+        if args.sweep:
+            result = code_sweep(folder / "header.sp", folder / "cells.sp", folder / "sweep")
+        elif args.race:
             result = {"race_trip_ps": race(folder / "header.sp", folder / "cells.sp", folder / "race", args.code)}
         else:
             result, _, _ = ramp(folder / "header.sp", folder / "cells.sp", folder, args.code, args.span, args.step)

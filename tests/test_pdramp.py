@@ -283,3 +283,68 @@ def test_race_deck_bisects_from_the_operating_point():
     assert "alterparam centre = $&mid" in text and "reset\n  run" in text
     assert "while race < 8" in text and "wrdata" not in text
     assert re.search(r"^\.tran 10p 2\.450n$", text, re.M)
+
+
+def pwl_level(text, bit, time_ns):
+    """Level of trim bit `bit` at time_ns from the sweep deck's PWL source."""
+    found = re.search(rf"^vk{bit} k{bit} 0 pwl\((.*)\)$", text, re.M)
+    words = found[1].split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    levels = [float(word) for word in words[1::2]]
+    return float(np.interp(time_ns, times, levels))
+
+
+def test_sweep_deck_steps_the_code_once_a_cycle():
+    codes = pdramp.sweep_codes()
+    assert codes[:pdramp.SETTLE_CYCLES] == [0] * pdramp.SETTLE_CYCLES
+    assert codes[pdramp.SETTLE_CYCLES:] == list(range(pdramp.CODES))
+    text = pdramp.sweep_deck("header.sp", "cells.sp", VDD, codes)
+    assert re.search(r"^xpd .* k0 k1 k2 k3 k4 q qb vdd 0 bbpd$", text, re.M)
+    for cycle in (0, 3, 14, 19, 33):
+        # the code read at the cycle's rising edge
+        at = pdramp.EDGE_NS + cycle * pdramp.PERIOD_NS + 0.2
+        read = sum(int(pwl_level(text, bit, at) > VDD / 2) << bit for bit in range(5))
+        assert read == codes[cycle]
+
+
+def sweep_waves(delays_ps):
+    period = pdramp.PERIOD_NS * 1e-9
+    t = np.arange(0.0, (len(delays_ps) + 0.5) * period, 1e-12)
+    data = {"time": t, "tap0": np.zeros_like(t), "clk": np.zeros_like(t)}
+    for cycle, delay in enumerate(delays_ps):
+        start = (pdramp.EDGE_NS + 0.3) * 1e-9 + cycle * period
+        window = (t >= start - 0.5e-9) & (t < start + period - 0.5e-9)
+        data["tap0"][window] = edge(t[window], start) - edge(t[window], start + 2e-9)
+        data["clk"][window] = edge(t[window], start + delay * 1e-12) - edge(t[window], start + 2.5e-9)
+    return data
+
+
+def test_code_sweep_known_steps():
+    codes = pdramp.sweep_codes()
+    # 2.5 ps a code with one short step of 1.0 ps into code 9
+    delays = [300.0 + 2.5 * code - (1.5 if code >= 9 else 0.0) for code in codes]
+    found = pdramp.code_delays(sweep_waves(delays), VDD, codes)
+    assert found[0] == pytest.approx(300.0, abs=0.05)
+    result = pdramp.steps(found)
+    assert result["step_min_ps"] == pytest.approx(1.0, abs=0.05)
+    assert result["step_min_code"] == 9
+    assert result["step_max_ps"] == pytest.approx(2.5, abs=0.05)
+    assert result["range_ps"] == pytest.approx(31 * 2.5 - 1.5, abs=0.05)
+
+
+@pytest.mark.parametrize("flat", [1, 16, 31])
+def test_code_sweep_fails_where_a_code_adds_no_delay(flat):
+    delays = {code: 2.5 * code - (3.0 if code >= flat else 0.0) for code in range(pdramp.CODES)}
+    with pytest.raises(RuntimeError, match=f"codes \\[{flat}\\]"):
+        pdramp.steps(delays)
+
+
+def test_code_sweep_fails_on_a_missing_code_or_edge():
+    delays = {code: 2.5 * code for code in range(pdramp.CODES - 1)}
+    with pytest.raises(RuntimeError, match="instead of"):
+        pdramp.steps(delays)
+    codes = pdramp.sweep_codes()
+    data = sweep_waves([300.0] * len(codes))
+    data["clk"][data["time"] > 50e-9] = 0.0
+    with pytest.raises(RuntimeError, match="edges"):
+        pdramp.code_delays(data, VDD, codes)

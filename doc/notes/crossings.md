@@ -55,39 +55,45 @@ temperature that the specification's ranges allow beyond the three corners:
 | ff_hot | ff | 1.71 V | 125 C | low |
 
 The header is the corner's `kit.header` with `.temp` and `vdd` replaced (`pdrace.corner_header`, and
-the same table in `bench/combiner.py`). Every figure below is a schematic run at commit 3d5217b.
-Nothing stopped working and no figure was missed, so no block was changed for the crossings.
+the same table in `bench/combiner.py`). Every figure below is a schematic run at commit 3d5217b,
+except where a table names another commit. Nothing stopped working at that commit and no figure was
+missed, so no block was changed for the crossings.
 
 ### Detector race
 
     .venv/bin/python bench/pdrace.py --corner ss_cold     # and ff_hot
 
-| corner | trip at code 0 (ps) | trip at code 16 (ps) | pd_trim | trip after trim (ps) | trim step (ps) | CPU (s) |
-|---|---|---|---|---|---|---|
-| ss_cold | -33.01 | -4.10 | 18 | -0.59 | 1.81 | 170 |
-| ff_hot | -10.74 | 11.91 | 7 | -0.59 | 1.42 | 145 |
+| corner | trip at code 0 (ps) | trip at code 16 (ps) | trim step (ps) | pd_trim | trip after trim (ps) | repeated trip at code 16 (ps) | single-race trip at code 16 (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | -50.39 | -2.50 | 2.993 | 17 | 0.30 | -2.35 | -2.45 | 347 |
+| ff_hot | -33.20 | 6.88 | 2.505 | 13 | -0.83 | 7.12 | 7.02 | 363 |
 
-Both codes lie inside the trim's 0 to 31, and the trip after trim is within half a step of zero. No
-race was left undecided. The ff_hot code (7) is the one furthest from the twin's 16.
+Both rows are schematic runs at commit 1b55de0, with the flop's tail precharged, the twin at code 19
+and every race read on the third reference edge (`bbpd-precharge.md`). Both races ran to their end.
+The trip at code 0 at ss_cold lies 24.6 ps above the lower end of the code-0 bracket (-75 to
++25 ps). The trip after trim is within half a step of zero, and the trip at code 16 in single races
+from the operating point is within 0.1 ps of the trip in repeated cycles at both crossings. No race
+was left undecided. The ff_hot code (13) is the one furthest from the middle of the range.
 
-With the pfet trim bank (commit 15b2416, `bbpd-trim-range.md`, attempt 3) the same command gave
-pd_trim 12 and -1.04 ps after trim at ff_hot. At ss_cold it found pd_trim 17 with 0.31 ps after
-trim and then stopped with an error, because the trip at code 0 lies below the race's bracket of
--50 ps. The detector trims there, but the race bench cannot report it, so this case is listed
-(`signoff/pending`, crossings-rows) until the race's code-0 bracket is widened.
+The same command before the tail precharge, with single races and the code-0 bracket of +/-50 ps,
+gave pd_trim 12 and -1.04 ps after trim at ff_hot, and at ss_cold it found pd_trim 17 and then
+stopped, because the trip at code 0 lay below -50 ps (commit 15b2416, `bbpd-trim-range.md`). With
+the first trim bank (commit 3d5217b) it gave pd_trim 18 at ss_cold and 7 at ff_hot.
 
 ### Detector and divider power deck
 
-`bench/bbpd_power.sp`, run in a folder as in `bbpd-design.md` with the crossing's header. The divider in this deck is the earlier one with a 50 % output; the quarter-duty divider has its own crossing runs in `bbpd-div4.md`.
+`bench/bbpd_power.sp`, run in a folder as in `bbpd-design.md` with the crossing's header. The deck
+now carries the quarter-duty divider, whose own crossing runs are in `bbpd-div4.md`.
 
-| corner | detector power (mW) | tap0 to q (ns) | div4 power (mW) | clk_core period (ns) | clk_core after tap0 (ns) | first clk_core rise (ns) | tap load, selected in A / neither (fF) |
-|---|---|---|---|---|---|---|---|
-| ss_cold | 0.234 | 0.83 | 0.016 | 16.0 | 2.42 | 11.63 | 7.33 / 3.95 |
-| ff_hot | 0.240 | 0.60 | 0.019 | 16.0 | 2.29 | 11.45 | 7.99 / 4.21 |
+| corner | detector power (mW) | tap0 to q (ns) | div4 power (mW) | clk_core period (ns) | clk_core after tap0 (ns) | tap load, selected in A / selected in B / neither (fF) |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.230 | 0.83 | 0.017 | 16.0 | 2.31 | 7.34 / 5.85 / 3.98 |
+| ff_hot | 0.235 | 0.59 | 0.021 | 16.0 | 2.21 | 7.98 / 6.28 / 4.19 |
 
-tap0 to q at ss_cold (0.83 ns) is the slowest of all five cases, and clk_core samples q 2.42 ns after
-the tap0 edge, so q is captured with about 1.6 ns to spare. The divider counts from the operating
-point in both cases.
+Both rows are schematic runs of the deck of commit 1b55de0 (tail precharge, twin at code 19). The
+earlier runs at commit 3d5217b, with the first trim bank and the divider of 50 % output, gave 0.234
+and 0.240 mW and 0.83 and 0.60 ns. tap0 to q at ss_cold (0.83 ns) is the slowest of all five cases,
+and clk_core samples q 2.31 ns after the tap0 edge, so q is captured with about 1.5 ns to spare.
 
 ### Combiner and output driver
 
@@ -109,9 +115,9 @@ The crossings have no row of their own in the locked limits for these blocks. Th
 here rather than become rows, with two exceptions that are worth a row because a change elsewhere can
 move them:
 
-- The detector race at ss_cold and ff_hot, because its code is the one furthest from the twin's
-  (18 and 7 of 0 to 31) and the loop's preset depends on it. A row would hold pd_trim inside 2 to 29
-  and the trip after trim within one trim step.
+- The detector race at ss_cold and ff_hot, because its codes (17 and 13 of 0 to 31) lie furthest
+  from the middle of the range and the loop's preset depends on them. A row would hold pd_trim
+  inside 2 to 29 and the trip after trim within one trim step.
 - The combiner pulse at ss_cold (134.2 ps against 150), which is the smallest margin of any figure here.
 
 The divider and the detector power have wide margins at both crossings and can stay listed.

@@ -514,7 +514,7 @@ def main():
         print(f"pdramp: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -28,14 +28,15 @@ the shared node. The channel pfet is 5.04/0.15.
 The trim on path A is five binary-weighted pfet MOS capacitors (unit 0.84/0.22, m = 1 to 16) with
 their gates on the mux A output and their channels on the buffered code. Each bit passes through a
 minimum inverter and then an inverter scaled with the bit. Path B carries the same capacitors tied
-at code 16, so the trim can move the trip either way. The pfet bank's step grows 1.20 times from tt
+at code 19, so the trim can move the trip either way (code 16 before the tail precharge, `bbpd-precharge.md`). The pfet bank's step grows 1.20 times from tt
 to ss against 1.30 for the earlier nfet bank, so one range covers a 40 ps offset of either sign at
 ss without too coarse a step at tt (detector trim range note): 2.49 ps a code at tt, 3.02 at ss and
 2.19 at ff, trips of -36.3 to 40.9 ps at tt. Path B also has a fixed inverter pair that cancels most of the flop's
 sampling delay.
 
 The flop compares the B path's data with its own complement (the node one inverter earlier) and is
-precharged while its clock is low. Two small bleeder nfets from the internal nodes to the tail keep
+precharged while its clock is low, its tail included, so no decision depends on the one before
+(see bbpd-precharge). Two small bleeder nfets from the internal nodes to the tail keep
 both sides discharging while the clock is high (see bbpd-flop). Each flop output drives the latch
 through two inverters (see bbpd-hysteresis).
 
@@ -44,10 +45,10 @@ through two inverters (see bbpd-hysteresis).
 | two muxes (7 channels of 5, a load and two inverters each) | 80 |
 | trim, two code inverters a bit and twin | 30 |
 | path buffers (A 4, B 8) | 12 |
-| StrongARM flop with bleeders | 13 |
+| StrongARM flop with bleeders and tail precharge | 14 |
 | latch drivers | 8 |
 | NAND latch | 8 |
-| total | 151 |
+| total | 152 |
 
 ## Channel matching
 

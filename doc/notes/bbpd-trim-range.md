@@ -6,7 +6,10 @@ keeps both cases. The trim bank on path A is now five binary-weighted pfet capac
 on yb is the same bank tied at code 16. Its trip runs from -36.3 ps at code 0 to about +40.9 ps at
 code 31 at tt, and from -47.3 to +46.2 ps at ss, with a step of 2.49 ps at tt and 3.02 ps at ss.
 Both logic bench cases now settle within the static-error limit. An offset of -40 ps at tt still
-lies 3.7 ps beyond the trim range, so the range is met at ss but not at tt (attempt 3).
+lies 3.7 ps beyond the trim range, so the range is met at ss but not at tt (attempt 3). These trips
+come from single races from the operating point. With the tail precharge, the twin at code 19 and
+races in repeated cycles, the range is -37.9 to +39.8 ps at tt, -48.1 to +44.7 ps at ss and -34.0
+to +31.6 ps at ff (`bbpd-precharge.md`).
 
 ## Attempt 1: the first trim bank
 
@@ -133,7 +136,7 @@ both rows (logic_bench, logic_reset) were met.
 
 ### What limits the range at tt
 
-The race bisects the trip at code 0 within +/-50 ps, and a trip that ends on an edge of the
+The race bisected the trip at code 0 within +/-50 ps (now -75 to +25 ps), and a trip that ends on an edge of the
 bracket fails the race. The loop bench takes its trim from this race, so the trip at code 0 at ss
 must stay above about -49 ps. At ss it is -47.3 ps, and the twin at code 17 would put it near
 -50.3 ps. For the trip at code 0 to reach -40 ps at tt while it stays above -49 ps at ss, the step

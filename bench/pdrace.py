@@ -19,9 +19,9 @@ MID_CODE = 16
 # that are compared resolve 0.1 ps
 SPANS = {"low": (50.0, 7), "mid": (25.0, 6), "final": (3.125, 4), "next": (3.125, 4),
          "repeated": (1.5625, 5), "single": (12.5, 8)}
-# the low bracket runs from -75 to +25 ps, because the trip at code 0 lies near -55 ps at ss and -40 C
+# the low bracket runs from -75 to +25 ps, because the trip at code 0 lies near -50 ps at ss and -40 C
 LOW_CENTRE_PS = -25.0
-# the mid bracket is centred this far above the trip at code 0 (16 steps of 2 to 3.3 ps)
+# the mid bracket is centred this far above the trip at code 0 (16 steps of 2.1 to 3.0 ps)
 MID_OFFSET_PS = 35.0
 # largest difference between the single-race and the repeated-cycle trip at code 16
 HISTORY_PS = 0.5

@@ -141,7 +141,7 @@ xmbon yb zb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd
 cw_yb yb vss 12f
 
 * fixed twin at code 19, channels on the rails
-* the tail precharge made the flop sample about 7 ps later, and three codes on the twin put the
+* the tail precharge made the flop sample 6 to 8 ps later, and three codes on the twin put the
 * trim's range back around zero skew
 xtb0 vdd yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.22 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtb1 vdd yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.22 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2

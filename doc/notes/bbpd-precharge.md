@@ -33,7 +33,7 @@ third edges, so a single earlier decision already sets the repeated-cycle state.
 The pfet holds the tail at vdd while clk is low, so the tail at every edge equals its
 operating-point level. At ss the mux's shared node falls slowly through its weak load, so clk stays
 high about 1.3 ns after tap0 falls and is low for only about 0.7 ns at 250 MHz. A minimum pfet left
-the tail 20 mV short 0.4 ns after clk fell there, and the 0.84 um pfet brings it within 15 mV of
+the tail 60 mV short 0.4 ns after clk fell there, and the 0.84 um pfet brings it within 15 mV of
 vdd 0.3 ns after clk falls (working copies of the race deck at ss, schematic, not kept). At ss,
 1.71 V and -40 C the tail was back at vdd before the next edge with the minimum pfet already.
 

@@ -39,8 +39,8 @@ module kawa_logic_tb;
     real   table_delay [0:2047];
     real   offset [0:5];
     real   temp_scale = 1.0;
-    real   pd_lsb = 2.49;
-    real   pd_trip0 = -36.32;
+    real   pd_lsb = 2.505;
+    real   pd_trip0 = -37.89;
     real   pd_offset = 0.0;
     real   pd_resolution = 1.0;
     bit    ref_on = 1'b1;
@@ -370,16 +370,16 @@ module kawa_logic_tb;
         end
         $fclose(file);
 
-        // detector trip at trim code 0 and trim step, from the detector race at the corner
+        // detector trip at trim code 0 and trim step, from the repeated-cycle race at the corner
         if (corner == "ss") begin
-            pd_trip0 = -47.27;
-            pd_lsb = 3.02;
+            pd_trip0 = -48.05;
+            pd_lsb = 2.993;
         end else if (corner == "ff") begin
-            pd_trip0 = -33.21;
-            pd_lsb = 2.19;
+            pd_trip0 = -33.98;
+            pd_lsb = 2.114;
         end else begin
-            pd_trip0 = -36.32;
-            pd_lsb = 2.49;
+            pd_trip0 = -37.89;
+            pd_lsb = 2.505;
         end
     endtask
 

@@ -36,9 +36,10 @@ xpd t0 0 0 t3 0 0 t6 vpd 0 0 0 0 0 0 0 0 0 0 0 0 vpd 0 0 0 0 vpd q qb vpd 0 bbpd
 cw_q q 0 3f
 cw_qb qb 0 3f
 
-* logic clock pin on div4
-xdiv t0 clk_core vdiv 0 div4
+* logic clock and phase pins on div4
+xdiv t0 clk_core clk_phase vdiv 0 div4
 cl clk_core 0 5f
+clp clk_phase 0 5f
 
 .tran 2p 60n
 .control

@@ -40,9 +40,9 @@ def default_net(signal, suffix="_d"):
     return signal.replace("[", "_").replace("]", "") + suffix
 
 
-def inputs(clk, q, rst):
-    """A-element input nodes: din[2] = rst_n, din[1] = q, din[0] = clk_core."""
-    return [rst, q, clk]
+def inputs(clk, q, rst, phase):
+    """A-element input nodes: din[3] = clk_phase, din[2] = rst_n, din[1] = q, din[0] = clk_core."""
+    return [phase, rst, q, clk]
 
 
 def outputs(name_of_bit=default_net):

@@ -17,8 +17,9 @@ TAPS = 7
 # XSPICE raises any shorter digital delay to 1 ps, so every gate is given exactly that
 GATE = 1e-12
 LD_DELAY = 100e-12
-CODE_LAG = 300e-12
-DIVIDER_DELAY = 300e-12
+DIVIDER_TOGGLE = 190e-12
+DIVIDER_NOR = 110e-12
+PHASE_BUFFER = 120e-12
 SAMPLER_BASE = 100e-12
 FIRST_EDGE = 1e-9
 RESET_RELEASE = 2e-9
@@ -90,23 +91,20 @@ def build(fit, period, offsets, stop, record, hold=None):
 
     # logic
     ld = nets.get("ld", "one")
-    deck.add("* logic on clk_core; code bits lag ld by CODE_LAG",
+    deck.add("* logic on clk_core and the divider's phase",
              f"vreset reset 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 0.1e-9:.6g} 1)",
              "areset [ reset ] [ rst_n ] bridge",
              cosim_ports.model_line(delay=LD_DELAY),
-             cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_core", q="q", rst="rst_n"),
-                                      cosim_ports.outputs()))
-    for k in range(1, SEGMENTS + 1):
-        for name in [f"coarse{k}[{j}]" for j in range(COARSE_BITS)] + [f"fine{k}[{i}]" for i in range(FINE_BITS)]:
-            deck.add(f"a{nets[name]}_lag {nets[name]} {nets[name]}_late lag")
-    deck.add("")
+             cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_core", q="q", rst="rst_n",
+                                                                   phase="clk_phase"),
+                                      cosim_ports.outputs()), "")
 
     # segments
     corrections = sorted(line.get("corrections", {}).items())
     weights = line["coarse"] + line["fine"] + [delay for _, delay in corrections]
     for k in range(1, SEGMENTS + 1):
-        coarse = [f"{nets[f'coarse{k}[{j}]']}_late" for j in range(COARSE_BITS)]
-        fine = [f"{nets[f'fine{k}[{i}]']}_late" for i in range(FINE_BITS)]
+        coarse = [nets[f"coarse{k}[{j}]"] for j in range(COARSE_BITS)]
+        fine = [nets[f"fine{k}[{i}]"] for i in range(FINE_BITS)]
         deck.add(f"* segment {k}: input mux, then base, coarse, fine and correction stages",
                  f"ain{k} [ tap{k - 1} tap0 {nets['cal']} ] in{k} mux")
         for code, _ in corrections:
@@ -139,13 +137,18 @@ def build(fit, period, offsets, stop, record, hold=None):
              "alatch lengthen shorten adecide NULL NULL q NULL decision", "")
 
     # divider
-    deck.add("* div4 on the inverted launch",
+    deck.add("* div4: two toggles on the inverted launch and their nor, the second toggle buffered as the phase",
              "alaunchb tap0 launch_b inverter",
-             "adiv4 launch_b clk_core div4", "")
+             "atoggle1 one launch_b NULL NULL toggle1 NULL toggle",
+             "atoggle2 one first NULL NULL toggle2 NULL toggle",
+             "acore [ first second ] clk_core nor2")
+    deck.buffer("first", "toggle1", "first", DIVIDER_TOGGLE)
+    deck.buffer("second", "toggle2", "second", DIVIDER_TOGGLE)
+    deck.buffer("phase", "second", "clk_phase", PHASE_BUFFER)
+    deck.add("")
 
     # models
     deck.add(cosim_ports.adc_bridge_model(name="bridge", vdd="1", delay=GATE),
-             f".model lag d_buffer(rise_delay={CODE_LAG} fall_delay={CODE_LAG})",
              f".model mux d_lut(table_values=\"{MUX_TABLE}\" rise_delay={GATE} fall_delay={GATE})",
              f".model and2 d_and(rise_delay={GATE} fall_delay={GATE})",
              f".model and5 d_and(rise_delay={GATE} fall_delay={GATE})",
@@ -157,8 +160,9 @@ def build(fit, period, offsets, stop, record, hold=None):
              f"rise_delay={GATE} fall_delay={GATE})",
              f".model decision d_srff(clk_delay={GATE} set_delay={GATE} reset_delay={GATE} ic=0 "
              f"rise_delay={GATE} fall_delay={GATE})",
-             f".model div4 d_fdiv(div_factor=4 high_cycles=1 i_count=0 rise_delay={DIVIDER_DELAY} "
-             f"fall_delay={DIVIDER_DELAY})",
+             f".model toggle d_tff(clk_delay={GATE} set_delay={GATE} reset_delay={GATE} ic=0 "
+             f"rise_delay={GATE} fall_delay={GATE})",
+             f".model nor2 d_nor(rise_delay={DIVIDER_NOR} fall_delay={DIVIDER_NOR})",
              ".model pullup d_pullup(load=0)", "")
 
     run = [f"tran 1n {stop:.6g}"]

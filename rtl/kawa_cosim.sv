@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module kawa_cosim (
-    input  logic [2:0]  din,
+    input  logic [3:0]  din,
     output logic [25:0] dout_a,
     output logic [31:0] dout_b,
     output logic [31:0] dout_c
@@ -52,6 +52,7 @@ module kawa_cosim (
     // auto mode, calibration on, no register writes
     kawa_ctrl ctrl (
         .clk            (din[0]),
+        .clk_phase      (din[3]),
         .rst_n          (din[2]),
         .q              (din[1]),
         .mode           (2'd0),

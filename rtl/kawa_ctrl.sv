@@ -2,6 +2,7 @@ module kawa_ctrl
     import kawa_pkg::*;
 (
     input  logic            clk,
+    input  logic            clk_phase,
     input  logic            rst_n,
     input  logic            q,
     input  logic [1:0]      mode,
@@ -750,9 +751,11 @@ module kawa_ctrl
     assign load_d = (coarse_d != coarse_q) || (fine_d != fine_q);
 
     // load enable
-    // Timing exception: ld is gated by clk, so the code flops' clock-to-output
-    // must exceed the delay of the ld gate. The flow's constraints hold it.
-    assign ld = load_q & ~clk;
+    // clk_phase is div4's second toggle, high in the second and third reference
+    // periods after a rising edge of clk. ld therefore rises a reference period
+    // after the codes move and falls a reference period before they move again.
+    // load_q changes only while clk_phase is low, so ld cannot glitch.
+    assign ld = load_q & clk_phase;
 
     // outputs
     assign coarse   = coarse_q;

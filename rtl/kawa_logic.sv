@@ -2,6 +2,7 @@ module kawa_logic #(
     parameter int WATCHDOG_CYCLES = 64
 ) (
     input  logic             clk_core,
+    input  logic             clk_phase,
     input  logic             rst_n,
     input  logic             q,
 
@@ -53,6 +54,7 @@ module kawa_logic #(
 
     kawa_ctrl ctrl (
         .clk            (clk_core),
+        .clk_phase      (clk_phase),
         .rst_n          (core_rst_n),
         .q              (q),
         .mode           (mode),

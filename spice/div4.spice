@@ -1,4 +1,4 @@
-.subckt div4 clk out vdd vss
+.subckt div4 clk out phase vdd vss
 xckp ck clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on tap0
 xckn ck clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_ck ck vss 2f
@@ -34,4 +34,12 @@ xon1 out h1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xon2 out h2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cw_on1 on1 vss 0.5f
 cw_out out vss 4f
+
+* h2 buffered for the logic's load enable, high in the second and third reference periods of clk_core
+xpb1p h2b h2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on the dynamic h2
+xpb1n h2b h2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb2p phase h2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the route to the logic
+xpb2n phase h2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_h2b h2b vss 0.5f
+cw_phase phase vss 2f
 .ends div4

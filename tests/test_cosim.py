@@ -12,6 +12,7 @@ import cosim_ports  # noqa: E402
 
 RUN = ROOT / "build" / "cosim_test"
 PERIOD = 16e-9
+QUARTER = PERIOD / 4
 RELEASE = 2.5 * PERIOD
 FIRST = 5
 VDD = 1.8
@@ -75,12 +76,18 @@ def edge(n):
     return 1e-9 + n * PERIOD
 
 
+# clk is high in the first quarter after an edge and clk_phase in the second and third, as div4 drives them
+
 def high_phase(n):
-    return round((edge(n) + PERIOD / 4) * 1e9)
+    return round((edge(n) + QUARTER / 2) * 1e9)
 
 
-def low_phase(n):
-    return round((edge(n) + 3 * PERIOD / 4) * 1e9)
+def load_phase(n):
+    return round((edge(n) + 2 * QUARTER) * 1e9)
+
+
+def last_quarter(n):
+    return round((edge(n) + 3.5 * QUARTER) * 1e9)
 
 
 def deck(decisions):
@@ -97,14 +104,16 @@ def deck(decisions):
     lines = [
         "kawa_cosim bit order and tracking",
         f".param vdd={VDD}",
-        f"vclk clk 0 pulse(0 {VDD} 1n 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
+        f"vclk clk 0 pulse(0 {VDD} 1n 100p 100p {QUARTER - 100e-12:.4e} {PERIOD:.4e})",
+        f"vphase phase 0 pulse(0 {VDD} {1e-9 + QUARTER + 200e-12:.4e} 100p 100p {2 * QUARTER - 100e-12:.4e} "
+        f"{PERIOD:.4e})",
         f"vrst rst 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 100e-12:.4e} {VDD})",
         f"vq q 0 pwl({pwl})",
         cosim_ports.adc_bridge_model(),
         cosim_ports.dac_bridge_model(),
         cosim_ports.model_line(),
-        *cosim_ports.adc_bridge_lines(["clk", "q", "rst"], ["clk_d", "q_d", "rst_d"]),
-        cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_d", q="q_d", rst="rst_d"),
+        *cosim_ports.adc_bridge_lines(["clk", "q", "rst", "phase"], ["clk_d", "q_d", "rst_d", "phase_d"]),
+        cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_d", q="q_d", rst="rst_d", phase="phase_d"),
                                  out_nets),
         *cosim_ports.dac_bridge_lines(out_nets, analog),
         *[f"r_{a} {a} 0 1meg" for a in analog],
@@ -167,15 +176,19 @@ def test_codes_and_bit_order(library):
     words = read_words(folder / "dout.txt")
 
     # the presets load on both synchroniser edges, so ld is high after each
-    sample = low_phase(FIRST - 1)
+    sample = load_phase(FIRST - 1)
     assert words[sample] == expected_word(fines, 0, 0, 1), f"presets: {words[sample]:023x}"
 
+    # ld follows clk_phase after an edge that changed a code and is low in the quarters around each edge
     states = reference(DECISIONS, fines)
     for n, (fine, lock, lol, changed) in enumerate(states):
         high = words[high_phase(FIRST + n)]
-        low = words[low_phase(FIRST + n)]
+        load = words[load_phase(FIRST + n)]
+        last = words[last_quarter(FIRST + n)]
         assert high == expected_word(fine, lock, lol, 0), f"decision {n}, clk high: {high:023x}"
-        assert low == expected_word(fine, lock, lol, changed), f"decision {n}, clk low: {low:023x}"
+        assert load == expected_word(fine, lock, lol, changed), f"decision {n}, clk_phase high: {load:023x}"
+        assert last == expected_word(fine, lock, lol, 0), f"decision {n}, last quarter: {last:023x}"
+    assert all(changed for *_, changed in states)
     assert states[-1][1] == 1, "the pattern must reach lock"
 
 
@@ -196,7 +209,7 @@ def test_cold_start_word(library):
         coarse = (n + 1) // 2
         changed = int(n % 2 == 1)
         want = expected_word(guard, 0, 0, changed, coarse=coarse, pd_trim=16)
-        got = words[low_phase(FIRST + n)]
+        got = words[load_phase(FIRST + n)]
         assert got == want, f"edge {FIRST + n}: {got:023x} != {want:023x}"
 
 

@@ -14,6 +14,7 @@ module kawa_ctrl_tb;
     localparam logic [2:0] HOLD   = 3'd5;
 
     logic clk = 1'b0;
+    logic clk_phase = 1'b0;
     logic rst_n = 1'b1;
     logic q, q_forced, q_line;
     bit   use_line = 1'b0;
@@ -42,13 +43,16 @@ module kawa_ctrl_tb;
 
     kawa_ctrl dut (.*);
 
-    // clk_core at 62.5 MHz, high for one period of f_ref (250 MHz)
+    // clk_core at 62.5 MHz, high for one period of f_ref (250 MHz), and the
+    // div4 phase, high in the second and third periods
     initial begin
         #8;
         forever begin
             clk = 1'b1;
             #4 clk = 1'b0;
-            #12;
+            #0.2 clk_phase = 1'b1;
+            #8 clk_phase = 1'b0;
+            #3.8;
         end
     end
 
@@ -196,9 +200,15 @@ module kawa_ctrl_tb;
     end
 
     // load timing
+    realtime ld_fall = 0;
+
+    always @(negedge ld) ld_fall = $realtime;
+
     always @(coarse or fine)
         if (ld === 1'b1 && rst_n === 1'b1)
             fail("a code changed while ld was high");
+        else if (rst_n === 1'b1 && $realtime > 16.0 && $realtime - ld_fall < 0.9 * REFERENCE)
+            fail($sformatf("a code changed %0.3f ns after ld fell", $realtime - ld_fall));
 
     bit load_check = 1'b0;
     always @(posedge clk)

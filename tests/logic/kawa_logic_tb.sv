@@ -29,6 +29,7 @@ module kawa_logic_tb;
     localparam real REFBUF = 120.0;
     localparam real DIV_TOGGLE = 190.0;
     localparam real DIV_NOR = 110.0;
+    localparam real DIV_BUFFER = 120.0;
     localparam real PD_BIAS = 200.0;
     localparam real PD_CLOCK_TO_Q = 300.0;
     localparam real PCLK_PERIOD = 27000.0;
@@ -53,6 +54,7 @@ module kawa_logic_tb;
 
     // dut
     logic            clk_core = 1'b0;
+    logic            clk_phase = 1'b0;
     logic            rst_n = 1'b0;
     logic            q;
     logic            pclk = 1'b0;
@@ -104,13 +106,15 @@ module kawa_logic_tb;
     end
 
     // div4 runs from the inverted launch buffer output, which the line gate does not stop.
-    // clk_core is the NOR of the two toggles, high for one reference period in four.
+    // clk_core is the NOR of the two toggles, high for one reference period in four, and
+    // clk_phase is the buffered second toggle.
     logic buffered = 1'b0;
 
     always @(ref_clk) buffered <= #(REFBUF) ref_clk;
     always @(negedge buffered) div_first <= #(DIV_TOGGLE) !div_first;
     always @(posedge div_first) div_second <= #(DIV_TOGGLE) !div_second;
     always @(div_first or div_second) clk_core <= #(DIV_NOR) !(div_first || div_second);
+    always @(div_second) clk_phase <= #(DIV_BUFFER) div_second;
     always #(PCLK_PERIOD / 2.0) pclk = !pclk;
 
     // line
@@ -295,9 +299,16 @@ module kawa_logic_tb;
     end
 
     // a code that moves while ld is high can be loaded half changed
+    localparam real LOAD_CLEARANCE = 0.9;
+    realtime ld_fall = 0;
+
+    always @(negedge ld) ld_fall = $realtime;
+
     always @(coarse or fine)
         if (running && ld === 1'b1)
             check(1'b0, "code changed while ld is high");
+        else if (running && ref_on && $realtime - ld_fall < LOAD_CLEARANCE * period)
+            check(1'b0, $sformatf("code changed %0.0f ps after ld fell", $realtime - ld_fall));
 
     // apb
     task automatic apb_write(input logic [7:0] address, input logic [31:0] data,

@@ -3,6 +3,7 @@
 module reset_tb;
 
     logic            clk_core = 1'b0;
+    logic            clk_phase = 1'b0;
     logic            pclk = 1'b0;
     logic            rst_n, presetn;
     logic            q = 1'bx;
@@ -21,7 +22,15 @@ module reset_tb;
 
     kawa_logic dut (.*);
 
-    always #8 clk_core = ~clk_core;
+    // div4's shape: clk_core high for one reference period in four, clk_phase in the next two
+    always begin
+        clk_core = 1'b1;
+        #4 clk_core = 1'b0;
+        #0.2 clk_phase = 1'b1;
+        #8 clk_phase = 1'b0;
+        #3.8;
+    end
+
     always #13.5 pclk = ~pclk;
 
     function automatic int unknown_bits();
@@ -43,14 +52,14 @@ module reset_tb;
         #0.5;
         if (unknown_bits() > worst) worst = unknown_bits();
         repeat (3) begin
-            @(negedge clk_core);
+            @(posedge clk_phase) #0.5;
             if (unknown_bits() > worst) worst = unknown_bits();
         end
         rst_n = 1'b1;
         presetn = 1'b1;
         q = 1'b1;
         repeat (8) begin
-            @(negedge clk_core);
+            @(posedge clk_phase) #0.5;
             if (unknown_bits() > worst) worst = unknown_bits();
         end
         $display("reset_unknowns = %0d", worst);

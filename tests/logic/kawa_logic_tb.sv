@@ -6,6 +6,7 @@ module kawa_logic_tb;
 
     localparam real STATIC_LIMIT = 12.0;
     localparam int PATTERN_DECISIONS = 25000;
+    localparam int DITHER_CHANGES = 6;
 
     // state codes of kawa_ctrl
     localparam logic [2:0] RESET = 3'd0;
@@ -662,6 +663,8 @@ module kawa_logic_tb;
             period = 1.0e6 / mhz;
             set_offsets(0, 0, 0, 0, 0, 0);
             cold_lock($sformatf("dither at %0d MHz", mhz), 800, locked);
+            check(!locked || fewest_changes >= DITHER_CHANGES,
+                  $sformatf("dither at %0d MHz: %0d sign changes in 8 decisions", mhz, fewest_changes));
         end
         drift_step = 0.0;
     endtask

@@ -14,22 +14,23 @@ make -f rtl/cosim.mk cosim
 The top Makefile includes `rtl/cosim.mk`, so `make cosim` does the same. The build runs in
 `build/cosim` and takes about 15 s. vlnggen names the library after the first argument ending in
 `.v` and returns 0 even when Verilator fails, so the fragment copies the wrapper to
-`kawa_cosim.v`, checks that the library exists and checks the port order in the generated
+`kawa_cosim.v`, checks that the library exists and checks the port order and widths in the generated
 `Vlng.h`. No architecture flag is passed to the compiler.
 
 ## Node order
 
 d_cosim maps the first node of a list to the most significant bit of the Verilog port. Both lists
 therefore run from the top bit down. `bench/cosim_ports.py` is the one place that builds them:
-`inputs(clk, q, rst)` returns the input list, `outputs(name_of_bit)` the output list, and
+`inputs(clk, q, rst, phase)` returns the input list, `outputs(name_of_bit)` the output list, and
 `model_line()`, `adc_bridge_model()` and `dac_bridge_model()` the model lines with every delay
 set.
 
 | input node | bit | signal |
 |---|---|---|
-| 1 | din[2] | rst_n |
-| 2 | din[1] | q |
-| 3 | din[0] | clk_core |
+| 1 | din[3] | clk_phase |
+| 2 | din[2] | rst_n |
+| 3 | din[1] | q |
+| 4 | din[0] | clk_core |
 
 | dout bits | signal |
 |---|---|
@@ -50,14 +51,9 @@ that order, so on the node list they read exactly as one vector. The signal name
 `output_bit_names()` are `ld` and `cal_fail` for the two top bits, so a bench that maps names to
 core nets can drive the core's `ld` net directly.
 
-`ld` is combinational in clk inside the logic. Through d_cosim it falls at the same instant as the
-codes change, one output delay after the rising clk edge, while in silicon the code flops'
-clock-to-output delay keeps the codes steady until ld is low. A segment that is in its quiet
-interval at the rising edge of clk_core can therefore see the new code while ld is still falling,
-and a bit caught mid-edge can load wrongly until the next load. A bench can model the flops'
-clock-to-output delay with a slower drive on the code nets than on ld, for example a larger
-series resistor. A delayed assignment inside the wrapper would need Verilator's `--timing`, and
-the shim's timed step uses the context that it deletes after setup.
+`ld` is combinational in clk_phase inside the logic, so through d_cosim it follows clk_phase by
+one output delay. It falls about one reference period before the rising clk edge that moves the
+codes, so a bench needs no extra delay on the code nets.
 
 The d_cosim output delay defaults to 1 ns and is set to 300 ps by `model_line()`. The adc_bridge
 thresholds are at vdd/2 with 10 ps delays, and the dac_bridge drives 0 to `{vdd}` with 100 ps
@@ -83,13 +79,15 @@ status 1, so a file of the old 14-word layout is refused.
 ## Verification
 
 `tests/test_cosim.py` builds the library and runs a deck with a pulse clock at 62.5 MHz, a PWL q
-pattern and reset, all through adc_bridge, and the 90 outputs through dac_bridge. The presets give
+pattern and reset, all through adc_bridge, and the 90 outputs through dac_bridge. clk is high in the first
+quarter of its period and clk_phase in the second and third, as div4 drives them. The presets give
 every segment a different fine code (trims 0, 1, -2, 3, -4, 5 about a common code of 50), with
 asymmetric coarse and pd_trim values. The whole output word is compared with a Python model of the
-tracking rules, including lock, after each of 27 decisions in both phases of clk: ld must be low
-in the high phase and high in the low phase after every edge that changed a code. A second run
-with word 14 at 0 and q held at 1 checks the RESET codes and a coarse step on every second edge,
-with ld low after the edges that change nothing. Three more runs check the error on a missing, a
+tracking rules, including lock, after each of 27 decisions in three quarters of the clk period: ld
+must be low while clk is high and in the last quarter, and high while clk_phase is high after
+every edge that changed a code. A second run with word 14 at 0 and q held at 1 checks the RESET
+codes and a coarse step on every second edge, with ld low after the edges that change nothing. A
+list with clk_phase and rst_n swapped fails both runs. Three more runs check the error on a missing, a
 short and a 14-word preset file. The five runs take about 2 s.
 
 ## Problems met

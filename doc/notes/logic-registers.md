@@ -11,6 +11,7 @@ and `preset_track` is tied low, so the control always starts with the full seque
 | port | width | direction | function |
 |---|---|---|---|
 | clk_core | 1 | in | core clock from div4, f_ref/4 |
+| clk_phase | 1 | in | div4's second toggle, gates ld |
 | rst_n | 1 | in | core reset, active low |
 | q | 1 | in | phase detector decision, 1 = lengthen |
 | pclk | 1 | in | APB clock, 20 to 200 MHz |

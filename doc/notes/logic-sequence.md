@@ -109,18 +109,19 @@ cycle and runs in the acquisition gear.
 
 ## Load enable
 
-Codes change only on rising edges of clk. `ld` is high during the low phase of clk that follows an
-edge on which any coarse or fine code changed, and falls with the next rising edge. clk is high for
-one reference period in four, so ld rises one reference period after the change, when all eleven
-bits of every segment are stable, and stays high for three reference periods. Each segment loads
-in its own quiet interval while ld is high, and every code is in the line before the edge that the
-next capture compares. The timing over the core cycle is in the load enable note.
+Codes change only on rising edges of clk. `ld` is `clk_phase` gated by a flop that is set after an
+edge on which any coarse or fine code changed. clk_phase is div4's second toggle, high in the
+second and third reference periods after a rising edge of clk, so ld rises about one reference
+period after the change, when all eleven bits of every segment are stable, and falls about one
+reference period before the next rising edge of clk. Each segment loads in its own quiet interval
+while ld is high, and every code is in the line before the edge that the next capture compares.
+The timing over the core cycle is in the load enable note.
 
-`ld` is gated by clk itself. This is a timing exception: the clock-to-output delay of the code
-flops must exceed the delay of the gate plus the closing of the segment strobes, so that the
-strobes are shut before any code bit moves. In reset and while the release synchroniser runs, ld
-is high in every low phase so that the segments take the RESET codes or the presets. `cal`,
-`pd_sel_a`, `pd_sel_b` and `pd_trim` do not pass through ld.
+No strobe is open while a code bit moves for any clock-to-output delay of the code flops up to
+about one reference period, and the ld gate needs no timing exception. The flop that gates ld changes only while clk_phase is
+low, so ld has no glitch. In reset and while the release synchroniser runs, ld follows clk_phase
+so that the segments take the RESET codes or the presets. `cal`, `pd_sel_a`, `pd_sel_b` and
+`pd_trim` do not pass through ld.
 
 With a 50 % clk, ld rose t_div after segment 1's quiet interval had closed, and a step on segment 1
 reached the capture one decision late. A dither on segment 1 then never locked. div4 now gives a

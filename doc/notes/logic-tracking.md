@@ -11,6 +11,7 @@ and the hold and manual modes are in the sequence note.
 | port | width | direction | function |
 |---|---|---|---|
 | clk | 1 | in | clk_core, f_ref/4 (50 to 62.5 MHz), high for one reference period |
+| clk_phase | 1 | in | div4's second toggle, high in the second and third reference periods after a rising edge of clk |
 | rst_n | 1 | in | asynchronous reset, active low, released through two flops |
 | q | 1 | in | detector decision, 1 = lengthen (B still high at A's edge) |
 | mode | 2 | in | 0 auto, 1 hold, 2 manual, synchronised to clk (3 acts as 0) |
@@ -100,10 +101,12 @@ taps with a trip skew that moves 1.4 ps per pd_trim code, and in CAL every tap c
 own segment.
 
 The model keeps the load timing of the line. Reference edges fall T/2 + 0.3 ns before each rising
-edge of clk (T = 4 ns), and clk is high for 4 ns of its 16 ns period, as div4 drives it. Segment k takes its code only while ld is high within its quiet interval,
+edge of clk (T = 4 ns), clk is high for 4 ns of its 16 ns period and clk_phase is high from 4.2 to
+12.2 ns after each rising edge of clk, as div4 drives them. Segment k takes its code only while ld is high within its quiet interval,
 from k/6 to (k + 2)/6 of a period after tap0 (1/6 to 3/6 in CAL), and the race at a tap0 edge uses
 the code that each segment held as the previous edge passed through it. The testbench fails when a
-code changes while ld is high or when the codes of an edge are not loaded before the next capture.
+code changes while ld is high or less than 0.9 T after ld fell, or when the codes of an edge are
+not loaded before the next capture.
 
 | case | what it shows |
 |---|---|

@@ -19,7 +19,7 @@ tables of the line bench.
 |---|---|
 | reference | ideal clock of period T, 50 % duty, can be stopped |
 | refbuf and launch buffer | 120 ps each, so tap0 and the calibration launch are equal |
-| div4 | two toggles, the first on falling launch edges and the second on the first's rising edges, 190 ps each, and clk_core their NOR 110 ps later, so clk_core is high for one reference period in four and rises T/2 + 300 ps after a tap0 edge |
+| div4 | two toggles, the first on falling launch edges and the second on the first's rising edges, 190 ps each, and clk_core their NOR 110 ps later, so clk_core is high for one reference period in four and rises T/2 + 300 ps after a tap0 edge; clk_phase is the second toggle 120 ps later |
 | segment delay | the corner's table at the segment's loaded code, linear in fine between tabulated codes, times a temperature scale, plus a per-segment offset |
 | segment input mux | calibration launch while cal is high, else the previous tap |
 | code loading | a segment copies its code while ld, its input and its output are all high, and an edge takes the delay of the code loaded before it entered |
@@ -61,7 +61,7 @@ table by 1 + 0.002 (t - 25 C).
 | unknown outputs | no output bit unknown once reset is released |
 | detector selects | pd_sel_a and pd_sel_b one-hot |
 | code spread (R4) | in TRACK, codes less trims within 1 LSB among segments of equal coarse code, codes at 0 or 127 left out |
-| load hazard (R18) | no code bit changes while ld is high |
+| load hazard (R18, R26) | no code bit changes while ld is high or less than 0.9 T after ld fell |
 
 ## Cases
 
@@ -77,7 +77,7 @@ to RESET.
 | boundary_short, boundary_long | tt, T set so the line at the guard code of the coarse code nearest 225 MHz is one LSB a segment short or long | lock with every segment on that coarse code or the one below |
 | saturation_ff_200 | ff, 200 MHz, segments shortened so the line at coarse 15 stays 30 ps short (q never falls) | coarse stops at 15, never wraps, and the sequence goes on |
 | pattern_alternating, _1100, _111000, _random | tt, 225 MHz, after lock q is forced to the pattern, 25,000 decisions each (1e5 in all); the random one never repeats a decision 16 times and turns back at common codes 27 and 100 | code spread on every cycle, no loss of lock |
-| dither | tt at 200, 225 and 250 MHz, detector without resolution, the line drifting 0.02 ps a core cycle so the pointer passes every segment | at least 4 sign changes in every 8 decisions (R20); a decision is an edge that moves the fine codes the way q says, and a re-centre starts the count again |
+| dither | tt at 200, 225 and 250 MHz, detector without resolution, the line drifting 0.02 ps a core cycle so the pointer passes every segment | at least 6 sign changes in every 8 decisions (R20 needs 4); a decision is an edge that moves the fine codes the way q says, and a re-centre starts the count again |
 | hold | tt, 225 MHz, lock, CTRL.mode = hold | 1000 cycles with no code change from the codes of the edge that entered HOLD, and no RESET, lock held; line 20 ps long gives lol with no code change; STATUS.lol set; release resumes TRACK on the same coarse code with no RESET; STATUS.lol clears |
 | manual | as hold, with the locked codes written to COARSE and FINE and segment 3 at fine 0 | the written codes drive the line, then as hold; segment 3 is written back before release |
 | temperature_ramp | tt, 200 MHz, lock at -40 C, then 5000 core cycles of ramp to 125 C | lock high throughout, no RESET, coarse follows (lower), static error at 125 C; the re-centres and the worst line error of the ramp are printed |
@@ -128,6 +128,15 @@ detector trip taken as zero at code 16, and `kawa_ctrl` from commit 3bd7763.
 
 The fault patch was regenerated against the present `kawa_ctrl`, and a copy with it applied gave
 reset_unknowns = 1.
+
+### ld gated by the divider phase
+
+With ld gated by clk_phase in place of clk (load enable note), `python3 bench/logic.py build/logic`
+at commit 827c2bf gave `failures = 0` and `reset_unknowns = 0` (72.7 s CPU). The dither case kept
+6 sign changes in 8 decisions at 200, 225 and 250 MHz, with a mean line error of -1.44, -1.43 and
+-1.44 ps. The line is behavioural. A copy of `kawa_ctrl` with the old `ld = load_q & ~clk` fails
+the load hazard check of `kawa_ctrl_tb` (21 errors in the `lock` case, each a code change 0 ps
+after ld fell). `reset_tb` samples the outputs while clk_phase is high, where ld shows load_q.
 
 ## Fixes and case changes
 

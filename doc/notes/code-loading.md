@@ -106,6 +106,39 @@ output edges of the four periods of a core cycle differ by a few LSB of line del
 compared edge passes segments 5 and 6 after ld has fallen. The loop bench measures the output
 edges, this bench does not.
 
+## Loop model and transistor top deck
+
+The loop model (`model/deck.py`) now builds div4 as two toggles of 190 ps and their NOR 110 ps
+later, and takes clk_phase from the second toggle through 120 ps. The code bits reach the segment
+stages at the logic's output delay, with no added lag. `signoff sim signoff/kawa.toml model
+--corner tt` at commit 970ab15 cold-started the model from reset to lock at every reference
+(model, fitted to the schematic blocks):
+
+| reference (MHz) | cold_lock | lock after reset (ns) | lock coarse | static error (ps) | largest error in the window (ps) | cal_fail |
+|---|---|---|---|---|---|---|
+| 200 | 1 | 2756.9 | 7 | 1.72 | 2.35 | 1 |
+| 225 | 1 | 2681.6 | 5 | 1.13 | 1.74 | 1 |
+| 250 | 1 | 2061.4 | 4 | 1.42 | 2.03 | 1 |
+
+cal_fail is set in every run and the trims fell back to zero, because the offsets of the cold-lock
+case need trims of 19 codes, beyond the present trim window. That is a limit of calibration, not
+of the load timing.
+
+A piece of the top deck of `bench/loop.py` was run at tt and 250 MHz on transistors: its `deck()`
+with the settled rail set to 1.78 V, presets coarse 0 and fine 56, pd_trim 16, and a stop 48 ns
+after the release of reset (commit 970ab15, schematic, 215 CPU s). The logic runs through d_cosim
+with the bench's 300 ps code-flop delay.
+
+| event (50 % crossings, ns) | first core cycle | second | third |
+|---|---|---|---|
+| clk_core rises | 15.611 | 31.611 | 47.611 |
+| clk_phase high | 3.833 to 11.806 | 19.861 to 27.806 | 35.861 to 43.806 |
+| ld high | 4.010 to 11.987 | 20.037 to 27.987 | 36.039 to 43.984 |
+| code bits move | 16.091 (presets) | none | 48.088 (first decision) |
+
+ld fell 4.10 ns before each code move and rose 3.95 ns after it, and it followed clk_phase while
+the release synchroniser ran.
+
 ## Strobe timing of one segment
 
 

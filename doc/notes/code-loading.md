@@ -129,7 +129,7 @@ with the settled rail set to 1.78 V, presets coarse 0 and fine 56, pd_trim 16, a
 after the release of reset (commit 970ab15, schematic, 215 CPU s). The logic runs through d_cosim
 with the bench's 300 ps code-flop delay.
 
-| event (50 % crossings, ns) | first core cycle | second | third |
+| event (50 % crossings, ns) | 0 to 16 ns | 16 to 32 ns | 32 to 48 ns |
 |---|---|---|---|
 | clk_core rises | 15.611 | 31.611 | 47.611 |
 | clk_phase high | 3.833 to 11.806 | 19.861 to 27.806 | 35.861 to 43.806 |

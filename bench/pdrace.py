@@ -30,7 +30,7 @@ PERIOD_NS = 4.0
 EDGE_NS = 0.15
 SAMPLE_NS = 1.75
 # q is read on the last of this many reference edges, all at the race's skew
-CYCLES = 3
+CYCLES = 2
 
 
 def shaper(name, source, out):

@@ -4,7 +4,7 @@ The StrongARM flop's tail, the common source of its input pair, is pulled to vdd
 (0.84/0.15) gated by clk, beside the precharge of sn, rn, x1 and x2. Every decision therefore
 starts from the same state, whatever the previous decision was and however long the reference
 period is. The fixed twin on path B moved from code 16 to code 19 with it, and the races that
-preset pd_trim and fit the model read q on the third reference edge at one skew.
+preset pd_trim and fit the model read q on the second reference edge at one skew.
 
 ## Failure
 
@@ -48,8 +48,8 @@ The flop now has 14 devices and the detector 152.
 
 ## Races
 
-Each race runs three reference periods (4 ns) from the operating point with the same skew on every
-edge and reads q 1.75 ns after the third source edge. The trip at code 0 is bisected over -75 to
+Each race runs two reference periods (4 ns) from the operating point with the same skew on every
+edge and reads q 1.75 ns after the second source edge. The trip at code 0 is bisected over -75 to
 +25 ps in seven races, because at ss, 1.71 V and -40 C it lies below the earlier bracket of
 +/-50 ps. The trip at code 16 is bisected over +/-25 ps around the trip at code 0 plus 35 ps. The
 code search around the predicted code is unchanged (`bbpd-trip.md`). Run from the command line,
@@ -70,13 +70,18 @@ search. `model/race.py` uses the same races and brackets.
 | P6 | ss_cold | 19 | -50.39 | -2.50 | 2.993 | 17 | 0.30 | -2.35 | -2.45 | -0.10 | 347 |
 | P7 | ff_hot | 19 | -33.20 | 6.88 | 2.505 | 13 | -0.83 | 7.12 | 7.02 | -0.10 | 363 |
 
-All are schematic runs, P1 and P2 at commit bb5dc7d and the others at commit 1b55de0. The
+All are schematic runs, P1 and P2 at commit bb5dc7d and the others at commit 1b55de0, where the
+races read q on the third edge. The
 difference is the single-race trip less the repeated one. It is within 0.1 ps at every corner and
 crossing, against 2.0 to 4.6 ps before the fix. The trim step is the mean over codes 0 to 16, and
 the trip after trim is within half a step of zero everywhere. P6 ran to its end. Before the fix,
 the same race at ss_cold stopped after it had found code 17, because its trip at code 0 lay below
--50 ps. The races cost about three times as much as the single races of `bbpd-trip.md` (98 to
-143 s), since each one simulates 9.8 ns in place of 1.8 ns.
+-50 ps. On the third edge the races cost about three times as much as the single races of `bbpd-trip.md`
+(98 to 143 s), since each one simulates 9.8 ns in place of 1.8 ns. Because the tail already has
+its repeated-cycle level at the second edge (table above), the races now read q there and simulate
+5.8 ns. Run P8 (`bench/pdrace.py --corner tt`, commit after 1b55de0 with `CYCLES = 2`, schematic)
+gave the figures of P3 exactly (trip at code 0 -37.89 ps, at code 16 2.19 ps, pd_trim 15, -0.51 ps
+after trim, repeated and single trips 1.94 ps) in 244 CPU s against 387.
 
 ## Trim range
 

@@ -263,7 +263,7 @@ def logic_lines():
                                                               phase="clk_phase_d"),
                                  cosim_ports.outputs()),
         "",
-        "* code flops' clock-to-output, so the codes move only after ld has fallen",
+        "* code flops' clock-to-output",
         f".model code_flop d_buffer(rise_delay={CODE_DELAY:g} fall_delay={CODE_DELAY:g} input_load=1e-15)",
     ]
 

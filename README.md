@@ -24,7 +24,9 @@ The logic starts from reset at minimum delay, searches the coarse code with ever
 guard, nulls the detector's skew (PDCAL), equalises the segments with swapped races from the
 calibration launch (CAL) and then tracks with a thermometer pointer, re-centring one segment at a
 time as the temperature drifts. Every code change reaches the segments through the load enable
-`ld`, which is high in clk_core's low phase, and each segment loads on its own quiet interval. The
+`ld`, which is high in the second and third reference periods of a core cycle (gated by the
+divider's second toggle), so it falls one reference period before the codes move again, and each
+segment loads on its own quiet interval. The
 sequence, the modes and the register map are in `doc/notes/logic-sequence.md` and
 `doc/notes/logic-registers.md`.
 

@@ -23,9 +23,10 @@ A stage takes its code bit only while ld is high, the segment's input and output
 cuts an edge in flight, and segment 1, whose strobe closes with the fall of tap0, loads one
 reference period later than the others, as the logic's sequence note describes.
 
-The logic's outputs leave d_cosim 100 ps after its clock edge. The code bits pass through a
-further 300 ps buffer, so they move 300 ps after ld falls. This is the timing exception that the
-logic states for its code flops.
+The logic's outputs leave d_cosim 100 ps after its clock edge, and the code bits move then. The
+divider is two toggles and a NOR, and ld is the logic's load flag gated by the divider's second
+toggle (clk_phase), so ld falls about one reference period before the clk_core edge that moves
+the codes (`code-loading.md`).
 
 The detector compares the edges of its mux outputs A = tap(pd_sel_a) and B = tap(pd_sel_b):
 

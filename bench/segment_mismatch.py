@@ -247,8 +247,9 @@ def main():
     if len(runs) > 1:
         print(f"guard_corner = {worst}")
         print(f"guard_codes_all = {per_corner[worst]['guard_codes']}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    if not args.combine:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -29,7 +29,15 @@ Runs of `bench/segment_mismatch.py --corner C --dir build/mismatch/C` on commit 
 
 The mismatch sets the window at every corner, and the cold-lock case (12 ps, 13 codes at ff) does not. The guard is 27, set by tt. Taking the largest sigma (tt) at the smallest step (ff) instead would give 32, but a die at ff has the spread measured at ff. The crossings were not run with mismatch. At ss, -40 C (step 1.24 ps) and at ff, 1.71 V, 125 C (about 1.13 ps) the same 24 ps would need 20 and 22 codes.
 
-The spread is larger than the earlier runs on the segment of e200fdc (5.73 ps for a difference at tt, 7.36 ps at ss, 20 ps ceiling). The same bench with the segment of e200fdc in place of the present one gave 6.63 ps at tt (`--netlist` with that segment, commit d681bf0, schematic, 788 CPU s). The two segments differ in the bank channel drivers of bits 3 to 6, which now have 0.16 um of nmos a unit and a minimum pull-up, so those drivers are the first suspect.
+The spread is larger than in the earlier runs on the segment of e200fdc (5.73 ps for a difference at tt, 7.36 ps at ss, 20 ps ceiling). Two variants were run with the same bench and seeds (`--netlist` with the variant segment, commit d681bf0, schematic), and they show that ten seeds do not resolve a change of this size:
+
+| segment | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|
+| present | 9.24 | 9.05 | 6.99 |
+| e200fdc | 6.63 | | |
+| present, pull-ups of bits 3 to 6 at half the nmos width | 6.49 | 11.80 | 10.92 |
+
+The figures are the sigma of a difference. The pull-up variant would set a guard of 37 at ff. Its single steps at coarse 4 at ff, 1.71 V, 125 C kept bit 6 (63 to 64 read 1.26 LSB against 2.54 on the present segment, 10 ps ceiling), but it is not a way to less mismatch. A guard that holds with confidence needs more seeds (the sigma of ten seeds is known to about 16 % only if the three segments of a die are independent and normal).
 
 ## Trim schemes
 
@@ -58,6 +66,14 @@ No inverter pair can be cut to pay for (b), (c) or (d). At coarse 0 the path hol
 
 ## Choice
 
-Centred trims on the present bank, GUARD = 27 (TRIM_LIMIT 21), with the long inverters of the high sections shortened (kb1_3 from 0.25 to 0.20 um, kb2_3 and kb3_3 from 0.34 to 0.28 um). It is the only scheme with both a positive R - s - 2m at ss, -40 C and the shortest D(0, m), and it keeps the tracking step, the ports and the logic. The shorter inverters leave coarse 0 unchanged (D(0, 0) at ss, -40 C is 583.76 ps either way) and bring the largest coarse step there from 90.4 to 81.5 ps. At tt and ff the smallest coarse step falls to 42.8 and 33.7 ps and the overlap rises to 171.7 and 172.1 % (scratch tables of all 32 codes, same runs).
+Centred trims on the present bank, GUARD = 27 (TRIM_LIMIT 21), with the long inverters of the high sections shortened (kb1_3 from 0.25 to 0.20 um, kb2_3 and kb3_3 from 0.34 to 0.28 um). It is the only scheme with both a positive R - s - 2m at ss, -40 C and the shortest D(0, m), and it keeps the tracking step, the ports and the logic. The shorter inverters leave coarse 0 unchanged (D(0, 0) at ss, -40 C is 583.76 ps either way) and bring the largest coarse step at ss, -40 C from 90.4 to 81.5 ps. Over every boundary, with m = 27 (scratch tables of all 32 codes, 20 ps ceiling, commit d681bf0, schematic):
 
-The change has not been run at ss (125 C) or at ff, 1.71 V, 125 C, and the line bench has not been rerun on it. The margin of 8.3 ps at ss, -40 C is about the error of a 20 ps table step, and the guard of 27 rests on ten seeds. With the filter's drop, D(0, 27) at ss, -40 C exceeds the 3.80 ns target of the range plan by 14 ps, while ref_range_high (4.0 ns) holds.
+| setting | smallest step (ps) | largest step (ps) | overlap (%) | R - s - 2m (ps) |
+|---|---|---|---|---|
+| tt | 49.0 / 42.8 | 57.4 / 56.3 | 166.0 / 171.7 | 30.4 / 31.4 |
+| ss | 68.3 / 65.5 | 84.3 / 76.7 | 126.8 / 154.3 | 25.6 / 35.4 |
+| ff | 37.6 / 33.7 | 47.9 / 48.2 | 157.0 / 172.1 | 22.9 / 27.2 |
+| ss, 1.71 V, -40 C | 65.2 / 60.0 | 90.4 / 81.5 | 73.8 / 91.7 | -0.1 / 8.3 |
+| ff, 1.71 V, 125 C | 32.4 / 28.9 | 56.1 / 57.4 | 169.4 / 159.9 | 30.7 / 28.4 |
+
+Each cell gives the present segment first and the shortened one second. The line bench and the fine sweep have not been rerun on the change. The margin of 8.3 ps at ss, -40 C is about the error of a 20 ps table step, and the guard of 27 rests on ten seeds. With the filter's drop, D(0, 27) at ss, -40 C exceeds the 3.80 ns target of the range plan by 14 ps, while ref_range_high (4.0 ns) holds.

@@ -41,6 +41,15 @@ FINE_SEGMENTS = 4
 TABLE_SEGMENT = 1
 BIT_NAMES = [f"c{i}" for i in range(4)] + [f"f{i}" for i in range(7)]
 UNKNOWN = "unknown"
+LINE_SEGMENTS = 6
+PROBE_DROP = 20e-3
+EDGE_LEAD = 50e-12
+EDGE_TAIL = 250e-12
+RAIL_SPAN = 24e-9
+RAIL_MIN_CYCLES = 4
+RAIL_MEASURED = 2
+RAIL_HOLD = 1e-3
+SETTLED_STEP = 0.05e-3
 
 
 def supply(header):
@@ -130,13 +139,19 @@ def bus_source(name, schedule, segment, bit, vdd):
     return f"v{name} {name} 0 {pwl(points)}"
 
 
-def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, segment_supply=None):
+def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, segment_supply=None, meters=False,
+         filtered=None):
     """stimulus: ld and code bus source lines in place of the schedule's own.
 
     segment_supply puts the segments on a rail of their own at that voltage, as the line's filtered
-    rail is in the loop; the other blocks stay on vdd.
+    rail is in the loop; the other blocks stay on vdd. meters gives each segment its own ammeter
+    and adds a probe of the filter's resistor. filtered, a start voltage or 0 for the operating
+    point, feeds every segment through the line's filter scaled to their number, and the next
+    segment takes the code of the last measured one.
     """
     rail = "vdd" if segment_supply is None else "vseg"
+    if filtered is not None:
+        rail = "vline"
     segments = len(schedule.codes)
     if schedule.parallel:
         taps = [f"tap{k}" for k in range(segments + 1)]
@@ -168,8 +183,22 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
         "* segments under test and the segments that follow them",
     ]
     for index, (k, source, drain) in enumerate(chain):
+        if k is None and filtered is not None:
+            k = segments - 1
         bus = " ".join(f"s{k}{name}" for name in BIT_NAMES) if k is not None else " ".join(["0"] * 11)
-        lines.append(f"xs{index} {source} launch cal ld {bus} {drain} {rail} 0 segment")
+        supply_node = f"vm{index}" if meters else rail
+        lines.append(f"xs{index} {source} launch cal ld {bus} {drain} {supply_node} 0 segment")
+        if meters:
+            lines.append(f"vmeter{index} {rail} {supply_node} 0")
+    if meters:
+        resistor, _ = filter_devices()
+        lines += ["", "* the filter's resistor at its drop in the line",
+                  f"{resistor.format(name='xrprobe', high='vdd', low='rprobe')}",
+                  f"vprobe rprobe 0 {{vdd - {PROBE_DROP:g}}}"]
+    if filtered is not None:
+        lines += ["", f"* line filter for {len(chain)} of its {LINE_SEGMENTS} segments", *filter_lines(len(chain))]
+        if filtered:
+            lines.append(f".ic v(vline)={filtered:.6g}")
     lines += [
         "",
         "* each tap drives a channel of both detector muxes, a combiner input and 5 fF of routing",
@@ -187,18 +216,55 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
             stimulus += [bus_source(f"s{k}{name}", schedule, k, bit, vdd) for bit, name in enumerate(BIT_NAMES)]
     lines += stimulus
     lines += [
-        ".save " + " ".join(f"v({tap})" for tap in taps[:segments + 1]),
+        ".save " + " ".join(f"v({tap})" for tap in taps[:segments + 1])
+        + ("".join(f" i(vmeter{index})" for index in range(len(chain))) + " i(vprobe)" if meters else "")
+        + (" v(vline)" if filtered is not None else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 10p {schedule.stop:.6g} 0 {ceiling:.3g}",
         "rusage tranpoints",
         "wrdata waves.txt " + " ".join(f"v({tap})" for tap in taps[:segments + 1]),
+        *([f"wrdata supply.txt " + " ".join(f"i(vmeter{index})" for index in range(len(chain))) + " i(vprobe)"]
+          if meters else []),
+        *(["wrdata rail.txt v(vline)"] if filtered is not None else []),
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
+
+
+def filter_devices(path=ROOT / "spice" / "line.spice"):
+    """Resistor and capacitor of the line's supply low-pass as templates with {name}, {high} and {low}."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in ("xrf", "xcf"):
+            found.setdefault(words[0].lower(), []).append(words)
+    if [len(found.get(name, [])) for name in ("xrf", "xcf")] != [1, 1]:
+        raise ValueError(f"{path}: expected one xrf and one xcf")
+    resistor, capacitor = found["xrf"][0], found["xcf"][0]
+    if resistor[1:3] != ["vdd", "vline"] or capacitor[1:5] != ["vss", "vline", "vss", "vss"]:
+        raise ValueError(f"{path}: the filter is not vdd to vline with its capacitor to vss")
+    return (" ".join(["{name}", "{high}", "{low}", *resistor[3:]]),
+            " ".join(["{name}", "0", "{low}", "0", "0", *capacitor[5:]]))
+
+
+def filter_lines(segments, path=ROOT / "spice" / "line.spice"):
+    """The line's filter for `segments` of its segments: the resistor in series LINE_SEGMENTS / segments
+    times and the capacitor's multiplier cut by the same factor, so the rail keeps its drop and RC."""
+    if segments <= 0 or LINE_SEGMENTS % segments:
+        raise ValueError(f"{segments} segments do not divide the line's {LINE_SEGMENTS}")
+    share = LINE_SEGMENTS // segments
+    resistor, capacitor = filter_devices(path)
+    found = re.search(r"\bm=(\d+)\b", capacitor)
+    if not found or int(found[1]) % share:
+        raise ValueError(f"{path}: the capacitor's multiplier does not divide by {share}")
+    nodes = ["vdd"] + [f"vfilter{k}" for k in range(1, share)] + ["vline"]
+    lines = [resistor.format(name=f"xrfilter{k}", high=nodes[k], low=nodes[k + 1]) for k in range(share)]
+    lines.append(capacitor.replace(found[0], f"m={int(found[1]) // share}").format(name="xcfilter", low="vline"))
+    return lines
 
 
 # measurement
@@ -281,11 +347,13 @@ def measure(schedule, edges):
 PROFILE = []
 
 
-def simulate(header, netlist, folder, schedule, ceiling=STEP_CEILING, segment_supply=None):
+def simulate(header, netlist, folder, schedule, ceiling=STEP_CEILING, segment_supply=None, meters=False,
+             filtered=None):
     vdd = supply(header)
     folder = Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = kit.run(deck(header, netlist, vdd, schedule, ceiling=ceiling, segment_supply=segment_supply), folder)
+    log = kit.run(deck(header, netlist, vdd, schedule, ceiling=ceiling, segment_supply=segment_supply,
+                       meters=meters, filtered=filtered), folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = re.search(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)
     if not points:
@@ -322,16 +390,17 @@ def table_schedule(codes, period=None):
     return Schedule([slots] * (TABLE_SEGMENT + 1), periods, highs, settle=2)
 
 
-def sweep(header, netlist, folder, codes, slow=True, segment_supply=None):
+def sweep(header, netlist, folder, codes, slow=True, segment_supply=None, meters=False):
     """Delay of one segment for each (coarse, fine), its neighbours on the same code.
 
     One transient, each code in a slot sized to its delay bound. A code that does not load cleanly
     there is measured again in a second transient of 6.4 ns slots. segment_supply, in volts, runs
-    the segments on a rail of their own.
+    the segments on a rail of their own. meters records the segments' supply currents in the first
+    transient (`rail_starts`).
     """
     codes = list(dict.fromkeys(codes))
     table = table_from(simulate(header, netlist, Path(folder) / "codes", table_schedule(codes),
-                                segment_supply=segment_supply), codes, complete=False)
+                                segment_supply=segment_supply, meters=meters), codes, complete=False)
     remaining = [code for code in codes if code not in table]
     if remaining and slow:
         records = simulate(header, netlist, Path(folder) / "long", table_schedule(remaining, TABLE_PERIOD),
@@ -362,6 +431,172 @@ def table_from(records, codes, complete=True):
     if missing and complete:
         raise RuntimeError(f"no clean delay for codes {missing[:4]}")
     return {code: table[code] for code in codes if code in table}
+
+
+# range codes on the line's filtered rail
+
+def charge(t, current, begin, end):
+    """Integral of a sampled current from begin to end, interpolated at both ends."""
+    t = np.asarray(t, float)
+    current = np.asarray(current, float)
+    if not t[0] <= begin < end <= t[-1]:
+        raise ValueError(f"window {begin:.4e} to {end:.4e} s lies outside the record")
+    inside = (t > begin) & (t < end)
+    times = np.concatenate([[begin], t[inside], [end]])
+    values = np.concatenate([[np.interp(begin, t, current)], current[inside], [np.interp(end, t, current)]])
+    return float(np.trapezoid(values, times))
+
+
+def edge_charge(t, current, tap_in, tap_out, after, rising):
+    """Supply charge of a segment's first edge of one direction after a time, from its input
+    crossing less EDGE_LEAD to its output crossing and EDGE_TAIL."""
+    index = 0 if rising else 1
+    inputs = tap_in[index][tap_in[index] >= after]
+    if not inputs.size:
+        raise ValueError(f"no input edge after {after:.4e} s")
+    outputs = tap_out[index][tap_out[index] > inputs[0]]
+    if not outputs.size:
+        raise ValueError(f"no output edge after {inputs[0]:.4e} s")
+    return charge(t, current, inputs[0] - EDGE_LEAD, outputs[0] + EDGE_TAIL), inputs[0]
+
+
+def rail_starts(folder, schedule, table, vdd, wanted):
+    """Start voltage of the filtered rail for each wanted code, from the table transient's currents.
+
+    Code n is latched in the quiet interval of slot n - 1, so its falling edge there and its rising
+    edge in slot n make one cycle. The latch writes between them are left out, because a held code
+    writes nothing. The result only starts the rail run, which finds the rail's own level.
+    """
+    folder = Path(folder)
+    data = np.loadtxt(folder / "supply.txt", skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] < TABLE_SEGMENT + 3 or not np.all(np.isfinite(data)):
+        raise RuntimeError(f"unreadable supply currents in {folder}")
+    t, current = data[:, 0], data[:, 1 + TABLE_SEGMENT]
+    probe = float(np.mean(data[:, -1]))
+    if probe <= 0:
+        raise RuntimeError(f"no current through the filter's resistor probe in {folder}")
+    resistance = PROBE_DROP / probe
+    edges = tap_edges(folder / "waves.txt", vdd)
+    tap_in, tap_out = edges[TABLE_SEGMENT], edges[TABLE_SEGMENT + 1]
+    bounds = schedule.starts
+    starts = {}
+    for code in wanted:
+        slots = [n for n in range(schedule.settle, len(schedule.starts)) if schedule.codes[TABLE_SEGMENT][n] == code]
+        if not slots or code not in table:
+            continue
+        n = slots[0]
+        _, before = edge_charge(t, current, tap_in, tap_out, bounds[n - 1], rising=True)
+        falling, _ = edge_charge(t, current, tap_in, tap_out, before, rising=False)
+        rising, _ = edge_charge(t, current, tap_in, tap_out, bounds[n], rising=True)
+        starts[code] = vdd - resistance * (falling + rising) / table[code]
+    return starts, resistance
+
+
+def settled_value(means, spacing):
+    """Final value of a first-order settling from three means `spacing` apart (Aitken).
+
+    Means that move by less than SETTLED_STEP are taken as settled already, where the ratio of
+    their differences is noise.
+    """
+    means = np.asarray(means, float)
+    if spacing < 1 or means.size < 2 * spacing + 1:
+        raise ValueError(f"{means.size} means for a spacing of {spacing}")
+    first, middle, last = means[-1 - 2 * spacing], means[-1 - spacing], means[-1]
+    if abs(last - middle) < SETTLED_STEP and abs(middle - first) < SETTLED_STEP:
+        return float(last)
+    ratio = (last - middle) / (middle - first) if middle != first else float("nan")
+    if not 0 <= ratio < 0.9:
+        raise ValueError(f"the rail is not settling geometrically (ratio {ratio:.3g})")
+    return float(last + (last - middle) * ratio / (1 - ratio))
+
+
+def rail_schedule(code, delay, span=RAIL_SPAN):
+    """Cycles at the line's own period for the code, the first one long enough to load it.
+
+    A 6.4 ns warm slot would draw less current than the line and lift the rail before the cycles
+    start, so the first cycle is only stretched to a table slot's length where that is longer.
+    """
+    period = LINE_SEGMENTS * delay
+    high = max(period / 2, delay_bound(code) + LOAD_ROOM)
+    first = max(period, high + delay_bound(code) + FALL_ROOM)
+    cycles = max(RAIL_MIN_CYCLES, int(np.ceil(span / period)))
+    slots = [code] * (1 + cycles)
+    return Schedule([slots] * (TABLE_SEGMENT + 1), [first] + [period] * cycles,
+                    [high] + [period / 2] * cycles, settle=1)
+
+
+def rail_figures(schedule, records, t, rail, code):
+    """Delay of the measured segment and its rail over the last RAIL_MEASURED cycles, the rail's
+    settled level, and the check that the rail held within RAIL_HOLD of it."""
+    cycles = len(schedule.starts) - 1
+    period = schedule.periods[-1]
+    begin = schedule.starts[-RAIL_MEASURED]
+    delays = [delay for edge, held, delay in records[TABLE_SEGMENT] if edge >= begin and held == code]
+    if len(delays) != RAIL_MEASURED:
+        raise RuntimeError(f"{len(delays)} clean edges of code {code} in the last {RAIL_MEASURED} cycles")
+    t = np.asarray(t, float)
+    rail = np.asarray(rail, float)
+    means = []
+    for k in range(cycles):
+        start = schedule.starts[1 + k]
+        inside = (t >= start) & (t <= start + period)
+        if np.count_nonzero(inside) < 2:
+            raise RuntimeError(f"no rail samples in cycle {k}")
+        means.append(np.trapezoid(rail[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    settled = settled_value(means, (cycles - 1) // 2)
+    held = means[-RAIL_MEASURED:]
+    hold = rail_hold(held, settled)
+    if hold > RAIL_HOLD:
+        raise RuntimeError(f"the rail at code {code} lies {hold * 1e3:.2f} mV from its settled level")
+    return {"delay": float(np.mean(delays)), "rail": float(np.mean(held)), "settled": settled, "hold": hold}
+
+
+def rail_hold(held, settled):
+    """Largest distance of the measured cycles' rail from its settled level."""
+    held = np.asarray(held, float)
+    if not held.size or not np.all(np.isfinite(held)) or not np.isfinite(settled):
+        raise ValueError("no rail to judge")
+    return float(np.max(np.abs(held - settled)))
+
+
+def rail_delay(header, netlist, folder, code, delay, start):
+    """Delay of one code with three segments on the line's filter at the line's own period.
+
+    Without a start voltage the rail falls from the operating point, which takes about four times
+    as long to settle.
+    """
+    schedule = rail_schedule(code, delay, RAIL_SPAN if start else 4 * RAIL_SPAN)
+    records = simulate(header, netlist, folder, schedule, filtered=start)
+    return rail_figures(schedule, records, *read_rail(Path(folder) / "rail.txt"), code)
+
+
+def read_rail(path):
+    """Time and rail voltage columns of a rail run's wrdata file."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise RuntimeError(f"unreadable rail in {path}: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] != 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise RuntimeError(f"unreadable rail in {path}")
+    return data[:, 0], data[:, 1]
+
+
+def range_on_rail(header, netlist, folder, table, codes, guard=GUARD):
+    """fmin and fmax with their codes' segments on the line's filtered rail, beside the table's own."""
+    vdd = supply(header)
+    wanted = {"fmax": (0, guard), "fmin": (COARSE_MAX, FINE_MAX - guard)}
+    starts, resistance = rail_starts(Path(folder) / "line" / "codes", table_schedule(codes), table, vdd,
+                                     wanted.values())
+    result = {"filter_ohm": resistance}
+    for name, code in wanted.items():
+        run = rail_delay(header, netlist, Path(folder) / f"rail_{name}", code, table[code], starts.get(code, 0))
+        result[f"{name}_mhz"] = 1e-6 / (LINE_SEGMENTS * run["delay"])
+        result[f"{name}_ideal_mhz"] = 1e-6 / (LINE_SEGMENTS * table[code])
+        result[f"rail_{name}_mv"] = run["rail"] * 1e3
+        result[f"rail_drop_{name}_mv"] = (vdd - run["rail"]) * 1e3
+        result[f"rail_start_drop_{name}_mv"] = (vdd - starts[code]) * 1e3 if code in starts else 0.0
+        result[f"rail_hold_{name}_mv"] = run["hold"] * 1e3
+    return result
 
 
 # fine sweep at one coarse code, segments on tap0 staggered over the fine range
@@ -586,8 +821,9 @@ def main():
     codes = [(c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX)]
     codes += [(0, GUARD), (COARSE_MAX, FINE_MAX - GUARD)]
     try:
-        table = sweep(args.header, args.netlist, folder / "line", sorted(codes))
+        table = sweep(args.header, args.netlist, folder / "line", sorted(codes), meters=True)
         result = figures(table)
+        result.update(range_on_rail(args.header, args.netlist, folder, table, sorted(codes)))
         coarse, reached = lock_coarse(table, LOCK_PERIOD)
         # the sweep's segments share a slower tap0 edge and can read a few ps longer than the table
         longest = FINE_MARGIN * max(table[coarse, 0], table[coarse, FINE_MAX])
@@ -605,8 +841,10 @@ def main():
         anchored[fine + 1] = anchored[fine] + steps[fine]
     write_table(folder / "delay_table.csv", table, coarse, anchored)
 
-    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "lsb_ps", "step_ps", "step_min_ps",
-                 "fine_step_min_lsb", "fine_lsb_mean_ps"):
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "fmin_ideal_mhz", "fmax_ideal_mhz",
+                 "rail_fmin_mv", "rail_fmax_mv", "rail_drop_fmin_mv", "rail_drop_fmax_mv",
+                 "rail_start_drop_fmin_mv", "rail_start_drop_fmax_mv", "rail_hold_fmin_mv", "rail_hold_fmax_mv",
+                 "filter_ohm", "lsb_ps", "step_ps", "step_min_ps", "fine_step_min_lsb", "fine_lsb_mean_ps"):
         print(f"{name} = {result[name]:.4f}")
     print(f"lock_coarse = {coarse}")
     print(f"lock_reached = {int(reached)}")

@@ -215,3 +215,54 @@ def test_table_deck_keeps_the_main_rail():
     schedule = line.table_schedule([(0, 0), (0, 127)])
     text = line.deck(CASES / "line_filter.spice", CASES / "line_filter.spice", 1.71, schedule)
     assert "vline" not in text and ".ic" not in text
+
+
+# start of the rail from the table transient
+
+def table_run(folder, probe=20e-3 / 30, pulse=1e-3):
+    """Waves and currents of a table transient whose measured segment draws `pulse` for 0.2 ns at
+    every input edge and whose resistor probe carries `probe`."""
+    schedule = line.table_schedule([(0, 12), (15, 115)])
+    t = np.arange(0, schedule.stop, 5 * PS)
+    tap1 = np.zeros_like(t)
+    current = np.zeros_like(t)
+    for start, high in zip(schedule.starts, schedule.highs):
+        rise, fall = start + 1 * NS, start + high + 0.5 * NS
+        tap1[(t >= rise) & (t < fall)] = 1.71
+        for edge in (rise, fall):
+            current[(t >= edge) & (t < edge + 0.2 * NS)] = pulse
+    tap2 = np.interp(t - 0.6 * NS, t, tap1, left=0)
+    np.savetxt(folder / "waves.txt", np.column_stack([t, tap1, tap1, tap2]), header="time tap0 tap1 tap2", comments="")
+    np.savetxt(folder / "supply.txt", np.column_stack([t, current, current, current, np.full_like(t, probe)]),
+               header="time i0 i1 i2 probe", comments="")
+    return schedule
+
+
+def test_rail_start_known_answer(tmp_path):
+    schedule = table_run(tmp_path)
+    table = {(0, 12): 0.6 * NS, (15, 115): 1.2 * NS}
+    starts, resistance = line.rail_starts(tmp_path, schedule, table, 1.71, [(0, 12), (15, 115)])
+    assert resistance == pytest.approx(30)
+    # two edges of 0.2 pC a cycle over the table delay, through 30 ohm
+    assert 1.71 - starts[0, 12] == pytest.approx(30 * 0.4e-12 / 0.6e-9, rel=0.03)
+    assert 1.71 - starts[15, 115] == pytest.approx(30 * 0.4e-12 / 1.2e-9, rel=0.03)
+
+
+def test_rail_start_skips_a_code_the_table_lacks(tmp_path):
+    schedule = table_run(tmp_path)
+    starts, _ = line.rail_starts(tmp_path, schedule, {(0, 12): 0.6 * NS}, 1.71, [(0, 12), (15, 115)])
+    assert list(starts) == [(0, 12)]
+
+
+def test_rail_start_without_probe_current_fails(tmp_path):
+    schedule = table_run(tmp_path, probe=0.0)
+    with pytest.raises(RuntimeError):
+        line.rail_starts(tmp_path, schedule, {(0, 12): 0.6 * NS}, 1.71, [(0, 12)])
+
+
+@pytest.mark.parametrize("case", ["wrdata_nan.txt", "wrdata_header_only.txt"])
+def test_rail_start_with_garbled_currents_fails(tmp_path, case):
+    schedule = table_run(tmp_path)
+    (tmp_path / "supply.txt").write_text((CASES / case).read_text())
+    with pytest.raises((RuntimeError, ValueError)):
+        line.rail_starts(tmp_path, schedule, {(0, 12): 0.6 * NS}, 1.71, [(0, 12)])

@@ -42,10 +42,10 @@ TABLE_SEGMENT = 1
 BIT_NAMES = [f"c{i}" for i in range(4)] + [f"f{i}" for i in range(7)]
 UNKNOWN = "unknown"
 LINE_SEGMENTS = 6
-PROBE_DROP = 20e-3
-EDGE_LEAD = 50e-12
-EDGE_TAIL = 250e-12
-RAIL_SPAN = 24e-9
+# about three time constants of the filter at ss from the operating point, and a second run
+# from the extrapolated level where that was not enough
+RAIL_SPAN = 48e-9
+RAIL_RESTART_SPAN = 24e-9
 RAIL_MIN_CYCLES = 4
 RAIL_MEASURED = 2
 RAIL_HOLD = 1e-3
@@ -139,14 +139,12 @@ def bus_source(name, schedule, segment, bit, vdd):
     return f"v{name} {name} 0 {pwl(points)}"
 
 
-def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, segment_supply=None, meters=False,
-         filtered=None):
+def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, segment_supply=None, filtered=None):
     """stimulus: ld and code bus source lines in place of the schedule's own.
 
     segment_supply puts the segments on a rail of their own at that voltage, as the line's filtered
-    rail is in the loop; the other blocks stay on vdd. meters gives each segment its own ammeter
-    and adds a probe of the filter's resistor. filtered, a start voltage or 0 for the operating
-    point, feeds every segment through the line's filter scaled to their number, and the next
+    rail is in the loop; the other blocks stay on vdd. filtered, a start voltage or 0 for the
+    operating point, feeds every segment through the line's filter scaled to their number, and the next
     segment takes the code of the last measured one.
     """
     rail = "vdd" if segment_supply is None else "vseg"
@@ -186,15 +184,7 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
         if k is None and filtered is not None:
             k = segments - 1
         bus = " ".join(f"s{k}{name}" for name in BIT_NAMES) if k is not None else " ".join(["0"] * 11)
-        supply_node = f"vm{index}" if meters else rail
-        lines.append(f"xs{index} {source} launch cal ld {bus} {drain} {supply_node} 0 segment")
-        if meters:
-            lines.append(f"vmeter{index} {rail} {supply_node} 0")
-    if meters:
-        resistor, _ = filter_devices()
-        lines += ["", "* the filter's resistor at its drop in the line",
-                  f"{resistor.format(name='xrprobe', high='vdd', low='rprobe')}",
-                  f"vprobe rprobe 0 {{vdd - {PROBE_DROP:g}}}"]
+        lines.append(f"xs{index} {source} launch cal ld {bus} {drain} {rail} 0 segment")
     if filtered is not None:
         lines += ["", f"* line filter for {len(chain)} of its {LINE_SEGMENTS} segments", *filter_lines(len(chain))]
         if filtered:
@@ -216,17 +206,13 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
             stimulus += [bus_source(f"s{k}{name}", schedule, k, bit, vdd) for bit, name in enumerate(BIT_NAMES)]
     lines += stimulus
     lines += [
-        ".save " + " ".join(f"v({tap})" for tap in taps[:segments + 1])
-        + ("".join(f" i(vmeter{index})" for index in range(len(chain))) + " i(vprobe)" if meters else "")
-        + (" v(vline)" if filtered is not None else ""),
+        ".save " + " ".join(f"v({tap})" for tap in taps[:segments + 1]) + (" v(vline)" if filtered is not None else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 10p {schedule.stop:.6g} 0 {ceiling:.3g}",
         "rusage tranpoints",
         "wrdata waves.txt " + " ".join(f"v({tap})" for tap in taps[:segments + 1]),
-        *([f"wrdata supply.txt " + " ".join(f"i(vmeter{index})" for index in range(len(chain))) + " i(vprobe)"]
-          if meters else []),
         *(["wrdata rail.txt v(vline)"] if filtered is not None else []),
         ".endc",
         ".end",
@@ -347,13 +333,12 @@ def measure(schedule, edges):
 PROFILE = []
 
 
-def simulate(header, netlist, folder, schedule, ceiling=STEP_CEILING, segment_supply=None, meters=False,
-             filtered=None):
+def simulate(header, netlist, folder, schedule, ceiling=STEP_CEILING, segment_supply=None, filtered=None):
     vdd = supply(header)
     folder = Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = kit.run(deck(header, netlist, vdd, schedule, ceiling=ceiling, segment_supply=segment_supply,
-                       meters=meters, filtered=filtered), folder)
+                       filtered=filtered), folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     points = re.search(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)
     if not points:
@@ -390,17 +375,16 @@ def table_schedule(codes, period=None):
     return Schedule([slots] * (TABLE_SEGMENT + 1), periods, highs, settle=2)
 
 
-def sweep(header, netlist, folder, codes, slow=True, segment_supply=None, meters=False):
+def sweep(header, netlist, folder, codes, slow=True, segment_supply=None):
     """Delay of one segment for each (coarse, fine), its neighbours on the same code.
 
     One transient, each code in a slot sized to its delay bound. A code that does not load cleanly
     there is measured again in a second transient of 6.4 ns slots. segment_supply, in volts, runs
-    the segments on a rail of their own. meters records the segments' supply currents in the first
-    transient (`rail_starts`).
+    the segments on a rail of their own.
     """
     codes = list(dict.fromkeys(codes))
     table = table_from(simulate(header, netlist, Path(folder) / "codes", table_schedule(codes),
-                                segment_supply=segment_supply, meters=meters), codes, complete=False)
+                                segment_supply=segment_supply), codes, complete=False)
     remaining = [code for code in codes if code not in table]
     if remaining and slow:
         records = simulate(header, netlist, Path(folder) / "long", table_schedule(remaining, TABLE_PERIOD),
@@ -434,63 +418,6 @@ def table_from(records, codes, complete=True):
 
 
 # range codes on the line's filtered rail
-
-def charge(t, current, begin, end):
-    """Integral of a sampled current from begin to end, interpolated at both ends."""
-    t = np.asarray(t, float)
-    current = np.asarray(current, float)
-    if not t[0] <= begin < end <= t[-1]:
-        raise ValueError(f"window {begin:.4e} to {end:.4e} s lies outside the record")
-    inside = (t > begin) & (t < end)
-    times = np.concatenate([[begin], t[inside], [end]])
-    values = np.concatenate([[np.interp(begin, t, current)], current[inside], [np.interp(end, t, current)]])
-    return float(np.trapezoid(values, times))
-
-
-def edge_charge(t, current, tap_in, tap_out, after, rising):
-    """Supply charge of a segment's first edge of one direction after a time, from its input
-    crossing less EDGE_LEAD to its output crossing and EDGE_TAIL."""
-    index = 0 if rising else 1
-    inputs = tap_in[index][tap_in[index] >= after]
-    if not inputs.size:
-        raise ValueError(f"no input edge after {after:.4e} s")
-    outputs = tap_out[index][tap_out[index] > inputs[0]]
-    if not outputs.size:
-        raise ValueError(f"no output edge after {inputs[0]:.4e} s")
-    return charge(t, current, inputs[0] - EDGE_LEAD, outputs[0] + EDGE_TAIL), inputs[0]
-
-
-def rail_starts(folder, schedule, table, vdd, wanted):
-    """Start voltage of the filtered rail for each wanted code, from the table transient's currents.
-
-    Code n is latched in the quiet interval of slot n - 1, so its falling edge there and its rising
-    edge in slot n make one cycle. The latch writes between them are left out, because a held code
-    writes nothing. The result only starts the rail run, which finds the rail's own level.
-    """
-    folder = Path(folder)
-    data = np.loadtxt(folder / "supply.txt", skiprows=1, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] < TABLE_SEGMENT + 3 or not np.all(np.isfinite(data)):
-        raise RuntimeError(f"unreadable supply currents in {folder}")
-    t, current = data[:, 0], data[:, 1 + TABLE_SEGMENT]
-    probe = float(np.mean(data[:, -1]))
-    if probe <= 0:
-        raise RuntimeError(f"no current through the filter's resistor probe in {folder}")
-    resistance = PROBE_DROP / probe
-    edges = tap_edges(folder / "waves.txt", vdd)
-    tap_in, tap_out = edges[TABLE_SEGMENT], edges[TABLE_SEGMENT + 1]
-    bounds = schedule.starts
-    starts = {}
-    for code in wanted:
-        slots = [n for n in range(schedule.settle, len(schedule.starts)) if schedule.codes[TABLE_SEGMENT][n] == code]
-        if not slots or code not in table:
-            continue
-        n = slots[0]
-        _, before = edge_charge(t, current, tap_in, tap_out, bounds[n - 1], rising=True)
-        falling, _ = edge_charge(t, current, tap_in, tap_out, before, rising=False)
-        rising, _ = edge_charge(t, current, tap_in, tap_out, bounds[n], rising=True)
-        starts[code] = vdd - resistance * (falling + rising) / table[code]
-    return starts, resistance
-
 
 def settled_value(means, spacing):
     """Final value of a first-order settling from three means `spacing` apart (Aitken).
@@ -528,27 +455,35 @@ def rail_schedule(code, delay, span=RAIL_SPAN):
 def rail_figures(schedule, records, t, rail, code):
     """Delay of the measured segment and its rail over the last RAIL_MEASURED cycles, the rail's
     settled level, and the check that the rail held within RAIL_HOLD of it."""
-    cycles = len(schedule.starts) - 1
-    period = schedule.periods[-1]
     begin = schedule.starts[-RAIL_MEASURED]
     delays = [delay for edge, held, delay in records[TABLE_SEGMENT] if edge >= begin and held == code]
     if len(delays) != RAIL_MEASURED:
         raise RuntimeError(f"{len(delays)} clean edges of code {code} in the last {RAIL_MEASURED} cycles")
-    t = np.asarray(t, float)
-    rail = np.asarray(rail, float)
-    means = []
-    for k in range(cycles):
-        start = schedule.starts[1 + k]
-        inside = (t >= start) & (t <= start + period)
-        if np.count_nonzero(inside) < 2:
-            raise RuntimeError(f"no rail samples in cycle {k}")
-        means.append(np.trapezoid(rail[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-    settled = settled_value(means, (cycles - 1) // 2)
+    means = cycle_means(schedule, t, rail)
+    settled = settled_value(means, (len(means) - 1) // 2)
     held = means[-RAIL_MEASURED:]
     hold = rail_hold(held, settled)
     if hold > RAIL_HOLD:
         raise RuntimeError(f"the rail at code {code} lies {hold * 1e3:.2f} mV from its settled level")
     return {"delay": float(np.mean(delays)), "rail": float(np.mean(held)), "settled": settled, "hold": hold}
+
+
+def cycle_means(schedule, t, rail):
+    """Mean rail over each cycle after the first slot."""
+    t = np.asarray(t, float)
+    rail = np.asarray(rail, float)
+    means = []
+    for start, period in zip(schedule.starts[1:], schedule.periods[1:]):
+        inside = (t >= start) & (t <= start + period)
+        if np.count_nonzero(inside) < 2:
+            raise RuntimeError(f"no rail samples in the cycle from {start:.4e} s")
+        means.append(np.trapezoid(rail[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return means
+
+
+def rail_settled(schedule, t, rail):
+    means = cycle_means(schedule, t, rail)
+    return settled_value(means, (len(means) - 1) // 2)
 
 
 def rail_hold(held, settled):
@@ -559,15 +494,30 @@ def rail_hold(held, settled):
     return float(np.max(np.abs(held - settled)))
 
 
-def rail_delay(header, netlist, folder, code, delay, start):
+def rail_delay(header, netlist, folder, code, delay):
     """Delay of one code with three segments on the line's filter at the line's own period.
 
-    Without a start voltage the rail falls from the operating point, which takes about four times
-    as long to settle.
+    The rail falls from the operating point. Where it has not come within RAIL_HOLD of its
+    extrapolated level by the last cycles, the run is repeated from that level.
     """
-    schedule = rail_schedule(code, delay, RAIL_SPAN if start else 4 * RAIL_SPAN)
-    records = simulate(header, netlist, folder, schedule, filtered=start)
-    return rail_figures(schedule, records, *read_rail(Path(folder) / "rail.txt"), code)
+    vdd = supply(header)
+    start, span = 0.0, RAIL_SPAN
+    for attempt in range(2):
+        schedule = rail_schedule(code, delay, span)
+        run = Path(folder) / f"run{attempt}"
+        records = simulate(header, netlist, run, schedule, filtered=start)
+        t, rail = read_rail(run / "rail.txt")
+        try:
+            result = rail_figures(schedule, records, t, rail, code)
+        except RuntimeError:
+            if attempt:
+                raise
+            start, span = rail_settled(schedule, t, rail), RAIL_RESTART_SPAN
+            if not 0 < start < vdd:
+                raise
+            continue
+        result["runs"] = attempt + 1
+        return result
 
 
 def read_rail(path):
@@ -581,21 +531,18 @@ def read_rail(path):
     return data[:, 0], data[:, 1]
 
 
-def range_on_rail(header, netlist, folder, table, codes, guard=GUARD):
+def range_on_rail(header, netlist, folder, table, guard=GUARD):
     """fmin and fmax with their codes' segments on the line's filtered rail, beside the table's own."""
     vdd = supply(header)
-    wanted = {"fmax": (0, guard), "fmin": (COARSE_MAX, FINE_MAX - guard)}
-    starts, resistance = rail_starts(Path(folder) / "line" / "codes", table_schedule(codes), table, vdd,
-                                     wanted.values())
-    result = {"filter_ohm": resistance}
-    for name, code in wanted.items():
-        run = rail_delay(header, netlist, Path(folder) / f"rail_{name}", code, table[code], starts.get(code, 0))
+    result = {}
+    for name, code in (("fmax", (0, guard)), ("fmin", (COARSE_MAX, FINE_MAX - guard))):
+        run = rail_delay(header, netlist, Path(folder) / f"rail_{name}", code, table[code])
         result[f"{name}_mhz"] = 1e-6 / (LINE_SEGMENTS * run["delay"])
         result[f"{name}_ideal_mhz"] = 1e-6 / (LINE_SEGMENTS * table[code])
         result[f"rail_{name}_mv"] = run["rail"] * 1e3
         result[f"rail_drop_{name}_mv"] = (vdd - run["rail"]) * 1e3
-        result[f"rail_start_drop_{name}_mv"] = (vdd - starts[code]) * 1e3 if code in starts else 0.0
         result[f"rail_hold_{name}_mv"] = run["hold"] * 1e3
+        result[f"rail_runs_{name}"] = run["runs"]
     return result
 
 
@@ -821,9 +768,9 @@ def main():
     codes = [(c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX)]
     codes += [(0, GUARD), (COARSE_MAX, FINE_MAX - GUARD)]
     try:
-        table = sweep(args.header, args.netlist, folder / "line", sorted(codes), meters=True)
+        table = sweep(args.header, args.netlist, folder / "line", sorted(codes))
         result = figures(table)
-        result.update(range_on_rail(args.header, args.netlist, folder, table, sorted(codes)))
+        result.update(range_on_rail(args.header, args.netlist, folder, table))
         coarse, reached = lock_coarse(table, LOCK_PERIOD)
         # the sweep's segments share a slower tap0 edge and can read a few ps longer than the table
         longest = FINE_MARGIN * max(table[coarse, 0], table[coarse, FINE_MAX])
@@ -843,14 +790,15 @@ def main():
 
     for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "fmin_ideal_mhz", "fmax_ideal_mhz",
                  "rail_fmin_mv", "rail_fmax_mv", "rail_drop_fmin_mv", "rail_drop_fmax_mv",
-                 "rail_start_drop_fmin_mv", "rail_start_drop_fmax_mv", "rail_hold_fmin_mv", "rail_hold_fmax_mv",
-                 "filter_ohm", "lsb_ps", "step_ps", "step_min_ps", "fine_step_min_lsb", "fine_lsb_mean_ps"):
+                 "rail_hold_fmin_mv", "rail_hold_fmax_mv", "lsb_ps", "step_ps", "step_min_ps", "fine_step_min_lsb", "fine_lsb_mean_ps"):
         print(f"{name} = {result[name]:.4f}")
     print(f"lock_coarse = {coarse}")
     print(f"lock_reached = {int(reached)}")
     print(f"fine_step_min_at = {result['fine_step_min_at']}")
     print(f"fine_end_error_ps = {(anchored[FINE_MAX] - table[coarse, FINE_MAX]) * 1e12:.3f}")
     print(f"monotonic = {int(result['monotonic'])}")
+    print(f"rail_runs_fmax = {result['rail_runs_fmax']}")
+    print(f"rail_runs_fmin = {result['rail_runs_fmin']}")
     for run in PROFILE:
         print(f"{run['run']}_cpu_s = {run['cpu_s']:.1f}")
         print(f"{run['run']}_ns = {run['ns']:.1f}")

@@ -48,38 +48,6 @@ def test_garbled_filter_fails(case):
         line.filter_lines(3, CASES / case)
 
 
-# charge
-
-def test_charge_of_a_known_pulse():
-    t = np.linspace(0, 10 * NS, 1001)
-    current = np.where((t >= 2 * NS) & (t < 4 * NS), 1e-3, 0.0)
-    assert line.charge(t, current, 1 * NS, 5 * NS) == pytest.approx(2e-12, rel=2e-3)
-    assert line.charge(t, current, 3 * NS, 5 * NS) == pytest.approx(1e-12, rel=2e-3)
-
-
-def test_charge_outside_the_record_fails():
-    t = np.linspace(0, 10 * NS, 11)
-    with pytest.raises(ValueError):
-        line.charge(t, np.ones_like(t), 5 * NS, 11 * NS)
-    with pytest.raises(ValueError):
-        line.charge(t, np.ones_like(t), 5 * NS, 4 * NS)
-
-
-def test_edge_charge_takes_the_edge_after_the_time():
-    t = np.linspace(0, 10 * NS, 10001)
-    current = np.where((t >= 2 * NS) & (t < 2.5 * NS), 1e-3, 0.0) + np.where((t >= 6 * NS) & (t < 6.5 * NS), 2e-3, 0.0)
-    tap_in = (np.array([2.1 * NS, 6.1 * NS]), np.array([4 * NS]))
-    tap_out = (np.array([2.3 * NS, 6.3 * NS]), np.array([4.5 * NS]))
-    first, edge = line.edge_charge(t, current, tap_in, tap_out, 0, rising=True)
-    second, later = line.edge_charge(t, current, tap_in, tap_out, 3 * NS, rising=True)
-    assert (edge, later) == (2.1 * NS, 6.1 * NS)
-    # window from 2.05 to 2.55 ns holds the whole first pulse, 2.05 to 2.55 - 2.0 to 2.5 overlap 0.45 ns
-    assert first == pytest.approx(1e-3 * 0.45 * NS, rel=1e-2)
-    assert second == pytest.approx(2e-3 * 0.45 * NS, rel=1e-2)
-    with pytest.raises(ValueError):
-        line.edge_charge(t, current, tap_in, tap_out, 7 * NS, rising=True)
-
-
 # settling
 
 def test_settled_value_of_a_geometric_approach():
@@ -102,9 +70,9 @@ def test_rail_that_does_not_settle_fails(means):
 
 # rail run figures
 
-def rail_case(levels, delays, code=(0, 12)):
+def rail_case(levels, delays, code=(0, 12), schedule=None):
     """A rail schedule and records with one rail level and one delay a cycle."""
-    schedule = line.rail_schedule(code, 600 * PS)
+    schedule = schedule or line.rail_schedule(code, 600 * PS)
     cycles = len(schedule.starts) - 1
     levels = list(levels) + [levels[-1]] * (cycles - len(levels))
     t, rail = [0.0], [levels[0]]
@@ -217,52 +185,42 @@ def test_table_deck_keeps_the_main_rail():
     assert "vline" not in text and ".ic" not in text
 
 
-# start of the rail from the table transient
+# rail run and its restart
 
-def table_run(folder, probe=20e-3 / 30, pulse=1e-3):
-    """Waves and currents of a table transient whose measured segment draws `pulse` for 0.2 ns at
-    every input edge and whose resistor probe carries `probe`."""
-    schedule = line.table_schedule([(0, 12), (15, 115)])
-    t = np.arange(0, schedule.stop, 5 * PS)
-    tap1 = np.zeros_like(t)
-    current = np.zeros_like(t)
-    for start, high in zip(schedule.starts, schedule.highs):
-        rise, fall = start + 1 * NS, start + high + 0.5 * NS
-        tap1[(t >= rise) & (t < fall)] = 1.71
-        for edge in (rise, fall):
-            current[(t >= edge) & (t < edge + 0.2 * NS)] = pulse
-    tap2 = np.interp(t - 0.6 * NS, t, tap1, left=0)
-    np.savetxt(folder / "waves.txt", np.column_stack([t, tap1, tap1, tap2]), header="time tap0 tap1 tap2", comments="")
-    np.savetxt(folder / "supply.txt", np.column_stack([t, current, current, current, np.full_like(t, probe)]),
-               header="time i0 i1 i2 probe", comments="")
-    return schedule
+def fake_run(tmp_path, monkeypatch, levels_of_run):
+    """rail_delay on a stand-in simulator whose n-th run gives the rail levels_of_run[n]."""
+    starts = []
+
+    def simulate(header, netlist, folder, schedule, filtered=None, **_):
+        starts.append(filtered)
+        levels = levels_of_run[len(starts) - 1](len(schedule.starts) - 1)
+        _, records, t, rail, _ = rail_case(levels, [590 * PS, 594 * PS], schedule=schedule)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / "rail.txt", np.column_stack([t, rail]), header="time v(vline)", comments="")
+        return records
+
+    monkeypatch.setattr(line, "simulate", simulate)
+    monkeypatch.setattr(line, "supply", lambda header: 1.71)
+    return starts
 
 
-def test_rail_start_known_answer(tmp_path):
-    schedule = table_run(tmp_path)
-    table = {(0, 12): 0.6 * NS, (15, 115): 1.2 * NS}
-    starts, resistance = line.rail_starts(tmp_path, schedule, table, 1.71, [(0, 12), (15, 115)])
-    assert resistance == pytest.approx(30)
-    # two edges of 0.2 pC a cycle over the table delay, through 30 ohm
-    assert 1.71 - starts[0, 12] == pytest.approx(30 * 0.4e-12 / 0.6e-9, rel=0.03)
-    assert 1.71 - starts[15, 115] == pytest.approx(30 * 0.4e-12 / 1.2e-9, rel=0.03)
+def test_rail_run_settled_at_once(tmp_path, monkeypatch):
+    starts = fake_run(tmp_path, monkeypatch, [lambda n: 1.685 + 0.02 * 0.4 ** np.arange(n)])
+    result = line.rail_delay("h", "n", tmp_path, (0, 12), 600 * PS)
+    assert result["runs"] == 1 and starts == [0.0]
+    assert result["delay"] == pytest.approx(592 * PS)
 
 
-def test_rail_start_skips_a_code_the_table_lacks(tmp_path):
-    schedule = table_run(tmp_path)
-    starts, _ = line.rail_starts(tmp_path, schedule, {(0, 12): 0.6 * NS}, 1.71, [(0, 12), (15, 115)])
-    assert list(starts) == [(0, 12)]
+def test_rail_run_restarts_from_the_extrapolated_level(tmp_path, monkeypatch):
+    starts = fake_run(tmp_path, monkeypatch, [lambda n: 1.685 + 0.02 * 0.9 ** np.arange(n) / 0.9 ** n * 0.1,
+                                              lambda n: np.full(n, 1.685)])
+    result = line.rail_delay("h", "n", tmp_path, (0, 12), 600 * PS)
+    assert result["runs"] == 2
+    assert starts[1] == pytest.approx(1.685, abs=1e-5)
 
 
-def test_rail_start_without_probe_current_fails(tmp_path):
-    schedule = table_run(tmp_path, probe=0.0)
+def test_rail_run_that_never_holds_fails(tmp_path, monkeypatch):
+    far = lambda n: 1.685 + 0.02 * 0.85 ** np.arange(n) / 0.85 ** n * 0.2
+    fake_run(tmp_path, monkeypatch, [far, far])
     with pytest.raises(RuntimeError):
-        line.rail_starts(tmp_path, schedule, {(0, 12): 0.6 * NS}, 1.71, [(0, 12)])
-
-
-@pytest.mark.parametrize("case", ["wrdata_nan.txt", "wrdata_header_only.txt"])
-def test_rail_start_with_garbled_currents_fails(tmp_path, case):
-    schedule = table_run(tmp_path)
-    (tmp_path / "supply.txt").write_text((CASES / case).read_text())
-    with pytest.raises((RuntimeError, ValueError)):
-        line.rail_starts(tmp_path, schedule, {(0, 12): 0.6 * NS}, 1.71, [(0, 12)])
+        line.rail_delay("h", "n", tmp_path, (0, 12), 600 * PS)

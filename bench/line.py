@@ -504,7 +504,7 @@ def rail_delay(header, netlist, folder, code, delay):
     start, span = 0.0, RAIL_SPAN
     for attempt in range(2):
         schedule = rail_schedule(code, delay, span)
-        run = Path(folder) / f"run{attempt}"
+        run = Path(f"{folder}{attempt}")
         records = simulate(header, netlist, run, schedule, filtered=start)
         t, rail = read_rail(run / "rail.txt")
         try:

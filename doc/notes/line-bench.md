@@ -25,7 +25,7 @@ The table holds D(c, 0) and D(c, 127) for every coarse code c, with D(0, 12) and
 
 The bound lies above every setting of the limits file. At ss, (15, 115) reads 1.86 ns (fmin 89.7 MHz in the CI run of 7dced8d) against a bound of 2.23 ns. The reference is high for the bound and 1.0 ns, so the second segment is quiet for more than 0.9 ns after its edge, and low for the bound and 0.6 ns, so its quiet interval has ended before the next ld-low window and the falling edge has left both segments. The slots run from 2.9 ns at (0, 0) to 6.1 ns at (15, 127). A code that still does not load, or whose two segments differ by more than 15 ps (a sign of a partial load), is measured again in a second transient of 6.4 ns slots. None did at tt and ff.
 
-The figures `fmin_mhz`, `fmax_mhz` and `overlap_pct` are taken at the guarded codes (guard 12).
+`fmin_mhz` and `fmax_mhz` are taken at the guarded codes, D(15, 127 - m) and D(0, m) with the guard m of `rtl/kawa_pkg.sv` (12 today), and on the filtered rail (below). The table's own values on the main rail are printed as `fmin_ideal_mhz` and `fmax_ideal_mhz`. `overlap_pct` is the smallest (D(c, 127) - D(c + 1, 0)) / (D(c + 1, 0) - D(c, 0)) of the table.
 
 ### Fine steps
 
@@ -37,7 +37,30 @@ The slot length comes from the table. With L the longer of D(c, 0) and D(c, 127)
 
 `delay_table.csv` in the run folder holds every measured code. The table codes are the measured delays. The 128 fine codes of the lock coarse code are D(c, 0) from the table plus the measured steps, because the sweep's absolute delays carry the slower tap0 edge. `fine_end_error_ps` prints the anchored D(c, 127) less the table's, as a check of the two transients against each other.
 
-The segments of the bench take their supply from the main rail. The line's supply low-pass (in `line.spice`) is not in the deck, so the range figures leave out its DC drop.
+### Range codes on the filtered rail
+
+In the product the six segments take their supply through the line's low-pass (`xrf` and `xcf` in `line.spice`), and the line's own current lowers that rail. The table and the fine sweep run their segments on the main rail, so the two range codes are measured once more on the filter, each in a transient of its own.
+
+- Three segments in a chain hold the code, the next segment included, so each stands for two segments of the line. They take their supply through the filter's own devices, read from `line.spice` and scaled to three of six segments: the resistor twice in series and the capacitor at half its multiplier. The rail then has the line's DC drop, static current included, and its time constant, and no source stands between vdd and the segments. The other blocks stay on vdd, as in the product.
+- The reference runs at the line's own period for that code, six times its table delay, so the segments draw the line's current at that frequency. The first cycle is stretched to the length of a table slot where that is longer (short codes at ff), so the code loads. A 6.4 ns warm slot is not used, because it draws less current than the line and lifts the rail before the cycles start. The run lasts 24 ns of cycles and at least four cycles.
+- The rail falls from the operating point (the full supply less the static drop) for 48 ns of cycles, about three time constants of the filter at ss, and at least four cycles. Its settled level is extrapolated from three cycle means, as in the rail run of the loop bench (`loop-corners.md`). Where either of the last two cycles lies more than 1 mV from that level (about 0.7 ps of segment at 250 MHz), the run is repeated for 24 ns with the rail started (`.ic`) at the extrapolated level, and a second miss fails the bench. The delay is the mean of the measured segment over the last two cycles, and the figure is 1 / (6 x delay).
+
+| figure | meaning |
+|---|---|
+| `fmax_mhz`, `fmin_mhz` | range figures on the filtered rail |
+| `fmax_ideal_mhz`, `fmin_ideal_mhz` | the same codes in the table, main rail |
+| `rail_fmax_mv`, `rail_fmin_mv` | rail over the two measured cycles |
+| `rail_drop_fmax_mv`, `rail_drop_fmin_mv` | vdd less that rail |
+| `rail_hold_fmax_mv`, `rail_hold_fmin_mv` | largest distance of a measured cycle from the settled level |
+| `rail_runs_fmax`, `rail_runs_fmin` | 1, or 2 where the run was repeated from the extrapolated level |
+
+ld stays high outside its short windows, so every segment strobes its latches once a cycle, as in the rail run of the loop bench. In tracking the logic raises ld only in the core cycle after a code change, for two of its four reference periods, and with no change it stays low. The strobe's charge is a noticeable part of the line's current (Results), so the rail of the bench is the lowest that the line reaches at that code, which errs on the safe side for `fmax_mhz`.
+
+The tap6 termination, which `line.spice` also puts on the filtered rail, is not in the deck. The bench's three segments put six current pulses a period on half the capacitance where the line puts twelve on all of it, so the rail's ripple is about twice the line's, around the same mean.
+
+`overlap_pct` still comes from the table on the main rail. Each of its 32 codes needs the rail of its own frequency, and a rail moves only with the filter's time constant (about 15 ns at ss), so the codes cannot share one transient as they do in the table. At the line's own period every code costs a run like the two above. In table slots, with a load for the current of the missing segments, that current would have to come from the slot's charge, which carries the latch writes of the next code (up to half of a slot's charge at ss), and the ammeters that measure it slow the table down (below).
+
+A first version started each rail run at a level estimated from the table transient, with a 0 V ammeter in series with each segment of the table and a probe copy of the filter's resistor. At ss and -40 C the table transient then ran 18 minutes without finishing against 194 CPU seconds without the ammeters, and it was stopped. A 23 ns piece of the same deck (four codes, schematic, ss header and cells of the cold setting of `signoff sim signoff/kawa.toml line --corner ss` on 8f643c6) took 2174 time points and 97 s with the ammeters against 1416 points and 26 s without them, and a 1 mA bias through each ammeter did not help (2169 points). The probe alone cost nothing. The ammeters were taken out again (3a5b482), and the rail runs start from the operating point.
 
 ## Run time
 
@@ -65,9 +88,45 @@ The older rows below are tt runs. Those of e80faaf come from `signoff sim signof
 
 The changes were timed on four slots of the fine sweep deck at coarse 3 (tt, schematic, 17 ns). Analysis took 62.9 s with the sparse solver, 47.8 s with KLU and 41.3 s with KLU, launch held low and only the taps saved. Delays moved by at most 0.01 ps with KLU. Device bypass (`.options bypass=1`) took 39.9 s but moved delays by up to 0.1 ps, so it is not used. Loading the models costs about 11 s a transient.
 
+The two rail runs of the range codes (`rail_fmax0`, `rail_fmin0` and, where a run is repeated, `rail_fmax1`, `rail_fmin1`) add about 53 and 68 ns of simulation and 115 to 135 CPU seconds at ss (Results).
+
 The bench took 907 CPU seconds at tt and 957 at ff, against 776 and 845 in the CI rehearsal of d9520cd, and does not reach 300 s. Every table code needs a slot of about twice its delay and 1 ns at the least (a full load in the high time, the falling edge and the ld window in the low time), about 120 ns for the table at ss, and the table transient alone costs about 300 s. Reaching 300 s a setting needs fewer measured codes, which changes the meaning of a row, or a cheaper time point.
 
 ## Results
+
+### Range codes on the filtered rail
+
+All figures are schematic. The columns before are `signoff sim -j 1 signoff/kawa.toml line --corner ss` on 8b1d7f1, which has the table and fine sweep of this bench and the range figures on the main rail, and the columns after are `signoff sim -j 2 signoff/kawa.toml line --corner ss` on 3a5b482. The ss command runs three settings, ss, ss at -40 C and ss at 125 C and 1.71 V, which is ss again. Both runs shared the machine with other work, the after run more so (the unchanged table transient took 199.7 s against 170.7 s at ss).
+
+| figure | ss, before | ss, after | ss -40 C, before | ss -40 C, after |
+|---|---|---|---|---|
+| `fmin_mhz` | 89.6656 | 88.6131 | 91.7986 | 90.5456 |
+| `fmax_mhz` | 289.4148 | 284.0243 | 278.0332 | 272.2267 |
+| `overlap_pct` | 129.1038 | 129.1038 | 65.7900 | 65.7900 |
+| `fmin_ideal_mhz`, `fmax_ideal_mhz` | | 89.6656, 289.4148 | | 91.7986, 278.0332 |
+| `rail_drop_fmin_mv`, `rail_drop_fmax_mv` | | 10.2518, 16.1908 | | 8.4829, 13.0851 |
+| `rail_fmin_mv`, `rail_fmax_mv` | | 1699.7482, 1693.8092 | | 1701.5171, 1696.9149 |
+| `rail_hold_fmin_mv`, `rail_hold_fmax_mv` | | 0.3976, 0.6207 | | 0.2288, 0.2853 |
+| `rail_runs_fmin`, `rail_runs_fmax` | | 1, 1 | | 1, 1 |
+| `lsb_ps` | 1.5487 | 1.5487 | 1.2932 | 1.2932 |
+| `step_ps`, `step_min_ps` | 83.588, 67.918 | 83.588, 67.918 | 95.901, 61.554 | 95.901, 61.554 |
+| `fine_step_min_lsb` (step) | 0.708 (3) | 0.708 (3) | 0.8939 (121) | 0.8939 (121) |
+| `fine_lsb_mean_ps` | 1.493 | 1.493 | 1.2584 | 1.2584 |
+| `fine_end_error_ps` | -5.8 | -5.8 | 0.027 | 0.027 |
+| `lock_coarse`, `lock_reached`, `monotonic` | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 |
+| table transient, CPU (s) | 170.7 | 199.7 | 193.7 | 206.2 |
+| rail runs fmax and fmin, simulated (ns) | | 52.8, 67.9 | | 55.0, 66.4 |
+| rail runs fmax and fmin, CPU (s) | | 63.7, 70.5 | | 75.7, 61.7 |
+| fine sweep, CPU (s) | 488.0 | 526.1 | 446.2 | 531.3 |
+| `bench_cpu_s` | 658.7 | 860.0 | 639.9 | 874.8 |
+
+The setting at 125 C and 1.71 V repeated ss exactly before the change (every figure equal, bench 636.7 CPU seconds). The rail moves the segment at D(0, 12) by 10.9 ps at ss (575.9 to 586.8 ps, 0.117 % a mV of drop) and by 12.8 ps at ss -40 C (0.163 % a mV), and D(15, 115) by 22.1 and 25.1 ps (0.116 and 0.163 % a mV). These shifts include the change from table slots to cycles at the line's own period, which was not separated. `fmax_mhz` at ss -40 C falls from 278.0 to 272.2 MHz, 22 MHz above the specification's 250 MHz. The drop at fmax (16.2 mV at ss) agrees with the 16.28 to 16.73 mV of the loop bench's rail runs at (1, 15) and 250 MHz (`loop-corners.md`). The drop is smaller at -40 C (13.1 mV), where the line draws less current.
+
+The two rail runs cost 134 CPU seconds at ss and 137 at ss -40 C in these runs, 20 and 21 % of the bench before the change. Scaled by the table transient's slow-down on the busier machine, that is about 17 % at ss, above the 15 % that was allowed. Most of it is settling, because the runs start from the operating point: a first version that started the rail at a level estimated from the table (8f643c6, below) took 37.8 and 51.5 CPU seconds at ss (28.6 and 56.8 ns), and 27.8 and 34.8 s on a quieter machine (scratch runs of the same decks), and gave 283.90 and 88.60 MHz. Its ss -40 C setting was stopped (below).
+
+With ld held low after the loading cycle, so that no segment strobes its latches in the measured cycles, the fmax deck settled at a drop of 14.48 mV against 16.70 mV (scratch run of the fmax rail deck of 8f643c6 at ss, started at 16.08 mV of drop, schematic), and D(0, 12) read 584.4 ps with the rail still 0.8 mV above its level, against 587.1 ps. The strobe is therefore about a seventh of the line's current at that code. The loop strobes in at most two of four reference periods, so its rail lies between the two. The delay moved by about 2.2 ps once the unsettled rail is allowed for, against 1.5 ps that the rail alone explains at 0.675 ps/mV, so the strobe pattern also moves the delay a little by itself. That was not traced.
+
+### Results of c07dd30
 
 All figures below are schematic. The c07dd30 columns are `signoff sim signoff/kawa.toml line --corner ff` and `signoff sim -j 1 signoff/kawa.toml line --corner tt` on commit c07dd30, the plain ff and tt settings only. The crossings that the same commands start (ff and tt at -40 C, and at 125 C and 1.71 V) were stopped, and ss was not run. The d9520cd columns are the CI rehearsal of that commit, whose fine sweep stepped three segments in a chain. The table transient is the same in both commits.
 

@@ -790,7 +790,8 @@ def main():
 
     for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "fmin_ideal_mhz", "fmax_ideal_mhz",
                  "rail_fmin_mv", "rail_fmax_mv", "rail_drop_fmin_mv", "rail_drop_fmax_mv",
-                 "rail_hold_fmin_mv", "rail_hold_fmax_mv", "lsb_ps", "step_ps", "step_min_ps", "fine_step_min_lsb", "fine_lsb_mean_ps"):
+                 "rail_hold_fmin_mv", "rail_hold_fmax_mv", "lsb_ps", "step_ps", "step_min_ps",
+                 "fine_step_min_lsb", "fine_lsb_mean_ps"):
         print(f"{name} = {result[name]:.4f}")
     print(f"lock_coarse = {coarse}")
     print(f"lock_reached = {int(reached)}")

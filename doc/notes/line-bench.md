@@ -120,7 +120,7 @@ All figures are schematic. The columns before are `signoff sim -j 1 signoff/kawa
 | fine sweep, CPU (s) | 488.0 | 526.1 | 446.2 | 531.3 |
 | `bench_cpu_s` | 658.7 | 860.0 | 639.9 | 874.8 |
 
-The setting at 125 C and 1.71 V repeated ss exactly before the change (every figure equal, bench 636.7 CPU seconds). The rail moves the segment at D(0, 12) by 10.9 ps at ss (575.9 to 586.8 ps, 0.117 % a mV of drop) and by 12.8 ps at ss -40 C (0.163 % a mV), and D(15, 115) by 22.1 and 25.1 ps (0.116 and 0.163 % a mV). These shifts include the change from table slots to cycles at the line's own period, which was not separated. `fmax_mhz` at ss -40 C falls from 278.0 to 272.2 MHz, 22 MHz above the specification's 250 MHz. The drop at fmax (16.2 mV at ss) agrees with the 16.28 to 16.73 mV of the loop bench's rail runs at (1, 15) and 250 MHz (`loop-corners.md`). The drop is smaller at -40 C (13.1 mV), where the line draws less current.
+3a5b482 printed the CPU time, simulated time and time points of both rail runs under the one name `run0`, fmax first; f387649 names them `rail_fmax0` and `rail_fmin0`. The setting at 125 C and 1.71 V repeated ss exactly before the change (every figure equal, bench 636.7 CPU seconds). The rail moves the segment at D(0, 12) by 10.9 ps at ss (575.9 to 586.8 ps, 0.117 % a mV of drop) and by 12.8 ps at ss -40 C (0.163 % a mV), and D(15, 115) by 22.1 and 25.1 ps (0.116 and 0.163 % a mV). These shifts include the change from table slots to cycles at the line's own period, which was not separated. `fmax_mhz` at ss -40 C falls from 278.0 to 272.2 MHz, 22 MHz above the specification's 250 MHz. The drop at fmax (16.2 mV at ss) agrees with the 16.28 to 16.73 mV of the loop bench's rail runs at (1, 15) and 250 MHz (`loop-corners.md`). The drop is smaller at -40 C (13.1 mV), where the line draws less current.
 
 The two rail runs cost 134 CPU seconds at ss and 137 at ss -40 C in these runs, 20 and 21 % of the bench before the change. Scaled by the table transient's slow-down on the busier machine, that is about 17 % at ss, above the 15 % that was allowed. Most of it is settling, because the runs start from the operating point: a first version that started the rail at a level estimated from the table (8f643c6, below) took 37.8 and 51.5 CPU seconds at ss (28.6 and 56.8 ns), and 27.8 and 34.8 s on a quieter machine (scratch runs of the same decks), and gave 283.90 and 88.60 MHz. Its ss -40 C setting was stopped (below).
 

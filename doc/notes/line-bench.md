@@ -42,7 +42,7 @@ The slot length comes from the table. With L the longer of D(c, 0) and D(c, 127)
 In the product the six segments take their supply through the line's low-pass (`xrf` and `xcf` in `line.spice`), and the line's own current lowers that rail. The table and the fine sweep run their segments on the main rail, so the two range codes are measured once more on the filter, each in a transient of its own.
 
 - Three segments in a chain hold the code, the next segment included, so each stands for two segments of the line. They take their supply through the filter's own devices, read from `line.spice` and scaled to three of six segments: the resistor twice in series and the capacitor at half its multiplier. The rail then has the line's DC drop, static current included, and its time constant, and no source stands between vdd and the segments. The other blocks stay on vdd, as in the product.
-- The reference runs at the line's own period for that code, six times its table delay, so the segments draw the line's current at that frequency. The first cycle is stretched to the length of a table slot where that is longer (short codes at ff), so the code loads. A 6.4 ns warm slot is not used, because it draws less current than the line and lifts the rail before the cycles start. The run lasts 24 ns of cycles and at least four cycles.
+- The reference runs at the line's own period for that code, six times its table delay, so the segments draw the line's current at that frequency. The first cycle is stretched to the length of a table slot where that is longer (short codes at ff), so the code loads. A 6.4 ns warm slot is not used, because it draws less current than the line and lifts the rail before the cycles start.
 - The rail falls from the operating point (the full supply less the static drop) for 48 ns of cycles, about three time constants of the filter at ss, and at least four cycles. Its settled level is extrapolated from three cycle means, as in the rail run of the loop bench (`loop-corners.md`). Where either of the last two cycles lies more than 1 mV from that level (about 0.7 ps of segment at 250 MHz), the run is repeated for 24 ns with the rail started (`.ic`) at the extrapolated level, and a second miss fails the bench. The delay is the mean of the measured segment over the last two cycles, and the figure is 1 / (6 x delay).
 
 | figure | meaning |
@@ -56,9 +56,9 @@ In the product the six segments take their supply through the line's low-pass (`
 
 ld stays high outside its short windows, so every segment strobes its latches once a cycle, as in the rail run of the loop bench. In tracking the logic raises ld only in the core cycle after a code change, for two of its four reference periods, and with no change it stays low. The strobe's charge is a noticeable part of the line's current (Results), so the rail of the bench is the lowest that the line reaches at that code, which errs on the safe side for `fmax_mhz`.
 
-The tap6 termination, which `line.spice` also puts on the filtered rail, is not in the deck. The bench's three segments put six current pulses a period on half the capacitance where the line puts twelve on all of it, so the rail's ripple is about twice the line's, around the same mean.
+The tap6 termination, which `line.spice` also puts on the filtered rail, is not in the deck. The bench's three segments put six current pulses a period on half the capacitance where the line puts twelve on all of it, so the rail's ripple is about twice the line's, around the same mean (estimated, not simulated).
 
-`overlap_pct` still comes from the table on the main rail. Each of its 32 codes needs the rail of its own frequency, and a rail moves only with the filter's time constant (about 15 ns at ss), so the codes cannot share one transient as they do in the table. At the line's own period every code costs a run like the two above. In table slots, with a load for the current of the missing segments, that current would have to come from the slot's charge, which carries the latch writes of the next code (up to half of a slot's charge at ss), and the ammeters that measure it slow the table down (below).
+`overlap_pct` still comes from the table on the main rail. Each of its 32 codes needs the rail of its own frequency, and a rail moves only with the filter's time constant (about 15 ns at ss), so the codes cannot share one transient as they do in the table. At the line's own period every code costs a run like the two above. In table slots, with a load for the current of the missing segments, that current would have to come from the slot's charge, which carries the latch writes of the next code (up to half of a slot's charge at ss, in a scratch table transient with an ammeter on every segment, ss header and cells of the run of 8b1d7f1 under Results, schematic), and the ammeters that measure it slow the table down (below).
 
 A first version started each rail run at a level estimated from the table transient, with a 0 V ammeter in series with each segment of the table and a probe copy of the filter's resistor. At ss and -40 C the table transient then ran 18 minutes without finishing against 194 CPU seconds without the ammeters, and it was stopped. A 23 ns piece of the same deck (four codes, schematic, ss header and cells of the cold setting of `signoff sim signoff/kawa.toml line --corner ss` on 8f643c6) took 2174 time points and 97 s with the ammeters against 1416 points and 26 s without them, and a 1 mA bias through each ammeter did not help (2169 points). The probe alone cost nothing. The ammeters were taken out again (3a5b482), and the rail runs start from the operating point.
 
@@ -122,7 +122,7 @@ All figures are schematic. The columns before are `signoff sim -j 1 signoff/kawa
 
 3a5b482 printed the CPU time, simulated time and time points of both rail runs under the one name `run0`, fmax first; f387649 names them `rail_fmax0` and `rail_fmin0`. The setting at 125 C and 1.71 V repeated ss exactly before the change (every figure equal, bench 636.7 CPU seconds). The rail moves the segment at D(0, 12) by 10.9 ps at ss (575.9 to 586.8 ps, 0.117 % a mV of drop) and by 12.8 ps at ss -40 C (0.163 % a mV), and D(15, 115) by 22.1 and 25.1 ps (0.116 and 0.163 % a mV). These shifts include the change from table slots to cycles at the line's own period, which was not separated. `fmax_mhz` at ss -40 C falls from 278.0 to 272.2 MHz, 22 MHz above the specification's 250 MHz. The drop at fmax (16.2 mV at ss) agrees with the 16.28 to 16.73 mV of the loop bench's rail runs at (1, 15) and 250 MHz (`loop-corners.md`). The drop is smaller at -40 C (13.1 mV), where the line draws less current.
 
-The two rail runs cost 134 CPU seconds at ss and 137 at ss -40 C in these runs, 20 and 21 % of the bench before the change. Scaled by the table transient's slow-down on the busier machine, that is about 17 % at ss, above the 15 % that was allowed. Most of it is settling, because the runs start from the operating point: a first version that started the rail at a level estimated from the table (8f643c6, below) took 37.8 and 51.5 CPU seconds at ss (28.6 and 56.8 ns), and 27.8 and 34.8 s on a quieter machine (scratch runs of the same decks), and gave 283.90 and 88.60 MHz. Its ss -40 C setting was stopped (below).
+The two rail runs cost 134 CPU seconds at ss and 137 at ss -40 C in these runs, 20 and 21 % of the bench before the change. Scaled by the table transient's slow-down on the busier machine, that is about 17 % at ss, above the 15 % that was allowed. Most of it is settling, because the runs start from the operating point: a first version that started the rail at a level estimated from the table (8f643c6, Design) took 37.8 and 51.5 CPU seconds at ss (28.6 and 56.8 ns), and 27.8 and 34.8 s on a quieter machine (scratch runs of the same decks), and gave 283.90 and 88.60 MHz. Its ss -40 C setting was stopped (below).
 
 With ld held low after the loading cycle, so that no segment strobes its latches in the measured cycles, the fmax deck settled at a drop of 14.48 mV against 16.70 mV (scratch run of the fmax rail deck of 8f643c6 at ss, started at 16.08 mV of drop, schematic), and D(0, 12) read 584.4 ps with the rail still 0.8 mV above its level, against 587.1 ps. The strobe is therefore about a seventh of the line's current at that code. The loop strobes in at most two of four reference periods, so its rail lies between the two. The delay moved by about 2.2 ps once the unsettled rail is allowed for, against 1.5 ps that the rail alone explains at 0.675 ps/mV, so the strobe pattern also moves the delay a little by itself. That was not traced.
 

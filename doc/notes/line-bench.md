@@ -124,7 +124,7 @@ All figures are schematic. The columns before are `signoff sim -j 1 signoff/kawa
 
 The two rail runs cost 134 CPU seconds at ss and 137 at ss -40 C in these runs, 20 and 21 % of the bench before the change. Scaled by the table transient's slow-down on the busier machine, that is about 17 % at ss, above the 15 % that was allowed. Most of it is settling, because the runs start from the operating point: a first version that started the rail at a level estimated from the table (8f643c6, Design) took 37.8 and 51.5 CPU seconds at ss (28.6 and 56.8 ns), and 27.8 and 34.8 s on a quieter machine (scratch runs of the same decks), and gave 283.90 and 88.60 MHz. Its ss -40 C setting was stopped (below).
 
-At tt the bench of f387649 was run as `bench/line.py --header HEADER --netlist CELLS --dir DIR --corner tt` with the header and cells that `signoff sim signoff/kawa.toml line --corner tt` writes for its tt setting (schematic). Its table is the table of the CI run of 07cd664 (`fmin_ideal_mhz` 120.35, `fmax_ideal_mhz` 372.08, `overlap_pct` 167.97 against 120.4, 372.1 and 168.0 there). On the rail `fmin_mhz` is 118.85 and `fmax_mhz` 365.16, with drops of 11.23 and 17.16 mV (rail 1788.77 and 1782.84 mV, held within 0.24 and 0.27 mV, one run each). Every other figure equals the c07dd30 column below. The rail runs took 73.0 and 77.9 CPU seconds (52.3 and 59.2 ns) of a bench of 905.7 s, on a machine as busy as the ss runs (table 204.8 s against 288.7 s in the tt run of c07dd30, which was busier still).
+At tt the bench of f387649 was run as `bench/line.py --header HEADER --netlist CELLS --dir DIR --corner tt` with the header and cells that `signoff sim signoff/kawa.toml line --corner tt` writes for its tt setting (schematic). Its table is the table of the CI run of 07cd664 (`fmin_ideal_mhz` 120.35, `fmax_ideal_mhz` 372.08, `overlap_pct` 167.97 against 120.4, 372.1 and 168.0 there). On the rail `fmin_mhz` is 118.85 and `fmax_mhz` 365.16, with drops of 11.23 and 17.16 mV (rail 1788.77 and 1782.84 mV, held within 0.24 and 0.27 mV, one run each). Every other figure equals the c07dd30 column below. The rail runs took 73.0 and 77.9 CPU seconds (52.3 and 59.2 ns) of a bench of 905.7 s, 20 % of the rest of that bench.
 
 With ld held low after the loading cycle, so that no segment strobes its latches in the measured cycles, the fmax deck settled at a drop of 14.48 mV against 16.70 mV (scratch run of the fmax rail deck of 8f643c6 at ss, started at 16.08 mV of drop, schematic), and D(0, 12) read 584.4 ps with the rail still 0.8 mV above its level, against 587.1 ps. The strobe is therefore about a seventh of the line's current at that code. The loop strobes in at most two of four reference periods, so its rail lies between the two. The delay moved by about 2.2 ps once the unsettled rail is allowed for, against 1.5 ps that the rail alone explains at 0.675 ps/mV, so the strobe pattern also moves the delay a little by itself. That was not traced.
 

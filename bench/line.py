@@ -626,7 +626,7 @@ def top_deck(header, netlist, vdd, code, periods):
         "rsrc src ref 50",
         "vcal cal 0 0",
         "vld ld 0 {vdd}",
-        f"xcore ref out clk_core q cal ld {' '.join(select)}",
+        f"xcore ref out clk_core clk_phase q cal ld {' '.join(select)}",
         "+ " + " ".join([bus] * 6),
         "+ vdd 0 kawa_top",
         "cload out 0 200f",

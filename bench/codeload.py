@@ -275,9 +275,10 @@ def core_results(codes, rises, period, tap_edges, timing):
     """Per trial cycle and tested column: the code in force on each of the cycle's four edges.
 
     The edges are the reference edges from the one before the clk_core rise. The first two must
-    carry the old code, the last one the new, and none a mixed code. The segment's delay moves by
-    about a LSB with the level of ld, so every edge is compared with references of its code taken
-    in held cycles at the same level of ld.
+    carry the old code, the last one the new, and none a mixed code. The segment's delay can move
+    with the level of ld, so every edge is compared with references of its code taken in held
+    cycles at the same level of ld. shifts holds, per segment and held code, the delay with ld high
+    less the delay with ld low, in LSB.
     """
     tap0 = tap_edges[0][0]
     ld_rise, ld_fall = timing["ld"]
@@ -316,10 +317,13 @@ def core_results(codes, rises, period, tap_edges, timing):
 
     coarse = codes[0][0]
     rows = []
+    shifts = {}
     for k in CORE_TESTED:
         lsb = (reference(k, (coarse, 64), True) - reference(k, (coarse, 32), True)) / 32
         if not 0.2e-12 < lsb < 5e-12:
             raise RuntimeError(f"column {k}: LSB of {lsb * 1e12:.3f} ps")
+        held = sorted({code for code, _ in references[k]})
+        shifts[k + 1] = {code: (reference(k, code, True) - reference(k, code, False)) / lsb for code in held}
         for n, j, high, delay in passes[k]:
             if n < CORE_SETTLE or codes[n] == codes[n - 1]:
                 continue
@@ -354,7 +358,7 @@ def core_results(codes, rises, period, tap_edges, timing):
                         "last_bit_to_rise_ps": (rose[0] - max(crossings)) * 1e12,
                         "clk_to_first_bit_ps": (min(crossings) - rise) * 1e12,
                         "fall_to_clk_ps": (rise - fell[-1]) * 1e12, "clk_to_rise_ps": (rose[0] - rise) * 1e12})
-    return rows, margins
+    return rows, margins, shifts
 
 
 def run_core(header, netlist, folder, vdd, period, coarse, first_fine):
@@ -377,13 +381,14 @@ def run_core(header, netlist, folder, vdd, period, coarse, first_fine):
             raise RuntimeError(f"clk_core did not rise at the predicted {rise:.4e} s")
     taps = line.tap_edges(trials / "waves.txt", vdd)
     quiet = {k + 1: quiet_at(taps, k, rises[CORE_SETTLE]) for k in CORE_TESTED}
-    rows, margins = core_results(codes, rises, period, taps, timing)
-    return quiet, rows, margins
+    rows, margins, shifts = core_results(codes, rises, period, taps, timing)
+    return quiet, rows, margins, shifts
 
 
 def main_core(args, vdd, folder):
     period = 1 / args.frequency
-    quiet, rows, margins = run_core(args.header, args.netlist, folder, vdd, period, args.coarse, args.first_fine)
+    quiet, rows, margins, shifts = run_core(args.header, args.netlist, folder, vdd, period, args.coarse,
+                                            args.first_fine)
     print(f"period_ps = {period * 1e12:.1f}")
     for segment, position in quiet.items():
         if position is None:
@@ -404,6 +409,9 @@ def main_core(args, vdd, folder):
     for segment in quiet:
         lsb = next(row["lsb_ps"] for row in rows if row["segment"] == segment)
         print(f"segment{segment}_lsb_ps = {lsb:.3f}")
+        values = list(shifts[segment].values())
+        print(f"segment{segment}_ld_shift_lsb = {min(values):+.2f} to {max(values):+.2f} over {len(values)} codes")
+    print(f"ld_shift_max_lsb = {max(abs(v) for codes in shifts.values() for v in codes.values()):.2f}")
     print(f"mixed_core = {sum(row['outcome'] == 'mixed' for row in rows)}")
     print(f"failed_core = {sum(not row['pass'] for row in rows)}")
     print(f"fall_to_first_bit_min_ps = {min(m['fall_to_first_bit_ps'] for m in margins):.1f}")

@@ -3,7 +3,7 @@ package kawa_pkg;
     // fine guard, codes
     // One constant for every corner, so it is sized at the smallest fine step
     // of any corner or crossing. Benches and the model read it from here.
-    localparam int GUARD = 12;
+    localparam int GUARD = 27;
 
     // acquisition gear, pointer steps a decision
     localparam int GEAR_STEPS = 4;

@@ -61,7 +61,7 @@ def synthetic(codes, loaded=None, ld_fall_before=3800 * PS, ld_low_shift=-1.5 * 
 def test_clean_run_has_no_mixed_code_and_the_margin():
     codes = codeload.core_codes(0)
     rises, taps, timing = synthetic(codes)
-    rows, margins = codeload.core_results(codes, rises, T, taps, timing)
+    rows, margins, _ = codeload.core_results(codes, rises, T, taps, timing)
     assert rows and all(row["pass"] for row in rows)
     assert not any(row["outcome"] == "mixed" for row in rows)
     assert rows[0]["lsb_ps"] == pytest.approx(1.0)
@@ -77,7 +77,7 @@ def test_mixed_code_and_early_load_fail():
     assert codes[back] == (0, 63)
     # fine 0 on the third edge of the 63 to 64 cycle, and the move back loaded an edge early
     rises, taps, timing = synthetic(codes, {(trial, 2): (0, 0), (back, 1): (0, 63)})
-    rows, _ = codeload.core_results(codes, rises, T, taps, timing)
+    rows, _, _ = codeload.core_results(codes, rises, T, taps, timing)
     failed = sorted((row["segment"], row["cycle"], row["edge"], row["outcome"]) for row in rows if not row["pass"])
     assert failed == [(s, c, e, o) for s in (2, 3) for c, e, o in ((trial, 2, "mixed"), (back, 1, "new"))]
 
@@ -85,9 +85,20 @@ def test_mixed_code_and_early_load_fail():
 def test_reference_taken_at_the_level_of_ld():
     codes = codeload.core_codes(0)
     rises, taps, timing = synthetic(codes, ld_low_shift=-3 * PS)
-    rows, _ = codeload.core_results(codes, rises, T, taps, timing)
+    rows, _, _ = codeload.core_results(codes, rises, T, taps, timing)
     assert all(row["pass"] for row in rows)
     assert all(abs(row["from_old_lsb"]) < 0.01 for row in rows if row["edge"] < 2)
+
+
+@pytest.mark.parametrize("low_shift, expected", [(-1.5 * PS, 1.5), (0.0, 0.0), (2 * PS, -2.0)])
+def test_delay_shift_with_the_level_of_ld(low_shift, expected):
+    codes = codeload.core_codes(0)
+    rises, taps, timing = synthetic(codes, ld_low_shift=low_shift)
+    _, _, shifts = codeload.core_results(codes, rises, T, taps, timing)
+    assert sorted(shifts) == [2, 3]
+    for per_code in shifts.values():
+        assert set(per_code) == set(codes)
+        assert list(per_code.values()) == pytest.approx([expected] * len(per_code), abs=1e-6)
 
 
 def test_quiet_interval_at_an_instant():

@@ -435,23 +435,23 @@ module kawa_ctrl_tb;
     endtask
 
     task automatic case_guard_common();
-        // segment 4 trimmed -6: its actual code sits at 8, inside the guard,
-        // while the common code is 14
+        // segment 4 trimmed -6: its actual code sits inside the guard,
+        // while the common code is two above it
         set_trims(0, 0, 0, -6, 0, 0);
-        start(14);
+        start(GUARD + 2);
         dither(30);
         if (fine[3] >= GUARD)
             fail("guard case: segment 4 not inside the guard");
         if (!lock)
-            fail("guard case: lock did not rise with the common code at 14");
+            fail($sformatf("guard case: lock did not rise with the common code at %0d", GUARD + 2));
     endtask
 
     task automatic case_guard_low();
         set_trims(0, 0, 0, -6, 0, 0);
-        start(11);
+        start(GUARD - 1);
         dither(30);
         if (lock)
-            fail("lock rose with the common code at 11, inside the guard");
+            fail($sformatf("lock rose with the common code at %0d, inside the guard", GUARD - 1));
     endtask
 
     task automatic case_lol_run();
@@ -479,7 +479,7 @@ module kawa_ctrl_tb;
     task automatic case_range_end(input bit up);
         bit reached = 1'b0;
         set_trims(up ? 5 : -5, 0, 0, 0, 0, 0);
-        start(up ? 110 : 17);
+        start(up ? 127 - GUARD - 5 : GUARD + 5);
         for (int i = 0; i < 80 && !reached; i++) begin
             logic [5:0][6:0] previous;
             bit expected;
@@ -657,7 +657,7 @@ module kawa_ctrl_tb;
     task automatic case_coarse_top();
         int highest = 0;
         coarse_step = 20.0;
-        period = 4600.0;
+        period = 6.0 * segment_delay(0, 15, GUARD) + 81.0;
         cold_start();
         while (state !== PDCAL && cycle < 200) begin
             @(negedge clk);

@@ -20,11 +20,13 @@ FINE_PS = 2.0
 # to P5 of doc/notes/bbpd-precharge.md)
 TRIPS = {"tt": (-37.9, 2.51), "ss": (-48.1, 2.99), "ff": (-34.0, 2.11)}
 
-# first coarse code and the segment delays (ps) at fine 12 from it up, ladder runs of the same note
+# first coarse code and the segment delays (ps) at fine 27 from it up, interpolated between fine 16
+# and 32 of the line tables (tools/line_tables.py --corners C on the segment of commit 7b35d5e,
+# tests/cases/line_table_C.csv)
 GUARD_DELAYS = {
-    "tt": (2, [555.3, 610.4, 664.5, 718.5, 770.9, 827.8, 882.8]),
-    "ss": (0, [575.8, 650.7, 720.4, 795.3, 878.1, 952.8]),
-    "ff": (7, [638.9, 677.4, 716.5, 758.7, 800.9, 839.3]),
+    "tt": (2, [575.0, 631.0, 679.1, 732.1, 785.3, 841.4, 885.2]),
+    "ss": (0, [601.3, 676.5, 746.2, 821.8, 895.5, 969.8]),
+    "ff": (7, [649.5, 682.2, 721.3, 762.7, 805.9, 837.5]),
 }
 
 

@@ -98,13 +98,14 @@ capture compares but the combiner uses. The fine carries were not taken in that 
 the shift with the level of ld below. At ss, -40 C and 250 MHz the strobe of segment 3 did not
 open before its window closed. Segment 4, whose window is open at the rise of ld in that setting,
 is not a tested column of this bench. Only a strobe that opens when ld is already high at the start
-of the quiet interval removes the case, which is a change of the segment.
+of the quiet interval removes the case. The segment now samples ld at the rise of its output
+(`segment-strobe.md`), and the same four settings at commit 7b35d5e gave `mixed_core` 0.
 
-With ld low a segment was 0.5 to 1.9 LSB faster than with ld high on the same code (edge 0 against edge 2 of the same code in the held cycles and fine trials at tt and at ss, -40 C, 250 MHz). The
-cause was not traced. Every edge passes some segments with ld low, with either gate of ld, so the
-output edges of the four periods of a core cycle differ by a few LSB of line delay. At 250 MHz the
-compared edge passes segments 5 and 6 after ld has fallen. The loop bench measures the output
-edges, this bench does not.
+With ld low a segment was 0.5 to 1.9 LSB faster than with ld high on the same code (edge 0 against edge 2 of the same code in the held cycles and fine trials at tt and at ss, -40 C, 250 MHz). Every edge passes some segments with ld low, with either gate of ld, so the
+output edges of the four periods of a core cycle differed by a few LSB of line delay. The strobe
+gate sat directly on the segment's input and output, and its charge depended on ld. With the strobe
+inputs taken through inverters the shift is within 0.2 LSB (`segment-strobe.md`), and the bench
+prints it as `segmentN_ld_shift_lsb`.
 
 ## Loop model and transistor top deck
 
@@ -182,3 +183,8 @@ A bus that changes while the strobe is open is loaded as whatever it shows when 
 - The latches also stay open after ld falls. With the first bit 200 ps after the fall of ld, f0 (the first bit to move, 30 ps wide) was still taken in all three trials, which left the code 1 LSB short. The logic's rule that the bits change at least 200 ps after ld falls is therefore not enough at tt. A bit that moved 230 ps or more after the fall was not taken.
 
 No trial with every bit 450 ps or more ahead of the close loaded anything but the new code, and 31 to 32 with the first bit 120 ps ahead read +0.27 LSB, between the two codes, which the 0.5 LSB test cannot resolve for a one-LSB change. ss, ff and the crossings were not run. The segment of 262ae0d (bank drivers of bits 3 to 6 resized, a larger line filter capacitor) came after these runs and has not been run here.
+
+On the segment that samples ld at the rise of its output (commit 7b35d5e) the fall of ld no longer
+closes an open strobe, so the ld trials load the new code, and a coarse change close to the input
+fall is no longer taken cleanly at ss, 1.71 V, -40 C. Both strobes were run there and compared in
+`segment-strobe.md`.

@@ -29,6 +29,18 @@ Every code latch loaded at both crossings. Each coarse code lengthened the segme
 of every coarse code was within 5 % of the others, which a latch that failed to load would break (the
 first segment at ss and -40 C gave equal delays at fine 0 and 127).
 
+The segment of commit 7b35d5e (shorter long inverters in the high sections, ld sampled at the rise
+of out) was run at both crossings by `signoff sim signoff/kawa.toml line --corner ss` and
+`--corner ff` (schematic, guard 27, the whole fine range swept at the lock code):
+
+| crossing | fmax (MHz) | fmin (MHz) | overlap (%) | LSB (ps) | coarse step (ps) | smallest fine step (LSB) |
+|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C | 268.8 | 94.3 | 92.9 | 1.26 | 65.4 to 80.6 | 0.90 |
+| ff, 1.71 V, 125 C | 378.0 | 133.5 | 163.9 | 1.19 | 28.4 to 56.4 | 0.71 |
+
+fmax is taken at fine 27 here and at fine 12 in the table above. Every table code passed the bench's
+neighbour check and all 127 fine steps were measured, so every code latch loaded at both crossings.
+
 An earlier cut of this segment missed the overlap at ss and -40 C (32.5 % in
 `signoff sim signoff/kawa.toml line --corner ss`, schematic), because the high-select sections were
 one inverter pair too long and the steps at their boundaries grew to 114 ps. The sections were cut to

@@ -76,4 +76,18 @@ Centred trims on the present bank, GUARD = 27 (TRIM_LIMIT 21), with the long inv
 | ss, 1.71 V, -40 C | 65.2 / 60.0 | 90.4 / 81.5 | 73.8 / 91.7 | -0.1 / 8.3 |
 | ff, 1.71 V, 125 C | 32.4 / 28.9 | 56.1 / 57.4 | 169.4 / 159.9 | 30.7 / 28.4 |
 
-Each cell gives the present segment first and the shortened one second. The line bench and the fine sweep have not been rerun on the change. The margin of 8.3 ps at ss, -40 C is about the error of a 20 ps table step, and the guard of 27 rests on ten seeds. With the filter's drop, D(0, 27) at ss, -40 C exceeds the 3.80 ns target of the range plan by 14 ps, while ref_range_high (4.0 ns) holds.
+Each cell gives the present segment first and the shortened one second. The margin of 8.3 ps at ss, -40 C is about the error of a 20 ps table step, and the guard of 27 rests on ten seeds. With the filter's drop, D(0, 27) at ss, -40 C exceeds the 3.80 ns target of the range plan by 14 ps, while ref_range_high (4.0 ns) holds.
+
+### Line bench on the chosen segment
+
+The line bench was run on the segment with the shortened inverters and the sampled ld strobe (`segment-strobe.md`), with GUARD = 27: `signoff sim signoff/kawa.toml line --corner C` for C = tt, ss and ff at commit 7b35d5e, schematic, bench/line.py as on main (a4e9bff). Each command also started the crossings of the limits file at its own corner. The tt crossings and the ss and ff settings that repeat the plain corner (ss at 125 C and 1.71 V, ff at -40 C) were stopped, so those rows read not measured. R - s - 2m is taken at every boundary of `delay_table.csv` as R(c) - s(c) - 27 (LSB(c) + LSB(c + 1)), with R(c) = D(c, 127) - D(c, 0), s(c) = D(c + 1, 0) - D(c, 0) and LSB(c) = R(c) / 127.
+
+| setting | `fmin_mhz` | `fmax_mhz` | `overlap_pct` | `fine_step_min_lsb` (step) | `lsb_ps` | `step_min_ps` / `step_ps` | smallest R - s - 2m (ps, boundary) | lock coarse |
+|---|---|---|---|---|---|---|---|---|
+| tt | 124.34 | 356.46 | 172.1 | 0.810 (123) | 1.215 | 43.4 / 56.1 | 31.4 (10 to 11) | 3 |
+| ss | 92.89 | 277.45 | 155.7 | 0.739 (3) | 1.547 | 65.9 / 76.5 | 35.3 (2 to 3) | 0 |
+| ss, 1.71 V, -40 C | 94.29 | 268.81 | 92.9 | 0.895 (120) | 1.262 | 65.4 / 80.6 | 8.1 (3 to 4) | 0 |
+| ff | 161.13 | 456.96 | 172.6 | 0.830 (99) | 1.001 | 30.8 / 45.4 | 27.3 (10 to 11) | 7 |
+| ff, 1.71 V, 125 C | 133.45 | 378.00 | 163.9 | 0.713 (3) | 1.194 | 28.4 / 56.4 | 30.3 (14 to 15) | 4 |
+
+Every row of the limits file measured in these runs is met: ref_range_low (at most 200 MHz), ref_range_high (at least 250 MHz), coarse_overlap, coarse_overlap_cold and coarse_overlap_hot_low (at least 50 %), and fine_monotonic, fine_monotonic_cold and fine_monotonic_hot_low (at least 0.25 LSB). The smallest R - s - 2m is 8.1 ps, at ss, 1.71 V, -40 C between coarse 3 and 4, within 0.2 ps of the scratch table above. D(0, 27) reads 466.6 ps at tt, 599.7 ps at ss and 619.1 ps at ss, -40 C. Every code latch loaded at both crossings, since every table code passed the bench's neighbour check and the fine sweep ran all 127 steps. `fine_end_error_ps` was -0.39, -4.69, -0.09, -1.55 and -3.99 ps in the order of the table. The segments of the bench sit on the main rail, so these range figures leave out the filter's drop.

@@ -282,25 +282,26 @@ module kawa_ctrl
     // CAL measures every segment against segment 1. The rounded mean of the
     // six is taken from each, so the window holds a segment's deviation from
     // the die's mean and the trims leave the line's length alone.
-    logic signed [11:0] trim_sum, trim_mean;
-    logic        [11:0] trim_size;
+    logic signed [9:0]  trim_sum, trim_mean;
+    logic        [8:0]  trim_size;
+    logic        [5:0]  trim_sixth;
     logic [5:0][7:0]    centred;
     logic               centred_out;
 
     always_comb begin
         trim_sum = '0;
         for (int k = 0; k < SEGMENTS; k++)
-            trim_sum = trim_sum + 12'($signed(trim_q[k]));
-        // half away from zero
-        trim_size = (trim_sum < 0) ? 12'(-trim_sum) : 12'(trim_sum);
-        trim_size = (trim_size + 12'd3) / 12'd6;
-        trim_mean = (trim_sum < 0) ? -$signed(trim_size) : $signed(trim_size);
+            trim_sum = trim_sum + 10'($signed(trim_q[k]));
+        // half away from zero; x * 171 >> 10 is x / 6 rounded down for x up to 514
+        trim_size   = (trim_sum < 0) ? 9'(-trim_sum) : 9'(trim_sum);
+        trim_sixth  = 6'(((16'(trim_size) + 16'd3) * 16'd171) >> 10);
+        trim_mean   = (trim_sum < 0) ? -$signed({4'b0000, trim_sixth}) : $signed({4'b0000, trim_sixth});
         centred_out = 1'b0;
         for (int k = 0; k < SEGMENTS; k++) begin
-            logic signed [11:0] value;
-            value = 12'($signed(trim_q[k])) - trim_mean;
+            logic signed [9:0] value;
+            value = 10'($signed(trim_q[k])) - trim_mean;
             centred[k] = value[7:0];
-            if (value > 12'sd0 + 12'(TRIM_LIMIT) || value < 12'sd0 - 12'(TRIM_LIMIT))
+            if (value > 10'(TRIM_LIMIT) || value < -10'(TRIM_LIMIT))
                 centred_out = 1'b1;
         end
     end

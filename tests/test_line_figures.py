@@ -26,8 +26,8 @@ def table(base=600, step=60, fine_range=100, steps=None):
 
 def test_known_answer():
     result = line.figures(table())
-    fine_low = 600 + 100 * 12 / 127
-    fine_high = 600 + 15 * 60 + 100 * 115 / 127
+    fine_low = 600 + 100 * line.GUARD / 127
+    fine_high = 600 + 15 * 60 + 100 * (127 - line.GUARD) / 127
     assert result["fmax_mhz"] == pytest.approx(1e6 / (6 * fine_low), rel=1e-9)
     assert result["fmin_mhz"] == pytest.approx(1e6 / (6 * fine_high), rel=1e-9)
     assert result["overlap_pct"] == pytest.approx((100 - 60) / 60 * 100)
@@ -53,7 +53,7 @@ def test_falling_step_is_not_monotonic():
 
 def test_missing_code_fails():
     delays = table()
-    del delays[15, 115]
+    del delays[15, line.FINE_MAX - line.GUARD]
     with pytest.raises(KeyError):
         line.figures(delays)
 

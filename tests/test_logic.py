@@ -28,6 +28,7 @@ CASES = [
     "trim_centred",
     "cal_fail_high",
     "cal_fail_low",
+    "cal_fail_wide",
     "cal_off",
     "pd_offset_high",
     "pd_offset_low",

@@ -125,10 +125,12 @@ def test_fit_coarse_needs_a_coarse_code():
 
 
 def test_estimate_end_counts_the_guard():
-    # the step is 55 ps and the LSB 1.1 ps, so coarse c at the guard code is 613.2 + 55 c ps
+    # the step is 55 ps and the LSB 1.1 ps, so coarse c at the guard code is 600 + 1.1 m + 55 c ps
     table = {(0, 0): BASE, (4, 0): BASE + 220 * PS, (0, 127): BASE + 139.7 * PS}
-    assert fit.estimate_end(table, 6 * 720 * PS) == 1
-    assert fit.estimate_end(table, 6 * 724 * PS) == 2
+    at_guard = 600 + 1.1 * fit.GUARD
+    assert fit.estimate_end(table, 6 * (at_guard + 55 + 1) * PS) == 1
+    assert fit.estimate_end(table, 6 * (at_guard + 110 + 1) * PS) == 2
+    assert fit.estimate_end(table, 6 * (at_guard + 110 - 1) * PS) == 1
     assert fit.estimate_end(table, 6 * 600 * PS) == 0
     assert fit.estimate_end(table, 6 * 2000 * PS) == 15
 

@@ -10,6 +10,14 @@ from model import blocks, fit  # noqa: E402
 
 PS = 1e-12
 RACE = {"pd_trim": 12, "trip_code0_ps": -16.0, "trip_before_ps": 6.0, "trip_after_ps": 0.5}
+# the cases below are worked for a guard of 12 codes
+CASE_GUARD = 12
+
+
+@pytest.fixture(autouse=True)
+def case_guard(monkeypatch):
+    monkeypatch.setattr(fit, "GUARD", CASE_GUARD)
+    monkeypatch.setattr(blocks.prior, "GUARD", CASE_GUARD)
 
 
 def true_delay(bend):

@@ -16,7 +16,7 @@ import line  # noqa: E402
 
 FINE_POINTS = list(range(0, line.FINE_MAX, 16)) + [line.FINE_MAX]
 CODES = [(coarse, fine) for coarse in range(line.COARSE_MAX + 1) for fine in FINE_POINTS]
-NETLISTS = ["spice/refbuf.spice", "spice/segment.spice"]
+NETLISTS = ["spice/refbuf.spice", "spice/segment.spice", "spice/bbpd.spice", "spice/combiner.spice", "spice/outdrv.spice"]
 
 
 def command(corners):

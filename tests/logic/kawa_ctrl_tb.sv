@@ -923,6 +923,7 @@ module kawa_ctrl_tb;
         else if (name == "cal_fail_high") case_trim_edge(TRIM_LIMIT + 1.5, 0.5 - TRIM_LIMIT, 1'b1);
         else if (name == "cal_fail_low") case_trim_edge(TRIM_LIMIT - 0.5, -0.5 - TRIM_LIMIT, 1'b1);
         else if (name == "trim_centred") case_trim_centred();
+        else if (name == "cal_fail_wide") case_trim_edge(60.0, 0.5, 1'b1);
         else if (name == "cal_off") case_cal_off();
         else if (name == "pd_offset_high") case_pd_offset(20.0);
         else if (name == "pd_offset_low") case_pd_offset(-20.0);

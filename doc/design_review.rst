@@ -268,3 +268,155 @@ The first closed loop was read block by block, with its benches rerun at the cro
      - figures without a source
      - Every figure names its run; figures whose runs were lost were removed.
      - Reading of the README and notes at each review.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landing that built the sequencer, registers, loop model and corner runs was read again, its
+CI rerun on a clean clone, the model cold-started off the CI grid, and the cost of the ff
+transistor deck traced. The rows below are those fixed so far; R28, R30, R31 and R34 to R36 stand
+in ``signoff/pending`` until their work is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R24
+     - A trim window of +/-6 codes against a measured segment-to-segment sigma of 5.73 ps at tt and
+       7.36 ps at ss: every model cold start set cal_fail and locked untrimmed.
+     - calibration fails on most dies
+     - Trims centred on their mean, and the guard sized from seeded runs at every corner: 27 codes
+       (TRIM_LIMIT 21), set in one place, ``rtl/kawa_pkg.sv``, which every bench and the model
+       read through ``tools/guard.py``.
+     - ``bench/segment_mismatch.py`` at tt, ss and ff, ten seeds each (commit d681bf0): sigma of
+       a segment's offset from its die's mean 5.97, 5.84 and 4.51 ps (4.95, 3.80 and 4.58 LSB),
+       windows of 20, 16 and 19 codes, guards of 27, 23 and 26 (``doc/notes/segment-mismatch.md``).
+       Model cold starts with the +/-12 ps offsets at 200, 225 and 250 MHz calibrate at every
+       corner (model bench and ``make coldlock``, ``doc/notes/model-coldlock.md``).
+   * - R25
+     - A lock whose calibration failed counted as a cold lock.
+     - the row can't see a calibration slip
+     - ``model.cold_lock`` needs cal_fail low and every written trim within 2 codes of the centred
+       trim that the applied offsets need.
+     - ``tests/test_model_cosim.py`` (offsets beyond the window: cal_fail, trims zero, cold_lock 0);
+       logic bench case cal_fail (segment 4 40 ps slow, untrimmed lock and STATUS checked) and
+       ``tests/test_logic.py`` cases cal_fail_high, cal_fail_low and cal_fail_wide; the model fault
+       ``tests/faults/segment_fine_bit.patch`` against cold_lock in CI.
+   * - R26
+     - ld fell on the clk_core edge that moves the codes, inside the quiet windows of segments 2 and
+       3 at 250 MHz; and the rise of ld opened a short strobe that took part of a coarse change.
+     - half-changed codes
+     - ld is the load flag gated by div4's second toggle (``clk_phase``), high in the second and
+       third reference periods of a core cycle, so it falls one period before the codes move; the
+       segment samples ld at the rise of its output, so a strobe opens only at the start of a
+       quiet interval.
+     - ``bench/codeload.py`` (core mode) at tt and at ss, 1.71 V, -40 C, at 250 and 200 MHz: no
+       mixed code, ld falls 3.49 to 4.64 ns before the first bit moves, and the delay with ld high
+       and low differs by at most 0.19 LSB (commit 7b35d5e, ``doc/notes/code-loading.md``,
+       ``doc/notes/segment-strobe.md``). Logic bench dither case: at least 6 sign changes in 8
+       decisions at 200, 225 and 250 MHz.
+   * - R27
+     - The detector race started each race from the operating point, where the flop's tail sat
+       0.32 V above its repeated-cycle level, so its trips were 2.0 to 4.6 ps off.
+     - preset and model offset off by up to 4.6 ps
+     - The tail is precharged while clk is low; the twin moved to code 19; every race reads q on
+       the second reference edge at its skew.
+     - ``bench/pdrace.py`` at tt, ss, ff and both crossings: the single-race and repeated-cycle
+       trips agree within 0.1 ps, and the race at ss, 1.71 V, -40 C runs to its end (runs P3 to
+       P8, ``doc/notes/bbpd-precharge.md``). ``bench/pdramp.py`` and ``bench/bbpd_mismatch.py``
+       rerun at tt and ss with no hysteresis and a channel sigma of 0.98 and 1.33 ps.
+   * - R29
+     - The line bench's range rows ran on the ideal supply.
+     - range rows blind to the filter's drop
+     - fmin and fmax are measured on three segments fed through the filter's own devices, scaled
+       to half the line, at the code's own period, with the rail's settled level checked.
+     - Line bench at ss on commit 3a5b482: fmax 284.0 MHz against 289.4 on the ideal rail, 272.2
+       against 278.0 at ss, -40 C, drops of 16.2 and 13.1 mV (``doc/notes/line-bench.md``).
+       ``overlap_pct`` still comes from the table on the main rail (listed in ``signoff/pending``).
+   * - R32
+     - The guard was one constant in codes sized at one corner's step.
+     - cal_fail at ff in the cold-lock case
+     - The guard is the largest of the three corners' guards, each from that corner's own sigma
+       and fine step, with the cold-lock case (12 ps) checked at each.
+     - The seeded runs of R24. The cold-lock case needs 13 codes at ff against a window of 21.
+       The crossings were not run with mismatch (listed, see T3 below).
+   * - R33
+     - A longer fine step or a larger guard costs the shortest path at ss, and trims against
+       segment 1 lengthen the line.
+     - fmax below 250 MHz at ss, -40 C
+     - Trims centred; the present bank kept; the long inverters of the high-select sections
+       shortened so that R - s - 2m stays positive at ss, -40 C. D(0, m) of every candidate was
+       simulated at ss and ss, -40 C before the choice.
+     - Candidates table in ``doc/notes/segment-mismatch.md`` (scratch table runs, commit d681bf0).
+       Line bench on the built segment (commit 7b35d5e, main rail): fmax 277.45 MHz at ss and
+       268.81 at ss, -40 C, smallest R - s - 2m 8.1 ps (ss, -40 C, coarse 3 to 4); the rows on
+       the filtered rail are in the CI run of this change.
+
+Review of the trim scheme
+-------------------------
+
+The changed plan (centred trims on the present bank, guard 27, shortened high sections) was given
+to one fresh reviewer with the specification and the plan alone, who worked cold start at 200 and
+250 MHz at every corner, a re-centre during a temperature ramp, calibration with the largest trims
+and both crossings. Cases that passed include the search landing inside a guarded range at every
+corner, TRACK entry moving the line by at most 3 LSB, and trims of +/-21 keeping every actual code
+within 6 to 121.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - A re-centre moves a segment by the one coarse step that CAL measured, while steps differ by
+       up to 36 ps at tt between boundaries; solo tracking at one LSB a decision can then run 16
+       equal decisions and end in RESET.
+     - relock during a temperature ramp
+     - Not made yet: the step of each boundary, or of both neighbours of the lock code, measured in
+       CAL, with the gear re-armed after a move. This is R34, whose fix waits for the model's
+       temperature ramp with per-code delays.
+     - Pending (``recentre-step`` in ``signoff/pending``).
+   * - T2
+     - If the 16-equal-decisions rule were armed in acquisition, a lock code near the top of the
+       guarded range (about 99 geared decisions away) would send the sequencer back to RESET.
+     - cold lock near high-section boundaries
+     - None needed: the logic arms the run rule only once lock has risen, and the range-end test
+       stays armed throughout TRACK.
+     - ``tests/test_logic.py`` cases lol_run, boundary_short and boundary_long; logic bench cases
+       boundary_short and boundary_long.
+   * - T3
+     - The guard was not sized at ff, 1.71 V, 125 C, where the same 24 ps would need a window of 22
+       codes against 21.
+     - calibration covers about 3.5 sigma there at worst
+     - Not made: the seeded run at the crossings.
+     - Listed (``guard-crossings`` in ``signoff/pending``).
+   * - T4
+     - The rounding of the trip mean and the widths of the sum and the centred trims were not
+       stated; a narrow register could wrap a large trim inside the window.
+     - a wrong calibration without cal_fail
+     - The logic rounds the two-trip mean half up, holds the sum and each centred trim in 10 bits
+       and tests TRIM_LIMIT there before narrowing to the 8-bit trim; the mean is rounded half away
+       from zero.
+     - ``tests/test_logic.py`` case cal_fail_wide (a raw trim of 60 codes), ``tests/test_model.py``
+       rounding cases for sums of 3, -3, 2, 18 and 100.
+   * - T5
+     - A re-centre trigger at exactly 6 codes from a range end was ambiguous.
+     - needless re-centres at TRACK entry
+     - None needed: the logic re-centres on an actual code below 6 or above 121 and drops a move
+       down at coarse 0 or up at coarse 15.
+     - ``tests/test_logic.py`` cases range_high, range_low, recentre_long and recentre_short.
+   * - T6
+     - The overlap quoted at tt and ff did not name the worst boundary.
+     - figures in the record
+     - ``overlap_pct`` is the minimum over the 15 boundaries; R - s - 2m is quoted at the worst
+       boundary of each setting.
+     - ``tests/test_line_figures.py`` (worst step in both orders); ``doc/notes/segment-mismatch.md``.

@@ -95,8 +95,9 @@ second period then loaded the new code before the compared edge in every trial, 
 decisions are not affected, but the combiner uses the edge launched at 2T.
 
 The gate that times ld cannot remove this, because some window always closes within T/6 of any
-instant. It needs a strobe that opens only when ld is already high at the start of the quiet
-interval, which is a change of the segment.
+instant. The segment therefore samples ld at the rise of its output and opens its strobe only when
+ld was high at the start of the quiet interval (`segment-strobe.md`). With it the same four
+settings loaded no mixed code (`code-loading.md`, commit 7b35d5e).
 
 ## Failure with ld gated by clk
 

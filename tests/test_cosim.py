@@ -7,8 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 import cosim_ports  # noqa: E402
+from guard import GUARD  # noqa: E402
 
 RUN = ROOT / "build" / "cosim_test"
 PERIOD = 16e-9
@@ -42,7 +44,7 @@ def reference(decisions, fines):
         common = [f - t for f, t in zip(fine, TRIMS)]
         window = history[-8:]
         changes = sum(a != b for a, b in zip(window, window[1:]))
-        guard_ok = all(12 <= c <= 115 for c in common)
+        guard_ok = all(GUARD <= c <= 127 - GUARD for c in common)
         range_end = any(f in (0, 127) for f in fine)
         lol_next = lol or range_end or (lock and run == 16)
         lock = int(not lol_next and (lock or (len(window) == 8 and changes >= 4 and guard_ok)))
@@ -203,7 +205,7 @@ def test_cold_start_word(library):
     assert result.returncode == 0, result.stdout + result.stderr
     words = read_words(folder / "dout.txt")
 
-    guard = [12] * 6
+    guard = [GUARD] * 6
     # edge FIRST leaves RESET, the search decides on every second edge after it
     for n in range(len(decisions)):
         coarse = (n + 1) // 2

@@ -12,7 +12,7 @@ a bang-bang phase detector.
 ```
  ref --50R--+--> [refbuf] --tap0--> [seg1]-tap1->[seg2]-tap2-> ... ->[seg6]-tap6--> terminations
             |                         ^ cal launch (star) into every segment's input mux
-            +--> [refbuf] --launch----+--> [div4 TSPC] -> clk_core (f_ref/4, high one period in four)
+            +--> [refbuf] --launch----+--> [div4 TSPC] -> clk_core (f_ref/4, high one period in four), clk_phase
                   tap0..tap5 ------------------------> [combiner] -> [outdrv] -> 200 fF
                   tap0..tap6 --> [bbpd: mux A -> skew trim -> clk, mux B -> data] -> q
  segments on a filtered rail (poly resistor, MOS capacitor)
@@ -23,12 +23,15 @@ a bang-bang phase detector.
 The logic starts from reset at minimum delay, searches the coarse code with every fine code at the
 guard, nulls the detector's skew (PDCAL), equalises the segments with swapped races from the
 calibration launch (CAL) and then tracks with a thermometer pointer, re-centring one segment at a
-time as the temperature drifts. Every code change reaches the segments through the load enable
-`ld`, which is high in the second and third reference periods of a core cycle (gated by the
-divider's second toggle), so it falls one reference period before the codes move again, and each
-segment loads on its own quiet interval. The
-sequence, the modes and the register map are in `doc/notes/logic-sequence.md` and
-`doc/notes/logic-registers.md`.
+time as the temperature drifts. CAL measures every segment against segment 1 and then takes the
+rounded mean of the six trims from each, so a trim covers a segment's offset from the mean of its
+die and the trims leave the line's length alone. The guard is 27 codes and a centred trim may reach
++/-21 codes before cal_fail is set; both live in `rtl/kawa_pkg.sv`, which the benches and the model
+read. Every code change reaches the segments through the load enable `ld`, which is high in the
+second and third reference periods of a core cycle (gated by the divider's second toggle), so it
+falls one reference period before the codes move again. Each segment samples ld at the rise of its
+output and loads on its own quiet interval. The sequence, the modes and the register map are in
+`doc/notes/logic-sequence.md` and `doc/notes/logic-registers.md`.
 
 ## Results
 

@@ -93,13 +93,16 @@ settle cycle and seven decisions. A fine code reaches the segment through `ld` i
 and the race at the last reference edge before the next capture uses it. The trim is the mean of
 the two results, rounded up, less 64. Swapping the inputs cancels the flop offset and the skew.
 
-A trim beyond +/-(m - 2 - 4), that is +/-6 codes with the gear of 4 steps, sets `cal_fail`. The
-trims then fall back to zero and the sequence goes on to lock, flagged. `cal_fail` is cleared on
-the next entry to RESET.
+These trims are against segment 1. After the last search the rounded mean of the six (segment 1's
+zero included, half away from zero) is taken from every trim, segment 1's as well, so each trim
+holds its segment's offset from the mean of the die and the trims add nothing to the line. The sum
+and the centred trims are held in 10 bits. A centred trim beyond +/-(m - 2 - 4), that is +/-21
+codes with the guard of 27 and the gear of 4 steps, sets `cal_fail`. The trims then fall back to
+zero and the sequence goes on to lock, flagged. `cal_fail` is cleared on the next entry to RESET.
 
 The sixth search measures the coarse step for re-centre. Segment 1 is set one coarse code above
 segment 2 (coarse 15 and 14 when the search ended at 15), with fine m, and fine_2 is searched in
-both orientations as above. The step in codes is the mean less m and less trim_2, and it belongs
+both orientations as above. The step in codes is the mean less m and less segment 2's trim against segment 1, and it belongs
 to the boundary between segment 2's and segment 1's coarse codes. A step of zero disables
 re-centre.
 

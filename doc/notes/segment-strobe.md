@@ -99,11 +99,13 @@ input fall (close) or to a fall of ld in the middle of the interval (ld):
 The fall of ld no longer closes the strobe, so every bit moved after it is taken until the input
 falls, which is the intended behaviour. A coarse change whose last bit moves 240 ps before the input
 falls is no longer taken cleanly at this crossing, where the NAND strobe took it within 1.5 LSB up
-to the fall. The same run on the NAND strobe with the shortened inverters gave the NAND strobe's
-outcomes to 0.01 LSB, so the difference lies in the new strobe. Its cause has not been traced. The
-logic never moves a bit within a reference period of an open strobe, and the core runs above, which
-drive the bus as the logic does, loaded no mixed code, so the loop is not affected, but the strobe
-bench should be run at tt and ff on this segment and the difference explained.
+to the fall. Scratch copies of the segment swapped the two changes: the NAND strobe with the
+shortened inverters gave the outcomes of a4e9bff, and the new strobe with the former inverter
+lengths those of 7b35d5e, each to 0.01 LSB, so the difference lies in the new strobe. Its cause has
+not been traced. The logic never moves a bit within a reference period of an open strobe, and the
+core runs above, which drive the bus as the logic does, loaded no mixed code, so the loop is not
+affected, but the strobe bench should be run at tt and ff on this segment and the difference
+explained.
 
 The code latches load at both crossings: the line bench at ss, 1.71 V, -40 C and at ff, 1.71 V,
 125 C swept every coarse code at fine 0 and 127 and every fine code at the lock code with every

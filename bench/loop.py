@@ -458,7 +458,9 @@ def deck(header, netlist_text, vdd, rail, stop_ns=None):
         netlist_text,
         f".include {ROOT / 'spice' / 'line.spice'}",
         f".include {ROOT / 'spice' / 'kawa_top.spice'}",
-        ".options method=trap rshunt=1e12 klu",
+        # At the default abstol of 1 pA the closed deck spends several times the Newton iterations
+        # a time point on a current that never settles to it; 1e-10 removes them (cpu-time note).
+        ".options method=trap rshunt=1e12 klu abstol=1e-10",
         "",
         "* line's filtered rail at its settled voltage",
         f".ic v({RAIL_NODE})={rail:.6g}",

@@ -41,20 +41,22 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 
 | run | command | commit |
 |---|---|---|
+| CI d64850e | `.ci/run` on a clean clone with an empty HOME (rehearsal): `signoff run signoff/kawa.toml` | d64850e |
 | CI 07cd664 | `.ci/run` on a clean clone: `signoff run signoff/kawa.toml`, every row below | 07cd664 |
+| coldlock a4ac6a1 | `make coldlock` (`bench/model.py --sweep 200 250 0.5` at each corner, `doc/notes/model-coldlock.md`) | a4ac6a1 |
 | loop r5, r6, r8 | `signoff sim signoff/kawa.toml loop --corner C` (`doc/notes/loop-corners.md`); r8 at tt alone, with the pfet trim bank | 51d93a8, 60bd332, b43b6af |
 | loop r9, r10 | the same on branch `split` (every deck at trtol 1, the ripple in a second deck), not merged; r9 at ff, r10 at tt and ff | b7b1e8d, 384afdd |
 
 | row | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|
-| ref_range_low, fmin (MHz) | 200 or less | 120.4 | 89.7 | 156.5 | met | CI 07cd664 |
-| ref_range_high, fmax (MHz) | 250 or more | 372.1 | 289.4 | 477.8 | met | CI 07cd664 |
-| coarse_overlap (%) | 50 or more | 168.0 | 129.1 | 171.2 | met | CI 07cd664 |
-| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 65.8 | | met | CI 07cd664 |
-| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 169.2 | met | CI 07cd664 |
-| fine_monotonic (LSB) | 0.25 or more | 0.81 | 0.71 | 0.82 | met | CI 07cd664 |
-| fine_monotonic_cold (LSB) | 0.25 or more | | 0.89 | | met | CI 07cd664 |
-| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.68 | met | CI 07cd664 |
+| ref_range_low, fmin on the filtered rail (MHz) | 200 or less | 122.9 | 91.7 | 159.2 | met | CI d64850e |
+| ref_range_high, fmax on the filtered rail (MHz) | 250 or more | 349.2 | 271.9 | 447.2 | met | CI d64850e |
+| coarse_overlap (%) | 50 or more | 172.1 | 155.7 | 172.6 | met | CI d64850e |
+| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 92.9 | | met | CI d64850e |
+| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 163.9 | met | CI d64850e |
+| fine_monotonic (LSB) | 0.25 or more | 0.81 | 0.74 | 0.83 | met | CI d64850e |
+| fine_monotonic_cold (LSB) | 0.25 or more | | 0.90 | | met | CI d64850e |
+| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.71 | met | CI d64850e |
 | spacing_trimmed, spacing_trimmed_corners, spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) | |
 | ref_spur, ref_spur_corners, ref_spur_stretch | -30 (-35) dBc or lower | | | | unbuilt (trim bench) | |
 | lock_typical | 1 | 1 | | | met | CI 07cd664 |
@@ -64,11 +66,21 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 | supply_jitter (ps pp) | 30 or less | 20.5 | 24.4 | 20.5 | met | CI 07cd664 |
 | power (mW, tt) | 8 or less | 3.23 | 2.71 | 3.67 | met | CI 07cd664 |
 | model_agreement (%) | 20 or less | 77.4 | 24.5 | 38.8 | unmet at every corner | CI 07cd664 |
-| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, with cal_fail set in every run (guard too small, see pending) | CI 07cd664 |
+| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, every run calibrated (cal_fail 0, trims as the offsets need) | CI d64850e |
 | random_jitter, random_jitter_stretch (model estimate) | 5 (3.5) ps rms or less | | | | unbuilt (noise budget) | |
-| logic_bench (failures) | 0 | 0 | | | met | CI 07cd664 |
-| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) | CI 07cd664 |
+| logic_bench (failures) | 0 | 0 | | | met | CI d64850e |
+| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) | CI d64850e |
 | flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | | | | unbuilt (OpenROAD flow script) | |
+
+The line rows of CI d64850e carry the segment with the shortened high sections and the sampled-ld
+strobe, and a guard of 27 codes. fmin and fmax are measured on three segments fed through the
+filter's own devices at the code's own period, with drops of 17.8 mV at the fmax code at ss and
+14.3 mV at ss, -40 C (`doc/notes/line-bench.md`); the overlap still comes from the table on the
+main rail (listed). `make coldlock` locked and calibrated at all 101 references of every corner.
+The loop rows above are from CI 07cd664, before this change. In the rehearsal of d64850e the
+closed transistor deck with the new segment cost several times its former CPU a simulated ns at
+the default abstol, so the loop deck now runs at abstol 1e-10 (`doc/notes/cpu-time.md`); its
+figures come from the CI run of this commit.
 
 Loop figures other than the lock come from ten reference cycles held on transistors after the
 first crossing of the step response and from two ripple periods after them. Settling is timed

@@ -208,3 +208,24 @@ release, on the first core clocks, with the line on codes near lock; what the ci
 and which devices need the time were not traced. The first 20 ns
 of the step deck of the CI rehearsal of 4fed913 (presets 6 codes long, at ff) took 185 s, so the
 cost is not the same on every deck at that time.
+
+## Loop deck with the sampled-ld segment
+
+With the segment that samples ld at the rise of its output (`segment-strobe.md`), the closed
+transistor deck at the default abstol of 1 pA became several times slower. In the CI rehearsal of
+d64850e the three loop decks had each run over 80 CPU minutes without finishing, against 2,256 s
+for the whole tt bench in CI 07cd664. Scratch pieces of the tt deck of that rehearsal (the same
+deck, presets and rail, schematic, one ngspice each on the same machine) gave:
+
+| deck | stop | time points | Newton iterations | transient CPU (s) |
+|---|---|---|---|---|
+| segment of 2c7f03f, default abstol | 30 ns | 3,498 | 15,391 | 92.8 |
+| present segment, default abstol | 30 ns | not finished after about 4.5 CPU minutes, stopped | | |
+| present segment, default abstol | 160 ns | not finished after 40 CPU minutes, stopped | | |
+| present segment, abstol 1e-10 | first crossing, 142.0 ns | 16,689 | 107,598 | 663.6 |
+
+As at ff before (`known.md` facts and the ff traces above), the time goes into a current that does
+not settle to 1 pA, and no block alone shows it. Which node of the new strobe carries it has not
+been traced. The loop deck now runs at abstol 1e-10; the line, race, rail and model decks keep
+the defaults, so the decks that are compared still differ in their tolerances (listed with the
+trtol gap under deck-tolerances).

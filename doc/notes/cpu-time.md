@@ -223,6 +223,14 @@ deck, presets and rail, schematic, one ngspice each on the same machine) gave:
 | present segment, default abstol | 30 ns | not finished after about 4.5 CPU minutes, stopped | | |
 | present segment, default abstol | 160 ns | not finished after 40 CPU minutes, stopped | | |
 | present segment, abstol 1e-10 | first crossing, 142.0 ns | 16,689 | 107,598 | 663.6 |
+| present segment, abstol 1e-10, whole deck | 266.0 ns (crossing, held cycles, ripple) | 31,203 | | 1,407.3 |
+
+The whole tt deck at abstol 1e-10, read with the loop bench's own `figures`, held lock with 30
+output edges in the ten held cycles, 4 corrections of the right sign and none of the wrong one,
+a static error of 1.44 ps (largest held 2.81 ps), duty 49.1 %, supply jitter 18.7 ps pp and
+3.25 mW, from an initial error of 24.4 ps against the model's 45.6 ps preset (the trtol gap of the
+line decks). The same deck at the default abstol had not finished in the rehearsal, so the edges of
+the two were not compared.
 
 As at ff before (`known.md` facts and the ff traces above), the time goes into a current that does
 not settle to 1 pA, and no block alone shows it. Which node of the new strobe carries it has not

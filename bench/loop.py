@@ -129,6 +129,23 @@ def lock_codes(line_fit, error_codes=PHASE_ERROR_CODES):
             "preset_error": SEGMENTS * delays[preset] - PERIOD}
 
 
+
+# the segments' code latches at the operating point
+
+def latch_ic(codes, vdd):
+    """.ic lines that start each segment's code latches on its code, {segment: (coarse, fine)}.
+
+    The latches are bistable and the operating point leaves them in any state; a segment whose
+    delay on that state exceeds half a period has no quiet interval and would never load
+    (doc/notes/latch-startup.md). The decks start the latches on the code the bus holds at t = 0."""
+    lines = ["* code latches start on the code on their bus (latch-startup note)"]
+    for k, (coarse, fine) in sorted(codes.items()):
+        if not (1 <= k <= SEGMENTS and 0 <= coarse <= 15 and 0 <= fine <= FINE_MAX):
+            raise ValueError(f"segment {k} code ({coarse}, {fine}) is outside the line")
+        nodes = [(f"cs{i}", coarse >> i & 1) for i in range(4)] + [(f"fs{i}", fine >> i & 1) for i in range(7)]
+        lines.append(".ic " + " ".join(f"v(xcore.xline.xseg{k}.{node})={vdd * level:g}" for node, level in nodes))
+    return lines
+
 # the line's filtered rail
 
 def rail_deck(header, netlist, vdd, coarse, fine, pd_trim):
@@ -158,6 +175,7 @@ def rail_deck(header, netlist, vdd, coarse, fine, pd_trim):
         "vcal cal 0 0",
         "vld ld 0 {vdd}",
         *[f"v{name} {name} 0 {{vdd*{level}}}" for name, level in codes + selects],
+        *latch_ic({k: (coarse, fine) for k in range(1, SEGMENTS + 1)}, vdd),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -447,7 +465,7 @@ def control_lines(half, stop_ns=None):
     ]
 
 
-def deck(header, netlist_text, vdd, rail, stop_ns=None):
+def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True):
     codes_line = " ".join(" ".join([f"c{k}_{i}" for i in range(4)] + [f"f{k}_{i}" for i in range(7)])
                           for k in range(1, SEGMENTS + 1))
     pd_ports = " ".join([f"a{i}" for i in range(7)] + [f"b{i}" for i in range(7)] + [f"k{i}" for i in range(5)])
@@ -464,6 +482,8 @@ def deck(header, netlist_text, vdd, rail, stop_ns=None):
         "",
         "* line's filtered rail at its settled voltage",
         f".ic v({RAIL_NODE})={rail:.6g}",
+        # the logic drives (0, GUARD) on every bus from t = 0 (kawa_ctrl's reset code)
+        *(latch_ic({k: (0, GUARD) for k in range(1, SEGMENTS + 1)}, vdd) if transistor_line else []),
         "",
         "* supply, ripple parked until the control block starts it",
         "vsup vsupply 0 {vdd}",
@@ -751,7 +771,7 @@ def main():
     table = line.sweep(args.header, args.netlist, folder / "line_table",
                        [(c, f) for c in range(16) for f in (0, FINE_MAX)]) if "line" in behavioural else None
     text = deck(args.header, netlist_for(behavioural, args.netlist, table, codes["coarse"]), vdd, rail,
-                args.timing_ns)
+                args.timing_ns, transistor_line="line" not in behavioural)
     usage = simulate(text, run)
     if args.timing_ns:
         print(f"timed_ns = {args.timing_ns:g}")

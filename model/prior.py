@@ -22,7 +22,8 @@ TRIPS = {"tt": (-37.9, 2.51), "ss": (-48.1, 2.99), "ff": (-34.0, 2.11)}
 
 # first coarse code and the segment delays (ps) at fine 27 from it up, interpolated between fine 16
 # and 32 of the line tables (tools/line_tables.py --corners C on the segment of commit 7b35d5e,
-# tests/cases/line_table_C.csv)
+# tests/cases/line_table_C.csv); the tables of the latch change at commit 0122d39 differ from
+# those by 0.52 ps at most
 GUARD_DELAYS = {
     "tt": (2, [575.0, 631.0, 679.1, 732.1, 785.3, 841.4, 885.2]),
     "ss": (0, [601.3, 676.5, 746.2, 821.8, 895.5, 969.8]),

@@ -382,6 +382,52 @@ def test_loop_deck_presets_the_rail_without_uic():
     assert "uic" not in text.lower()
 
 
+def ic_levels(text, segment):
+    """Node -> level of the latch .ic lines of one segment in a deck."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(".ic "):
+            for item in line.split()[1:]:
+                node, level = item.split("=")
+                prefix = f"v(xcore.xline.xseg{segment}."
+                if node.startswith(prefix):
+                    found[node[len(prefix):-1]] = float(level)
+    return found
+
+
+def test_latch_ic_sets_each_bit_of_the_code():
+    text = "\n".join(loop.latch_ic({3: (5, 27)}, 1.8))
+    levels = ic_levels(text, 3)
+    assert [levels[f"cs{i}"] for i in range(4)] == [1.8, 0.0, 1.8, 0.0]
+    assert [levels[f"fs{i}"] for i in range(7)] == [1.8, 1.8, 0.0, 1.8, 1.8, 0.0, 0.0]
+    assert ic_levels(text, 2) == {}
+
+
+def test_latch_ic_refuses_a_code_outside_the_line():
+    for codes in ({7: (0, 0)}, {1: (16, 0)}, {1: (0, 128)}, {1: (-1, 0)}):
+        with pytest.raises(ValueError):
+            loop.latch_ic(codes, 1.8)
+
+
+def test_rail_deck_starts_the_latches_on_the_held_code():
+    text = loop.rail_deck("header.sp", "cells.sp", 1.71, 5, 0b1010011, 12)
+    for k in range(1, 7):
+        levels = ic_levels(text, k)
+        assert [levels[f"cs{i}"] for i in range(4)] == [1.71, 0.0, 1.71, 0.0]
+        assert [levels[f"fs{i}"] for i in range(7)] == [1.71, 1.71, 0.0, 0.0, 1.71, 0.0, 1.71]
+
+
+def test_loop_deck_starts_the_latches_on_the_reset_code():
+    text = loop.deck("header.sp", "* cells", 1.8, 1.78412)
+    guard = [loop.GUARD >> i & 1 for i in range(7)]
+    for k in range(1, 7):
+        levels = ic_levels(text, k)
+        assert [levels[f"cs{i}"] for i in range(4)] == [0.0] * 4
+        assert [levels[f"fs{i}"] for i in range(7)] == [1.8 * bit for bit in guard]
+    behavioural = loop.deck("header.sp", "* cells", 1.8, 1.78412, transistor_line=False)
+    assert ic_levels(behavioural, 1) == {}
+
+
 class RailBench:
     """Stand-ins for the rail run and the fit on the rail: each rail run returns the next voltage,
     and each fit puts lock at the next code."""

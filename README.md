@@ -41,64 +41,64 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 
 | run | command | commit |
 |---|---|---|
-| CI d64850e | `.ci/run` on a clean clone with an empty HOME (rehearsal): `signoff run signoff/kawa.toml` | d64850e |
-| CI 07cd664 | `.ci/run` on a clean clone: `signoff run signoff/kawa.toml`, every row below | 07cd664 |
+| CI bcbe8c4 | `.ci/run` on a clean clone with an empty HOME (rehearsal): `signoff run signoff/kawa.toml`, every row below unless another run is named | bcbe8c4 |
+| CI 07cd664 | `.ci/run` on a clean clone: `signoff run signoff/kawa.toml` | 07cd664 |
 | coldlock a4ac6a1 | `make coldlock` (`bench/model.py --sweep 200 250 0.5` at each corner, `doc/notes/model-coldlock.md`) | a4ac6a1 |
 | loop r5, r6, r8 | `signoff sim signoff/kawa.toml loop --corner C` (`doc/notes/loop-corners.md`); r8 at tt alone, with the pfet trim bank | 51d93a8, 60bd332, b43b6af |
 | loop r9, r10 | the same on branch `split` (every deck at trtol 1, the ripple in a second deck), not merged; r9 at ff, r10 at tt and ff | b7b1e8d, 384afdd |
 
 | row | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|
-| ref_range_low, fmin on the filtered rail (MHz) | 200 or less | 122.9 | 91.7 | 159.2 | met | CI d64850e |
-| ref_range_high, fmax on the filtered rail (MHz) | 250 or more | 349.2 | 271.9 | 447.2 | met | CI d64850e |
-| coarse_overlap (%) | 50 or more | 172.1 | 155.7 | 172.6 | met | CI d64850e |
-| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 92.9 | | met | CI d64850e |
-| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 163.9 | met | CI d64850e |
-| fine_monotonic (LSB) | 0.25 or more | 0.81 | 0.74 | 0.83 | met | CI d64850e |
-| fine_monotonic_cold (LSB) | 0.25 or more | | 0.90 | | met | CI d64850e |
-| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.71 | met | CI d64850e |
+| ref_range_low, fmin on the filtered rail (MHz) | 200 or less | 122.9 | 91.7 | 159.2 | met | CI bcbe8c4 |
+| ref_range_high, fmax on the filtered rail (MHz) | 250 or more | 349.1 | 271.6 | 447.3 | met | CI bcbe8c4 |
+| coarse_overlap (%) | 50 or more | 172.0 | 154.3 | 172.6 | met | CI bcbe8c4 |
+| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 91.9 | | met | CI bcbe8c4 |
+| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 163.7 | met | CI bcbe8c4 |
+| fine_monotonic (LSB) | 0.25 or more | 0.80 | 0.72 | 0.82 | met | CI bcbe8c4 |
+| fine_monotonic_cold (LSB) | 0.25 or more | | 0.90 | | met | CI bcbe8c4 |
+| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.70 | met | CI bcbe8c4 |
 | spacing_trimmed, spacing_trimmed_corners, spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) | |
 | ref_spur, ref_spur_corners, ref_spur_stretch | -30 (-35) dBc or lower | | | | unbuilt (trim bench) | |
-| lock_typical | 1 | 1 | | | met | CI 07cd664 |
-| lock | 1 | 1 | 1 | 0 | unmet at ff (the line bench reads the line long at ff, see below) | CI 07cd664 |
-| static_error (ps) | 12 or less | 4.3 | 8.3 | 4.1 | met | CI 07cd664 |
-| duty_cycle (%) | 45 to 55 | 49.0 | 51.0 | 48.8 | met | CI 07cd664 |
-| supply_jitter (ps pp) | 30 or less | 20.5 | 24.4 | 20.5 | met | CI 07cd664 |
-| power (mW, tt) | 8 or less | 3.23 | 2.71 | 3.67 | met | CI 07cd664 |
-| model_agreement (%) | 20 or less | 77.4 | 24.5 | 38.8 | unmet at every corner | CI 07cd664 |
-| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, every run calibrated (cal_fail 0, trims as the offsets need) | CI d64850e |
+| lock_typical | 1 | 1 | | | met | CI bcbe8c4 |
+| lock | 1 | 1 | 1 | 0 | unmet at ff (the line bench reads the line long at ff, see below) | CI bcbe8c4 |
+| static_error (ps) | 12 or less | 1.5 | 6.6 | 2.3 | met | CI bcbe8c4 |
+| duty_cycle (%) | 45 to 55 | 49.1 | 49.5 | 49.0 | met | CI bcbe8c4 |
+| supply_jitter (ps pp) | 30 or less | 19.7 | 18.9 | 18.6 | met | CI bcbe8c4 |
+| power (mW, tt) | 8 or less | 3.26 | 2.82 | 3.71 | met | CI bcbe8c4 |
+| model_agreement (%) | 20 or less | 48.9 | 8.0 | 132.5 | unmet at tt and ff | CI bcbe8c4 |
+| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, every run calibrated (cal_fail 0, trims as the offsets need) | CI bcbe8c4 |
 | random_jitter, random_jitter_stretch (model estimate) | 5 (3.5) ps rms or less | | | | unbuilt (noise budget) | |
-| logic_bench (failures) | 0 | 0 | | | met | CI d64850e |
-| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) | CI d64850e |
+| logic_bench (failures) | 0 | 0 | | | met | CI bcbe8c4 |
+| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) | CI bcbe8c4 |
 | flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | | | | unbuilt (OpenROAD flow script) | |
 
-The line rows of CI d64850e carry the segment with the shortened high sections and the sampled-ld
-strobe, and a guard of 27 codes. fmin and fmax are measured on three segments fed through the
-filter's own devices at the code's own period, with drops of 17.8 mV at the fmax code at ss and
-14.3 mV at ss, -40 C (`doc/notes/line-bench.md`); the overlap still comes from the table on the
-main rail (listed). `make coldlock` locked and calibrated at all 101 references of every corner.
-The loop rows above are from CI 07cd664, before this change. In the rehearsal of d64850e the
-closed transistor deck with the new segment cost several times its former CPU a simulated ns at
-the default abstol, so the loop deck now runs at abstol 1e-10 (`doc/notes/cpu-time.md`); its
-figures come from the CI run of this commit.
+The rows of CI bcbe8c4 carry the segment with the shortened high sections, the sampled-ld strobe,
+full feedback gates in its latches, and a guard of 27 codes. fmin and fmax are measured on three
+segments fed through the filter's own devices at the code's own period, with drops of 18.1 mV at
+the fmax code at ss and 14.5 mV at ss, -40 C (`doc/notes/line-bench.md`); the overlap still comes
+from the table on the main rail (listed). `make coldlock` locked and calibrated at all 101
+references of every corner. The latches' storage nodes had floated up to 0.27 V over vdd, which
+cost the closed transistor deck most of its CPU (`doc/notes/latch-overshoot.md`); the loop deck
+runs at abstol 1e-10, and the loop and rail decks start the code latches on their bus code,
+because the latches have no start-up state of their own (`doc/notes/latch-startup.md`, listed).
 
 Loop figures other than the lock come from ten reference cycles held on transistors after the
 first crossing of the step response and from two ripple periods after them. Settling is timed
 from the first decision. At ff the model's line is fitted to line decks that run at trtol 7,
 while the loop deck runs at trtol 1, and the line decks read a segment about 7 ps long there
-(`doc/notes/line-ff-gap.md`), so the ff transistor line started 37.8 ps short of the model's
-preset and no decision was judged. At tt it started 21.4 ps short, which sets the model error
-there. With every deck at trtol 1 (CI rehearsal of commit 4fed913), tt and ss locked with model
+(`doc/notes/line-ff-gap.md`), so in CI bcbe8c4 the ff transistor line started 15.1 ps short where
+the model's preset meant 38.8 ps long, and the loop was not held. At tt it started 20.8 ps short
+of the preset, which sets the model error there. With every deck at trtol 1 (CI rehearsal of commit 4fed913), tt and ss locked with model
 errors of 6.4 % and 8.9 %, but the ff transistor deck then ran a whole ten-decision step and did
 not finish within the bench's 120-minute limit, so that change is not in this commit. A fourth
 attempt on branch `split` runs the supply ripple in a second transistor deck beside the step deck
 and fits the line first on the rail that a prior expects. At tt it locked with a model error of
 12.9 % (run r10), but at ff its decks needed about 21 CPU seconds a simulated ns and had not
-finished within the bench's limit, so it is not merged (`doc/notes/loop-corners.md`). In CI
-07cd664 the line bench took 752 to 845 CPU seconds a setting, the model bench 71 to 102 s a run
-and the loop bench 2,256 (tt), 1,878 (ss) and 3,168 (ff) s; CI took 3,959 s of wall time and 226
-core-minutes, over its 200 core-minute budget (listed in `signoff/pending`). The
-delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png` and the step response
+finished within the bench's limit, so it is not merged (`doc/notes/loop-corners.md`). In the CI
+rehearsal of bcbe8c4 the line bench took 536 to 589 CPU seconds a setting, the model bench 47 to
+77 s a run and the loop bench 1,183 (tt), 1,098 (ss) and 1,326 (ff) s; CI took 1,667 s of wall
+time on 8 cores and 132 core-minutes. CI 07cd664 had taken 3,959 s and 226 core-minutes on the CI
+machine (listed in `signoff/pending`). The delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png` and the step response
 of loop run r5 at tt in `doc/plots/lock_tt.png`.
 
 ## Sign-off

@@ -232,8 +232,25 @@ a static error of 1.44 ps (largest held 2.81 ps), duty 49.1 %, supply jitter 18.
 line decks). The same deck at the default abstol had not finished in the rehearsal, so the edges of
 the two were not compared.
 
-As at ff before (`known.md` facts and the ff traces above), the time goes into a current that does
-not settle to 1 pA, and no block alone shows it. Which node of the new strobe carries it has not
-been traced. The loop deck now runs at abstol 1e-10; the line, race, rail and model decks keep
-the defaults, so the decks that are compared still differ in their tolerances (listed with the
-trtol gap under deck-tolerances).
+The time went into the storage nodes of the code latches and the ld latch, which the closing strobe
+lifted up to 0.27 V over vdd, where nothing held them (`latch-overshoot.md`). With full feedback
+gates in the latches (commit 0122d39) a 10 ns piece of the same deck at the default abstol took
+25.9 CPU s, against 377.2 s before and 25.3 s for the NAND strobe. The loop deck keeps abstol 1e-10;
+the line, race, rail and model decks keep the defaults, so the decks that are compared still differ
+in their tolerances (listed with the trtol gap under deck-tolerances).
+
+## Loop benches on the latch fix
+
+`signoff sim -j 1 signoff/kawa.toml loop --corner C` at commit a6931a5 (full feedback gates, latches
+started on their bus code, loop deck at abstol 1e-10), schematic, the three corners side by side on
+one machine:
+
+| corner | tables (CPU s) | transistor decks (CPU s) | bench (CPU s) | locked | static error (ps) | model_agreement (%) |
+|---|---|---|---|---|---|---|
+| tt | 455.1 | 973.8 | 1,429.5 | 1 | 1.52 | 48.9 |
+| ss | 442.3 | 918.7 | 1,361.7 | 1 | 6.59 | 8.0 |
+| ff | 774.3 | 883.6 | 1,658.7 | 0 | 2.34 (held 0) | 132.5 |
+
+Against CI 07cd664 (2,256, 1,878 and 3,168 CPU s) every corner is cheaper. At ff the transistor line
+started 15.1 ps short against the preset's 38.8 ps long (the trtol gap of the line decks), so the
+loop was not held there; that row stays pending.

@@ -69,6 +69,7 @@ commit 0122d39, schematic, one ngspice each:
 | `signoff sim -j 2 signoff/kawa.toml line --corner ss` (ss, and ss at -40 C) | fmin 91.7 and 92.9 MHz, fmax 271.6 and 262.8 MHz, overlap 154.3 and 91.9 %, fine_monotonic 0.72 and 0.90 LSB | 529.5 and 549.0 | 743.0 and 766.4 |
 | `bench/codeload.py --coarse 0 --frequency 250e6`, tt | mixed_core 0, ld shift -0.22 to -0.04 LSB, LSB 1.230 and 1.244 ps | 332.1 | 628.2 |
 | the same, ss 1.71 V -40 C | mixed_core 0, ld shift -0.07 to +0.05 LSB, LSB 1.293 and 1.307 ps | 297.9 | 619.3 |
+| `bench/codeload.py --mode strobe --coarse 0`, ss 1.71 V -40 C | mixed_close 12, mixed_ld 2 (the coarse change with its first bit 60 and 200 ps after ld falls), LSB 1.263 ps | 159.7 | mixed_close 12, mixed_ld 1, 272 and 276 |
 | `tools/line_tables.py --corners tt,ss,ff` | every tabulated delay within 0.52 ps of the tables of 7b35d5e | 1,226.0 | |
 
 The `--corner ss` line run also ran the ff crossing's setting on the ss process (1.71 V, 125 C),

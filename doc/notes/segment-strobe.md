@@ -14,7 +14,8 @@ or not at all, and a rise or fall of ld inside the interval changes nothing.
 | `stb`, `stbb` | NOR of `lb`, `xb` and `ob`, and its inverse for the pfet pass devices and feedback switches |
 
 The ld latch follows R11 like the code latches: a transmission gate writes `ls` while out is low,
-and the nfet feedback switch from `lq` closes only while out is high.
+and the feedback switch from `lq` closes only while out is high. Since commit 0122d39 that switch,
+and the feedback switch of each code latch, is a transmission gate (`latch-overshoot.md`).
 
 ## Timing that the strobe asks of ld
 

@@ -158,7 +158,8 @@ The first closed loop was read block by block, with its benches rerun at the cro
        than coarse 0 and fine 0 and 127 gave one delay.
      - the line stops responding to codes
      - Clocked latches: a transmission-gate write and an nmos feedback switch that is off while the
-       strobe is high, so no write fights a keeper.
+       strobe is high, so no write fights a keeper. The feedback switch is a transmission gate since
+       commit 0122d39 (L1).
      - Scratch line decks at both crossings: every code loaded (``doc/notes/crossings.md``). Rows
        coarse_overlap_cold, coarse_overlap_hot_low, fine_monotonic_cold and fine_monotonic_hot_low
        in the line bench. Every other block's shortest bench at both crossings, recorded there.
@@ -420,3 +421,35 @@ within 6 to 121.
      - ``overlap_pct`` is the minimum over the 15 boundaries; R - s - 2m is quoted at the worst
        boundary of each setting.
      - ``tests/test_line_figures.py`` (worst step in both orders); ``doc/notes/segment-mismatch.md``.
+
+Latch failures found by the loop benches
+----------------------------------------
+
+The CI run of the sampled-ld segment stopped at its time limit, and the loop benches of the fix
+then found a start-up fault. Both were traced on saved node voltages of loop deck pieces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 28 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - With the NOR strobe the closing edge lifted every latch node that held a 1 (a threshold below
+       vdd) up to 0.27 V over vdd, where nothing held it; the closed loop deck took about 13 times
+       its former Newton iterations and no loop bench finished in CI's time.
+     - the loop rows are not measured
+     - Full feedback gates in the eleven code latches and the ld latch (commit 0122d39).
+     - 10 ns tt piece 377.2 to 25.9 CPU s; loop benches 1,183, 1,098 and 1,326 CPU s in the CI
+       rehearsal of bcbe8c4 (``doc/notes/latch-overshoot.md``).
+   * - L2
+     - The code latches have no start-up state; a segment that starts on a code longer than half
+       the period has no quiet interval and never loads (two segments on (15, 127) at ss, 250 MHz).
+     - no lock from power-up
+     - In the benches, the loop and rail decks start the latches on their bus code (commit
+       a6931a5). Not made: a reset input that holds every strobe open.
+     - ``tests/test_loop_figures.py`` latch cases; listed (``latch-startup`` in
+       ``signoff/pending``, ``doc/notes/latch-startup.md``).

@@ -82,6 +82,10 @@ cost the closed transistor deck most of its CPU (`doc/notes/latch-overshoot.md`)
 runs at abstol 1e-10, and the loop and rail decks start the code latches on their bus code,
 because the latches have no start-up state of their own (`doc/notes/latch-startup.md`, listed).
 
+The transistor loop bench starts in tracking from the model's preset codes with every trim at 0
+and runs no CAL, so its lock figures count no calibration (listed as `loop-lock-uncalibrated`);
+calibration is shown by the model's cold starts only, until the trim bench is built.
+
 Loop figures other than the lock come from ten reference cycles held on transistors after the
 first crossing of the step response and from two ripple periods after them. Settling is timed
 from the first decision. At ff the model's line is fitted to line decks that run at trtol 7,

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop at one corner in the two-run form: the loop model settles from preset codes with a
-phase error, and the transistor loop settles from the same presets and holds ten reference cycles."""
+phase error, and the transistor loop settles from the same presets and holds ten reference cycles.
+The supply ripple runs in a second transistor deck started on the lock codes, beside the step deck."""
 
 import argparse
 import json
@@ -50,6 +51,10 @@ HELD_CYCLES = 10
 RIPPLE_CYCLES = 2
 RIPPLE_HZ = 25e6
 RIPPLE_PP = 10e-3
+# the ripple deck starts on the lock codes and settles for seven core clocks after release, enough
+# for the few ps between the fitted lock code and the transistor line
+RIPPLE_START_NS = RESET_RELEASE_NS + 7 * CORE * 1e9
+RIPPLE_STOP_NS = RIPPLE_START_NS + RIPPLE_CYCLES / RIPPLE_HZ * 1e9
 STATIC_LIMIT = 12e-12
 MIN_SIGNED_DECISIONS = 3
 STEP_PS = 20
@@ -64,18 +69,24 @@ RAIL_NODE = "xcore.xline.vline"
 # rail in the initial error's cycle against its mean over the held cycles; 1 mV moves the line by
 # about 4 ps
 RAIL_START_LIMIT = 1e-3
+# drop of the filtered rail at lock in earlier rail runs (V); the first fit is made on it and kept
+# when the rail run at its lock code lands within RAIL_KEEP
+PRIOR_DROP = {"tt": 16.48e-3, "ss": 16.28e-3, "ff": 14.80e-3}
+RAIL_KEEP = 0.25e-3
+CONVERGENCE_FAILURE = "Too many iterations without convergence"
 
 
 def schedule(halt_ns):
-    """Held window and ripple of a run halted at halt_ns, by the detector's first crossing or by the latest settle."""
+    """Held window and end of a step run halted at halt_ns, by the detector's first crossing or by the latest settle.
+
+    The run goes on one period past the held cycles, so the last held error has arrived at tap6."""
     window = halt_ns + PERIOD * 1e9
-    ripple = window + HELD_CYCLES * PERIOD * 1e9
-    return {"halt": halt_ns, "window": window, "ripple": ripple,
-            "stop": ripple + RIPPLE_CYCLES / RIPPLE_HZ * 1e9}
+    held_end = window + HELD_CYCLES * PERIOD * 1e9
+    return {"halt": halt_ns, "window": window, "held_end": held_end, "stop": held_end + PERIOD * 1e9}
 
 
 def limit_ns():
-    """Longest run the bench allows: the latest settle, the held cycles and the ripple."""
+    """Longest step run the bench allows: the latest settle and the held cycles."""
     return schedule(LATEST_SETTLE_NS)["stop"] + 1.0
 
 
@@ -103,12 +114,6 @@ def write_preset(path, presets, pd_trim):
 
 
 # lock code
-
-def lock_fine_estimate(line_fit):
-    """Fine code nearest T/6 at the fitted coarse code, anywhere in the range."""
-    coarse = line_fit["fine_coarse"]
-    return min(range(FINE_MAX + 1), key=lambda code: abs(fit.segment_delay(line_fit, coarse, code) - PERIOD / SEGMENTS))
-
 
 def lock_codes(line_fit, error_codes=PHASE_ERROR_CODES):
     """Lock code of the fitted line at T/6 and the line error of the preset, from the model's own fit.
@@ -219,27 +224,41 @@ def rail_voltage(header, netlist, folder, vdd, coarse, fine, pd_trim):
     return settled_value(means, RAIL_SPACING), usage["cpu_s"]
 
 
-def fit_on_rail(header, netlist, folder, vdd, race, code):
-    """Rail voltage, line fit and lock codes with the segments on the filtered rail.
+def fit_on_rail(header, netlist, folder, vdd, race, supply):
+    """Line fit and lock codes with the segments on the filtered rail, and that rail's settled voltage.
 
-    The rail run holds the segments on code. Where the fit on that rail moves the lock code, the
-    rail is run again at the new code and the line refitted, at most RAIL_RUNS rail runs in all.
+    The first fit is made on supply, the rail a prior expects at lock. The rail run then holds the
+    segments on the fitted lock code; where it lands more than RAIL_KEEP from the rail of the fit,
+    the line is refitted on the rail run's voltage, at most RAIL_RUNS rail runs in all.
     """
+    parameters = blocks.measure(header, netlist, folder / "model0", PERIOD, race=race, segment_supply=supply)
+    codes = lock_codes(parameters["line"])
+    print(f"fit0_drop_mv = {(vdd - supply) * 1e3:.4g}")
     for attempt in range(RAIL_RUNS):
-        rail, cpu = rail_voltage(header, netlist, folder / f"rail{attempt}", vdd, *code, race["pd_trim"])
-        print(f"rail{attempt}_code = {code[0]} {code[1]}")
+        rail, cpu = rail_voltage(header, netlist, folder / f"rail{attempt}", vdd, codes["coarse"], codes["fine"],
+                                 race["pd_trim"])
+        print(f"rail{attempt}_code = {codes['coarse']} {codes['fine']}")
         print(f"rail{attempt}_drop_mv = {(vdd - rail) * 1e3:.4g}")
         print(f"rail{attempt}_cpu_s = {cpu:.1f}")
-        parameters = blocks.measure(header, netlist, folder / f"model{attempt}", PERIOD, race=race,
-                                    segment_supply=rail)
-        codes = lock_codes(parameters["line"])
-        print(f"rail{attempt}_lock_code = {codes['coarse']} {codes['fine']}")
-        if (codes["coarse"], codes["fine"]) == tuple(code):
+        if abs(rail - supply) <= RAIL_KEEP:
             break
-        code = codes["coarse"], codes["fine"]
+        if attempt == RAIL_RUNS - 1:
+            raise RuntimeError(f"the rail at the lock code ({(vdd - rail) * 1e3:.4g} mV of drop) is still "
+                               f"{abs(rail - supply) * 1e3:.3g} mV from the fit's after {RAIL_RUNS} rail runs")
+        supply = rail
+        parameters = blocks.measure(header, netlist, folder / f"model{attempt + 1}", PERIOD, race=race,
+                                    segment_supply=supply)
+        codes = lock_codes(parameters["line"])
+        print(f"fit{attempt + 1}_drop_mv = {(vdd - supply) * 1e3:.4g}")
     print(f"rail_runs = {attempt + 1}")
     print(f"rail_drop_mv = {(vdd - rail) * 1e3:.4g}")
+    print(f"lock_code_on_rail = {codes['coarse']} {codes['fine']}")
     return rail, parameters, codes
+
+
+def first_supply(corner, vdd):
+    """Rail of the first fit: the corner's prior drop at lock, or the main rail less the largest prior."""
+    return vdd - PRIOR_DROP.get(corner, max(PRIOR_DROP.values()))
 
 
 def model_error(settle_model, settle_transistor):
@@ -422,20 +441,27 @@ def _subckts(text, keep):
 
 # deck
 
-def fine_sum_line():
-    """Sum of the fine codes at the core's pins, a probe of the decisions."""
-    bits = " + ".join(f"{1 << i}*u(v(f{k}_{i}) - {{vdd/2}})" for k in range(1, SEGMENTS + 1) for i in range(7))
+def fine_sum_line(half):
+    """Sum of the fine codes at the core's pins, a probe of the decisions.
+
+    Each bit goes through a tanh 20 mV wide, because a step function in a B source stops Newton
+    from converging while a bit crosses mid-rail; at the rails each term is exact."""
+    bits = " + ".join(f"{1 << i}*0.5*(1 + tanh((v(f{k}_{i}) - {half:g})/0.02))"
+                       for k in range(1, SEGMENTS + 1) for i in range(7))
     return f"bfine_sum fine_sum 0 v = {bits}"
 
 
-def crossing_line(half):
-    """High once the detector, armed after the presets have raced, first asks for a longer line."""
-    return f"bcrossed crossed 0 v = (time > {ARM_NS * 1e-9:g}) && (v(q) > {half:g}) ? 1 : 0"
+def crossing_lines(half):
+    """High once the detector, armed after the presets have raced, first asks for a longer line.
+
+    The arm ramps over 100 ps and q enters through a tanh, so the probe is continuous."""
+    arm = ARM_NS * 1e-9
+    return [f"varm arm 0 pwl(0 0 {arm:g} 0 {arm + 100e-12:g} 1)",
+            f"bcrossed crossed 0 v = v(arm)*0.5*(1 + tanh((v(q) - {half:g})/0.02))"]
 
 
-def control_lines(half, stop_ns=None):
-    """Run to the first crossing or the latest settle, hold ten cycles, then two ripple periods."""
-    save = [
+def save_lines():
+    return [
         "let isup = -i(vsup)",
         "let tap0 = v(xcore.tap0)",
         "let tap6 = v(xcore.tap6)",
@@ -444,50 +470,55 @@ def control_lines(half, stop_ns=None):
         "wrdata waves.txt " + " ".join(PROBES),
         "rusage totiter traniter tranpoints trantime",
     ]
+
+
+def control_lines(part, stop_ns=None):
+    """Step deck: run to the first crossing or the latest settle, then hold ten cycles. Ripple deck: a fixed span."""
     if stop_ns is not None:
-        return [f"tran {STEP_PS:g}p {stop_ns:g}n", *save]
-    held = (1 + HELD_CYCLES) * PERIOD
-    ripple = RIPPLE_CYCLES / RIPPLE_HZ
+        return [f"tran {STEP_PS:g}p {stop_ns:g}n", *save_lines()]
+    if part == "ripple":
+        return [f"tran {STEP_PS:g}p {RIPPLE_STOP_NS:g}n", *save_lines()]
+    hold = (2 + HELD_CYCLES) * PERIOD
     return [
         "stop when v(crossed) > 0.5",
         f"stop when time > {LATEST_SETTLE_NS:g}n",
         f"tran {STEP_PS:g}p {limit_ns():g}n",
         "let halt = time[length(time) - 1]",
-        f"let ripple = halt + {held:g}",
-        f"alter @vripple[sin] = [ 0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} $&ripple ]",
-        f"let finish = ripple + {ripple:g}",
+        f"let finish = halt + {hold:g}",
         "delete all",
         "stop when time > $&finish",
         "resume",
         'echo "halt_s = $&halt"',
-        'echo "ripple_s = $&ripple"',
-        *save,
+        *save_lines(),
     ]
 
 
-def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True):
+def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, part="step"):
+    """Closed-loop deck: part "step" settles from the presets, part "ripple" holds the lock codes under supply ripple."""
+    if part not in ("step", "ripple"):
+        raise ValueError(f"unknown deck part {part!r}")
     codes_line = " ".join(" ".join([f"c{k}_{i}" for i in range(4)] + [f"f{k}_{i}" for i in range(7)])
                           for k in range(1, SEGMENTS + 1))
     pd_ports = " ".join([f"a{i}" for i in range(7)] + [f"b{i}" for i in range(7)] + [f"k{i}" for i in range(5)])
     half = PERIOD / 2
+    ripple = (f"vripple vdd vsupply sin(0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} {RIPPLE_START_NS:g}n)" if part == "ripple"
+              else "vripple vdd vsupply 0")
     lines = [
-        "* kawa-edge closed loop",
+        f"* kawa-edge closed loop, {part} deck",
         f".include {Path(header).resolve()}",
         netlist_text,
         f".include {ROOT / 'spice' / 'line.spice'}",
         f".include {ROOT / 'spice' / 'kawa_top.spice'}",
-        # At the default abstol of 1 pA the closed deck spends several times the Newton iterations
-        # a time point on a current that never settles to it; 1e-10 removes them (cpu-time note).
-        ".options method=trap rshunt=1e12 klu abstol=1e-10",
+        kit.DECK_OPTIONS,
         "",
         "* line's filtered rail at its settled voltage",
         f".ic v({RAIL_NODE})={rail:.6g}",
         # the logic drives (0, GUARD) on every bus from t = 0 (kawa_ctrl's reset code)
         *(latch_ic({k: (0, GUARD) for k in range(1, SEGMENTS + 1)}, vdd) if transistor_line else []),
         "",
-        "* supply, ripple parked until the control block starts it",
+        "* supply",
         "vsup vsupply 0 {vdd}",
-        f"vripple vdd vsupply sin(0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} 1)",
+        ripple,
         "",
         "* reference through 50 ohm, 100 ps edges",
         f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
@@ -499,54 +530,72 @@ def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True):
         "cload out 0 200f",
         "",
         *logic_lines(),
-        fine_sum_line(),
-        crossing_line(vdd / 2),
+        fine_sum_line(vdd / 2),
+        *crossing_lines(vdd / 2),
         "",
         ".control",
         "set wr_singlescale",
         "set numdgt=15",
         "set wr_vecnames",
-        *control_lines(vdd / 2, stop_ns),
+        *control_lines(part, stop_ns),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def failures(log):
+    """Lines of an ngspice log that fail the run."""
+    pattern = (r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|\$fatal|%Error|"
+               + re.escape(CONVERGENCE_FAILURE))
+    return [text_line for text_line in log.splitlines() if re.search(pattern, text_line)]
+
+
 def simulate(text, folder, name="loop"):
-    """Run the deck; its length is bounded by simulated time, never by the clock."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.time()
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [text_line for text_line in log.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|\$fatal|%Error",
-                        text_line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"the {name} deck failed: {(bad or [f'exit {done.returncode}'])[0]} (see {folder}/{name}.log)")
-    found = re.search(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)
-    return {"cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
-            "wall_s": time.time() - start, "timepoints": int(found[1]) if found else -1, "log": log}
+    """Run one deck; its length is bounded by simulated time, never by the clock."""
+    return simulate_together([(text, folder, name)])[0]
+
+
+def simulate_together(jobs):
+    """Run decks side by side, one ngspice process each, and return each deck's CPU, time points and log.
+
+    jobs holds (text, folder, name). Any deck that fails fails the run, after every deck has ended."""
+    running = []
+    for text, folder, name in jobs:
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(kit.SPICEINIT)
+        (folder / f"{name}.sp").write_text(text)
+        output = open(folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        running.append((process, output, folder, name, time.time()))
+    results, errors = [], []
+    for process, output, folder, name, start in running:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.close()
+        log = (folder / f"{name}.log").read_text()
+        bad = failures(log)
+        if process.returncode != 0 or bad:
+            errors.append(f"the {name} deck failed: {(bad or [f'exit {process.returncode}'])[0]} "
+                          f"(see {folder}/{name}.log)")
+        found = re.search(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)
+        iterations = re.search(r"^Transient iterations\s*=\s*(\d+)", log, re.M)
+        results.append({"cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": time.time() - start,
+                        "timepoints": int(found[1]) if found else -1,
+                        "iterations": int(iterations[1]) if iterations else -1, "log": log})
+    if errors:
+        raise RuntimeError("; ".join(errors))
+    return results
 
 
 def run_times(log):
-    """Halt and ripple start of a finished run, in ns."""
-    values = {}
-    for name in ("halt", "ripple"):
-        found = re.findall(rf"^{name}_s = (\S+)\s*$", log, re.M)
-        if len(found) != 1:
-            raise RuntimeError(f"the loop log gives {len(found)} values of {name}_s")
-        values[name] = float(found[0]) * 1e9
-    times = schedule(values["halt"])
-    if abs(times["ripple"] - values["ripple"]) > 1e-3:
-        raise RuntimeError(f"ripple started at {values['ripple']:.3f} ns, {times['ripple']:.3f} ns expected")
-    return times
+    """Halt, held window and end of a finished step run, in ns."""
+    found = re.findall(r"^halt_s = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"the loop log gives {len(found)} values of halt_s")
+    return schedule(float(found[0]) * 1e9)
 
 
 # figures
@@ -572,9 +621,9 @@ def initial_error(error_times, errors, codes, preset_total):
     return clean[-1]
 
 
-def settling(error_times, errors, codes, first):
-    """Time of the first zero crossing of the line error from cycle first on, and the decisions until then."""
-    settle = edges.settle_time(error_times[first:], errors[first:])
+def settling(error_times, errors, codes, first, trip):
+    """Time at which the line error first reaches the detector's trip from cycle first on, and the decisions until then."""
+    settle = edges.settle_time(error_times[first:], errors[first:], level=trip)
     sums = np.rint(np.asarray(codes, dtype=float)[first:errors.size + 1]).astype(int)
     moved = np.diff(sums) != 0
     return settle, int(np.count_nonzero(moved & (error_times[first:] <= settle)))
@@ -602,7 +651,8 @@ def decision_signs(error_times, errors, codes, first, before):
     return judged, wrong
 
 
-def figures(folder, vdd, times, preset_total):
+def figures(folder, vdd, times, preset_total, trip=0.0):
+    """Figures of the step deck: settling from the presets to the trip, then ten held cycles."""
     data = waves.read_wrdata(folder / "waves.txt", names=PROBES)
     t = data["time"]
     half = vdd / 2
@@ -610,7 +660,7 @@ def figures(folder, vdd, times, preset_total):
     tap6 = edges.crossings(t, data["tap6"], half, "rise")
     errors = edges.line_errors(tap0, tap6, PERIOD)
     error_times = tap0[1:1 + errors.size]
-    halt, window, ripple = (times[name] * 1e-9 for name in ("halt", "window", "ripple"))
+    halt, window, held_end = (times[name] * 1e-9 for name in ("halt", "window", "held_end"))
 
     # step response from the preset, timed from the first decision (third core clock after release)
     # because the divider's start-up state differs between the two runs
@@ -621,7 +671,7 @@ def figures(folder, vdd, times, preset_total):
     codes = np.interp(tap0, t, data["fine_sum"])
     first = initial_error(error_times, errors, codes, preset_total)
     try:
-        settle, decisions = settling(error_times, errors, codes, first)
+        settle, decisions = settling(error_times, errors, codes, first, trip)
     except ValueError:
         settle, decisions = float("nan"), -1
     crossed = halt < LATEST_SETTLE_NS * 1e-9 - PERIOD / 2
@@ -630,7 +680,7 @@ def figures(folder, vdd, times, preset_total):
     # ten reference cycles held after the crossing; the launching tap0 edge of each line error
     # lies one period before it
     launched = error_times - PERIOD
-    held = (launched >= window - PERIOD / 4) & (launched < ripple - PERIOD / 4)
+    held = (launched >= window - PERIOD / 4) & (launched < held_end - PERIOD / 4)
     held_errors = errors[held]
     if held_errors.size != HELD_CYCLES:
         raise RuntimeError(f"{held_errors.size} line errors in the held window, {HELD_CYCLES} expected")
@@ -640,8 +690,8 @@ def figures(folder, vdd, times, preset_total):
     count = int(np.count_nonzero((out_rise >= start) & (out_rise < start + HELD_CYCLES * PERIOD)))
     settled = bool(np.all(np.abs(held_errors) <= STATIC_LIMIT))
 
-    # duty of every output cycle from the window on
-    after = out_rise[out_rise >= start]
+    # duty of every output cycle of the held window
+    after = out_rise[(out_rise >= start) & (out_rise < start + HELD_CYCLES * PERIOD)]
     if after.size < 3:
         raise RuntimeError("fewer than three output cycles after the crossing")
     duties = edges.duty_cycles(after, out_fall[out_fall > after[0]])
@@ -654,7 +704,6 @@ def figures(folder, vdd, times, preset_total):
     rail_release = np.interp(RESET_RELEASE_NS * 1e-9, t, data["vline"]) - rail_held
     cycle = (t >= error_times[first] - PERIOD) & (t <= error_times[first])
     rail_initial = np.trapezoid(data["vline"][cycle], t[cycle]) / (t[cycle][-1] - t[cycle][0]) - rail_held
-    supply_jitter = edges.tie_pp_by_phase(out_rise[out_rise >= ripple], F_REF)
 
     # the two-run form asks the transistors for the right count and corrections of the right sign,
     # from a crossing; the line error of the held cycles is judged by the static error row
@@ -667,13 +716,12 @@ def figures(folder, vdd, times, preset_total):
         "output_count": count,
         "signed_decisions": judged,
         "wrong_decisions": wrong,
-        "duty_pct": edges.worst_duty(duties),
+        "held_duty_pct": edges.worst_duty(duties),
         "power_mw": power * 1e3,
         "rail_drop_held_mv": rail_drop * 1e3,
         "rail_release_mv": rail_release * 1e3,
         "rail_initial_mv": rail_initial * 1e3,
         "rail_initial_ok": int(abs(rail_initial) <= RAIL_START_LIMIT),
-        "supply_jitter_pp_ps": supply_jitter * 1e12,
         "crossing_ns": halt * 1e9 if crossed else float("nan"),
         "initial_error_ps": float(errors[first]) * 1e12,
         "initial_error_at_ns": float(error_times[first]) * 1e9,
@@ -682,6 +730,40 @@ def figures(folder, vdd, times, preset_total):
         "settle_decisions": decisions,
         "lock_flag_end": int(data["lock"][-1] > half),
     }, (t, data, tap0, errors, error_times)
+
+
+def ripple_figures(folder, vdd):
+    """Figures of the ripple deck: the output's supply jitter and duty over the two ripple periods."""
+    data = waves.read_wrdata(folder / "waves.txt", names=PROBES)
+    t = data["time"]
+    half = vdd / 2
+    start = RIPPLE_START_NS * 1e-9
+    out_rise = edges.crossings(t, data["out"], half, "rise")
+    out_fall = edges.crossings(t, data["out"], half, "fall")
+    rises = out_rise[out_rise >= start]
+    expected = int(RIPPLE_CYCLES / RIPPLE_HZ * F_REF * 3)
+    if rises.size < expected - 1:
+        raise RuntimeError(f"{rises.size} output rises under the ripple, {expected} expected")
+    duties = edges.duty_cycles(rises, out_fall[out_fall > rises[0]])
+    tap0 = edges.crossings(t, data["tap0"], half, "rise")
+    tap6 = edges.crossings(t, data["tap6"], half, "rise")
+    errors = edges.line_errors(tap0, tap6, PERIOD)
+    under = tap0[1:1 + errors.size] >= start + PERIOD
+    if not np.any(under):
+        raise RuntimeError("no line error under the ripple")
+    return {
+        "supply_jitter_pp_ps": edges.tie_pp_by_phase(rises, F_REF) * 1e12,
+        "ripple_duty_pct": edges.worst_duty(duties),
+        "ripple_error_mean_ps": float(np.mean(errors[under])) * 1e12,
+        "ripple_error_max_ps": float(np.max(np.abs(errors[under]))) * 1e12,
+        "ripple_output_count": int(rises.size),
+        "ripple_lock_end": int(data["lock"][-1] > half),
+    }
+
+
+def worse_duty(*duties):
+    """The duty farthest from 50 %."""
+    return max(duties, key=lambda duty: abs(duty - 50.0))
 
 
 def check_rail(result):
@@ -705,7 +787,7 @@ def plot(path, corner, series, times):
     top.set_title(f"transistor loop from preset codes, schematic, {corner}, 250 MHz")
     bottom.plot(t * 1e9, data["fine_sum"], label="sum of fine codes")
     bottom.axvline(times["window"], color="0.3", linestyle=":", label="ten cycles held")
-    bottom.axvline(times["ripple"], color="0.6", linestyle="--", label="supply ripple on")
+    bottom.axvline(times["held_end"], color="0.6", linestyle="--", label="end of held cycles")
     bottom.set_ylabel("fine code sum")
     bottom.set_xlabel("time (ns)")
     bottom.legend(loc="center right", fontsize=8)
@@ -738,12 +820,11 @@ def main():
 
     # block benches and the model fit at this corner, the line's on its filtered rail
     race = pdrace.preset_trim(args.header, args.netlist, folder / "pdrace")
-    first = blocks.measure(args.header, args.netlist, folder / "main_rail", PERIOD, race=race)
-    rail_code = first["line"]["fine_coarse"], lock_fine_estimate(first["line"])
-
-    rail, parameters, codes = fit_on_rail(args.header, args.netlist, folder, vdd, race, rail_code)
+    rail, parameters, codes = fit_on_rail(args.header, args.netlist, folder, vdd, race,
+                                          first_supply(args.corner, vdd))
     presets = preset_codes(codes["coarse"], codes["fine"])
     pd_trim = 0 if "bbpd" in behavioural else race["pd_trim"]
+    trip = 0.0 if "bbpd" in behavioural else race["trip_after_ps"] * 1e-12
     print(f"lock_coarse = {codes['coarse']}")
     print(f"lock_fine = {codes['fine']}")
     print(f"fine_lsb_ps = {codes['lsb'] * 1e12:.4g}")
@@ -752,11 +833,12 @@ def main():
     print(f"pd_trim = {pd_trim}")
     print(f"trip_before_ps = {race['trip_before_ps']:.4g}")
     print(f"trip_after_ps = {race['trip_after_ps']:.4g}")
+    print(f"settle_trip_ps = {trip * 1e12:.4g}")
     tables = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"tables_cpu_s = {tables.ru_utime + tables.ru_stime - before.ru_utime - before.ru_stime:.1f}")
 
-    # settling run: the model from the same presets
-    step = model_run.step(parameters, PERIOD, presets, pd_trim, folder / "step")
+    # settling run: the model from the same presets, settled to the same trip
+    step = model_run.step(parameters, PERIOD, presets, pd_trim, folder / "step", trip=trip)
     print(f"model_locked = {step['locked']}")
     if step["reason"]:
         print(f"model run: {step['reason']}")
@@ -764,23 +846,31 @@ def main():
         if np.isfinite(step[name]):
             print(f"model_{name} = {step[name]:.4g}")
 
-    # transistor run from the same presets
-    run = folder / "loop"
-    run.mkdir(exist_ok=True)
-    write_preset(run / "preset.hex", presets, pd_trim)
+    # transistor runs side by side: the step from the presets, and the ripple on the lock codes
     table = line.sweep(args.header, args.netlist, folder / "line_table",
                        [(c, f) for c in range(16) for f in (0, FINE_MAX)]) if "line" in behavioural else None
-    text = deck(args.header, netlist_for(behavioural, args.netlist, table, codes["coarse"]), vdd, rail,
-                args.timing_ns, transistor_line="line" not in behavioural)
-    usage = simulate(text, run)
+    netlist_text = netlist_for(behavioural, args.netlist, table, codes["coarse"])
+    step_folder, ripple_folder = folder / "loop", folder / "ripple"
+    step_folder.mkdir(exist_ok=True)
+    ripple_folder.mkdir(exist_ok=True)
+    write_preset(step_folder / "preset.hex", presets, pd_trim)
+    write_preset(ripple_folder / "preset.hex", preset_codes(codes["coarse"], codes["fine"], error_codes=0), pd_trim)
+    transistor_line = "line" not in behavioural
+    jobs = [(deck(args.header, netlist_text, vdd, rail, args.timing_ns, transistor_line), step_folder, "loop")]
+    if not args.timing_ns:
+        jobs.append((deck(args.header, netlist_text, vdd, rail, transistor_line=transistor_line, part="ripple"),
+                     ripple_folder, "ripple"))
+    usage = simulate_together(jobs)
     if args.timing_ns:
         print(f"timed_ns = {args.timing_ns:g}")
-        print(f"loop_timepoints = {usage['timepoints']}")
-        print(f"loop_cpu_s = {usage['cpu_s']:.1f}")
-        print(f"loop_cpu_per_ns = {usage['cpu_s'] / args.timing_ns:.3g}")
+        print(f"loop_timepoints = {usage[0]['timepoints']}")
+        print(f"loop_cpu_s = {usage[0]['cpu_s']:.1f}")
+        print(f"loop_cpu_per_ns = {usage[0]['cpu_s'] / args.timing_ns:.3g}")
         return 0
-    times = run_times(usage["log"])
-    result, series = figures(run, vdd, times, sum(presets["fine"]))
+    times = run_times(usage[0]["log"])
+    result, series = figures(step_folder, vdd, times, sum(presets["fine"]), trip)
+    result.update(ripple_figures(ripple_folder, vdd))
+    result["duty_pct"] = worse_duty(result["held_duty_pct"], result["ripple_duty_pct"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     result["locked"] = int(step["locked"] and result["transistor_held"])
@@ -793,22 +883,25 @@ def main():
     if np.isfinite(result["settle_ns"]):
         print(f"model_error_pct = {model_error(settle_model, result['settle_ns']):.4g}")
     else:
-        print("no model_error_pct: the transistor line error never crossed zero after the preset", file=sys.stderr)
+        print("no model_error_pct: the transistor line error never reached the trip after the preset",
+              file=sys.stderr)
     print(f"initial_gap_ps = {result['initial_error_ps'] - codes['preset_error'] * 1e12:.4g}")
-    print(f"simulated_ns = {times['stop']:.1f}")
-    print(f"loop_timepoints = {usage['timepoints']}")
-    print(f"loop_cpu_s = {usage['cpu_s']:.1f}")
-    print(f"loop_cpu_per_ns = {usage['cpu_s'] / times['stop']:.3g}")
+    for name, record, simulated in (("loop", usage[0], times["stop"]), ("ripple", usage[1], RIPPLE_STOP_NS)):
+        print(f"{name}_simulated_ns = {simulated:.1f}")
+        print(f"{name}_timepoints = {record['timepoints']}")
+        print(f"{name}_iterations_per_point = {record['iterations'] / max(record['timepoints'], 1):.3g}")
+        print(f"{name}_cpu_s = {record['cpu_s']:.1f}")
+        print(f"{name}_cpu_per_ns = {record['cpu_s'] / simulated:.3g}")
     print(f"model_cpu_s = {step['model_cpu_s']:.1f}")
     print(f"bench_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
-    record = {key: value for key, value in usage.items() if key != "log"}
-    (run / "figures.json").write_text(json.dumps({"corner": args.corner, "behavioural": behavioural,
-                                                  "presets": presets, "pd_trim": pd_trim,
-                                                  "preset_error_ps": codes["preset_error"] * 1e12,
-                                                  "model": {k: v for k, v in step.items()},
-                                                  **times, **result, **record}, indent=1))
-    plot(Path(args.plot) if args.plot else run / "lock.png", args.corner, series, times)
+    records = [{key: value for key, value in record.items() if key != "log"} for record in usage]
+    (step_folder / "figures.json").write_text(json.dumps({"corner": args.corner, "behavioural": behavioural,
+                                                          "presets": presets, "pd_trim": pd_trim, "trip_s": trip,
+                                                          "preset_error_ps": codes["preset_error"] * 1e12,
+                                                          "model": {k: v for k, v in step.items()},
+                                                          **times, **result, "decks": records}, indent=1))
+    plot(Path(args.plot) if args.plot else step_folder / "lock.png", args.corner, series, times)
     check_rail(result)
     return 0
 

@@ -243,21 +243,22 @@ def taps_to_output(*tap_rises):
     return np.array(rise), np.array(fall)
 
 
-def settle_time(error_times, errors):
-    """Time at which the line error first reaches zero, interpolated linearly between two cycles.
+def settle_time(error_times, errors, level=0.0):
+    """Time at which the line error first reaches level, interpolated linearly between two cycles.
 
-    The initial error may have either sign. An error that never changes sign raises.
+    level is the detector's trip after trim, where a bang-bang loop comes to rest. The initial
+    error may lie on either side of it. An error that never reaches it raises.
     """
     times = _edges("error_times", error_times, 2)
-    errors = _series("errors", errors, 2)
+    errors = _series("errors", errors, 2) - level
     if times.size != errors.size:
         raise ValueError(f"{times.size} error times for {errors.size} errors")
     if errors[0] == 0:
-        raise ValueError("the initial error is zero, so there is no step to settle")
+        raise ValueError("the initial error is at the trip, so there is no step to settle")
 
     crossed = np.flatnonzero(np.sign(errors[1:]) != np.sign(errors[0]))
     if crossed.size == 0:
-        raise ValueError(f"the error never crosses zero from {errors[0]:.3e} s")
+        raise ValueError(f"the error never reaches the trip {level:.3e} s from {errors[0] + level:.3e} s")
     after = int(crossed[0]) + 1
     before = after - 1
     fraction = errors[before] / (errors[before] - errors[after])

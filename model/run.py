@@ -234,10 +234,11 @@ def judge_step(times, levels, nets, taps, period):
             "window_error_max_ps": held["window_error_max_ps"]}, reason
 
 
-def step(parameters, period, presets, pd_trim, folder, offsets=(0,) * SEGMENTS):
+def step(parameters, period, presets, pd_trim, folder, offsets=(0,) * SEGMENTS, trip=0.0):
     """Settling time from the first decision of the model started in TRACK from preset codes, and its lock.
 
-    presets holds coarse, fine and trim as the transistor loop bench gives them.
+    presets holds coarse, fine and trim as the transistor loop bench gives them. Settling ends where
+    the line error first reaches trip, the detector's trip after trim.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -254,7 +255,7 @@ def step(parameters, period, presets, pd_trim, folder, offsets=(0,) * SEGMENTS):
     errors = edges.line_errors(taps[0], taps[-1], period)
     error_times = taps[0][1:1 + errors.size]
     counted = error_times > core[2]
-    settle = edges.settle_time(error_times[counted], errors[counted])
+    settle = edges.settle_time(error_times[counted], errors[counted], level=trip)
     lock, reason = judge_step(times, levels, nets, taps, period)
     return {"settle_s": settle - core[2], "initial_error_ps": float(errors[counted][0]) * 1e12,
             "model_cpu_s": cpu, **lock, "reason": reason}

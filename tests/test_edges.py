@@ -331,14 +331,30 @@ def test_settle_time_exact_zero():
     assert edges.settle_time(times, errors) == pytest.approx(2 * T, abs=1e-15)
 
 
+def test_settle_time_to_a_trip_above_zero():
+    # a loop at rest dithering about +0.7 ps reaches its trip without crossing zero
+    times = np.arange(9) * T
+    errors = np.array([9, 7, 5, 3, 1.5, 1.0, 0.5, 1.2, 0.4]) * PS
+    assert edges.settle_time(times, errors, level=0.7 * PS) == pytest.approx((5 + 0.6) * T, abs=1e-15)
+    with pytest.raises(ValueError, match="never reaches the trip"):
+        edges.settle_time(times, errors, level=-0.7 * PS)
+
+
+def test_settle_time_to_a_trip_below_zero_from_below():
+    times = np.arange(5) * T
+    errors = np.array([-9, -5, -2, -1, 1]) * PS
+    # -1.5 ps lies half way from -2 to -1
+    assert edges.settle_time(times, errors, level=-1.5 * PS) == pytest.approx(2.5 * T, abs=1e-15)
+
+
 @pytest.mark.parametrize("times, errors, message", [
-    (np.arange(6) * T, np.array([9, 7, 5, 3, 2, 1]) * PS, "never crosses"),
-    (np.arange(6) * T, -np.array([9, 7, 5, 3, 2, 1]) * PS, "never crosses"),
+    (np.arange(6) * T, np.array([9, 7, 5, 3, 2, 1]) * PS, "never reaches the trip"),
+    (np.arange(6) * T, -np.array([9, 7, 5, 3, 2, 1]) * PS, "never reaches the trip"),
     (np.array([0.0]), np.array([5 * PS]), "at least 2"),
     (np.arange(4) * T, np.array([5, -5, 5]) * PS, "3 errors"),
     (np.array([0, T, T, 3 * T]), np.array([5, 1, -1, -5]) * PS, "strictly increasing"),
     (np.arange(4) * T, np.array([5, np.nan, -1, -5]) * PS, "NaN"),
-    (np.arange(4) * T, np.array([0, 1, -1, 2]) * PS, "initial error is zero"),
+    (np.arange(4) * T, np.array([0, 1, -1, 2]) * PS, "initial error is at the trip"),
     (np.arange(4).reshape(2, 2) * T, np.array([5, 1, -1, -5]) * PS, "one-dimensional"),
 ])
 def test_settle_time_rejects_bad_input(times, errors, message):

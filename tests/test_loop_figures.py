@@ -55,12 +55,13 @@ def fine_sum(stop, direction=-1, preset_at=30e-9, first_move=70e-9):
 
 
 def write_case(folder, line_error=5e-12, duty=0.48, tie_amplitude=4e-12, current=1e-3, settling=falling_error,
-               direction=-1, halt_ns=HALT_NS, missing_out=None, rail=lambda t: VDD - 0.012):
+               direction=-1, halt_ns=HALT_NS, missing_out=None, rail=lambda t: VDD - 0.012, ripple_from=None,
+               stop_ns=None):
     times = loop.schedule(halt_ns)
-    stop = times["stop"] * 1e-9
-    ripple = times["ripple"] * 1e-9
+    stop = (stop_ns or times["stop"]) * 1e-9
+    ripple = ripple_from if ripple_from is not None else 2 * stop
     halt = times["halt"] * 1e-9
-    count = int(stop / T) - 1
+    count = int(stop / T) + 1
     out_period = T / 3
     start = 1e-9
 
@@ -107,10 +108,9 @@ def test_known_figures(tmp_path):
     assert result["static_error_ps"] == pytest.approx(5.0, abs=0.05)
     assert result["held_error_max_ps"] == pytest.approx(5.0, abs=0.05)
     assert result["output_count"] == 30
-    assert result["duty_pct"] == pytest.approx(48.0, abs=0.05)
+    assert result["held_duty_pct"] == pytest.approx(48.0, abs=0.05)
     assert result["power_mw"] == pytest.approx(1.8, rel=1e-3)
     assert result["rail_drop_held_mv"] == pytest.approx(12.0, abs=1e-6)
-    assert result["supply_jitter_pp_ps"] == pytest.approx(8.0, rel=0.05)
     assert result["crossing_ns"] == pytest.approx(HALT_NS)
     assert result["rail_release_mv"] == pytest.approx(0.0, abs=1e-6)
     assert result["rail_initial_ok"] == 1
@@ -175,7 +175,7 @@ def test_a_missing_output_cycle_is_counted(tmp_path):
 
 def test_duty_above_half_is_reported_as_such(tmp_path):
     result, _ = loop.figures(write_case(tmp_path, duty=0.53), VDD, times(), PRESET_TOTAL)
-    assert result["duty_pct"] == pytest.approx(53.0, abs=0.05)
+    assert result["held_duty_pct"] == pytest.approx(53.0, abs=0.05)
 
 
 def test_missing_waves_fail(tmp_path):
@@ -246,23 +246,26 @@ def test_initial_error_before_any_clean_cycle_fails():
         loop.initial_error(np.arange(5.0), np.zeros(5), codes, 9)
 
 
-def test_schedule_holds_ten_cycles_before_the_ripple():
+def test_schedule_holds_ten_cycles_and_one_period_more():
     schedule = loop.schedule(100.0)
     assert schedule["window"] == pytest.approx(104.0)
-    assert schedule["ripple"] == pytest.approx(104.0 + 10 * 4.0)
-    assert schedule["stop"] == pytest.approx(schedule["ripple"] + 80.0)
-    assert loop.limit_ns() > loop.LATEST_SETTLE_NS + 11 * 4.0 + 80.0
+    assert schedule["held_end"] == pytest.approx(104.0 + 10 * 4.0)
+    assert schedule["stop"] == pytest.approx(schedule["held_end"] + 4.0)
+    assert loop.limit_ns() > loop.LATEST_SETTLE_NS + 12 * 4.0
     assert loop.ARM_NS > loop.RESET_RELEASE_NS + 3 * 16.0
 
 
+def test_ripple_deck_spans_two_ripple_periods_after_seven_core_clocks():
+    assert loop.RIPPLE_START_NS == pytest.approx(2.0 + 7 * 16.0)
+    assert loop.RIPPLE_STOP_NS - loop.RIPPLE_START_NS == pytest.approx(80.0)
+
+
 def test_run_times_from_the_log():
-    log = "halt_s = 2.0e-07\nripple_s = 2.44e-07\n"
+    log = "halt_s = 2.0e-07\n"
     assert loop.run_times(log) == pytest.approx(loop.schedule(200.0))
 
 
-@pytest.mark.parametrize("log", ["halt_s = 2.0e-07\n", "halt_s = 2.0e-07\nripple_s = 3.0e-07\n",
-                                 "halt_s = 2.0e-07\nhalt_s = 2.1e-07\nripple_s = 2.44e-07\n",
-                                 "halt_s = 2.0e-07\nripple_s = 2.44x-07\n"])
+@pytest.mark.parametrize("log", ["", "halt_s = 2.0e-07\nhalt_s = 2.1e-07\n", "halt_s = 2.0x-07\n"])
 def test_run_times_garbled_fail(log):
     with pytest.raises((RuntimeError, ValueError)):
         loop.run_times(log)
@@ -330,14 +333,6 @@ def test_rail_deck_holds_every_segment_on_the_code():
                                                       "{vdd*0}", "{vdd*1}"]
     assert [sources[f"k{i}"] for i in range(5)] == ["{vdd*0}", "{vdd*0}", "{vdd*1}", "{vdd*1}", "{vdd*0}"]
     assert sources["ld"] == "{vdd}" and sources["a0"] == "{vdd*1}" and sources["b6"] == "{vdd*1}"
-
-
-def test_lock_fine_estimate_reaches_into_the_guard():
-    # coarse 3 adds 150 ps, so fine 6.7 reaches T/6 with a 510 ps base
-    assert loop.lock_fine_estimate(fitted_line(510.0, 1.0)) == 7
-    with pytest.raises(RuntimeError):
-        loop.lock_codes(fitted_line(510.0, 1.0))
-    assert loop.lock_fine_estimate(fitted_line(660.0, 1.0)) == 0
 
 
 def rail_step(offset, start=0.0, stop=75e-9):
@@ -429,7 +424,7 @@ def test_loop_deck_starts_the_latches_on_the_reset_code():
 
 
 class RailBench:
-    """Stand-ins for the rail run and the fit on the rail: each rail run returns the next voltage,
+    """Stand-ins for the rail run and the fit on a rail: each rail run returns the next voltage,
     and each fit puts lock at the next code."""
 
     def __init__(self, monkeypatch, rails, locks):
@@ -448,26 +443,103 @@ class RailBench:
         return {"line": {"coarse": coarse, "fine": fine, "lsb": 1e-12, "preset_error": 40e-12}}
 
 
+PRIOR = 1.78352
+
+
 def fit(tmp_path):
-    return loop.fit_on_rail("header.sp", "cells.sp", tmp_path, 1.8, {"pd_trim": 12}, (4, 14))
+    return loop.fit_on_rail("header.sp", "cells.sp", tmp_path, 1.8, {"pd_trim": 12}, PRIOR)
 
 
-def test_rail_run_once_when_the_fit_keeps_the_code(tmp_path, monkeypatch):
-    bench = RailBench(monkeypatch, [1.7863], [(4, 14)])
+def test_first_fit_on_the_prior_rail_is_kept_when_the_rail_run_agrees(tmp_path, monkeypatch):
+    bench = RailBench(monkeypatch, [PRIOR - 0.2e-3], [(3, 49)])
     rail, _, codes = fit(tmp_path)
-    assert bench.runs == [(4, 14)] and bench.fits == [1.7863]
-    assert rail == 1.7863 and (codes["coarse"], codes["fine"]) == (4, 14)
+    assert bench.fits == [PRIOR] and bench.runs == [(3, 49)]
+    assert rail == PRIOR - 0.2e-3 and (codes["coarse"], codes["fine"]) == (3, 49)
 
 
-def test_rail_run_again_at_the_refitted_code(tmp_path, monkeypatch):
-    bench = RailBench(monkeypatch, [1.7863, 1.7838], [(3, 49), (3, 49)])
+@pytest.mark.parametrize("offset", [0.4e-3, -0.4e-3])
+def test_refit_on_the_rail_run_when_it_lands_away_from_the_prior(tmp_path, monkeypatch, offset):
+    bench = RailBench(monkeypatch, [PRIOR + offset, PRIOR + offset + 0.05e-3], [(3, 49), (3, 47)])
     rail, _, codes = fit(tmp_path)
-    assert bench.runs == [(4, 14), (3, 49)] and bench.fits == [1.7863, 1.7838]
-    assert rail == 1.7838 and (codes["coarse"], codes["fine"]) == (3, 49)
+    assert bench.fits == [PRIOR, PRIOR + offset] and bench.runs == [(3, 49), (3, 47)]
+    assert rail == PRIOR + offset + 0.05e-3 and (codes["coarse"], codes["fine"]) == (3, 47)
 
 
-def test_rail_runs_stop_at_the_count(tmp_path, monkeypatch):
-    bench = RailBench(monkeypatch, [1.7863, 1.7838, 1.7850], [(3, 49), (3, 46), (3, 49)])
-    rail, _, codes = fit(tmp_path)
-    assert len(bench.runs) == loop.RAIL_RUNS == 2
-    assert rail == 1.7838 and (codes["coarse"], codes["fine"]) == (3, 46)
+def test_a_rail_that_keeps_moving_fails_at_the_count(tmp_path, monkeypatch):
+    RailBench(monkeypatch, [PRIOR + 1e-3, PRIOR + 2e-3, PRIOR], [(3, 49), (3, 40), (3, 49)])
+    with pytest.raises(RuntimeError, match="rail runs"):
+        fit(tmp_path)
+
+
+def test_first_supply_from_the_corner_prior():
+    assert loop.first_supply("tt", 1.8) == pytest.approx(1.8 - 16.48e-3)
+    assert loop.first_supply("ff", 1.89) == pytest.approx(1.89 - 14.80e-3)
+    assert loop.first_supply("nokit_corner", 1.8) == pytest.approx(1.8 - 16.48e-3)
+
+
+# settling to the trip, the ripple deck and the deck log
+
+def test_settling_to_a_trip_above_zero(tmp_path):
+    # the error falls 0.25 ps a ns from 40 ps at 70 ns, so it reaches +2 ps at 222 ns
+    result, _ = loop.figures(write_case(tmp_path), VDD, times(), PRESET_TOTAL, trip=2e-12)
+    assert result["settle_ns"] == pytest.approx(222.0 - 35.0, abs=0.5)
+    below, _ = loop.figures(write_case(tmp_path), VDD, times(), PRESET_TOTAL, trip=-2e-12)
+    assert below["settle_ns"] == pytest.approx(238.0 - 35.0, abs=0.5)
+
+
+def test_ripple_figures_from_a_known_wave(tmp_path):
+    stop = loop.RIPPLE_STOP_NS
+    case = write_case(tmp_path, halt_ns=50.0, ripple_from=loop.RIPPLE_START_NS * 1e-9, tie_amplitude=4e-12,
+                      duty=0.47, stop_ns=stop, settling=lambda t: 3e-12)
+    result = loop.ripple_figures(case, VDD)
+    assert result["supply_jitter_pp_ps"] == pytest.approx(8.0, rel=0.05)
+    assert result["ripple_duty_pct"] == pytest.approx(47.0, abs=0.1)
+    assert result["ripple_error_mean_ps"] == pytest.approx(5.0, abs=0.05)
+    assert result["ripple_output_count"] >= 59
+
+
+def test_ripple_figures_without_the_ripple_span_fail(tmp_path):
+    case = write_case(tmp_path, halt_ns=50.0, stop_ns=loop.RIPPLE_START_NS - 10.0)
+    with pytest.raises(RuntimeError):
+        loop.ripple_figures(case, VDD)
+
+
+def test_worse_duty_in_both_orders():
+    assert loop.worse_duty(48.0, 53.0) == 53.0
+    assert loop.worse_duty(53.0, 48.0) == 53.0
+    assert loop.worse_duty(46.0, 53.0) == 46.0
+
+
+def test_a_log_without_convergence_fails_the_deck():
+    log = "Doing analysis at TEMP = -40.000000\n1 : condition met: stop  when v(crossed) > 0.5\n" \
+          "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+    assert loop.failures(log) == ["doAnalyses: Too many iterations without convergence"]
+    clean = "1 : condition met: stop  when v(crossed) > 0.5\ndoAnalyses: pause requested\n"
+    assert loop.failures(clean) == []
+
+
+def test_the_bench_fails_on_a_deck_that_did_not_converge(tmp_path, monkeypatch):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho 'doAnalyses: Too many iterations without convergence'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{__import__('os').environ['PATH']}")
+    with pytest.raises(RuntimeError, match="without convergence"):
+        loop.simulate("* deck\n.end\n", tmp_path / "run")
+
+
+def test_step_and_ripple_decks_differ_only_in_ripple_and_control():
+    step_text = loop.deck("header.sp", "* cells", 1.8, 1.78412)
+    ripple_text = loop.deck("header.sp", "* cells", 1.8, 1.78412, part="ripple")
+    assert "vripple vdd vsupply 0\n" in step_text
+    assert f"sin(0 0.005 2.5e+07 {loop.RIPPLE_START_NS:g}n)" in ripple_text
+    assert "stop when v(crossed) > 0.5" in step_text and "stop when" not in ripple_text
+    assert ripple_text.count(".ic ") == step_text.count(".ic ")
+    with pytest.raises(ValueError):
+        loop.deck("header.sp", "* cells", 1.8, 1.78412, part="both")
+
+
+def test_probes_of_the_deck_are_continuous():
+    text = loop.deck("header.sp", "* cells", 1.8, 1.78412)
+    probes = [line for line in text.splitlines() if line.startswith(("bfine_sum", "bcrossed"))]
+    assert len(probes) == 2
+    assert not any(" u(" in line or "?" in line for line in probes)

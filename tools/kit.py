@@ -12,6 +12,9 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "rc": "low"},
 }
 
+# tolerances of every deck whose figures are compared with another's
+DECK_OPTIONS = ".options method=trap rshunt=1e12 klu abstol=1e-10"
+
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
 

@@ -472,17 +472,27 @@ def save_lines():
     ]
 
 
+# The first stop, one step after the operating point, reports the last failed Newton solve of the
+# operating point's gmin or source stepping, which ngspice keeps until an analysis pauses. Every
+# later pause reports a failed solve of the transient itself, so each run also ends on a stop.
+FLUSH_PS = 20
+
+
 def control_lines(part, stop_ns=None):
     """Step deck: run to the first crossing or the latest settle, then hold ten cycles. Ripple deck: a fixed span."""
-    if stop_ns is not None:
-        return [f"tran {STEP_PS:g}p {stop_ns:g}n", *save_lines()]
-    if part == "ripple":
-        return [f"tran {STEP_PS:g}p {RIPPLE_STOP_NS:g}n", *save_lines()]
+    flush = [f"stop when time > {FLUSH_PS:g}p"]
+    if stop_ns is not None or part == "ripple":
+        end = stop_ns if stop_ns is not None else RIPPLE_STOP_NS
+        return [*flush, f"tran {STEP_PS:g}p {end + 1:g}n", "delete all", f"stop when time > {end:g}n", "resume",
+                *save_lines()]
     hold = (2 + HELD_CYCLES) * PERIOD
     return [
+        *flush,
+        f"tran {STEP_PS:g}p {limit_ns():g}n",
+        "delete all",
         "stop when v(crossed) > 0.5",
         f"stop when time > {LATEST_SETTLE_NS:g}n",
-        f"tran {STEP_PS:g}p {limit_ns():g}n",
+        "resume",
         "let halt = time[length(time) - 1]",
         f"let finish = halt + {hold:g}",
         "delete all",
@@ -545,10 +555,26 @@ def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, pa
 
 
 def failures(log):
-    """Lines of an ngspice log that fail the run."""
-    pattern = (r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|\$fatal|%Error|"
-               + re.escape(CONVERGENCE_FAILURE))
-    return [text_line for text_line in log.splitlines() if re.search(pattern, text_line)]
+    """Lines of an ngspice log that fail the run.
+
+    A failed Newton solve is reported at the next pause. At the flush stop it belongs to the
+    operating point, and passes where the log shows the gmin or source stepping that recovered it;
+    at any later stop it belongs to the transient and fails the run."""
+    pattern = r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|\$fatal|%Error"
+    lines = log.splitlines()
+    bad = [text_line for text_line in lines if re.search(pattern, text_line)]
+    stops = [n for n, text_line in enumerate(lines) if "condition met: stop" in text_line]
+    flush = (stops[0] + 1 if stops and f"when time > {FLUSH_PS * 1e-12:g}" in lines[stops[0]] else None)
+    stepped = re.search(r"Starting (dynamic )?gmin stepping|Starting source stepping", log) is not None
+    for n, text_line in enumerate(lines):
+        if CONVERGENCE_FAILURE in text_line and not (n == flush and stepped):
+            bad.append(text_line)
+    return bad
+
+
+def operating_point_aids(log):
+    """1 where the operating point needed gmin or source stepping."""
+    return int(re.search(r"Starting (dynamic )?gmin stepping|Starting source stepping", log) is not None)
 
 
 def simulate(text, folder, name="loop"):
@@ -892,6 +918,7 @@ def main():
         print(f"{name}_iterations_per_point = {record['iterations'] / max(record['timepoints'], 1):.3g}")
         print(f"{name}_cpu_s = {record['cpu_s']:.1f}")
         print(f"{name}_cpu_per_ns = {record['cpu_s'] / simulated:.3g}")
+        print(f"{name}_op_stepping = {operating_point_aids(record['log'])}")
     print(f"model_cpu_s = {step['model_cpu_s']:.1f}")
     print(f"bench_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")

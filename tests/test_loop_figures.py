@@ -510,12 +510,35 @@ def test_worse_duty_in_both_orders():
     assert loop.worse_duty(46.0, 53.0) == 46.0
 
 
-def test_a_log_without_convergence_fails_the_deck():
-    log = "Doing analysis at TEMP = -40.000000\n1 : condition met: stop  when v(crossed) > 0.5\n" \
-          "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
-    assert loop.failures(log) == ["doAnalyses: Too many iterations without convergence"]
-    clean = "1 : condition met: stop  when v(crossed) > 0.5\ndoAnalyses: pause requested\n"
-    assert loop.failures(clean) == []
+GMIN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+FLUSH = "1 : condition met: stop  when time > 2e-11\n"
+NO_CONVERGENCE = "doAnalyses: Too many iterations without convergence\n"
+PAUSE = "doAnalyses: pause requested\n"
+CROSSED = "2 : condition met: stop  when v(crossed) > 0.5\n"
+
+
+def test_the_operating_point_report_at_the_flush_stop_passes():
+    log = GMIN + FLUSH + NO_CONVERGENCE + "tran simulation interrupted\n" + CROSSED + PAUSE
+    assert loop.failures(log) == []
+    assert loop.operating_point_aids(log) == 1
+
+
+def test_a_failed_solve_without_stepping_at_the_operating_point_fails():
+    assert loop.failures(FLUSH + NO_CONVERGENCE + CROSSED + PAUSE) == [NO_CONVERGENCE.strip()]
+
+
+def test_a_failed_solve_in_the_transient_fails():
+    log = GMIN + FLUSH + PAUSE + CROSSED + NO_CONVERGENCE
+    assert loop.failures(log) == [NO_CONVERGENCE.strip()]
+    # the first stop must be the flush stop for its report to pass
+    assert loop.failures(GMIN + CROSSED + NO_CONVERGENCE) == [NO_CONVERGENCE.strip()]
+
+
+def test_every_deck_flushes_first_and_ends_on_a_stop():
+    for part, stop_ns in (("step", None), ("ripple", None), ("step", 20.0)):
+        control = loop.control_lines(part, stop_ns)
+        assert control[0] == "stop when time > 20p" and control[1].startswith("tran ")
+        assert control.count("resume") >= 1
 
 
 def test_the_bench_fails_on_a_deck_that_did_not_converge(tmp_path, monkeypatch):
@@ -532,7 +555,7 @@ def test_step_and_ripple_decks_differ_only_in_ripple_and_control():
     ripple_text = loop.deck("header.sp", "* cells", 1.8, 1.78412, part="ripple")
     assert "vripple vdd vsupply 0\n" in step_text
     assert f"sin(0 0.005 2.5e+07 {loop.RIPPLE_START_NS:g}n)" in ripple_text
-    assert "stop when v(crossed) > 0.5" in step_text and "stop when" not in ripple_text
+    assert "stop when v(crossed) > 0.5" in step_text and "stop when v(crossed)" not in ripple_text
     assert ripple_text.count(".ic ") == step_text.count(".ic ")
     with pytest.raises(ValueError):
         loop.deck("header.sp", "* cells", 1.8, 1.78412, part="both")

@@ -40,11 +40,13 @@ in silicon. The fault is in the deck, whose operating point has no defined state
 The detector latch on its metastable point is overwritten by the first decision (q rises at
 5.72 ns at ff) before the logic reads q. The combiner latch resolves on the first tap0 edge, but
 until then both output devices of outdrv conduct and the supply carries 11.1 mA at ff (8.4 mA at
-tt) against 0.8 mA with the latch on one side. dm_out is held by rshunt alone (see R31).
+tt) against 0.8 mA with the latch on one side. dm_out has a pull-up only and is held by rshunt alone.
 
 With the start-up state the operating point converges by direct iteration at 25 C (tt, and ff
 models at 25 C) but not at -40 C (ff, and tt models at -40 C), where it falls back to dynamic gmin
-stepping. Direct iteration still failed at ff with `itl1=2000`.
+stepping. Direct iteration still failed at ff with `itl1=2000`, and with the combiner and outdrv,
+the detector or the divider taken out of a scratch copy of kawa_top, so the node that stops it is
+in the line, the reference buffers or the logic's bridges. It was not found.
 
 ## Fix
 
@@ -91,7 +93,14 @@ rise is timed from the first reference rise at half supply. All figures are sche
 | 40 ps | ff | div4, combiner latch high | source stepping | 4889 | | 182.6 |
 | 40 ps | ff | `startup_ic`, `itl1=2000` | dynamic gmin after 2000 direct | 2581 | | 112.2 |
 | 40 ps | ff at 25 C | div4 only | direct | 72 | | 7.4 |
+| 40 ps | ff, no combiner, outdrv or dummy | `startup_ic` | source stepping | 2281 | | 91.2 |
+| 40 ps | ff, no detector | div4 only | dynamic gmin | 644 | | 25.5 |
+| 40 ps | ff, no divider | detector latch only | dynamic gmin | 676 | | 30.8 |
 | 40 ps | tt at -40 C | div4 only | dynamic gmin | 882 | | 38.1 |
+
+The rail deck of the same rehearsal (rail0 at ff, cut to 40 ps in the same way) needed true gmin
+stepping with and without the start-up lines (3503 and 3238 iterations, 145.5 and 136.0 CPU s).
+Unlike the loop deck it runs at the default abstol.
 
 The ff piece without start-up lines was run twice and took 90.4 and 138.4 CPU s for the same
 iterations, so the CPU column is only a guide. The ff pieces with and without the lines took 10990

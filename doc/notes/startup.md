@@ -43,8 +43,8 @@ until then both output devices of outdrv conduct and the supply carries 11.1 mA 
 tt) against 0.8 mA with the latch on one side. dm_out has a pull-up only and is held by rshunt alone.
 
 With the start-up state the operating point converges by direct iteration at 25 C (tt, and ff
-models at 25 C) but not at -40 C (ff, and tt models at -40 C), where it falls back to dynamic gmin
-stepping. Direct iteration still failed at ff with `itl1=2000`, and with the combiner and outdrv,
+models at 25 C) but not at -40 C (ff, and tt models at -40 C) or at ss (125 C), where it falls back
+to dynamic gmin stepping. Direct iteration still failed at ff with `itl1=2000`, and with the combiner and outdrv,
 the detector or the divider taken out of a scratch copy of kawa_top, so the node that stops it is
 in the line, the reference buffers or the logic's bridges. It was not found.
 
@@ -82,10 +82,11 @@ rise is timed from the first reference rise at half supply. All figures are sche
 
 | piece | corner | start-up lines | operating point | OP iterations | first clk_core rise (ns) | CPU (s) |
 |---|---|---|---|---|---|---|
-| 20 ns | ff | none | dynamic gmin | 727 | 2.448 | 90.4, 138.4 |
+| 20 ns | ff | none | dynamic gmin | 727 | 2.449 | 90.4, 138.4 |
 | 20 ns | tt | none | dynamic gmin, twice | 1047 | 14.560 | 133.7 |
 | 20 ns | ff | `startup_ic` | dynamic gmin | 681 | 14.445 | 120.5 |
 | 20 ns | tt | `startup_ic` | direct | 66 | 14.560 | 69.1 |
+| 20 ns | ss | `startup_ic` | dynamic gmin | 207 | 14.703 | 69.9 |
 | 20 ns | ff | `startup_ic` and combiner latch | source stepping | 4342 | 14.445 | 217.6 |
 | 40 ps | ff | div4 only | dynamic gmin | 681 | | 27.9 |
 | 40 ps | ff | div4, detector and combiner latches | source stepping | 5014 | | 172.9 |

@@ -44,9 +44,9 @@ tt) against 0.8 mA with the latch on one side. dm_out has a pull-up only and is 
 
 With the start-up state the operating point converges by direct iteration at 25 C (tt, and ff
 models at 25 C) but not at -40 C (ff, and tt models at -40 C) or at ss (125 C), where it falls back
-to dynamic gmin stepping. Direct iteration still failed at ff with `itl1=2000`, and with the combiner and outdrv,
-the detector or the divider taken out of a scratch copy of kawa_top, so the node that stops it is
-in the line, the reference buffers or the logic's bridges. It was not found.
+to dynamic gmin stepping. Direct iteration still failed at ff with `itl1=2000`, and with the
+combiner and outdrv, the detector or the divider taken out of a scratch copy of kawa_top, so the
+node that stops it is in the line, the reference buffers or the logic's bridges. It was not found.
 
 ## Fix
 
@@ -104,5 +104,5 @@ stepping with and without the start-up lines (3503 and 3238 iterations, 145.5 an
 Unlike the loop deck it runs at the default abstol.
 
 The ff piece without start-up lines was run twice and took 90.4 and 138.4 CPU s for the same
-iterations, so the CPU column is only a guide. The ff pieces with and without the lines took 10990
+iterations, so the CPU column is only a guide. The ff pieces without and with the lines took 10990
 and 10876 transient iterations.

@@ -25,6 +25,7 @@ import guard  # noqa: E402
 import kit  # noqa: E402
 import line  # noqa: E402
 import pdrace  # noqa: E402
+import startup  # noqa: E402
 from measure import edges, waves  # noqa: E402
 from model import blocks, fit  # noqa: E402
 from model import run as model_run  # noqa: E402
@@ -181,6 +182,7 @@ def rail_deck(header, netlist, vdd, coarse, fine, pd_trim):
         "vld ld 0 {vdd}",
         *[f"v{name} {name} 0 {{vdd*{level}}}" for name, level in codes + selects],
         *latch_ic({k: (coarse, fine) for k in range(1, SEGMENTS + 1)}, vdd),
+        *startup.startup_ic(vdd),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -503,7 +505,7 @@ def control_lines(part, stop_ns=None):
     ]
 
 
-def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, part="step"):
+def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, part="step", start_state=True):
     """Closed-loop deck: part "step" settles from the presets, part "ripple" holds the lock codes under supply ripple."""
     if part not in ("step", "ripple"):
         raise ValueError(f"unknown deck part {part!r}")
@@ -525,6 +527,7 @@ def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, pa
         f".ic v({RAIL_NODE})={rail:.6g}",
         # the logic drives (0, GUARD) on every bus from t = 0 (kawa_ctrl's reset code)
         *(latch_ic({k: (0, GUARD) for k in range(1, SEGMENTS + 1)}, vdd) if transistor_line else []),
+        *(startup.startup_ic(vdd) if start_state else []),
         "",
         "* supply",
         "vsup vsupply 0 {vdd}",
@@ -882,10 +885,12 @@ def main():
     write_preset(step_folder / "preset.hex", presets, pd_trim)
     write_preset(ripple_folder / "preset.hex", preset_codes(codes["coarse"], codes["fine"], error_codes=0), pd_trim)
     transistor_line = "line" not in behavioural
-    jobs = [(deck(args.header, netlist_text, vdd, rail, args.timing_ns, transistor_line), step_folder, "loop")]
+    start_state = not {"div4", "bbpd"} & set(behavioural)
+    jobs = [(deck(args.header, netlist_text, vdd, rail, args.timing_ns, transistor_line, start_state=start_state),
+             step_folder, "loop")]
     if not args.timing_ns:
-        jobs.append((deck(args.header, netlist_text, vdd, rail, transistor_line=transistor_line, part="ripple"),
-                     ripple_folder, "ripple"))
+        jobs.append((deck(args.header, netlist_text, vdd, rail, transistor_line=transistor_line, part="ripple",
+                          start_state=start_state), ripple_folder, "ripple"))
     usage = simulate_together(jobs)
     if args.timing_ns:
         print(f"timed_ns = {args.timing_ns:g}")

@@ -566,3 +566,12 @@ def test_probes_of_the_deck_are_continuous():
     probes = [line for line in text.splitlines() if line.startswith(("bfine_sum", "bcrossed"))]
     assert len(probes) == 2
     assert not any(" u(" in line or "?" in line for line in probes)
+
+
+def test_loop_and_rail_decks_start_the_divider_and_detector_latch_in_one_state():
+    for text in (loop.deck("header.sp", "* cells", 1.8, 1.78412),
+                 loop.deck("header.sp", "* cells", 1.8, 1.78412, part="ripple"),
+                 loop.rail_deck("header.sp", "cells.sp", 1.8, 3, 49, 15)):
+        assert "v(xcore.xdiv4.h1)=0" in text and "v(xcore.qb)=1.8" in text
+    behavioural = loop.deck("header.sp", "* cells", 1.8, 1.78412, start_state=False)
+    assert "xdiv4" not in behavioural

@@ -22,7 +22,7 @@ COARSE_MAX = 15
 LOCK_PERIOD = 4e-9
 TABLE_PERIOD = 6.4e-9
 EDGE = 100e-12
-STEP_CEILING = 20e-12
+STEP_CEILING = kit.STEP_CEILING
 # a 20 ps ceiling reads one code up to 2 ps apart from period to period, above a fine step
 FINE_STEP_CEILING = 10e-12
 BIT_EDGE = 30e-12
@@ -164,7 +164,7 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
         "* line bench, segment delay per code with the loop's tap loads",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
-        ".options method=trap rshunt=1e12 klu",
+        kit.DECK_OPTIONS,
         "vsup vdd 0 {vdd}",
         *([] if segment_supply is None else [f"vsegment vseg 0 {segment_supply:.6g}"]),
         "",
@@ -620,7 +620,7 @@ def top_deck(header, netlist, vdd, code, periods):
         f".include {Path(netlist).resolve()}",
         f".include {ROOT / 'spice' / 'line.spice'}",
         f".include {ROOT / 'spice' / 'kawa_top.spice'}",
-        ".options method=trap rshunt=1e12",
+        kit.DECK_OPTIONS,
         "vsup vdd 0 {vdd}",
         f"vref src 0 pulse(0 {{vdd}} 1n {EDGE:g} {EDGE:g} {LOCK_PERIOD / 2 - EDGE:g} {LOCK_PERIOD:g})",
         "rsrc src ref 50",

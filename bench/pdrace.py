@@ -65,7 +65,7 @@ def race(vdd, cycles=None):
     wave = f"0 {vdd} $&delay 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n"
     return f"""  let delay = {EDGE_NS}e-9 + mid
   alter @vs6[pulse] = [ {wave} ]
-  tran 10p {sample + 0.05:g}n
+  tran 10p {sample + 0.05:g}n 0 {kit.STEP_CEILING:.3g}
   meas tran qv find v(q) at={sample:g}n
   meas tran qbv find v(qb) at={sample:g}n
   set qs = "$&qv"
@@ -180,9 +180,7 @@ def deck(header, netlist, vdd, compare=False):
     return f"""* bbpd race of tap0 against tap6
 .include {header}
 .include {netlist}
-.options method=trap
-* parked segment sections have no dc path at ff and cold
-.options rshunt=1e12
+{kit.DECK_OPTIONS}
 * direct iteration fails at ss and the gmin ladder after it took 10 s a race; gmin stepping from
 * the start takes under a second
 .options noopiter
@@ -203,8 +201,7 @@ vs6 s6 0 pulse(0 {{vdd}} {EDGE_NS}n 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}
 xpd t0 t1 t2 t3 t4 t5 t6 {select} k0 k1 k2 k3 k4 q qb vdd 0 bbpd
 cw_q q 0 3f
 cw_qb qb 0 3f
-* a 10 ps step ceiling halves the cost of the loaded segments; at tt no trip moved by a trim step
-.tran 10p {stop:g}n
+.tran 10p {stop:g}n 0 {kit.STEP_CEILING:.3g}
 
 {control(vdd, compare)}"""
 

@@ -12,6 +12,13 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "rc": "low"},
 }
 
+# Every deck whose delays are compared with another deck's runs with these options and ceiling.
+# abstol is raised from 1 pA because the ff deck at -40 C spent 35 Newton iterations a point on a
+# current that never settled to it. trtol is the 1 that ngspice takes by itself once an XSPICE
+# device is in the deck, so decks with and without the logic truncate alike.
+DECK_OPTIONS = ".options method=trap rshunt=1e12 klu abstol=1e-10 trtol=1"
+STEP_CEILING = 20e-12
+
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
 

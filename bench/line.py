@@ -23,8 +23,6 @@ LOCK_PERIOD = 4e-9
 TABLE_PERIOD = 6.4e-9
 EDGE = 100e-12
 STEP_CEILING = kit.STEP_CEILING
-# a 20 ps ceiling reads one code up to 2 ps apart from period to period, above a fine step
-FINE_STEP_CEILING = 10e-12
 BIT_EDGE = 30e-12
 CHANGE_DELAY = 350e-12
 LD_LEAD = 200e-12
@@ -774,8 +772,7 @@ def main():
         coarse, reached = lock_coarse(table, LOCK_PERIOD)
         # the sweep's segments share a slower tap0 edge and can read a few ps longer than the table
         longest = FINE_MARGIN * max(table[coarse, 0], table[coarse, FINE_MAX])
-        records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse, longest),
-                           ceiling=FINE_STEP_CEILING)
+        records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse, longest))
         steps = fine_steps(fine_delays(records, coarse))
         result.update(step_figures(steps))
     except (RuntimeError, ValueError, OSError) as error:

@@ -29,8 +29,7 @@ COLD_LOCK_PS = 12.0
 SEARCH_CODES = 1
 MARGIN_CODES = 2
 GEAR = package.GEAR_STEPS
-# a 20 ps ceiling reads one code up to 2 ps apart from period to period, a third of the spread
-CEILING = line.FINE_STEP_CEILING
+CEILING = line.STEP_CEILING
 COLUMNS = ["corner", "coarse", "fine", "lsb_ps", "seed"]
 
 

@@ -20,7 +20,7 @@ def table_deck():
 
 
 def fine_deck():
-    return line.deck("h.sp", "n.sp", 1.8, line.fine_schedule(3, 1e-9), ceiling=line.FINE_STEP_CEILING)
+    return line.deck("h.sp", "n.sp", 1.8, line.fine_schedule(3, 1e-9))
 
 
 def rail_deck():

@@ -254,3 +254,77 @@ one machine:
 Against CI 07cd664 (2,256, 1,878 and 3,168 CPU s) every corner is cheaper. At ff the transistor line
 started 15.1 ps short against the preset's 38.8 ps long (the trtol gap of the line decks), so the
 loop was not held there; that row stays pending.
+
+## One option set for every compared deck
+
+The line bench's decks, the kawa_top line, the detector races and the decks that the model fit
+runs through them now take their options and step ceiling from `tools/kit.py`
+(`kit.DECK_OPTIONS`, `.options method=trap rshunt=1e12 klu abstol=1e-10 trtol=1`, and
+`kit.STEP_CEILING`, 20 ps). The loop deck must carry the same line. The set was checked once
+against the defaults on two decks, schematic, one ngspice process each on a machine shared with
+four to six other ngspice processes, so CPU seconds can vary by about 20 %.
+
+The line deck is `line.sweep` at codes (0, 0), (0, 127), (7, 0), (7, 127), (15, 0) and (15, 127),
+with the cells of a611a18 and the bench code of 6b74a1e, `kit.DECK_OPTIONS` replaced for each
+set (scratch runs). "trtol 1" is the default set with trtol 1 alone, so it separates the two
+tolerances.
+
+| corner | set | time points | Newton iterations | CPU (s) | largest delay change against the default (ps) | against trtol 1 (ps) |
+|---|---|---|---|---|---|---|
+| tt | default (trtol 7) | 2,200 | 9,323 | 38.4 | | |
+| tt | trtol 1 | 3,542 | 13,689 | 40.0 | -8.19 | |
+| tt | abstol 1e-10, trtol 1 | 3,543 | 13,579 | 45.7 | -7.97 | 0.34 |
+| ss | default (trtol 7) | 3,627 | 14,697 | 54.9 | | |
+| ss | trtol 1 | 4,992 | 19,050 | 53.9 | -3.58 | |
+| ss | abstol 1e-10, trtol 1 | 4,992 | 18,901 | 68.4 | -3.58 | 0.003 |
+| ff | default (trtol 7) | 2,263 | 10,536 | 29.8 | | |
+| ff | trtol 1 | 4,264 | 16,947 | 49.8 | -21.13 | |
+| ff | abstol 1e-10, trtol 1 | 4,261 | 16,860 | 52.9 | -21.44 | 0.31 |
+
+abstol moves no line delay by more than 0.34 ps. trtol 1 shortens the segment by up to 8 ps at
+tt, 3.6 ps at ss and 21 ps at ff (coarse 15), which is the gap to the loop deck that
+`line-ff-gap.md` describes, and it costs about 1.6 times the time points.
+
+The loop piece is the loop deck of the CI rehearsal of a611a18 at each corner
+(`bench/loop.py`, presets in its `preset.hex`), copied with the files it includes and run to 20 ns
+(`tran 20p 20n`, `ngspice -b loop.sp`). Its own options differ only in abstol, because the XSPICE
+devices set trtol 1 in both runs. Every tap0, tap6 and out crossing of vdd/2 was paired with the
+nearest crossing of the other run.
+
+| corner | abstol | time points | Newton iterations | CPU (s) | tap0 (ps) | tap6 (ps) | out (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 1e-12 (default) | 2,310 | 11,100 | 156.0 | | | |
+| tt | 1e-10 | 2,306 | 9,688 | 115.3 | 0.02 | 0.35 | 0.68 |
+| ss | 1e-12 (default) | 1,918 | 7,608 | 70.5 | | | |
+| ss | 1e-10 | 1,903 | 7,339 | 72.2 | 0.12 | 0.09 | 0.64 |
+| ff | 1e-12 (default) | 2,795 | 13,153 | 124.8 | | | |
+| ff | 1e-10 | 2,797 | 11,717 | 108.7 | 0.22 | 4.40 | 2.30 |
+| ff | 1e-11 | 2,803 | 12,146 | 118.2 | | | |
+| ff | 1e-13 | 2,863 | 20,673 | 291.8 | | | |
+
+At tt the output latch came out of the operating point in the other state at abstol 1e-10, so
+that run has one more out edge (at 1.53 ns) and its next edge lies 1.53 ps from the default's. The
+out column leaves out that start-up. At tt and ss every other edge agrees within 0.7 ps.
+
+At ff every edge agrees within 0.02 ps up to the first code load (about 12 ns), and the taps
+after the first segment differ by several ps from then on. This is not a bias of abstol 1e-10
+alone. Against the run at abstol 1e-13, the default run's tap2 to tap6 edges after the load are
+off by up to 3.2 ps and those of abstol 1e-10 by up to 7.5 ps, in both directions from one edge to
+the next, and at abstol 1e-11 by up to 5.0 ps. The ff check therefore fails its 1 ps bound at every abstol tried. In the ff table
+deck's transient the inner nodes of the select stacks whose devices are both off (for example
+eb2_2, eb3_2 and st_2) spend 50 to 70 % of the time between 0.2 and 0.8 of vdd, held only by
+leakage (`node-drive.md`), and they are the suspected cause. It was not traced further.
+
+The fine sweep was run at 10 ps and at 20 ps with the shared options (scratch runs of
+`line.simulate` on `line.fine_schedule` at coarse 3, tt, cells of 63c1979, schematic). Its 127
+steps differ by 0.088 ps rms and 0.21 ps at most (at step 48 to 49), so a single step moves by
+less than 0.2 LSB, and the 20 ps run took 10,671 time points and 359 CPU s against 13,280 and
+415 s.
+
+| ceiling | fine_step_min_lsb | at step | fine_lsb_mean_ps |
+|---|---|---|---|
+| 10 ps | 0.852 | 123 | 1.154 |
+| 20 ps | 0.764 | 107 | 1.156 |
+
+The scatter of up to 2 ps that made the sweep run at 10 ps (`fine-bank.md`) was measured at
+trtol 7. The sweep now runs at the table's 20 ps.

@@ -15,7 +15,7 @@ The launch net is held low, without the second refbuf, its six star arms and div
 
 Codes reach the segments as the logic applies them. The code bits change 350 ps after a reference edge, inside a window in which ld is low. ld falls 200 ps before the bits change and rises 200 ps after them. The bench does not assume that a code has loaded. It reads the quiet intervals (input and output high) from the tap waveforms and intersects them with the ld-high stretches. A segment is taken to hold a code only after 0.9 ns of quiet interval under ld with that code on its bus, and a shorter overlap with another code marks its code as unknown until the next full load.
 
-Every transient starts with one warm slot of 6.4 ns, so the latches leave whatever code the operating point gave them, and one regular slot whose edge is not measured, because the first edge after a slow slot reads about 0.6 ps short. Every delay is a rising input edge to the rising output edge at vdd/2, from the simulator's own time points with `method=trap` and the KLU solver. The step ceiling is 20 ps for the table and 10 ps for the fine sweep.
+Every transient starts with one warm slot of 6.4 ns, so the latches leave whatever code the operating point gave them, and one regular slot whose edge is not measured, because the first edge after a slow slot reads about 0.6 ps short. Every delay is a rising input edge to the rising output edge at vdd/2, from the simulator's own time points with `method=trap` and the KLU solver. Every transient takes its options and its 20 ps step ceiling from `kit.DECK_OPTIONS` and `kit.STEP_CEILING` (trtol 1, abstol 1e-10), the table and the fine sweep alike (`cpu-time.md`).
 
 ### Delay table
 

@@ -328,3 +328,19 @@ less than 0.2 LSB, and the 20 ps run took 10,671 time points and 359 CPU s again
 
 The scatter of up to 2 ps that made the sweep run at 10 ps (`fine-bank.md`) was measured at
 trtol 7. The sweep now runs at the table's 20 ps.
+
+The detector race (`model.race.trips`, trips at trim codes 0 and 16 bisected to 0.78 ps) was run
+with the cells of a611a18 under the bench code of a611a18 (default options, 10 ps) and of 4ac40c3
+(shared options, 20 ps), scratch runs, schematic:
+
+| corner | options | trip at code 0 (ps) | trip at code 16 (ps) | predicted trim | CPU (s) |
+|---|---|---|---|---|---|
+| tt | default, 10 ps | -37.89 | 2.19 | 15 | 86.1 |
+| tt | shared, 20 ps | -37.89 | 1.41 | 15 | 53.0 |
+| ss | default, 10 ps | -48.05 | -0.16 | 16 | 91.0 |
+| ss | shared, 20 ps | -48.83 | -0.16 | 16 | 44.9 |
+| ff | default, 10 ps | -33.98 | -0.16 | 16 | 97.9 |
+| ff | shared, 20 ps | -36.33 | -0.94 | 16 | 69.9 |
+
+Every trip moves by at most one bisection cell, except the trip at code 0 at ff, which moves by
+2.35 ps (three cells), and no predicted trim changes.

@@ -74,3 +74,8 @@ def test_shared_options_hold_the_chosen_tolerances():
 def test_deck_off_the_shared_options_fails(change):
     with pytest.raises(AssertionError):
         check(change(table_deck()))
+
+
+def test_segment_mismatch_runs_at_the_shared_ceiling():
+    import segment_mismatch
+    assert segment_mismatch.CEILING == kit.STEP_CEILING

@@ -23,6 +23,8 @@ LOCK_PERIOD = 4e-9
 TABLE_PERIOD = 6.4e-9
 EDGE = 100e-12
 STEP_CEILING = kit.STEP_CEILING
+# at 20 ps single fine steps at -40 C scatter by about 0.5 ps, against 0.2 ps at 25 C
+FINE_STEP_CEILING = 10e-12
 BIT_EDGE = 30e-12
 CHANGE_DELAY = 350e-12
 LD_LEAD = 200e-12
@@ -772,7 +774,8 @@ def main():
         coarse, reached = lock_coarse(table, LOCK_PERIOD)
         # the sweep's segments share a slower tap0 edge and can read a few ps longer than the table
         longest = FINE_MARGIN * max(table[coarse, 0], table[coarse, FINE_MAX])
-        records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse, longest))
+        records = simulate(args.header, args.netlist, folder / "fine", fine_schedule(coarse, longest),
+                           ceiling=FINE_STEP_CEILING)
         steps = fine_steps(fine_delays(records, coarse))
         result.update(step_figures(steps))
     except (RuntimeError, ValueError, OSError) as error:

@@ -29,7 +29,7 @@ COLD_LOCK_PS = 12.0
 SEARCH_CODES = 1
 MARGIN_CODES = 2
 GEAR = package.GEAR_STEPS
-CEILING = line.STEP_CEILING
+CEILING = line.FINE_STEP_CEILING
 COLUMNS = ["corner", "coarse", "fine", "lsb_ps", "seed"]
 
 

@@ -20,7 +20,7 @@ def table_deck():
 
 
 def fine_deck():
-    return line.deck("h.sp", "n.sp", 1.8, line.fine_schedule(3, 1e-9))
+    return line.deck("h.sp", "n.sp", 1.8, line.fine_schedule(3, 1e-9), ceiling=line.FINE_STEP_CEILING)
 
 
 def rail_deck():
@@ -29,7 +29,6 @@ def rail_deck():
 
 DECKS = {
     "line table": table_deck,
-    "line fine sweep": fine_deck,
     "line rail": rail_deck,
     "kawa_top line": lambda: line.top_deck("h.sp", "n.sp", 1.8, (7, 0), 2),
     "detector race": lambda: pdrace.deck("h.sp", "n.sp", 1.8),
@@ -38,7 +37,7 @@ DECKS = {
 }
 
 
-def check(text):
+def check(text, ceiling=kit.STEP_CEILING):
     options = [row for row in text.splitlines() if row.lower().startswith(".options")]
     if options.count(kit.DECK_OPTIONS) != 1:
         raise AssertionError("the shared options line is not in the deck exactly once")
@@ -49,13 +48,17 @@ def check(text):
     if not trans:
         raise AssertionError("no transient in the deck")
     for words in (row.split() for row in trans):
-        if len(words) != 4 or float(words[3]) != kit.STEP_CEILING:
+        if len(words) != 4 or float(words[3]) != ceiling:
             raise AssertionError(f"transient without the shared ceiling: tran {' '.join(words)}")
 
 
 @pytest.mark.parametrize("name", DECKS)
 def test_compared_deck_carries_the_shared_options(name):
     check(DECKS[name]())
+
+
+def test_fine_sweep_carries_the_shared_options_at_its_own_ceiling():
+    check(fine_deck(), line.FINE_STEP_CEILING)
 
 
 def test_shared_options_hold_the_chosen_tolerances():
@@ -76,6 +79,6 @@ def test_deck_off_the_shared_options_fails(change):
         check(change(table_deck()))
 
 
-def test_segment_mismatch_runs_at_the_shared_ceiling():
+def test_segment_mismatch_runs_at_the_fine_sweep_ceiling():
     import segment_mismatch
-    assert segment_mismatch.CEILING == kit.STEP_CEILING
+    assert segment_mismatch.CEILING == line.FINE_STEP_CEILING

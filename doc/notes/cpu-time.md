@@ -344,3 +344,20 @@ with the cells of a611a18 under the bench code of a611a18 (default options, 10 p
 
 Every trip moves by at most one bisection cell, except the trip at code 0 at ff, which moves by
 2.35 ps (three cells), and no predicted trim changes.
+
+The whole line bench was run before and after the change, `signoff sim signoff/kawa.toml line
+--corner tt` on a611a18 and on 65a15fd (which also holds the bank and termination changes of
+`node-drive.md`), schematic, the three settings side by side:
+
+| setting | commit | codes (CPU s) | codes time points | rails (CPU s) | fine sweep (CPU s) | fine time points | bench (CPU s) |
+|---|---|---|---|---|---|---|---|
+| tt | a611a18 | 102.3 | 9,676 | 71.5 | 394.9 | 12,610 | 568.7 |
+| tt | 65a15fd | 267.9 | 15,947 | 177.9 | 425.2 | 10,848 | 870.9 |
+| tt, -40 C | a611a18 | 99.3 | 9,759 | 74.2 | 401.5 | 12,474 | 575.0 |
+| tt, -40 C | 65a15fd | 288.8 | 17,484 | 199.9 | 456.9 | 11,562 | 945.5 |
+| tt, 125 C, 1.71 V | a611a18 | 80.1 | 9,554 | 64.4 | 378.9 | 12,746 | 523.5 |
+| tt, 125 C, 1.71 V | 65a15fd | 237.7 | 13,972 | 156.1 | 407.6 | 9,279 | 801.4 |
+
+trtol 1 costs the table and rail transients about 1.6 to 1.8 times the time points, and the
+bench about 1.5 times the CPU. The 20 ps fine sweep takes fewer time points than the 10 ps sweep
+did, but not less CPU.

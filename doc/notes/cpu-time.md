@@ -260,7 +260,7 @@ loop was not held there; that row stays pending.
 The line bench's decks, the kawa_top line, the detector races and the decks that the model fit
 runs through them now take their options and step ceiling from `tools/kit.py`
 (`kit.DECK_OPTIONS`, `.options method=trap rshunt=1e12 klu abstol=1e-10 trtol=1`, and
-`kit.STEP_CEILING`, 20 ps). The loop deck must carry the same line. The set was checked once
+`kit.STEP_CEILING`, 20 ps). The loop deck must carry the same line. The fine sweep keeps its own 10 ps ceiling (below). The set was checked once
 against the defaults on two decks, schematic, one ngspice process each on a machine shared with
 four to six other ngspice processes, so CPU seconds can vary by about 20 %.
 
@@ -326,8 +326,9 @@ less than 0.2 LSB, and the 20 ps run took 10,671 time points and 359 CPU s again
 | 10 ps | 0.852 | 123 | 1.154 |
 | 20 ps | 0.764 | 107 | 1.156 |
 
-The scatter of up to 2 ps that made the sweep run at 10 ps (`fine-bank.md`) was measured at
-trtol 7. The sweep now runs at the table's 20 ps.
+The whole line bench at 20 ps (below, commit 65a15fd) read the smallest step at -40 C as 0.46 LSB
+(step 36 to 37), where its neighbours read 0.9 to 1.5 ps, so at -40 C the 20 ps sweep scatters by
+about 0.5 ps. The sweep therefore stays at 10 ps (commit 2dc7f61).
 
 The detector race (`model.race.trips`, trips at trim codes 0 and 16 bisected to 0.78 ps) was run
 with the cells of a611a18 under the bench code of a611a18 (default options, 10 ps) and of 4ac40c3

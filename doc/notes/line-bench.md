@@ -15,7 +15,7 @@ The launch net is held low, without the second refbuf, its six star arms and div
 
 Codes reach the segments as the logic applies them. The code bits change 350 ps after a reference edge, inside a window in which ld is low. ld falls 200 ps before the bits change and rises 200 ps after them. The bench does not assume that a code has loaded. It reads the quiet intervals (input and output high) from the tap waveforms and intersects them with the ld-high stretches. A segment is taken to hold a code only after 0.9 ns of quiet interval under ld with that code on its bus, and a shorter overlap with another code marks its code as unknown until the next full load.
 
-Every transient starts with one warm slot of 6.4 ns, so the latches leave whatever code the operating point gave them, and one regular slot whose edge is not measured, because the first edge after a slow slot reads about 0.6 ps short. Every delay is a rising input edge to the rising output edge at vdd/2, from the simulator's own time points with `method=trap` and the KLU solver. Every transient takes its options and its 20 ps step ceiling from `kit.DECK_OPTIONS` and `kit.STEP_CEILING` (trtol 1, abstol 1e-10), the table and the fine sweep alike (`cpu-time.md`).
+Every transient starts with one warm slot of 6.4 ns, so the latches leave whatever code the operating point gave them, and one regular slot whose edge is not measured, because the first edge after a slow slot reads about 0.6 ps short. Every delay is a rising input edge to the rising output edge at vdd/2, from the simulator's own time points with `method=trap` and the KLU solver. Every transient takes its options from `kit.DECK_OPTIONS` (trtol 1, abstol 1e-10). The table runs at the shared 20 ps step ceiling (`kit.STEP_CEILING`) and the fine sweep at 10 ps (`cpu-time.md`).
 
 ### Delay table
 
@@ -216,7 +216,7 @@ At the 20 ps step ceiling the fine steps of this bench are wrong by up to about 
 
 The columns after the first come from scratch transients of the bench's deck, with the first segment on fine 17 to 23 and the second and third on 48 to 54 and 104 to 110, in 3.6 ns slots unless marked. With the 5 ps ceiling the other two segments step by 1.05 to 1.20 ps and 0.99 to 1.16 ps, step 107 to 108 included (-0.06 LSB in the CI run of 7dced8d, 2.92 ps in the sweep of fd03523, 0.99 ps at 5 ps), and every delay of the three segments reads 3.1 to 6.1 ps shorter than at 20 ps (614.70 against 619.29 ps at fine 17). Cubic interpolation of the crossings moves single steps by up to 0.4 ps against linear interpolation and keeps the pattern, and a code held for two slots in an unchanged context repeats to 0.001 ps at 20 ps, so the error lies in the integration and not in the reading of the crossings.
 
-`fine_step_min_lsb` at the 20 ps ceiling therefore says only whether a step of about 1 LSB or more is missing, and the place of the smallest step is not a property of the bank. If the table codes carry the same error of 0.4 to 0.9 % of the delay, fmin and fmax read low by as much, which has not been measured. The 5 ps transient took 7509 time points for 35 ns, about 2.7 times the CPU time at 20 ps. `trtol=1` at the 20 ps ceiling (3760 time points, about 1.7 times) gave steps of 1.05 to 1.27 ps in the first segment but still 0.55 to 2.12 ps in the other two. The fine sweep then ran at a 10 ps ceiling, and the table stayed at 20 ps. With every segment on tap0 and the shared options at trtol 1, both run at 20 ps (`cpu-time.md`). The runs of `signoff sim signoff/kawa.toml line --corner C` (schematic) on commits 24a3a03 (tt, ff) and c7dd14a (ss) gave `fine_step_min_lsb` of 0.71 at tt, 0.71 at ss, 0.83 at ss -40 C and 0.66 at ff 125 C 1.71 V, and -0.27 at ff (step 106 to 107). Those runs still stepped three segments in a chain, whose later segments carry an error that changes with the place of their input edge on the time grid (`fine-bank.md`). The fine sweep now takes every segment's input from tap0.
+`fine_step_min_lsb` at the 20 ps ceiling therefore says only whether a step of about 1 LSB or more is missing, and the place of the smallest step is not a property of the bank. If the table codes carry the same error of 0.4 to 0.9 % of the delay, fmin and fmax read low by as much, which has not been measured. The 5 ps transient took 7509 time points for 35 ns, about 2.7 times the CPU time at 20 ps. `trtol=1` at the 20 ps ceiling (3760 time points, about 1.7 times) gave steps of 1.05 to 1.27 ps in the first segment but still 0.55 to 2.12 ps in the other two. The fine sweep then ran at a 10 ps ceiling, and the table stayed at 20 ps. With every segment on tap0 and the shared options at trtol 1, the sweep at 20 ps still scatters by about 0.5 ps at -40 C, so it stays at 10 ps (`cpu-time.md`). The runs of `signoff sim signoff/kawa.toml line --corner C` (schematic) on commits 24a3a03 (tt, ff) and c7dd14a (ss) gave `fine_step_min_lsb` of 0.71 at tt, 0.71 at ss, 0.83 at ss -40 C and 0.66 at ff 125 C 1.71 V, and -0.27 at ff (step 106 to 107). Those runs still stepped three segments in a chain, whose later segments carry an error that changes with the place of their input edge on the time grid (`fine-bank.md`). The fine sweep now takes every segment's input from tap0.
 
 ## Agreement with the loop's line
 

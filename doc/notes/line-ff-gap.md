@@ -182,5 +182,5 @@ ten decisions, and its transistor deck had not finished when signoff stopped the
 ff deck that fits, and until then the line decks run at trtol 7 and the gap at ff stands.
 
 The line decks, the kawa_top line and the detector race now run at trtol 1 again, through the one
-option line `kit.DECK_OPTIONS` (commit 6b74a1e), and the fine sweep runs at the table's 20 ps
-ceiling (commit 4ac40c3). The checks of that set against the defaults are in `cpu-time.md`.
+option line `kit.DECK_OPTIONS` (commit 6b74a1e). The checks of that set against the defaults are
+in `cpu-time.md`.

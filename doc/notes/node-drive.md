@@ -48,11 +48,20 @@ bits 3 to 6 are now 0.1 um a unit. A node held firmly adds its whole overlap cap
 off-state load of `fn`, so the fine range and LSB were measured again on the line bench
 (`line-bench.md` and the table below).
 
-| run | fmin (MHz) | fmax (MHz) | fine LSB (ps) | fine_step_min_lsb | monotonic |
-|---|---|---|---|---|---|
-| a611a18, tt | 122.86 | 349.09 | 1.2003 | 0.8027 | 1 |
+| cells | options, fine sweep ceiling | fmin (MHz) | fmax (MHz) | fine LSB (ps) | fine_step_min_lsb | step 63 to 64 (ps) |
+|---|---|---|---|---|---|---|
+| a611a18 | defaults, 10 ps | 122.86 | 349.09 | 1.2003 | 0.803 (step 123) | 3.05 |
+| a611a18 | shared, 20 ps | 123.56 | 349.61 | 1.2021 | 0.703 (step 70) | 3.34 |
+| 63c1979 | shared, 20 ps | 123.50 | 345.75 | 1.1478 | 0.781 (step 123) | 1.21 |
 
-The line bench runs were `signoff sim signoff/kawa.toml line --corner tt`, schematic.
+The rows are `signoff sim signoff/kawa.toml line --corner tt` at tt, schematic: on a611a18, on a
+copy of a611a18 with `bench/line.py` and `tools/kit.py` of 4ac40c3, and on 65a15fd. Every range and
+monotonicity row stays met at all three settings of the bench. The held channel nodes cost 3.9 MHz
+of fmax (1.1 %) and 4.5 % of the fine LSB at tt, because the off-state load of `fn` grew. They
+also remove the long carry steps. The steps at the carries into bits 5 and 6 (31 to 32 and 63 to
+64) read 2.2 and 3.1 ps before, because the weakly held bits carried less than their binary
+weight of off-state load. The largest step is now 1.47 ps (step 7 to 8). At -40 C the bank change
+gave 1.0775 ps against 1.1166 ps, and at 125 C, 1.71 V, 1.2652 ps against 1.317 ps.
 
 ## Nodes still outside the rails
 

@@ -326,9 +326,12 @@ less than 0.2 LSB, and the 20 ps run took 10,671 time points and 359 CPU s again
 | 10 ps | 0.852 | 123 | 1.154 |
 | 20 ps | 0.764 | 107 | 1.156 |
 
-The whole line bench at 20 ps (below, commit 65a15fd) read the smallest step at -40 C as 0.46 LSB
-(step 36 to 37), where its neighbours read 0.9 to 1.5 ps, so at -40 C the 20 ps sweep scatters by
-about 0.5 ps. The sweep therefore stays at 10 ps (commit 2dc7f61).
+The whole line bench at 20 ps (below, commit 65a15fd) read the smallest step at tt, -40 C as
+0.46 LSB (step 36 to 37, 0.49 ps). The same sweep at 10 ps (scratch run as above with `.temp -40`,
+cells of 63c1979, 13,811 time points, 470 CPU s) reads that step as 1.15 ps, every step between
+0.96 and 1.26 ps, and `fine_step_min_lsb` 0.893 (step 67). Its steps differ from the 20 ps bench
+by 0.25 ps rms and 0.66 ps at most, so at -40 C a 20 ps sweep does not resolve single steps. The
+sweep therefore stays at 10 ps (commit 2dc7f61).
 
 The detector race (`model.race.trips`, trips at trim codes 0 and 16 bisected to 0.78 ps) was run
 with the cells of a611a18 under the bench code of a611a18 (default options, 10 ps) and of 4ac40c3

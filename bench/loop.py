@@ -58,7 +58,6 @@ RIPPLE_START_NS = RESET_RELEASE_NS + 7 * CORE * 1e9
 RIPPLE_STOP_NS = RIPPLE_START_NS + RIPPLE_CYCLES / RIPPLE_HZ * 1e9
 STATIC_LIMIT = 12e-12
 MIN_SIGNED_DECISIONS = 3
-STEP_PS = 20
 CODE_DELAY = 300e-12
 BLOCKS = ("refbuf", "line", "bbpd", "div4", "combiner", "outdrv")
 PROBES = ("ref", "tap0", "tap6", "out", "lock", "vdd", "isup", "clk_core", "q", "fine_sum", "vline")
@@ -170,7 +169,7 @@ def rail_deck(header, netlist, vdd, coarse, fine, pd_trim):
         f".include {Path(netlist).resolve()}",
         f".include {ROOT / 'spice' / 'line.spice'}",
         f".include {ROOT / 'spice' / 'kawa_top.spice'}",
-        ".options method=trap rshunt=1e12 klu",
+        kit.DECK_OPTIONS,
         "vsup vdd 0 {vdd}",
         f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
         "rsrc src ref 50",
@@ -186,7 +185,7 @@ def rail_deck(header, netlist, vdd, coarse, fine, pd_trim):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {STEP_PS:g}p {1e-9 + RAIL_PERIODS * PERIOD:g}",
+        f"tran {kit.STEP_CEILING:g} {1e-9 + RAIL_PERIODS * PERIOD:g} 0 {kit.STEP_CEILING:g}",
         "let vline = v(xcore.xline.vline)",
         "wrdata rail.txt vline",
         ".endc",
@@ -485,12 +484,12 @@ def control_lines(part, stop_ns=None):
     flush = [f"stop when time > {FLUSH_PS:g}p"]
     if stop_ns is not None or part == "ripple":
         end = stop_ns if stop_ns is not None else RIPPLE_STOP_NS
-        return [*flush, f"tran {STEP_PS:g}p {end + 1:g}n", "delete all", f"stop when time > {end:g}n", "resume",
+        return [*flush, f"tran {kit.STEP_CEILING:g} {(end + 1) * 1e-9:g} 0 {kit.STEP_CEILING:g}", "delete all", f"stop when time > {end:g}n", "resume",
                 *save_lines()]
     hold = (2 + HELD_CYCLES) * PERIOD
     return [
         *flush,
-        f"tran {STEP_PS:g}p {limit_ns():g}n",
+        f"tran {kit.STEP_CEILING:g} {limit_ns() * 1e-9:g} 0 {kit.STEP_CEILING:g}",
         "delete all",
         "stop when v(crossed) > 0.5",
         f"stop when time > {LATEST_SETTLE_NS:g}n",

@@ -9,6 +9,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "bench"), str(ROOT / "tools")]
 
 import kit  # noqa: E402
 import line  # noqa: E402
+import loop  # noqa: E402
 import pdrace  # noqa: E402
 from model import race  # noqa: E402
 
@@ -34,6 +35,9 @@ DECKS = {
     "detector race": lambda: pdrace.deck("h.sp", "n.sp", 1.8),
     "detector race compared": lambda: pdrace.deck("h.sp", "n.sp", 1.8, compare=True),
     "model race": lambda: race.deck("h.sp", "n.sp", 1.8, (-16.0, 1.36)),
+    "loop step": lambda: loop.deck("h.sp", "* n", 1.8, 1.7835),
+    "loop ripple": lambda: loop.deck("h.sp", "* n", 1.8, 1.7835, part="ripple"),
+    "loop rail": lambda: loop.rail_deck("h.sp", "n.sp", 1.8, 3, 49, 15),
 }
 
 

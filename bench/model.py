@@ -66,7 +66,11 @@ def main():
                                     span=(1e-6 / first, 1e-6 / last))
     else:
         parameters = blocks.measure(args.header, args.netlist, folder, 1e-6 / args.fref_mhz, corner=args.corner)
+    error, worst, check_cpu = run.table_error(parameters["line"], folder / "table_check")
+    parameters["cpu_s"]["table_check"] = check_cpu
     (folder / "fit.json").write_text(json.dumps(parameters, indent=1))
+    print(f"table_error_ps = {error * 1e12:.4g}")
+    print(f"table_error_code = {worst[0]} {worst[1]}")
     for name, value in blocks.figures(parameters).items():
         print(f"{name} = {value:.6g}")
     for name, value in parameters["cpu_s"].items():

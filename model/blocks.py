@@ -11,7 +11,7 @@ for folder in (ROOT / "bench", ROOT / "tools"):
 import line  # noqa: E402
 import pdrace  # noqa: E402
 
-from . import fit, prior, race as detector_race  # noqa: E402
+from . import divider, fit, prior, race as detector_race  # noqa: E402
 
 
 def children_cpu():
@@ -56,15 +56,31 @@ def timed_sweep(name, cpu, simulated, header, netlist, folder, codes, segment_su
     return table
 
 
+def fine_curve(header, netlist, folder, table, coarse, segment_supply=None):
+    """Delay at every fine code of one coarse code, as the line bench's fine sweep gives it.
+
+    The sweep's segments share tap0 and carry their neighbours' offsets, so only its steps are
+    kept, anchored at the table's delay at fine 0.
+    """
+    longest = line.FINE_MARGIN * max(table[coarse, 0], table[coarse, fit.FINE_MAX])
+    records = line.simulate(header, netlist, Path(folder), line.fine_schedule(coarse, longest),
+                            ceiling=line.FINE_STEP_CEILING, segment_supply=segment_supply)
+    steps = line.fine_steps(line.fine_delays(records, coarse))
+    curve = {0: table[coarse, 0]}
+    for fine, step in enumerate(steps):
+        curve[fine + 1] = curve[fine] + float(step)
+    return curve
+
+
 def measure(header, netlist, folder, period, race=None, span=None, coarse=None, segment_supply=None,
             corner=None):
-    """Fitted line and detector at this corner; race is a preset_trim result to reuse, if any.
+    """Per-code line and fitted detector at this corner; race is a preset_trim result to reuse, if any.
 
-    The fine bits are measured at the coarse code where the search ends at period, or at coarse
-    when it is given. With span, a pair of periods, every coarse code where the search can end
-    between them is measured as well. segment_supply, in volts, runs the measured segments on a
-    rail of their own, as the line's filtered rail is in the loop. corner names the prior that
-    centres the race brackets and guesses the end code, so the estimate transient is skipped.
+    Every coarse code is measured at fine 0 and 127 in one table transient, then every fine code at
+    the coarse code where the search ends at period (at coarse when it is given, at the middle of
+    span, a pair of periods, when that is given). segment_supply, in volts, runs the measured
+    segments on a rail of their own, as the line's filtered rail is in the loop. corner names the
+    prior that centres the race brackets and sizes the line slots.
     """
     folder = Path(folder)
     cpu, simulated = {}, {}
@@ -75,50 +91,43 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None, 
     bracket, steps = pdrace.SPANS["final"]
     detector = fit.fit_detector(race, resolution=2 * bracket / 2 ** steps * 1e-12)
 
-    table = {}
-    end = prior.end_guess(corner, period) if coarse is None and not span else None
-    if end is None:
-        table = timed_sweep("line_estimate", cpu, simulated, header, netlist, folder, fit.estimate_codes(),
-                            segment_supply)
-        missing = [code for code in fit.estimate_codes() if code not in table]
-        if missing:
-            raise RuntimeError(f"no delay for the estimate codes {missing}")
-        end = fit.estimate_end(table, period) if coarse is None else coarse
-    extra = []
-    if span:
-        low, high = (fit.estimate_end(table, bound) for bound in sorted(span))
-        extra = [(c, 0) for c in range(low, high + 2) if c <= fit.COARSE_MAX]
+    started = children_cpu()
+    divider_delays = divider.measure(header, netlist, folder / "div4")
+    cpu["div4"] = children_cpu() - started
 
-    # the codes at the end, then again wherever the fitted search ends elsewhere
-    for attempt in range(3):
-        codes = [code for code in dict.fromkeys([(0, 0)] + fit.end_codes(end) + extra) if code not in table]
-        if codes:
-            table.update(timed_sweep(f"line_end{attempt}", cpu, simulated, header, netlist, folder, codes,
-                                     segment_supply, corner))
-        missing = [code for code in codes if code not in table]
-        if missing:
-            raise RuntimeError(f"no delay for codes {missing}")
-        line_fit = fit.fit_line(table, end)
-        found = fit.search_coarse(line_fit, period, fit.GUARD)
-        if coarse is not None or found == end:
-            break
-        end = found
-    else:
-        raise RuntimeError(f"the fitted search does not settle on one coarse code (last {end})")
-    return {"line": line_fit, "detector": detector, "pd_trim": race["pd_trim"], "cpu_s": cpu,
+    codes = fit.table_codes()
+    table = timed_sweep("line_table", cpu, simulated, header, netlist, folder, codes, segment_supply, corner)
+    missing = [code for code in codes if code not in table]
+    if missing:
+        raise RuntimeError(f"no delay for codes {missing}")
+    straight = fit.code_line(table, 0)
+    if coarse is None:
+        middle = period if not span else sum(span) / 2
+        coarse = fit.search_coarse(straight, middle, fit.GUARD)
+
+    started, first = children_cpu(), len(line.PROFILE)
+    curve = fine_curve(header, netlist, folder / "line_fine", table, coarse, segment_supply)
+    cpu["line_fine"] = children_cpu() - started
+    simulated["line_fine"] = sum(run["ns"] for run in line.PROFILE[first:])
+    line_fit = fit.code_line(table, coarse, curve)
+    return {"line": line_fit, "detector": detector, "divider": divider_delays, "pd_trim": race["pd_trim"], "cpu_s": cpu,
             "simulated_ns": simulated, "races": race.get("races"),
-            "table": {f"{c},{f}": delay for (c, f), delay in sorted(table.items())}}
+            "table": {f"{c},{f}": delay for (c, f), delay in sorted(table.items())},
+            "fine_curve": [curve[f] for f in range(fit.FINE_MAX + 1)]}
 
 
 def figures(parameters):
     line_fit, detector = parameters["line"], parameters["detector"]
     values = {"line_base_ps": line_fit["base"] * 1e12, "fine_coarse": line_fit["fine_coarse"],
                "coarse_correction_ps": max([abs(v) for v in line_fit["corrections"].values()], default=0) * 1e12,
-               "fine_lsb_ps": sum(line_fit["fine"]) / fit.FINE_MAX * 1e12}
+               "fine_lsb_ps": line_fit["shape"][fit.FINE_MAX] / fit.FINE_MAX * 1e12}
+    steps = [high - low for low, high in zip(line_fit["low"], line_fit["low"][1:])]
+    values.update({"coarse_step_min_ps": min(steps) * 1e12, "coarse_step_max_ps": max(steps) * 1e12})
     values.update({f"coarse_bit{j}_ps": w * 1e12 for j, w in enumerate(line_fit["coarse"])})
     values.update({f"fine_bit{i}_ps": w * 1e12 for i, w in enumerate(line_fit["fine"])})
     values.update({"trip_code0_ps": detector["trip0"] * 1e12, "trim_step_ps": detector["step"] * 1e12,
                     "pd_trim": parameters["pd_trim"]})
+    values.update({f"div4_{name}_ps": delay * 1e12 for name, delay in parameters["divider"].items()})
     if detector["trim_residual"] is not None:
         values["trim_residual_ps"] = detector["trim_residual"] * 1e12
     return values

@@ -16,10 +16,12 @@ TAPS = 7
 
 # XSPICE raises any shorter digital delay to 1 ps, so every gate is given exactly that
 GATE = 1e-12
-LD_DELAY = 100e-12
-DIVIDER_TOGGLE = 190e-12
-DIVIDER_NOR = 110e-12
-PHASE_BUFFER = 120e-12
+# logic drive as in the transistor loop deck: d_cosim output, the code flops, the dac bridge's
+# 100 ps ramp to its midpoint, and the adc bridges on the logic's inputs
+LOGIC_OUTPUT = 100e-12
+CODE_FLOP = 300e-12
+DAC_MIDPOINT = 50e-12
+INPUT_BRIDGE = 20e-12
 SAMPLER_BASE = 100e-12
 FIRST_EDGE = 1e-9
 RESET_RELEASE = 2e-9
@@ -65,6 +67,72 @@ def variable_delay(deck, name, source, output, fixed, weights, bits, enable):
         deck.add(f"a{name}_{i}m [ {low} {high} {select} ] {node} mux")
 
 
+def code_stages(line):
+    """Stages of the per-code segment as (name, bits, values), values indexed by the bits' value with
+    the first bit lowest: the coarse code, the fine code, then one stage a fine bit for its share of
+    the change of the fine range with the coarse code."""
+    coarse = [f"c{j}" for j in range(COARSE_BITS)]
+    fine = [f"f{i}" for i in range(FINE_BITS)]
+    count = 1 << COARSE_BITS
+    stages = [("c", coarse, [low - line["low"][0] for low in line["low"]]), ("f", fine, list(line["shape"]))]
+    ranges = [(line["high"][c] - line["low"][c]) - line["shape"][-1] for c in range(count)]
+    for i in range(FINE_BITS):
+        weight = (1 << i) / (len(line["shape"]) - 1)
+        stages.append((f"x{i}", coarse + [f"f{i}"], [0.0] * count + [change * weight for change in ranges]))
+    return stages
+
+
+def tree_stage(deck, name, source, output, bits, values):
+    """Delay of values[index] from source to output, index being the value of bits (first bit lowest).
+
+    The bits steer the edge down a tree of and gates, top bit first, into one buffer a value, and the
+    buffers meet in an or. A branch whose values are all equal ends early in one buffer, lengthened
+    by the gates it skips. Only the branch of the applied code carries an edge, so the bits must move
+    only while the input and every branch are low. Returns the stage's delay at a value of zero.
+    """
+    shift = min(values)
+    leaves = []
+
+    def branch(node, depth, prefix):
+        width = len(bits) - depth
+        group = values[prefix << width:(prefix + 1) << width]
+        if all(value == group[0] for value in group):
+            leaf = f"{name}_v{depth}_{prefix}"
+            deck.buffer(leaf, node, leaf, GATE * (1 + width) + group[0] - shift)
+            leaves.append(leaf)
+            return
+        bit = bits[width - 1]
+        for value in (0, 1):
+            child = f"{name}_t{depth}_{prefix * 2 + value}"
+            deck.add(f"a{child} [ {node} {'' if value else '~'}{bit} ] {child} and2")
+            branch(child, depth + 1, prefix * 2 + value)
+
+    branch(source, 0, 0)
+    deck.add(f"a{name}_or [ {' '.join(leaves)} ] {output} anyof")
+    return (len(bits) + 2) * GATE - shift
+
+
+def code_delay(deck, name, source, output, fixed, stages, coarse, fine, enable):
+    """Delay of fixed plus one value of every stage, chosen by the code latched from coarse and fine.
+
+    The code loads while every net of enable is high and is applied once the input and output are
+    both low, so it takes effect at the next rising edge and never moves under an edge in flight.
+    """
+    keys = [f"c{j}" for j in range(COARSE_BITS)] + [f"f{i}" for i in range(FINE_BITS)]
+    applied = {key: f"{name}_{key}" for key in keys}
+    node, overhead = f"{name}_b", 0.0
+    for index, (stage, bits, values) in enumerate(stages):
+        after = output if index == len(stages) - 1 else f"{name}_{stage}o"
+        overhead += tree_stage(deck, f"{name}_{stage}", node, after, [applied[bit] for bit in bits], values)
+        node = after
+    deck.buffer(f"{name}_b", source, f"{name}_b", fixed - overhead)
+    deck.add(f"a{name}_load [ {' '.join(enable)} ] {name}_load allof",
+             f"a{name}_quiet [ {source} {output} ] {name}_quiet nor2gate")
+    for key, bit in zip(keys, list(coarse) + list(fine)):
+        deck.add(f"a{name}_l{key} {bit} {name}_load NULL NULL {name}_l{key} NULL latch",
+                 f"a{applied[key]} {name}_l{key} {name}_quiet NULL NULL {applied[key]} NULL latch")
+
+
 def logic_nets():
     names = cosim_ports.output_bit_names()
     return {name: cosim_ports.default_net(name) for name in names}
@@ -90,32 +158,35 @@ def build(fit, period, offsets, stop, record, hold=None):
              "aone one pullup", "")
 
     # logic
-    ld = nets.get("ld", "one")
     deck.add("* logic on clk_core and the divider's phase",
              f"vreset reset 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 0.1e-9:.6g} 1)",
              "areset [ reset ] [ rst_n ] bridge",
-             cosim_ports.model_line(delay=LD_DELAY),
-             cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_core", q="q", rst="rst_n",
-                                                                   phase="clk_phase"),
-                                      cosim_ports.outputs()), "")
+             cosim_ports.model_line(delay=LOGIC_OUTPUT),
+             cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_core_l", q="q_l", rst="rst_n",
+                                                                   phase="clk_phase_l"),
+                                      cosim_ports.outputs()))
+    for name in ("clk_core", "q", "clk_phase"):
+        deck.buffer(f"{name}_l", name, f"{name}_l", INPUT_BRIDGE)
+    deck.buffer("ld_drive", nets["ld"], "ld_s", DAC_MIDPOINT)
+    ld = "ld_s"
+    bus = {}
+    for k in range(1, SEGMENTS + 1):
+        for name in [f"coarse{k}[{j}]" for j in range(COARSE_BITS)] + [f"fine{k}[{i}]" for i in range(FINE_BITS)]:
+            bus[name] = nets[name] + "s"
+            deck.buffer(bus[name], nets[name], bus[name], CODE_FLOP + DAC_MIDPOINT)
+    deck.add("")
 
     # segments
-    corrections = sorted(line.get("corrections", {}).items())
-    weights = line["coarse"] + line["fine"] + [delay for _, delay in corrections]
+    stages = code_stages(line)
     for k in range(1, SEGMENTS + 1):
-        coarse = [nets[f"coarse{k}[{j}]"] for j in range(COARSE_BITS)]
-        fine = [nets[f"fine{k}[{i}]"] for i in range(FINE_BITS)]
-        deck.add(f"* segment {k}: input mux, then base, coarse, fine and correction stages",
+        coarse = [bus[f"coarse{k}[{j}]"] for j in range(COARSE_BITS)]
+        fine = [bus[f"fine{k}[{i}]"] for i in range(FINE_BITS)]
+        deck.add(f"* segment {k}: input mux, base, then one stage for the coarse code, the fine code "
+                 "and each fine bit's share of the range change",
                  f"ain{k} [ tap{k - 1} tap0 {nets['cal']} ] in{k} mux")
-        for code, _ in corrections:
-            deck.add(f"ais{k}_{code} [ {' '.join(coarse)} ] is{k}_{code} decode{code}")
         # the segment's strobe is open from its output rise to its input fall, while ld is high
-        variable_delay(deck, f"seg{k}", f"in{k}", f"tap{k}", line["base"] + offsets[k - 1] - GATE,
-                       weights, coarse + fine + [f"is{k}_{code}" for code, _ in corrections],
-                       [ld, f"in{k}", f"tap{k}"])
-    for code, _ in corrections:
-        table = "".join("1" if value == code else "0" for value in range(1 << COARSE_BITS))
-        deck.add(f".model decode{code} d_lut(table_values=\"{table}\" rise_delay={GATE} fall_delay={GATE})")
+        code_delay(deck, f"seg{k}", f"in{k}", f"tap{k}", line["low"][0] + offsets[k - 1] - GATE,
+                   stages, coarse, fine, [ld, f"in{k}", f"tap{k}"])
     deck.add("")
 
     # detector
@@ -137,14 +208,15 @@ def build(fit, period, offsets, stop, record, hold=None):
              "alatch lengthen shorten adecide NULL NULL q NULL decision", "")
 
     # divider
+    divider = fit["divider"]
     deck.add("* div4: two toggles on the inverted launch and their nor, the second toggle buffered as the phase",
              "alaunchb tap0 launch_b inverter",
              "atoggle1 one launch_b NULL NULL toggle1 NULL toggle",
              "atoggle2 one first NULL NULL toggle2 NULL toggle",
              "acore [ first second ] clk_core nor2")
-    deck.buffer("first", "toggle1", "first", DIVIDER_TOGGLE)
-    deck.buffer("second", "toggle2", "second", DIVIDER_TOGGLE)
-    deck.buffer("phase", "second", "clk_phase", PHASE_BUFFER)
+    deck.buffer("first", "toggle1", "first", divider["toggle1"] - 2 * GATE)
+    deck.buffer("second", "toggle2", "second", divider["toggle2"] - GATE)
+    deck.buffer("phase", "second", "clk_phase", divider["phase"])
     deck.add("")
 
     # models
@@ -153,6 +225,9 @@ def build(fit, period, offsets, stop, record, hold=None):
              f".model and2 d_and(rise_delay={GATE} fall_delay={GATE})",
              f".model and5 d_and(rise_delay={GATE} fall_delay={GATE})",
              f".model or7 d_or(rise_delay={GATE} fall_delay={GATE})",
+             f".model anyof d_or(rise_delay={GATE} fall_delay={GATE})",
+             f".model allof d_and(rise_delay={GATE} fall_delay={GATE})",
+             f".model nor2gate d_nor(rise_delay={GATE} fall_delay={GATE})",
              f".model inverter d_inverter(rise_delay={GATE} fall_delay={GATE})",
              f".model latch d_dlatch(data_delay={GATE} enable_delay={GATE} set_delay={GATE} reset_delay={GATE} "
              f"ic=0 rise_delay={GATE} fall_delay={GATE})",
@@ -162,7 +237,7 @@ def build(fit, period, offsets, stop, record, hold=None):
              f"rise_delay={GATE} fall_delay={GATE})",
              f".model toggle d_tff(clk_delay={GATE} set_delay={GATE} reset_delay={GATE} ic=0 "
              f"rise_delay={GATE} fall_delay={GATE})",
-             f".model nor2 d_nor(rise_delay={DIVIDER_NOR} fall_delay={DIVIDER_NOR})",
+             f".model nor2 d_nor(rise_delay={divider['nor']:.15g} fall_delay={divider['nor']:.15g})",
              ".model pullup d_pullup(load=0)", "")
 
     run = [f"tran 1n {stop:.6g}"]
@@ -185,3 +260,39 @@ def build(fit, period, offsets, stop, record, hold=None):
              "rusage trantime",
              ".endc", ".end")
     return deck.text()
+
+
+def segment_check(line, codes, period):
+    """Deck of one model segment stepped through codes, each held for two edges, and the file
+    text of its code source. The second edge of each code is the one measured."""
+    deck = Deck()
+    deck.add("* one model segment stepped through its codes", ".options method=trap", "",
+             "vcontrol control 0 0",
+             "aclock control clk clock",
+             f".model clock d_osc(cntl_array=[0 1] freq_array=[{1 / period:.15g} {1 / period:.15g}] "
+             f"duty_cycle=0.5 init_phase={360 * (0.5 - FIRST_EDGE / period):.15g} rise_delay={GATE} fall_delay={GATE})",
+             "aone one pullup", "azero zero pulldown",
+             "ain [ clk clk zero ] in mux")
+    coarse = [f"c{j}" for j in range(COARSE_BITS)]
+    fine = [f"f{i}" for i in range(FINE_BITS)]
+    deck.add(f"acodes [ {' '.join(coarse + fine)} ] codes", ".model codes d_source(input_file=\"codes.txt\")")
+    stages = code_stages(line)
+    code_delay(deck, "seg", "in", "out", line["low"][0] - GATE, stages, coarse, fine, ["one", "in", "out"])
+    deck.add(f".model mux d_lut(table_values=\"{MUX_TABLE}\" rise_delay={GATE} fall_delay={GATE})",
+             f".model and2 d_and(rise_delay={GATE} fall_delay={GATE})",
+             f".model anyof d_or(rise_delay={GATE} fall_delay={GATE})",
+             f".model allof d_and(rise_delay={GATE} fall_delay={GATE})",
+             f".model nor2gate d_nor(rise_delay={GATE} fall_delay={GATE})",
+             f".model latch d_dlatch(data_delay={GATE} enable_delay={GATE} set_delay={GATE} reset_delay={GATE} "
+             f"ic=0 rise_delay={GATE} fall_delay={GATE})",
+             ".model pullup d_pullup(load=0)", ".model pulldown d_pulldown(load=0)")
+    stop = FIRST_EDGE + (2 * len(codes) + 1) * period
+    deck.add(".control", f"tran 1n {stop:.6g}", "eprint clk out > events.txt", "rusage trantime", ".endc", ".end")
+
+    # each code goes on the bus a quarter period before its first edge, while the input is low
+    rows = []
+    for n, (c, f) in enumerate(codes):
+        bits = [c >> j & 1 for j in range(COARSE_BITS)] + [f >> i & 1 for i in range(FINE_BITS)]
+        when = FIRST_EDGE + (2 * n - 0.25) * period if n else 0
+        rows.append(f"{when:.15g} " + " ".join(f"{bit}s" for bit in bits))
+    return deck.text(), "\n".join(rows) + "\n"

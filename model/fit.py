@@ -1,5 +1,6 @@
 """Model parameters from the line bench and the detector race at one corner."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -77,10 +78,76 @@ def fit_line(table, fine_coarse):
     return line
 
 
+def table_codes():
+    """Codes of the line table: every coarse code at both ends of the fine range."""
+    return [(c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX)]
+
+
+def code_line(table, fine_coarse, curve=None):
+    """Per-code line from the table codes and the fine curve measured at fine_coarse.
+
+    curve holds the delay at every fine code of fine_coarse, or None for a straight line between
+    its ends. Its ends are replaced by the table's own delays, which are measured in a chain as the
+    loop runs, so the model follows the table at every measured code.
+    """
+    missing = [code for code in table_codes() if code not in table]
+    if missing:
+        raise ValueError(f"no table delay for codes {missing[:4]} ({len(missing)} missing)")
+    low = [table[c, 0] for c in range(COARSE_MAX + 1)]
+    high = [table[c, FINE_MAX] for c in range(COARSE_MAX + 1)]
+    if curve is None:
+        curve = {f: low[fine_coarse] + (high[fine_coarse] - low[fine_coarse]) * f / FINE_MAX
+                 for f in range(FINE_MAX + 1)}
+    absent = [f for f in range(FINE_MAX + 1) if f not in curve]
+    if absent:
+        raise ValueError(f"no fine delay at coarse {fine_coarse} for fine {absent[:4]} ({len(absent)} missing)")
+    measured = [low[fine_coarse]] + [curve[f] for f in range(1, FINE_MAX)] + [high[fine_coarse]]
+    if not all(math.isfinite(value) for value in low + high + measured):
+        raise ValueError("a table or fine delay is not finite")
+    shape = [value - measured[0] for value in measured]
+
+    line = fit_coarse({(c, 0): low[c] for c in range(COARSE_MAX + 1)})
+    line.update({"low": low, "high": high, "shape": shape, "fine_coarse": fine_coarse,
+                 "fine": [shape[1 << i] for i in range(FINE_BITS)]})
+    return line
+
+
+def measured_codes(line):
+    """Measured delay of every code the per-code line was built from."""
+    coarse = line["fine_coarse"]
+    codes = {(c, 0): line["low"][c] for c in range(COARSE_MAX + 1)}
+    codes.update({(c, FINE_MAX): line["high"][c] for c in range(COARSE_MAX + 1)})
+    codes.update({(coarse, f): line["low"][coarse] + line["shape"][f] for f in range(1, FINE_MAX)})
+    return codes
+
+
+def range_change(line, coarse):
+    """Fine range of a coarse code less that of the code where the fine curve was measured."""
+    return (line["high"][coarse] - line["low"][coarse]) - line["shape"][FINE_MAX]
+
+
 def segment_delay(line, coarse, fine):
-    """Delay of one segment at (coarse, fine) under the fitted weights."""
+    """Delay of one segment at (coarse, fine).
+
+    A per-code line gives D(c, f) = D(c, 0) + F(f) + (R(c) - R(c*)) * f / 127, where F is the fine
+    curve at c* less its delay at fine 0 and R(c) the fine range of c. A fitted line gives the base,
+    the coarse bit weights and corrections, and the fine bit weights.
+    """
+    if "shape" in line:
+        return line["low"][coarse] + line["shape"][fine] + range_change(line, coarse) * fine / FINE_MAX
     return (additive(line, coarse) + line.get("corrections", {}).get(coarse, 0.0)
             + sum(w for i, w in enumerate(line["fine"]) if fine >> i & 1))
+
+
+def table_error(model, measured):
+    """Largest |model - measured| over the measured codes; a code the model lacks fails."""
+    if not measured:
+        raise ValueError("no measured code to compare")
+    missing = [code for code in measured if code not in model]
+    if missing:
+        raise ValueError(f"no model delay for codes {sorted(missing)[:4]} ({len(missing)} missing)")
+    worst = max(measured, key=lambda code: abs(model[code] - measured[code]))
+    return abs(model[worst] - measured[worst]), worst
 
 
 def search_coarse(line, period, fine=0):

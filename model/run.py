@@ -27,6 +27,7 @@ COLD_CORE_CYCLES = 900
 # a cold start ends this many decisions after the lock flag rises, twice the hold that is judged
 COLD_HOLD_DECISIONS = 2 * HELD_DECISIONS
 STEP_CORE_CYCLES = 200
+CHECK_MARGIN = 1.25
 
 
 def simulate(text, folder):
@@ -46,6 +47,32 @@ def simulate(text, folder):
     if done.returncode != 0 or bad:
         raise RuntimeError(f"the model deck failed: {(bad or [f'exit {done.returncode}'])[0]} (see {folder}/model.log)")
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def table_error(line, folder, measured=None):
+    """Largest |model - measured| over the measured codes, read from a model transient of one
+    segment built from line, with its code and the deck's CPU seconds. measured defaults to the
+    codes the line was built from."""
+    measured = fit.measured_codes(line) if measured is None else measured
+    codes = sorted(measured)
+    period = 2 * (CHECK_MARGIN * max(measured.values()))
+    text, source = deck.segment_check(line, codes, period)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "codes.txt").write_text(source)
+    cpu = simulate(text, folder)
+    times, levels = events.read_events(folder / "events.txt", ["clk", "out"])
+    clock, out = events.rises(times, levels["clk"]), events.rises(times, levels["out"])
+    model = {}
+    for n, code in enumerate(codes):
+        if 2 * n + 1 >= clock.size:
+            break
+        launch = clock[2 * n + 1]
+        after = out[(out > launch) & (out < launch + period / 2)]
+        if after.size == 1:
+            model[code] = after[0] - launch
+    error, worst = fit.table_error(model, measured)
+    return error, worst, cpu
 
 
 def write_preset(path, coarse, fines, pd_trim, trims, track):

@@ -35,100 +35,90 @@ class FakeSweep:
         return {code: self.delay(code) for code in codes if code not in self.drop}
 
 
-def measure(monkeypatch, sweep, period, **options):
+DIVIDER = {"toggle1": 170 * PS, "toggle2": 110 * PS, "nor": 80 * PS, "phase": 130 * PS}
+
+
+def measure(monkeypatch, sweep, period, curves=None, **options):
+    """blocks.measure on fake benches; curves collects (coarse, supply) of every fine sweep."""
+    curves = [] if curves is None else curves
+
+    def fine_curve(header, netlist, folder, table, coarse, segment_supply=None):
+        curves.append((coarse, segment_supply))
+        return {f: sweep.delay((coarse, f)) for f in range(fit.FINE_MAX + 1)}
+
     monkeypatch.setattr(blocks, "sweep", sweep)
+    monkeypatch.setattr(blocks, "fine_curve", fine_curve)
+    monkeypatch.setattr(blocks.divider, "measure", lambda header, netlist, folder: dict(DIVIDER))
     return blocks.measure("header.sp", "netlist.sp", "/nonexistent", period, race=RACE, **options)
 
 
-def test_two_transients_when_the_estimate_holds(monkeypatch):
-    # the guard code adds 13.2 ps, so coarse 3 (778.2 ps) is the last below 790 ps, and (4, 0)
-    # is known from the estimate
-    sweep = FakeSweep(true_delay(0.0))
-    result = measure(monkeypatch, sweep, 6 * 790 * PS)
-    assert sweep.calls[0] == fit.estimate_codes()
-    assert len(sweep.calls) == 2
-    assert set(sweep.calls[1]) == {(3, 0), (3, 15), (3, 16), (3, 32), (3, 64)}
+def test_one_table_and_one_fine_sweep(monkeypatch):
+    # the guard code adds 13.2 ps, so coarse 3 (778.2 ps) is the last below 790 ps
+    sweep, curves = FakeSweep(true_delay(0.0)), []
+    result = measure(monkeypatch, sweep, 6 * 790 * PS, curves)
+    assert sweep.calls == [fit.table_codes()]
+    assert curves == [(3, None)]
     line = result["line"]
     assert line["fine_coarse"] == 3
     assert fit.segment_delay(line, 3, 40) == pytest.approx(true_delay(0.0)((3, 40)), abs=1e-18)
+    assert fit.segment_delay(line, 9, 127) == pytest.approx(true_delay(0.0)((9, 127)), abs=1e-18)
     assert result["detector"]["step"] == pytest.approx(1.375 * PS)
+    assert result["divider"] == DIVIDER
 
 
-def test_a_wrong_estimate_is_measured_again(monkeypatch):
+def test_the_search_end_sees_every_coarse_code(monkeypatch):
     # code 5 is 20 ps longer than the slope of code 4 says, so the search ends at 4, not 5
-    sweep = FakeSweep(true_delay(20 * PS))
-    result = measure(monkeypatch, sweep, 6 * 890 * PS)
-    assert [call[0] for call in sweep.calls[1:]] == [(5, 0), (4, 15)]
-    assert result["line"]["fine_coarse"] == 4
+    curves = []
+    result = measure(monkeypatch, FakeSweep(true_delay(20 * PS)), 6 * 890 * PS, curves)
+    assert curves == [(4, None)]
     assert fit.search_coarse(result["line"], 6 * 890 * PS, fit.GUARD) == 4
 
 
 def test_given_coarse_code_is_kept(monkeypatch):
-    sweep = FakeSweep(true_delay(0.0))
-    result = measure(monkeypatch, sweep, 6 * 790 * PS, coarse=6)
-    assert len(sweep.calls) == 2
+    curves = []
+    result = measure(monkeypatch, FakeSweep(true_delay(0.0)), 6 * 790 * PS, curves, coarse=6)
+    assert curves == [(6, None)]
     assert result["line"]["fine_coarse"] == 6
 
 
-def test_missing_delay_fails(monkeypatch):
-    sweep = FakeSweep(true_delay(0.0), drop=[(3, 32)])
+def test_span_sweeps_the_fine_codes_at_its_middle(monkeypatch):
+    curves = []
+    measure(monkeypatch, FakeSweep(true_delay(0.0)), 6 * 790 * PS, curves, span=(6 * 700 * PS, 6 * 880 * PS))
+    assert curves == [(3, None)]
+
+
+@pytest.mark.parametrize("dropped", [(3, 127), (0, 0), (15, 0)])
+def test_missing_table_delay_fails(monkeypatch, dropped):
     with pytest.raises(RuntimeError, match="no delay"):
-        measure(monkeypatch, sweep, 6 * 790 * PS)
+        measure(monkeypatch, FakeSweep(true_delay(0.0), drop=[dropped]), 6 * 790 * PS)
 
 
-def test_missing_estimate_fails(monkeypatch):
-    sweep = FakeSweep(true_delay(0.0), drop=[(0, 127)])
-    with pytest.raises(RuntimeError, match="estimate"):
-        measure(monkeypatch, sweep, 6 * 790 * PS)
+def test_segment_supply_reaches_table_and_fine_sweep(monkeypatch):
+    sweep, curves = FakeSweep(true_delay(0.0)), []
+    measure(monkeypatch, sweep, 6 * 790 * PS, curves, segment_supply=1.788)
+    assert sweep.supplies == [1.788]
+    assert curves == [(3, 1.788)]
 
 
-def test_segment_supply_reaches_every_sweep(monkeypatch):
-    sweep = FakeSweep(true_delay(0.0))
-    measure(monkeypatch, sweep, 6 * 790 * PS, segment_supply=1.788)
-    assert len(sweep.supplies) == 2
-    assert sweep.supplies == [1.788, 1.788]
-    sweep = FakeSweep(true_delay(0.0))
-    measure(monkeypatch, sweep, 6 * 790 * PS)
-    assert sweep.supplies == [None, None]
+def test_fine_curve_anchors_the_steps_at_the_table(monkeypatch):
+    # the sweep's segments read 7 ps long, and only its steps are kept
+    steps = [1.0 + 0.5 * (f % 2) for f in range(fit.FINE_MAX)]
+    sweep = {f: 607 * PS + sum(steps[:f]) * PS for f in range(fit.FINE_MAX + 1)}
+    monkeypatch.setattr(blocks.line, "simulate", lambda *args, **options: None)
+    monkeypatch.setattr(blocks.line, "fine_delays", lambda records, coarse: {0: sweep})
+    curve = blocks.fine_curve("h", "n", "/nonexistent", {(2, 0): 600 * PS, (2, 127): 760 * PS}, 2)
+    assert curve[0] == 600 * PS
+    assert curve[1] == pytest.approx(601 * PS, abs=1e-18)
+    assert curve[2] == pytest.approx(602.5 * PS, abs=1e-18)
+    assert curve[127] == pytest.approx(600 * PS + sum(steps) * PS, abs=1e-18)
 
 
-def guard_prior(monkeypatch, delay):
-    ladder = [delay((c, fit.GUARD)) * 1e12 for c in range(2, 9)]
-    monkeypatch.setattr(blocks.prior, "GUARD_DELAYS", {"test": (2, ladder)})
-
-
-def test_one_transient_when_the_prior_holds(monkeypatch):
-    guard_prior(monkeypatch, true_delay(0.0))
-    sweep = FakeSweep(true_delay(0.0))
-    result = measure(monkeypatch, sweep, 6 * 790 * PS, corner="test")
-    assert sweep.calls == [[(0, 0), (3, 0), (4, 0), (3, 15), (3, 16), (3, 32), (3, 64)]]
-    assert result["line"]["fine_coarse"] == 3
-    assert fit.segment_delay(result["line"], 3, 40) == pytest.approx(true_delay(0.0)((3, 40)), abs=1e-18)
-
-
-@pytest.mark.parametrize("bend, period, end", [(-50 * PS, 790, 3), (20 * PS, 835, 4)])
-def test_a_wrong_prior_is_measured_again(monkeypatch, bend, period, end):
-    # the prior's line is off from coarse 3 up, so its guess is one code above or below the end
-    guard_prior(monkeypatch, lambda code: true_delay(0.0)(code) + bend * (code[0] >= 3))
-    sweep = FakeSweep(true_delay(0.0))
-    result = measure(monkeypatch, sweep, 6 * period * PS, corner="test")
-    assert len(sweep.calls) == 2
-    assert sweep.calls[1][-1] == (end, 64)
-    assert not set(sweep.calls[0]) & set(sweep.calls[1])
-    assert result["line"]["fine_coarse"] == end
-
-
-def test_unknown_corner_runs_the_estimate(monkeypatch):
-    sweep = FakeSweep(true_delay(0.0))
-    measure(monkeypatch, sweep, 6 * 790 * PS, corner="nonexistent")
-    assert sweep.calls[0] == fit.estimate_codes()
-
-
-def test_missing_delay_after_a_prior_fails(monkeypatch):
-    guard_prior(monkeypatch, true_delay(0.0))
-    sweep = FakeSweep(true_delay(0.0), drop=[(0, 0)])
-    with pytest.raises(RuntimeError, match="no delay"):
-        measure(monkeypatch, sweep, 6 * 790 * PS, corner="test")
+def test_fine_curve_with_a_missing_step_fails(monkeypatch):
+    sweep = {f: 600 * PS + f * PS for f in range(fit.FINE_MAX + 1) if f != 40}
+    monkeypatch.setattr(blocks.line, "simulate", lambda *args, **options: None)
+    monkeypatch.setattr(blocks.line, "fine_delays", lambda records, coarse: {0: sweep})
+    with pytest.raises(ValueError, match="no measured step"):
+        blocks.fine_curve("h", "n", "/nonexistent", {(2, 0): 600 * PS, (2, 127): 727 * PS}, 2)
 
 
 @pytest.mark.parametrize("first, period, guess", [(0, 790, 3), (0, 700, 1), (0, 620, 0), (0, 560, 0), (2, 560, None),
@@ -173,9 +163,12 @@ def test_sweep_without_prior_is_the_line_bench(monkeypatch):
 
 
 def test_figures_leave_out_a_residual_that_was_not_raced(monkeypatch):
-    guard_prior(monkeypatch, true_delay(0.0))
-    result = measure(monkeypatch, FakeSweep(true_delay(0.0)), 6 * 790 * PS, corner="test")
-    assert blocks.figures(result)["trim_residual_ps"] == pytest.approx(0.5 - (-16.0 + 1.375 * 12))
+    result = measure(monkeypatch, FakeSweep(true_delay(0.0)), 6 * 790 * PS)
+    values = blocks.figures(result)
+    assert values["trim_residual_ps"] == pytest.approx(0.5 - (-16.0 + 1.375 * 12))
+    assert values["fine_lsb_ps"] == pytest.approx(1.1)
+    assert values["coarse_step_min_ps"] == pytest.approx(55)
+    assert values["div4_nor_ps"] == pytest.approx(80)
     result["detector"]["trim_residual"] = None
     values = blocks.figures(result)
     assert "trim_residual_ps" not in values

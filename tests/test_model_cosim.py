@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import run  # noqa: E402
+from model import fit, run  # noqa: E402
 
 PS = 1e-12
 T = 4e-9
@@ -19,9 +19,13 @@ def parameters(base=T / 6 - LOCK_FINE * PS):
 
     Coarse 1 at the guard code is exactly one period as well, so the search ends there.
     """
-    return {"line": {"base": base, "coarse": [50 * PS, 110 * PS, 230 * PS, 470 * PS],
-                     "fine": [PS * 2 ** i for i in range(7)], "corrections": {}},
-            "detector": {"trip0": -16 * PS, "step": 1 * PS, "resolution": 0.2 * PS}}
+    weights = {"base": base, "coarse": [50 * PS, 110 * PS, 230 * PS, 470 * PS],
+               "fine": [PS * 2 ** i for i in range(7)], "corrections": {}}
+    table = {code: fit.segment_delay(weights, *code) for code in fit.table_codes()}
+    curve = {f: fit.segment_delay(weights, 1, f) for f in range(fit.FINE_MAX + 1)}
+    return {"line": fit.code_line(table, 1, curve),
+            "detector": {"trip0": -16 * PS, "step": 1 * PS, "resolution": 0.2 * PS},
+            "divider": {"toggle1": 175 * PS, "toggle2": 110 * PS, "nor": 80 * PS, "phase": 130 * PS}}
 
 
 def test_cold_start_locks_with_trims(tmp_path):

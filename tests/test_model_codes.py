@@ -1,0 +1,161 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import divider, fit, run  # noqa: E402
+
+PS = 1e-12
+LOCK = 5
+
+
+def made_up_table():
+    """Uneven coarse steps, a fine range that changes with coarse bit 0, and a bowed fine curve at LOCK."""
+    steps = [41, 77, 52, 60, 49, 70, 55, 58, 44, 66, 51, 63, 47, 72, 53]
+    low = [600 * PS]
+    for step in steps:
+        low.append(low[-1] + step * PS)
+    table = {(c, 0): low[c] for c in range(16)}
+    table.update({(c, 127): low[c] + (140 if c % 2 == 0 else 130) * PS for c in range(16)})
+    curve = {f: low[LOCK] + (1.0 * f + 0.002 * f * (127 - f) + 0.3 * (f % 4 == 3)) * PS for f in range(128)}
+    return table, curve
+
+
+def test_code_line_is_exact_at_every_measured_code():
+    table, curve = made_up_table()
+    line = fit.code_line(table, LOCK, curve)
+    for code, delay in table.items():
+        assert fit.segment_delay(line, *code) == pytest.approx(delay, abs=1e-21)
+    for f in range(1, 127):
+        assert fit.segment_delay(line, LOCK, f) == pytest.approx(curve[f], abs=1e-21)
+    # the table, not the sweep, gives the end of the fine range at LOCK
+    assert fit.segment_delay(line, LOCK, 127) == pytest.approx(table[LOCK, 127], abs=1e-21)
+    assert fit.measured_codes(line) == pytest.approx(
+        {**table, **{(LOCK, f): curve[f] for f in range(1, 127)}}, abs=1e-21)
+
+
+def test_code_line_interpolates_as_stated():
+    table, curve = made_up_table()
+    line = fit.code_line(table, LOCK, curve)
+    # D(c, f) = D(c, 0) + F(f) + (R(c) - R(LOCK)) * f / 127, R(5) = 130 ps and R(2) = 140 ps
+    shape = curve[50] - curve[0]
+    assert fit.segment_delay(line, 2, 50) == pytest.approx(table[2, 0] + shape + 10 * PS * 50 / 127, abs=1e-21)
+    assert fit.segment_delay(line, 7, 50) == pytest.approx(table[7, 0] + shape, abs=1e-21)
+    # a coarse step measured alone moves the segment by that step, not by a mean
+    assert fit.segment_delay(line, 2, 0) - fit.segment_delay(line, 1, 0) == pytest.approx(77 * PS)
+
+
+def test_code_line_without_a_curve_is_straight():
+    table, _ = made_up_table()
+    line = fit.code_line(table, LOCK)
+    assert fit.segment_delay(line, LOCK, 64) == pytest.approx(table[LOCK, 0] + 130 * PS * 64 / 127, abs=1e-21)
+
+
+@pytest.mark.parametrize("dropped", [(0, 0), (7, 127), (15, 0)])
+def test_code_line_needs_every_table_code(dropped):
+    table, curve = made_up_table()
+    del table[dropped]
+    with pytest.raises(ValueError, match="no table delay"):
+        fit.code_line(table, LOCK, curve)
+
+
+def test_code_line_needs_every_fine_code():
+    table, curve = made_up_table()
+    del curve[40]
+    with pytest.raises(ValueError, match="no fine delay"):
+        fit.code_line(table, LOCK, curve)
+
+
+def test_code_line_rejects_a_nan():
+    table, curve = made_up_table()
+    curve[40] = float("nan")
+    with pytest.raises(ValueError, match="not finite"):
+        fit.code_line(table, LOCK, curve)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_error_picks_the_worst_in_both_orders(order):
+    measured = {(0, 0): 600 * PS, (1, 0): 650 * PS, (2, 0): 700 * PS}
+    model = {(0, 0): 602 * PS, (1, 0): 645 * PS, (2, 0): 701 * PS}
+    keys = list(measured)[::order]
+    error, worst = fit.table_error({k: model[k] for k in keys}, {k: measured[k] for k in keys})
+    assert error == pytest.approx(5 * PS)
+    assert worst == (1, 0)
+
+
+def test_table_error_fails_on_a_missing_code():
+    with pytest.raises(ValueError, match="no model delay"):
+        fit.table_error({(0, 0): 600 * PS}, {(0, 0): 600 * PS, (1, 0): 650 * PS})
+    with pytest.raises(ValueError, match="no measured code"):
+        fit.table_error({(0, 0): 600 * PS}, {})
+
+
+def test_model_segment_follows_the_table_in_ngspice(tmp_path):
+    table, curve = made_up_table()
+    line = fit.code_line(table, LOCK, curve)
+    error, _, _ = run.table_error(line, tmp_path / "exact")
+    assert error < 0.001 * PS
+
+    # the deck is measured, so a table 3 ps off at one code shows there
+    measured = fit.measured_codes(line)
+    measured[9, 127] += 3 * PS
+    error, worst, _ = run.table_error(line, tmp_path / "shifted", measured)
+    assert error == pytest.approx(3 * PS, abs=0.001 * PS)
+    assert worst == (9, 127)
+
+
+def ramp(t, edges, rising, vdd=1.8, edge=20 * PS):
+    v = np.zeros_like(t) if rising[0] else np.full_like(t, vdd)
+    for when, up in zip(edges, rising):
+        v = np.where(t >= when, np.clip((t - when) / edge + 0.5, 0, 1) * vdd if up
+                     else np.clip(0.5 - (t - when) / edge, 0, 1) * vdd, v)
+    return v
+
+
+def divider_waves(toggle1, toggle2, nor, phase, period=4e-9, cycles=12):
+    """launch, h1, h2, clk_core and clk_phase of an ideal div4 with the given delays (mid-rail times)."""
+    launch_edges = [1e-9 + n * period / 2 for n in range(2 * cycles * 4)]
+    falls = launch_edges[1::2]
+    h1 = [fall + toggle1 for fall in falls]
+    h1_rise = h1[0::2]
+    h2 = [rise + toggle2 for rise in h1_rise]
+    level1 = [(n + 1) % 2 for n in range(len(h1))]
+    level2 = [(n + 1) % 2 for n in range(len(h2))]
+    core = []
+    state = sorted([(w, 1, l) for w, l in zip(h1, level1)] + [(w, 2, l) for w, l in zip(h2, level2)])
+    h1_level = h2_level = 0
+    out = 1
+    for when, name, level in state:
+        if name == 1:
+            h1_level = level
+        else:
+            h2_level = level
+        new = int(not (h1_level or h2_level))
+        if new != out:
+            core.append((when + nor, new))
+            out = new
+    phases = [when + phase for when in h2]
+    t = np.arange(0, 1e-9 + cycles * 4 * period, 2 * PS)
+    return t, {"launch": ramp(t, launch_edges, [n % 2 == 0 for n in range(len(launch_edges))]),
+               "h1": ramp(t, h1, [bool(l) for l in level1]),
+               "h2": ramp(t, h2, [bool(l) for l in level2]),
+               "clk_core": ramp(t, [w for w, _ in core], [bool(l) for _, l in core]),
+               "clk_phase": ramp(t, phases, [bool(l) for l in level2])}
+
+
+def test_divider_delays_from_known_waves():
+    t, waves = divider_waves(170 * PS, 110 * PS, 80 * PS, 130 * PS)
+    found = divider.delays(t, waves, 1.8)
+    assert found == pytest.approx({"toggle1": 170 * PS, "toggle2": 110 * PS, "nor": 80 * PS, "phase": 130 * PS},
+                                  abs=0.5 * PS)
+
+
+def test_divider_that_does_not_divide_fails():
+    t, waves = divider_waves(170 * PS, 110 * PS, 80 * PS, 130 * PS)
+    waves["h2"] = np.zeros_like(t)
+    with pytest.raises(RuntimeError, match="did not divide"):
+        divider.delays(t, waves, 1.8)

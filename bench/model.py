@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import sys
 import time
@@ -21,11 +22,16 @@ OFFSETS = (12e-12, -12e-12, 12e-12, -12e-12, 12e-12, -12e-12)
 CELLS = ("refbuf", "segment", "bbpd", "div4", "combiner", "outdrv")
 
 
-def corner_files(corner, folder):
-    """Header and netlist for a run outside signoff."""
+def corner_files(corner, folder, temp=None):
+    """Header and netlist for a run outside signoff, at temp (C) in place of the corner's own."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.sp"
-    header.write_text(kit.header(corner))
+    text = kit.header(corner)
+    if temp is not None:
+        text, count = re.subn(r"^\.temp\s+\S+$", f".temp {temp:g}", text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"the {corner} header has {count} .temp lines")
+    header.write_text(text)
     netlist = folder / "netlist.sp"
     netlist.write_text("".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in CELLS))
     return header, netlist
@@ -48,6 +54,7 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--fref-mhz", type=float, default=float(os.environ.get("SIGNOFF_FREF_MHZ", 250)))
+    parser.add_argument("--temp", type=float, help="temperature (C) for a run outside signoff")
     parser.add_argument("--sweep", nargs=3, type=float, metavar=("FIRST", "LAST", "STEP"),
                         help="cold start over this reference range in MHz, fitted once at its middle")
     args = parser.parse_args()
@@ -57,7 +64,9 @@ def main():
     if not args.header:
         if not args.corner:
             parser.error("give --header and --netlist, or --corner")
-        args.header, args.netlist = corner_files(args.corner, folder)
+        args.header, args.netlist = corner_files(args.corner, folder, args.temp)
+    elif args.temp is not None:
+        parser.error("--temp needs --corner in place of --header")
     started = time.time()
 
     if args.sweep:

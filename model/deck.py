@@ -112,14 +112,15 @@ def tree_stage(deck, name, source, output, bits, values):
     return (len(bits) + 2) * GATE - shift
 
 
-def code_delay(deck, name, source, output, fixed, stages, coarse, fine, enable):
+def code_delay(deck, name, source, output, fixed, stages, coarse, fine, enable, direct=None):
     """Delay of fixed plus one value of every stage, chosen by the code latched from coarse and fine.
 
     The code loads while every net of enable is high and is applied once the input and output are
     both low, so it takes effect at the next rising edge and never moves under an edge in flight.
+    direct maps further stage bits to nets that are applied the same way without being loaded.
     """
     keys = [f"c{j}" for j in range(COARSE_BITS)] + [f"f{i}" for i in range(FINE_BITS)]
-    applied = {key: f"{name}_{key}" for key in keys}
+    applied = {key: f"{name}_{key}" for key in keys + list(direct or {})}
     node, overhead = f"{name}_b", 0.0
     for index, (stage, bits, values) in enumerate(stages):
         after = output if index == len(stages) - 1 else f"{name}_{stage}o"
@@ -131,6 +132,8 @@ def code_delay(deck, name, source, output, fixed, stages, coarse, fine, enable):
     for key, bit in zip(keys, list(coarse) + list(fine)):
         deck.add(f"a{name}_l{key} {bit} {name}_load NULL NULL {name}_l{key} NULL latch",
                  f"a{applied[key]} {name}_l{key} {name}_quiet NULL NULL {applied[key]} NULL latch")
+    for key, net in (direct or {}).items():
+        deck.add(f"a{applied[key]} {net} {name}_quiet NULL NULL {applied[key]} NULL latch")
 
 
 def logic_nets():
@@ -138,10 +141,12 @@ def logic_nets():
     return {name: cosim_ports.default_net(name) for name in names}
 
 
-def build(fit, period, offsets, stop, record, hold=None):
+def build(fit, period, offsets, stop, record, hold=None, drift=None):
     """Model deck text, run in a folder that holds preset.hex.
 
     With hold, the run ends that long after the lock flag first rises, or at stop if it never does.
+    drift adds its stages to every segment, their bits driven from drift.txt in the run's folder:
+    {"stages": [(name, bits, values)], "keys": [bit names]}, segment k's bit key on net drift{k}_key.
     """
     nets = logic_nets()
     line, detector = fit["line"], fit["detector"]
@@ -177,7 +182,10 @@ def build(fit, period, offsets, stop, record, hold=None):
     deck.add("")
 
     # segments
-    stages = code_stages(line)
+    stages = code_stages(line) + (drift["stages"] if drift else [])
+    if drift:
+        nets_of = [f"drift{k}_{key}" for k in range(1, SEGMENTS + 1) for key in drift["keys"]]
+        deck.add(f"adrift [ {' '.join(nets_of)} ] drift", ".model drift d_source(input_file=\"drift.txt\")")
     for k in range(1, SEGMENTS + 1):
         coarse = [bus[f"coarse{k}[{j}]"] for j in range(COARSE_BITS)]
         fine = [bus[f"fine{k}[{i}]"] for i in range(FINE_BITS)]
@@ -186,7 +194,8 @@ def build(fit, period, offsets, stop, record, hold=None):
                  f"ain{k} [ tap{k - 1} tap0 {nets['cal']} ] in{k} mux")
         # the segment's strobe is open from its output rise to its input fall, while ld is high
         code_delay(deck, f"seg{k}", f"in{k}", f"tap{k}", line["low"][0] + offsets[k - 1] - GATE,
-                   stages, coarse, fine, [ld, f"in{k}", f"tap{k}"])
+                   stages, coarse, fine, [ld, f"in{k}", f"tap{k}"],
+                   {key: f"drift{k}_{key}" for key in drift["keys"]} if drift else None)
     deck.add("")
 
     # detector

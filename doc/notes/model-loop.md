@@ -3,7 +3,7 @@
 The loop model is an ngspice deck built by `model/deck.py`. Every analog block is replaced by
 XSPICE digital elements, so each edge time is an exact event time and no analog time step limits
 the resolution. The logic is kawa_ctrl itself, compiled by Verilator for d_cosim
-(`build/cosim/kawa_cosim.so`). A cold start of about 1,000 core cycles costs 4 to 6 CPU seconds.
+(`build/cosim/kawa_cosim.so`).
 
 ## Equations
 
@@ -15,18 +15,36 @@ Segment k passes its input to tap k after a delay set by its latched code (c, f)
 
     in_k  = cal ? tap0 : tap(k-1)
     tap_k(t) = in_k(t - D_k)
-    D_k = D0 + sum(c_j * S_j, j = 0..3) + R_c + sum(f_i * w_i, i = 0..6) + offset_k
+    D_k = D(c, f) + offset_k
+    D(c, f) = L(c) + F(f) + (R(c) - R(c*)) * f / 127
+    R(c) = H(c) - L(c)
 
-Rising and falling edges take the same delay. Each weight is one stage of two buffers and a mux.
-A stage takes its code bit only while ld is high, the segment's input and output are both high
-(the strobe of the transistor segment) and both of its own paths are high. A code therefore never
-cuts an edge in flight, and segment 1, whose strobe closes with the fall of tap0, loads one
-reference period later than the others, as the logic's sequence note describes.
+L(c) and H(c) are the line bench's table delays at fine 0 and fine 127 of coarse code c, for all
+16 coarse codes. F(f) is the fine curve at the lock coarse code c*, measured at every fine code and
+taken less its value at fine 0, with F(127) = R(c*). D(c, f) is exact at every measured code: at
+fine 0 and 127 of every coarse code, and at every fine code of c*. At another coarse code the fine
+curve keeps the shape of c* and its range is stretched linearly in f to that code's own range.
 
-The logic's outputs leave d_cosim 100 ps after its clock edge, and the code bits move then. The
-divider is two toggles and a NOR, and ld is the logic's load flag gated by the divider's second
-toggle (clk_phase), so ld falls about one reference period before the clk_core edge that moves
-the codes (`code-loading.md`).
+Rising and falling edges take the same delay. In the deck a segment is a base buffer followed by
+nine stages in series: one for L(c), one for F(f), and one for each fine bit i that adds
+(R(c) - R(c*)) * 2^i / 127 when bit i is set. In each stage the code bits steer the edge down a tree
+of and gates into one buffer a value, and the buffers meet in an or. A branch whose values are all
+equal (the zero half of a fine-bit stage) ends in one buffer, lengthened by the gates it skips. The
+code is loaded while ld, the segment's input and its output are all high (the strobe of the
+transistor segment, from the output rise to the input fall), and is applied to the trees once the
+input and output are both low again. It therefore takes effect at the next rising edge, as in the
+transistor segment, and only the branch of the applied code carries an edge, so a code never cuts
+an edge in flight. Segment 1, whose strobe closes with the fall of tap0, loads one reference period
+later than the others, as the logic's sequence note describes.
+
+The logic is driven as in the transistor loop deck (`bench/loop.py`). Its outputs leave d_cosim
+100 ps after its clock edge. The code bits pass the 300 ps code flops and the dac bridge, whose
+100 ps ramp reaches mid-rail 50 ps later, so they reach the segments 450 ps after the clock edge,
+and ld reaches them after 150 ps. clk_core, clk_phase and q reach the logic through 20 ps adc
+bridges. The 1 kohm drive resistors and the pin loads are left out (a few ps on a bus that moves
+far from any strobe). ld is the logic's load flag gated by the divider's second toggle (clk_phase),
+so it falls about one reference period before the clk_core edge that moves the codes
+(`code-loading.md`).
 
 The detector compares the edges of its mux outputs A = tap(pd_sel_a) and B = tap(pd_sel_b):
 
@@ -39,59 +57,59 @@ p is the trim code pd_trim, theta0 the trip skew at code 0, s the trim step per 
 resolution. B is sampled as a level at the A edge, so a B edge more than T/2 early reads as low,
 as in the transistor flop. Both muxes are ideal one-hot gates.
 
-div4 divides the inverted launch by four and adds 150 ps, so clk_core rises about T/2 after a
-tap0 edge.
+div4 is two toggles on the inverted launch and their nor, with the second toggle buffered as
+clk_phase. Its four delays are measured at the corner of the run (below).
 
 | parameter | symbol | source |
 |---|---|---|
-| segment delay at code 0 | D0 | line bench, (0, 0) |
-| coarse bit weights | S_0..S_3 | line bench, (1, 0), (2, 0), (4, 0), (8, 0) less D0 |
-| coarse corrections | R_c | line bench, (c, 0) less the sum of its bit weights, where the search can end |
-| fine bit weights | w_4..w_6 | line bench, (c*, 16), (c*, 32), (c*, 64) less (c*, 0) |
-| fine bits 0 to 3 | w_0..w_3 | line bench, (c*, 15) less (c*, 0), split 1:2:4:8 |
+| segment delay at fine 0 | L(c), c = 0..15 | line bench table transient, every coarse code |
+| segment delay at fine 127 | H(c), c = 0..15 | line bench table transient, every coarse code |
+| fine curve | F(f), f = 0..127 | line bench fine sweep at c*, its steps anchored at L(c*) |
+| lock coarse code | c* | search of the measured table at the guard code, or given |
+| first toggle | t1 | div4 transient, launch fall to h1 |
+| second toggle | t2 | div4 transient, h1 rise to h2 |
+| output nor | t_nor | div4 transient, the h1 or h2 edge before each clk_core edge |
+| phase buffer | t_phase | div4 transient, h2 to clk_phase |
+| logic output, code flop, dac midpoint, adc bridge | 100, 300, 50, 20 ps | the transistor loop deck's drive |
 | trip skew at trim 0 | theta0 | detector race, trim code 0 |
 | trim step | s | detector races at codes 0 and 16, difference / 16 |
 | resolution | r | bisection bracket of the race, 200 ps / 2^10 |
 | segment offsets | offset_k | +12, -12, +12, -12, +12, -12 ps for cold_lock |
 
-A coarse code c with a correction R_c gets one more stage in each segment, selected by a decoder
-of the coarse bits, so D_k carries R_c at that code alone.
-
 ## Fit
 
 `model/blocks.py` runs the block benches at the corner of the run, through `$SIGNOFF_HEADER`
-and `$SIGNOFF_NETLIST`, with `line.sweep()` and `pdrace.preset_trim()`. The line is measured at
-8 codes in two transients:
+and `$SIGNOFF_NETLIST`:
 
-1. Codes (0, 0), (4, 0) and (0, 127) give D0, a mean coarse step and a fine LSB. From these the
-   end code c* is predicted, the highest coarse code whose delay at the guard code 12 lies below
-   T/6, which is where the logic's search ends.
-2. The codes c* and c*+1 at fine 0 and the fine bits at c* (fine 15, 16, 32 and 64) are measured.
+1. the detector race (`model/race.py`);
+2. a div4 transient (`model/divider.py`): refbuf from a 50 ohm source with 100 ps edges drives
+   div4, whose outputs carry the 5 fF of their routes in `kawa_top`, for ten divided cycles at a
+   4 ns reference and a 10 ps ceiling. The first two divided cycles are dropped, each delay is
+   taken between mid-rail crossings and averaged over the rest, and a run in which h1, h2,
+   clk_core or clk_phase has fewer than three edges of each sense fails;
+3. one table transient of the 32 codes (c, 0) and (c, 127) with `line.sweep()`'s deck, two
+   segments in a chain on each code and the second measured, in slots sized to the corner's prior
+   (`model/prior.py`, 1.2 times the line tables' delays). A code that does not load cleanly in
+   its slot is measured again in 6.4 ns slots. A missing code fails the run;
+4. c* is the highest coarse code whose delay at the guard code, read on the straight line between
+   L(c) and H(c), lies below T/6, which is where the logic's search ends;
+5. one fine sweep at c* with `line.fine_schedule()`: four segments on tap0, each over a quarter
+   of the fine range with one code a slot, at the 10 ps ceiling of the line bench's fine sweep.
+   Only its 127 steps are kept (`line.fine_steps()`, which fails on a missing step), and they are
+   summed from L(c*), as the line bench's delay table does. F(127) is then replaced by the table's
+   own R(c*), because the table is measured in a chain as the loop runs.
 
-The search of the fitted line at the guard code is then run again. When it ends at another code
-than c*, that code's codes are measured in a further transient and the fit is repeated, up to
-three times. A coarse bit measured alone takes its measured weight, and the other bits take the
-mean step of the highest code measured at fine 0. Every other measured code at fine 0 gets its
-correction, so the fitted delay is exact at 0, 4, c* and c*+1, and the fine weights hold at c*.
-The codes between them, which the search passes on its way up, follow the mean step. The sweep
-of `make coldlock` also measures every code at fine 0 where the search can end between 200 and
-250 MHz, and the fine bits at the code for 225 MHz.
+`table_error_ps` is measured, not computed. `model/run.py` builds one model segment with the same
+deck code as the loop (`deck.code_delay()`), steps it through every measured code (160 codes, two
+edges each, the second measured) from a `d_source`, and prints the largest difference between the
+segment's delay in that transient and the measured table, with the code where it lies. A code that
+gives no edge fails the run. Its transient costs about 0.2 CPU s.
 
-The detector race gives the trip skew at trim codes 0 and 16 and at the trim it chooses. The
-trip is taken as linear in the code.
-
-A comparison with the whole line table shows what the reduced set leaves out. The table came from
-`bench/line.py` at tt on the kit's header (16 coarse codes at fine 0 and 127, schematic, segment
-as of commit 32f3a76):
-
-- the coarse codes do not add up. The sum of bit weights is short by up to 21.9 ps (coarse 15),
-  3.3 ps at coarse 3 and 6.1 ps at coarse 6, hence the measured corrections where the search ends;
-- the fine range depends on coarse bit 0. It is 139.9 to 140.9 ps at even coarse codes and 129.2
-  to 130.0 ps at odd ones, so fine weights measured at c* are about 8 % off at c* plus or minus 1,
-  where only the re-centre and the coarse step race of CAL run.
-
-The bench prints every weight, the fine LSB, the largest coarse correction and the trim residual
-(the race's trip after trim less theta at that code).
+`model.blocks.measure()` keeps its arguments. `race` skips the race, `coarse` fixes c*, `span`
+takes c* at the middle of the two periods, and `segment_supply` runs the table and the fine sweep
+on a rail of their own. The line fit it returns keeps `fine_coarse` (c*) and the bit-weight keys
+(`base`, `coarse`, `fine`, `corrections`) for the figures, and `fit.segment_delay()` gives D(c, f)
+for it. It also returns `divider`, which `deck.build()` now needs.
 
 ## Runs
 
@@ -121,7 +139,7 @@ the coarse code of lock, the static error and the model's CPU time.
 `model.run.step()` runs the model in TRACK from preset codes, as the transistor loop bench does,
 and returns the settling time after reset release. A bench that has raced the detector already
 passes its `preset_trim()` result and its lock coarse code to `model.blocks.measure()` (`race`
-and `coarse`), which then measures the fine bits at that code and skips the race. The package
+and `coarse`), which then sweeps the fine codes at that code and skips the race. The package
 must come ahead of `bench/` on the path, because `bench/model.py` has the same name.
 
 The line errors of a step are counted from the first decision (the third core clock after
@@ -134,7 +152,8 @@ detector's residual trip, under 1 ps at tt) lie on opposite sides of zero.
 - supply, temperature and device noise;
 - channel mismatch of the detector muxes and the segments' input muxes;
 - metastability beyond the hold band of width r;
-- the coarse corrections at codes that were not measured, and the change of the fine weights
-  with coarse bit 0 away from c*;
+- the shape of the fine curve away from c*, which follows c*'s shape stretched to each code's
+  range;
 - a difference between rising and falling delays, and the reference's duty cycle error;
+- the drive resistors of the logic's outputs and their pin loads;
 - the combiner and output driver, which are outside the loop.

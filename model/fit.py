@@ -10,72 +10,9 @@ import guard  # noqa: E402
 COARSE_BITS = 4
 COARSE_MAX = (1 << COARSE_BITS) - 1
 FINE_BITS = 7
-FINE_LOW_GROUP = 4
 GUARD = guard.GUARD
 TRIM_MID = 16
-ESTIMATE_COARSE = 4
 FINE_MAX = 127
-
-
-def estimate_codes():
-    """Codes that give the base delay, a coarse slope and a fine LSB for the first estimate."""
-    return [(0, 0), (ESTIMATE_COARSE, 0), (0, FINE_MAX)]
-
-
-def end_codes(coarse):
-    """Codes measured where the search ends: that code and the next at fine 0, and the fine bits."""
-    return [(c, 0) for c in (coarse, coarse + 1) if c <= COARSE_MAX] + fine_codes(coarse)
-
-
-def fine_codes(coarse):
-    """Codes that give the fine bits' weights at one coarse code."""
-    return [(coarse, f) for f in [0, (1 << FINE_LOW_GROUP) - 1] + [1 << i for i in range(FINE_LOW_GROUP, FINE_BITS)]]
-
-
-def additive(line, coarse):
-    return line["base"] + sum(w for j, w in enumerate(line["coarse"]) if coarse >> j & 1)
-
-
-def fit_coarse(table):
-    """Base delay, coarse bit weights and per-code corrections, with every fine weight at zero.
-
-    A bit measured alone at fine 0 takes its measured weight. Any other bit takes the mean coarse
-    step of the highest code measured at fine 0, scaled to the bit. Every other measured code at
-    fine 0 gets a correction, its measured delay less the sum of its bit weights, because the
-    select network does not add up exactly.
-    """
-    base = table[0, 0]
-    measured = sorted(c for (c, f) in table if f == 0 and c > 0)
-    if not measured:
-        raise ValueError("no coarse code above 0 was measured at fine 0")
-    slope = (table[measured[-1], 0] - base) / measured[-1]
-    coarse = [table[1 << j, 0] - base if (1 << j, 0) in table else slope * (1 << j) for j in range(COARSE_BITS)]
-    line = {"base": base, "coarse": coarse, "fine": [0.0] * FINE_BITS}
-    line["corrections"] = {c: table[c, 0] - additive(line, c) for c in measured if c & (c - 1)}
-    return line
-
-
-def estimate_end(table, period):
-    """Coarse code where the search at the guard code is expected to end, from the estimate codes."""
-    line = fit_coarse(table)
-    lsb = (table[0, FINE_MAX] - table[0, 0]) / FINE_MAX
-    line["fine"] = [lsb * (1 << i) for i in range(FINE_BITS)]
-    return search_coarse(line, period, GUARD)
-
-
-def fit_line(table, fine_coarse):
-    """Segment delay as bit weights and corrections, with the fine bits measured at fine_coarse.
-
-    The four smallest fine bits are measured together and split in binary, because the smallest
-    moves the delay by about a picosecond, near the resolution of the bench's measure.
-    """
-    line = fit_coarse(table)
-    reference = table[fine_coarse, 0]
-    group = table[fine_coarse, (1 << FINE_LOW_GROUP) - 1] - reference
-    line["fine"] = [group * (1 << i) / ((1 << FINE_LOW_GROUP) - 1) for i in range(FINE_LOW_GROUP)]
-    line["fine"] += [table[fine_coarse, 1 << i] - reference for i in range(FINE_LOW_GROUP, FINE_BITS)]
-    line["fine_coarse"] = fine_coarse
-    return line
 
 
 def table_codes():
@@ -106,10 +43,12 @@ def code_line(table, fine_coarse, curve=None):
         raise ValueError("a table or fine delay is not finite")
     shape = [value - measured[0] for value in measured]
 
-    line = fit_coarse({(c, 0): low[c] for c in range(COARSE_MAX + 1)})
-    line.update({"low": low, "high": high, "shape": shape, "fine_coarse": fine_coarse,
-                 "fine": [shape[1 << i] for i in range(FINE_BITS)]})
-    return line
+    # bit weights, and how far each coarse code lies from the sum of its bits, for the figures
+    coarse = [low[1 << j] - low[0] for j in range(COARSE_BITS)]
+    corrections = {c: low[c] - low[0] - sum(w for j, w in enumerate(coarse) if c >> j & 1)
+                   for c in range(1, COARSE_MAX + 1) if c & (c - 1)}
+    return {"low": low, "high": high, "shape": shape, "fine_coarse": fine_coarse, "base": low[0],
+            "coarse": coarse, "corrections": corrections, "fine": [shape[1 << i] for i in range(FINE_BITS)]}
 
 
 def measured_codes(line):
@@ -127,16 +66,9 @@ def range_change(line, coarse):
 
 
 def segment_delay(line, coarse, fine):
-    """Delay of one segment at (coarse, fine).
-
-    A per-code line gives D(c, f) = D(c, 0) + F(f) + (R(c) - R(c*)) * f / 127, where F is the fine
-    curve at c* less its delay at fine 0 and R(c) the fine range of c. A fitted line gives the base,
-    the coarse bit weights and corrections, and the fine bit weights.
-    """
-    if "shape" in line:
-        return line["low"][coarse] + line["shape"][fine] + range_change(line, coarse) * fine / FINE_MAX
-    return (additive(line, coarse) + line.get("corrections", {}).get(coarse, 0.0)
-            + sum(w for i, w in enumerate(line["fine"]) if fine >> i & 1))
+    """Delay of one segment at (coarse, fine): D(c, f) = D(c, 0) + F(f) + (R(c) - R(c*)) * f / 127,
+    where F is the fine curve at c* less its delay at fine 0 and R(c) the fine range of c."""
+    return line["low"][coarse] + line["shape"][fine] + range_change(line, coarse) * fine / FINE_MAX
 
 
 def table_error(model, measured):

@@ -64,88 +64,11 @@ def test_events_missing_file():
 
 # fit
 
-BASE = 600 * PS
-COARSE = [50 * PS, 110 * PS, 230 * PS, 470 * PS]
-FINE = [1.1 * PS * 2 ** i for i in range(7)]
-
-
-def synthetic_table(codes, bend=0.0):
-    line = {"base": BASE, "coarse": COARSE, "fine": FINE}
-    return {code: fit.segment_delay(line, *code) + bend * (code[0] == 5) for code in codes}
-
-
-BIT_CODES = [(0, 0), (1, 0), (2, 0), (4, 0), (8, 0)]
-
-
-def test_codes_for_estimate_and_end():
-    assert fit.estimate_codes() == [(0, 0), (4, 0), (0, 127)]
-    assert fit.fine_codes(5) == [(5, 0), (5, 15), (5, 16), (5, 32), (5, 64)]
-    assert fit.end_codes(5) == [(5, 0), (6, 0), (5, 0), (5, 15), (5, 16), (5, 32), (5, 64)]
-    assert (16, 0) not in fit.end_codes(15)
-
-
-def test_fit_line_recovers_weights():
-    line = fit.fit_line(synthetic_table(BIT_CODES + fit.fine_codes(5)), 5)
-    assert line["base"] == pytest.approx(BASE, abs=1e-18)
-    assert line["coarse"] == pytest.approx(COARSE, abs=1e-18)
-    assert line["fine"] == pytest.approx(FINE, abs=1e-18)
-    assert line["corrections"] == {5: pytest.approx(0, abs=1e-18)}
-
-
-def test_fit_line_corrects_measured_coarse_codes_only():
-    codes = BIT_CODES + fit.fine_codes(5) + [(6, 0)]
-    line = fit.fit_line(synthetic_table(codes, bend=3 * PS), 5)
-    assert sorted(line["corrections"]) == [5, 6]
-    assert line["corrections"][5] == pytest.approx(3 * PS, abs=1e-18)
-    assert line["corrections"][6] == pytest.approx(0, abs=1e-18)
-    assert line["fine"] == pytest.approx(FINE, abs=1e-18)
-    assert fit.segment_delay(line, 5, 9) == pytest.approx(BASE + 280 * PS + 3 * PS + 9 * 1.1 * PS, abs=1e-18)
-    assert fit.segment_delay(line, 7, 0) == pytest.approx(BASE + 390 * PS, abs=1e-18)
-
-
-def test_fit_coarse_leaves_fine_at_zero():
-    line = fit.fit_coarse(synthetic_table(BIT_CODES))
-    assert line["fine"] == [0.0] * 7
-    assert line["corrections"] == {}
-
-
-def test_unmeasured_bits_take_the_slope_of_the_highest_code():
-    # code 5 lies 300 ps above code 0, so bits 0, 1 and 3 take 60 ps a step and code 5 the rest
-    table = {(0, 0): BASE, (4, 0): BASE + 230 * PS, (5, 0): BASE + 300 * PS}
-    line = fit.fit_coarse(table)
-    assert line["coarse"] == pytest.approx([60 * PS, 120 * PS, 230 * PS, 480 * PS], abs=1e-18)
-    assert line["corrections"] == {5: pytest.approx(10 * PS, abs=1e-18)}
-    assert [fit.segment_delay(line, c, 0) for c in (0, 4, 5)] == pytest.approx(list(table.values()), abs=1e-18)
-    assert fit.segment_delay(line, 3, 0) == pytest.approx(BASE + 180 * PS, abs=1e-18)
-
-
-def test_fit_coarse_needs_a_coarse_code():
-    with pytest.raises(ValueError, match="coarse code"):
-        fit.fit_coarse({(0, 0): BASE, (0, 127): BASE + 140 * PS})
-
-
-def test_estimate_end_counts_the_guard():
-    # the step is 55 ps and the LSB 1.1 ps, so coarse c at the guard code is 600 + 1.1 m + 55 c ps
-    table = {(0, 0): BASE, (4, 0): BASE + 220 * PS, (0, 127): BASE + 139.7 * PS}
-    at_guard = 600 + 1.1 * fit.GUARD
-    assert fit.estimate_end(table, 6 * (at_guard + 55 + 1) * PS) == 1
-    assert fit.estimate_end(table, 6 * (at_guard + 110 + 1) * PS) == 2
-    assert fit.estimate_end(table, 6 * (at_guard + 110 - 1) * PS) == 1
-    assert fit.estimate_end(table, 6 * 600 * PS) == 0
-    assert fit.estimate_end(table, 6 * 2000 * PS) == 15
-
-
-def test_fit_line_sees_a_weak_fine_bit():
-    table = synthetic_table(BIT_CODES + fit.fine_codes(5))
-    table[5, 32] -= FINE[5] / 2
-    line = fit.fit_line(table, 5)
-    assert line["fine"][5] == pytest.approx(FINE[5] / 2, abs=1e-18)
-    assert fit.segment_delay(line, 5, 32) < fit.segment_delay(line, 5, 31)
-
-
 def test_search_coarse():
-    line = {"base": BASE, "coarse": COARSE, "fine": FINE}
-    # 250 MHz: 666.7 ps a segment lies between coarse 1 (650 ps) and coarse 2 (710 ps)
+    table = {(c, 0): (600 + 55 * c) * PS for c in range(16)}
+    table.update({(c, 127): (740 + 55 * c) * PS for c in range(16)})
+    line = fit.code_line(table, 1)
+    # 250 MHz: 666.7 ps a segment lies between coarse 1 (655 ps) and coarse 2 (710 ps)
     assert fit.search_coarse(line, 4e-9) == 1
     assert fit.search_coarse(line, 5e-9) == 4
     assert fit.search_coarse(line, 3e-9) == 0

@@ -17,7 +17,6 @@ CASE_GUARD = 12
 @pytest.fixture(autouse=True)
 def case_guard(monkeypatch):
     monkeypatch.setattr(fit, "GUARD", CASE_GUARD)
-    monkeypatch.setattr(blocks.prior, "GUARD", CASE_GUARD)
 
 
 def true_delay(bend):
@@ -121,14 +120,6 @@ def test_fine_curve_with_a_missing_step_fails(monkeypatch):
         blocks.fine_curve("h", "n", "/nonexistent", {(2, 0): 600 * PS, (2, 127): 727 * PS}, 2)
 
 
-@pytest.mark.parametrize("first, period, guess", [(0, 790, 3), (0, 700, 1), (0, 620, 0), (0, 560, 0), (2, 560, None),
-                                                  (0, 1200, None), (11, 1200, 15), (11, 700, 12)])
-def test_end_guess(monkeypatch, first, period, guess):
-    monkeypatch.setattr(blocks.prior, "GUARD_DELAYS", {"test": (first, [600.0, 655.0, 710.0, 765.0, 820.0])})
-    assert blocks.prior.end_guess("test", 6 * period * PS) == guess
-    assert blocks.prior.end_guess("other", 6 * period * PS) is None
-
-
 def test_slots_follow_the_bound():
     bounds = {(0, 0): 400 * PS, (5, 64): 900 * PS}
     schedule = blocks.table_schedule([(0, 0), (5, 64)], bounds.get)
@@ -140,19 +131,21 @@ def test_slots_follow_the_bound():
 
 
 def test_sized_sweep_measures_unloaded_codes_again(monkeypatch):
-    monkeypatch.setattr(blocks.prior, "GUARD_DELAYS", {"test": (2, [555.0, 610.0])})
+    ends = [600.0 + 55 * c for c in range(16)], [740.0 + 55 * c for c in range(16)]
+    monkeypatch.setattr(blocks.prior, "LINE_ENDS", {"test": ends})
     schedules, again = [], []
     monkeypatch.setattr(blocks.line, "simulate", lambda *args, **options: schedules.append(args[3]))
     monkeypatch.setattr(blocks.line, "table_from", lambda records, codes, complete: {(0, 0): 1.0, (3, 0): 2.0})
     monkeypatch.setattr(blocks.line, "sweep", lambda h, n, f, codes, segment_supply=None:
                         again.append(codes) or {code: 3.0 for code in codes})
-    table = blocks.sweep("h", "n", "/nonexistent", [(0, 0), (3, 0), (3, 64), (3, 0)], corner="test")
-    assert table == {(0, 0): 1.0, (3, 0): 2.0, (3, 64): 3.0}
-    assert again == [[(3, 64)]]
-    # coarse 3 at fine 64 is sized from the prior, coarse 0 from the line bench's own bound
+    table = blocks.sweep("h", "n", "/nonexistent", [(0, 0), (3, 0), (3, 127), (3, 0)], corner="test")
+    assert table == {(0, 0): 1.0, (3, 0): 2.0, (3, 127): 3.0}
+    assert again == [[(3, 127)]]
+    # every slot is sized to 1.2 times the prior's delay, a swapped end would size (3, 127) to 765 ps
     room = blocks.line.LOAD_ROOM + blocks.line.FALL_ROOM
-    assert schedules[0].periods[-1] == pytest.approx(2 * 1.2 * (610 + 2 * 52) * PS + room)
-    assert schedules[0].periods[1] == pytest.approx(2 * blocks.line.delay_bound((0, 0)) + room)
+    assert schedules[0].periods[-1] == pytest.approx(2 * 1.2 * 905 * PS + room)
+    assert schedules[0].periods[1] == pytest.approx(2 * 1.2 * 600 * PS + room)
+    assert blocks.prior.delay_bound("test", (3, 64)) == pytest.approx(1.2 * (765 + 140 * 64 / 127) * PS)
 
 
 def test_sweep_without_prior_is_the_line_bench(monkeypatch):

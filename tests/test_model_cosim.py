@@ -19,10 +19,10 @@ def parameters(base=T / 6 - LOCK_FINE * PS):
 
     Coarse 1 at the guard code is exactly one period as well, so the search ends there.
     """
-    weights = {"base": base, "coarse": [50 * PS, 110 * PS, 230 * PS, 470 * PS],
-               "fine": [PS * 2 ** i for i in range(7)], "corrections": {}}
-    table = {code: fit.segment_delay(weights, *code) for code in fit.table_codes()}
-    curve = {f: fit.segment_delay(weights, 1, f) for f in range(fit.FINE_MAX + 1)}
+    coarse = [50 * PS, 110 * PS, 230 * PS, 470 * PS]
+    delay = lambda c, f: base + sum(w for j, w in enumerate(coarse) if c >> j & 1) + f * PS
+    table = {(c, f): delay(c, f) for c, f in fit.table_codes()}
+    curve = {f: delay(1, f) for f in range(fit.FINE_MAX + 1)}
     return {"line": fit.code_line(table, 1, curve),
             "detector": {"trip0": -16 * PS, "step": 1 * PS, "resolution": 0.2 * PS},
             "divider": {"toggle1": 175 * PS, "toggle2": 110 * PS, "nor": 80 * PS, "phase": 130 * PS}}

@@ -44,13 +44,14 @@ def test_weight_codes_reach_both_ends(theta, expected):
         assert max(code[0] for code in codes) - min(code[0] for code in codes) <= 1
 
 
-def test_tap_errors_find_the_worst_tap():
+@pytest.mark.parametrize("offsets, error, tap", [([0, 2, -5, 1, 0, 0], -5, 2), ([0, -1, 5, -2, 0, 0], 5, 2),
+                                                 ([0, 5, -2, 1, 0, 0], 5, 1), ([0, 0, 0, 2, -5, 0], -5, 4)])
+def test_tap_errors_find_the_worst_tap(offsets, error, tap):
     starts = np.array([10e-9, 14e-9])
-    offsets = [0, 2 * PS, -5 * PS, 1 * PS, 0, 0, 0]
-    taps = [starts + k * T / 6 + offsets[k] for k in range(7)]
+    taps = [starts + k * T / 6 + offsets[k] * PS for k in range(6)] + [starts + T]
     rows = ramp.tap_errors(taps, T, 0)
-    assert rows[:, 1] == pytest.approx([-5 * PS, -5 * PS], abs=1e-18)
-    assert list(rows[:, 2]) == [2, 2]
+    assert rows[:, 1] == pytest.approx([error * PS] * 2, abs=1e-18)
+    assert list(rows[:, 2]) == [tap, tap]
 
 
 def test_tap_errors_without_a_trace_fail():

@@ -1,19 +1,78 @@
 # CPU time of the model bench
 
 The model bench (`bench/model.py`, signoff bench `model`) runs in CI at tt, ss and ff and at 200,
-225 and 250 MHz, nine runs, and nine more for the model fault. Each run races the detector and
-measures the line on transistors at its corner, fits the model and starts it from reset once. The
-aim is 150 CPU seconds a run on this machine.
+225 and 250 MHz, nine runs, and nine more for the model fault. Each run races the detector, times
+div4, measures the line on transistors at its corner, builds the per-code model and starts it from
+reset once (`model-loop.md`). CI has 150 core-minutes for everything.
 
 Nearly all of the time is ngspice on the transistor decks. A deck's cost follows its simulated time
-at the step ceiling (10 ps in the race, 20 ps in the line), because the time points are spread
-evenly at about 60 a ns. A race at ff costs 6 to 9 CPU seconds, of which the operating point is
-about a third (2.4 s of 7.8 s in a copy of the race deck at ff, schematic). A line transient costs
-about 2 CPU seconds a simulated ns at tt and ff. Parsing the kit's models costs about 3 s a deck.
+at the step ceiling, and parsing the kit's models costs about 3 s a deck.
 
-## Bench
+## Per-code bench
 
-The detector is raced by `model/race.py`, which runs pdrace's circuit with a control block of its
+A run makes five transistor decks and two model decks:
+
+| part | deck | simulated |
+|---|---|---|
+| detector race | `model/race.py`, bisection at trim codes 0 and 16 from the prior's brackets | 6 races |
+| div4 | refbuf and div4, ten divided cycles at 4 ns, 10 ps ceiling | 161 ns |
+| line table | 32 codes, two segments in a chain, slots sized to 1.2 times the prior, 20 ps ceiling | 131 ns (tt) |
+| fine sweep | 128 codes at c*, four segments on tap0, 10 ps ceiling | 115 ns |
+| table check | one model segment through the 160 measured codes | digital |
+| cold start | the model from reset to 128 decisions after lock | digital |
+
+The prior (`model/prior.py`) now holds the line tables' delays at fine 0 and 127 of every coarse
+code at each corner (the CSV files in `tests/cases`, commit a6931a5), so every table slot is sized
+to its own code.
+
+### Results
+
+Runs c1 (tt), c2 (ss) and c3 (ff): `bench/model.py --corner C --fref-mhz 250 --dir DIR` on the
+kit's corner headers, at commits 8bce1d2 (tt), b8d13e4 (ss) and 45cfcc9 (ff), schematic. The three
+commits build the same decks. Each ran beside one other bench of this work and several other
+ngspice processes on the machine.
+
+| figure | c1, tt | c2, ss | c3, ff |
+|---|---|---|---|
+| cold_lock | 1 | 1 | 1 |
+| cal_fail | 0 | 0 | 0 |
+| lock time after reset (ns) | 2621.4 | 2893.5 | 2589.3 |
+| lock coarse code, c* | 3, 3 | 0, 0 | 7, 7 |
+| largest line error in the last 32 cycles (ps) | 0.60 | 0.88 | 2.05 |
+| table_error_ps (code) | 0.00009 (12, 0) | 0.00009 (15, 0) | 0.00001 (7, 32) |
+| coarse step, smallest and largest (ps) | 43.3, 56.2 | 65.6, 77.3 | 32.7, 44.5 |
+| fine LSB at c* (ps) | 1.197 | 1.539 | 0.991 |
+| div4 toggle 1, toggle 2, nor, phase buffer (ps) | 174.6, 109.0, 81.7, 128.0 | 218.6, 143.9, 107.7, 173.7 | 143.3, 83.9, 60.3, 95.7 |
+| race CPU (s), 6 races | 45.9 | 35.9 | 39.1 |
+| div4 CPU (s) | 4.2 | 5.1 | 3.7 |
+| line table CPU (s), simulated (ns) | 111.8, 130.7 | 112.1, 153.7 | 95.9, 114.6 |
+| fine sweep CPU (s), simulated (ns) | 400.2, 115.3 | 393.8, 115.6 | 443.7, 115.0 |
+| table check CPU (s) | 0.1 | 0.1 | 0.1 |
+| model deck CPU (s) | 9.2 | 8.9 | 11.4 |
+| bench_cpu_s | 571.6 | 556.0 | 594.0 |
+
+Every trim was within 2 codes of the trim the model's own line needs (for example -10 and 10
+against -11 and 10 at tt). table_error_ps is limited by the ten digits of the event times that
+`eprint` writes.
+
+The fine sweep is 70 % of a run and the line table 20 %. A run costs about 560 CPU s, against about
+50 s for the bench of fitted bit weights (one race and one line transient of 32 ns), so the 18 CI
+runs of the model bench would take about 170 core-minutes, more than the whole CI budget. No
+measurement was cut to fit. The cheaper choices, none of them made here, are:
+
+- a 14 ps ceiling in the fine sweep, about 19 % of the sweep, with single steps moved by up to
+  0.08 ps (`line-bench.md`);
+- the fine sweep over the codes the loop can reach from c* in tracking and re-centre only;
+- the model fault at one reference instead of three.
+
+The model deck costs about 9 CPU s a cold start, of which about 4 s is reading its 5,000 elements.
+The first per-code deck, with every path of a stage running and an and-or picking one, cost 20 s
+(run m0, `bench/model.py --corner tt --fref-mhz 250` on an uncommitted draft of commit b8d13e4
+with the same table and fine sweep, schematic, which cost 94.2 and 402.3 s there).
+
+## Earlier bench (fitted bit weights)
+
+The sections below describe the bench before the per-code model. The detector is raced by `model/race.py`, which runs pdrace's circuit with a control block of its
 own. It bisects the trip at trim codes 0 and 16 only, the two trips that the fit uses. Each
 bisection starts from a bracket of +/-3.125 ps around the corner's prior trip (`model/prior.py`)
 and reaches 0.78 ps, the resolution of pdrace's own races at these codes, in three races. When the
@@ -49,7 +108,7 @@ The trips come from runs p2 and p1 below and from run f2 at ss (`bench/model.py 
 delays come from ladder runs l1 to l3, one `line.sweep()` of the codes (c, 12) on the kit's corner
 header at commit 10aeb44, schematic, which cost 71.6 s (tt), 51.5 s (ss) and 80.1 s (ff).
 
-## Profile before the change
+### Profile before the earlier change
 
 Runs p1 and p2: `bench/model.py --corner ff --fref-mhz 200 --dir DIR` and `--corner tt
 --fref-mhz 250` at commit 10aeb44, schematic, the kit's corner headers.
@@ -70,7 +129,7 @@ The fitted search then ends at 11 and a third transient runs. The end codes at f
 the highest of the nine settings, and `line.delay_bound()` grows by 90 ps a coarse code, so each
 slot there is about 1.4 ns longer than at coarse 4.
 
-## Runs after the change
+### Runs after the earlier change
 
 Runs n1 and n2 are p1 and p2 at commit 7f31c2e (four races a bracket, slots from
 `line.delay_bound()`), and n3 is p1 at commit 033ef75 (the present bench). Between these runs the
@@ -105,7 +164,7 @@ codes at coarse 11 read up to 3.3 ps apart between p1 and n1, whose slots are th
 1.6 ps apart between n1 and n3, whose slots differ, so the slot sizing is not separated from the
 spread of the 20 ps step ceiling. The lock time moved by six core cycles.
 
-## Results
+### Results of the earlier bench
 
 Runs s1 (tt), s2 (ff) and s3 (ss): `signoff sim -j 1 --out DIR signoff/kawa.toml model --corner
 CORNER` at commit 8635655, schematic, one run at a time beside five to seven other ngspice
@@ -162,7 +221,7 @@ reference and a second line transient ran.
 | 225 MHz | 0 | line settled at 1.001 periods | 2.9 | 30.1 | 126.4 |
 | 250 MHz | 0 | line settled at 1.005 periods | 18.2 | 45.1 | 122.7 |
 
-## Tried and dropped
+### Tried and dropped
 
 - A 20 ps step ceiling in the race cut the CPU of twelve races from 86.5 to 64.4 s, but the trip
   at code 11 moved from -0.68 to +0.10 ps, more than the resolution.
@@ -171,7 +230,7 @@ reference and a second line transient ran.
 
 Both were scratch copies of the race deck at tt, schematic.
 
-## What remains
+### What remained
 
 The race and the line transient now cost about the same. A race's operating point is about a third
 of it, and it is found again for every race although it changes only with the trim code. The line

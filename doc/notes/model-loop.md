@@ -126,15 +126,24 @@ all of the following hold:
 - with cal_fail low, every trim is within 2 codes of the trim that equalises the fitted segment
   with segment 1 at fine 64, and with cal_fail high every trim is zero.
 
-A calibration that fails falls back to zero trims and still locks, flagged, so cal_fail alone does
-not fail a cold start. It is printed, with the reason line. The trims are read from the fine codes
-at TRACK entry, which are the guard plus each trim.
+A calibration that fails falls back to zero trims and still locks, flagged. Such a lock is not a
+cold lock, and the reason line says so. The trims are read from the fine codes at TRACK entry,
+which are the guard plus each trim.
 
 The line delay is traced tap by tap because every segment is shorter than T/2. Pairing tap6 with
 the next tap0 edge, as the transistor loop bench does, cannot tell a line of two periods from one.
 
 The bench also prints the lock time (from reset release), the trims with their expected values,
-the coarse code of lock, the static error and the model's CPU time.
+the coarse code of lock, the static error, the model's CPU time, `table_error_ps` with its code,
+the div4 delays, and the CPU time and simulated time of every transistor deck. Its figures at tt,
+ss and ff at 250 MHz are in `model-cpu.md`.
+
+The model fault (`tests/faults/segment_fine_bit.patch`, fine bit 4 with the multiplier of bit 6)
+is still caught. `bench/model.py --corner tt --fref-mhz 250` in a clone of commit 8bce1d2 with the
+patch applied (schematic) measured fine bit 4 at 70.1 ps and bit 5 at 39.0 ps, so the fine curve
+falls by 31 ps from code 31 to 32. The logic's search ended at coarse 2 and its calibration wrote
+trims of -5, 10, -13, 10, -13 and 10 where the model's line needs 8, -8, 8, -8, 8 and -8, so the run
+gave cold_lock 0 (605.2 CPU s). The line itself locked within 1.3 ps.
 
 `model.run.step()` runs the model in TRACK from preset codes, as the transistor loop bench does,
 and returns the settling time after reset release. A bench that has raced the detector already

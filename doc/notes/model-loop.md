@@ -141,7 +141,7 @@ ss and ff at 250 MHz are in `model-cpu.md`.
 The model fault (`tests/faults/segment_fine_bit.patch`, fine bit 4 with the multiplier of bit 6)
 is still caught. `bench/model.py --corner tt --fref-mhz 250` in a clone of commit 8bce1d2 with the
 patch applied (schematic) measured fine bit 4 at 70.1 ps and bit 5 at 39.0 ps, so the fine curve
-falls by 31 ps from code 31 to 32. The logic's search ended at coarse 2 and its calibration wrote
+rises by 52.3 ps from code 15 to 16 and falls by 48.4 ps from 31 to 32. The logic's search ended at coarse 2 and its calibration wrote
 trims of -5, 10, -13, 10, -13 and 10 where the model's line needs 8, -8, 8, -8, 8 and -8, so the run
 gave cold_lock 0 (605.2 CPU s). The line itself locked within 1.3 ps.
 

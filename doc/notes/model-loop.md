@@ -138,12 +138,13 @@ the coarse code of lock, the static error, the model's CPU time, `table_error_ps
 the div4 delays, and the CPU time and simulated time of every transistor deck. Its figures at tt,
 ss and ff at 250 MHz are in `model-cpu.md`.
 
-The model fault (`tests/faults/segment_fine_bit.patch`, fine bit 4 with the multiplier of bit 6)
-is still caught. `bench/model.py --corner tt --fref-mhz 250` in a clone of commit 8bce1d2 with the
+The model fault (`tests/faults/segment_fine_bit.patch`, fine bit 4 with the multiplier of bit 6) is
+still caught. `bench/model.py --corner tt --fref-mhz 250` in a clone of commit 8bce1d2 with the
 patch applied (schematic) measured fine bit 4 at 70.1 ps and bit 5 at 39.0 ps, so the fine curve
-rises by 52.3 ps from code 15 to 16 and falls by 48.4 ps from 31 to 32. The logic's search ended at coarse 2 and its calibration wrote
-trims of -5, 10, -13, 10, -13 and 10 where the model's line needs 8, -8, 8, -8, 8 and -8, so the run
-gave cold_lock 0 (605.2 CPU s). The line itself locked within 1.3 ps.
+rises by 52.3 ps from code 15 to 16 and falls by 48.4 ps from 31 to 32. The logic's search ended at
+coarse 2 and its calibration wrote trims of -5, 10, -13, 10, -13 and 10 where the model's line
+needs 8, -8, 8, -8, 8 and -8, so the run gave cold_lock 0 (605.2 CPU s). The line itself locked
+within 1.3 ps.
 
 `model.run.step()` runs the model in TRACK from preset codes, as the transistor loop bench does,
 and returns the settling time after reset release. A bench that has raced the detector already

@@ -33,15 +33,21 @@ class Deck:
     def __init__(self):
         self.lines = []
         self.models = []
+        self.delays = {}
 
     def add(self, *lines):
         self.lines.extend(lines)
 
     def buffer(self, name, source, output, delay):
+        """A buffer of delay; buffers of equal delay share one model, because ngspice's parse time
+        grows with the product of elements and models."""
         if delay < GATE:
             raise ValueError(f"{name}: delay {delay * 1e12:.3f} ps is below one gate")
-        self.add(f"a{name} {source} {output} m_{name}")
-        self.models.append(f".model m_{name} d_buffer(rise_delay={delay:.15g} fall_delay={delay:.15g})")
+        value = f"{delay:.15g}"
+        if value not in self.delays:
+            self.delays[value] = f"m_{name}"
+            self.models.append(f".model m_{name} d_buffer(rise_delay={value} fall_delay={value})")
+        self.add(f"a{name} {source} {output} {self.delays[value]}")
 
     def text(self):
         return "\n".join(self.lines + self.models) + "\n"
@@ -108,7 +114,10 @@ def tree_stage(deck, name, source, output, bits, values):
             branch(child, depth + 1, prefix * 2 + value)
 
     branch(source, 0, 0)
-    deck.add(f"a{name}_or [ {' '.join(leaves)} ] {output} anyof")
+    if len(leaves) == 1:
+        deck.buffer(f"{name}_or", leaves[0], output, GATE)
+    else:
+        deck.add(f"a{name}_or [ {' '.join(leaves)} ] {output} anyof")
     return (len(bits) + 2) * GATE - shift
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-for folder in (ROOT, ROOT / "bench", ROOT / "tools"):
+for folder in (ROOT / "bench", ROOT / "tools", ROOT):
     sys.path.insert(0, str(folder))
 
 from model import deck, events, fit, run  # noqa: E402

@@ -66,9 +66,16 @@ def range_change(line, coarse):
 
 
 def segment_delay(line, coarse, fine):
-    """Delay of one segment at (coarse, fine): D(c, f) = D(c, 0) + F(f) + (R(c) - R(c*)) * f / 127,
-    where F is the fine curve at c* less its delay at fine 0 and R(c) the fine range of c."""
-    return line["low"][coarse] + line["shape"][fine] + range_change(line, coarse) * fine / FINE_MAX
+    """Delay of one segment at (coarse, fine).
+
+    A per-code line gives D(c, f) = D(c, 0) + F(f) + (R(c) - R(c*)) * f / 127, where F is the fine
+    curve at c* less its delay at fine 0 and R(c) the fine range of c. A line of bit weights alone
+    (base, coarse, fine and corrections, as the loop bench's tests give it) adds them up.
+    """
+    if "shape" in line:
+        return line["low"][coarse] + line["shape"][fine] + range_change(line, coarse) * fine / FINE_MAX
+    return (line["base"] + sum(w for j, w in enumerate(line["coarse"]) if coarse >> j & 1)
+            + line.get("corrections", {}).get(coarse, 0.0) + sum(w for i, w in enumerate(line["fine"]) if fine >> i & 1))
 
 
 def table_error(model, measured):

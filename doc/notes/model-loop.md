@@ -157,6 +157,29 @@ release), and `measure.edges.settle_time()` takes the first zero crossing, inter
 two cycles. The crossing exists only when the initial error and the loop's settled error (the
 detector's residual trip, under 1 ps at tt) lie on opposite sides of zero.
 
+## Temperature ramp
+
+`model/ramp.py` runs the model through a temperature ramp with the logic tracking. It takes the
+fit files of three `bench/model.py --corner C --temp T` runs, coldest first, and builds the deck
+from the coldest, with two further groups of stages in every segment:
+
+    D(c, f, theta) = D1(c, f) + w1(theta) * (D2 - D1)(c, g) + w2(theta) * (D3 - D2)(c, g)
+    g = 16 * floor(f / 16) + 8
+    w1 = (theta - T1) / (T2 - T1),  w2 = (theta - T2) / (T3 - T2),  each held within 0 to 1
+
+D1, D2 and D3 are the per-code delays at T1, T2 and T3. Each weight is a 6-bit code, one stage a
+bit, and each stage is a tree over the coarse code, the top three fine bits and its weight bit, so
+the change between two temperatures is taken at the middle code of each group of 16 fine codes.
+A segment applies its weight bits as it applies its code, while its input and output are low, and
+the six segments step a sixth of a weight code apart, so no two move on the same edge. The detector,
+div4 and the segment offsets (zero) stay as they are at T1.
+
+The model starts from reset at T1, is held there for 5 us, then ramps linearly to T3 over 40 us
+and holds for 2 us. The script prints every coarse change after TRACK starts (a re-centre), with
+the temperature, the fine codes on both sides and the largest single-tap error in the 64 decisions
+that follow, and the largest of them. A single-tap error is t(tap k) - t(tap 0) - k T/6 for k = 1
+to 5 on one launch, traced tap by tap.
+
 ## What the model leaves out
 
 - supply, temperature and device noise;

@@ -34,10 +34,11 @@ The ramp case is tt, 244 MHz, segment offsets zero, a cold start at -40 C held f
 linear ramp to 125 C over 40 us (`model/ramp.py`, `model-loop.md`).
 
 The loop run of this case (`model/ramp.py --fits` of the three runs above `--temps -40 25 125
---fref-mhz 244 --dir DIR` at commit 5a2a26c) had not finished when this note was written: its
-deck of about 19,000 XSPICE elements spent over 18 CPU minutes without a result, and no loop figure
-is given here. Reading that many elements is most of the cost (a 11 us ramp of the same deck took
-390 CPU s, 46 s of it in the transient).
+--fref-mhz 244 --dir DIR` at commit 5a2a26c) had not finished when this note was written. Its deck
+holds 32,830 XSPICE elements, and ngspice's time to read a deck grows faster than its element
+count: a shorter trial with the 25 C line in place of the 125 C one (19,006 elements, 11 us, an
+uncommitted draft of the same deck) took 390 CPU s, of which 46 s was the transient. No loop
+figure is given here.
 
 From the model's equations alone (the same per-code lines, interpolated linearly in temperature
 between the tables, not a loop run), CAL at -40 C measures a step of 47 codes at boundary 4 to 5,

@@ -86,11 +86,11 @@ def drift_source(temps, start, duration, step):
 
 
 def tap_errors(taps, period, after):
-    """(tap0 time, largest |tap_k - tap0 - k T/6| over k = 1..5, its k) for every traced launch."""
+    """(tap0 time, largest |tap_k - tap0 - k T/6| over k = 1..6, its k) for every traced launch."""
     rows = []
     for start in taps[0][taps[0] > after]:
         time, worst = start, (0.0, 0)
-        for k in range(1, SEGMENTS):
+        for k in range(1, SEGMENTS + 1):
             later = taps[k][taps[k] > time]
             if not later.size or later[0] - time >= period / 2:
                 break

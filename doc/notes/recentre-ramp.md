@@ -33,12 +33,26 @@ lock point reaches fine 26 near 90 C.
 The ramp case is tt, 244 MHz, segment offsets zero, a cold start at -40 C held for 5 us, then a
 linear ramp to 125 C over 40 us (`model/ramp.py`, `model-loop.md`).
 
-The loop run of this case (`model/ramp.py --fits` of the three runs above `--temps -40 25 125
---fref-mhz 244 --dir DIR` at commit 5a2a26c) had not finished when this note was written. Its deck
-holds 32,830 XSPICE elements, and ngspice's time to read a deck grows faster than its element
-count: a shorter trial with the 25 C line in place of the 125 C one (19,006 elements, 11 us, an
-uncommitted draft of the same deck) took 390 CPU s, of which 46 s was the transient. No loop
-figure is given here.
+Run r1: `model/ramp.py --fits` of the three runs above `--temps -40 25 125 --fref-mhz 244
+--start-us 5 --ramp-us 40 --hold-us 2` at commit 5a2a26c (schematic tables, 1678.9 CPU s, most of
+it reading the deck's 32,830 XSPICE elements). Its single-tap errors cover taps 1 to 5 as printed;
+the tap 6 figures below come from the same run's events read again with tap 6 included (commit
+of this note). Lock rose at 2144.9 ns, never fell, and lol never rose.
+
+| re-centre | temperature (C) | segment | coarse | fine | largest single-tap error (ps) | tap |
+|---|---|---|---|---|---|---|
+| 1 | 80.6 | 6 | 4 to 3 | 26 to 72 | +9.53 | 6 |
+| 2 | 85.8 | 5 | 4 to 3 | 26 to 63 | +4.60 | 5 |
+| 3 | 89.5 | 4 | 4 to 3 | 26 to 63 | +5.14 | 3 |
+| 4 | 92.4 | 3 | 4 to 3 | 26 to 63 | +5.58 | 3 |
+| 5 | 95.0 | 2 | 4 to 3 | 26 to 63 | +5.26 | 2 |
+| 6 | 97.1 | 1 | 4 to 3 | 26 to 63 | +4.73 | 1 |
+
+The largest single-tap error during a re-centre is 9.53 ps, with lock high, at the first crossing
+of boundary 3 to 4: segment 6 moved by the start-up step of 46 codes and tap 6 (the line) was
+9.5 ps long before the loop and solo tracking took it back. The five later re-centres used the
+step that solo tracking had found (37 codes) and stayed within 5.6 ps. Before the ramp the largest
+single-tap error while locked was 2.46 ps.
 
 From the model's equations alone (the same per-code lines, interpolated linearly in temperature
 between the tables, not a loop run), CAL at -40 C measures a step of 47 codes at boundary 4 to 5,

@@ -178,7 +178,7 @@ The model starts from reset at T1, is held there for 5 us, then ramps linearly t
 and holds for 2 us. The script prints every coarse change after TRACK starts (a re-centre), with
 the temperature, the fine codes on both sides and the largest single-tap error in the 64 decisions
 that follow, and the largest of them. A single-tap error is t(tap k) - t(tap 0) - k T/6 for k = 1
-to 5 on one launch, traced tap by tap.
+to 6 on one launch, traced tap by tap (tap 6 gives the line error).
 
 ## What the model leaves out
 

@@ -35,7 +35,7 @@ linear ramp to 125 C over 40 us (`model/ramp.py`, `model-loop.md`).
 
 Run r1: `model/ramp.py --fits` of the three runs above `--temps -40 25 125 --fref-mhz 244
 --start-us 5 --ramp-us 40 --hold-us 2` at commit 5a2a26c (schematic tables, 1678.9 CPU s, most of
-it reading the deck's 32,830 XSPICE elements). Its single-tap errors cover taps 1 to 5 as printed;
+it reading the deck's 32,830 XSPICE elements). The script of that commit printed taps 1 to 5 only;
 the tap 6 figures below come from the same run's events read again with tap 6 included (commit
 of this note). Lock rose at 2144.9 ns, never fell, and lol never rose.
 

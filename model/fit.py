@@ -1,5 +1,6 @@
 """Model parameters from the line bench and the detector race at one corner."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -9,78 +10,83 @@ import guard  # noqa: E402
 COARSE_BITS = 4
 COARSE_MAX = (1 << COARSE_BITS) - 1
 FINE_BITS = 7
-FINE_LOW_GROUP = 4
 GUARD = guard.GUARD
 TRIM_MID = 16
-ESTIMATE_COARSE = 4
 FINE_MAX = 127
 
 
-def estimate_codes():
-    """Codes that give the base delay, a coarse slope and a fine LSB for the first estimate."""
-    return [(0, 0), (ESTIMATE_COARSE, 0), (0, FINE_MAX)]
+def table_codes():
+    """Codes of the line table: every coarse code at both ends of the fine range."""
+    return [(c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX)]
 
 
-def end_codes(coarse):
-    """Codes measured where the search ends: that code and the next at fine 0, and the fine bits."""
-    return [(c, 0) for c in (coarse, coarse + 1) if c <= COARSE_MAX] + fine_codes(coarse)
+def code_line(table, fine_coarse, curve=None):
+    """Per-code line from the table codes and the fine curve measured at fine_coarse.
 
-
-def fine_codes(coarse):
-    """Codes that give the fine bits' weights at one coarse code."""
-    return [(coarse, f) for f in [0, (1 << FINE_LOW_GROUP) - 1] + [1 << i for i in range(FINE_LOW_GROUP, FINE_BITS)]]
-
-
-def additive(line, coarse):
-    return line["base"] + sum(w for j, w in enumerate(line["coarse"]) if coarse >> j & 1)
-
-
-def fit_coarse(table):
-    """Base delay, coarse bit weights and per-code corrections, with every fine weight at zero.
-
-    A bit measured alone at fine 0 takes its measured weight. Any other bit takes the mean coarse
-    step of the highest code measured at fine 0, scaled to the bit. Every other measured code at
-    fine 0 gets a correction, its measured delay less the sum of its bit weights, because the
-    select network does not add up exactly.
+    curve holds the delay at every fine code of fine_coarse, or None for a straight line between
+    its ends. Its ends are replaced by the table's own delays, which are measured in a chain as the
+    loop runs, so the model follows the table at every measured code.
     """
-    base = table[0, 0]
-    measured = sorted(c for (c, f) in table if f == 0 and c > 0)
-    if not measured:
-        raise ValueError("no coarse code above 0 was measured at fine 0")
-    slope = (table[measured[-1], 0] - base) / measured[-1]
-    coarse = [table[1 << j, 0] - base if (1 << j, 0) in table else slope * (1 << j) for j in range(COARSE_BITS)]
-    line = {"base": base, "coarse": coarse, "fine": [0.0] * FINE_BITS}
-    line["corrections"] = {c: table[c, 0] - additive(line, c) for c in measured if c & (c - 1)}
-    return line
+    missing = [code for code in table_codes() if code not in table]
+    if missing:
+        raise ValueError(f"no table delay for codes {missing[:4]} ({len(missing)} missing)")
+    low = [table[c, 0] for c in range(COARSE_MAX + 1)]
+    high = [table[c, FINE_MAX] for c in range(COARSE_MAX + 1)]
+    if curve is None:
+        curve = {f: low[fine_coarse] + (high[fine_coarse] - low[fine_coarse]) * f / FINE_MAX
+                 for f in range(FINE_MAX + 1)}
+    absent = [f for f in range(FINE_MAX + 1) if f not in curve]
+    if absent:
+        raise ValueError(f"no fine delay at coarse {fine_coarse} for fine {absent[:4]} ({len(absent)} missing)")
+    measured = [low[fine_coarse]] + [curve[f] for f in range(1, FINE_MAX)] + [high[fine_coarse]]
+    if not all(math.isfinite(value) for value in low + high + measured):
+        raise ValueError("a table or fine delay is not finite")
+    shape = [value - measured[0] for value in measured]
+
+    # bit weights, and how far each coarse code lies from the sum of its bits, for the figures
+    coarse = [low[1 << j] - low[0] for j in range(COARSE_BITS)]
+    corrections = {c: low[c] - low[0] - sum(w for j, w in enumerate(coarse) if c >> j & 1)
+                   for c in range(1, COARSE_MAX + 1) if c & (c - 1)}
+    return {"low": low, "high": high, "shape": shape, "fine_coarse": fine_coarse, "base": low[0],
+            "coarse": coarse, "corrections": corrections, "fine": [shape[1 << i] for i in range(FINE_BITS)]}
 
 
-def estimate_end(table, period):
-    """Coarse code where the search at the guard code is expected to end, from the estimate codes."""
-    line = fit_coarse(table)
-    lsb = (table[0, FINE_MAX] - table[0, 0]) / FINE_MAX
-    line["fine"] = [lsb * (1 << i) for i in range(FINE_BITS)]
-    return search_coarse(line, period, GUARD)
+def measured_codes(line):
+    """Measured delay of every code the per-code line was built from."""
+    coarse = line["fine_coarse"]
+    codes = {(c, 0): line["low"][c] for c in range(COARSE_MAX + 1)}
+    codes.update({(c, FINE_MAX): line["high"][c] for c in range(COARSE_MAX + 1)})
+    codes.update({(coarse, f): line["low"][coarse] + line["shape"][f] for f in range(1, FINE_MAX)})
+    return codes
 
 
-def fit_line(table, fine_coarse):
-    """Segment delay as bit weights and corrections, with the fine bits measured at fine_coarse.
-
-    The four smallest fine bits are measured together and split in binary, because the smallest
-    moves the delay by about a picosecond, near the resolution of the bench's measure.
-    """
-    line = fit_coarse(table)
-    reference = table[fine_coarse, 0]
-    group = table[fine_coarse, (1 << FINE_LOW_GROUP) - 1] - reference
-    line["fine"] = [group * (1 << i) / ((1 << FINE_LOW_GROUP) - 1) for i in range(FINE_LOW_GROUP)]
-    line["fine"] += [table[fine_coarse, 1 << i] - reference for i in range(FINE_LOW_GROUP, FINE_BITS)]
-    line["fine_coarse"] = fine_coarse
-    return line
+def range_change(line, coarse):
+    """Fine range of a coarse code less that of the code where the fine curve was measured."""
+    return (line["high"][coarse] - line["low"][coarse]) - line["shape"][FINE_MAX]
 
 
 def segment_delay(line, coarse, fine):
-    """Delay of one segment at (coarse, fine) under the fitted weights."""
-    return (additive(line, coarse) + line.get("corrections", {}).get(coarse, 0.0)
-            + sum(w for i, w in enumerate(line["fine"]) if fine >> i & 1))
+    """Delay of one segment at (coarse, fine).
+
+    A per-code line gives D(c, f) = D(c, 0) + F(f) + (R(c) - R(c*)) * f / 127, where F is the fine
+    curve at c* less its delay at fine 0 and R(c) the fine range of c. A line of bit weights alone
+    (base, coarse, fine and corrections, as the loop bench's tests give it) adds them up.
+    """
+    if "shape" in line:
+        return line["low"][coarse] + line["shape"][fine] + range_change(line, coarse) * fine / FINE_MAX
+    return (line["base"] + sum(w for j, w in enumerate(line["coarse"]) if coarse >> j & 1)
+            + line.get("corrections", {}).get(coarse, 0.0) + sum(w for i, w in enumerate(line["fine"]) if fine >> i & 1))
+
+
+def table_error(model, measured):
+    """Largest |model - measured| over the measured codes; a code the model lacks fails."""
+    if not measured:
+        raise ValueError("no measured code to compare")
+    missing = [code for code in measured if code not in model]
+    if missing:
+        raise ValueError(f"no model delay for codes {sorted(missing)[:4]} ({len(missing)} missing)")
+    worst = max(measured, key=lambda code: abs(model[code] - measured[code]))
+    return abs(model[worst] - measured[worst]), worst
 
 
 def search_coarse(line, period, fine=0):

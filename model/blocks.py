@@ -14,6 +14,11 @@ import pdrace  # noqa: E402
 from . import divider, fit, prior, race as detector_race  # noqa: E402
 
 
+# coarse code to measure around when the corner has no prior, and the moves allowed from it
+FIRST_GUESS = 4
+CENTRE_ATTEMPTS = 4
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -56,31 +61,17 @@ def timed_sweep(name, cpu, simulated, header, netlist, folder, codes, segment_su
     return table
 
 
-def fine_curve(header, netlist, folder, table, coarse, segment_supply=None):
-    """Delay at every fine code of one coarse code, as the line bench's fine sweep gives it.
-
-    The sweep's segments share tap0 and carry their neighbours' offsets, so only its steps are
-    kept, anchored at the table's delay at fine 0.
-    """
-    longest = line.FINE_MARGIN * max(table[coarse, 0], table[coarse, fit.FINE_MAX])
-    records = line.simulate(header, netlist, Path(folder), line.fine_schedule(coarse, longest),
-                            ceiling=line.FINE_STEP_CEILING, segment_supply=segment_supply)
-    steps = line.fine_steps(line.fine_delays(records, coarse))
-    curve = {0: table[coarse, 0]}
-    for fine, step in enumerate(steps):
-        curve[fine + 1] = curve[fine] + float(step)
-    return curve
-
-
 def measure(header, netlist, folder, period, race=None, span=None, coarse=None, segment_supply=None,
             corner=None):
     """Per-code line and fitted detector at this corner; race is a preset_trim result to reuse, if any.
 
-    Every coarse code is measured at fine 0 and 127 in one table transient, then every fine code at
-    the coarse code where the search ends at period (at coarse when it is given, at the middle of
-    span, a pair of periods, when that is given). segment_supply, in volts, runs the measured
-    segments on a rail of their own, as the line's filtered rail is in the loop. corner names the
-    prior that centres the race brackets and sizes the line slots.
+    One table transient measures the codes around the coarse code where the search at the guard
+    code should end at period (at coarse when it is given, at the middle of span, a pair of periods,
+    when that is given), and the model is exact at each of them. Where the fitted search ends
+    elsewhere, that code's neighbourhood is measured in a further transient. segment_supply, in
+    volts, runs the measured segments on a rail of their own, as the line's filtered rail is in the
+    loop. corner names the prior that centres the race brackets, sizes the line slots and guesses
+    the lock coarse code.
     """
     folder = Path(folder)
     cpu, simulated = {}, {}
@@ -95,25 +86,32 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None, 
     divider_delays = divider.measure(header, netlist, folder / "div4")
     cpu["div4"] = children_cpu() - started
 
-    codes = fit.table_codes()
-    table = timed_sweep("line_table", cpu, simulated, header, netlist, folder, codes, segment_supply, corner)
-    missing = [code for code in codes if code not in table]
-    if missing:
-        raise RuntimeError(f"no delay for codes {missing}")
-    straight = fit.code_line(table, 0)
-    if coarse is None:
-        middle = period if not span else sum(span) / 2
-        coarse = fit.search_coarse(straight, middle, fit.GUARD)
-
-    started, first = children_cpu(), len(line.PROFILE)
-    curve = fine_curve(header, netlist, folder / "line_fine", table, coarse, segment_supply)
-    cpu["line_fine"] = children_cpu() - started
-    simulated["line_fine"] = sum(run["ns"] for run in line.PROFILE[first:])
-    line_fit = fit.code_line(table, coarse, curve)
+    # the codes around the lock coarse code, again around wherever the fitted search ends instead
+    middle = period if not span else sum(span) / 2
+    centre = coarse if coarse is not None else prior.lock_guess(corner, middle, fit.GUARD)
+    if centre is None:
+        centre = FIRST_GUESS
+    table = {}
+    for attempt in range(CENTRE_ATTEMPTS):
+        codes = [code for code in fit.lock_codes(centre) if code not in table]
+        if codes:
+            table.update(timed_sweep(f"line_table{attempt}", cpu, simulated, header, netlist, folder, codes,
+                                     segment_supply, corner))
+        missing = [code for code in fit.lock_codes(centre) if code not in table]
+        if missing:
+            raise RuntimeError(f"no delay for codes {missing}")
+        full, curve = fit.filled(table, centre)
+        line_fit = fit.code_line(full, centre, curve)
+        found = coarse if coarse is not None else fit.search_coarse(line_fit, middle, fit.GUARD)
+        if found == centre:
+            break
+        centre = found
+    else:
+        raise RuntimeError(f"the fitted search does not settle on one coarse code (last {centre})")
+    line_fit["measured"] = {f"{c},{f}": delay for (c, f), delay in sorted(table.items())}
     return {"line": line_fit, "detector": detector, "divider": divider_delays, "pd_trim": race["pd_trim"], "cpu_s": cpu,
             "simulated_ns": simulated, "races": race.get("races"),
-            "table": {f"{c},{f}": delay for (c, f), delay in sorted(table.items())},
-            "fine_curve": [curve[f] for f in range(fit.FINE_MAX + 1)]}
+            "table": {f"{c},{f}": delay for (c, f), delay in sorted(table.items())}}
 
 
 def figures(parameters):

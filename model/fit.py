@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import guard  # noqa: E402
+import numpy as np  # noqa: E402
 
 COARSE_BITS = 4
 COARSE_MAX = (1 << COARSE_BITS) - 1
@@ -15,9 +16,49 @@ TRIM_MID = 16
 FINE_MAX = 127
 
 
+# fine codes measured inside the range at the lock coarse code
+FINE_POINTS = (32, 64, 96)
+
+
 def table_codes():
-    """Codes of the line table: every coarse code at both ends of the fine range."""
+    """Codes of a full line table: every coarse code at both ends of the fine range."""
     return [(c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX)]
+
+
+def lock_codes(centre):
+    """Codes a model run measures around the lock coarse code centre.
+
+    Both ends of the fine range at centre and its two neighbours, where the loop searches and
+    re-centres, the fine points inside the range at centre, and both ends of the coarse range at fine
+    0 for the codes in between."""
+    if not 0 <= centre <= COARSE_MAX:
+        raise ValueError(f"coarse code {centre} is outside the line")
+    around = [c for c in (centre - 1, centre, centre + 1) if 0 <= c <= COARSE_MAX]
+    codes = [(0, 0), (COARSE_MAX, 0)] + [(c, f) for c in around for f in (0, FINE_MAX)]
+    codes += [(centre, f) for f in FINE_POINTS]
+    return list(dict.fromkeys(codes))
+
+
+def filled(table, centre):
+    """A full table and the fine curve at centre from the measured codes.
+
+    An unmeasured coarse code takes its fine-0 delay by linear interpolation between measured codes
+    and the fine range of the nearest measured code (the lower of two at equal distance). The curve
+    at centre is linear between its measured fine codes. Every measured code keeps its delay."""
+    lows = sorted(c for (c, f) in table if f == 0)
+    highs = sorted(c for (c, f) in table if f == FINE_MAX and (c, 0) in table)
+    if not lows or not highs or (centre, 0) not in table or (centre, FINE_MAX) not in table:
+        raise ValueError(f"the table lacks the ends of coarse {centre} or any fine range")
+    full = {}
+    for c in range(COARSE_MAX + 1):
+        low = table.get((c, 0), float(np.interp(c, lows, [table[m, 0] for m in lows])))
+        nearest = min(highs, key=lambda m: (abs(m - c), m))
+        full[c, 0] = low
+        full[c, FINE_MAX] = table.get((c, FINE_MAX), low + table[nearest, FINE_MAX] - table[nearest, 0])
+    points = sorted(f for (c, f) in table if c == centre)
+    curve = {f: table.get((centre, f), float(np.interp(f, points, [table[centre, p] for p in points])))
+             for f in range(FINE_MAX + 1)}
+    return full, curve
 
 
 def code_line(table, fine_coarse, curve=None):
@@ -53,6 +94,8 @@ def code_line(table, fine_coarse, curve=None):
 
 def measured_codes(line):
     """Measured delay of every code the per-code line was built from."""
+    if "measured" in line:
+        return {tuple(int(part) for part in code.split(",")): delay for code, delay in line["measured"].items()}
     coarse = line["fine_coarse"]
     codes = {(c, 0): line["low"][c] for c in range(COARSE_MAX + 1)}
     codes.update({(c, FINE_MAX): line["high"][c] for c in range(COARSE_MAX + 1)})

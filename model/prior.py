@@ -36,3 +36,12 @@ def delay_bound(corner, code):
     coarse, fine = code
     low, high = (ends[coarse] for ends in LINE_ENDS[corner])
     return MARGIN * (low + (high - low) * fine / FINE_MAX) * 1e-12
+
+
+def lock_guess(corner, period, guard):
+    """Coarse code where the search at the guard code should end, from the prior, or None without one."""
+    if corner not in LINE_ENDS:
+        return None
+    low, high = LINE_ENDS[corner]
+    below = [c for c in range(len(low)) if (low[c] + (high[c] - low[c]) * guard / FINE_MAX) * 1e-12 < period / 6]
+    return max(below, default=0)

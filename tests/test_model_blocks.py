@@ -37,26 +37,19 @@ class FakeSweep:
 DIVIDER = {"toggle1": 170 * PS, "toggle2": 110 * PS, "nor": 80 * PS, "phase": 130 * PS}
 
 
-def measure(monkeypatch, sweep, period, curves=None, **options):
-    """blocks.measure on fake benches; curves collects (coarse, supply) of every fine sweep."""
-    curves = [] if curves is None else curves
-
-    def fine_curve(header, netlist, folder, table, coarse, segment_supply=None):
-        curves.append((coarse, segment_supply))
-        return {f: sweep.delay((coarse, f)) for f in range(fit.FINE_MAX + 1)}
-
+def measure(monkeypatch, sweep, period, **options):
+    """blocks.measure on fake benches, with no prior to guess the lock coarse code."""
     monkeypatch.setattr(blocks, "sweep", sweep)
-    monkeypatch.setattr(blocks, "fine_curve", fine_curve)
     monkeypatch.setattr(blocks.divider, "measure", lambda header, netlist, folder: dict(DIVIDER))
     return blocks.measure("header.sp", "netlist.sp", "/nonexistent", period, race=RACE, **options)
 
 
-def test_one_table_and_one_fine_sweep(monkeypatch):
+def test_codes_around_the_lock_code_in_one_transient(monkeypatch):
     # the guard code adds 13.2 ps, so coarse 3 (778.2 ps) is the last below 790 ps
-    sweep, curves = FakeSweep(true_delay(0.0)), []
-    result = measure(monkeypatch, sweep, 6 * 790 * PS, curves)
-    assert sweep.calls == [fit.table_codes()]
-    assert curves == [(3, None)]
+    monkeypatch.setattr(blocks, "FIRST_GUESS", 3)
+    sweep = FakeSweep(true_delay(0.0))
+    result = measure(monkeypatch, sweep, 6 * 790 * PS)
+    assert sweep.calls == [fit.lock_codes(3)]
     line = result["line"]
     assert line["fine_coarse"] == 3
     assert fit.segment_delay(line, 3, 40) == pytest.approx(true_delay(0.0)((3, 40)), abs=1e-18)
@@ -65,59 +58,57 @@ def test_one_table_and_one_fine_sweep(monkeypatch):
     assert result["divider"] == DIVIDER
 
 
-def test_the_search_end_sees_every_coarse_code(monkeypatch):
+def test_a_wrong_guess_moves_the_codes_to_the_search_end(monkeypatch):
+    monkeypatch.setattr(blocks, "FIRST_GUESS", 7)
+    sweep = FakeSweep(true_delay(0.0))
+    result = measure(monkeypatch, sweep, 6 * 790 * PS)
+    assert result["line"]["fine_coarse"] == 3
+    assert sweep.calls[0] == fit.lock_codes(7)
+    assert set(sweep.calls[-1]) <= set(fit.lock_codes(3))
+    measured = fit.measured_codes(result["line"])
+    assert set(fit.lock_codes(3)) <= set(measured)
+
+
+def test_the_search_end_sees_a_bend_next_to_the_lock_code(monkeypatch):
     # code 5 is 20 ps longer than the slope of code 4 says, so the search ends at 4, not 5
-    curves = []
-    result = measure(monkeypatch, FakeSweep(true_delay(20 * PS)), 6 * 890 * PS, curves)
-    assert curves == [(4, None)]
+    monkeypatch.setattr(blocks, "FIRST_GUESS", 4)
+    result = measure(monkeypatch, FakeSweep(true_delay(20 * PS)), 6 * 890 * PS)
+    assert result["line"]["fine_coarse"] == 4
     assert fit.search_coarse(result["line"], 6 * 890 * PS, fit.GUARD) == 4
 
 
 def test_given_coarse_code_is_kept(monkeypatch):
-    curves = []
-    result = measure(monkeypatch, FakeSweep(true_delay(0.0)), 6 * 790 * PS, curves, coarse=6)
-    assert curves == [(6, None)]
+    sweep = FakeSweep(true_delay(0.0))
+    result = measure(monkeypatch, sweep, 6 * 790 * PS, coarse=6)
+    assert sweep.calls == [fit.lock_codes(6)]
     assert result["line"]["fine_coarse"] == 6
 
 
-def test_span_sweeps_the_fine_codes_at_its_middle(monkeypatch):
-    curves = []
-    measure(monkeypatch, FakeSweep(true_delay(0.0)), 6 * 790 * PS, curves, span=(6 * 700 * PS, 6 * 880 * PS))
-    assert curves == [(3, None)]
+def test_span_measures_around_its_middle(monkeypatch):
+    monkeypatch.setattr(blocks, "FIRST_GUESS", 3)
+    result = measure(monkeypatch, FakeSweep(true_delay(0.0)), 6 * 790 * PS, span=(6 * 700 * PS, 6 * 880 * PS))
+    assert result["line"]["fine_coarse"] == 3
 
 
-@pytest.mark.parametrize("dropped", [(3, 127), (0, 0), (15, 0)])
+@pytest.mark.parametrize("dropped", [(3, 127), (0, 0), (15, 0), (3, 64)])
 def test_missing_table_delay_fails(monkeypatch, dropped):
+    monkeypatch.setattr(blocks, "FIRST_GUESS", 3)
     with pytest.raises(RuntimeError, match="no delay"):
         measure(monkeypatch, FakeSweep(true_delay(0.0), drop=[dropped]), 6 * 790 * PS)
 
 
-def test_segment_supply_reaches_table_and_fine_sweep(monkeypatch):
-    sweep, curves = FakeSweep(true_delay(0.0)), []
-    measure(monkeypatch, sweep, 6 * 790 * PS, curves, segment_supply=1.788)
+def test_a_search_that_never_settles_fails(monkeypatch):
+    monkeypatch.setattr(blocks, "FIRST_GUESS", 15)
+    monkeypatch.setattr(blocks, "CENTRE_ATTEMPTS", 1)
+    with pytest.raises(RuntimeError, match="does not settle"):
+        measure(monkeypatch, FakeSweep(true_delay(0.0)), 6 * 790 * PS)
+
+
+def test_segment_supply_reaches_the_table(monkeypatch):
+    monkeypatch.setattr(blocks, "FIRST_GUESS", 3)
+    sweep = FakeSweep(true_delay(0.0))
+    measure(monkeypatch, sweep, 6 * 790 * PS, segment_supply=1.788)
     assert sweep.supplies == [1.788]
-    assert curves == [(3, 1.788)]
-
-
-def test_fine_curve_anchors_the_steps_at_the_table(monkeypatch):
-    # the sweep's segments read 7 ps long, and only its steps are kept
-    steps = [1.0 + 0.5 * (f % 2) for f in range(fit.FINE_MAX)]
-    sweep = {f: 607 * PS + sum(steps[:f]) * PS for f in range(fit.FINE_MAX + 1)}
-    monkeypatch.setattr(blocks.line, "simulate", lambda *args, **options: None)
-    monkeypatch.setattr(blocks.line, "fine_delays", lambda records, coarse: {0: sweep})
-    curve = blocks.fine_curve("h", "n", "/nonexistent", {(2, 0): 600 * PS, (2, 127): 760 * PS}, 2)
-    assert curve[0] == 600 * PS
-    assert curve[1] == pytest.approx(601 * PS, abs=1e-18)
-    assert curve[2] == pytest.approx(602.5 * PS, abs=1e-18)
-    assert curve[127] == pytest.approx(600 * PS + sum(steps) * PS, abs=1e-18)
-
-
-def test_fine_curve_with_a_missing_step_fails(monkeypatch):
-    sweep = {f: 600 * PS + f * PS for f in range(fit.FINE_MAX + 1) if f != 40}
-    monkeypatch.setattr(blocks.line, "simulate", lambda *args, **options: None)
-    monkeypatch.setattr(blocks.line, "fine_delays", lambda records, coarse: {0: sweep})
-    with pytest.raises(ValueError, match="no measured step"):
-        blocks.fine_curve("h", "n", "/nonexistent", {(2, 0): 600 * PS, (2, 127): 727 * PS}, 2)
 
 
 def test_slots_follow_the_bound():
@@ -156,6 +147,7 @@ def test_sweep_without_prior_is_the_line_bench(monkeypatch):
 
 
 def test_figures_leave_out_a_residual_that_was_not_raced(monkeypatch):
+    monkeypatch.setattr(blocks, "FIRST_GUESS", 3)
     result = measure(monkeypatch, FakeSweep(true_delay(0.0)), 6 * 790 * PS)
     values = blocks.figures(result)
     assert values["trim_residual_ps"] == pytest.approx(0.5 - (-16.0 + 1.375 * 12))

@@ -159,3 +159,37 @@ def test_divider_that_does_not_divide_fails():
     waves["h2"] = np.zeros_like(t)
     with pytest.raises(RuntimeError, match="did not divide"):
         divider.delays(t, waves, 1.8)
+
+
+def test_lock_codes_around_a_coarse_code():
+    codes = fit.lock_codes(5)
+    assert (0, 0) in codes and (15, 0) in codes
+    assert all((c, f) in codes for c in (4, 5, 6) for f in (0, 127))
+    assert all((5, f) in codes for f in fit.FINE_POINTS)
+    assert len(codes) == len(set(codes)) == 2 + 6 + len(fit.FINE_POINTS)
+    assert (-1, 0) not in fit.lock_codes(0) and (16, 0) not in fit.lock_codes(15)
+    with pytest.raises(ValueError):
+        fit.lock_codes(16)
+
+
+def test_filled_table_interpolates_unmeasured_codes_and_keeps_measured_ones():
+    ps = 1e-12
+    measured = {(0, 0): 400 * ps, (15, 0): 1150 * ps, (4, 0): 600 * ps, (5, 0): 660 * ps, (6, 0): 700 * ps,
+                (4, 127): 740 * ps, (5, 127): 810 * ps, (6, 127): 840 * ps,
+                (5, 32): 700 * ps, (5, 64): 730 * ps, (5, 96): 780 * ps}
+    full, curve = fit.filled(measured, 5)
+    assert all(full[code] == measured[code] for code in measured if code in full)
+    # fine 0 half way from 0 (400) to 4 (600); the range of the nearest measured code
+    assert full[2, 0] == pytest.approx(500 * ps)
+    assert full[2, 127] == pytest.approx(500 * ps + 140 * ps)
+    assert full[10, 127] == pytest.approx(full[10, 0] + 140 * ps)
+    assert curve[0] == measured[5, 0] and curve[64] == measured[5, 64] and curve[127] == measured[5, 127]
+    assert curve[48] == pytest.approx(715 * ps)
+    line = fit.code_line(full, 5, curve)
+    for code, delay in measured.items():
+        assert fit.segment_delay(line, *code) == pytest.approx(delay, abs=1e-18)
+
+
+def test_filled_table_without_the_lock_code_ends_fails():
+    with pytest.raises(ValueError):
+        fit.filled({(0, 0): 1e-10, (5, 0): 2e-10}, 5)

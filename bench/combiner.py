@@ -4,12 +4,17 @@
 import argparse
 import json
 import re
+import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "bench"))
 import kit  # noqa: E402
+import taps  # noqa: E402
 
 # corner crossings beyond the three signoff corners: (process corner, supply, temperature)
 CROSSINGS = {
@@ -20,10 +25,14 @@ CROSSINGS = {
 PERIOD = 4e-9
 EDGE = 100e-12
 SETTLE = 2 * PERIOD
+CALIBRATION_SETTLE = PERIOD
+# tap0's first rising edge in a period, about one segment after the source edge
+PHASE = 1.2e-9 + PERIOD / 6
 WINDOW = 3 * PERIOD
 CYCLES = 9
 LOAD = 200e-15
 DUTIES = [0.50, 0.45, 0.55]
+CALIBRATION_PASSES = 4
 
 LIMITS = {"duty_pct": (45.0, 55.0), "edge_ps": (0.0, 60.0), "pulse_ps": (70.0, 150.0)}
 
@@ -40,41 +49,33 @@ def header(corner):
     return text, vdd
 
 
-def diffusion(width):
-    return f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
-
-
-def inverter(name, out, inp, wn, supply="vdd_t"):
-    return [f"x{name}p {out} {inp} {supply} {supply} sky130_fd_pr__pfet_01v8 w={2 * wn:g} l=0.15 {diffusion(2 * wn)}",
-            f"x{name}n {out} {inp} 0 0 sky130_fd_pr__nfet_01v8 w={wn:g} l=0.15 {diffusion(wn)}"]
-
-
-def deck(corner):
+def deck(corner, code, calibration=False):
     models, vdd = header(corner)
-    lines = ["* combiner and output driver testbench", models, ".options method=trap",
-             f".include {ROOT / 'spice/combiner.spice'}", f".include {ROOT / 'spice/outdrv.spice'}",
+    lines = ["* combiner and output driver testbench", models, ".options method=trap rshunt=1e12 klu",
+             *taps.includes(), f".include {ROOT / 'spice/combiner.spice'}", f".include {ROOT / 'spice/outdrv.spice'}",
              ".param duty=0.5", "",
              "vtap vdd_t 0 {vdd}", "vcomb vdd_c 0 {vdd}", "vdrv vdd_o 0 {vdd}", ""]
+    lines += taps.lines(PERIOD, code, vdd, f"{{duty*{PERIOD:.9e}-{EDGE:g}}}")
 
-    # taps: 50 ohm source with 100 ps edges, then the segment output pair
-    for k in range(6):
-        delay = 1e-9 + k * PERIOD / 6
-        lines += [f"vsrc{k} src{k} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:g} {EDGE:g} {{duty*{PERIOD:g}-{EDGE:g}}} {PERIOD:g})",
-                  f"rsrc{k} src{k} in{k} 50"]
-        lines += inverter(f"ob{k}", f"ob{k}", f"in{k}", 0.42)
-        lines += inverter(f"tp{k}", f"tap{k}", f"ob{k}", 1.26)
-        lines += [f"cob{k} ob{k} 0 1.5f", f"cseg{k} tap{k} 0 4f", f"cother{k} tap{k} 0 6f"]
     # tap0 reaches the combiner through a zero-volt probe for its input charge
-    lines += ["vprobe tap0 t0 0"] + [f"vwire{k} tap{k} t{k} 0" for k in range(1, 6)]
+    lines += ["", "vprobe tap0 t0 0"] + [f"vwire{k} tap{k} t{k} 0" for k in range(1, 6)]
     lines += ["", "xcomb t0 t1 t2 t3 t4 t5 q qb vdd_c 0 combiner", "xdrv q qb y vdd_o 0 outdrv",
               f"cload y 0 {LOAD:g}", ""]
+    tap_vectors = " ".join(f"v(tap{k})" for k in range(6))
+
+    if calibration:
+        stop = CALIBRATION_SETTLE + PERIOD + 2.5e-9
+        control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4g} 0 4p",
+                   f"wrdata taps.txt {tap_vectors}", "quit", ".endc", ".end"]
+        return "\n".join(lines + control) + "\n", vdd, []
 
     measures = []
     stop = SETTLE + WINDOW + 2e-9
-    control = [".control"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for run, duty in enumerate(DUTIES):
         tag = f"_{run}"
-        control += [f"alterparam duty={duty}", "reset", f"tran 1p {stop:.4g} 0 4p"]
+        control += [f"alterparam duty={duty}", "reset", f"tran 1p {stop:.4g} 0 4p",
+                    f"wrdata taps{tag}.txt {tap_vectors}"]
         names = []
         half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
         for n in range(1, CYCLES + 2):
@@ -90,14 +91,15 @@ def deck(corner):
         for k in range(6):
             names += [f"pw{k}{tag}"]
             # the window opens shortly before this channel's own tap edge
-            start = SETTLE + 0.7e-9 + k * PERIOD / 6
+            start = SETTLE + PHASE - 0.3e-9 + k * PERIOD / 6
             control += [f"meas tran pw{k}{tag} trig v(xcomb.pn{k}) val={half:g} fall=1 td={start:.6g} "
                         f"targ v(xcomb.pn{k}) val={half:g} rise=1 td={start:.6g}"]
         end = SETTLE + WINDOW
         names += [f"icomb{tag}", f"idrv{tag}", f"qin{tag}", f"taphigh{tag}"]
         control += [f"meas tran icomb{tag} avg i(vcomb) from={SETTLE:g} to={end:g}",
                     f"meas tran idrv{tag} avg i(vdrv) from={SETTLE:g} to={end:g}",
-                    f"meas tran qin{tag} integ i(vprobe) from={SETTLE + 0.7e-9:g} to={SETTLE + 1.5e-9:g}",
+                    f"meas tran qin{tag} integ i(vprobe) from={SETTLE + PHASE - 0.3e-9:g} "
+                    f"to={SETTLE + PHASE + PERIOD / 3:g}",
                     f"meas tran taphigh{tag} trig v(t0) val={half:g} rise=1 td={SETTLE:g} "
                     f"targ v(t0) val={half:g} fall=1 td={SETTLE:g}"]
         control += [f"print {name}" for name in names]
@@ -140,18 +142,56 @@ def evaluate(values, tag, vdd):
     }
 
 
+def calibrate(corner, folder):
+    """The code whose segment delay is nearest T/6 and the five segment delays on it, from short runs."""
+    coarse, fine, lsb = taps.start_code(corner, PERIOD)
+    target = PERIOD / 6
+    tried = {}
+    for attempt in range(CALIBRATION_PASSES):
+        text, vdd, _ = deck(corner, (coarse, fine), calibration=True)
+        run = folder / f"calibration{attempt}"
+        try:
+            kit.run(text, run)
+            data = taps.read(run / "taps.txt")
+            delays = taps.segment_delays(data, vdd, CALIBRATION_SETTLE)
+            phase = taps.first_rise(data, vdd, CALIBRATION_SETTLE) - CALIBRATION_SETTLE
+        except (RuntimeError, ValueError, OSError) as error:
+            raise SystemExit(f"combiner bench at {corner}, calibration: {error}") from None
+        delay = float(delays.mean())
+        tried[fine] = delays, phase
+        print(f"calibration {attempt}: code ({coarse}, {fine}) segments "
+              + " ".join(f"{1e12 * value:.2f}" for value in delays) + " ps")
+        if len(tried) > 1:
+            nearest = sorted(tried, key=lambda code: abs(code - fine))[:2]
+            low, high = sorted(nearest)
+            step = (tried[high][0].mean() - tried[low][0].mean()) / (high - low)
+            if step > 0:
+                lsb = step
+        best = taps.next_fine(fine, delay, target, lsb)
+        if best in tried:
+            best = min((fine, best), key=lambda code: abs(tried[code][0].mean() - target))
+        if best == fine:
+            return (coarse, fine), *tried[fine]
+        fine = best
+    raise SystemExit(f"combiner bench at {corner}: the code did not settle in {CALIBRATION_PASSES} calibration passes")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="tt, ss, ff, ss_cold or ff_hot")
     parser.add_argument("--ref-mhz", type=float, default=250.0, help="reference frequency, 200 to 250")
     parser.add_argument("--folder", default=None, help="run folder (default build/combiner/CORNER_MHZ)")
     args = parser.parse_args()
-    global PERIOD, SETTLE, WINDOW
+    global PERIOD, SETTLE, WINDOW, CALIBRATION_SETTLE, PHASE
     PERIOD = 1e-6 / args.ref_mhz
-    SETTLE, WINDOW = 2 * PERIOD, 3 * PERIOD
+    SETTLE, WINDOW, CALIBRATION_SETTLE = 2 * PERIOD, 3 * PERIOD, PERIOD
     folder = Path(args.folder or ROOT / "build/combiner" / f"{args.corner}_{args.ref_mhz:g}")
 
-    text, vdd, measures = deck(args.corner)
+    # the period is set to six segment delays so that the taps lie exactly 60 degrees apart
+    code, delays, PHASE = calibrate(args.corner, folder)
+    PERIOD = 6 * float(delays.mean())
+    SETTLE, WINDOW = 2 * PERIOD, 3 * PERIOD
+    text, vdd, measures = deck(args.corner, code)
     try:
         log = kit.run(text, folder)
     except RuntimeError as error:
@@ -159,7 +199,17 @@ def main():
     results, failures = [], []
     for run, (duty, names) in enumerate(measures):
         figures = evaluate(read(log, names), f"_{run}", vdd)
-        figures = {"corner": args.corner, "source_duty_pct": 100 * duty, **figures}
+        try:
+            data = taps.read(folder / f"taps_{run}.txt")
+            spacing = np.abs(taps.tap_errors(data, PERIOD, vdd, SETTLE)).max()
+            tap_rise, tap_fall = taps.edge_times(data, vdd, SETTLE)
+        except (ValueError, OSError) as error:
+            raise SystemExit(f"combiner bench at {args.corner}: {error}") from None
+        figures = {"corner": args.corner, "source_duty_pct": 100 * duty, **figures,
+                   "ref_mhz": 1e-6 / PERIOD, "code": f"{code[0]}/{code[1]}",
+                   "segment_spread_ps": 1e12 * float(delays.max() - delays.min()),
+                   "spacing_error_ps": 1e12 * spacing, "tap_rise_ps": 1e12 * tap_rise,
+                   "tap_fall_ps": 1e12 * tap_fall}
         results.append(figures)
         checks = {"duty_min_pct": "duty_pct", "duty_max_pct": "duty_pct", "rise_max_ps": "edge_ps",
                   "fall_max_ps": "edge_ps", "pulse_min_ps": "pulse_ps", "pulse_max_ps": "pulse_ps"}
@@ -168,18 +218,25 @@ def main():
             if not low <= figures[key] <= high:
                 failures.append(f"{args.corner} tap duty {100 * duty:.0f} %: {key} {figures[key]:.2f} "
                                 f"outside {low:g} to {high:g}")
+        # the figures hold for taps at 60 degrees only
+        if spacing > taps.SPACING_LIMIT:
+            failures.append(f"{args.corner} tap duty {100 * duty:.0f} %: a tap lies {1e12 * spacing:.2f} ps "
+                            f"off k*T/6, more than {1e12 * taps.SPACING_LIMIT:g} ps")
 
     # the reference duty must not reach the output
     spread = max(r["duty_max_pct"] for r in results) - min(r["duty_min_pct"] for r in results)
     if spread > 0.5:
         failures.append(f"{args.corner}: output duty moves {spread:.2f} % with the tap duty")
 
-    (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+    (folder / "results.json").write_text(json.dumps({"results": results, "cpu_s": cpu}, indent=1) + "\n")
     keys = list(results[0])
     print(" ".join(keys))
     for figures in results:
         print(" ".join(f"{figures[key]:.2f}" if isinstance(figures[key], float) else str(figures[key])
                        for key in keys))
+    print(f"cpu_s {cpu:.0f}")
     for failure in failures:
         print("FAIL", failure)
     return 1 if failures else 0

@@ -1,0 +1,190 @@
+"""Combiner taps from refbuf and a line of real segments, each tap loaded as in kawa_top."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+import logic  # noqa: E402
+from measure import edges, waves  # noqa: E402
+
+TAPS = 6
+EDGE = 100e-12
+START = 1e-9
+WIRE = 5e-15
+FINE_MAX = 127
+SPACING_LIMIT = 0.5e-12
+DEFAULT_LSB = 1.2e-12
+CELLS = ("refbuf.spice", "segment.spice", "bbpd.spice")
+
+# lock codes at 250 MHz found by the line bench at the crossings (doc/notes/crossings.md)
+CROSSING_CODES = {"ss_cold": (0, 77), "ff_hot": (4, 72)}
+CROSSING_TABLES = {"ss_cold": "ss", "ff_hot": "ff"}
+
+
+def includes():
+    return [f".include {ROOT / 'spice' / name}" for name in CELLS]
+
+
+def code_nodes(coarse, fine, supply):
+    if not (0 <= coarse <= 15 and 0 <= fine <= FINE_MAX):
+        raise ValueError(f"code ({coarse}, {fine}) is outside the line")
+    bits = [coarse >> i & 1 for i in range(4)] + [fine >> i & 1 for i in range(7)]
+    return " ".join(supply if bit else "0" for bit in bits)
+
+
+def segments():
+    return [f"xseg{k}" for k in range(TAPS + 1)]
+
+
+def latch_ic(instances, coarse, fine, vdd):
+    """.ic lines that start the code latches of every named segment on (coarse, fine)."""
+    code_nodes(coarse, fine, "vdd")
+    nodes = [(f"cs{i}", coarse >> i & 1) for i in range(4)] + [(f"fs{i}", fine >> i & 1) for i in range(7)]
+    return [".ic " + " ".join(f"v({name}.{node})={vdd * level:g}" for node, level in nodes)
+            for name in instances]
+
+
+def lines(period, code, vdd, high, supply="vdd_t"):
+    """Netlist lines of a line on one code that drives tap0 to tap6, each tap loaded as in kawa_top.
+
+    The reference reaches the line through 50 ohm and refbuf, and tap0 comes from a segment as
+    the other taps do, so that every tap has the same driver, input edge and load and the taps
+    are spaced by the segment's delay. high is the source's high time, a number or a brace
+    expression. The combiner on tap0 to tap5 is left to the caller.
+    """
+    coarse, fine = code
+    bus = code_nodes(coarse, fine, supply)
+    text = ["* reference through 50 ohm with 100 ps edges",
+            f"vsrc src 0 pulse(0 {{vdd}} {START:.9e} {EDGE:g} {EDGE:g} {high} {period:.9e})",
+            "rsrc src ref 50",
+            f"xref ref tap_in {supply} 0 refbuf",
+            "", "* segment 0 makes tap0's edge a segment's, so every tap spacing is one segment delay",
+            f"xseg0 tap_in 0 0 0 {bus} tap0 {supply} 0 segment",
+            "cw_tap_in tap_in 0 5f",
+            "", "* the line, every tap with the next segment, both detector channels and 5 fF of routing"]
+    for k in range(1, TAPS + 1):
+        text += [f"xseg{k} tap{k - 1} 0 0 0 {bus} tap{k} {supply} 0 segment"]
+    text += [f"cw_tap{k} tap{k} 0 {1e15 * WIRE:g}f" for k in range(TAPS + 1)]
+    text += ["* detector channel A on tap0 and B on tap6, trim at mid code, as in the loop",
+             "xpd " + " ".join(f"tap{k}" for k in range(TAPS + 1)) + " "
+             + " ".join([supply] + ["0"] * 12 + [supply]) + f" 0 0 0 0 {supply} pd_q pd_qb {supply} 0 bbpd",
+             "", *latch_ic(segments(), coarse, fine, vdd)]
+    return text
+
+
+def tap_errors(data, period, vdd, begin):
+    """Rising-edge error of taps 1 to 5 against tap0 + k*period/6, one row per tap0 edge after begin.
+
+    data holds "time" and v(tap0) to v(tap5). A tap edge missing from its window raises."""
+    rises = []
+    for k in range(TAPS):
+        name = f"v(tap{k})"
+        if name not in data:
+            raise ValueError(f"no waveform {name}")
+        rises.append(edges.crossings(data["time"], data[name], vdd / 2, "rise"))
+    starts = rises[0][rises[0] >= begin]
+    if starts.size < 1:
+        raise ValueError(f"no tap0 rising edge after {begin:.4e} s")
+    rows = []
+    for start in starts:
+        row = []
+        for k in range(1, TAPS):
+            target = start + k * period / 6
+            near = rises[k][np.abs(rises[k] - target) < period / 12]
+            if near.size != 1:
+                if target + period / 12 > data["time"][-1]:
+                    row = None
+                    break
+                raise ValueError(f"{near.size} tap{k} rising edges near {target:.6e} s")
+            row.append(near[0] - target)
+        if row is not None:
+            rows.append(row)
+    if not rows:
+        raise ValueError(f"no whole cycle of tap edges after {begin:.4e} s")
+    return np.array(rows)
+
+
+def first_rise(data, vdd, begin):
+    """Time of tap0's first rising edge at half supply after begin."""
+    if "v(tap0)" not in data:
+        raise ValueError("no waveform v(tap0)")
+    rises = edges.crossings(data["time"], data["v(tap0)"], vdd / 2, "rise")
+    rises = rises[rises >= begin]
+    if not rises.size:
+        raise ValueError(f"no tap0 rising edge after {begin:.4e} s")
+    return float(rises[0])
+
+
+def segment_delays(data, vdd, begin):
+    """Mean rising-edge delay of segments 1 to 5, tap k-1 to tap k at half supply, after begin."""
+    rises = []
+    for k in range(TAPS):
+        name = f"v(tap{k})"
+        if name not in data:
+            raise ValueError(f"no waveform {name}")
+        rises.append(edges.crossings(data["time"], data[name], vdd / 2, "rise"))
+    delays = []
+    for k in range(1, TAPS):
+        found = []
+        for edge in rises[k - 1][rises[k - 1] >= begin]:
+            later = rises[k][rises[k] > edge]
+            following = rises[k - 1][rises[k - 1] > edge]
+            if later.size and (not following.size or later[0] < following[0]):
+                found.append(later[0] - edge)
+        if not found:
+            raise ValueError(f"no tap{k} edge follows a tap{k - 1} edge after {begin:.4e} s")
+        delays.append(float(np.mean(found)))
+    return np.array(delays)
+
+
+def edge_times(data, vdd, begin):
+    """Slowest 20 to 80 % rise and fall over tap0 to tap5 after begin."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    rise = fall = 0.0
+    for k in range(TAPS):
+        t, v = data["time"], data[f"v(tap{k})"]
+        pairs = []
+        for edge, first, second in (("rise", low, high), ("fall", high, low)):
+            starts = edges.crossings(t, v, first, edge)
+            ends = edges.crossings(t, v, second, edge)
+            starts = starts[starts >= begin]
+            times = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+            if not times:
+                raise ValueError(f"no whole tap{k} {edge} after {begin:.4e} s")
+            pairs.append(max(times))
+        rise, fall = max(rise, pairs[0]), max(fall, pairs[1])
+    return rise, fall
+
+
+def start_code(corner, period):
+    """(coarse, fine, lsb): the line table's code nearest period/6 and the fine step around it."""
+    if corner in CROSSING_CODES and abs(period - 4e-9) < 1e-15:
+        return (*CROSSING_CODES[corner], DEFAULT_LSB)
+    process = CROSSING_TABLES.get(corner, corner)
+    table = logic.read_table(ROOT / "tests" / "cases" / f"line_table_{process}.csv")
+    delays = np.array(logic.interpolate(table)).reshape(16, FINE_MAX + 1) * 1e-12
+    target = period / 6
+    coarse, fine = np.unravel_index(np.argmin(np.abs(delays - target)), delays.shape)
+    low, high = max(fine - 8, 0), min(fine + 8, FINE_MAX)
+    lsb = (delays[coarse, high] - delays[coarse, low]) / (high - low)
+    return int(coarse), int(fine), float(lsb) if lsb > 0 else DEFAULT_LSB
+
+
+def next_fine(fine, delay, target, lsb):
+    """The fine code whose delay should be nearest target, from one measured delay and the step."""
+    if not lsb > 0:
+        raise ValueError(f"fine step {lsb} is not positive")
+    return int(min(max(fine + round((target - delay) / lsb), 0), FINE_MAX))
+
+
+def read(path, count=TAPS):
+    names = [f"v(tap{k})" for k in range(count)]
+    data = waves.read_wrdata(path)
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return data

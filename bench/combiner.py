@@ -25,7 +25,6 @@ CROSSINGS = {
 PERIOD = 4e-9
 EDGE = 100e-12
 SETTLE = 2 * PERIOD
-CALIBRATION_SETTLE = PERIOD
 # tap0's first rising edge in a period, about one segment after the source edge
 PHASE = 1.2e-9 + PERIOD / 6
 WINDOW = 3 * PERIOD
@@ -49,13 +48,13 @@ def header(corner):
     return text, vdd
 
 
-def deck(corner, code, calibration=False):
+def deck(corner, code, lead, calibration=False):
     models, vdd = header(corner)
     lines = ["* combiner and output driver testbench", models, ".options method=trap rshunt=1e12 klu",
              *taps.includes(), f".include {ROOT / 'spice/combiner.spice'}", f".include {ROOT / 'spice/outdrv.spice'}",
              ".param duty=0.5", "",
              "vtap vdd_t 0 {vdd}", "vcomb vdd_c 0 {vdd}", "vdrv vdd_o 0 {vdd}", ""]
-    lines += taps.lines(PERIOD, code, vdd, f"{{duty*{PERIOD:.9e}-{EDGE:g}}}")
+    lines += taps.lines(PERIOD, code, lead, vdd, f"{{duty*{PERIOD:.9e}-{EDGE:g}}}")
 
     # tap0 reaches the combiner through a zero-volt probe for its input charge
     lines += ["", "vprobe tap0 t0 0"] + [f"vwire{k} tap{k} t{k} 0" for k in range(1, 6)]
@@ -64,7 +63,7 @@ def deck(corner, code, calibration=False):
     tap_vectors = " ".join(f"v(tap{k})" for k in range(6))
 
     if calibration:
-        stop = CALIBRATION_SETTLE + PERIOD + 2.5e-9
+        stop = 2 * PERIOD + 2.5e-9
         control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4g} 0 4p",
                    f"wrdata taps.txt {tap_vectors}", "quit", ".endc", ".end"]
         return "\n".join(lines + control) + "\n", vdd, []
@@ -143,24 +142,31 @@ def evaluate(values, tag, vdd):
 
 
 def calibrate(corner, folder):
-    """The code whose segment delay is nearest T/6 and the five segment delays on it, from short runs."""
+    """Lock code, segment delays and tap0's lead from short runs.
+
+    Each pass reads the second cycle's spacings: segments 2 to 5 give the line's delay, which steers
+    the fine code toward T/6, and tap0's lead moves by its spacing's error against that delay."""
     coarse, fine, lsb = taps.start_code(corner, PERIOD)
     target = PERIOD / 6
+    lead = -target
     tried = {}
     for attempt in range(CALIBRATION_PASSES):
-        text, vdd, _ = deck(corner, (coarse, fine), calibration=True)
+        text, vdd, _ = deck(corner, (coarse, fine), lead, calibration=True)
         run = folder / f"calibration{attempt}"
         try:
             kit.run(text, run)
             data = taps.read(run / "taps.txt")
-            delays = taps.segment_delays(data, vdd, CALIBRATION_SETTLE)
-            phase = taps.first_rise(data, vdd, CALIBRATION_SETTLE) - CALIBRATION_SETTLE
+            first = taps.first_rise(data, vdd, 0.0)
+            phase = taps.first_rise(data, vdd, first + PERIOD / 2)
+            spacings = taps.segment_delays(data, vdd, phase - 10e-12)
         except (RuntimeError, ValueError, OSError) as error:
             raise SystemExit(f"combiner bench at {corner}, calibration: {error}") from None
+        delays = spacings[1:]
         delay = float(delays.mean())
-        tried[fine] = delays, phase
-        print(f"calibration {attempt}: code ({coarse}, {fine}) segments "
-              + " ".join(f"{1e12 * value:.2f}" for value in delays) + " ps")
+        lead += spacings[0] - delay
+        tried[fine] = delays, phase - PERIOD
+        print(f"calibration {attempt}: code ({coarse}, {fine}) tap0 to tap1 {1e12 * spacings[0]:.2f} ps, "
+              "segments 2 to 5 " + " ".join(f"{1e12 * value:.2f}" for value in delays) + " ps")
         if len(tried) > 1:
             nearest = sorted(tried, key=lambda code: abs(code - fine))[:2]
             low, high = sorted(nearest)
@@ -171,7 +177,7 @@ def calibrate(corner, folder):
         if best in tried:
             best = min((fine, best), key=lambda code: abs(tried[code][0].mean() - target))
         if best == fine:
-            return (coarse, fine), *tried[fine]
+            return (coarse, fine), *tried[fine], lead
         fine = best
     raise SystemExit(f"combiner bench at {corner}: the code did not settle in {CALIBRATION_PASSES} calibration passes")
 
@@ -182,16 +188,16 @@ def main():
     parser.add_argument("--ref-mhz", type=float, default=250.0, help="reference frequency, 200 to 250")
     parser.add_argument("--folder", default=None, help="run folder (default build/combiner/CORNER_MHZ)")
     args = parser.parse_args()
-    global PERIOD, SETTLE, WINDOW, CALIBRATION_SETTLE, PHASE
+    global PERIOD, SETTLE, WINDOW, PHASE
     PERIOD = 1e-6 / args.ref_mhz
-    SETTLE, WINDOW, CALIBRATION_SETTLE = 2 * PERIOD, 3 * PERIOD, PERIOD
+    SETTLE, WINDOW = 2 * PERIOD, 3 * PERIOD
     folder = Path(args.folder or ROOT / "build/combiner" / f"{args.corner}_{args.ref_mhz:g}")
 
     # the period is set to six segment delays so that the taps lie exactly 60 degrees apart
-    code, delays, PHASE = calibrate(args.corner, folder)
+    code, delays, PHASE, lead = calibrate(args.corner, folder)
     PERIOD = 6 * float(delays.mean())
     SETTLE, WINDOW = 2 * PERIOD, 3 * PERIOD
-    text, vdd, measures = deck(args.corner, code)
+    text, vdd, measures = deck(args.corner, code, lead)
     try:
         log = kit.run(text, folder)
     except RuntimeError as error:

@@ -1,4 +1,4 @@
-"""Combiner taps from refbuf and a line of real segments, each tap loaded as in kawa_top."""
+"""Combiner taps from refbuf and real segments on the lock code, each tap loaded as in kawa_top."""
 
 import sys
 from pathlib import Path
@@ -15,6 +15,8 @@ TAPS = 6
 EDGE = 100e-12
 START = 1e-9
 WIRE = 5e-15
+# a combiner input (2.0 fF) and an unselected detector channel (4.0 fF), crossings.md
+OTHER_LOADS = 6e-15
 FINE_MAX = 127
 SPACING_LIMIT = 0.5e-12
 DEFAULT_LSB = 1.2e-12
@@ -37,7 +39,7 @@ def code_nodes(coarse, fine, supply):
 
 
 def segments():
-    return [f"xseg{k}" for k in range(TAPS + 1)]
+    return ["xtap0", "xnext0"] + [f"xseg{k}" for k in range(1, TAPS + 1)]
 
 
 def latch_ic(instances, coarse, fine, vdd):
@@ -48,26 +50,35 @@ def latch_ic(instances, coarse, fine, vdd):
             for name in instances]
 
 
-def lines(period, code, vdd, high, supply="vdd_t"):
-    """Netlist lines of a line on one code that drives tap0 to tap6, each tap loaded as in kawa_top.
+def lines(period, code, lead, vdd, high, supply="vdd_t"):
+    """Netlist lines that drive tap0 to tap6 from segments on one code, each tap loaded as in kawa_top.
 
-    The reference reaches the line through 50 ohm and refbuf, and tap0 comes from a segment as
-    the other taps do, so that every tap has the same driver, input edge and load and the taps
-    are spaced by the segment's delay. high is the source's high time, a number or a brace
+    Taps 1 to 6 come from a line whose first segment takes the reference through refbuf, so tap1
+    to tap5 have the same driver, input edge and load and lie one segment delay apart. tap0 carries
+    detector channel A and so has a slower edge than the others, which would lengthen segment 1;
+    it comes instead from a segment of its own, on a source started lead after the line's, and
+    drives a copy of the next segment. high is the source's high time, a number or a brace
     expression. The combiner on tap0 to tap5 is left to the caller.
     """
     coarse, fine = code
     bus = code_nodes(coarse, fine, supply)
-    text = ["* reference through 50 ohm with 100 ps edges",
-            f"vsrc src 0 pulse(0 {{vdd}} {START:.9e} {EDGE:g} {EDGE:g} {high} {period:.9e})",
-            "rsrc src ref 50",
-            f"xref ref tap_in {supply} 0 refbuf",
-            "", "* segment 0 makes tap0's edge a segment's, so every tap spacing is one segment delay",
-            f"xseg0 tap_in 0 0 0 {bus} tap0 {supply} 0 segment",
-            "cw_tap_in tap_in 0 5f",
-            "", "* the line, every tap with the next segment, both detector channels and 5 fF of routing"]
+    text = ["* reference through 50 ohm with 100 ps edges, one source for tap0 and one for the line"]
+    for name, delay in (("tap", START + lead), ("line", START)):
+        text += [f"vsrc_{name} src_{name} 0 pulse(0 {{vdd}} {delay:.9e} {EDGE:g} {EDGE:g} {high} {period:.9e})",
+                 f"rsrc_{name} src_{name} ref_{name} 50"]
+    text += ["", "* tap0",
+             f"xref_tap ref_tap in_tap {supply} 0 refbuf",
+             f"xtap0 in_tap 0 0 0 {bus} tap0 {supply} 0 segment",
+             f"xnext0 tap0 0 0 0 {bus} next0 {supply} 0 segment",
+             "cw_next0 next0 0 30f $ a tap's load, as on the other segment outputs",
+             "", "* line input, loaded as an unselected tap: routing, a combiner input and a detector channel",
+             f"xref_line ref_line line_in {supply} 0 refbuf",
+             f"cw_line_in line_in 0 {1e15 * (WIRE + OTHER_LOADS):g}f",
+             "", "* taps 1 to 6, each with the next segment, both detector channels and 5 fF of routing"]
+    previous = "line_in"
     for k in range(1, TAPS + 1):
-        text += [f"xseg{k} tap{k - 1} 0 0 0 {bus} tap{k} {supply} 0 segment"]
+        text.append(f"xseg{k} {previous} 0 0 0 {bus} tap{k} {supply} 0 segment")
+        previous = f"tap{k}"
     text += [f"cw_tap{k} tap{k} 0 {1e15 * WIRE:g}f" for k in range(TAPS + 1)]
     text += ["* detector channel A on tap0 and B on tap6, trim at mid code, as in the loop",
              "xpd " + " ".join(f"tap{k}" for k in range(TAPS + 1)) + " "

@@ -101,13 +101,15 @@ def test_latch_ic_sets_code_bits():
         taps.latch_ic(["xseg1"], 16, 0, 1.8)
 
 
-def test_lines_chain_and_code():
-    text = "\n".join(taps.lines(PERIOD, (4, 17), 1.8, "{duty*4e-09-1e-10}"))
+def test_lines_chain_code_and_lead():
+    text = "\n".join(taps.lines(PERIOD, (4, 17), -600e-12, 1.8, "{duty*4e-09-1e-10}"))
     assert "xseg5 tap4 0 0 0 0 0 vdd_t 0 vdd_t 0 0 0 vdd_t 0 0 tap5 vdd_t 0 segment" in text
-    assert "xseg0 tap_in " in text and "xseg6 tap5 " in text
-    assert text.count(".ic ") == 7
+    assert "xseg1 line_in " in text and "xtap0 in_tap " in text and "xnext0 tap0 " in text
+    assert text.count(".ic ") == 8
+    starts = {line.split()[0]: float(line.split()[5]) for line in text.splitlines() if line.startswith("vsrc_")}
+    assert starts["vsrc_tap"] - starts["vsrc_line"] == pytest.approx(-600e-12)
     with pytest.raises(ValueError):
-        taps.lines(PERIOD, (4, 128), 1.8, "1e-9")
+        taps.lines(PERIOD, (4, 128), 0.0, 1.8, "1e-9")
 
 
 def test_start_code_near_a_sixth():

@@ -48,11 +48,11 @@ def header(corner):
     return text, vdd
 
 
-def deck(corner, code, lead, calibration=False):
+def deck(corner, code, lead, duty=0.5, calibration=False):
     models, vdd = header(corner)
     lines = ["* combiner and output driver testbench", models, ".options method=trap rshunt=1e12 klu",
              *taps.includes(), f".include {ROOT / 'spice/combiner.spice'}", f".include {ROOT / 'spice/outdrv.spice'}",
-             ".param duty=0.5", "",
+             f".param duty={duty:g}", "",
              "vtap vdd_t 0 {vdd}", "vcomb vdd_c 0 {vdd}", "vdrv vdd_o 0 {vdd}", ""]
     lines += taps.lines(PERIOD, code, lead, vdd, f"{{duty*{PERIOD:.9e}-{EDGE:g}}}")
 
@@ -71,38 +71,36 @@ def deck(corner, code, lead, calibration=False):
     measures = []
     stop = SETTLE + WINDOW + 2e-9
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for run, duty in enumerate(DUTIES):
-        tag = f"_{run}"
-        control += [f"alterparam duty={duty}", "reset", f"tran 1p {stop:.4g} 0 4p",
-                    f"wrdata taps{tag}.txt {tap_vectors}"]
-        names = []
-        half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-        for n in range(1, CYCLES + 2):
-            names += [f"r{n}{tag}", f"f{n}{tag}"]
-            control += [f"meas tran r{n}{tag} when v(y)={half:g} rise={n} td={SETTLE:g}",
-                        f"meas tran f{n}{tag} when v(y)={half:g} fall={n} td={SETTLE:g}"]
-        for n in range(1, CYCLES + 1):
-            names += [f"tr{n}{tag}", f"tf{n}{tag}"]
-            control += [f"meas tran tr{n}{tag} trig v(y) val={low:g} rise={n} td={SETTLE:g} "
-                        f"targ v(y) val={high:g} rise={n} td={SETTLE:g}",
-                        f"meas tran tf{n}{tag} trig v(y) val={high:g} fall={n} td={SETTLE:g} "
-                        f"targ v(y) val={low:g} fall={n} td={SETTLE:g}"]
-        for k in range(6):
-            names += [f"pw{k}{tag}"]
-            # the window opens shortly before this channel's own tap edge
-            start = SETTLE + PHASE - 0.3e-9 + k * PERIOD / 6
-            control += [f"meas tran pw{k}{tag} trig v(xcomb.pn{k}) val={half:g} fall=1 td={start:.6g} "
-                        f"targ v(xcomb.pn{k}) val={half:g} rise=1 td={start:.6g}"]
-        end = SETTLE + WINDOW
-        names += [f"icomb{tag}", f"idrv{tag}", f"qin{tag}", f"taphigh{tag}"]
-        control += [f"meas tran icomb{tag} avg i(vcomb) from={SETTLE:g} to={end:g}",
-                    f"meas tran idrv{tag} avg i(vdrv) from={SETTLE:g} to={end:g}",
-                    f"meas tran qin{tag} integ i(vprobe) from={SETTLE + PHASE - 0.3e-9:g} "
-                    f"to={SETTLE + PHASE + PERIOD / 3:g}",
-                    f"meas tran taphigh{tag} trig v(t0) val={half:g} rise=1 td={SETTLE:g} "
-                    f"targ v(t0) val={half:g} fall=1 td={SETTLE:g}"]
-        control += [f"print {name}" for name in names]
-        measures.append((duty, names))
+    tag = "_0"
+    control += [f"tran 1p {stop:.4g} 0 4p", f"wrdata taps{tag}.txt {tap_vectors}"]
+    names = []
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    for n in range(1, CYCLES + 2):
+        names += [f"r{n}{tag}", f"f{n}{tag}"]
+        control += [f"meas tran r{n}{tag} when v(y)={half:g} rise={n} td={SETTLE:g}",
+                    f"meas tran f{n}{tag} when v(y)={half:g} fall={n} td={SETTLE:g}"]
+    for n in range(1, CYCLES + 1):
+        names += [f"tr{n}{tag}", f"tf{n}{tag}"]
+        control += [f"meas tran tr{n}{tag} trig v(y) val={low:g} rise={n} td={SETTLE:g} "
+                    f"targ v(y) val={high:g} rise={n} td={SETTLE:g}",
+                    f"meas tran tf{n}{tag} trig v(y) val={high:g} fall={n} td={SETTLE:g} "
+                    f"targ v(y) val={low:g} fall={n} td={SETTLE:g}"]
+    for k in range(6):
+        names += [f"pw{k}{tag}"]
+        # the window opens shortly before this channel's own tap edge
+        start = SETTLE + PHASE - 0.3e-9 + k * PERIOD / 6
+        control += [f"meas tran pw{k}{tag} trig v(xcomb.pn{k}) val={half:g} fall=1 td={start:.6g} "
+                    f"targ v(xcomb.pn{k}) val={half:g} rise=1 td={start:.6g}"]
+    end = SETTLE + WINDOW
+    names += [f"icomb{tag}", f"idrv{tag}", f"qin{tag}", f"taphigh{tag}"]
+    control += [f"meas tran icomb{tag} avg i(vcomb) from={SETTLE:g} to={end:g}",
+                f"meas tran idrv{tag} avg i(vdrv) from={SETTLE:g} to={end:g}",
+                f"meas tran qin{tag} integ i(vprobe) from={SETTLE + PHASE - 0.3e-9:g} "
+                f"to={SETTLE + PHASE + PERIOD / 3:g}",
+                f"meas tran taphigh{tag} trig v(t0) val={half:g} rise=1 td={SETTLE:g} "
+                f"targ v(t0) val={half:g} fall=1 td={SETTLE:g}"]
+    control += [f"print {name}" for name in names]
+    measures.append((duty, names))
     control += ["quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n", vdd, measures
 
@@ -141,32 +139,37 @@ def evaluate(values, tag, vdd):
     }
 
 
-def calibrate(corner, folder):
-    """Lock code, segment delays and tap0's lead from short runs.
+def calibration_pass(corner, code, lead, duty, run):
+    """Spacings tap k-1 to tap k of the second cycle, k = 1 to 5, and tap0's time in that cycle."""
+    text, vdd, _ = deck(corner, code, lead, duty, calibration=True)
+    try:
+        kit.run(text, run)
+        data = taps.read(run / "taps.txt")
+        first = taps.first_rise(data, vdd, 0.0)
+        phase = taps.first_rise(data, vdd, first + PERIOD / 2)
+        spacings = taps.segment_delays(data, vdd, phase - 10e-12)
+    except (RuntimeError, ValueError, OSError) as error:
+        raise SystemExit(f"combiner bench at {corner}, calibration: {error}") from None
+    print(f"calibration {run.name}: code {code}, tap0 to tap1 {1e12 * spacings[0]:.2f} ps, "
+          "segments 2 to 5 " + " ".join(f"{1e12 * value:.2f}" for value in spacings[1:]) + " ps")
+    return spacings, phase - PERIOD
 
-    Each pass reads the second cycle's spacings: segments 2 to 5 give the line's delay, which steers
-    the fine code toward T/6, and tap0's lead moves by its spacing's error against that delay."""
+
+def calibrate(corner, folder):
+    """Lock code at 50 % tap duty, then each duty's segment delay, tap0 time and tap0 lead.
+
+    Segments 2 to 5 give the line's delay, which steers the fine code toward T/6, and tap0's lead
+    moves by its spacing's error against that delay. The segment delay moves with the tap duty
+    by up to 0.2 ps at ss, -40 C, so each duty gets its own period and lead."""
     coarse, fine, lsb = taps.start_code(corner, PERIOD)
     target = PERIOD / 6
     lead = -target
     tried = {}
     for attempt in range(CALIBRATION_PASSES):
-        text, vdd, _ = deck(corner, (coarse, fine), lead, calibration=True)
-        run = folder / f"calibration{attempt}"
-        try:
-            kit.run(text, run)
-            data = taps.read(run / "taps.txt")
-            first = taps.first_rise(data, vdd, 0.0)
-            phase = taps.first_rise(data, vdd, first + PERIOD / 2)
-            spacings = taps.segment_delays(data, vdd, phase - 10e-12)
-        except (RuntimeError, ValueError, OSError) as error:
-            raise SystemExit(f"combiner bench at {corner}, calibration: {error}") from None
-        delays = spacings[1:]
-        delay = float(delays.mean())
+        spacings, phase = calibration_pass(corner, (coarse, fine), lead, 0.5, folder / f"calibration{attempt}")
+        delay = float(spacings[1:].mean())
         lead += spacings[0] - delay
-        tried[fine] = delays, phase - PERIOD
-        print(f"calibration {attempt}: code ({coarse}, {fine}) tap0 to tap1 {1e12 * spacings[0]:.2f} ps, "
-              "segments 2 to 5 " + " ".join(f"{1e12 * value:.2f}" for value in delays) + " ps")
+        tried[fine] = spacings[1:], phase
         if len(tried) > 1:
             nearest = sorted(tried, key=lambda code: abs(code - fine))[:2]
             low, high = sorted(nearest)
@@ -177,9 +180,18 @@ def calibrate(corner, folder):
         if best in tried:
             best = min((fine, best), key=lambda code: abs(tried[code][0].mean() - target))
         if best == fine:
-            return (coarse, fine), *tried[fine], lead
+            break
         fine = best
-    raise SystemExit(f"combiner bench at {corner}: the code did not settle in {CALIBRATION_PASSES} calibration passes")
+    else:
+        raise SystemExit(f"combiner bench at {corner}: the code did not settle in {CALIBRATION_PASSES} passes")
+
+    settings = {0.5: (*tried[fine], lead)}
+    for duty in DUTIES:
+        if duty not in settings:
+            spacings, phase = calibration_pass(corner, (coarse, fine), lead, duty,
+                                               folder / f"calibration_duty{100 * duty:.0f}")
+            settings[duty] = (spacings[1:], phase, lead + spacings[0] - float(spacings[1:].mean()))
+    return (coarse, fine), settings
 
 
 def main():
@@ -193,20 +205,23 @@ def main():
     SETTLE, WINDOW = 2 * PERIOD, 3 * PERIOD
     folder = Path(args.folder or ROOT / "build/combiner" / f"{args.corner}_{args.ref_mhz:g}")
 
-    # the period is set to six segment delays so that the taps lie exactly 60 degrees apart
-    code, delays, PHASE, lead = calibrate(args.corner, folder)
-    PERIOD = 6 * float(delays.mean())
-    SETTLE, WINDOW = 2 * PERIOD, 3 * PERIOD
-    text, vdd, measures = deck(args.corner, code, lead)
-    try:
-        log = kit.run(text, folder)
-    except RuntimeError as error:
-        raise SystemExit(f"combiner bench at {args.corner}: {error}") from None
+    # each duty's period is six segment delays, so the taps lie exactly 60 degrees apart
+    code, settings = calibrate(args.corner, folder)
     results, failures = [], []
-    for run, (duty, names) in enumerate(measures):
-        figures = evaluate(read(log, names), f"_{run}", vdd)
+    for duty in DUTIES:
+        delays, PHASE, lead = settings[duty]
+        PERIOD = 6 * float(delays.mean())
+        SETTLE, WINDOW = 2 * PERIOD, 3 * PERIOD
+        run = folder / f"duty{100 * duty:.0f}"
+        text, vdd, measures = deck(args.corner, code, lead, duty)
         try:
-            data = taps.read(folder / f"taps_{run}.txt")
+            log = kit.run(text, run)
+        except RuntimeError as error:
+            raise SystemExit(f"combiner bench at {args.corner}: {error}") from None
+        (_, names), = measures
+        figures = evaluate(read(log, names), "_0", vdd)
+        try:
+            data = taps.read(run / "taps_0.txt")
             spacing = np.abs(taps.tap_errors(data, PERIOD, vdd, SETTLE)).max()
             tap_rise, tap_fall = taps.edge_times(data, vdd, SETTLE)
         except (ValueError, OSError) as error:
@@ -236,6 +251,7 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "results.json").write_text(json.dumps({"results": results, "cpu_s": cpu}, indent=1) + "\n")
     keys = list(results[0])
     print(" ".join(keys))

@@ -22,8 +22,8 @@ SPACING_LIMIT = 0.5e-12
 DEFAULT_LSB = 1.2e-12
 CELLS = ("refbuf.spice", "segment.spice", "bbpd.spice")
 
-# lock codes at 250 MHz found by the line bench at the crossings (doc/notes/crossings.md)
-CROSSING_CODES = {"ss_cold": (0, 77), "ff_hot": (4, 72)}
+# first guesses at 250 MHz: ss_cold's code from this bench, ff_hot's the line bench's lock code
+CROSSING_CODES = {"ss_cold": (0, 63), "ff_hot": (4, 72)}
 CROSSING_TABLES = {"ss_cold": "ss", "ff_hot": "ff"}
 
 

@@ -150,7 +150,7 @@ def calibration_pass(corner, code, lead, duty, run):
         spacings = taps.segment_delays(data, vdd, phase - 10e-12)
     except (RuntimeError, ValueError, OSError) as error:
         raise SystemExit(f"combiner bench at {corner}, calibration: {error}") from None
-    print(f"calibration {run.name}: code {code}, tap0 to tap1 {1e12 * spacings[0]:.2f} ps, "
+    print(f"{run.name}: code {code}, tap0 to tap1 {1e12 * spacings[0]:.2f} ps, "
           "segments 2 to 5 " + " ".join(f"{1e12 * value:.2f}" for value in spacings[1:]) + " ps")
     return spacings, phase - PERIOD
 
@@ -185,6 +185,10 @@ def calibrate(corner, folder):
     else:
         raise SystemExit(f"combiner bench at {corner}: the code did not settle in {CALIBRATION_PASSES} passes")
 
+    # the coarse code is not searched, so a start code whose fine range misses T/6 stops here
+    if abs(tried[fine][0].mean() - target) > 0.01 * target:
+        raise SystemExit(f"combiner bench at {corner}: code ({coarse}, {fine}) gives {1e12 * tried[fine][0].mean():.1f} ps, "
+                         f"more than 1 % off T/6 = {1e12 * target:.1f} ps")
     settings = {0.5: (*tried[fine], lead)}
     for duty in DUTIES:
         if duty not in settings:

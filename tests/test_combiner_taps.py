@@ -121,3 +121,37 @@ def test_start_code_near_a_sixth():
 def test_read_without_tap5_fails():
     with pytest.raises(ValueError, match="tap5"):
         taps.read(ROOT / "tests" / "cases" / "taps_no_tap5.txt")
+
+
+def test_calibrate_finds_code_and_lead(monkeypatch, tmp_path):
+    import combiner
+
+    def delay(fine, duty):
+        return 640e-12 + 1.2e-12 * fine + (0.5 - duty) * 2e-12
+
+    def calibration_pass(corner, code, lead, duty, run):
+        segment = delay(code[1], duty)
+        # tap0's own segment sees 3 ps more load than the line, so its spacing is -lead + 3 ps
+        return np.array([-lead + 3e-12] + [segment] * 4), 1.3e-9
+
+    monkeypatch.setattr(combiner, "calibration_pass", calibration_pass)
+    monkeypatch.setattr(combiner, "PERIOD", PERIOD)
+    code, settings = combiner.calibrate("tt", tmp_path)
+    assert code == (4, 22)
+    for duty in combiner.DUTIES:
+        delays, phase, lead = settings[duty]
+        assert delays.mean() == pytest.approx(delay(22, duty))
+        assert -lead + 3e-12 == pytest.approx(delay(22, duty))
+    assert settings[0.45][0].mean() > settings[0.55][0].mean()
+
+
+def test_calibrate_fails_when_no_fine_code_reaches_a_sixth(monkeypatch, tmp_path):
+    import combiner
+
+    def calibration_pass(corner, code, lead, duty, run):
+        return np.array([600e-12] + [600e-12 + 0.01e-12 * code[1]] * 4), 1.3e-9
+
+    monkeypatch.setattr(combiner, "calibration_pass", calibration_pass)
+    monkeypatch.setattr(combiner, "PERIOD", PERIOD)
+    with pytest.raises(SystemExit, match="off T/6"):
+        combiner.calibrate("tt", tmp_path)

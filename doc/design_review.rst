@@ -275,7 +275,7 @@ Review of the logic, model and corners
 
 The landing that built the sequencer, registers, loop model and corner runs was read again, its
 CI rerun on a clean clone, the model cold-started off the CI grid, and the cost of the ff
-transistor deck traced. The rows below are those fixed so far; R28, R30, R31 and R34 to R36 stand
+transistor deck traced. The rows below are those fixed so far; R28, R31 and R34 to R36 stand
 in ``signoff/pending`` until their work is built.
 
 .. list-table::
@@ -339,6 +339,20 @@ in ``signoff/pending`` until their work is built.
      - Line bench at ss on commit 3a5b482: fmax 284.0 MHz against 289.4 on the ideal rail, 272.2
        against 278.0 at ss, -40 C, drops of 16.2 and 13.1 mV (``doc/notes/line-bench.md``).
        ``overlap_pct`` still comes from the table on the main rail (listed in ``signoff/pending``).
+   * - R30
+     - The combiner bench drove its taps from a 1.26 um inverter into 10 fF, faster than a
+       segment's output pair into its tap load, and the tightest crossing margin (pulse 134.2 ps
+       against 150 at ss, 1.71 V, -40 C) came from those edges.
+     - crossing margin unproven
+     - Taps from refbuf and real segments on the code nearest T/6, every tap loaded as in
+       ``kawa_top`` (``bench/taps.py``). tap0 comes from its own segment, because its selected
+       detector channel slows its edge and lengthens the segment it drives, and each tap duty's
+       period is six segment delays, so the taps lie exactly 60 degrees apart.
+     - ``bench/combiner.py`` at tt, ss, ff and both crossings (commits f6c9bb5 and 6ef2ae8,
+       schematic): pulse 133.9 ps at ss, -40 C (134.2 on the stand-in taps), duty 49.1 to
+       50.1 %, every tap edge within 0.40 ps of k T/6 (``doc/notes/combiner-taps.md``,
+       ``doc/notes/combiner-duty.md``). The drawn combiner's
+       channel_skew bench waits for its layout (``combiner-layout`` in ``signoff/pending``).
    * - R32
      - The guard was one constant in codes sized at one corner's step.
      - cal_fail at ff in the cold-lock case

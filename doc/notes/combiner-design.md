@@ -14,7 +14,7 @@ The combiner is a set-reset latch written by six identical pulse channels. A ris
 
 ## Combiner
 
-Each channel contains a pulse generator and two node drivers (10 transistors). The NAND of the tap and the node d gives the active-low pulse `pn`, and an inverter gives `p`. When the tap rises, `pn` falls, `p` rises and discharges d, and the NAND closes the pulse. A small pfet restores d while the tap is low. The pulse is 100 ps wide at tt and 82 to 134 ps over the corners, below the 222 ps of 60 degrees at 250 MHz.
+Each channel contains a pulse generator and two node drivers (10 transistors). The NAND of the tap and the node d gives the active-low pulse `pn`, and an inverter gives `p`. When the tap rises, `pn` falls, `p` rises and discharges d, and the NAND closes the pulse. A small pfet restores d while the tap is low. The pulse is 101 ps wide at tt and 82 to 134 ps over the corners and crossings, on taps from real segments (`combiner-duty.md`), below the 222 ps of 60 degrees at 250 MHz.
 
 A set channel pulls outb down through an nfet gated by `p` and pulls out up through a pfet gated by `pn`. A reset channel does the same to the other node. Both nodes are therefore driven directly on every event. The cross-coupled inverters at l 0.5 only hold the state between events (87 uA nfet and 19 uA pfet at tt against 640 uA and 430 uA drivers). The latch node edges follow the tap by 100 to 110 ps at tt.
 
@@ -24,7 +24,7 @@ Note that d floats low from the end of a pulse until its tap falls, which is at 
 
 ## Output driver
 
-The output stage has its pfet and nfet gates driven separately. The pfet gate comes from inb through two inverters and the nfet gate from in through three. Both output edges are thus started by the falling latch node, which is the one pulled by an nfet. The side with the extra inverter has a lower fanout per stage, which keeps the two paths within a few picoseconds of each other (duty 49.2 to 50.1 % over the corners). The first inverters on in and inb are the same size, so the latch nodes see equal loads.
+The output stage has its pfet and nfet gates driven separately. The pfet gate comes from inb through two inverters and the nfet gate from in through three. Both output edges are thus started by the falling latch node, which is the one pulled by an nfet. The side with the extra inverter has a lower fanout per stage, which keeps the two paths within a few picoseconds of each other (duty 49.1 to 50.1 % over the corners and crossings). The first inverters on in and inb are the same size, so the latch nodes see equal loads.
 
 | stage | nfet, um | pfet, um |
 |---|---|---|

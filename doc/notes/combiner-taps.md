@@ -29,6 +29,12 @@ combiner would have seen a 4.4 ps tap error that belongs to the line. With tap0 
 segment, taps 1 to 5 are spaced by the line's own delay and tap0 is placed by the start of its
 source.
 
+In `kawa_top` tap0 comes from refbuf, whose output pair is the segment's with its bank at 64 units.
+The bench's tap0 therefore has the edge of the top level where the code's fine value is near 64
+(63 at ss, -40 C and 64 at ff, 125 C, 1.71 V). At tt, ss and ff the bench's tap0 has a lighter bank
+than refbuf's and a slightly faster edge. A tap0 straight from refbuf would fit the same calibration
+and is the better source for a later version of the bench.
+
 ## Calibration
 
 Before the measured runs the bench runs short transients of two reference periods and 2.5 ns. Each

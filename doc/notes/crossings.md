@@ -111,15 +111,30 @@ and clk_core samples q 2.31 ns after the tap0 edge, so q is captured with about 
 
     .venv/bin/python bench/combiner.py --corner ss_cold     # and ff_hot
 
+The taps come from real segments on the code nearest T/6, each loaded as in `kawa_top`, and the
+reference period is set to six segment delays so that they lie exactly 60 degrees apart
+(`combiner-taps.md`). Both rows are schematic runs at commit f6c9bb5, with two benches running
+side by side.
+
+| corner | duty (%) | rise (ps) | fall (ps) | pulse (ps) | combiner (mW) | outdrv (mW) | tap load (fF) | code | reference (MHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 49.12 | 51.6 | 44.8 | 133.9 | 0.21 | 0.98 | 1.91 | 0/63 | 250.15 | 876 |
+| ff_hot | 49.70 | 42.8 | 45.4 | 93.5 | 0.22 | 1.01 | 2.07 | 4/64 | 249.52 | 1137 |
+
+Each row holds for tap duties of 45, 50 and 55 %, with every tap edge within 0.33 ps of k T/6, and
+the testbench's limits (duty 45 to 55 %, edges of 60 ps or less, pulse 70 to 150 ps) pass. The
+pulse at ss_cold is still the longest of all corners, 16.1 ps below the 150 ps limit. The slowest
+tap edges at ss_cold are 75.4 ps rising (tap0, which carries the selected detector channel) and
+82.6 ps falling, 20 to 80 %.
+
+The earlier rows came from stand-in taps (a 0.42/0.84 and 1.26/2.52 um inverter pair into 10 fF,
+exactly 4 ns), first run at commit 3d5217b. `bench/combiner.py` of commit a611a18 reproduced
+every figure but CPU, and the table gives that run's CPU (24 and 28 s at 3d5217b):
+
 | corner | duty (%) | rise (ps) | fall (ps) | pulse (ps) | combiner (mW) | outdrv (mW) | tap load (fF) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 49.21 | 51.6 | 44.9 | 134.2 | 0.21 | 0.98 | 1.95 | 24 |
-| ff_hot | 49.72 | 42.7 | 45.3 | 93.5 | 0.23 | 1.01 | 2.11 | 28 |
-
-Each row holds for source duties of 45, 50 and 55 %, and the testbench's limits (duty 45 to 55 %,
-edges of 60 ps or less, pulse 70 to 150 ps) pass. The pulse at ss_cold is the longest of all corners,
-16 ps below the 150 ps limit and 88 ps below the 222 ps of 60 degrees at 250 MHz. These figures equal
-the crossing rows already in `combiner-duty.md`.
+| ss_cold | 49.21 | 51.6 | 44.9 | 134.2 | 0.21 | 0.98 | 1.95 | 10 |
+| ff_hot | 49.72 | 42.7 | 45.3 | 93.5 | 0.23 | 1.01 | 2.11 | 12 |
 
 ### Rows and lists
 
@@ -130,7 +145,8 @@ move them:
 - The detector race at ss_cold and ff_hot, because its codes (17 and 13 of 0 to 31) lie furthest
   from the middle of the range and the loop's preset depends on them. A row would hold pd_trim
   inside 2 to 29 and the trip after trim within one trim step.
-- The combiner pulse at ss_cold (134.2 ps against 150), which is the smallest margin of any figure here.
+- The combiner pulse at ss_cold (133.9 ps against 150 with taps from real segments), which is the
+  smallest margin of any figure here.
 
 The divider and the detector power have wide margins at both crossings and can stay listed.
 

@@ -16,8 +16,10 @@ TRIM_MID = 16
 FINE_MAX = 127
 
 
-# fine codes measured inside the range at the lock coarse code
-FINE_POINTS = (32, 64, 96)
+# fine codes measured inside the range at the lock coarse code: the low group and each upper bit
+# alone, whose weights give the curve its carries, and one code with two upper bits
+FINE_POINTS = (15, 16, 32, 64, 96)
+LOW_GROUP = 15
 
 
 def table_codes():
@@ -55,10 +57,28 @@ def filled(table, centre):
         nearest = min(highs, key=lambda m: (abs(m - c), m))
         full[c, 0] = low
         full[c, FINE_MAX] = table.get((c, FINE_MAX), low + table[nearest, FINE_MAX] - table[nearest, 0])
-    points = sorted(f for (c, f) in table if c == centre)
-    curve = {f: table.get((centre, f), float(np.interp(f, points, [table[centre, p] for p in points])))
-             for f in range(FINE_MAX + 1)}
+    curve = fine_curve({f: delay for (c, f), delay in table.items() if c == centre})
     return full, curve
+
+
+def fine_curve(points):
+    """Delay at every fine code from the fine codes measured at one coarse code.
+
+    The four low bits share the low group's delay in binary, and each upper bit takes its delay
+    alone, so a carry moves the curve as the bank does. What the measured codes differ from that
+    bit sum is interpolated linearly between them, so the curve is exact at each of them."""
+    needed = (0, LOW_GROUP, *(1 << i for i in range(4, FINE_BITS)), FINE_MAX)
+    missing = [f for f in needed if f not in points]
+    if missing:
+        raise ValueError(f"no delay at fine codes {missing}")
+    base = points[0]
+    weights = [(points[LOW_GROUP] - base) * (1 << i) / LOW_GROUP for i in range(4)]
+    weights += [points[1 << i] - base for i in range(4, FINE_BITS)]
+    bit_sum = lambda f: sum(w for i, w in enumerate(weights) if f >> i & 1)
+    measured = sorted(points)
+    residual = [points[f] - base - bit_sum(f) for f in measured]
+    return {f: points.get(f, base + bit_sum(f) + float(np.interp(f, measured, residual)))
+            for f in range(FINE_MAX + 1)}
 
 
 def code_line(table, fine_coarse, curve=None):

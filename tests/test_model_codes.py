@@ -175,19 +175,36 @@ def test_lock_codes_around_a_coarse_code():
 def test_filled_table_interpolates_unmeasured_codes_and_keeps_measured_ones():
     ps = 1e-12
     measured = {(0, 0): 400 * ps, (15, 0): 1150 * ps, (4, 0): 600 * ps, (5, 0): 660 * ps, (6, 0): 700 * ps,
-                (4, 127): 740 * ps, (5, 127): 810 * ps, (6, 127): 840 * ps,
-                (5, 32): 700 * ps, (5, 64): 730 * ps, (5, 96): 780 * ps}
+                (4, 127): 740 * ps, (5, 127): 790 * ps, (6, 127): 840 * ps,
+                (5, 15): 675 * ps, (5, 16): 676 * ps, (5, 32): 692 * ps, (5, 64): 724 * ps, (5, 96): 757 * ps}
     full, curve = fit.filled(measured, 5)
     assert all(full[code] == measured[code] for code in measured if code in full)
     # fine 0 half way from 0 (400) to 4 (600); the range of the nearest measured code
     assert full[2, 0] == pytest.approx(500 * ps)
     assert full[2, 127] == pytest.approx(500 * ps + 140 * ps)
     assert full[10, 127] == pytest.approx(full[10, 0] + 140 * ps)
-    assert curve[0] == measured[5, 0] and curve[64] == measured[5, 64] and curve[127] == measured[5, 127]
-    assert curve[48] == pytest.approx(715 * ps)
+    assert all(curve[f] == measured[5, f] for f in (0, 15, 16, 32, 64, 96, 127))
+    # bit sum 48 with no residual between 32 and 64; at 112 the residual runs from 1 ps to 3 ps
+    assert curve[48] == pytest.approx(708 * ps, abs=1e-18)
+    assert curve[112] == pytest.approx((660 + 112 + 1 + 2 * 16 / 31) * ps, abs=1e-18)
     line = fit.code_line(full, 5, curve)
     for code, delay in measured.items():
         assert fit.segment_delay(line, *code) == pytest.approx(delay, abs=1e-18)
+
+
+def test_fine_curve_carries_a_wrong_bit_weight_to_every_code_with_that_bit():
+    # bit 4 four times its weight: every code with bit 4 set is 48 units long, so 31 > 32
+    ps = 1e-12
+    bank = lambda f: (f + 48 * (f >> 4 & 1)) * ps
+    curve = fit.fine_curve({f: bank(f) for f in (0, 15, 16, 32, 64, 96, 127)})
+    assert curve[31] == pytest.approx(bank(31), abs=1e-18)
+    assert curve[48] == pytest.approx(bank(48), abs=1e-18)
+    assert curve[31] > curve[32]
+
+
+def test_fine_curve_without_a_bit_code_fails():
+    with pytest.raises(ValueError, match="no delay"):
+        fit.fine_curve({f: f * 1e-12 for f in (0, 15, 32, 64, 96, 127)})
 
 
 def test_filled_table_without_the_lock_code_ends_fails():

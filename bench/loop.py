@@ -69,9 +69,9 @@ RAIL_NODE = "xcore.xline.vline"
 # rail in the initial error's cycle against its mean over the held cycles; 1 mV moves the line by
 # about 4 ps
 RAIL_START_LIMIT = 1e-3
-# drop of the filtered rail at lock in earlier rail runs (V); the first fit is made on it and kept
-# when the rail run at its lock code lands within RAIL_KEEP
-PRIOR_DROP = {"tt": 16.48e-3, "ss": 16.28e-3, "ff": 14.80e-3}
+# drop of the filtered rail at lock in the rail runs of loop run r11 (V, doc/notes/loop-corners.md);
+# the first fit is made on it and kept when the rail run at its lock code lands within RAIL_KEEP
+PRIOR_DROP = {"tt": 17.09e-3, "ss": 18.90e-3, "ff": 15.53e-3}
 RAIL_KEEP = 0.25e-3
 CONVERGENCE_FAILURE = "Too many iterations without convergence"
 

@@ -472,9 +472,9 @@ def test_a_rail_that_keeps_moving_fails_at_the_count(tmp_path, monkeypatch):
 
 
 def test_first_supply_from_the_corner_prior():
-    assert loop.first_supply("tt", 1.8) == pytest.approx(1.8 - 16.48e-3)
-    assert loop.first_supply("ff", 1.89) == pytest.approx(1.89 - 14.80e-3)
-    assert loop.first_supply("nokit_corner", 1.8) == pytest.approx(1.8 - 16.48e-3)
+    assert loop.first_supply("tt", 1.8) == pytest.approx(1.8 - 17.09e-3)
+    assert loop.first_supply("ff", 1.89) == pytest.approx(1.89 - 15.53e-3)
+    assert loop.first_supply("nokit_corner", 1.8) == pytest.approx(1.8 - 18.90e-3)
 
 
 # settling to the trip, the ripple deck and the deck log

@@ -50,6 +50,8 @@ RAIL_MIN_CYCLES = 4
 RAIL_MEASURED = 2
 RAIL_HOLD = 1e-3
 SETTLED_STEP = 0.05e-3
+# tap6 load of line.spice with each device's node count
+TERMINATION = {"xdn": 4, "xdp": 4, "xdgn": 4, "xdgp": 4, "cw_dum": 2}
 
 
 def supply(header):
@@ -57,6 +59,26 @@ def supply(header):
     if not found:
         raise SystemExit(f"no '.param vdd=' in {header}")
     return float(found[1])
+
+
+def temperature(header):
+    found = re.findall(r"^\.temp\s*=?\s*([0-9.eE+-]+)\s*$", Path(header).read_text(), re.M | re.I)
+    if len(found) != 1:
+        raise SystemExit(f"{len(found)} '.temp' lines in {header}, one is needed")
+    return float(found[0])
+
+
+def crossing(header, corner):
+    """True where the header moves temperature or supply away from the kit's corner of that name.
+
+    signoff keeps the corner's name at a crossing and changes only .temp and vdd, so the two are
+    compared with the corner's own. An unknown corner name counts as no crossing, and every run is made.
+    """
+    temp, vdd = temperature(header), supply(header)
+    if corner not in kit.CORNERS:
+        return False
+    nominal = kit.CORNERS[corner]
+    return abs(temp - nominal["temp"]) > 1e-6 or abs(vdd - nominal["vdd"]) > 1e-6
 
 
 def code_bits(code):
@@ -151,10 +173,12 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
     if filtered is not None:
         rail = "vline"
     segments = len(schedule.codes)
+    terminations = []
     if schedule.parallel:
         taps = [f"tap{k}" for k in range(segments + 1)]
         chain = [(k, "tap0", f"tap{k + 1}") for k in range(segments)]
-        chain += [(None, f"tap{k + 1}", f"next{k + 1}") for k in range(segments)]
+        for k in range(1, segments + 1):
+            terminations += termination_lines(f"tap{k}", f"t{k}", rail)
     else:
         taps = [f"tap{k}" for k in range(segments + 2)]
         chain = [(k, f"tap{k}", f"tap{k + 1}") for k in range(segments)] + [(None, f"tap{segments}", f"tap{segments + 1}")]
@@ -185,6 +209,8 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
             k = segments - 1
         bus = " ".join(f"s{k}{name}" for name in BIT_NAMES) if k is not None else " ".join(["0"] * 11)
         lines.append(f"xs{index} {source} launch cal ld {bus} {drain} {rail} 0 segment")
+    if terminations:
+        lines += ["", "* each measured tap ends in the line's own tap6 load", *terminations]
     if filtered is not None:
         lines += ["", f"* line filter for {len(chain)} of its {LINE_SEGMENTS} segments", *filter_lines(len(chain))]
         if filtered:
@@ -235,6 +261,33 @@ def filter_devices(path=ROOT / "spice" / "line.spice"):
         raise ValueError(f"{path}: the filter is not vdd to vline with its capacitor to vss")
     return (" ".join(["{name}", "{high}", "{low}", *resistor[3:]]),
             " ".join(["{name}", "0", "{low}", "0", "0", *capacitor[5:]]))
+
+
+def termination_lines(tap, prefix, rail, path=ROOT / "spice" / "line.spice"):
+    """The line's tap6 load (a seventh segment's input channel and the gates behind it) on `tap`.
+
+    Its devices and node names are read from line.spice, so the sweep's taps carry exactly the load
+    of the line's last tap. Instance and inner node names get `prefix`.
+    """
+    nodes = {"tap6": tap, "vline": rail, "vss": "0"}
+    found = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in TERMINATION:
+            found.append(words)
+    names = sorted(words[0].lower() for words in found)
+    if names != sorted(TERMINATION):
+        raise ValueError(f"{path}: expected one each of {', '.join(sorted(TERMINATION))}, found {names}")
+    lines = []
+    for words in found:
+        count = TERMINATION[words[0].lower()]
+        inner = [word for word in words[1:1 + count] if word not in nodes]
+        if len(words) <= count + 1 or not any(word in nodes for word in words[1:1 + count]) or \
+                any(word != "dum_x" for word in inner):
+            raise ValueError(f"{path}: unexpected nodes on {words[0]}")
+        mapped = [nodes.get(word, f"{prefix}_x") for word in words[1:1 + count]]
+        lines.append(" ".join([f"{words[0]}_{prefix}", *mapped, *words[1 + count:]]))
+    return lines
 
 
 def filter_lines(segments, path=ROOT / "spice" / "line.spice"):
@@ -768,9 +821,15 @@ def main():
     codes = [(c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX)]
     codes += [(0, GUARD), (COARSE_MAX, FINE_MAX - GUARD)]
     try:
+        crossed = crossing(args.header, args.corner)
         table = sweep(args.header, args.netlist, folder / "line", sorted(codes))
         result = figures(table)
-        result.update(range_on_rail(args.header, args.netlist, folder, table))
+        # no range row is judged at a crossing, so the rail runs are left out there
+        if crossed:
+            result["fmin_ideal_mhz"] = result.pop("fmin_mhz")
+            result["fmax_ideal_mhz"] = result.pop("fmax_mhz")
+        else:
+            result.update(range_on_rail(args.header, args.netlist, folder, table))
         coarse, reached = lock_coarse(table, LOCK_PERIOD)
         # the sweep's segments share a slower tap0 edge and can read a few ps longer than the table
         longest = FINE_MARGIN * max(table[coarse, 0], table[coarse, FINE_MAX])
@@ -788,18 +847,23 @@ def main():
         anchored[fine + 1] = anchored[fine] + steps[fine]
     write_table(folder / "delay_table.csv", table, coarse, anchored)
 
+    rails = ("fmin_mhz", "fmax_mhz", "rail_fmin_mv", "rail_fmax_mv", "rail_drop_fmin_mv", "rail_drop_fmax_mv",
+             "rail_hold_fmin_mv", "rail_hold_fmax_mv")
     for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "fmin_ideal_mhz", "fmax_ideal_mhz",
                  "rail_fmin_mv", "rail_fmax_mv", "rail_drop_fmin_mv", "rail_drop_fmax_mv",
                  "rail_hold_fmin_mv", "rail_hold_fmax_mv", "lsb_ps", "step_ps", "step_min_ps",
                  "fine_step_min_lsb", "fine_lsb_mean_ps"):
-        print(f"{name} = {result[name]:.4f}")
+        if not (crossed and name in rails):
+            print(f"{name} = {result[name]:.4f}")
+    print(f"crossing = {int(crossed)}")
     print(f"lock_coarse = {coarse}")
     print(f"lock_reached = {int(reached)}")
     print(f"fine_step_min_at = {result['fine_step_min_at']}")
     print(f"fine_end_error_ps = {(anchored[FINE_MAX] - table[coarse, FINE_MAX]) * 1e12:.3f}")
     print(f"monotonic = {int(result['monotonic'])}")
-    print(f"rail_runs_fmax = {result['rail_runs_fmax']}")
-    print(f"rail_runs_fmin = {result['rail_runs_fmin']}")
+    if not crossed:
+        print(f"rail_runs_fmax = {result['rail_runs_fmax']}")
+        print(f"rail_runs_fmin = {result['rail_runs_fmin']}")
     for run in PROFILE:
         print(f"{run['run']}_cpu_s = {run['cpu_s']:.1f}")
         print(f"{run['run']}_ns = {run['ns']:.1f}")

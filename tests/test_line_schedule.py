@@ -125,13 +125,10 @@ def test_parallel_segments_load_every_fine_code():
 def test_parallel_deck_feeds_every_segment_from_tap0():
     schedule = line.fine_schedule(3, 0.78 * NS)
     text = line.deck("header.sp", "cells.sp", 1.8, schedule)
-    segments = [words.split() for words in text.splitlines() if words.startswith("xs")]
-    assert len(segments) == 2 * line.FINE_SEGMENTS
-    measured, following = segments[:line.FINE_SEGMENTS], segments[line.FINE_SEGMENTS:]
+    measured = [words.split() for words in text.splitlines() if words.startswith("xs")]
+    assert len(measured) == line.FINE_SEGMENTS
     assert [words[1] for words in measured] == ["tap0"] * line.FINE_SEGMENTS
     assert [words[16] for words in measured] == [f"tap{k + 1}" for k in range(line.FINE_SEGMENTS)]
-    assert [words[1] for words in following] == [f"tap{k + 1}" for k in range(line.FINE_SEGMENTS)]
-    assert all(words[5:16] == ["0"] * 11 for words in following)
     # every measured tap drives an input of the detector (both muxes) and of the combiner
     detector = [words for words in text.splitlines() if words.startswith("xpd")][0].split()
     combiner = [words for words in text.splitlines() if words.startswith("xcomb")][0].split()

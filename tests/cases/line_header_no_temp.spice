@@ -1,0 +1,3 @@
+* tt
+.option seed=1
+.param vdd=1.8

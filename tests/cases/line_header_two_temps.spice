@@ -1,0 +1,4 @@
+* tt
+.temp 25
+.temp -40
+.param vdd=1.8

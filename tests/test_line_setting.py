@@ -1,0 +1,91 @@
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "tools")]
+
+import kit  # noqa: E402
+import line  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+NS = 1e-9
+
+
+# setting of the header against the kit's corner
+
+def test_kit_corners_are_those_of_the_limits_file():
+    limits = tomllib.loads((ROOT / "signoff" / "kawa.limits.toml").read_text())
+    corners = {corner["name"]: (corner["temp"], corner["vdd"]) for corner in limits["corner"]}
+    assert corners == {name: (spec["temp"], spec["vdd"]) for name, spec in kit.CORNERS.items()}
+
+
+def test_header_temperature_reads():
+    assert line.temperature(CASES / "line_header_tt.spice") == 25
+    assert line.temperature(CASES / "line_header_ss_cold.spice") == -40
+    assert line.temperature(CASES / "line_header_ff_hot_low.spice") == 125
+
+
+@pytest.mark.parametrize("header, corner, crossed", [
+    ("line_header_tt.spice", "tt", False),
+    ("line_header_ss_cold.spice", "ss", True),
+    ("line_header_ff_hot_low.spice", "ff", True),
+    # the same header is at the corner of one name and a crossing of another
+    ("line_header_tt.spice", "ss", True),
+    ("line_header_tt.spice", "design", False),
+])
+def test_crossing_against_the_named_corner(header, corner, crossed):
+    assert line.crossing(CASES / header, corner) is crossed
+
+
+def test_crossing_on_the_supply_alone(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff vdd=1.71\n.temp -40\n.param vdd=1.71\n")
+    assert line.crossing(header, "ff")
+    header.write_text("* ff\n.temp -40\n.param vdd=1.89\n")
+    assert not line.crossing(header, "ff")
+
+
+@pytest.mark.parametrize("header", ["line_header_no_temp.spice", "line_header_two_temps.spice"])
+def test_header_without_one_temperature_fails(header):
+    with pytest.raises(SystemExit):
+        line.crossing(CASES / header, "tt")
+    with pytest.raises(SystemExit):
+        line.crossing(CASES / header, "design")
+
+
+# the line's tap6 load on the sweep's taps
+
+def test_termination_is_the_line_tap6_load():
+    lines = [text.split() for text in line.termination_lines("tap2", "t2", "vdd")]
+    assert [words[0] for words in lines] == ["xdn_t2", "xdp_t2", "xdgn_t2", "xdgp_t2", "cw_dum_t2"]
+    assert lines[0][1:6] == ["t2_x", "vdd", "tap2", "0", "sky130_fd_pr__nfet_01v8"]
+    assert lines[1][1:6] == ["t2_x", "0", "tap2", "vdd", "sky130_fd_pr__pfet_01v8"]
+    assert lines[2][1:5] == ["0", "t2_x", "0", "0"] and "w=5.46" in lines[2]
+    assert lines[3][1:5] == ["vdd", "t2_x", "vdd", "vdd"] and "w=5.46" in lines[3]
+    assert lines[4][1:] == ["t2_x", "0", "2f"]
+
+
+@pytest.mark.parametrize("case", ["line_termination_missing.spice", "line_termination_wrong_nodes.spice",
+                                  "line_filter.spice"])
+def test_garbled_termination_fails(case):
+    with pytest.raises(ValueError):
+        line.termination_lines("tap1", "t1", "vdd", CASES / case)
+
+
+def test_fine_deck_ends_every_measured_tap_in_the_termination():
+    text = line.deck("header.sp", "cells.sp", 1.8, line.fine_schedule(3, 0.78 * NS))
+    rows = [row.split() for row in text.splitlines() if row and not row.startswith(("*", "."))]
+    assert len([words for words in rows if words[0].startswith("xs")]) == line.FINE_SEGMENTS
+    for k in range(1, line.FINE_SEGMENTS + 1):
+        assert [words[3] for words in rows if words[0] in (f"xdn_t{k}", f"xdp_t{k}")] == [f"tap{k}"] * 2
+    assert not [words for words in rows if words[0].startswith(("xdn", "xdp")) and "tap0" in words]
+
+
+def test_table_deck_keeps_its_next_segment():
+    text = line.deck("header.sp", "cells.sp", 1.8, line.table_schedule([(0, 0), (15, 127)]))
+    rows = [row.split() for row in text.splitlines() if row.startswith("x")]
+    assert len([words for words in rows if words[0].startswith("xs")]) == line.TABLE_SEGMENT + 2
+    assert not [words for words in rows if words[0].startswith(("xdn", "xdp", "xdg"))]

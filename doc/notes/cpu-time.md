@@ -361,7 +361,18 @@ The whole line bench was run before and after the change, `signoff sim signoff/k
 | tt, -40 C | 65a15fd | 288.8 | 17,484 | 199.9 | 456.9 | 11,562 | 945.5 |
 | tt, 125 C, 1.71 V | a611a18 | 80.1 | 9,554 | 64.4 | 378.9 | 12,746 | 523.5 |
 | tt, 125 C, 1.71 V | 65a15fd | 237.7 | 13,972 | 156.1 | 407.6 | 9,279 | 801.4 |
+| tt | 1495c6e | 178.8 | 15,947 | 173.1 | 431.8 | 13,155 | 783.8 |
+| tt | 0ea61fd | 160.9 | 15,947 | 126.0 | 196.4 | 13,142 | 483.4 |
+| ss, -40 C | 1495c6e | 160.7 | 15,691 | 154.1 | 439.7 | 13,059 | 754.4 |
+| ss, -40 C | 0ea61fd | 169.7 | 15,691 | not run | 173.2 | 13,065 | 342.9 |
 
 trtol 1 costs the table and rail transients about 1.6 to 1.8 times the time points, and the
 bench about 1.5 times the CPU. The 20 ps fine sweep takes fewer time points than the 10 ps sweep
 did, but not less CPU.
+
+The 1495c6e and 0ea61fd rows are the runs under CPU of the bench in `line-bench.md` (schematic,
+two benches at a time on the shared machine). In 0ea61fd each tap of the fine sweep ends in the
+tap6 load of `line.spice` instead of a real next segment, and a crossing setting leaves out the
+two rail runs, which no row judges there. No printed table or rail figure moves, and the fine steps
+move by at most 0.059 LSB at tt and 0.021 LSB at ss, -40 C. The table slots keep their lengths,
+because slots sized to a scaled bound moved table codes by up to 1.27 ps.

@@ -2,11 +2,11 @@
 
 ## Design
 
-The line testbench (`bench/line.py`) measures the segment delay against coarse and fine code on transistors, with every measured tap loaded by the same circuits as in `kawa_top`. The reference comes from a 50 ohm source with 100 ps edges into refbuf (tap0). For the delay table the segments under test form a chain from tap0, and one more segment follows the last measured tap. For the fine sweep every measured segment takes its input from tap0 and drives a next segment of its own. Either way every measured tap drives a real segment input mux.
+The line testbench (`bench/line.py`) measures the segment delay against coarse and fine code on transistors, with every measured tap loaded by the same circuits as in `kawa_top`. The reference comes from a 50 ohm source with 100 ps edges into refbuf (tap0). For the delay table the segments under test form a chain from tap0, and one more segment follows the last measured tap. For the fine sweep every measured segment takes its input from tap0 and its tap ends in the load that `line.spice` puts on tap6 (xdn, xdp, xdgn, xdgp and cw_dum), the input channel of a seventh segment and the gates behind it. The bench reads those devices from `line.spice`, so the two stay equal.
 
 | load on every tap | instance in the deck |
 |---|---|
-| next segment's input mux | a real `segment` |
+| next segment's input mux | a real `segment` in the table and rail runs, the tap6 load of `line.spice` in the fine sweep |
 | one channel of each detector mux | a real `bbpd`, mux A on tap0 and mux B on tap6 (tied low) as in tracking |
 | combiner input | a real `combiner` channel, its outputs into `outdrv` and 200 fF |
 | routing | 5 fF, the `cw_tap*` of `kawa_top` |
@@ -31,7 +31,7 @@ The bound lies above every setting of the limits file. At ss, (15, 115) reads 1.
 
 The coarse code of lock at 250 MHz is the one whose guarded fine range holds T/6, nearest its middle. Where no code reaches T/6 the nearest one is swept and `lock_reached = 0` is printed. At that code four segments step through overlapping quarters of the fine range (0 to 32, 32 to 64, 64 to 95 and 95 to 127), one code a slot, so every step is measured inside one segment and all 127 steps come from one transient of 35 slots. `fine_step_min_lsb` is the smallest step divided by the mean step of that code, (sum of the 127 steps) / 127.
 
-The four segments all take their input from tap0, and each drives a next segment of its own on code (0, 0), so every measured tap carries the loads of the table above. The steps must not be taken in a chain. There the input edge of a later segment moves by the steps of the segments before it, about 1 ps a slot, and its delay error at a 10 ps ceiling changes with the place of that edge on the time grid, by up to 1.2 ps at ff (`fine-bank.md`). An input edge that keeps its place after the reference breakpoint carries nearly the same error from one code to the next, so the error drops out of the step. With four segment inputs on tap0 its edge rises in about 110 ps (20 to 80 %) instead of 60 ps, and at ff the swept segments read about 15 ps longer than one segment on tap0. Their steps agree with that one-segment bench (`bench/finebank.py`) to 0.007 ps at ff.
+The four segments all take their input from tap0, and each tap ends in the tap6 load of `line.spice`, so every measured tap carries the loads of the table above. Before 0ea61fd each tap drove a real next segment on code (0, 0). Only the steps are used, so the next segment's own delay is not needed, and the load costs 4 MOSFETs instead of 227 (CPU of the bench, under Results). The steps must not be taken in a chain. There the input edge of a later segment moves by the steps of the segments before it, about 1 ps a slot, and its delay error at a 10 ps ceiling changes with the place of that edge on the time grid, by up to 1.2 ps at ff (`fine-bank.md`). An input edge that keeps its place after the reference breakpoint carries nearly the same error from one code to the next, so the error drops out of the step. With four segment inputs on tap0 its edge rises in about 110 ps (20 to 80 %) instead of 60 ps, and at ff the swept segments read about 15 ps longer than one segment on tap0. With real next segments their steps agreed with that one-segment bench (`bench/finebank.py`) to 0.007 ps at ff.
 
 The slot length comes from the table. With L the longer of D(c, 0) and D(c, 127), raised by 5 % for the slower tap0 edge, the reference is high for L + 1.0 ns and low for L + 0.6 ns, as in a table slot. At ff this gives 3.17 ns slots.
 
@@ -44,6 +44,8 @@ In the product the six segments take their supply through the line's low-pass (`
 - Three segments in a chain hold the code, the next segment included, so each stands for two segments of the line. They take their supply through the filter's own devices, read from `line.spice` and scaled to three of six segments: the resistor twice in series and the capacitor at half its multiplier. The rail then has the line's DC drop, static current included, and its time constant, and no source stands between vdd and the segments. The other blocks stay on vdd, as in the product.
 - The reference runs at the line's own period for that code, six times its table delay, so the segments draw the line's current at that frequency. The first cycle is stretched to the length of a table slot where that is longer (short codes at ff), so the code loads. A 6.4 ns warm slot is not used, because it draws less current than the line and lifts the rail before the cycles start.
 - The rail falls from the operating point (the full supply less the static drop) for 48 ns of cycles, about three time constants of the filter at ss, and at least four cycles. Its settled level is extrapolated from three cycle means, as in the rail run of the loop bench (`loop-corners.md`). Where either of the last two cycles lies more than 1 mV from that level (about 0.7 ps of segment at 250 MHz), the run is repeated for 24 ns with the rail started (`.ic`) at the extrapolated level, and a second miss fails the bench. The delay is the mean of the measured segment over the last two cycles, and the figure is 1 / (6 x delay).
+
+At a crossing of the limits file no range row is judged, so the rail runs are left out there. The bench takes a run to be a crossing when the `.temp` or `.param vdd` of its header differs from the corner of `kit.CORNERS` that `--corner` (or `SIGNOFF_CORNER`) names, because signoff keeps the corner's name at a crossing and changes only those two lines. `kit.CORNERS` must equal the corners of the limits file, which a test checks. A header without exactly one `.temp` line fails, and a corner name that `kit.CORNERS` does not know runs everything. A crossing prints `crossing = 1` and the table's `fmin_ideal_mhz` and `fmax_ideal_mhz`, and leaves out `fmin_mhz`, `fmax_mhz` and the rail figures.
 
 | figure | meaning |
 |---|---|
@@ -75,7 +77,7 @@ The bench prints the CPU time, simulated time and time points of each transient 
 | fine sweep, three in a chain, d9520cd | tt | 10 | 169.8 | 46 | 4 | 18388 | 529.2 |
 | fine sweep, four on tap0, c07dd30 | tt | 10 | 115.3 | 35 | 8 | 12610 | 618.5 |
 
-The d9520cd rows are the CI rehearsal of that commit, and the c07dd30 rows come from the runs under Results. The fine sweep on tap0 costs about as much as the chain once the load of the machine is allowed for (Results), although it simulates a third less time, because every measured segment needs a next segment of its own. Its deck holds eight segments instead of four, and a time point costs 52 ms instead of 31 ms. Counted by segments and slots, three or six segments on tap0 would cost about the same (not run), since a measured segment always brings its next segment with it. A 14 ps ceiling would save 19 % of the sweep but moves single steps by up to 0.08 ps (`fine-bank.md`).
+The d9520cd rows are the CI rehearsal of that commit, and the c07dd30 rows come from the runs under Results. The fine sweep on tap0 costs about as much as the chain once the load of the machine is allowed for (Results), although it simulates a third less time, because every measured segment needs a next segment of its own. Its deck holds eight segments instead of four, and a time point costs 52 ms instead of 31 ms. Counted by segments and slots, three or six segments on tap0 would cost about the same (not run), since a measured segment always brings its next segment with it. Since 0ea61fd each tap ends in the tap6 load instead, the deck holds four segments, and the sweep costs less than half (CPU of the bench, under Results). More segments with fewer slots would still not pay, because the sweep needs about 128 segment slots either way and a fifth to seventh measured tap needs a second detector and combiner for its loads (estimated, not run). A 14 ps ceiling would save 19 % of the sweep but moves single steps by up to 0.08 ps (`fine-bank.md`).
 
 The older rows below are tt runs. Those of e80faaf come from `signoff sim signoff/kawa.toml line --corner tt` on that commit, stopped after its first transient, and from its second deck run alone afterwards, and those of fd03523 from the tt run under Results of fd03523. Their CPU times are wall clock of one ngspice thread. At that commit 9 codes did not load at 4 ns, (11, 0) and every code from (12, 0) on, and were measured again. The CI run of 7dced8d took 1297 CPU seconds at tt.
 
@@ -93,6 +95,45 @@ The two rail runs of the range codes (`rail_fmax0`, `rail_fmin0` and, where a ru
 The bench took 907 CPU seconds at tt and 957 at ff, against 776 and 845 in the CI rehearsal of d9520cd, and does not reach 300 s. Every table code needs a slot of about twice its delay and 1 ns at the least (a full load in the high time, the falling edge and the ld window in the low time), about 120 ns for the table at ss, and the table transient alone costs about 300 s. Reaching 300 s a setting needs fewer measured codes, which changes the meaning of a row, or a cheaper time point.
 
 ## Results
+
+### CPU of the bench
+
+All figures in this section are schematic. The before columns are `signoff sim -j 1 signoff/kawa.toml line --corner tt` on 1495c6e (its tt setting, the tt at -40 C that the command starts next was stopped) and `signoff sim -j 1 --at temp=-40 signoff/kawa.toml line --corner ss` on 1495c6e (its first setting, ss at -40 C and 1.71 V, the equal second setting was stopped). The after columns are `bench/line.py --header HEADER --netlist CELLS --dir DIR --corner C` on 0ea61fd with the same headers and cells. Two benches shared the machine with other work in every run, so the CPU time of an unchanged transient varies by about 10 % (the table transient took 178.8 s before and 160.9 s after at tt, with the same 15,947 time points).
+
+| figure | tt, 1495c6e | tt, 0ea61fd | ss -40 C, 1495c6e | ss -40 C, 0ea61fd |
+|---|---|---|---|---|
+| `fmin_mhz` | 123.4982 | 123.4982 | 93.1106 | not printed |
+| `fmax_mhz` | 345.7544 | 345.7544 | 259.1098 | not printed |
+| `overlap_pct` | 166.3907 | 166.3907 | 75.0363 | 75.0363 |
+| `fmin_ideal_mhz`, `fmax_ideal_mhz` | 125.0714, 353.1406 | 125.0714, 353.1406 | 94.4745, 266.5979 | 94.4745, 266.5979 |
+| `rail_drop_fmin_mv`, `rail_drop_fmax_mv` | 11.8416, 19.0119 | 11.8416, 19.0119 | 8.8357, 17.2046 | not printed |
+| `rail_hold_fmin_mv`, `rail_hold_fmax_mv` | 0.1295, 0.2328 | 0.1295, 0.2328 | 0.2157, 0.4504 | not printed |
+| `lsb_ps` | 1.1693 | 1.1693 | 1.2296 | 1.2296 |
+| `step_ps`, `step_min_ps` | 55.2391, 45.7837 | 55.2391, 45.7837 | 86.5194, 62.4911 | 86.5194, 62.4911 |
+| `lock_coarse`, `lock_reached`, `monotonic` | 3, 1, 1 | 3, 1, 1 | 0, 1, 1 | 0, 1, 1 |
+| `fine_step_min_lsb` (step) | 0.8479 (123) | 0.8573 (123) | 0.9274 (121) | 0.9347 (123) |
+| `fine_lsb_mean_ps` | 1.1537 | 1.1570 | 1.2077 | 1.2077 |
+| `fine_end_error_ps` | -0.950 | -0.527 | 0.073 | 0.072 |
+| `codes_cpu_s` | 178.8 | 160.9 | 160.7 | 169.7 |
+| `rail_fmax0_cpu_s`, `rail_fmin0_cpu_s` | 82.7, 90.4 | 67.3, 58.7 | 81.9, 72.2 | not run |
+| `fine_cpu_s` | 431.8 | 196.4 | 439.7 | 173.2 |
+| `fine_timepoints` | 13,155 | 13,142 | 13,059 | 13,065 |
+| `bench_cpu_s` | 783.8 | 483.4 | 754.4 | 342.9 |
+
+Every table code is the same to the printed 0.001 ps in both commits at both settings (`delay_table.csv`), and so is every rail figure at tt. The fine sweep keeps its time points and loses more than half of its CPU time, because a time point of the deck with four segments costs 13 to 15 ms against 33 to 34 ms. At ss -40 C the crossing leaves out both rail runs.
+
+The 127 steps of each sweep were compared with those of 1495c6e, both read from the runs' `waves.txt` with the bench's own `fine_delays` and `fine_steps` (scratch script, same schedule):
+
+| setting | largest step difference (LSB) | at step | rms difference (LSB) | mean step change (LSB) | `fine_step_min_lsb` change |
+|---|---|---|---|---|---|
+| tt | 0.0587 | 119 | 0.0132 | +0.0029 | +0.0094 |
+| ss -40 C | 0.0213 | 126 | 0.0071 | 0.0000 | +0.0074 |
+
+At tt the largest differences lie at steps 92, 101, 110 and 119 (0.040, 0.049, 0.054 and 0.059 LSB, all negative), every ninth code. That is the pattern of the ceiling divided by the step under Resolution of the fine steps, so these are differences of the integration error, which moves once the next segments no longer set the time steps, and not of the load. Step 119 misses the 0.05 LSB aimed at by 0.009 LSB, against the error of about 0.1 LSB that the 10 ps ceiling leaves in single steps at tt. The mean step grows by 0.3 % at tt, where the tap6 load is slightly lighter or heavier than a real segment's input, and does not move at ss -40 C.
+
+### Table slots at the code's own delay
+
+Slots sized to a bound scaled to the corner were tried and not kept. With every `delay_bound` multiplied by 0.8 at tt, which still lies 18 % above the longest ratio of delay to bound at tt (0.605 to 0.676), the table transient simulates 143.4 ns against 163.4 ns and took 154.4 CPU s and 14,810 time points against 178.8 s and 15,947 (scratch run of `line.simulate` on `line.table_schedule` with the scaled bound, header and cells of the tt setting above, bench code of 0ea61fd, schematic). Every code loaded, but the codes moved by -1.27 to +1.09 ps against 1495c6e, (15, 0) by -1.27 ps, (13, 0) by +1.09 ps and (1, 127) by -1.06 ps, against the 0.1 ps allowed. At the 20 ps ceiling a delay carries an error that depends on the time steps around its edge (Resolution of the fine steps), and a slot of another length changes them. A table within 0.1 ps of the present one therefore keeps its slot lengths, and the saving would have been about 14 % of the table transient.
 
 ### Range codes on the filtered rail
 

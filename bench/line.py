@@ -103,7 +103,7 @@ class Schedule:
     reference edge, before the first segment's output rises, so every segment loads it in its quiet
     interval after that edge and no quiet interval is cut by the ld-low window. The reference is high
     for highs[n] of slot n (half the period unless given), and the first `settle` slots are not measured.
-    With `parallel` every segment takes its input from tap0 and drives a next segment of its own,
+    With `parallel` every segment takes its input from tap0 and its tap ends in the line's tap6 load,
     instead of forming a chain.
     """
 

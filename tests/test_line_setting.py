@@ -89,3 +89,63 @@ def test_table_deck_keeps_its_next_segment():
     rows = [row.split() for row in text.splitlines() if row.startswith("x")]
     assert len([words for words in rows if words[0].startswith("xs")]) == line.TABLE_SEGMENT + 2
     assert not [words for words in rows if words[0].startswith(("xdn", "xdp", "xdg"))]
+
+
+# whole bench on stand-in simulations
+
+def stand_in(monkeypatch, tmp_path, header, corner):
+    """main() on a linear table and 1.2 ps fine steps; returns the rail runs it asked for."""
+    delays = {(c, f): (600 + 60 * c + 1.2 * f) * 1e-12 for c in range(16) for f in range(128)}
+    rails = []
+    monkeypatch.setattr(line, "sweep", lambda header, netlist, folder, codes, **_: {code: delays[code] for code in codes})
+
+    def range_on_rail(header, netlist, folder, table):
+        rails.append(folder)
+        return {"fmin_mhz": 110.0, "fmax_mhz": 330.0, "fmin_ideal_mhz": 111.0, "fmax_ideal_mhz": 331.0,
+                **{f"rail_{kind}_{name}_mv": 1.0 for kind in ("drop", "hold") for name in ("fmin", "fmax")},
+                "rail_fmin_mv": 1790.0, "rail_fmax_mv": 1780.0, "rail_runs_fmin": 1, "rail_runs_fmax": 1}
+
+    def simulate(header, netlist, folder, schedule, **_):
+        return {k: [(n * 1e-9, code, delays[code]) for n, code in enumerate(column)]
+                for k, column in enumerate(schedule.codes)}
+
+    monkeypatch.setattr(line, "range_on_rail", range_on_rail)
+    monkeypatch.setattr(line, "simulate", simulate)
+    monkeypatch.setattr(sys, "argv", ["line.py", "--header", str(CASES / header), "--netlist", "cells.spice",
+                                      "--dir", str(tmp_path), "--corner", corner])
+    return rails
+
+
+def printed(capsys):
+    return dict(row.split(" = ") for row in capsys.readouterr().out.splitlines())
+
+
+def test_bench_at_the_corner_runs_the_rails(monkeypatch, tmp_path, capsys):
+    rails = stand_in(monkeypatch, tmp_path, "line_header_tt.spice", "tt")
+    assert line.main() == 0
+    figures = printed(capsys)
+    assert len(rails) == 1
+    assert figures["crossing"] == "0"
+    assert float(figures["fmin_mhz"]) == 110.0 and float(figures["fmax_ideal_mhz"]) == 331.0
+    assert float(figures["fine_step_min_lsb"]) == pytest.approx(1.0)
+
+
+def test_bench_at_a_crossing_leaves_out_the_rails(monkeypatch, tmp_path, capsys):
+    rails = stand_in(monkeypatch, tmp_path, "line_header_ss_cold.spice", "ss")
+    assert line.main() == 0
+    figures = printed(capsys)
+    assert rails == []
+    assert figures["crossing"] == "1"
+    assert "fmin_mhz" not in figures and "fmax_mhz" not in figures
+    assert not [name for name in figures if name.startswith("rail_")]
+    # the table's own range, and every figure that a crossing row judges
+    assert float(figures["fmin_ideal_mhz"]) == pytest.approx(1e6 / (6 * (600 + 60 * 15 + 1.2 * (127 - line.GUARD))), abs=1e-3)
+    assert float(figures["fmax_ideal_mhz"]) == pytest.approx(1e6 / (6 * (600 + 1.2 * line.GUARD)), abs=1e-3)
+    assert float(figures["overlap_pct"]) == pytest.approx((1.2 * 127 - 60) / 60 * 100, abs=1e-3)
+    assert float(figures["fine_step_min_lsb"]) == pytest.approx(1.0)
+
+
+def test_bench_without_a_temperature_fails(monkeypatch, tmp_path):
+    stand_in(monkeypatch, tmp_path, "line_header_no_temp.spice", "tt")
+    with pytest.raises(SystemExit):
+        line.main()

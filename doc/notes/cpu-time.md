@@ -365,6 +365,8 @@ The whole line bench was run before and after the change, `signoff sim signoff/k
 | tt | 0ea61fd | 160.9 | 15,947 | 126.0 | 196.4 | 13,142 | 483.4 |
 | ss, -40 C | 1495c6e | 160.7 | 15,691 | 154.1 | 439.7 | 13,059 | 754.4 |
 | ss, -40 C | 0ea61fd | 169.7 | 15,691 | not run | 173.2 | 13,065 | 342.9 |
+| ss | 1495c6e | 162.9 | 13,523 | 114.1 | 430.6 | 12,840 | 707.5 |
+| ss | 0ea61fd | 151.1 | 13,523 | 150.5 | 178.8 | 12,838 | 480.5 |
 
 trtol 1 costs the table and rail transients about 1.6 to 1.8 times the time points, and the
 bench about 1.5 times the CPU. The 20 ps fine sweep takes fewer time points than the 10 ps sweep
@@ -374,5 +376,7 @@ The 1495c6e and 0ea61fd rows are the runs under CPU of the bench in `line-bench.
 two benches at a time on the shared machine). In 0ea61fd each tap of the fine sweep ends in the
 tap6 load of `line.spice` instead of a real next segment, and a crossing setting leaves out the
 two rail runs, which no row judges there. No printed table or rail figure moves, and the fine steps
-move by at most 0.059 LSB at tt and 0.021 LSB at ss, -40 C. The table slots keep their lengths,
+move by at most 0.059 LSB at tt, 0.039 LSB at ss and 0.021 LSB at ss, -40 C. With ff taken as
+tt and the ff crossing as the ss crossing (not run), the five settings of CI cost about 36
+core-minutes of line bench against about 63 (estimated from these runs). The table slots keep their lengths,
 because slots sized to a scaled bound moved table codes by up to 1.27 ps.

@@ -120,7 +120,18 @@ All figures in this section are schematic. The before columns are `signoff sim -
 | `fine_timepoints` | 13,155 | 13,142 | 13,059 | 13,065 |
 | `bench_cpu_s` | 783.8 | 483.4 | 754.4 | 342.9 |
 
-Every table code is the same to the printed 0.001 ps in both commits at both settings (`delay_table.csv`), and so is every rail figure at tt. The fine sweep keeps its time points and loses more than half of its CPU time, because a time point of the deck with four segments costs 13 to 15 ms against 33 to 34 ms. At ss -40 C the crossing leaves out both rail runs.
+The ss setting was run the same way on both commits, with the bench file of 1495c6e beside links to `tools` and `spice` for the before run, and a header made from the ss -40 C header with `.temp 125` (signoff's ss header differs from it only there). Every table and rail figure is equal in both runs (`fmin_mhz` 91.8232, `fmax_mhz` 269.3037, `overlap_pct` 149.5441, `lsb_ps` 1.4852, `lock_coarse` 0). The fine sweep gives `fine_step_min_lsb` 0.7516 against 0.7464 (step 11 in both), `fine_lsb_mean_ps` 1.4546 against 1.4501 and `fine_end_error_ps` -3.888 against -4.461.
+
+| ss, CPU (s) | 1495c6e | 0ea61fd |
+|---|---|---|
+| `codes_cpu_s` | 162.9 | 151.1 |
+| `rail_fmax0_cpu_s`, `rail_fmin0_cpu_s` | 66.0, 48.1 | 90.0, 60.5 |
+| `fine_cpu_s` | 430.6 | 178.8 |
+| `bench_cpu_s` | 707.5 | 480.5 |
+
+The rail runs have the same time points in both (4,899 and 4,176), so their CPU time moved with the load of the machine.
+
+Every table code is the same to the printed 0.001 ps in both commits at all three settings (`delay_table.csv`), and so is every rail figure at tt. The fine sweep keeps its time points and loses more than half of its CPU time, because a time point of the deck with four segments costs 13 to 15 ms against 33 to 34 ms. At ss -40 C the crossing leaves out both rail runs.
 
 The 127 steps of each sweep were compared with those of 1495c6e, both read from the runs' `waves.txt` with the bench's own `fine_delays` and `fine_steps` (scratch script, same schedule):
 
@@ -128,8 +139,9 @@ The 127 steps of each sweep were compared with those of 1495c6e, both read from 
 |---|---|---|---|---|---|
 | tt | 0.0587 | 119 | 0.0132 | +0.0029 | +0.0094 |
 | ss -40 C | 0.0213 | 126 | 0.0071 | 0.0000 | +0.0074 |
+| ss | 0.0388 | 120 | 0.0094 | +0.0031 | +0.0052 |
 
-At tt the largest differences lie at steps 92, 101, 110 and 119 (0.040, 0.049, 0.054 and 0.059 LSB, all negative), every ninth code. That is the pattern of the ceiling divided by the step under Resolution of the fine steps, so these are differences of the integration error, which moves once the next segments no longer set the time steps, and not of the load. Step 119 misses the 0.05 LSB aimed at by 0.009 LSB, against the error of about 0.1 LSB that the 10 ps ceiling leaves in single steps at tt. The mean step grows by 0.3 % at tt, where the tap6 load is slightly lighter or heavier than a real segment's input, and does not move at ss -40 C.
+At tt the largest differences lie at steps 92, 101, 110 and 119 (0.040, 0.049, 0.054 and 0.059 LSB, all negative), every ninth code. That is the pattern of the ceiling divided by the step under Resolution of the fine steps, so these are differences of the integration error, which moves once the next segments no longer set the time steps, and not of the load. Step 119 misses the 0.05 LSB aimed at by 0.009 LSB, against the error of about 0.1 LSB that the 10 ps ceiling leaves in single steps at tt. The mean step grows by 0.3 % at tt and ss, so the tap6 load differs slightly from a real segment's input there, and does not move at ss -40 C.
 
 ### Table slots at the code's own delay
 

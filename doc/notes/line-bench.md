@@ -19,13 +19,13 @@ Every transient starts with one warm slot of 6.4 ns, so the latches leave whatev
 
 ### Delay table
 
-The table holds D(c, 0) and D(c, 127) for every coarse code c, with D(0, 12) and D(15, 115) for the range rows. Two segments share one code bus and the second one is measured, so its input edge comes from a segment on the same code, as in the loop. All 34 codes are measured in one transient, one code a slot, and each slot is sized to a delay bound of its code:
+The table holds D(c, 0) and D(c, 127) for every coarse code c, with D(0, m) and D(15, 127 - m) for the range rows (guard m below). Two segments share one code bus and the second one is measured, so its input edge comes from a segment on the same code, as in the loop. All 34 codes are measured in one transient, one code a slot, and each slot is sized to a delay bound of its code:
 
     bound = 0.65 ns + 90 ps x coarse + 2 ps x fine
 
 The bound lies above every setting of the limits file. At ss, (15, 115) reads 1.86 ns (fmin 89.7 MHz in the CI run of 7dced8d) against a bound of 2.23 ns. The reference is high for the bound and 1.0 ns, so the second segment is quiet for more than 0.9 ns after its edge, and low for the bound and 0.6 ns, so its quiet interval has ended before the next ld-low window and the falling edge has left both segments. The slots run from 2.9 ns at (0, 0) to 6.1 ns at (15, 127). A code that still does not load, or whose two segments differ by more than 15 ps (a sign of a partial load), is measured again in a second transient of 6.4 ns slots. None did at tt and ff.
 
-`fmin_mhz` and `fmax_mhz` are taken at the guarded codes, D(15, 127 - m) and D(0, m) with the guard m of `rtl/kawa_pkg.sv` (12 today), and on the filtered rail (below). The table's own values on the main rail are printed as `fmin_ideal_mhz` and `fmax_ideal_mhz`. `overlap_pct` is the smallest (D(c, 127) - D(c + 1, 0)) / (D(c + 1, 0) - D(c, 0)) of the table.
+`fmin_mhz` and `fmax_mhz` are taken at the guarded codes, D(15, 127 - m) and D(0, m) with the guard m of `rtl/kawa_pkg.sv` (27 at 1495c6e), and on the filtered rail (below). The table's own values on the main rail are printed as `fmin_ideal_mhz` and `fmax_ideal_mhz`. `overlap_pct` is the smallest (D(c, 127) - D(c + 1, 0)) / (D(c + 1, 0) - D(c, 0)) of the table.
 
 ### Fine steps
 

@@ -275,8 +275,8 @@ Review of the logic, model and corners
 
 The landing that built the sequencer, registers, loop model and corner runs was read again, its
 CI rerun on a clean clone, the model cold-started off the CI grid, and the cost of the ff
-transistor deck traced. The rows below are those fixed so far; R28, R31 and R34 to R36 stand
-in ``signoff/pending`` until their work is built.
+transistor deck traced. R28, R31 and R34 are built in part, and what is left of them stands in
+``signoff/pending`` (``model-per-code``, ``deck-tolerances`` and ``recentre-step``).
 
 .. list-table::
    :header-rows: 1
@@ -331,6 +331,21 @@ in ``signoff/pending`` until their work is built.
        trips agree within 0.1 ps, and the race at ss, 1.71 V, -40 C runs to its end (runs P3 to
        P8, ``doc/notes/bbpd-precharge.md``). ``bench/pdramp.py`` and ``bench/bbpd_mismatch.py``
        rerun at tt and ss with no hysteresis and a channel sigma of 0.98 and 1.33 ps.
+   * - R28
+     - The model's segment was a fixed delay plus bit weights, with coarse bits not measured alone
+       at the mean slope, so a re-centre moved a segment by the mean step.
+     - re-centre and drift wrong by up to 23 ps
+     - The model's segment is D(c, f) = L(c) + F(f) + (R(c) - R(c*)) f / 127, exact at every code a
+       run measures: both fine ends of the lock coarse code c* and its neighbours, fine 15, 16,
+       32, 64 and 96 at c*, fine 0 at coarse 0 and 15. F is built from the bit weights of those
+       codes, so a carry moves it as the bank does. div4's delays come from its own transient at
+       the corner, the code and ld delays from the loop deck's drive. The full table (every
+       coarse code, every fine code at c*) cost 556 to 594 CPU s a run and is not measured in CI.
+     - ``table_error_ps`` from a model transient through the measured codes: 6.2e-7 to 8.6e-7 ps
+       at tt (200, 225, 250 MHz, commit 9ef78a6, fine 32, 64 and 96 only) and 5.3e-7 at ss
+       (commit 7fb9627), cold_lock 1, schematic. The model fault, missed with a fine curve
+       linear between 32, 64 and 96, is caught at tt, 250 MHz on 7fb9627 (cold_lock 0,
+       ``doc/notes/model-fault.md``). ``tests/test_model_codes.py``.
    * - R29
      - The line bench's range rows ran on the ideal supply.
      - range rows blind to the filter's drop
@@ -353,6 +368,20 @@ in ``signoff/pending`` until their work is built.
        50.1 %, every tap edge within 0.40 ps of k T/6 (``doc/notes/combiner-taps.md``,
        ``doc/notes/combiner-duty.md``). The drawn combiner's
        channel_skew bench waits for its layout (``combiner-layout`` in ``signoff/pending``).
+   * - R31
+     - The compared decks ran at different tolerances (line and race decks at trtol 7, the loop at
+       1), the tap6 termination's dummy outputs and the fine bank's channel nodes at code 0 were
+       driven one way only, and the -40 C operating point left the divider in another phase.
+     - ff lock and model comparison don't fit CI
+     - One options line, ``kit.DECK_OPTIONS`` (abstol 1e-10, trtol 1), and a 20 ps ceiling in
+       every compared deck, the fine sweep at 10 ps. The dummy outputs have the combiner's
+       keepers; the bank's hold pfets of bits 3 to 6 are 0.1 um a unit. The loop and rail decks
+       start div4 and the detector latch in one state (``bench/startup.py``).
+     - Line decks within 0.34 ps for abstol, 20 ns loop pieces within 0.68 ps at tt and ss; at ff
+       the edges differ by up to 4.4 ps after the first code load at every abstol, the defaults
+       included (listed, ``doc/notes/cpu-time.md``). Nodes at ff within 90 mV of the rails
+       (``doc/notes/node-drive.md``); clk_core's first rise 14.4 to 14.7 ns after the first
+       reference edge at every corner (``doc/notes/startup.md``). ``tests/test_kit_options.py``.
    * - R32
      - The guard was one constant in codes sized at one corner's step.
      - cal_fail at ff in the cold-lock case

@@ -28,3 +28,17 @@ With the cheaper model bench (the line fit from an estimate and the end code, `m
 (schematic) still failed its cold start: the line settled at 1.006 periods, a static error of
 22.2 ps, in 200 CPU seconds. The [[fault]] entry reruns the model bench at all nine settings, about
 30 CPU minutes in CI.
+
+## With the per-code model
+
+The per-code model measures a few codes around the lock coarse code c* (`model-loop.md`). With
+its fine curve taken linear between fine 0, 32, 64, 96 and 127, the patched line was measured
+only at codes whose bit 4 is clear (and at 127), so the model's curve missed the 29 ps of every
+code with bit 4 set, and the cold start calibrated and locked: cold_lock 1 at tt, 250 MHz
+(`bench/model.py --corner tt --fref-mhz 250` in a copy of commit 9ef78a6 with the patch
+applied, schematic). The fine curve is now the bit sum of the low group (fine 15) and of each
+upper bit alone (16, 32, 64), with what the measured codes differ from that sum interpolated
+between them, so a wrong bit weight reaches every code that has the bit. The same run on commit
+7fb9627 gave cold_lock 0: cal_fail low, but the trims written by CAL (through the patched bank)
+lie more than 2 codes from the trims that the model's own line needs, at every segment, in 197
+CPU s. The line itself locked within 1.7 ps.

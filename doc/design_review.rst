@@ -400,6 +400,37 @@ transistor deck traced. R28, R31 and R34 are built in part, and what is left of 
        Line bench on the built segment (commit 7b35d5e, main rail): fmax 277.45 MHz at ss and
        268.81 at ss, -40 C, smallest R - s - 2m 8.1 ps (ss, -40 C, coarse 3 to 4); the rows on
        the filtered rail are in the CI run of this change.
+   * - R34
+     - A re-centre over a coarse boundary crossed for the first time moves the segment by the step
+       CAL measured at the start-up boundary.
+     - one tap off for several decisions with lock high
+     - Measured first, in the per-code model: a temperature ramp from -40 to 125 C while locked
+       (``model/ramp.py``). The fix is not chosen.
+     - tt, 244 MHz, 40 us ramp (commit 5a2a26c, model): six re-centres, lock held, largest
+       single-tap error 9.53 ps at the first crossing (segment 6, 80.6 C, a start-up step of 46
+       codes where 37 were needed), 2.46 ps before the ramp; at most 17.2 ps from the model's
+       equations over every boundary at tt (``doc/notes/recentre-ramp.md``). Listed
+       (``recentre-step``).
+   * - R35
+     - The loop bench timed settling to the first zero crossing of the line error, which a loop
+       at rest on a trip above zero never reaches.
+     - the loop bench fails at other references
+     - Settling in both runs ends where the line error first reaches the detector's trip after
+       trim (``trip_after_ps`` of the race).
+     - ``tests/test_edges.py`` and ``tests/test_loop_figures.py`` (trips above and below zero);
+       loop run r11 at tt settled to +1.41 ps and at ss to -0.35 ps
+       (``doc/notes/loop-corners.md``). Not run at another reference.
+   * - R36
+     - A loop log with ``Too many iterations without convergence`` passed the bench.
+     - figures from a failed deck
+     - The line is ngspice's report of the last failed Newton solve, printed at the next pause;
+       every loop deck pauses first at 20 ps, where the report belongs to the operating point's
+       gmin stepping, and ends on a stop, and any later report fails the bench. The crossing and
+       fine-sum probes, which had step functions, are continuous.
+     - Runs r36a to r36e (``doc/notes/newton-report.md``): the report comes from the operating
+       point in every transistor deck, the transient of the tt loop deck had no failed solve.
+       ``tests/test_loop_figures.py`` (logs with the line at the flush stop, without stepping and
+       later, and a stand-in ngspice that prints it).
 
 Review of the trim scheme
 -------------------------

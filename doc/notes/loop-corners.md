@@ -10,27 +10,32 @@ bench.
    locked when the lock flag rises, never falls, no loss of lock is flagged and the last 32 line
    delays after lock lie within 12 ps of T.
 2. The transistor run is the whole core as transistors with the logic through d_cosim, from the
-   same presets, with the line's filtered rail started at its settled voltage. Reset is released
-   at 2 ns, as in the model, and the presets load on the first core clock after it. A crossing
-   detector in the deck (q asking for a longer line, armed four core cycles after reset release,
-   when the presets have raced) halts the transient. Ten reference cycles are held from the next
-   reference edge, then two 25 MHz ripple periods of 10 mV pp follow.
+   same presets, with the line's filtered rail started at its settled voltage and div4 and the
+   detector latch in one start-up state (`startup.md`). Reset is released at 2 ns, as in the
+   model, and the presets load on the first core clock after it. A crossing probe in the deck (q
+   asking for a longer line, armed four core cycles after reset release, when the presets have
+   raced) halts the step deck, which then holds ten reference cycles from the next reference edge
+   and one period more.
+3. The ripple deck is the same core in a second ngspice process beside the step deck, started
+   on the lock codes (the presets without the phase error). Two 25 MHz ripple periods of 10 mV pp
+   start seven core clocks after reset release (114 ns), and the deck stops at 194 ns.
 
 `locked` is 1 when the model locked and the transistor run crossed before its latest settle
 (three core clocks and 24 decisions after release), gave exactly 30 output rising edges in the
 ten held cycles, and moved its codes against the sign of the line error at every decision taken
 while that error exceeded 12 ps, with at least three such decisions. The line error of the held
 cycles is judged by `static_error` (|mean| over the ten cycles), and `held_error_max_ps` and
-`held_within_limit` report its largest value. Duty is the worst output cycle from the held
-cycles on, power the mean over the held cycles, and supply jitter the TIE of the output over the
-ripple. `model_error_pct` compares the settling times of the two runs, each from its first
-decision (the third core clock after reset release) to the first zero crossing of the line error.
-Runs up to r6 timed both from reset release. The transistor divider starts in a different state
-from the model's, and at tt in r6 its first edge came 12.3 ns later, which then counted as settling.
+`held_within_limit` report its largest value. Duty is the worse of the held cycles' and the
+ripple deck's worst output cycle, power the mean over the held cycles, and supply jitter the TIE
+of the output over the ripple. `model_error_pct` compares the settling times of the two runs,
+each from its first decision (the third core clock after reset release) to the first time the
+line error reaches the detector's trip after trim (the race's `trip_after_ps`), because a
+bang-bang loop comes to rest on its trip, which can lie on one side of zero. Runs up to r10 timed
+settling to the first zero crossing, and runs up to r6 from reset release.
 
-The preset sets every segment 6 fine codes above the lock code that the model's fitted line gives
-at T/6, which the fit expects to settle in 9 decisions. The code bits reach the core 300 ps after
-ld through an XSPICE d_buffer that stands in for the code flops' clock-to-output delay.
+The first fit is made on the rail that a prior per corner expects at lock, and kept when the
+rail run at the fitted lock code lands within 0.25 mV of it; otherwise the line is refitted on
+the rail run's voltage (at most two rail runs).
 
 ## Line on its filtered rail
 
@@ -156,9 +161,10 @@ settle, and the deck had run 97 minutes without finishing when signoff stopped t
 120-minute limit. The change was therefore taken out again (ad84157, b43b6af), and the figures
 of the results table above stand.
 
-## Step and ripple in two decks (branch split, not merged)
+## Step and ripple in two decks (branch split, fourth attempt)
 
-Branch `split` holds a fourth attempt at the ff rows. It puts every deck at trtol 1 again
+Branch `split` held a fourth attempt at the ff rows. Its form was rebuilt on main for the fifth
+attempt below, and the branch itself is no longer kept. It puts every deck at trtol 1 again
 (4d700c1, 94d8044) and makes the ff step shorter in wall time:
 
 - b7b1e8d: the supply ripple runs in a second transistor deck, started on the model's lock codes

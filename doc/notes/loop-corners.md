@@ -161,6 +161,39 @@ settle, and the deck had run 97 minutes without finishing when signoff stopped t
 120-minute limit. The change was therefore taken out again (ad84157, b43b6af), and the figures
 of the results table above stand.
 
+## Fifth attempt: run r11
+
+Run r11 is `signoff sim signoff/kawa.toml loop --corner C` in clones of commit 9ef78a6, one a
+corner, run side by side, schematic. Every compared deck is at `kit.DECK_OPTIONS` (abstol 1e-10,
+trtol 1) and a 20 ps ceiling, the dummy and fine-bank nodes are held, div4 and the detector latch
+start in one state, the ripple runs in its own deck, and settling is timed to the detector's trip
+after trim. The model is the per-code model of that commit, whose fine curve was still linear
+between fine 32, 64 and 96 (`model-fault.md`).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| rail runs, drop (mV) | 2, 17.09 | 2, 18.90 | 2, 15.50 |
+| lock code, fine LSB (ps) | (3, 48), 1.166 | (0, 58), 1.509 | (7, 42), 0.936 |
+| pd_trim, trip after trim (ps) | 16, +1.41 | 16, -0.35 | 17, +0.10 |
+| preset error, model; initial error, transistors (ps) | 44.73; 53.38 | 51.40; 59.13 | 35.48; 40.01 |
+| settling from the first decision, model and transistors (ns) | 150.9, 183.3 | 140.6, 155.2 | 139.3, 164.6 |
+| model_agreement (%) | 17.7 | 9.5 | 15.4 |
+| crossing (ns), decisions to the trip, corrections of the right sign | 230.0, 12, 10 of 10 | 218.3, 10, 8 of 8 | 205.8, 11, 8 of 8 |
+| static error, largest held error (ps) | 1.08, 2.47 | 6.38, 8.64 | 0.62, 2.38 |
+| duty (%), supply jitter (ps pp), power (mW) | 49.19, 19.42, 3.24 | 49.46, 19.46, 2.82 | 48.99, 18.40, 3.70 |
+| mean line error under the ripple (ps) | -0.08 | -3.85 | -1.16 |
+| locked | 1 | 1 | 1 |
+| step deck: simulated (ns), Newton iterations a point, CPU (s), CPU a ns | 278.0, 3.97, 1,045, 3.76 | 266.3, 3.68, 746, 2.80 | 253.8, 4.13, 1,064, 4.19 |
+| ripple deck: simulated (ns), iterations a point, CPU (s), CPU a ns | 194.0, 3.97, 795, 4.10 | 194.0, 3.68, 547, 2.82 | 194.0, 4.12, 839, 4.32 |
+| tables, race and rail runs; bench (CPU s) | 585; 2,429 | 517; 1,817 | 951; 2,858 |
+
+The loop locked at every corner and model_agreement was met at every corner, the fifth attempt
+of both rows. At ff the deck cost 4.2 CPU s a simulated ns, against 15 to 21 before, with 4.1
+Newton iterations a point. Each corner needed two rail runs because the rail priors, taken from
+decks at trtol 7, lay 0.6 to 2.6 mV from the rail at lock. The priors are now those of r11, so
+one rail run and one fit are expected. Every step and ripple deck reported a failed Newton solve
+only at its first stop, from the operating point's gmin stepping (`newton-report.md`).
+
 ## Step and ripple in two decks (branch split, fourth attempt)
 
 Branch `split` held a fourth attempt at the ff rows. Its form was rebuilt on main for the fifth

@@ -189,8 +189,8 @@ between fine 32, 64 and 96 (`model-fault.md`).
 
 The loop locked at every corner and model_agreement was met at every corner, the fifth attempt
 of both rows. At ff the deck cost 4.2 CPU s a simulated ns, against 15 to 21 before, with 4.1
-Newton iterations a point. Each corner needed two rail runs because the rail priors, taken from
-decks at trtol 7, lay 0.6 to 2.6 mV from the rail at lock. The priors are now those of r11, so
+Newton iterations a point. Each corner needed two rail runs because the rail priors of the split form lay 0.6 to 2.6 mV
+from the rail at lock with the changed cells. The priors are now those of r11, so
 one rail run and one fit are expected. Every step and ripple deck reported a failed Newton solve
 only at its first stop, from the operating point's gmin stepping (`newton-report.md`).
 

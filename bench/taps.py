@@ -87,16 +87,22 @@ def lines(period, code, lead, vdd, high, supply="vdd_t"):
     return text
 
 
-def tap_errors(data, period, vdd, begin):
-    """Rising-edge error of taps 1 to 5 against tap0 + k*period/6, one row per tap0 edge after begin.
-
-    data holds "time" and v(tap0) to v(tap5). A tap edge missing from its window raises."""
+def tap_rises(data, vdd):
+    """Rising edges of tap0 to tap5 at half supply; a missing waveform raises."""
     rises = []
     for k in range(TAPS):
         name = f"v(tap{k})"
         if name not in data:
             raise ValueError(f"no waveform {name}")
         rises.append(edges.crossings(data["time"], data[name], vdd / 2, "rise"))
+    return rises
+
+
+def tap_errors(data, period, vdd, begin):
+    """Rising-edge error of taps 1 to 5 against tap0 + k*period/6, one row per tap0 edge after begin.
+
+    data holds "time" and v(tap0) to v(tap5). A tap edge missing from its window raises."""
+    rises = tap_rises(data, vdd)
     starts = rises[0][rises[0] >= begin]
     if starts.size < 1:
         raise ValueError(f"no tap0 rising edge after {begin:.4e} s")
@@ -132,12 +138,7 @@ def first_rise(data, vdd, begin):
 
 def segment_delays(data, vdd, begin):
     """Mean rising-edge delay of segments 1 to 5, tap k-1 to tap k at half supply, after begin."""
-    rises = []
-    for k in range(TAPS):
-        name = f"v(tap{k})"
-        if name not in data:
-            raise ValueError(f"no waveform {name}")
-        rises.append(edges.crossings(data["time"], data[name], vdd / 2, "rise"))
+    rises = tap_rises(data, vdd)
     delays = []
     for k in range(1, TAPS):
         found = []

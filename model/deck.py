@@ -104,7 +104,7 @@ def tree_stage(deck, name, source, output, bits, values):
         group = values[prefix << width:(prefix + 1) << width]
         if all(value == group[0] for value in group):
             leaf = f"{name}_v{depth}_{prefix}"
-            deck.buffer(leaf, node, leaf, GATE * (1 + width) + group[0] - shift)
+            deck.buffer(leaf, node, leaf, GATE * (1 + width) + (group[0] - shift))
             leaves.append(leaf)
             return
         bit = bits[width - 1]

@@ -210,3 +210,12 @@ def test_fine_curve_without_a_bit_code_fails():
 def test_filled_table_without_the_lock_code_ends_fails():
     with pytest.raises(ValueError):
         fit.filled({(0, 0): 1e-10, (5, 0): 2e-10}, 5)
+
+
+def test_a_leaf_at_the_smallest_value_is_one_gate_whatever_the_values():
+    # values near 0.5 ns lose the last bits of a picosecond when the gate is added first
+    from model import deck as model_deck
+    built = model_deck.Deck()
+    values = [5.0123456789e-10, 5.0123456789e-10 + 3.3e-12, 5.0123456789e-10 + 1.1e-12, 5.0123456789e-10]
+    model_deck.tree_stage(built, "s", "in", "out", ["b0", "b1"], values)
+    assert "s_v2_0" in built.text() or "s_v1_0" in built.text()

@@ -41,68 +41,66 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 
 | run | command | commit |
 |---|---|---|
-| CI bcbe8c4 | `.ci/run` on a clean clone with an empty HOME (rehearsal): `signoff run signoff/kawa.toml`, every row below unless another run is named | bcbe8c4 |
-| CI 07cd664 | `.ci/run` on a clean clone: `signoff run signoff/kawa.toml` | 07cd664 |
+| CI 7911b62 | `.ci/run` on a clean clone with an empty HOME (rehearsal): `signoff run signoff/kawa.toml`, every row below unless another run is named | 7911b62 |
 | coldlock a4ac6a1 | `make coldlock` (`bench/model.py --sweep 200 250 0.5` at each corner, `doc/notes/model-coldlock.md`) | a4ac6a1 |
-| loop r5, r6, r8 | `signoff sim signoff/kawa.toml loop --corner C` (`doc/notes/loop-corners.md`); r8 at tt alone, with the pfet trim bank | 51d93a8, 60bd332, b43b6af |
-| loop r9, r10 | the same on branch `split` (every deck at trtol 1, the ripple in a second deck), not merged; r9 at ff, r10 at tt and ff | b7b1e8d, 384afdd |
+| loop r11 | `signoff sim signoff/kawa.toml loop --corner C` (`doc/notes/loop-corners.md`), the fifth attempt at lock and model_agreement, with the model's fine curve linear between fine 32, 64 and 96 | 9ef78a6 |
 
 | row | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|
-| ref_range_low, fmin on the filtered rail (MHz) | 200 or less | 122.9 | 91.7 | 159.2 | met | CI bcbe8c4 |
-| ref_range_high, fmax on the filtered rail (MHz) | 250 or more | 349.1 | 271.6 | 447.3 | met | CI bcbe8c4 |
-| coarse_overlap (%) | 50 or more | 172.0 | 154.3 | 172.6 | met | CI bcbe8c4 |
-| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 91.9 | | met | CI bcbe8c4 |
-| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 163.7 | met | CI bcbe8c4 |
-| fine_monotonic (LSB) | 0.25 or more | 0.80 | 0.72 | 0.82 | met | CI bcbe8c4 |
-| fine_monotonic_cold (LSB) | 0.25 or more | | 0.90 | | met | CI bcbe8c4 |
-| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.70 | met | CI bcbe8c4 |
+| ref_range_low, fmin on the filtered rail (MHz) | 200 or less | 123.5 | 91.8 | 161.9 | met | CI 7911b62 |
+| ref_range_high, fmax on the filtered rail (MHz) | 250 or more | 345.8 | 269.3 | 442.8 | met | CI 7911b62 |
+| coarse_overlap (%) | 50 or more | 166.4 | 149.5 | 180.9 | met | CI 7911b62 |
+| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 75.0 | | met | CI 7911b62 |
+| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 160.3 | met | CI 7911b62 |
+| fine_monotonic (LSB) | 0.25 or more | 0.86 | 0.75 | 0.88 | met | CI 7911b62 |
+| fine_monotonic_cold (LSB) | 0.25 or more | | 0.93 | | met | CI 7911b62 |
+| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.72 | met | CI 7911b62 |
 | spacing_trimmed, spacing_trimmed_corners, spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) | |
 | ref_spur, ref_spur_corners, ref_spur_stretch | -30 (-35) dBc or lower | | | | unbuilt (trim bench) | |
-| lock_typical | 1 | 1 | | | met | CI bcbe8c4 |
-| lock | 1 | 1 | 1 | 0 | unmet at ff (the line bench reads the line long at ff, see below) | CI bcbe8c4 |
-| static_error (ps) | 12 or less | 1.5 | 6.6 | 2.3 | met | CI bcbe8c4 |
-| duty_cycle (%) | 45 to 55 | 49.1 | 49.5 | 49.0 | met | CI bcbe8c4 |
-| supply_jitter (ps pp) | 30 or less | 19.7 | 18.9 | 18.6 | met | CI bcbe8c4 |
-| power (mW, tt) | 8 or less | 3.26 | 2.82 | 3.71 | met | CI bcbe8c4 |
-| model_agreement (%) | 20 or less | 48.9 | 8.0 | 132.5 | unmet at tt and ff | CI bcbe8c4 |
-| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, every run calibrated (cal_fail 0, trims as the offsets need) | CI bcbe8c4 |
+| lock_typical | 1 | 1 | | | met | CI 7911b62 |
+| lock | 1 | 1 | 1 | 1 | met | CI 7911b62 |
+| static_error (ps) | 12 or less | 1.1 | 4.7 | 1.2 | met | CI 7911b62 |
+| duty_cycle (%) | 45 to 55 | 49.2 | 49.4 | 48.9 | met | CI 7911b62 |
+| supply_jitter (ps pp) | 30 or less | 19.4 | 19.4 | 18.4 | met | CI 7911b62 |
+| power (mW, tt) | 8 or less | 3.24 | 2.82 | 3.70 | met | CI 7911b62 |
+| model_agreement (%) | 20 or less | 17.3 | 9.5 | 28.7 | unmet at ff (15.4 in loop r11) | CI 7911b62 |
+| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, every run calibrated (cal_fail 0, trims as the offsets need) | CI 7911b62 |
 | random_jitter, random_jitter_stretch (model estimate) | 5 (3.5) ps rms or less | | | | unbuilt (noise budget) | |
-| logic_bench (failures) | 0 | 0 | | | met | CI bcbe8c4 |
-| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) | CI bcbe8c4 |
+| logic_bench (failures) | 0 | 0 | | | met | CI 7911b62 |
+| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) | CI 7911b62 |
 | flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | | | | unbuilt (OpenROAD flow script) | |
 
-The rows of CI bcbe8c4 carry the segment with the shortened high sections, the sampled-ld strobe,
-full feedback gates in its latches, and a guard of 27 codes. fmin and fmax are measured on three
-segments fed through the filter's own devices at the code's own period, with drops of 18.1 mV at
-the fmax code at ss and 14.5 mV at ss, -40 C (`doc/notes/line-bench.md`); the overlap still comes
-from the table on the main rail (listed). `make coldlock` locked and calibrated at all 101
-references of every corner. The latches' storage nodes had floated up to 0.27 V over vdd, which
-cost the closed transistor deck most of its CPU (`doc/notes/latch-overshoot.md`); the loop deck
-runs at abstol 1e-10, and the loop and rail decks start the code latches on their bus code,
-because the latches have no start-up state of their own (`doc/notes/latch-startup.md`, listed).
+Every compared deck (line, races, model fit, loop) runs at one option set, `kit.DECK_OPTIONS`
+(abstol 1e-10, trtol 1), and a 20 ps ceiling, the line bench's fine sweep at 10 ps. The tap6
+termination's dummy outputs and the fine bank's channel nodes are held both ways, and the loop and
+rail decks start the code latches on their bus code and div4 and the detector latch in one state
+(`doc/notes/startup.md`), because those have no start-up state of their own (listed as
+`latch-startup`). fmin and fmax are measured on three segments fed through the filter's own
+devices at the code's own period; the overlap comes from the table on the main rail (listed).
+
+The loop model's segment is exact at every code that its run measures around the lock coarse
+code, with the coarse codes between interpolated and the fine curve built from bit weights
+(`doc/notes/model-loop.md`). `table_error_ps`, the largest difference between the model deck's
+segment and those measured delays, was below 2e-6 ps in every model run but one, and 2.14 ps at
+ff and 200 MHz, where the search moved from coarse 11 to 12 and the fine points measured at 11
+are then interpolated. The whole table (every coarse code, every fine code) cost about 570 CPU s
+a run and is not measured in CI (listed as `model-per-code`).
 
 The transistor loop bench starts in tracking from the model's preset codes with every trim at 0
 and runs no CAL, so its lock figures count no calibration (listed as `loop-lock-uncalibrated`);
-calibration is shown by the model's cold starts only, until the trim bench is built.
+calibration is shown by the model's cold starts only, until the trim bench is built. Loop figures
+other than the lock come from ten reference cycles held on transistors after the first crossing
+of the step response, and the supply jitter from a second transistor deck started on the lock
+codes with two ripple periods. Settling is timed from the first decision to the detector's trip
+after trim. In CI 7911b62 the ff transistor line started 12.8 ps longer than the model's preset
+meant, and the model settled 61 ns sooner (listed); in loop run r11, with the model's fine curve
+linear between its measured codes, model_agreement was met at every corner (17.7, 9.5 and
+15.4 %). The ff closed deck now costs 4 to 6 CPU s a simulated ns, against 15 to 21 before.
 
-Loop figures other than the lock come from ten reference cycles held on transistors after the
-first crossing of the step response and from two ripple periods after them. Settling is timed
-from the first decision. At ff the model's line is fitted to line decks that run at trtol 7,
-while the loop deck runs at trtol 1, and the line decks read a segment about 7 ps long there
-(`doc/notes/line-ff-gap.md`), so in CI bcbe8c4 the ff transistor line started 15.1 ps short where
-the model's preset meant 38.8 ps long, and the loop was not held. At tt it started 20.8 ps short
-of the preset, which sets the model error there. With every deck at trtol 1 (CI rehearsal of commit 4fed913), tt and ss locked with model
-errors of 6.4 % and 8.9 %, but the ff transistor deck then ran a whole ten-decision step and did
-not finish within the bench's 120-minute limit, so that change is not in this commit. A fourth
-attempt on branch `split` runs the supply ripple in a second transistor deck beside the step deck
-and fits the line first on the rail that a prior expects. At tt it locked with a model error of
-12.9 % (run r10), but at ff its decks needed about 21 CPU seconds a simulated ns and had not
-finished within the bench's limit, so it is not merged (`doc/notes/loop-corners.md`). In the CI
-rehearsal of bcbe8c4 the line bench took 536 to 589 CPU seconds a setting, the model bench 47 to
-77 s a run and the loop bench 1,183 (tt), 1,098 (ss) and 1,326 (ff) s; CI took 1,667 s of wall
-time on 8 cores and 132 core-minutes. CI 07cd664 had taken 3,959 s and 226 core-minutes on the CI
-machine (listed in `signoff/pending`). The delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png` and the step response
+CI's CPU is over its budget (listed as `ci-cpu-budget`): the rehearsal of 7911b62 printed 220
+core-minutes in 2,720 s of wall time on 8 cores (loop benches 2,384, 1,716 and 3,170 CPU s at tt,
+ss and ff, line benches 451 to 770 s a setting, model benches 118 to 236 s a run). The
+delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png` and the step response
 of loop run r5 at tt in `doc/plots/lock_tt.png`.
 
 ## Sign-off

@@ -380,3 +380,24 @@ move by at most 0.059 LSB at tt, 0.039 LSB at ss and 0.021 LSB at ss, -40 C. Wit
 tt and the ff crossing as the ss crossing (not run), the five settings of CI cost about 36
 core-minutes of line bench against about 63 (estimated from these runs). The table slots keep their lengths,
 because slots sized to a scaled bound moved table codes by up to 1.27 ps.
+
+## CI with every compared deck at one option set
+
+The CI rehearsal of 7911b62 (`.ci/run` on a clean clone with an empty HOME, schematic, 8 cores)
+printed 13,212 s of CPU, 220 core-minutes, in 2,720 s of wall time, against 132 core-minutes for
+bcbe8c4; that of a2cab5a, with the same benches, printed 229. The loop bench now runs the ripple
+in a deck of its own beside the step deck, and the model bench measures a per-code table around
+the lock coarse code.
+
+| bench | 7911b62 (CPU s) | a611a18 rehearsal (CPU s) |
+|---|---|---|
+| loop, tt / ss / ff | 2,384 / 1,716 / 3,170 | 1,219 / 1,101 / 1,389 |
+| line, five settings | 451 to 770, 2,892 in all | 507 to 570, 2,718 in all |
+| model, nine runs | 118 to 236, 1,416 in all | 44 to 58, 465 in all |
+| model fault, nine runs | 109 to 187, 1,282 in all | 64 to 96, 716 in all |
+| logic and its fault | 96 | 83 |
+
+The ff loop's step and ripple decks cost 4.7 and 5.4 CPU s a simulated ns in CI, against 4.2 and
+4.3 in loop run r11 with fewer benches beside them, so part of the rise is the machine's load.
+The loop bench's tables took one rail run at every corner (400 to 682 s). The total stays over
+the budget (listed as `ci-cpu-budget`).

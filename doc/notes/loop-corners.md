@@ -194,6 +194,18 @@ from the rail at lock with the changed cells. The priors are now those of r11, s
 one rail run and one fit are expected. Every step and ripple deck reported a failed Newton solve
 only at its first stop, from the operating point's gmin stepping (`newton-report.md`).
 
+### In CI
+
+The CI rehearsals of a2cab5a and 7911b62 (schematic, the same figures in both) ran the model with
+its fine curve built from bit weights (`model-fault.md`) and the first fit on the r11 rail
+priors, one rail run a corner. The loop locked at every corner. model_agreement was 17.3 % at tt
+and 9.5 % at ss, and 28.7 % at ff, where the lock code moved from (7, 42) to (7, 44) and the
+transistor line started 12.8 ps longer than the model's preset meant (4.5 ps in r11): settling
+212.5 ns on transistors against 151.5 ns in the model. Which of the two changes opened the gap is
+not separated. Static error 1.08, 4.75 and 1.20 ps, duty 49.19, 49.40 and 48.91 %, supply jitter
+19.42, 19.42 and 18.37 ps, power 3.24, 2.82 and 3.70 mW; bench CPU 2,384, 1,716 and 3,170 s in
+7911b62.
+
 ## Step and ripple in two decks (branch split, fourth attempt)
 
 Branch `split` held a fourth attempt at the ff rows. Its form was rebuilt on main for the fifth

@@ -42,3 +42,13 @@ between them, so a wrong bit weight reaches every code that has the bit. The sam
 7fb9627 gave cold_lock 0: cal_fail low, but the trims written by CAL (through the patched bank)
 lie more than 2 codes from the trims that the model's own line needs, at every segment, in 197
 CPU s. The line itself locked within 1.7 ps.
+
+## A leaf one rounding short of a gate
+
+In the CI rehearsal of a2cab5a the model fault's runs at ss, 225 and 250 MHz stopped with
+`delay 1.000 ps is below one gate`, so signoff saw no value there and counted the fault as not
+caught, although the other seven runs gave cold_lock 0. A leaf of the model deck's code tree at
+the stage's smallest value was built as one gate plus its value, less the smallest value, and for
+values near 0.5 ns the sum lost the last bits of the gate. The leaf now adds the gate last
+(`model/deck.py` tree_stage, test in `tests/test_model_codes.py`), and in the rehearsal of 7911b62
+the fault was caught at all nine settings.

@@ -37,8 +37,8 @@ def channel_edges(tap_rises, out_rise, out_fall, begin=0.0, cycles=3):
     no closing edge and is never counted.
     """
     taps = _taps(tap_rises)
-    out_rise = edges._edges("out_rise", out_rise, 1)
-    out_fall = edges._edges("out_fall", out_fall, 1)
+    out_rise = edges._edges("out_rise", out_rise, 0)
+    out_fall = edges._edges("out_fall", out_fall, 0)
     if int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a positive whole number, got {cycles}")
     cycles = int(cycles)

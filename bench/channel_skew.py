@@ -22,7 +22,7 @@ START = 0.5e-9
 WIRE = 5e-15
 LOAD = 200e-15
 CYCLES = 3
-# halving it to 1 ps moved no channel delay by more than 0.01 ps (channel-skew.md)
+# at 1 ps the tt skew did not move and every delay moved alike by 0.03 ps (channel-skew.md)
 STEP_CEILING = 2e-12
 OPTIONS = ".options method=trap rshunt=1e12 klu"
 # detector trim at mid code, no channel selected in either mux

@@ -208,7 +208,7 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
         if k is None and filtered is not None:
             k = segments - 1
         bus = " ".join(f"s{k}{name}" for name in BIT_NAMES) if k is not None else " ".join(["0"] * 11)
-        lines.append(f"xs{index} {source} launch cal ld {bus} {drain} {rail} 0 segment")
+        lines.append(f"xs{index} {source} launch cal ld vdd {bus} {drain} {rail} 0 segment")
     if terminations:
         lines += ["", "* each measured tap ends in the line's own tap6 load", *terminations]
     if filtered is not None:
@@ -679,7 +679,7 @@ def top_deck(header, netlist, vdd, code, periods):
         "rsrc src ref 50",
         "vcal cal 0 0",
         "vld ld 0 {vdd}",
-        f"xcore ref out clk_core clk_phase q cal ld {' '.join(select)}",
+        f"xcore ref out clk_core clk_phase q cal ld vdd {' '.join(select)}",
         "+ " + " ".join([bus] * 6),
         "+ vdd 0 kawa_top",
         "cload out 0 200f",

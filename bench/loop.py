@@ -173,7 +173,7 @@ def rail_deck(header, netlist, vdd, coarse, fine, pd_trim):
         "vsup vdd 0 {vdd}",
         f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
         "rsrc src ref 50",
-        f"xcore ref out clk_core clk_phase q cal ld {pd_ports}",
+        f"xcore ref out clk_core clk_phase q cal ld vdd {pd_ports}",
         "+ " + " ".join(name for name, _ in codes),
         "+ vdd 0 kawa_top",
         "cload out 0 200f",
@@ -326,7 +326,7 @@ def behavioural_line(table, coarse_code):
     coarse_weight = " + ".join(f"{1 << i}*(v(c{i})>v(vdd)/2 ? 1 : 0)" for i in range(4))
     fine_weight = " + ".join(f"{1 << i}*(v(f{i})>v(vdd)/2 ? 1 : 0)" for i in range(7))
     return [
-        ".subckt segment in cal_in cal ld c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 out vdd vss",
+        ".subckt segment in cal_in cal ld rstn c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 out vdd vss",
         # the output's own rc and threshold add about 10 ps, taken off the ramp
         f".param d0={low - coarse_code * step - 10e-12:.6g} dstep={step:.6g} dlsb={lsb:.6g} cr=100f",
         "bsel x vss v = v(cal) > v(vdd)/2 ? v(cal_in) : v(in)",
@@ -536,7 +536,7 @@ def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, pa
         f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
         "rsrc src ref 50",
         "",
-        f"xcore ref out clk_core clk_phase q cal ld {pd_ports}",
+        f"xcore ref out clk_core clk_phase q cal ld rst {pd_ports}",
         f"+ {codes_line}",
         "+ vdd 0 kawa_top",
         "cload out 0 200f",

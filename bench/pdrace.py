@@ -45,7 +45,7 @@ def tap_loads(name, tap):
     """What the top level hangs on a tap besides the detector: the next segment and a combiner input."""
     fine = " ".join("vdd" if bit == 6 else "0" for bit in range(7))
     return "\n".join([
-        f"x{name}seg {tap} 0 0 vdd 0 0 0 0 {fine} {name}_next vdd 0 segment",
+        f"x{name}seg {tap} 0 0 vdd vdd 0 0 0 0 {fine} {name}_next vdd 0 segment",
         f"x{name}comb {tap} 0 0 0 0 0 {name}_set {name}_reset vdd 0 combiner",
         f"cw_{name} {tap} 0 5f",
     ])

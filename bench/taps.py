@@ -68,8 +68,8 @@ def lines(period, code, lead, vdd, high, supply="vdd_t"):
                  f"rsrc_{name} src_{name} ref_{name} 50"]
     text += ["", "* tap0",
              f"xref_tap ref_tap in_tap {supply} 0 refbuf",
-             f"xtap0 in_tap 0 0 0 {bus} tap0 {supply} 0 segment",
-             f"xnext0 tap0 0 0 0 {bus} next0 {supply} 0 segment",
+             f"xtap0 in_tap 0 0 0 {supply} {bus} tap0 {supply} 0 segment",
+             f"xnext0 tap0 0 0 0 {supply} {bus} next0 {supply} 0 segment",
              "cw_next0 next0 0 30f $ a tap's load, as on the other segment outputs",
              "", "* line input, loaded as an unselected tap: routing, a combiner input and a detector channel",
              f"xref_line ref_line line_in {supply} 0 refbuf",
@@ -77,7 +77,7 @@ def lines(period, code, lead, vdd, high, supply="vdd_t"):
              "", "* taps 1 to 6, each with the next segment, both detector channels and 5 fF of routing"]
     previous = "line_in"
     for k in range(1, TAPS + 1):
-        text.append(f"xseg{k} {previous} 0 0 0 {bus} tap{k} {supply} 0 segment")
+        text.append(f"xseg{k} {previous} 0 0 0 {supply} {bus} tap{k} {supply} 0 segment")
         previous = f"tap{k}"
     text += [f"cw_tap{k} tap{k} 0 {1e15 * WIRE:g}f" for k in range(TAPS + 1)]
     text += ["* detector channel A on tap0 and B on tap6, trim at mid code, as in the loop",

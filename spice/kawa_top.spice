@@ -1,10 +1,10 @@
-.subckt kawa_top ref out clk_core clk_phase q cal ld a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 k0 k1 k2 k3 k4
+.subckt kawa_top ref out clk_core clk_phase q cal ld rstn a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 k0 k1 k2 k3 k4
 + c1_0 c1_1 c1_2 c1_3 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 c2_0 c2_1 c2_2 c2_3 f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 c3_0 c3_1 c3_2 c3_3 f3_0 f3_1 f3_2 f3_3 f3_4 f3_5 f3_6 c4_0 c4_1 c4_2 c4_3 f4_0 f4_1 f4_2 f4_3 f4_4 f4_5 f4_6 c5_0 c5_1 c5_2 c5_3 f5_0 f5_1 f5_2 f5_3 f5_4 f5_5 f5_6 c6_0 c6_1 c6_2 c6_3 f6_0 f6_1 f6_2 f6_3 f6_4 f6_5 f6_6
 + vdd vss
 
 xrefbuf ref tap0 vdd vss refbuf
 xreflaunch ref launch vdd vss refbuf
-xline tap0 tap1 tap2 tap3 tap4 tap5 tap6 launch cal ld
+xline tap0 tap1 tap2 tap3 tap4 tap5 tap6 launch cal ld rstn
 + c1_0 c1_1 c1_2 c1_3 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 f1_6 c2_0 c2_1 c2_2 c2_3 f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 c3_0 c3_1 c3_2 c3_3 f3_0 f3_1 f3_2 f3_3 f3_4 f3_5 f3_6 c4_0 c4_1 c4_2 c4_3 f4_0 f4_1 f4_2 f4_3 f4_4 f4_5 f4_6 c5_0 c5_1 c5_2 c5_3 f5_0 f5_1 f5_2 f5_3 f5_4 f5_5 f5_6 c6_0 c6_1 c6_2 c6_3 f6_0 f6_1 f6_2 f6_3 f6_4 f6_5 f6_6
 + vdd vss line
 xbbpd tap0 tap1 tap2 tap3 tap4 tap5 tap6 a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 k0 k1 k2 k3 k4 q qb vdd vss bbpd

@@ -103,7 +103,7 @@ def test_latch_ic_sets_code_bits():
 
 def test_lines_chain_code_and_lead():
     text = "\n".join(taps.lines(PERIOD, (4, 17), -600e-12, 1.8, "{duty*4e-09-1e-10}"))
-    assert "xseg5 tap4 0 0 0 0 0 vdd_t 0 vdd_t 0 0 0 vdd_t 0 0 tap5 vdd_t 0 segment" in text
+    assert "xseg5 tap4 0 0 0 vdd_t 0 0 vdd_t 0 vdd_t 0 0 0 vdd_t 0 0 tap5 vdd_t 0 segment" in text
     assert "xseg1 line_in " in text and "xtap0 in_tap " in text and "xnext0 tap0 " in text
     assert text.count(".ic ") == 8
     starts = {line.split()[0]: float(line.split()[5]) for line in text.splitlines() if line.startswith("vsrc_")}

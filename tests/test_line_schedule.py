@@ -128,7 +128,7 @@ def test_parallel_deck_feeds_every_segment_from_tap0():
     measured = [words.split() for words in text.splitlines() if words.startswith("xs")]
     assert len(measured) == line.FINE_SEGMENTS
     assert [words[1] for words in measured] == ["tap0"] * line.FINE_SEGMENTS
-    assert [words[16] for words in measured] == [f"tap{k + 1}" for k in range(line.FINE_SEGMENTS)]
+    assert [words[17] for words in measured] == [f"tap{k + 1}" for k in range(line.FINE_SEGMENTS)]
     # every measured tap drives an input of the detector (both muxes) and of the combiner
     detector = [words for words in text.splitlines() if words.startswith("xpd")][0].split()
     combiner = [words for words in text.splitlines() if words.startswith("xcomb")][0].split()

@@ -73,7 +73,7 @@ def test_incomplete_or_garbled_log_fails(text):
 def test_deck_loads_both_raced_taps_with_real_inputs():
     text = pdrace.deck("header.sp", "cells.sp", 1.8)
     for tap in ("t0", "t6"):
-        assert f" {tap} 0 0 vdd 0 0 0 0 0 0 0 0 0 0 vdd " in text
+        assert f" {tap} 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 0 vdd " in text
         assert any(line.split()[1] == tap and line.endswith("combiner") for line in text.splitlines()
                    if line.startswith("x"))
 

@@ -180,7 +180,7 @@ def test_deck_loads_both_taps_and_ramps_tap6():
     offsets, _, _ = pdramp.schedule(1.0, 0.5)
     text = pdramp.deck("header.sp", "cells.sp", VDD, 12, offsets, -2.5)
     for tap in ("t0", "t6"):
-        assert f" {tap} 0 0 vdd 0 0 0 0 0 0 0 0 0 0 vdd " in text
+        assert f" {tap} 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 0 vdd " in text
         assert any(line.split()[1] == tap and line.endswith("combiner") for line in text.splitlines()
                    if line.startswith("x"))
     assert re.search(r"^xpd .* 0 0 vdd vdd 0 q qb vdd 0 bbpd$", text, re.M)

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import guard  # noqa: E402
 import kit  # noqa: E402
+import powerup  # noqa: E402
 
 GUARD = guard.GUARD
 FINE_MAX = 127
@@ -837,6 +838,7 @@ def main():
                            ceiling=FINE_STEP_CEILING)
         steps = fine_steps(fine_delays(records, coarse))
         result.update(step_figures(steps))
+        started_up = powerup.run(args.header, args.netlist, folder / "powerup", table[0, GUARD])
     except (RuntimeError, ValueError, OSError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
@@ -861,6 +863,7 @@ def main():
     print(f"fine_step_min_at = {result['fine_step_min_at']}")
     print(f"fine_end_error_ps = {(anchored[FINE_MAX] - table[coarse, FINE_MAX]) * 1e12:.3f}")
     print(f"monotonic = {int(result['monotonic'])}")
+    powerup.report(started_up)
     if not crossed:
         print(f"rail_runs_fmax = {result['rail_runs_fmax']}")
         print(f"rail_runs_fmin = {result['rail_runs_fmin']}")

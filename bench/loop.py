@@ -135,21 +135,13 @@ def lock_codes(line_fit, error_codes=PHASE_ERROR_CODES):
 
 
 
-# the segments' code latches at the operating point
+def reset_source(net):
+    """The logic's reset, active low, released at RESET_RELEASE_NS. While it is low every segment's
+    strobe is held open, so the code latches take their bus from the operating point on whatever
+    state they would power up in (doc/notes/latch-startup.md)."""
+    release = RESET_RELEASE_NS
+    return f"v{net} {net} 0 pwl(0 0 {release:g}n 0 {release + 0.1:g}n {{vdd}})"
 
-def latch_ic(codes, vdd):
-    """.ic lines that start each segment's code latches on its code, {segment: (coarse, fine)}.
-
-    The latches are bistable and the operating point leaves them in any state; a segment whose
-    delay on that state exceeds half a period has no quiet interval and would never load
-    (doc/notes/latch-startup.md). The decks start the latches on the code the bus holds at t = 0."""
-    lines = ["* code latches start on the code on their bus (latch-startup note)"]
-    for k, (coarse, fine) in sorted(codes.items()):
-        if not (1 <= k <= SEGMENTS and 0 <= coarse <= 15 and 0 <= fine <= FINE_MAX):
-            raise ValueError(f"segment {k} code ({coarse}, {fine}) is outside the line")
-        nodes = [(f"cs{i}", coarse >> i & 1) for i in range(4)] + [(f"fs{i}", fine >> i & 1) for i in range(7)]
-        lines.append(".ic " + " ".join(f"v(xcore.xline.xseg{k}.{node})={vdd * level:g}" for node, level in nodes))
-    return lines
 
 # the line's filtered rail
 
@@ -173,14 +165,14 @@ def rail_deck(header, netlist, vdd, coarse, fine, pd_trim):
         "vsup vdd 0 {vdd}",
         f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
         "rsrc src ref 50",
-        f"xcore ref out clk_core clk_phase q cal ld vdd {pd_ports}",
+        f"xcore ref out clk_core clk_phase q cal ld rstn {pd_ports}",
         "+ " + " ".join(name for name, _ in codes),
         "+ vdd 0 kawa_top",
         "cload out 0 200f",
         "vcal cal 0 0",
         "vld ld 0 {vdd}",
+        reset_source("rstn"),
         *[f"v{name} {name} 0 {{vdd*{level}}}" for name, level in codes + selects],
-        *latch_ic({k: (coarse, fine) for k in range(1, SEGMENTS + 1)}, vdd),
         *startup.startup_ic(vdd),
         ".control",
         "set wr_singlescale",
@@ -294,7 +286,7 @@ def logic_lines():
         cosim_ports.model_line(delay=100e-12),
         cosim_ports.adc_bridge_model(delay=20e-12),
         cosim_ports.dac_bridge_model(edge=100e-12),
-        "vrst rst 0 pwl(0 0 {0}n 0 {1}n {{vdd}})".format(RESET_RELEASE_NS, RESET_RELEASE_NS + 0.1),
+        reset_source("rst"),
         *cosim_ports.adc_bridge_lines(["clk_core", "clk_phase", "q", "rst"],
                                       ["clk_core_d", "clk_phase_d", "q_d", "rst_d"]),
         cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_core_d", q="q_d", rst="rst_d",
@@ -504,7 +496,7 @@ def control_lines(part, stop_ns=None):
     ]
 
 
-def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, part="step", start_state=True):
+def deck(header, netlist_text, vdd, rail, stop_ns=None, part="step", start_state=True):
     """Closed-loop deck: part "step" settles from the presets, part "ripple" holds the lock codes under supply ripple."""
     if part not in ("step", "ripple"):
         raise ValueError(f"unknown deck part {part!r}")
@@ -524,8 +516,6 @@ def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, pa
         "",
         "* line's filtered rail at its settled voltage",
         f".ic v({RAIL_NODE})={rail:.6g}",
-        # the logic drives (0, GUARD) on every bus from t = 0 (kawa_ctrl's reset code)
-        *(latch_ic({k: (0, GUARD) for k in range(1, SEGMENTS + 1)}, vdd) if transistor_line else []),
         *(startup.startup_ic(vdd) if start_state else []),
         "",
         "* supply",
@@ -883,12 +873,11 @@ def main():
     ripple_folder.mkdir(exist_ok=True)
     write_preset(step_folder / "preset.hex", presets, pd_trim)
     write_preset(ripple_folder / "preset.hex", preset_codes(codes["coarse"], codes["fine"], error_codes=0), pd_trim)
-    transistor_line = "line" not in behavioural
     start_state = not {"div4", "bbpd"} & set(behavioural)
-    jobs = [(deck(args.header, netlist_text, vdd, rail, args.timing_ns, transistor_line, start_state=start_state),
+    jobs = [(deck(args.header, netlist_text, vdd, rail, args.timing_ns, start_state=start_state),
              step_folder, "loop")]
     if not args.timing_ns:
-        jobs.append((deck(args.header, netlist_text, vdd, rail, transistor_line=transistor_line, part="ripple",
+        jobs.append((deck(args.header, netlist_text, vdd, rail, part="ripple",
                           start_state=start_state), ripple_folder, "ripple"))
     usage = simulate_together(jobs)
     if args.timing_ns:

@@ -21,6 +21,9 @@ FINE_MAX = 127
 SPACING_LIMIT = 0.5e-12
 DEFAULT_LSB = 1.2e-12
 CELLS = ("refbuf.spice", "segment.spice", "bbpd.spice")
+# ld is tied low, so the segments take their code only while reset holds their strobes open, from
+# the operating point on
+RESET_RELEASE = 0.1e-9
 
 # first guesses at 250 MHz: ss_cold's code from this bench, ff_hot's the line bench's lock code
 CROSSING_CODES = {"ss_cold": (0, 63), "ff_hot": (4, 72)}
@@ -38,18 +41,6 @@ def code_nodes(coarse, fine, supply):
     return " ".join(supply if bit else "0" for bit in bits)
 
 
-def segments():
-    return ["xtap0", "xnext0"] + [f"xseg{k}" for k in range(1, TAPS + 1)]
-
-
-def latch_ic(instances, coarse, fine, vdd):
-    """.ic lines that start the code latches of every named segment on (coarse, fine)."""
-    code_nodes(coarse, fine, "vdd")
-    nodes = [(f"cs{i}", coarse >> i & 1) for i in range(4)] + [(f"fs{i}", fine >> i & 1) for i in range(7)]
-    return [".ic " + " ".join(f"v({name}.{node})={vdd * level:g}" for node, level in nodes)
-            for name in instances]
-
-
 def lines(period, code, lead, vdd, high, supply="vdd_t"):
     """Netlist lines that drive tap0 to tap6 from segments on one code, each tap loaded as in kawa_top.
 
@@ -62,14 +53,16 @@ def lines(period, code, lead, vdd, high, supply="vdd_t"):
     """
     coarse, fine = code
     bus = code_nodes(coarse, fine, supply)
-    text = ["* reference through 50 ohm with 100 ps edges, one source for tap0 and one for the line"]
+    text = ["* segment reset, active low",
+            f"vrst_t rst_t 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + EDGE / 2:g} {{vdd}})",
+            "* reference through 50 ohm with 100 ps edges, one source for tap0 and one for the line"]
     for name, delay in (("tap", START + lead), ("line", START)):
         text += [f"vsrc_{name} src_{name} 0 pulse(0 {{vdd}} {delay:.9e} {EDGE:g} {EDGE:g} {high} {period:.9e})",
                  f"rsrc_{name} src_{name} ref_{name} 50"]
     text += ["", "* tap0",
              f"xref_tap ref_tap in_tap {supply} 0 refbuf",
-             f"xtap0 in_tap 0 0 0 {supply} {bus} tap0 {supply} 0 segment",
-             f"xnext0 tap0 0 0 0 {supply} {bus} next0 {supply} 0 segment",
+             f"xtap0 in_tap 0 0 0 rst_t {bus} tap0 {supply} 0 segment",
+             f"xnext0 tap0 0 0 0 rst_t {bus} next0 {supply} 0 segment",
              "cw_next0 next0 0 30f $ a tap's load, as on the other segment outputs",
              "", "* line input, loaded as an unselected tap: routing, a combiner input and a detector channel",
              f"xref_line ref_line line_in {supply} 0 refbuf",
@@ -77,13 +70,12 @@ def lines(period, code, lead, vdd, high, supply="vdd_t"):
              "", "* taps 1 to 6, each with the next segment, both detector channels and 5 fF of routing"]
     previous = "line_in"
     for k in range(1, TAPS + 1):
-        text.append(f"xseg{k} {previous} 0 0 0 {supply} {bus} tap{k} {supply} 0 segment")
+        text.append(f"xseg{k} {previous} 0 0 0 rst_t {bus} tap{k} {supply} 0 segment")
         previous = f"tap{k}"
     text += [f"cw_tap{k} tap{k} 0 {1e15 * WIRE:g}f" for k in range(TAPS + 1)]
     text += ["* detector channel A on tap0 and B on tap6, trim at mid code, as in the loop",
              "xpd " + " ".join(f"tap{k}" for k in range(TAPS + 1)) + " "
-             + " ".join([supply] + ["0"] * 12 + [supply]) + f" 0 0 0 0 {supply} pd_q pd_qb {supply} 0 bbpd",
-             "", *latch_ic(segments(), coarse, fine, vdd)]
+             + " ".join([supply] + ["0"] * 12 + [supply]) + f" 0 0 0 0 {supply} pd_q pd_qb {supply} 0 bbpd"]
     return text
 
 

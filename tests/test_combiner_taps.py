@@ -93,19 +93,15 @@ def test_next_fine():
         taps.next_fine(20, 660e-12, 666.7e-12, 0.0)
 
 
-def test_latch_ic_sets_code_bits():
-    line, = taps.latch_ic(["xseg1"], 5, 66, 1.8)
-    assert "v(xseg1.cs0)=1.8 " in line and "v(xseg1.cs1)=0 " in line and "v(xseg1.cs2)=1.8 " in line
-    assert "v(xseg1.fs1)=1.8 " in line and "v(xseg1.fs6)=1.8" in line and "v(xseg1.fs0)=0 " in line
-    with pytest.raises(ValueError):
-        taps.latch_ic(["xseg1"], 16, 0, 1.8)
-
-
 def test_lines_chain_code_and_lead():
     text = "\n".join(taps.lines(PERIOD, (4, 17), -600e-12, 1.8, "{duty*4e-09-1e-10}"))
-    assert "xseg5 tap4 0 0 0 vdd_t 0 0 vdd_t 0 vdd_t 0 0 0 vdd_t 0 0 tap5 vdd_t 0 segment" in text
+    assert "xseg5 tap4 0 0 0 rst_t 0 0 vdd_t 0 vdd_t 0 0 0 vdd_t 0 0 tap5 vdd_t 0 segment" in text
     assert "xseg1 line_in " in text and "xtap0 in_tap " in text and "xnext0 tap0 " in text
-    assert text.count(".ic ") == 8
+    # ld is tied low, so every segment takes its code through the reset alone
+    segments = [line.split() for line in text.splitlines() if line.endswith(" segment")]
+    assert len(segments) == 8 and all(words[4:6] == ["0", "rst_t"] for words in segments)
+    assert ".ic " not in text
+    assert "vrst_t rst_t 0 pwl(0 0 1e-10 0 1.5e-10 {vdd})" in text.splitlines()
     starts = {line.split()[0]: float(line.split()[5]) for line in text.splitlines() if line.startswith("vsrc_")}
     assert starts["vsrc_tap"] - starts["vsrc_line"] == pytest.approx(-600e-12)
     with pytest.raises(ValueError):

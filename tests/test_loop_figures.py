@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -377,50 +378,42 @@ def test_loop_deck_presets_the_rail_without_uic():
     assert "uic" not in text.lower()
 
 
-def ic_levels(text, segment):
-    """Node -> level of the latch .ic lines of one segment in a deck."""
-    found = {}
-    for line in text.splitlines():
-        if line.startswith(".ic "):
-            for item in line.split()[1:]:
-                node, level = item.split("=")
-                prefix = f"v(xcore.xline.xseg{segment}."
-                if node.startswith(prefix):
-                    found[node[len(prefix):-1]] = float(level)
-    return found
+def latch_ic_nodes(text):
+    """Nodes of the segments' code latches that an .ic line sets."""
+    return re.findall(r"v\((\S*xseg\d\.[cf]s\d)\)=", "\n".join(line for line in text.splitlines()
+                                                              if line.startswith(".ic ")))
 
 
-def test_latch_ic_sets_each_bit_of_the_code():
-    text = "\n".join(loop.latch_ic({3: (5, 27)}, 1.8))
-    levels = ic_levels(text, 3)
-    assert [levels[f"cs{i}"] for i in range(4)] == [1.8, 0.0, 1.8, 0.0]
-    assert [levels[f"fs{i}"] for i in range(7)] == [1.8, 1.8, 0.0, 1.8, 1.8, 0.0, 0.0]
-    assert ic_levels(text, 2) == {}
+def reset_points(text, net):
+    found = re.search(rf"^v{net} {net} 0 pwl\((.*)\)$", text, re.M)
+    assert found, f"no reset source on {net}"
+    return found[1].split()
 
 
-def test_latch_ic_refuses_a_code_outside_the_line():
-    for codes in ({7: (0, 0)}, {1: (16, 0)}, {1: (0, 128)}, {1: (-1, 0)}):
-        with pytest.raises(ValueError):
-            loop.latch_ic(codes, 1.8)
+def test_no_deck_sets_a_code_latch():
+    decks = [loop.deck("header.sp", "* cells", 1.8, 1.78412), loop.deck("header.sp", "* cells", 1.8, 1.78412, part="ripple"),
+             loop.rail_deck("header.sp", "cells.sp", 1.71, 5, 0b1010011, 12)]
+    for text in decks:
+        assert latch_ic_nodes(text) == []
+    # the pattern does find a latch .ic
+    assert latch_ic_nodes(".ic v(xcore.xline.xseg3.fs6)=1.8") == ["xcore.xline.xseg3.fs6"]
 
 
-def test_rail_deck_starts_the_latches_on_the_held_code():
+@pytest.mark.parametrize("part", ["step", "ripple"])
+def test_loop_deck_drives_the_line_reset_from_the_logic_reset(part):
+    text = loop.deck("header.sp", "* cells", 1.8, 1.78412, part=part)
+    core = re.search(r"^xcore (.*)$", text, re.M)[1].split()
+    assert core[:8] == ["ref", "out", "clk_core", "clk_phase", "q", "cal", "ld", "rst"]
+    assert reset_points(text, "rst") == ["0", "0", f"{loop.RESET_RELEASE_NS:g}n", "0",
+                                         f"{loop.RESET_RELEASE_NS + 0.1:g}n", "{vdd}"]
+    assert re.search(r"^aadc_rst_d \[ rst \] \[ rst_d \]", text, re.M)
+
+
+def test_rail_deck_holds_reset_as_the_loop_deck_does():
     text = loop.rail_deck("header.sp", "cells.sp", 1.71, 5, 0b1010011, 12)
-    for k in range(1, 7):
-        levels = ic_levels(text, k)
-        assert [levels[f"cs{i}"] for i in range(4)] == [1.71, 0.0, 1.71, 0.0]
-        assert [levels[f"fs{i}"] for i in range(7)] == [1.71, 1.71, 0.0, 0.0, 1.71, 0.0, 1.71]
-
-
-def test_loop_deck_starts_the_latches_on_the_reset_code():
-    text = loop.deck("header.sp", "* cells", 1.8, 1.78412)
-    guard = [loop.GUARD >> i & 1 for i in range(7)]
-    for k in range(1, 7):
-        levels = ic_levels(text, k)
-        assert [levels[f"cs{i}"] for i in range(4)] == [0.0] * 4
-        assert [levels[f"fs{i}"] for i in range(7)] == [1.8 * bit for bit in guard]
-    behavioural = loop.deck("header.sp", "* cells", 1.8, 1.78412, transistor_line=False)
-    assert ic_levels(behavioural, 1) == {}
+    core = re.search(r"^xcore (.*)$", text, re.M)[1].split()
+    assert core[7] == "rstn"
+    assert reset_points(text, "rstn") == reset_points(loop.deck("header.sp", "* cells", 1.8, 1.78412), "rst")
 
 
 class RailBench:

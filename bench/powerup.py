@@ -36,8 +36,8 @@ RELEASE_READ = RELEASE_AT + EDGE + 0.5e-9
 STOP = RELEASE_AT + 2 * PERIOD
 # a stored bit counts as held within 5 % of the supply of its rail
 MARGIN = 0.05
-# The deck's rail is still falling from the operating point and is not the table's main rail, which
-# moves a segment by up to about 15 ps. A coarse step or fine bit 5 or 6 moves it by 35 ps or more.
+# The deck's rail still falls from the operating point and its loads are kawa_top's, so a segment
+# reads 5 to 11 ps longer than the table. A coarse step or fine bit 6 moves it by 40 ps or more.
 DELAY_TOLERANCE = 25e-12
 BITS = [f"cs{i}" for i in range(4)] + [f"fs{i}" for i in range(7)]
 RAIL = "xcore.xline.vline"

@@ -11,7 +11,7 @@ or not at all, and a rise or fall of ld inside the interval changes nothing.
 | `xb`, `ob` | x and out through minimum inverters, the strobe's only load on the delay path |
 | `oc` | `ob` inverted, the clock of the ld latch |
 | `ls`, `lb`, `lq` | ld latch: storage node, its inverse, and the output fed back while out is high |
-| `stb`, `stbb` | NOR of `lb`, `xb` and `ob`, and its inverse for the pfet pass devices and feedback switches |
+| `stb`, `stbb` | NOR of `lb`, `xb` and `ob`, held high while `rstn` is low (`latch-startup.md`), and its inverse for the pfet pass devices and feedback switches |
 
 The ld latch follows R11 like the code latches: a transmission gate writes `ls` while out is low,
 and the feedback switch from `lq` closes only while out is high. Since commit 0122d39 that switch,

@@ -61,7 +61,8 @@ with the reference low, and the detector latch on q low.
 | qb | vdd |
 
 This is the state that tt and ss reached by themselves and the reset state of the model's
-divider and decision latch. The loop deck must add these lines beside its code-latch `.ic` lines.
+divider and decision latch. The loop and rail decks add these lines. They pick one of the valid
+phases of the divider and the detector latch, and set no code latch.
 The deck keeps its options (`rshunt=1e12`, `abstol=1e-10`).
 
 The combiner latch is left free. An `.ic` on it in either state made the ff operating point fall
@@ -69,6 +70,24 @@ back to true gmin or source stepping (4304 and 4889 iterations, 160 and 183 CPU 
 `.ic` on all four latch nodes needed source stepping (5014 iterations, 173 CPU s). A `.nodeset`
 on the latches had no effect, because gmin stepping ends on the symmetric point. An `.ic` on
 dm_out changed nothing at the operating point.
+
+## Code latches and the reset
+
+The code latches have no start-up state of their own. They start through the segment's reset input
+`rstn`, driven from the logic's reset: while it is low every strobe is open and each latch follows
+its bus, on which kawa_ctrl drives the reset code (0, GUARD) (`latch-startup.md`). In the loop decks
+the latches take their bus at the operating point and hold (0, 27) by 1 ns.
+
+The input acts whenever the reset is asserted, not at power-up alone. Reset asserted while the loop
+is locked opens every strobe at once, whatever edge is in the line, so the line moves to the reset
+code within about a nanosecond (0.68 to 1.23 ns for every latch in the power-up runs) and an edge
+inside a segment at that moment can be cut short. On the reset code the line is shorter than a
+period: at tt and 250 MHz a segment is about 478 ps against T/6 = 667 ps, so the combiner's three
+pulses of a period are about 0.48 ns wide and end about 1.6 ns before the next tap0 edge. The ADC
+gets this irregular clock for as long as reset is held, and then until the loop has locked again:
+2.70 us after release in the model's cold start at tt and 250 MHz
+(`bench/model.py --header H --netlist N --dir D --corner tt --fref-mhz 250` with the kit's tt
+header, commit d86d686, schematic blocks, model run: cold_lock 1, cal_fail 0, 89.6 CPU s).
 
 ## Runs
 

@@ -837,6 +837,9 @@ def main():
                            ceiling=FINE_STEP_CEILING)
         steps = fine_steps(fine_delays(records, coarse))
         result.update(step_figures(steps))
+        # predecessor reads this module's functions, so it is imported only here
+        import predecessor
+        predecessor_lines = predecessor.run(args.header, args.netlist, folder / "predecessor", coarse)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
@@ -864,6 +867,7 @@ def main():
     if not crossed:
         print(f"rail_runs_fmax = {result['rail_runs_fmax']}")
         print(f"rail_runs_fmin = {result['rail_runs_fmin']}")
+    print("\n".join(predecessor_lines))
     for run in PROFILE:
         print(f"{run['run']}_cpu_s = {run['cpu_s']:.1f}")
         print(f"{run['run']}_ns = {run['ns']:.1f}")

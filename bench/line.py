@@ -839,7 +839,8 @@ def main():
         result.update(step_figures(steps))
         # predecessor reads this module's functions, so it is imported only here
         import predecessor
-        predecessor_lines = predecessor.run(args.header, args.netlist, folder / "predecessor", coarse)
+        predecessor_lines = [] if crossed else predecessor.run(args.header, args.netlist, folder / "predecessor",
+                                                                coarse)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1

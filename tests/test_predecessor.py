@@ -89,8 +89,8 @@ def test_the_wider_target_sets_the_spread(first, second):
 
 @pytest.mark.parametrize("case", [(63, 32, 1), (63, 96, 8)])
 def test_a_high_and_a_low_case_make_one_width(case):
-    others = (63, 62, 8) if case != (63, 62, 8) else (63, 65, 1)
-    values, _, _ = measured(uniform({case: 0.2 * PS, others: -0.15 * PS}))
+    # the high case lies before the low one in the transient, then after it
+    values, _, _ = measured(uniform({case: 0.2 * PS, (63, 62, 8): -0.15 * PS}))
     assert predecessor.spread(values) == pytest.approx(0.35 * PS, abs=1e-16)
 
 

@@ -868,7 +868,8 @@ def main():
     if not crossed:
         print(f"rail_runs_fmax = {result['rail_runs_fmax']}")
         print(f"rail_runs_fmin = {result['rail_runs_fmin']}")
-    print("\n".join(predecessor_lines))
+    for text in predecessor_lines:
+        print(text)
     for run in PROFILE:
         print(f"{run['run']}_cpu_s = {run['cpu_s']:.1f}")
         print(f"{run['run']}_ns = {run['ns']:.1f}")

@@ -9,6 +9,7 @@ sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "tools")]
 
 import kit  # noqa: E402
 import line  # noqa: E402
+import predecessor  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 NS = 1e-9
@@ -94,9 +95,10 @@ def test_table_deck_keeps_its_next_segment():
 # whole bench on stand-in simulations
 
 def stand_in(monkeypatch, tmp_path, header, corner):
-    """main() on a linear table and 1.2 ps fine steps; returns the rail runs it asked for."""
+    """main() on a linear table and 1.2 ps fine steps; returns the rail runs and the coarse codes of
+    the predecessor runs it asked for."""
     delays = {(c, f): (600 + 60 * c + 1.2 * f) * 1e-12 for c in range(16) for f in range(128)}
-    rails = []
+    rails, predecessors = [], []
     monkeypatch.setattr(line, "sweep", lambda header, netlist, folder, codes, **_: {code: delays[code] for code in codes})
 
     def range_on_rail(header, netlist, folder, table):
@@ -111,9 +113,11 @@ def stand_in(monkeypatch, tmp_path, header, corner):
 
     monkeypatch.setattr(line, "range_on_rail", range_on_rail)
     monkeypatch.setattr(line, "simulate", simulate)
+    monkeypatch.setattr(predecessor, "run", lambda header, netlist, folder, coarse:
+                        predecessors.append(coarse) or ["predecessor_spread_ps = 0.125"])
     monkeypatch.setattr(sys, "argv", ["line.py", "--header", str(CASES / header), "--netlist", "cells.spice",
                                       "--dir", str(tmp_path), "--corner", corner])
-    return rails
+    return rails, predecessors
 
 
 def printed(capsys):
@@ -121,20 +125,23 @@ def printed(capsys):
 
 
 def test_bench_at_the_corner_runs_the_rails(monkeypatch, tmp_path, capsys):
-    rails = stand_in(monkeypatch, tmp_path, "line_header_tt.spice", "tt")
+    rails, predecessors = stand_in(monkeypatch, tmp_path, "line_header_tt.spice", "tt")
     assert line.main() == 0
     figures = printed(capsys)
     assert len(rails) == 1
+    assert predecessors == [int(figures["lock_coarse"])]
+    assert figures["predecessor_spread_ps"] == "0.125"
     assert figures["crossing"] == "0"
     assert float(figures["fmin_mhz"]) == 110.0 and float(figures["fmax_ideal_mhz"]) == 331.0
     assert float(figures["fine_step_min_lsb"]) == pytest.approx(1.0)
 
 
 def test_bench_at_a_crossing_leaves_out_the_rails(monkeypatch, tmp_path, capsys):
-    rails = stand_in(monkeypatch, tmp_path, "line_header_ss_cold.spice", "ss")
+    rails, predecessors = stand_in(monkeypatch, tmp_path, "line_header_ss_cold.spice", "ss")
     assert line.main() == 0
     figures = printed(capsys)
-    assert rails == []
+    assert rails == [] and predecessors == []
+    assert "predecessor_spread_ps" not in figures
     assert figures["crossing"] == "1"
     assert "fmin_mhz" not in figures and "fmax_mhz" not in figures
     assert not [name for name in figures if name.startswith("rail_")]

@@ -64,7 +64,8 @@ def spread(values):
 def run(header, netlist, folder, coarse):
     """Lines to print: the spread and every delay, from one transient at the line's lock coarse code."""
     plan, cases = schedule(coarse)
-    records = line.simulate(header, netlist, folder, plan)
+    # at the tables' 20 ps ceiling the time step alone moved single edges by 0.2 ps at ss and 0.5 ps at ff
+    records = line.simulate(header, netlist, folder, plan, ceiling=line.FINE_STEP_CEILING)
     values = {case: float(delay) for case, delay in delays(plan, cases, records[0], coarse).items()}
     lines = [f"predecessor_spread_ps = {spread(values) * 1e12:.3f}"]
     for (target, before, settle), value in sorted(values.items()):

@@ -119,3 +119,25 @@ def test_missing_or_garbled_delays_fail():
                    {}):
         with pytest.raises(ValueError):
             predecessor.spread(broken)
+
+
+def test_run_prints_the_spread_and_every_case(monkeypatch, tmp_path):
+    ceilings = []
+
+    def simulate(header, netlist, folder, schedule, ceiling=line.STEP_CEILING, **_):
+        ceilings.append(ceiling)
+        line.PROFILE.append({"run": Path(folder).name, "ns": schedule.stop * 1e9, "timepoints": 1000, "cpu_s": 12.5})
+        _, cases = predecessor.schedule(COARSE)
+        offset = {cases[64, 96, 1]: 0.25 * PS}
+        return line.measure(schedule, edges_of(schedule, lambda n: fine_delay(schedule.codes[0][n][1])
+                                               + offset.get(n, 0.0)))
+
+    monkeypatch.setattr(line, "simulate", simulate)
+    monkeypatch.setattr(line, "PROFILE", [])
+    printed = dict(text.split(" = ") for text in predecessor.run("h.sp", "n.sp", tmp_path / "predecessor", COARSE))
+    assert ceilings == [line.FINE_STEP_CEILING]
+    assert float(printed["predecessor_spread_ps"]) == pytest.approx(0.25, abs=1e-3)
+    assert float(printed["predecessor_64_after_96_settle1_ps"]) == pytest.approx(fine_delay(64) / PS + 0.25, abs=1e-3)
+    assert float(printed["predecessor_63_after_32_settle8_ps"]) == pytest.approx(fine_delay(63) / PS, abs=1e-3)
+    assert len([name for name in printed if name.endswith("_ps")]) == 17
+    assert printed["predecessor_cpu_s"] == "12.5" and printed["predecessor_timepoints"] == "1000"

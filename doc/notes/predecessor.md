@@ -15,7 +15,7 @@ After one 6.4 ns warm slot the reference runs at 250 MHz, high for half of every
 edge sees the loop's own high and low times. For each predecessor and target the predecessor is
 held for one period, then the target is loaded and held for eight. Settling 1 is the first edge on
 the new code, the edge CAL would race, and settling 8 the eighth. All 16 cases take 73 slots and
-one transient of 295 ns at the 20 ps ceiling of the tables.
+one transient of 295 ns at the fine sweep's 10 ps ceiling.
 
 | figure | meaning |
 |---|---|
@@ -35,33 +35,44 @@ and both gave the same spread within the time step's scatter (0.22 and 0.21 ps, 
 
 ## Results
 
-All runs are schematic, on the kit's corner headers and the cells of `spice/`.
+All runs are schematic, on the kit's corner headers and the cells of `spice/`. P1 to P7 are scratch
+runs of this schedule through `line.simulate` at the ceiling given, on commits 4234ad0 to 419d708,
+which build the same deck. S1 is the ss setting of `signoff sim -j 1 --corner ss signoff/kawa.toml
+line` on commit a7f7661.
 
-| run | ceiling (ps) | coarse | `predecessor_spread_ps` | CPU (s) | time points |
+| run | corner, coarse | ceiling (ps) | `predecessor_spread_ps` | CPU (s) | time points |
 |---|---|---|---|---|---|
-| P1, ss, `predecessor.run` on commit 4234ad0 | 20 | 0 | 0.243 | 73.1 | 21,819 |
-| P2, ss, the same schedule on commit 4234ad0 | 5 | 0 | 0.057 | 176.7 | 61,277 |
-| P3, tt, `predecessor.run` on commit 4731405 | 20 | 3 | 0.134 | 79.6 | 24,158 |
+| P1 | ss, 0 | 20 | 0.243 | 73.1 | 21,819 |
+| P2 | ss, 0 | 10 | 0.056 | 105.6 | 33,120 |
+| P3 | ss, 0 | 5 | 0.057 | 176.7 | 61,277 |
+| P4 | tt, 3 | 20 | 0.134 | 79.6 | 24,158 |
+| P5 | ff, 7 | 20 | 0.554 | 114.0 | 27,870 |
+| P6 | ff, 7 | 10 | 0.034 | 124.6 | 36,575 |
+| P7 | ff, 7 | 5 | 0.032 | 168.3 | 62,405 |
+| S1 | ss, 0 | 10 | S1_SPREAD | S1_CPU | S1_POINTS |
 
 At 20 ps the delays of one code fall on two levels about 0.22 ps apart (663.90 and 664.13 ps for
-fine 63 in P1), in no order of predecessor or settling. That is the time step's place against the
-edge. At 5 ps every case of fine 63 lies between 663.373 and 663.430 ps, and every case of fine 64
-between 665.231 and 665.252 ps. The delays fall slowly through the transient, the first case
-highest and the last lowest, by 0.06 ps in all, and the first and eighth edge after a load differ
-by at most 0.03 ps. The circuit needs no settling after a load, and CAL's race of the first edge
-after its load needs no change.
+fine 63 in P1), in no order of predecessor or settling, and at ff one edge (fine 63 after 62,
+first edge) read 0.53 ps short of the other seven. That is the time step's place against the edge,
+so the bench runs at 10 ps, where the spread agrees with 5 ps. At 5 ps every case of fine 63 at ss
+lies between 663.373 and 663.430 ps, and every case of fine 64 between 665.231 and 665.252 ps. The
+delays fall slowly through the transient, the first case highest and the last lowest, by 0.06 ps
+at ss and 0.03 ps at ff in all, and the first and eighth edge after a load differ by at most
+0.031 ps. The circuit needs no settling after a load, and CAL's race of the first edge after its
+load needs no change.
 
 ## Low time before the edge
 
 A segment reads longer the longer its input was low before the rising edge. The high time does
 not matter. Two segments in a chain on one code were run through groups of three slots, each group
 with its own high and low times (scratch runs of `line.simulate`, commit 34b757a, schematic); the
-table gives the second segment's delay on the last two edges of each group.
+table gives the second segment's delay as the mean of the last two edges of each group, and on the
+first edge after the warm slot.
 
 | low before the edge (ns) | high (ns) | ss, (0, 15), 20 ps (ps) | ss, (0, 15), 5 ps (ps) | ff, (7, 44), 5 ps (ps) |
 |---|---|---|---|---|
 | 1.0 | 3.0 | | | 656.15 |
-| 1.3 | 1.7 | 587.78 | 587.37 | 656.50 |
+| 1.3 | 1.7 | 587.78 | 587.38 | 656.50 |
 | 1.3 | 3.0 | 587.84 | 587.31 | |
 | 2.0 | 2.0 | 588.79 | 588.30 | 656.88 |
 | 2.5 | 2.0 | | | 657.05 |
@@ -70,8 +81,8 @@ table gives the second segment's delay on the last two edges of each group.
 | 3.2 | 3.2 (warm slot) | 589.79 | 589.30 | 657.27 |
 
 From 1.3 ns to the 2.0 ns of a 250 MHz period the delay grows by 0.9 ps at ss and 0.4 ps at ff,
-and by another 0.5 ps at ss to the 2.5 ns of 200 MHz. Only the one low time before the edge counts,
-and the first edge of a group reads as the last edge of the group before it.
+and by another 0.5 ps at ss to 2.6 ns, about the 2.5 ns of 200 MHz. Only the one low time before
+the edge counts, and the first edge of a group reads as the last edge of the group before it.
 
 The node voltages of the second segment at the end of a 2.0 ns and of a 3.2 ns low (ss, (0, 15),
 20 ps, the same scratch deck with every inner node saved) differ most at the middle nodes of the
@@ -101,11 +112,15 @@ it took part of the following code (0, 127) and read 752.8 ps. Fine 15 at coarse
 load, because its input fell at the shorter new code's delay. In the second transient fine 15 came
 after (15, 0) and did not load either. A slot sized to both codes, its low time on the longer of
 its own and the next code's bound and its high time grown by the excess of its own bound over the
-next, gives the second segment a full load in both cases.
+next, gives the second segment a full load in both cases. In a scratch transient of the same codes
+in the same order with slots sized so (commit a7f7661, ss, schematic) every code loaded, in 47.7 ns
+and 31.1 CPU s, where the three transients before took 33.6, 19.2 and 14.7 s. It read (15, 0) as
+1645.76 ps and fine 15 at coarse 0 as 588.77 ps after a 1.60 ns low.
 
 Every table still holds its codes at slot low times set by their delay bounds (1.3 to 1.6 ns for
 the model's codes at ss), not at half the period of the loop that uses them, so its delays read
 about 0.5 to 0.9 ps a segment short of the loop's at ss and 250 MHz and 0.9 to 1.4 ps short at
 200 MHz, and a code measured again in 6.4 ns slots reads about 1.0 ps long against 250 MHz (5 ps
-figures of the table above, listed as `table-low-time`). A table slot whose low time is half the model's reference period, with the
-high time sized as above, would measure every code as the loop sees it.
+figures of the table above, listed as `table-low-time`). A table slot whose low time is half the
+model's reference period, with the high time sized as above, would measure every code as the loop
+sees it.

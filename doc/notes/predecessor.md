@@ -49,7 +49,7 @@ line` on commit a7f7661.
 | P5 | ff, 7 | 20 | 0.554 | 114.0 | 27,870 |
 | P6 | ff, 7 | 10 | 0.034 | 124.6 | 36,575 |
 | P7 | ff, 7 | 5 | 0.032 | 168.3 | 62,405 |
-| S1 | ss, 0 | 10 | S1_SPREAD | S1_CPU | S1_POINTS |
+| S1 | ss, 0 | 10 | 0.056 | 93.8 | 33,120 |
 
 At 20 ps the delays of one code fall on two levels about 0.22 ps apart (663.90 and 664.13 ps for
 fine 63 in P1), in no order of predecessor or settling, and at ff one edge (fine 63 after 62,
@@ -60,6 +60,10 @@ delays fall slowly through the transient, the first case highest and the last lo
 at ss and 0.03 ps at ff in all, and the first and eighth edge after a load differ by at most
 0.031 ps. The circuit needs no settling after a load, and CAL's race of the first edge after its
 load needs no change.
+
+In S1 the whole bench took 432.2 CPU s at ss, of which the predecessor transient took 93.8 s, the
+table 127.1 s, the two rail runs 39.1 and 37.5 s and the fine sweep 134.7 s, with two other benches
+on the machine. At 20 ps the transient would cost about 70 s.
 
 ## Low time before the edge
 

@@ -62,7 +62,7 @@ at ss and 0.03 ps at ff in all, and the first and eighth edge after a load diffe
 load needs no change.
 
 In S1 the whole bench took 432.2 CPU s at ss, of which the predecessor transient took 93.8 s, the
-table 127.1 s, the two rail runs 39.1 and 37.5 s and the fine sweep 134.7 s, with two other benches
+table 127.1 s, the two rail runs 39.1 and 37.5 s and the fine sweep 134.7 s, with other benches
 on the machine. At 20 ps the transient would cost about 70 s.
 
 ## Low time before the edge

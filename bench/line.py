@@ -839,6 +839,10 @@ def main():
         steps = fine_steps(fine_delays(records, coarse))
         result.update(step_figures(steps))
         started_up = powerup.run(args.header, args.netlist, folder / "powerup", table[0, GUARD])
+        # predecessor reads this module's functions, so it is imported only here
+        import predecessor
+        predecessor_lines = [] if crossed else predecessor.run(args.header, args.netlist, folder / "predecessor",
+                                                                coarse)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
@@ -867,6 +871,8 @@ def main():
     if not crossed:
         print(f"rail_runs_fmax = {result['rail_runs_fmax']}")
         print(f"rail_runs_fmin = {result['rail_runs_fmin']}")
+    for text in predecessor_lines:
+        print(text)
     for run in PROFILE:
         print(f"{run['run']}_cpu_s = {run['cpu_s']:.1f}")
         print(f"{run['run']}_ns = {run['ns']:.1f}")

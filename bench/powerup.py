@@ -236,7 +236,8 @@ def report(result):
     print(f"powerup_delay_error_ps = {result['delay_error'] * 1e12:.2f}")
     print(f"powerup_load_ns = {result['load_time'] * 1e9:.3f}")
     for k, (code, delay) in enumerate(zip(result["final"], result["delays"]), start=1):
-        print(f"powerup segment {k}: code {code}, delay {delay * 1e12:.2f} ps")
+        print(f"powerup_segment{k}_code = {'off_rail' if code is None else ' '.join(map(str, code))}")
+        print(f"powerup_segment{k}_delay_ps = {delay * 1e12:.2f}")
     print(f"powerup_cpu_s = {result['cpu_s']:.1f}")
 
 

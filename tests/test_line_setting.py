@@ -9,6 +9,7 @@ sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "tools")]
 
 import kit  # noqa: E402
 import line  # noqa: E402
+import powerup  # noqa: E402
 import predecessor  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -115,6 +116,9 @@ def stand_in(monkeypatch, tmp_path, header, corner):
     monkeypatch.setattr(line, "simulate", simulate)
     monkeypatch.setattr(predecessor, "run", lambda header, netlist, folder, coarse:
                         predecessors.append(coarse) or ["predecessor_spread_ps = 0.125"])
+    monkeypatch.setattr(powerup, "run", lambda header, netlist, folder, expected: {
+        "loaded": 6, "delay_error": 5e-12, "load_time": 0.9e-9, "final": [powerup.RESET_CODE] * 6,
+        "delays": [expected + 5e-12] * 6, "cpu_s": 1.0})
     monkeypatch.setattr(sys, "argv", ["line.py", "--header", str(CASES / header), "--netlist", "cells.spice",
                                       "--dir", str(tmp_path), "--corner", corner])
     return rails, predecessors
@@ -134,6 +138,10 @@ def test_bench_at_the_corner_runs_the_rails(monkeypatch, tmp_path, capsys):
     assert figures["crossing"] == "0"
     assert float(figures["fmin_mhz"]) == 110.0 and float(figures["fmax_ideal_mhz"]) == 331.0
     assert float(figures["fine_step_min_lsb"]) == pytest.approx(1.0)
+    # the power-up deck is measured against the table's delay at the reset code
+    assert figures["powerup_loaded"] == "6"
+    assert float(figures["powerup_segment3_delay_ps"]) == pytest.approx(600 + 1.2 * line.GUARD + 5, abs=0.01)
+    assert figures["powerup_segment6_code"] == f"0 {line.GUARD}"
 
 
 def test_bench_at_a_crossing_leaves_out_the_rails(monkeypatch, tmp_path, capsys):
@@ -150,6 +158,8 @@ def test_bench_at_a_crossing_leaves_out_the_rails(monkeypatch, tmp_path, capsys)
     assert float(figures["fmax_ideal_mhz"]) == pytest.approx(1e6 / (6 * (600 + 1.2 * line.GUARD)), abs=1e-3)
     assert float(figures["overlap_pct"]) == pytest.approx((1.2 * 127 - 60) / 60 * 100, abs=1e-3)
     assert float(figures["fine_step_min_lsb"]) == pytest.approx(1.0)
+    # every crossing row of the power-up load is judged
+    assert figures["powerup_loaded"] == "6"
 
 
 def test_bench_without_a_temperature_fails(monkeypatch, tmp_path):

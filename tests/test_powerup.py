@@ -207,3 +207,18 @@ def test_deck_starts_every_latch_on_the_long_code():
     bus = text.split("\n+ ")[1].split()
     assert bus[:11] == ["0"] * 4 + ["vdd", "vdd", "0", "vdd", "vdd", "0", "0"]
     assert len(bus) == 66
+
+
+def test_report_prints_one_figure_a_line(capsys):
+    result = powerup.figures(synthetic(stuck=(2,)), VDD, EXPECTED)
+    result["final"][3] = None
+    result["cpu_s"] = 12.0
+    powerup.report(result)
+    figures = dict(row.split(" = ") for row in capsys.readouterr().out.splitlines())
+    assert figures["powerup_loaded"] == "1"
+    assert figures["powerup_segment1_code"] == f"0 {powerup.RESET_CODE[1]}"
+    assert figures["powerup_segment2_code"] == "15 127"
+    assert figures["powerup_segment4_code"] == "off_rail"
+    assert float(figures["powerup_segment1_delay_ps"]) == pytest.approx(DELAY * 1e12, abs=0.01)
+    assert figures["powerup_segment2_delay_ps"] == "nan"
+    assert figures["powerup_delay_error_ps"] == "nan"

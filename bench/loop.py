@@ -134,6 +134,7 @@ def lock_codes(line_fit, error_codes=PHASE_ERROR_CODES):
             "preset_error": SEGMENTS * delays[preset] - PERIOD}
 
 
+# reset
 
 def reset_source(net):
     """The logic's reset, active low, released at RESET_RELEASE_NS. While it is low every segment's

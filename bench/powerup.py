@@ -212,10 +212,10 @@ def figures(data, vdd, expected):
     final = codes_at(data, data["time"][-1], vdd)
     delays = line_delays(data, vdd, RELEASE_AT + EDGE)
     errors = [delay - expected for delay in delays]
-    held = [a == RESET_CODE and b == RESET_CODE and abs(error) <= DELAY_TOLERANCE
-            for a, b, error in zip(released, final, errors)]
+    latches = [a == RESET_CODE and b == RESET_CODE for a, b in zip(released, final)]
+    held = [latch and abs(error) <= DELAY_TOLERANCE for latch, error in zip(latches, errors)]
     # a missing delay is the worst error, so nan carries through
-    return {"loaded": sum(held), "released": released, "final": final, "delays": delays,
+    return {"loaded": sum(held), "latches_held": sum(latches), "released": released, "final": final, "delays": delays,
             "delay_error": float(np.max(np.abs(errors))), "load_time": load_time(data, vdd)}
 
 
@@ -235,9 +235,12 @@ def report(result):
     print(f"powerup_loaded = {result['loaded']}")
     print(f"powerup_delay_error_ps = {result['delay_error'] * 1e12:.2f}")
     print(f"powerup_load_ns = {result['load_time'] * 1e9:.3f}")
+    print(f"powerup_latches_held = {result['latches_held']}")
     for k, (code, delay) in enumerate(zip(result["final"], result["delays"]), start=1):
-        print(f"powerup_segment{k}_code = {'off_rail' if code is None else ' '.join(map(str, code))}")
         print(f"powerup_segment{k}_delay_ps = {delay * 1e12:.2f}")
+        if code != RESET_CODE:
+            print(f"power-up: segment {k} latches read {'a bit off its rail' if code is None else code}",
+                  file=sys.stderr)
     print(f"powerup_cpu_s = {result['cpu_s']:.1f}")
 
 

@@ -117,8 +117,8 @@ def stand_in(monkeypatch, tmp_path, header, corner):
     monkeypatch.setattr(predecessor, "run", lambda header, netlist, folder, coarse:
                         predecessors.append(coarse) or ["predecessor_spread_ps = 0.125"])
     monkeypatch.setattr(powerup, "run", lambda header, netlist, folder, expected: {
-        "loaded": 6, "delay_error": 5e-12, "load_time": 0.9e-9, "final": [powerup.RESET_CODE] * 6,
-        "delays": [expected + 5e-12] * 6, "cpu_s": 1.0})
+        "loaded": 6, "latches_held": 6, "delay_error": 5e-12, "load_time": 0.9e-9,
+        "final": [powerup.RESET_CODE] * 6, "delays": [expected + 5e-12] * 6, "cpu_s": 1.0})
     monkeypatch.setattr(sys, "argv", ["line.py", "--header", str(CASES / header), "--netlist", "cells.spice",
                                       "--dir", str(tmp_path), "--corner", corner])
     return rails, predecessors
@@ -141,7 +141,7 @@ def test_bench_at_the_corner_runs_the_rails(monkeypatch, tmp_path, capsys):
     # the power-up deck is measured against the table's delay at the reset code
     assert figures["powerup_loaded"] == "6"
     assert float(figures["powerup_segment3_delay_ps"]) == pytest.approx(600 + 1.2 * line.GUARD + 5, abs=0.01)
-    assert figures["powerup_segment6_code"] == f"0 {line.GUARD}"
+    assert figures["powerup_latches_held"] == "6"
 
 
 def test_bench_at_a_crossing_leaves_out_the_rails(monkeypatch, tmp_path, capsys):

@@ -214,11 +214,18 @@ def test_report_prints_one_figure_a_line(capsys):
     result["final"][3] = None
     result["cpu_s"] = 12.0
     powerup.report(result)
-    figures = dict(row.split(" = ") for row in capsys.readouterr().out.splitlines())
+    printed = capsys.readouterr()
+    figures = dict(row.split(" = ") for row in printed.out.splitlines())
     assert figures["powerup_loaded"] == "1"
-    assert figures["powerup_segment1_code"] == f"0 {powerup.RESET_CODE[1]}"
-    assert figures["powerup_segment2_code"] == "15 127"
-    assert figures["powerup_segment4_code"] == "off_rail"
+    assert figures["powerup_latches_held"] == "5"
     assert float(figures["powerup_segment1_delay_ps"]) == pytest.approx(DELAY * 1e12, abs=0.01)
     assert figures["powerup_segment2_delay_ps"] == "nan"
     assert figures["powerup_delay_error_ps"] == "nan"
+    assert "segment 2 latches read (15, 127)" in printed.err and "segment 4 latches read a bit off" in printed.err
+
+
+def test_latches_and_delay_are_counted_apart():
+    delays = [DELAY] * 6
+    delays[2] = EXPECTED + 2 * powerup.DELAY_TOLERANCE
+    result = powerup.figures(synthetic(delays=delays), VDD, EXPECTED)
+    assert (result["loaded"], result["latches_held"]) == (5, 6)

@@ -119,13 +119,18 @@ the power-up delays are those of kawa_top's six segments on the filtered rail af
 |---|---|---|---|---|---|---|---|
 | `signoff sim -j 2 signoff/kawa.toml line --corner ss`, commit d86d686 | ss | 6 | 1.225 | 606.42 | 614.28 to 616.72 | 10.30 | 38.6 |
 | the same | ss, 1.71 V, -40 C | 6 | 1.070 | 625.26 | 634.21 to 636.29 | 11.04 | 49.8 |
+| `signoff sim -j 1 signoff/kawa.toml line --corner tt`, commit 6f65706 | tt | 6 | 0.883 | 471.91 | 478.21 to 479.93 | 8.02 | 65.5 |
+| the same | tt, -40 C | 6 | 0.863 | 470.92 | 477.27 to 478.49 | 7.57 | 113.2 |
+| the same | tt, 1.71 V, 125 C | 6 | 0.992 | 517.22 | 523.88 to 526.35 | 9.12 | 60.1 |
 | `bench/powerup.py --header H --netlist N --dir D`, commit d86d686, headers of `pdrace.corner_header` | tt | 6 | 0.883 | 472.25 | 478.21 to 479.93 | 7.68 | 60.1 |
 | the same | ff | 6 | 0.680 | 369.07 | 372.60 to 374.22 | 5.15 | 138.6 |
 | the same | ff, 1.71 V, 125 C | 6 | 0.794 | 445.91 | 450.68 to 452.72 | 6.81 | 91.0 |
 | the same, on the segment of 34b757a with an unused `rstn` port | ss | 0 | nan | 606.60 | 1850.25 and 1857.79 (segments 1 and 2), no edge at tap 3 | nan | 38.5 |
 
-The signoff run also ran the ss corner at 1.71 V and 125 C, the ss corner itself (6 segments), and
-met every line row at both settings with the figures of the README (fmin 91.8 MHz, fmax 269.3 MHz,
-overlap 149.7 % and 75.4 %, fine_monotonic 0.75 and 0.93 LSB). Its line benches took 340.4 and
-288.4 CPU s, the power-up deck included. The last row shows the bench failing on the fault: without
+The ss signoff run also ran the ss corner at 1.71 V and 125 C, the ss corner itself (6 segments),
+and met every line row at both settings with the figures of the README (fmin 91.8 MHz, fmax
+269.3 MHz, overlap 149.7 % and 75.4 %, fine_monotonic 0.75 and 0.93 LSB). Its line benches took
+340.4 and 288.4 CPU s, the power-up deck included. The tt signoff run met every line row at its
+three settings (fmin 123.6 MHz, fmax 345.8 MHz, overlap 162.4 %) in 574.2, 430.0 and 313.4 CPU s,
+with the predecessor runs merged from main. The last row shows the bench failing on the fault: without
 the reset every latch kept (15, 127) and no segment loaded.

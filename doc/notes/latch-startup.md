@@ -107,8 +107,10 @@ reference periods later. A segment counts in `powerup_loaded` when its eleven st
 (0, GUARD) 0.6 ns after release and at the end of the run, each bit within 5 % of the supply of
 its rail (a 1 between the filtered rail and vdd), and its delay for the first edge launched after
 release lies within 25 ps of the line table's delay at (0, GUARD). The latch nodes resolve every
-bit; the delay resolves the coarse bits and fine bit 6. A run whose latches did not start on
-(15, 127) fails. The deck costs 42 to 132 CPU s.
+bit; the delay resolves the coarse bits and fine bit 6. `powerup_latches_held` counts the
+segments whose latches alone hold the code, and `powerup_load_ns` is the time from the assertion
+until every latch holds it. A run whose latches did not start on (15, 127) fails. The deck costs
+32 to 139 CPU s a setting.
 
 ## Runs
 

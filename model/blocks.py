@@ -25,11 +25,17 @@ def children_cpu():
 
 
 def table_schedule(codes, bound):
-    """line.table_schedule with every slot sized to bound(code) in place of line.delay_bound."""
+    """line.table_schedule with every slot sized to bound(code) in place of line.delay_bound, and
+    to the code of the slot after it."""
     slots = [codes[0], codes[0], *codes]
     highs, periods = [line.TABLE_PERIOD / 2], [line.TABLE_PERIOD]
-    for code in slots[1:]:
-        high, low = bound(code) + line.LOAD_ROOM, bound(code) + line.FALL_ROOM
+    for n, code in enumerate(slots[1:], 1):
+        now, following = bound(code), bound(slots[min(n + 1, len(slots) - 1)])
+        # The first segment loads the next code while this slot is high, and its falling edge
+        # already takes that code. A shorter code would cut the second segment's load short and a
+        # longer one would end it inside the next ld-low window, so the slot makes room for both.
+        high = now + line.LOAD_ROOM + max(0.0, now - following)
+        low = max(now, following) + line.FALL_ROOM
         highs.append(high)
         periods.append(high + low)
     return line.Schedule([slots] * (line.TABLE_SEGMENT + 1), periods, highs, settle=2)
@@ -38,16 +44,18 @@ def table_schedule(codes, bound):
 def sweep(header, netlist, folder, codes, segment_supply=None, corner=None):
     """line.sweep, with slots sized to the corner's prior where it has one.
 
-    A code that does not load cleanly in its slot is measured again by line.sweep itself.
+    The codes are measured from the shortest to the longest, so each code change is small. A code
+    that does not load cleanly in its slot is measured again by line.sweep itself.
     """
     bound = lambda code: prior.delay_bound(corner, code) or line.delay_bound(code)
     if not any(prior.delay_bound(corner, code) for code in codes):
         return line.sweep(header, netlist, folder, codes, segment_supply=segment_supply)
     codes = list(dict.fromkeys(codes))
-    records = line.simulate(header, netlist, Path(folder) / "codes", table_schedule(codes, bound),
+    ordered = sorted(codes, key=bound)
+    records = line.simulate(header, netlist, Path(folder) / "codes", table_schedule(ordered, bound),
                             segment_supply=segment_supply)
-    table = line.table_from(records, codes, complete=False)
-    remaining = [code for code in codes if code not in table]
+    table = line.table_from(records, ordered, complete=False)
+    remaining = [code for code in ordered if code not in table]
     if remaining:
         table.update(line.sweep(header, netlist, Path(folder) / "bound", remaining, segment_supply=segment_supply))
     return {code: table[code] for code in codes if code in table}

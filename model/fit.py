@@ -16,10 +16,10 @@ TRIM_MID = 16
 FINE_MAX = 127
 
 
-# fine codes measured inside the range at the lock coarse code: the low group and each upper bit
-# alone, whose weights give the curve its carries, and one code with two upper bits
-FINE_POINTS = (15, 16, 32, 64, 96)
-LOW_GROUP = 15
+# fine codes measured inside the range at the lock coarse code: both sides of every carry into bit 4
+# and above, so each group of 16 codes that shares the upper bits is measured at both ends
+CARRY_BIT = 4
+FINE_POINTS = tuple(f for k in range(1, (FINE_MAX + 1) >> CARRY_BIT) for f in ((k << CARRY_BIT) - 1, k << CARRY_BIT))
 
 
 def table_codes():
@@ -64,21 +64,19 @@ def filled(table, centre):
 def fine_curve(points):
     """Delay at every fine code from the fine codes measured at one coarse code.
 
-    The four low bits share the low group's delay in binary, and each upper bit takes its delay
-    alone, so a carry moves the curve as the bank does. What the measured codes differ from that
-    bit sum is interpolated linearly between them, so the curve is exact at each of them."""
-    needed = (0, LOW_GROUP, *(1 << i for i in range(4, FINE_BITS)), FINE_MAX)
+    The curve is exact at each measured code and straight between neighbouring ones. Both sides of
+    every carry into bit 4 and above are measured, so a carry moves the curve by its measured step
+    and a wrong upper bit weight reaches every code that has the bit. Only bits 0 to 3 change
+    between two measured codes, so the curve runs backwards only where the measured codes do."""
+    needed = (0, *FINE_POINTS, FINE_MAX)
     missing = [f for f in needed if f not in points]
     if missing:
         raise ValueError(f"no delay at fine codes {missing}")
-    base = points[0]
-    weights = [(points[LOW_GROUP] - base) * (1 << i) / LOW_GROUP for i in range(4)]
-    weights += [points[1 << i] - base for i in range(4, FINE_BITS)]
-    bit_sum = lambda f: sum(w for i, w in enumerate(weights) if f >> i & 1)
-    measured = sorted(points)
-    residual = [points[f] - base - bit_sum(f) for f in measured]
-    return {f: points.get(f, base + bit_sum(f) + float(np.interp(f, measured, residual)))
-            for f in range(FINE_MAX + 1)}
+    measured = sorted(f for f in points if 0 <= f <= FINE_MAX)
+    values = [points[f] for f in measured]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a fine delay is not finite")
+    return {f: points[f] if f in points else float(np.interp(f, measured, values)) for f in range(FINE_MAX + 1)}
 
 
 def code_line(table, fine_coarse, curve=None):

@@ -1,5 +1,6 @@
 """Runs of the loop model: cold start from reset, and a phase step from preset codes."""
 
+import math
 import os
 import re
 import resource
@@ -162,14 +163,29 @@ def centred(trims):
 
 
 def expected_trims(line, coarse, offsets):
-    """Trims that equalise each segment with segment 1 at mid-range under the fitted weights, centred."""
-    first = fit.segment_delay(line, coarse, 64) + offsets[0]
+    """Centred trims that the offsets need at coarse: each segment's fine code nearest to segment 1
+    at mid-range on the model's line, less 64, then centred as the logic centres them."""
+    if len(offsets) != SEGMENTS or not all(math.isfinite(offset) for offset in offsets):
+        raise ValueError(f"{SEGMENTS} finite offsets are needed, not {offsets}")
+    if not 0 <= coarse <= fit.COARSE_MAX:
+        raise ValueError(f"coarse code {coarse} is outside the line")
+    delays = [fit.segment_delay(line, coarse, f) for f in range(fit.FINE_MAX + 1)]
+    first = delays[64] + offsets[0]
     trims = []
     for offset in offsets:
-        codes = range(fit.FINE_MAX + 1)
-        best = min(codes, key=lambda f: abs(fit.segment_delay(line, coarse, f) + offset - first))
+        best = min(range(fit.FINE_MAX + 1), key=lambda f: abs(delays[f] + offset - first))
         trims.append(best - 64)
     return centred(trims)
+
+
+def trim_error(written, needed):
+    """Largest |written - needed| over the six segments, in codes, and its segment (first is 1)."""
+    for name, trims in (("written", written), ("needed", needed)):
+        if len(trims) != SEGMENTS or not all(isinstance(trim, (int, np.integer)) for trim in trims):
+            raise ValueError(f"{SEGMENTS} integer {name} trims are needed, not {trims}")
+    differences = [abs(int(w) - int(n)) for w, n in zip(written, needed)]
+    worst = max(range(SEGMENTS), key=lambda k: differences[k])
+    return differences[worst], worst + 1
 
 
 def judge_cold(folder, parameters, period, offsets):
@@ -193,6 +209,7 @@ def judge_cold(folder, parameters, period, offsets):
     result["lock_coarse"] = coarse[0]
     expected = expected_trims(parameters["line"], coarse[0], offsets)
     result.update({f"trim{k + 1}_expected": trim for k, trim in enumerate(expected)})
+    result["trim_error_codes"], result["trim_error_segment"] = trim_error(trims, expected)
 
     # lock and the line at one period
     held, reason = held_lock(times, levels, nets, taps, period, track)

@@ -116,9 +116,27 @@ def test_slots_follow_the_bound():
     schedule = blocks.table_schedule([(0, 0), (5, 64)], bounds.get)
     room = blocks.line.LOAD_ROOM + blocks.line.FALL_ROOM
     assert schedule.periods[0] == blocks.line.TABLE_PERIOD
-    assert schedule.periods[1:] == pytest.approx([800 * PS + room, 800 * PS + room, 1800 * PS + room])
+    # the slot before (5, 64) stays low for the longer code's falling edge
+    assert schedule.periods[1:] == pytest.approx([800 * PS + room, 1300 * PS + room, 1800 * PS + room])
+    assert schedule.highs[2] == pytest.approx(400 * PS + blocks.line.LOAD_ROOM)
     assert schedule.highs[3] == pytest.approx(900 * PS + blocks.line.LOAD_ROOM)
     assert schedule.codes[blocks.line.TABLE_SEGMENT] == [(0, 0), (0, 0), (0, 0), (5, 64)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slot_before_a_change_holds_both_codes(order):
+    # a long code followed by a short one stays high longer, a short one before a long one stays low
+    # longer, so the second segment loads for at least LOAD_ROOM either way
+    bounds = {(0, 0): 400 * PS, (15, 0): 1500 * PS}
+    codes = [(0, 0), (15, 0)][::order]
+    schedule = blocks.table_schedule(codes, bounds.get)
+    now, following = bounds[codes[0]], bounds[codes[1]]
+    high, period = schedule.highs[2], schedule.periods[2]
+    assert high == pytest.approx(now + blocks.line.LOAD_ROOM + max(0, now - following))
+    assert period - high == pytest.approx(1500 * PS + blocks.line.FALL_ROOM)
+    # the second segment's load runs from its output rise to the first segment's fall at the next code
+    load = high + following - 2 * now
+    assert load >= blocks.line.LOAD_ROOM - 1e-15
 
 
 def test_sized_sweep_measures_unloaded_codes_again(monkeypatch):
@@ -137,6 +155,18 @@ def test_sized_sweep_measures_unloaded_codes_again(monkeypatch):
     assert schedules[0].periods[-1] == pytest.approx(2 * 1.2 * 905 * PS + room)
     assert schedules[0].periods[1] == pytest.approx(2 * 1.2 * 600 * PS + room)
     assert blocks.prior.delay_bound("test", (3, 64)) == pytest.approx(1.2 * (765 + 140 * 64 / 127) * PS)
+
+
+def test_sized_sweep_runs_from_the_shortest_code(monkeypatch):
+    ends = [600.0 + 55 * c for c in range(16)], [740.0 + 55 * c for c in range(16)]
+    monkeypatch.setattr(blocks.prior, "LINE_ENDS", {"test": ends})
+    schedules = []
+    monkeypatch.setattr(blocks.line, "simulate", lambda *args, **options: schedules.append(args[3]))
+    monkeypatch.setattr(blocks.line, "table_from", lambda records, codes, complete: {code: 1.0 for code in codes})
+    codes = [(0, 0), (15, 0), (3, 127), (3, 0), (2, 127), (3, 64)]
+    table = blocks.sweep("h", "n", "/nonexistent", codes, corner="test")
+    assert list(table) == codes
+    assert schedules[0].codes[blocks.line.TABLE_SEGMENT][2:] == [(0, 0), (3, 0), (3, 64), (2, 127), (3, 127), (15, 0)]
 
 
 def test_sweep_without_prior_is_the_line_bench(monkeypatch):

@@ -172,21 +172,37 @@ def test_lock_codes_around_a_coarse_code():
         fit.lock_codes(16)
 
 
+def test_lock_codes_hold_both_sides_of_every_carry_that_cal_can_cross():
+    # a raw CAL trip lies within 64 +/- 2 TRIM_LIMIT, and one code more each side is kept
+    reach = 2 * run.guard.TRIM_LIMIT + 2
+    window = range(64 - reach, 64 + reach + 1)
+    carries = [f for f in window if f + 1 in window and (f ^ (f + 1)) >> fit.CARRY_BIT]
+    assert {31, 47, 63, 79, 95} <= set(carries)
+    codes = fit.lock_codes(5)
+    assert all((5, f) in codes and (5, f + 1) in codes for f in carries)
+    assert fit.FINE_POINTS == (15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112)
+
+
+def carry_points(bank):
+    return {f: bank(f) for f in (0, *fit.FINE_POINTS, 127)}
+
+
 def test_filled_table_interpolates_unmeasured_codes_and_keeps_measured_ones():
     ps = 1e-12
+    bank = lambda f: (660 + f + 0.5 * (f >> 4)) * ps
     measured = {(0, 0): 400 * ps, (15, 0): 1150 * ps, (4, 0): 600 * ps, (5, 0): 660 * ps, (6, 0): 700 * ps,
-                (4, 127): 740 * ps, (5, 127): 790 * ps, (6, 127): 840 * ps,
-                (5, 15): 675 * ps, (5, 16): 676 * ps, (5, 32): 692 * ps, (5, 64): 724 * ps, (5, 96): 757 * ps}
+                (4, 127): 740 * ps, (5, 127): 790 * ps, (6, 127): 840 * ps}
+    measured.update({(5, f): value for f, value in carry_points(bank).items() if 0 < f < 127})
     full, curve = fit.filled(measured, 5)
     assert all(full[code] == measured[code] for code in measured if code in full)
     # fine 0 half way from 0 (400) to 4 (600); the range of the nearest measured code
     assert full[2, 0] == pytest.approx(500 * ps)
     assert full[2, 127] == pytest.approx(500 * ps + 140 * ps)
     assert full[10, 127] == pytest.approx(full[10, 0] + 140 * ps)
-    assert all(curve[f] == measured[5, f] for f in (0, 15, 16, 32, 64, 96, 127))
-    # bit sum 48 with no residual between 32 and 64; at 112 the residual runs from 1 ps to 3 ps
-    assert curve[48] == pytest.approx(708 * ps, abs=1e-18)
-    assert curve[112] == pytest.approx((660 + 112 + 1 + 2 * 16 / 31) * ps, abs=1e-18)
+    assert all(curve[f] == measured[5, f] for f in (0, *fit.FINE_POINTS, 127))
+    # straight between 32 (692 ps) and 47 (707 ps); between 112 and 127 up to the table's own 790 ps
+    assert curve[40] == pytest.approx((692 + 8 + 1) * ps, abs=1e-18)
+    assert curve[120] == pytest.approx((775.5 + (790 - 775.5) * 8 / 15) * ps, abs=1e-18)
     line = fit.code_line(full, 5, curve)
     for code, delay in measured.items():
         assert fit.segment_delay(line, *code) == pytest.approx(delay, abs=1e-18)
@@ -196,15 +212,47 @@ def test_fine_curve_carries_a_wrong_bit_weight_to_every_code_with_that_bit():
     # bit 4 four times its weight: every code with bit 4 set is 48 units long, so 31 > 32
     ps = 1e-12
     bank = lambda f: (f + 48 * (f >> 4 & 1)) * ps
-    curve = fit.fine_curve({f: bank(f) for f in (0, 15, 16, 32, 64, 96, 127)})
-    assert curve[31] == pytest.approx(bank(31), abs=1e-18)
-    assert curve[48] == pytest.approx(bank(48), abs=1e-18)
-    assert curve[31] > curve[32]
+    curve = fit.fine_curve(carry_points(bank))
+    assert all(curve[f] == pytest.approx(bank(f), abs=1e-18) for f in range(128))
+    assert curve[31] > curve[32] and curve[63] > curve[64] and curve[95] > curve[96]
+    assert curve[15] < curve[16] and curve[47] < curve[48]
 
 
-def test_fine_curve_without_a_bit_code_fails():
+def test_fine_curve_follows_a_carry_that_a_bit_sum_runs_backwards():
+    # a bank of 0.99 ps steps whose carry into 64 is 1.21 ps: 63 and 64 are both measured, so the
+    # curve steps up there as the bank does, where a sum of the bit weights stepped down
+    ps = 1e-12
+    bank = lambda f: (0.99 * f + 0.22 * (f >= 64)) * ps
+    curve = fit.fine_curve(carry_points(bank))
+    assert curve[64] - curve[63] == pytest.approx(1.21 * ps, abs=1e-18)
+    assert all(curve[f] == pytest.approx(bank(f), abs=1e-18) for f in range(128))
+    assert np.all(np.diff([curve[f] for f in range(128)]) > 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fine_curve_runs_backwards_only_where_the_measured_codes_do(order):
+    # a 0.4 ps backward step at one carry, the other at the carry into 80 or 48 in turn
+    ps = 1e-12
+    where = 80 if order == 1 else 48
+    bank = lambda f: (f - 1.4 * (f >= where)) * ps
+    curve = fit.fine_curve(carry_points(bank))
+    backwards = [f for f in range(127) if curve[f + 1] < curve[f]]
+    assert backwards == [where - 1]
+
+
+@pytest.mark.parametrize("dropped", [0, 15, 63, 64, 112, 127])
+def test_fine_curve_without_a_carry_code_fails(dropped):
+    points = carry_points(lambda f: f * 1e-12)
+    del points[dropped]
     with pytest.raises(ValueError, match="no delay"):
-        fit.fine_curve({f: f * 1e-12 for f in (0, 15, 32, 64, 96, 127)})
+        fit.fine_curve(points)
+
+
+def test_fine_curve_rejects_a_nan():
+    points = carry_points(lambda f: f * 1e-12)
+    points[79] = float("nan")
+    with pytest.raises(ValueError, match="not finite"):
+        fit.fine_curve(points)
 
 
 def test_filled_table_without_the_lock_code_ends_fails():

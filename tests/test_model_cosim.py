@@ -35,6 +35,7 @@ def test_cold_start_locks_with_trims(tmp_path):
     assert result["lock_coarse"] == 1
     # segments 2, 4 and 6 are 6 ps faster than segment 1, so 3 codes each side of the mean
     assert [result[f"trim{k}"] for k in range(1, 7)] == [-3, 3, -3, 3, -3, 3]
+    assert result["trim_error_codes"] == 0
     assert result["window_error_max_ps"] <= 3
 
 
@@ -45,6 +46,8 @@ def test_cold_start_beyond_the_window_is_no_cold_lock(tmp_path):
     assert result["cold_lock"] == 0
     assert "calibration failed" in reason
     assert [result[f"trim{k}"] for k in range(1, 7)] == [0] * 6
+    # the offsets need trims of size codes each side, and CAL wrote none
+    assert result["trim_error_codes"] == size
 
 
 def test_cold_start_fails_when_the_shortest_line_exceeds_a_period(tmp_path):

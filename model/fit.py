@@ -16,10 +16,22 @@ TRIM_MID = 16
 FINE_MAX = 127
 
 
-# fine codes measured inside the range at the lock coarse code: both sides of every carry into bit 4
-# and above, so each group of 16 codes that shares the upper bits is measured at both ends
+# CAL races each segment against segment 1 at fine 64 before the trims are centred, so a raw trip
+# lies within 64 +/- 2 TRIM_LIMIT. Both sides of every carry into bit 4 and above within one code
+# more of that are measured at the lock coarse code, so each group of 16 codes there that shares the
+# upper bits is measured at both ends.
 CARRY_BIT = 4
-FINE_POINTS = tuple(f for k in range(1, (FINE_MAX + 1) >> CARRY_BIT) for f in ((k << CARRY_BIT) - 1, k << CARRY_BIT))
+CAL_REACH = 2 * guard.TRIM_LIMIT + 2
+
+
+def carry_points(reach=CAL_REACH):
+    """Fine codes on both sides of every carry into bit CARRY_BIT and above within 64 +/- reach."""
+    window = range(max(64 - reach, 0), min(64 + reach, FINE_MAX) + 1)
+    carries = [f for f in window if f + 1 in window and (f ^ (f + 1)) >> CARRY_BIT]
+    return tuple(sorted({code for f in carries for code in (f, f + 1)}))
+
+
+FINE_POINTS = carry_points()
 
 
 def table_codes():
@@ -64,10 +76,11 @@ def filled(table, centre):
 def fine_curve(points):
     """Delay at every fine code from the fine codes measured at one coarse code.
 
-    The curve is exact at each measured code and straight between neighbouring ones. Both sides of
-    every carry into bit 4 and above are measured, so a carry moves the curve by its measured step
-    and a wrong upper bit weight reaches every code that has the bit. Only bits 0 to 3 change
-    between two measured codes, so the curve runs backwards only where the measured codes do."""
+    The curve is exact at each measured code and straight between neighbouring ones. Within CAL's
+    reach both sides of every carry into bit 4 and above are measured, so a carry moves the curve
+    there by its measured step and a wrong upper bit weight reaches every code with that bit. Only
+    bits 0 to 3 change between two measured codes there, and the curve runs backwards only where
+    the measured codes do. Outside it the curve is straight across one carry of bit 4."""
     needed = (0, *FINE_POINTS, FINE_MAX)
     missing = [f for f in needed if f not in points]
     if missing:

@@ -180,7 +180,9 @@ def test_lock_codes_hold_both_sides_of_every_carry_that_cal_can_cross():
     assert {31, 47, 63, 79, 95} <= set(carries)
     codes = fit.lock_codes(5)
     assert all((5, f) in codes and (5, f + 1) in codes for f in carries)
-    assert fit.FINE_POINTS == (15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112)
+    assert fit.FINE_POINTS == (31, 32, 47, 48, 63, 64, 79, 80, 95, 96)
+    assert fit.carry_points(64) == (15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112)
+    assert fit.carry_points(0) == ()
 
 
 def carry_points(bank):
@@ -200,9 +202,9 @@ def test_filled_table_interpolates_unmeasured_codes_and_keeps_measured_ones():
     assert full[2, 127] == pytest.approx(500 * ps + 140 * ps)
     assert full[10, 127] == pytest.approx(full[10, 0] + 140 * ps)
     assert all(curve[f] == measured[5, f] for f in (0, *fit.FINE_POINTS, 127))
-    # straight between 32 (692 ps) and 47 (707 ps); between 112 and 127 up to the table's own 790 ps
-    assert curve[40] == pytest.approx((692 + 8 + 1) * ps, abs=1e-18)
-    assert curve[120] == pytest.approx((775.5 + (790 - 775.5) * 8 / 15) * ps, abs=1e-18)
+    # straight between 32 (693 ps) and 47 (708 ps); between 96 (759 ps) and the table's own 790 ps
+    assert curve[40] == pytest.approx((660 + 40 + 1) * ps, abs=1e-18)
+    assert curve[120] == pytest.approx((759 + (790 - 759) * 24 / 31) * ps, abs=1e-18)
     line = fit.code_line(full, 5, curve)
     for code, delay in measured.items():
         assert fit.segment_delay(line, *code) == pytest.approx(delay, abs=1e-18)
@@ -213,9 +215,11 @@ def test_fine_curve_carries_a_wrong_bit_weight_to_every_code_with_that_bit():
     ps = 1e-12
     bank = lambda f: (f + 48 * (f >> 4 & 1)) * ps
     curve = fit.fine_curve(carry_points(bank))
-    assert all(curve[f] == pytest.approx(bank(f), abs=1e-18) for f in range(128))
+    assert all(curve[f] == pytest.approx(bank(f), abs=1e-18) for f in range(31, 97))
     assert curve[31] > curve[32] and curve[63] > curve[64] and curve[95] > curve[96]
-    assert curve[15] < curve[16] and curve[47] < curve[48]
+    assert curve[47] < curve[48] and curve[79] < curve[80]
+    # outside CAL's reach the curve is straight across the carry into 16 and 112
+    assert curve[16] - curve[15] == pytest.approx(curve[31] / 31, abs=1e-18)
 
 
 def test_fine_curve_follows_a_carry_that_a_bit_sum_runs_backwards():
@@ -240,7 +244,7 @@ def test_fine_curve_runs_backwards_only_where_the_measured_codes_do(order):
     assert backwards == [where - 1]
 
 
-@pytest.mark.parametrize("dropped", [0, 15, 63, 64, 112, 127])
+@pytest.mark.parametrize("dropped", [0, 31, 63, 64, 96, 127])
 def test_fine_curve_without_a_carry_code_fails(dropped):
     points = carry_points(lambda f: f * 1e-12)
     del points[dropped]

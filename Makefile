@@ -48,3 +48,12 @@ coldlock: venv cosim
 	for corner in tt ss ff; do \
 		$(PY) bench/model.py --corner $$corner --dir build/coldlock/$$corner --sweep 200 250 0.5 || exit 1; \
 	done
+
+# the model's fine curve against the line bench's fine sweep of every fine code, at each corner
+.PHONY: fine-curve
+fine-curve: venv cosim
+	for corner in tt ss ff; do \
+		$(PY) bench/model.py --corner $$corner --dir build/finecurve/$$corner/model || exit 1; \
+		$(PY) tools/fine_curve_check.py --corner $$corner --fit build/finecurve/$$corner/model/fit.json \
+			--dir build/finecurve/$$corner/check || exit 1; \
+	done

@@ -10,13 +10,15 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-for folder in (ROOT, ROOT / "bench", ROOT / "tools"):
+# the model package goes first, ahead of bench/model.py
+for folder in (ROOT / "tools", ROOT / "bench", ROOT):
     sys.path.insert(0, str(folder))
 
 import numpy as np  # noqa: E402
 
 import kit  # noqa: E402
 import line  # noqa: E402
+from model import blocks  # noqa: E402
 
 FINE_MAX = line.FINE_MAX
 CELLS = ("refbuf", "segment", "bbpd", "div4", "combiner", "outdrv")
@@ -100,6 +102,8 @@ def main():
     parser.add_argument("--fit", required=True, help="fit.json of a model bench run")
     parser.add_argument("--corner", required=True, help="corner of that run")
     parser.add_argument("--dir", required=True)
+    parser.add_argument("--table", action="store_true",
+                        help="also measure every fine code in one table transient, as the model measures its codes")
     parser.add_argument("--steps", help="steps.csv of an earlier check at the same corner and coarse code, "
                         "in place of a new sweep")
     args = parser.parse_args()
@@ -138,6 +142,24 @@ def main():
     print(f"fine_shape_error_lsb = {shape / lsb:.3f}")
     print(f"fine_shape_error_code = {shape_code}")
     print(f"fine_end_error_ps = {(sweep[FINE_MAX] - model[FINE_MAX]) * 1e12:.3f}")
+    if args.table:
+        codes = [(coarse, f) for f in range(FINE_MAX + 1)]
+        table = blocks.sweep(header, netlist, folder / "table", codes, corner=args.corner)
+        missing = [code for code in codes if code not in table]
+        if missing:
+            raise RuntimeError(f"no table delay for fine codes {[f for _, f in missing][:4]}")
+        reference = [table[code] for code in codes]
+        error, code = curve_error(model, reference)
+        shape, shape_code = shape_error(model, reference, measured)
+        print(f"table_curve_error_lsb = {error / lsb:.3f}")
+        print(f"table_curve_error_code = {code}")
+        print(f"table_shape_error_lsb = {shape / lsb:.3f}")
+        print(f"table_shape_error_code = {shape_code}")
+        print(f"table_backward_steps = {int(np.sum(np.diff(reference) < 0))}")
+        with open(folder / "table.csv", "w") as out:
+            out.write("fine,model_ps,table_ps\n")
+            for f in range(FINE_MAX + 1):
+                out.write(f"{f},{model[f] * 1e12:.4f},{reference[f] * 1e12:.4f}\n")
     print(f"model_backward_steps = {int(np.sum(np.diff(model) < 0))}")
     print(f"sweep_backward_steps = {int(np.sum(np.diff(sweep) < 0))}")
     for run in line.PROFILE:

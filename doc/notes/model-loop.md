@@ -19,11 +19,21 @@ Segment k passes its input to tap k after a delay set by its latched code (c, f)
     D(c, f) = L(c) + F(f) + (R(c) - R(c*)) * f / 127
     R(c) = H(c) - L(c)
 
-L(c) and H(c) are the line bench's table delays at fine 0 and fine 127 of coarse code c, for all
-16 coarse codes. F(f) is the fine curve at the lock coarse code c*, measured at every fine code and
-taken less its value at fine 0, with F(127) = R(c*). D(c, f) is exact at every measured code: at
-fine 0 and 127 of every coarse code, and at every fine code of c*. At another coarse code the fine
-curve keeps the shape of c* and its range is stretched linearly in f to that code's own range.
+L(c) and H(c) are the line bench's table delays at fine 0 and fine 127 of coarse code c. F(f) is
+the fine curve at the lock coarse code c*, taken less its value at fine 0, with F(127) = R(c*). It
+is measured at fine 0 and 127 and on both sides of every carry into bit 4 and above that CAL can
+cross (below), and is straight between measured codes. D(c, f) is exact at every measured code. At
+another coarse code the fine curve keeps the shape of c* and its range is stretched linearly in f
+to that code's own range. A coarse code that is not measured takes L(c) by linear interpolation
+between measured codes and the range of the nearest measured code.
+
+CAL races each segment against segment 1 at fine 64 before the trims are centred, so a raw trip
+lies within 64 +/- 2 TRIM_LIMIT (`rtl/kawa_pkg.sv`). The measured fine codes are both sides of
+every carry into bit 4 within one code more of that, 64 +/- 44 for TRIM_LIMIT 21: fine 31, 32, 47,
+48, 63, 64, 79, 80, 95 and 96 (`model.fit.carry_points()`). Within that window only bits 0 to 3
+change between two measured codes, so the curve runs backwards only where the measured codes do,
+and a wrong weight of an upper bit reaches every code that has the bit. Below fine 31 and above
+fine 96 the curve is straight across the carries into 16 and 112.
 
 Rising and falling edges take the same delay. In the deck a segment is a base buffer followed by
 nine stages in series: one for L(c), one for F(f), and one for each fine bit i that adds
@@ -64,7 +74,7 @@ clk_phase. Its four delays are measured at the corner of the run (below).
 |---|---|---|
 | segment delay at fine 0 | L(c), c = 0..15 | line bench table transient, every coarse code |
 | segment delay at fine 127 | H(c), c = 0..15 | line bench table transient, every coarse code |
-| fine curve | F(f), f = 0..127 | line bench fine sweep at c*, its steps anchored at L(c*) |
+| fine curve | F(f), f = 0..127 | line bench table transient at fine 0, 127 and the carry codes at c*, straight between |
 | lock coarse code | c* | search of the measured table at the guard code, or given |
 | first toggle | t1 | div4 transient, launch fall to h1 |
 | second toggle | t2 | div4 transient, h1 rise to h2 |
@@ -87,27 +97,26 @@ and `$SIGNOFF_NETLIST`:
    4 ns reference and a 10 ps ceiling. The first two divided cycles are dropped, each delay is
    taken between mid-rail crossings and averaged over the rest, and a run in which h1, h2,
    clk_core or clk_phase has fewer than three edges of each sense fails;
-3. one table transient of the 32 codes (c, 0) and (c, 127) with `line.sweep()`'s deck, two
-   segments in a chain on each code and the second measured, in slots sized to the corner's prior
-   (`model/prior.py`, 1.2 times the line tables' delays). A code that does not load cleanly in
-   its slot is measured again in 6.4 ns slots. A missing code fails the run;
-4. c* is the highest coarse code whose delay at the guard code, read on the straight line between
-   L(c) and H(c), lies below T/6, which is where the logic's search ends;
-5. one fine sweep at c* with `line.fine_schedule()`: four segments on tap0, each over a quarter
-   of the fine range with one code a slot, at the 10 ps ceiling of the line bench's fine sweep.
-   Only its 127 steps are kept (`line.fine_steps()`, which fails on a missing step), and they are
-   summed from L(c*), as the line bench's delay table does. F(127) is then replaced by the table's
-   own R(c*), because the table is measured in a chain as the loop runs.
+3. one table transient of the codes around the lock coarse code c* with `line.sweep()`'s deck, two
+   segments in a chain on each code and the second measured: fine 0 and 127 of c* and of its two
+   neighbours, the carry codes of c* above, and fine 0 of coarse 0 and 15. The codes run from the
+   shortest to the longest. Each slot is sized to the corner's prior (`model/prior.py`, 1.2 times
+   the line tables' delays) for its own code and for the code after it, because the first segment's
+   falling edge already takes the next code (`model-fine-curve.md`). A code that does not load
+   cleanly in its slot is measured again in 6.4 ns slots, and a missing code fails the run;
+4. c* is the highest coarse code whose delay at the guard code lies below T/6, which is where the
+   logic's search ends. The first transient is centred on the prior's guess, and where the fitted
+   search ends elsewhere, the codes around that code are measured in a further transient.
 
 `table_error_ps` is measured, not computed. `model/run.py` builds one model segment with the same
-deck code as the loop (`deck.code_delay()`), steps it through every measured code (160 codes, two
-edges each, the second measured) from a `d_source`, and prints the largest difference between the
+deck code as the loop (`deck.code_delay()`), steps it through every measured code (two edges
+each, the second measured) from a `d_source`, and prints the largest difference between the
 segment's delay in that transient and the measured table, with the code where it lies. A code that
-gives no edge fails the run. Its transient costs about 0.2 CPU s.
+gives no edge fails the run. Its transient costs about 0.1 CPU s.
 
 `model.blocks.measure()` keeps its arguments. `race` skips the race, `coarse` fixes c*, `span`
-takes c* at the middle of the two periods, and `segment_supply` runs the table and the fine sweep
-on a rail of their own. The line fit it returns keeps `fine_coarse` (c*) and the bit-weight keys
+takes c* at the middle of the two periods, and `segment_supply` runs the table on a rail of its
+own. The line fit it returns keeps `fine_coarse` (c*) and the bit-weight keys
 (`base`, `coarse`, `fine`, `corrections`) for the figures, and `fit.segment_delay()` gives D(c, f)
 for it. It also returns `divider`, which `deck.build()` now needs.
 
@@ -129,6 +138,15 @@ all of the following hold:
 A calibration that fails falls back to zero trims and still locks, flagged. Such a lock is not a
 cold lock, and the reason line says so. The trims are read from the fine codes at TRACK entry,
 which are the guard plus each trim.
+
+`trim_error_codes` is the largest difference, over the six segments, between the trim that CAL
+wrote and the centred trim that the offsets need at the lock coarse code, with the segment where
+it lies (`trim_error_segment`). The needed trim of segment k is the fine code at which the model's
+segment with offset_k comes nearest to segment 1 at fine 64 with offset_1, less 64, and the six are
+centred as the logic centres them (`model.run.expected_trims()` and `trim_error()`). The limits
+row cal_trim_error holds it to 1 code. Each of CAL's two races ends on the last code short of the
+trip, so a raw trip can lie one code below the nearest code. A calibration that failed writes zero
+trims and reads the whole needed trim.
 
 The line delay is traced tap by tap because every segment is shorter than T/2. Pairing tap6 with
 the next tap0 edge, as the transistor loop bench does, cannot tell a line of two periods from one.

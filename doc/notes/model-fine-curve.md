@@ -1,0 +1,136 @@
+# The model's fine curve where CAL turns
+
+The loop model's segment follows the line bench's delays per code (`model-loop.md`). Its fine curve
+at the lock coarse code c* was the sum of bit weights: the low group from fine 15 split in binary,
+and each upper bit from the code that holds it alone (16, 32, 64), with what the measured codes
+differ from that sum interpolated between fine 0, 15, 16, 32, 64, 96 and 127. Across a carry of
+bit 4 and above, the bit sum stacks the errors of the low group and of every lower bit weight, and
+the curve can run backwards where the bank does not.
+
+CAL starts its search at fine 64 and races each segment against segment 1 before the trims are
+centred, so a raw trip lies anywhere within 64 +/- 2 TRIM_LIMIT, across the carries 31/32 to 95/96.
+Where the model's curve runs backwards there, the binary search and the code nearest to what the
+offsets need part, and the model's CAL writes trims one or two codes off.
+
+## Runs before the change
+
+Runs b1 to b3: `bench/model.py --corner C --fref-mhz 250 --dir DIR` at commit 34b757a, schematic,
+the kit's corner headers. Their curves were compared with the line bench's fine sweep of every fine
+code at c* by `tools/fine_curve_check.py --steps` with the sweeps of runs k1 to k3 below.
+
+| figure | tt (b1, k1) | ss (b2, k2) | ff (b3, k3) |
+|---|---|---|---|
+| c* | 3 | 0 | 7 |
+| steps of the model's curve that run backwards | 0 | 3 | 3 |
+| largest curve error once the table and sweep disagreement at measured codes is taken out (LSB, code) | 0.45 (63) | 2.91 (63) | 2.75 (63) |
+| trims written by CAL | -10 10 -11 10 -11 10 | -7 8 -9 8 -9 8 | -11 13 -13 13 -13 13 |
+| trims the offsets need on the model's line | -11 10 -11 10 -11 10 | -8 7 -8 7 -8 7 | -13 12 -13 12 -13 12 |
+| largest difference (codes) | 1 | 1 | 2 |
+
+At ff the model's fine 63 lay 3.47 ps above the sweep, where the fine LSB is 0.95 ps.
+
+## Fix
+
+The model run measures both sides of every carry into bit 4 and above within 64 +/- (2 TRIM_LIMIT +
+2): fine 31, 32, 47, 48, 63, 64, 79, 80, 95 and 96 at c*, in the same table transient as the other
+codes (`model.fit.carry_points()`, which reads TRIM_LIMIT from `rtl/kawa_pkg.sv`). The fine curve is
+exact at every measured code and straight between neighbouring ones. Inside the window only bits 0
+to 3 change between two measured codes, so the curve runs backwards only where the measured codes
+do, and a wrong weight of an upper bit reaches every code that has the bit. Fine 15, 16 and the
+bit sum are gone. Below 31 and above 96 the curve is straight across one carry (16 and 112).
+
+The bench prints `trim_error_codes`, the largest difference over the six segments between the trim
+that CAL wrote and the centred trim that the offsets need at c* (`model-loop.md`), for the limits
+row cal_trim_error.
+
+## Table slots that could not load
+
+In every model run the first table transient failed to load (15, 0) in its slot, and at ss (0, 15)
+as well, so each was measured again in one or two further transients (18 to 42 ns). The first
+segment of the table deck loads the next code while its slot is high, and its falling edge already
+takes that code. After a short code, the long code (15, 0) held tap1 high about 1.4 ns, so the
+second segment's load ran into the next ld-low window. After a long code such as (1, 127), the
+short (0, 15) brought tap1 down early and cut the second segment's load to 0.88 ns, below the 0.9 ns
+of a clean load. The model's own schedule (`model.blocks.table_schedule()`) now sizes each slot
+for its own code and for the next one: high for the longer of the two loads, and low for the longer
+of the two codes. The codes also run from the shortest to the longest, so a code change is small
+and the sizing adds little. After the change no model run has measured a code twice.
+
+The order changes which code precedes each measured code, and the delays moved with it by up to 2
+ps: (0, 127) at ss read 755.98 ps after (15, 0) and 754.04 ps after (0, 96), and (3, 127) at tt
+744.50 ps against 745.83 ps. Two runs with the same order agreed within 0.11 ps at every code. This
+is the predecessor dependence of design review R39, not settled here.
+
+## Runs after the change
+
+Runs a1 to a3: `bench/model.py --corner C --fref-mhz 250 --dir DIR` at commit abe7093, schematic.
+
+| figure | tt (a1) | ss (a2) | ff (a3) |
+|---|---|---|---|
+| cold_lock | 1 | 1 | 1 |
+| c* | 3 | 0 | 7 |
+| trims written by CAL, and needed | -11 10 -11 10 -11 10 | -8 8 -8 8 -8 8 | -14 13 -14 13 -14 13 |
+| trim_error_codes | 0 | 0 | 0 |
+| table_error_ps | 7e-6 | 4e-6 | 9e-7 |
+| static error (ps) | 0.59 | 0.65 | 1.18 |
+| table transients, simulated (ns) | 1, 69.6 | 1, 62.0 | 1, 68.5 |
+| table transients before the change (runs b1 to b3), simulated (ns) | 2, 70.9 | 3, 86.2 | 2, 70.0 |
+
+The measured carry steps agree with the sweep's single steps within 0.18 ps at tt and ss (for
+example 63 to 64: 1.24 against 1.28 ps at tt, 1.76 against 1.88 ps at ss). At ff they do not: 31
+to 32 reads 0.26 ps in the table and 1.17 ps in the sweep, 95 to 96 reads 3.46 against 1.02 ps. At
+ff (-40 C) the table transient's 20 ps ceiling does not resolve a single fine step, as the line
+bench found (`line-bench.md`), and each measured code carries an error of up to about 2 ps. The
+model's curve is exact at those codes as the table reads them, and it is still monotonic there.
+
+The fault of `tests/faults/segment_fine_bit.patch` is still caught. Run f1: `bench/model.py --corner
+tt --fref-mhz 250` in a copy of commit abe7093 with the patch applied, schematic. The search ended
+at coarse 2 after a second table transient (the patched line is longer), fine bit 4 read 44.8 ps,
+and CAL wrote trims of -5, 10, -13, 10, -13 and 10 where the model's line needs -8, 7, -8, 7, -8
+and 7: cold_lock 0 and trim_error_codes 5, in 148.8 CPU s. The line itself locked within 2.2 ps.
+
+## The curve against the line bench's fine sweep
+
+`make fine-curve` runs the model bench at each corner and then `tools/fine_curve_check.py`, which
+sweeps every fine code at the model's c* with the line bench's fine sweep (`line.fine_schedule()`,
+four segments on tap0 at the 10 ps ceiling) and anchors the steps at the model's L(c*), as the line
+bench anchors its own table. It prints the largest difference from the model's curve in LSB of the
+model's range at c*, the largest at the measured codes, and the largest once the difference at the
+measured codes is taken out, straight between them (the shape error). With `--table` it also
+measures every fine code at c* in one table transient built as the model's own (a chain of two
+segments at the 20 ps ceiling) and compares the model with that. It is not part of CI.
+
+Runs k1 to k3: `tools/fine_curve_check.py --corner C --fit FIT --dir DIR` at commit abe7093,
+schematic, each sweeping c* of an earlier model run at that corner (the same c* as below), then the
+same script with `--steps` of those sweeps on the fits of runs a1 to a3 at commit bc0b512. Run t1
+is `--table --steps` on the fit of a1 at tt, commit bc0b512.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fine LSB at c* (ps) | 1.167 | 1.491 | 0.936 |
+| largest error against the sweep (LSB, code) | 1.07 (126) | 3.10 (127) | 2.13 (95) |
+| largest error at a measured code (LSB, code) | 1.05 (127) | 3.10 (127) | 2.13 (95) |
+| shape error, every code (LSB, code) | 0.27 (16) | 0.34 (17) | 0.24 (24) |
+| shape error, fine 31 to 96 (LSB) | 0.16 | 0.21 | 0.12 |
+| steps of the model's curve that run backwards | 0 | 0 | 0 |
+| sweep's fine 127 less the table's (ps) | -1.23 | -4.62 | 0.38 |
+| sweep CPU (s), simulated (ns) | 174.8, 115.1 | 133.8, 115.6 | 176.4, 114.4 |
+
+Against every fine code of the sweep the largest error is 1.1 to 3.1 LSB, over the 0.5 LSB that
+design review R37 asks for. All of it lies at the measured codes, where the model holds the table's
+delay: the table and the sweep disagree there. At tt and ss the table reads each group of 15 codes
+0.1 to 0.8 ps wider than the sum of the sweep's steps, so the two part steadily up the range (4.6 ps
+at ss, where the line bench's own `fine_end_error_ps` read -3.9 to -4.7 ps). At ff the single codes
+of the table are off by up to 2 ps, as above. Between measured codes the curve is within 0.34 LSB
+of the sweep's shape, and within 0.21 LSB inside CAL's window. The largest shape errors lie below
+fine 31, where the curve is straight across the carry into 16.
+
+Against run t1, every fine code of c* in one table transient at tt (128 codes, 422 ns, 383 CPU s), the model
+is within 0.64 LSB (0.75 ps at fine 76). That transient's own single steps run from 0.25 to 2.12 ps
+against 1.17 ps on average, so a table at the 20 ps ceiling is not a reference for 0.5 LSB either.
+
+The 0.5 LSB is therefore not met against the sweep, and not for a reason in the curve: the model
+takes its delays from the table, which is measured as the loop deck runs (a chain, the 20 ps
+ceiling), and the sweep runs at 10 ps. The difference is listed (`model-fine-curve` in
+`signoff/pending`). Closing it needs the table's codes at a finer ceiling, with the loop deck at the
+same one, which `deck-tolerances` already lists.

@@ -79,12 +79,14 @@ rail decks start the code latches on their bus code and div4 and the detector la
 devices at the code's own period; the overlap comes from the table on the main rail (listed).
 
 The loop model's segment is exact at every code that its run measures around the lock coarse
-code, with the coarse codes between interpolated and the fine curve built from bit weights
-(`doc/notes/model-loop.md`). `table_error_ps`, the largest difference between the model deck's
-segment and those measured delays, was below 2e-6 ps in every model run but one, and 2.14 ps at
-ff and 200 MHz, where the search moved from coarse 11 to 12 and the fine points measured at 11
-are then interpolated. The whole table (every coarse code, every fine code) cost about 570 CPU s
-a run and is not measured in CI (listed as `model-per-code`).
+code, with the coarse codes between interpolated. Its fine curve is measured on both sides of
+every carry into bit 4 and above that CAL can cross (fine 31/32 to 95/96) and is straight between
+measured codes (`doc/notes/model-loop.md`, `doc/notes/model-fine-curve.md`). `table_error_ps`,
+the largest difference between the model deck's segment and those measured delays, was below
+2e-6 ps in every model run but one, and 2.14 ps at ff and 200 MHz, where the search moved from
+coarse 11 to 12 and the fine points measured at 11 are then interpolated. The whole table (every
+coarse code, every fine code) cost about 570 CPU s a run and is not measured in CI (listed as
+`model-per-code`).
 
 The transistor loop bench starts in tracking from the model's preset codes with every trim at 0
 and runs no CAL, so its lock figures count no calibration (listed as `loop-lock-uncalibrated`);
@@ -125,6 +127,7 @@ for d_cosim with Verilator):
 | `make tables` | gm/ID and inverter delay tables that the sizes were taken from |
 | `make line-tables` | per-code delay tables of the logic bench (`tests/cases/line_table_*.csv`) |
 | `make coldlock` | the model's cold start from 200 to 250 MHz in 0.5 MHz steps at each corner |
+| `make fine-curve` | the model's fine curve against the line bench's fine sweep of every fine code, at each corner |
 
 ## Tree
 

@@ -76,6 +76,15 @@ Runs a1 to a3: `bench/model.py --corner C --fref-mhz 250 --dir DIR` at commit ab
 | table transients, simulated (ns) | 1, 69.6 | 1, 62.0 | 1, 68.5 |
 | table transients before the change (runs b1 to b3), simulated (ns) | 2, 70.9 | 3, 86.2 | 2, 70.0 |
 
+Runs r1 to r6 are the same bench at 200 and 225 MHz at each corner (commit abe7093, schematic).
+With a1 to a3 they cover the nine settings of cold_lock and cal_trim_error:
+
+| corner | 200 MHz: c*, cold_lock, trim_error_codes | 225 MHz | 250 MHz |
+|---|---|---|---|
+| tt | 6, 1, 0 | 5, 1, 0 | 3, 1, 0 |
+| ss | 3, 1, 0 | 1, 1, 0 | 0, 1, 0 |
+| ff | 12, 1, 0 | 9, 1, 0 | 7, 1, 0 |
+
 The measured carry steps agree with the sweep's single steps within 0.18 ps at tt and ss (for
 example 63 to 64: 1.24 against 1.28 ps at tt, 1.76 against 1.88 ps at ss). At ff they do not: 31
 to 32 reads 0.26 ps in the table and 1.17 ps in the sweep, 95 to 96 reads 3.46 against 1.02 ps. At
@@ -88,6 +97,33 @@ tt --fref-mhz 250` in a copy of commit abe7093 with the patch applied, schematic
 at coarse 2 after a second table transient (the patched line is longer), fine bit 4 read 44.8 ps,
 and CAL wrote trims of -5, 10, -13, 10, -13 and 10 where the model's line needs -8, 7, -8, 7, -8
 and 7: cold_lock 0 and trim_error_codes 5, in 148.8 CPU s. The line itself locked within 2.2 ps.
+
+## Cost
+
+The table transient now holds 18 codes at every setting in place of 13, and no code is measured
+again. Runs p1 to p6 ran the bench before (commit 34b757a) and after (commit f857300) side by side
+at each corner at 250 MHz, two processes at a time, so that both saw the same load on the machine
+(`bench/model.py --corner C --fref-mhz 250`, schematic).
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| table transients | 2 | 1 | 3 | 1 | 2 | 1 |
+| table simulated (ns) | 70.9 | 69.6 | 86.2 | 62.0 | 70.0 | 68.5 |
+| table time points | 7,156 | 7,428 | 7,082 | 5,553 | 8,759 | 9,158 |
+| table CPU (s) | 60.5 | 56.6 | 67.4 | 40.8 | 80.4 | 81.4 |
+| race, div4 and model deck CPU (s) | 25.3 | 23.0 | 26.2 | 26.0 | 36.0 | 33.7 |
+| bench_cpu_s | 85.9 | 79.6 | 93.6 | 66.8 | 116.4 | 115.1 |
+
+At tt and ff the run costs about what it did, and at ss, where two codes were measured again in two
+further transients, 29 % less. The same runs, made one corner after another beside other work on
+the machine (b1 to b3 and a1 to a3), cost 93.8, 84.4 and 134.7 s before and 115.8, 71.6 and 126.7
+s after, with the detector race alone moving from 18.8 to 26.9 s between two runs of one deck, so
+only side-by-side runs are compared.
+
+At ff and 200 MHz (run r5, 178.0 CPU s) the prior's guess of c* was one code low and a second table
+transient ran (55.7 ns). The prior's ff delays (`model/prior.py`, from the line tables of commit
+a6931a5) now lie 7 to 13 ps above the measured ones at coarse 10 to 13, so its guess at the guard
+code falls on the wrong side of T/6 there. The prior was not changed here.
 
 ## The curve against the line bench's fine sweep
 

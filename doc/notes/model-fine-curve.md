@@ -100,7 +100,7 @@ and 7: cold_lock 0 and trim_error_codes 5, in 148.8 CPU s. The line itself locke
 
 ## Cost
 
-The table transient now holds 18 codes at every setting in place of 13, and no code is measured
+The table transient now holds ten fine codes at c* in place of five, and no code is measured
 again. Runs p1 to p6 ran the bench before (commit 34b757a) and after (commit f857300) side by side
 at each corner at 250 MHz, two processes at a time, so that both saw the same load on the machine
 (`bench/model.py --corner C --fref-mhz 250`, schematic).

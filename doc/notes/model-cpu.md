@@ -65,6 +65,10 @@ measurement was cut to fit. The cheaper choices, none of them made here, are:
 - the fine sweep over the codes the loop can reach from c* in tracking and re-centre only;
 - the model fault at one reference instead of three.
 
+The bench no longer sweeps the fine codes: the table transient measures the codes around c* and
+the carry codes of the fine curve, shortest first, and its costs before and after that change are
+in `model-fine-curve.md`.
+
 The model deck costs about 9 CPU s a cold start, of which about 4 s is reading its 5,000 elements.
 The first per-code deck, with every path of a stage running and an and-or picking one, cost 20 s
 (run m0, `bench/model.py --corner tt --fref-mhz 250` on an uncommitted draft of commit b8d13e4

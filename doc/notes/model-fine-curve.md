@@ -85,6 +85,10 @@ With a1 to a3 they cover the nine settings of cold_lock and cal_trim_error:
 | ss | 3, 1, 0 | 1, 1, 0 | 0, 1, 0 |
 | ff | 12, 1, 0 | 9, 1, 0 | 7, 1, 0 |
 
+Through signoff, `signoff sim -j 1 --out DIR signoff/kawa.toml model --corner tt` at commit
+fb070f6 (run s1, schematic) judged cold_lock met (1 at 200, 225 and 250 MHz) and cal_trim_error met
+(0 codes at each), with bench_cpu_s 84.8, 90.6 and 77.2.
+
 The measured carry steps agree with the sweep's single steps within 0.18 ps at tt and ss (for
 example 63 to 64: 1.24 against 1.28 ps at tt, 1.76 against 1.88 ps at ss). At ff they do not: 31
 to 32 reads 0.26 ps in the table and 1.17 ps in the sweep, 95 to 96 reads 3.46 against 1.02 ps. At

@@ -86,7 +86,7 @@ With a1 to a3 they cover the nine settings of cold_lock and cal_trim_error:
 | ff | 12, 1, 0 | 9, 1, 0 | 7, 1, 0 |
 
 Through signoff, `signoff sim -j 1 --out DIR signoff/kawa.toml model --corner tt` at commit
-fb070f6 (run s1, schematic) judged cold_lock met (1 at 200, 225 and 250 MHz) and cal_trim_error met
+da0d658 (run s1, schematic) judged cold_lock met (1 at 200, 225 and 250 MHz) and cal_trim_error met
 (0 codes at each), with bench_cpu_s 84.8, 90.6 and 77.2.
 
 The measured carry steps agree with the sweep's single steps within 0.18 ps at tt and ss (for

@@ -45,16 +45,20 @@ row cal_trim_error.
 
 ## Table slots that could not load
 
-In every model run the first table transient failed to load (15, 0) in its slot, and at ss (0, 15)
+In each of runs b1 to b3 the first table transient failed to measure (15, 0), and at ss (0, 15)
 as well, so each was measured again in one or two further transients (18 to 42 ns). The first
 segment of the table deck loads the next code while its slot is high, and its falling edge already
-takes that code. After a short code, the long code (15, 0) held tap1 high about 1.4 ns, so the
-second segment's load ran into the next ld-low window. After a long code such as (1, 127), the
-short (0, 15) brought tap1 down early and cut the second segment's load to 0.88 ns, below the 0.9 ns
-of a clean load. The model's own schedule (`model.blocks.table_schedule()`) now sizes each slot
-for its own code and for the next one: high for the longer of the two loads, and low for the longer
-of the two codes. The codes also run from the shortest to the longest, so a code change is small
-and the sizing adds little. After the change no model run has measured a code twice.
+takes that code. After the short (0, 0), tap1 fell through the long (15, 0) (1.39 ns at tt), so
+the second segment's quiet interval ran past the next bus change. At tt and ss the
+bench read that load as mixed. At ff the second segment took the next code, (6, 0), and read 574
+ps against the first segment's 925 ps, which the neighbour check rejected. After a long code such
+as (1, 127) at ss, the short (0, 15) brought tap1 down early and cut the second segment's load to
+0.88 ns, below the 0.9 ns of a clean load.
+
+The model's own schedule (`model.blocks.table_schedule()`) now sizes each slot for its own code and
+for the next one: high for the longer of the two loads, and low for the longer of the two codes.
+The codes also run from the shortest to the longest, so a code change is small and the sizing adds
+little. After the change no model run has measured a code twice.
 
 The order changes which code precedes each measured code, and the delays moved with it by up to 2
 ps: (0, 127) at ss read 755.98 ps after (15, 0) and 754.04 ps after (0, 96), and (3, 127) at tt
@@ -165,9 +169,10 @@ of the table are off by up to 2 ps, as above. Between measured codes the curve i
 of the sweep's shape, and within 0.21 LSB inside CAL's window. The largest shape errors lie below
 fine 31, where the curve is straight across the carry into 16.
 
-Against run t1, every fine code of c* in one table transient at tt (128 codes, 422 ns, 383 CPU s), the model
-is within 0.64 LSB (0.75 ps at fine 76). That transient's own single steps run from 0.25 to 2.12 ps
-against 1.17 ps on average, so a table at the 20 ps ceiling is not a reference for 0.5 LSB either.
+Against run t1, every fine code of c* in one table transient at tt (128 codes, 422 ns, 383 CPU
+s), the model is within 0.64 LSB (0.75 ps at fine 76). That transient's own single steps run from
+0.25 to 2.12 ps against 1.17 ps on average, so a table at the 20 ps ceiling is not a reference for
+0.5 LSB either.
 
 The 0.5 LSB is therefore not met against the sweep, and not for a reason in the curve: the model
 takes its delays from the table, which is measured as the loop deck runs (a chain, the 20 ps

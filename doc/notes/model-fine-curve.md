@@ -60,10 +60,12 @@ for the next one: high for the longer of the two loads, and low for the longer o
 The codes also run from the shortest to the longest, so a code change is small and the sizing adds
 little. After the change no model run has measured a code twice.
 
-The order changes which code precedes each measured code, and the delays moved with it by up to 2
-ps: (0, 127) at ss read 755.98 ps after (15, 0) and 754.04 ps after (0, 96), and (3, 127) at tt
-744.50 ps against 745.83 ps. Two runs with the same order agreed within 0.11 ps at every code. This
-is the predecessor dependence of design review R39, not settled here.
+`predecessor.md` traced the same two slots at ss and found the same sizing. The new order and slot
+lengths moved some codes by up to 2 ps: (0, 127) at ss read 755.98 ps after the 5.5 ns slot of
+(15, 0) and 754.04 ps after (0, 96), and (3, 127) at tt 744.50 ps against 745.83 ps. Two runs with
+the same order agreed within 0.11 ps at every code. A segment reads longer the longer its input was
+low before the edge (`predecessor.md`), and each slot's low time still follows the delay bounds
+rather than the loop's half period (listed as `table-low-time`).
 
 ## Runs after the change
 

@@ -61,8 +61,8 @@ The codes also run from the shortest to the longest, so a code change is small a
 little. After the change no model run has measured a code twice.
 
 `predecessor.md` traced the same two slots at ss and found the same sizing. The new order and slot
-lengths moved some codes by up to 2 ps: (0, 127) at ss read 755.98 ps after the 5.5 ns slot of
-(15, 0) and 754.04 ps after (0, 96), and (3, 127) at tt 744.50 ps against 745.83 ps. Two runs with
+lengths moved some codes by up to 2 ps: (0, 127) at ss read 755.98 ps after a 2.57 ns low in the
+slot of (15, 0) and 754.04 ps after a 1.51 ns low in the slot of (0, 96), and (3, 127) at tt 744.50 ps against 745.83 ps. Two runs with
 the same order agreed within 0.11 ps at every code. A segment reads longer the longer its input was
 low before the edge (`predecessor.md`), and each slot's low time still follows the delay bounds
 rather than the loop's half period (listed as `table-low-time`).

@@ -523,7 +523,5 @@ then found a start-up fault. Both were traced on saved node voltages of loop dec
      - The code latches have no start-up state; a segment that starts on a code longer than half
        the period has no quiet interval and never loads (two segments on (15, 127) at ss, 250 MHz).
      - no lock from power-up
-     - In the benches, the loop and rail decks start the latches on their bus code (commit
-       a6931a5). Not made: a reset input that holds every strobe open.
-     - ``tests/test_loop_figures.py`` latch cases; listed (``latch-startup`` in
-       ``signoff/pending``, ``doc/notes/latch-startup.md``).
+     - Reset input that holds every strobe open (R38); the decks' latch ``.ic`` removed.
+     - See R38.

@@ -170,11 +170,17 @@ def search_coarse(line, period, fine=0):
 
 
 def fit_detector(race, resolution):
-    """Trip skew at trim code 0 and its step per code, from the races at codes 0 and 16."""
+    """Trip skew at trim code 0 and its step per code, from the races at codes 0 and 16.
+
+    Where the chosen trim code was raced too, the line is moved to pass through that trip, so a
+    model started on that code rests where the transistor detector does.
+    """
     trip0 = race["trip_code0_ps"] * 1e-12
     step = (race["trip_before_ps"] - race["trip_code0_ps"]) * 1e-12 / TRIM_MID
     predicted = trip0 + step * race["pd_trim"]
     # a trim that was predicted and not raced has no residual
     after = race.get("trip_after_ps")
-    return {"trip0": trip0, "step": step, "resolution": resolution,
-            "trim_residual": None if after is None else after * 1e-12 - predicted}
+    if after is None:
+        return {"trip0": trip0, "step": step, "resolution": resolution, "trim_residual": None}
+    residual = after * 1e-12 - predicted
+    return {"trip0": trip0 + residual, "step": step, "resolution": resolution, "trim_residual": residual}

@@ -77,14 +77,17 @@ def test_search_coarse():
 def test_fit_detector_known_race():
     race = {"trip_code0_ps": -16.0, "trip_before_ps": 8.0, "trip_after_ps": -0.5, "pd_trim": 11}
     detector = fit.fit_detector(race, 0.2 * PS)
-    assert detector["trip0"] == pytest.approx(-16 * PS)
     assert detector["step"] == pytest.approx(1.5 * PS)
     assert detector["trim_residual"] == pytest.approx(-1 * PS)
+    # anchored on the raced code 11: -17 + 11 * 1.5 = -0.5 ps
+    assert detector["trip0"] == pytest.approx(-17 * PS)
+    assert detector["trip0"] + 11 * detector["step"] == pytest.approx(-0.5 * PS)
 
 
 def test_fit_detector_without_a_raced_trim():
     race = {"trip_code0_ps": -16.0, "trip_before_ps": 8.0, "trip_after_ps": None, "pd_trim": 11}
     detector = fit.fit_detector(race, 0.2 * PS)
+    assert detector["trip0"] == pytest.approx(-16 * PS)
     assert detector["step"] == pytest.approx(1.5 * PS)
     assert detector["trim_residual"] is None
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop at one corner in the two-run form: the loop model settles from preset codes with a
-phase error, and the transistor loop settles from the same presets and holds ten reference cycles.
-The supply ripple runs in a second transistor deck started on the lock codes, beside the step deck."""
+phase error, and the transistor loop settles from the same presets, holds ten reference cycles and
+then runs two periods of supply ripple in the same deck."""
 
 import argparse
 import json
@@ -52,10 +52,7 @@ HELD_CYCLES = 10
 RIPPLE_CYCLES = 2
 RIPPLE_HZ = 25e6
 RIPPLE_PP = 10e-3
-# the ripple deck starts on the lock codes and settles for seven core clocks after release, enough
-# for the few ps between the fitted lock code and the transistor line
-RIPPLE_START_NS = RESET_RELEASE_NS + 7 * CORE * 1e9
-RIPPLE_STOP_NS = RIPPLE_START_NS + RIPPLE_CYCLES / RIPPLE_HZ * 1e9
+RIPPLE_NS = RIPPLE_CYCLES / RIPPLE_HZ * 1e9
 STATIC_LIMIT = 12e-12
 MIN_SIGNED_DECISIONS = 3
 CODE_DELAY = 300e-12
@@ -77,16 +74,17 @@ CONVERGENCE_FAILURE = "Too many iterations without convergence"
 
 
 def schedule(halt_ns):
-    """Held window and end of a step run halted at halt_ns, by the detector's first crossing or by the latest settle.
+    """Held window, ripple and end of a run halted at halt_ns, by the detector's first crossing or by the latest settle.
 
-    The run goes on one period past the held cycles, so the last held error has arrived at tap6."""
+    The ripple starts one period past the held cycles, so the last held error has arrived at tap6."""
     window = halt_ns + PERIOD * 1e9
     held_end = window + HELD_CYCLES * PERIOD * 1e9
-    return {"halt": halt_ns, "window": window, "held_end": held_end, "stop": held_end + PERIOD * 1e9}
+    ripple = held_end + PERIOD * 1e9
+    return {"halt": halt_ns, "window": window, "held_end": held_end, "ripple": ripple, "stop": ripple + RIPPLE_NS}
 
 
 def limit_ns():
-    """Longest step run the bench allows: the latest settle and the held cycles."""
+    """Longest run the bench allows: the latest settle, the held cycles and the ripple."""
     return schedule(LATEST_SETTLE_NS)["stop"] + 1.0
 
 
@@ -479,13 +477,12 @@ def save_lines():
 FLUSH_PS = 20
 
 
-def control_lines(part, stop_ns=None):
-    """Step deck: run to the first crossing or the latest settle, then hold ten cycles. Ripple deck: a fixed span."""
+def control_lines(stop_ns=None):
+    """Run to the first crossing or the latest settle, hold ten cycles, then two ripple periods; or a fixed span."""
     flush = [f"stop when time > {FLUSH_PS:g}p"]
-    if stop_ns is not None or part == "ripple":
-        end = stop_ns if stop_ns is not None else RIPPLE_STOP_NS
-        return [*flush, f"tran {kit.STEP_CEILING:g} {(end + 1) * 1e-9:g} 0 {kit.STEP_CEILING:g}", "delete all", f"stop when time > {end:g}n", "resume",
-                *save_lines()]
+    if stop_ns is not None:
+        return [*flush, f"tran {kit.STEP_CEILING:g} {(stop_ns + 1) * 1e-9:g} 0 {kit.STEP_CEILING:g}", "delete all",
+                f"stop when time > {stop_ns:g}n", "resume", *save_lines()]
     hold = (2 + HELD_CYCLES) * PERIOD
     return [
         *flush,
@@ -495,27 +492,26 @@ def control_lines(part, stop_ns=None):
         f"stop when time > {LATEST_SETTLE_NS:g}n",
         "resume",
         "let halt = time[length(time) - 1]",
-        f"let finish = halt + {hold:g}",
+        f"let ripple = halt + {hold:g}",
+        f"alter @vripple[sin] = [ 0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} $&ripple ]",
+        f"let finish = ripple + {RIPPLE_NS * 1e-9:g}",
         "delete all",
         "stop when time > $&finish",
         "resume",
         'echo "halt_s = $&halt"',
+        'echo "ripple_s = $&ripple"',
         *save_lines(),
     ]
 
 
-def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, part="step", start_state=True):
-    """Closed-loop deck: part "step" settles from the presets, part "ripple" holds the lock codes under supply ripple."""
-    if part not in ("step", "ripple"):
-        raise ValueError(f"unknown deck part {part!r}")
+def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, start_state=True):
+    """Closed-loop deck that settles from the presets, holds ten cycles and then runs under supply ripple."""
     codes_line = " ".join(" ".join([f"c{k}_{i}" for i in range(4)] + [f"f{k}_{i}" for i in range(7)])
                           for k in range(1, SEGMENTS + 1))
     pd_ports = " ".join([f"a{i}" for i in range(7)] + [f"b{i}" for i in range(7)] + [f"k{i}" for i in range(5)])
     half = PERIOD / 2
-    ripple = (f"vripple vdd vsupply sin(0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} {RIPPLE_START_NS:g}n)" if part == "ripple"
-              else "vripple vdd vsupply 0")
     lines = [
-        f"* kawa-edge closed loop, {part} deck",
+        "* kawa-edge closed loop",
         f".include {Path(header).resolve()}",
         netlist_text,
         f".include {ROOT / 'spice' / 'line.spice'}",
@@ -528,9 +524,9 @@ def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, pa
         *(latch_ic({k: (0, GUARD) for k in range(1, SEGMENTS + 1)}, vdd) if transistor_line else []),
         *(startup.startup_ic(vdd) if start_state else []),
         "",
-        "* supply",
+        "* supply, ripple parked until the control block starts it",
         "vsup vsupply 0 {vdd}",
-        ripple,
+        f"vripple vdd vsupply sin(0 {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} 1)",
         "",
         "* reference through 50 ohm, 100 ps edges",
         f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
@@ -549,7 +545,7 @@ def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, pa
         "set wr_singlescale",
         "set numdgt=15",
         "set wr_vecnames",
-        *control_lines(part, stop_ns),
+        *control_lines(stop_ns),
         ".endc",
         ".end",
     ]
@@ -619,11 +615,17 @@ def simulate_together(jobs):
 
 
 def run_times(log):
-    """Halt, held window and end of a finished step run, in ns."""
-    found = re.findall(r"^halt_s = (\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise RuntimeError(f"the loop log gives {len(found)} values of halt_s")
-    return schedule(float(found[0]) * 1e9)
+    """Halt, held window, ripple and end of a finished run, in ns."""
+    values = {}
+    for name in ("halt", "ripple"):
+        found = re.findall(rf"^{name}_s = (\S+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise RuntimeError(f"the loop log gives {len(found)} values of {name}_s")
+        values[name] = float(found[0]) * 1e9
+    times = schedule(values["halt"])
+    if abs(times["ripple"] - values["ripple"]) > 1e-3:
+        raise RuntimeError(f"ripple started at {values['ripple']:.3f} ns, {times['ripple']:.3f} ns expected")
+    return times
 
 
 # figures
@@ -760,14 +762,21 @@ def figures(folder, vdd, times, preset_total, trip=0.0):
     }, (t, data, tap0, errors, error_times)
 
 
-def ripple_figures(folder, vdd):
-    """Figures of the ripple deck: the output's supply jitter and duty over the two ripple periods."""
+def ripple_figures(folder, vdd, times):
+    """Figures of the ripple span: the output's supply jitter and duty over the two ripple periods."""
     data = waves.read_wrdata(folder / "waves.txt", names=PROBES)
     t = data["time"]
     half = vdd / 2
-    start = RIPPLE_START_NS * 1e-9
+    start = times["ripple"] * 1e-9
+    if t[-1] < (times["stop"] - 1) * 1e-9:
+        raise RuntimeError(f"the waves end at {t[-1] * 1e9:.1f} ns, before the ripple's end at {times['stop']:.1f} ns")
     out_rise = edges.crossings(t, data["out"], half, "rise")
     out_fall = edges.crossings(t, data["out"], half, "fall")
+    span = t >= start
+    expected_supply = vdd + RIPPLE_PP / 2 * np.sin(2 * np.pi * RIPPLE_HZ * (t[span] - start))
+    if not np.any(span) or np.max(np.abs(data["vdd"][span] - expected_supply)) > 0.1 * RIPPLE_PP:
+        raise RuntimeError(f"the supply swings otherwise than the {RIPPLE_PP * 1e3:g} mV pp ripple from "
+                           f"{times['ripple']:.1f} ns")
     rises = out_rise[out_rise >= start]
     expected = int(RIPPLE_CYCLES / RIPPLE_HZ * F_REF * 3)
     if rises.size < expected - 1:
@@ -874,32 +883,26 @@ def main():
         if np.isfinite(step[name]):
             print(f"model_{name} = {step[name]:.4g}")
 
-    # transistor runs side by side: the step from the presets, and the ripple on the lock codes
+    # transistor run from the same presets: step, held cycles and ripple
     table = line.sweep(args.header, args.netlist, folder / "line_table",
                        [(c, f) for c in range(16) for f in (0, FINE_MAX)]) if "line" in behavioural else None
     netlist_text = netlist_for(behavioural, args.netlist, table, codes["coarse"])
-    step_folder, ripple_folder = folder / "loop", folder / "ripple"
+    step_folder = folder / "loop"
     step_folder.mkdir(exist_ok=True)
-    ripple_folder.mkdir(exist_ok=True)
     write_preset(step_folder / "preset.hex", presets, pd_trim)
-    write_preset(ripple_folder / "preset.hex", preset_codes(codes["coarse"], codes["fine"], error_codes=0), pd_trim)
     transistor_line = "line" not in behavioural
     start_state = not {"div4", "bbpd"} & set(behavioural)
-    jobs = [(deck(args.header, netlist_text, vdd, rail, args.timing_ns, transistor_line, start_state=start_state),
-             step_folder, "loop")]
-    if not args.timing_ns:
-        jobs.append((deck(args.header, netlist_text, vdd, rail, transistor_line=transistor_line, part="ripple",
-                          start_state=start_state), ripple_folder, "ripple"))
-    usage = simulate_together(jobs)
+    record = simulate(deck(args.header, netlist_text, vdd, rail, args.timing_ns, transistor_line,
+                           start_state=start_state), step_folder)
     if args.timing_ns:
         print(f"timed_ns = {args.timing_ns:g}")
-        print(f"loop_timepoints = {usage[0]['timepoints']}")
-        print(f"loop_cpu_s = {usage[0]['cpu_s']:.1f}")
-        print(f"loop_cpu_per_ns = {usage[0]['cpu_s'] / args.timing_ns:.3g}")
+        print(f"loop_timepoints = {record['timepoints']}")
+        print(f"loop_cpu_s = {record['cpu_s']:.1f}")
+        print(f"loop_cpu_per_ns = {record['cpu_s'] / args.timing_ns:.3g}")
         return 0
-    times = run_times(usage[0]["log"])
+    times = run_times(record["log"])
     result, series = figures(step_folder, vdd, times, sum(presets["fine"]), trip)
-    result.update(ripple_figures(ripple_folder, vdd))
+    result.update(ripple_figures(step_folder, vdd, times))
     result["duty_pct"] = worse_duty(result["held_duty_pct"], result["ripple_duty_pct"])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -916,17 +919,19 @@ def main():
         print("no model_error_pct: the transistor line error never reached the trip after the preset",
               file=sys.stderr)
     print(f"initial_gap_ps = {result['initial_error_ps'] - codes['preset_error'] * 1e12:.4g}")
-    for name, record, simulated in (("loop", usage[0], times["stop"]), ("ripple", usage[1], RIPPLE_STOP_NS)):
-        print(f"{name}_simulated_ns = {simulated:.1f}")
-        print(f"{name}_timepoints = {record['timepoints']}")
-        print(f"{name}_iterations_per_point = {record['iterations'] / max(record['timepoints'], 1):.3g}")
-        print(f"{name}_cpu_s = {record['cpu_s']:.1f}")
-        print(f"{name}_cpu_per_ns = {record['cpu_s'] / simulated:.3g}")
-        print(f"{name}_op_stepping = {operating_point_aids(record['log'])}")
+    print(f"loop_simulated_ns = {times['stop']:.1f}")
+    print(f"loop_timepoints = {record['timepoints']}")
+    print(f"loop_iterations_per_point = {record['iterations'] / max(record['timepoints'], 1):.3g}")
+    print(f"loop_cpu_s = {record['cpu_s']:.1f}")
+    print(f"loop_cpu_per_ns = {record['cpu_s'] / times['stop']:.3g}")
+    print(f"loop_op_stepping = {operating_point_aids(record['log'])}")
+    # written points, a guide to the ripple span's share of the deck
+    print(f"ripple_written_points = {int(np.count_nonzero(series[0] >= times['ripple'] * 1e-9))}")
+    print(f"loop_written_points = {series[0].size}")
     print(f"model_cpu_s = {step['model_cpu_s']:.1f}")
     print(f"bench_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
-    records = [{key: value for key, value in record.items() if key != "log"} for record in usage]
+    records = [{key: value for key, value in record.items() if key != "log"}]
     (step_folder / "figures.json").write_text(json.dumps({"corner": args.corner, "behavioural": behavioural,
                                                           "presets": presets, "pd_trim": pd_trim, "trip_s": trip,
                                                           "preset_error_ps": codes["preset_error"] * 1e12,

@@ -36,7 +36,6 @@ DECKS = {
     "detector race compared": lambda: pdrace.deck("h.sp", "n.sp", 1.8, compare=True),
     "model race": lambda: race.deck("h.sp", "n.sp", 1.8, (-16.0, 1.36)),
     "loop step": lambda: loop.deck("h.sp", "* n", 1.8, 1.7835),
-    "loop ripple": lambda: loop.deck("h.sp", "* n", 1.8, 1.7835, part="ripple"),
     "loop rail": lambda: loop.rail_deck("h.sp", "n.sp", 1.8, 3, 49, 15),
 }
 

@@ -90,7 +90,8 @@ def write_case(folder, line_error=5e-12, duty=0.48, tie_amplitude=4e-12, current
     axis = np.unique(np.concatenate([times_ for times_, _ in signals.values()] + [np.linspace(0, stop, 2001)]))
     axis = np.unique(np.round(axis[axis <= stop], 16))
     columns = {name: np.interp(axis, *signals[name]) for name in signals}
-    columns["vdd"] = np.full(axis.size, VDD)
+    columns["vdd"] = VDD + np.where(axis >= ripple, loop.RIPPLE_PP / 2 * np.sin(2 * np.pi * loop.RIPPLE_HZ * (axis - ripple)),
+                                     0.0)
     columns["isup"] = np.full(axis.size, current)
     columns["vline"] = np.array([rail(t) for t in axis])
     columns["fine_sum"] = np.interp(axis, *fine_sum(stop, direction))
@@ -246,26 +247,28 @@ def test_initial_error_before_any_clean_cycle_fails():
         loop.initial_error(np.arange(5.0), np.zeros(5), codes, 9)
 
 
-def test_schedule_holds_ten_cycles_and_one_period_more():
+def test_schedule_holds_ten_cycles_and_one_period_before_the_ripple():
     schedule = loop.schedule(100.0)
     assert schedule["window"] == pytest.approx(104.0)
     assert schedule["held_end"] == pytest.approx(104.0 + 10 * 4.0)
-    assert schedule["stop"] == pytest.approx(schedule["held_end"] + 4.0)
-    assert loop.limit_ns() > loop.LATEST_SETTLE_NS + 12 * 4.0
+    assert schedule["ripple"] == pytest.approx(schedule["held_end"] + 4.0)
     assert loop.ARM_NS > loop.RESET_RELEASE_NS + 3 * 16.0
 
 
-def test_ripple_deck_spans_two_ripple_periods_after_seven_core_clocks():
-    assert loop.RIPPLE_START_NS == pytest.approx(2.0 + 7 * 16.0)
-    assert loop.RIPPLE_STOP_NS - loop.RIPPLE_START_NS == pytest.approx(80.0)
+def test_ripple_spans_two_ripple_periods_after_the_held_cycles():
+    schedule = loop.schedule(100.0)
+    assert schedule["ripple"] == pytest.approx(100.0 + 12 * 4.0)
+    assert schedule["stop"] - schedule["ripple"] == pytest.approx(80.0)
+    assert loop.limit_ns() > loop.LATEST_SETTLE_NS + 12 * 4.0 + 80.0
 
 
 def test_run_times_from_the_log():
-    log = "halt_s = 2.0e-07\n"
+    log = "halt_s = 2.0e-07\nripple_s = 2.48e-07\n"
     assert loop.run_times(log) == pytest.approx(loop.schedule(200.0))
 
 
-@pytest.mark.parametrize("log", ["", "halt_s = 2.0e-07\nhalt_s = 2.1e-07\n", "halt_s = 2.0x-07\n"])
+@pytest.mark.parametrize("log", ["", "halt_s = 2.0e-07\n", "halt_s = 2.0e-07\nhalt_s = 2.1e-07\nripple_s = 2.48e-07\n",
+                                 "halt_s = 2.0x-07\nripple_s = 2.48e-07\n", "halt_s = 2.0e-07\nripple_s = 2.58e-07\n"])
 def test_run_times_garbled_fail(log):
     with pytest.raises((RuntimeError, ValueError)):
         loop.run_times(log)
@@ -488,10 +491,10 @@ def test_settling_to_a_trip_above_zero(tmp_path):
 
 
 def test_ripple_figures_from_a_known_wave(tmp_path):
-    stop = loop.RIPPLE_STOP_NS
-    case = write_case(tmp_path, halt_ns=50.0, ripple_from=loop.RIPPLE_START_NS * 1e-9, tie_amplitude=4e-12,
-                      duty=0.47, stop_ns=stop, settling=lambda t: 3e-12)
-    result = loop.ripple_figures(case, VDD)
+    times = loop.schedule(50.0)
+    case = write_case(tmp_path, halt_ns=50.0, ripple_from=times["ripple"] * 1e-9, tie_amplitude=4e-12,
+                      duty=0.47, settling=lambda t: 3e-12)
+    result = loop.ripple_figures(case, VDD, times)
     assert result["supply_jitter_pp_ps"] == pytest.approx(8.0, rel=0.05)
     assert result["ripple_duty_pct"] == pytest.approx(47.0, abs=0.1)
     assert result["ripple_error_mean_ps"] == pytest.approx(5.0, abs=0.05)
@@ -499,9 +502,24 @@ def test_ripple_figures_from_a_known_wave(tmp_path):
 
 
 def test_ripple_figures_without_the_ripple_span_fail(tmp_path):
-    case = write_case(tmp_path, halt_ns=50.0, stop_ns=loop.RIPPLE_START_NS - 10.0)
+    times = loop.schedule(50.0)
+    case = write_case(tmp_path, halt_ns=50.0, ripple_from=times["ripple"] * 1e-9, stop_ns=times["ripple"] + 40.0)
     with pytest.raises(RuntimeError):
-        loop.ripple_figures(case, VDD)
+        loop.ripple_figures(case, VDD, times)
+
+
+def test_ripple_that_never_reached_the_supply_fails(tmp_path):
+    times = loop.schedule(50.0)
+    case = write_case(tmp_path, halt_ns=50.0, ripple_from=1.0, settling=lambda t: 3e-12)
+    with pytest.raises(RuntimeError, match="swings otherwise"):
+        loop.ripple_figures(case, VDD, times)
+
+
+def test_ripple_that_starts_late_is_not_read_as_jitter(tmp_path):
+    times = loop.schedule(50.0)
+    case = write_case(tmp_path, halt_ns=50.0, ripple_from=(times["ripple"] + 20.0) * 1e-9, settling=lambda t: 3e-12)
+    with pytest.raises(RuntimeError, match="swings otherwise"):
+        loop.ripple_figures(case, VDD, times)
 
 
 def test_worse_duty_in_both_orders():
@@ -535,8 +553,8 @@ def test_a_failed_solve_in_the_transient_fails():
 
 
 def test_every_deck_flushes_first_and_ends_on_a_stop():
-    for part, stop_ns in (("step", None), ("ripple", None), ("step", 20.0)):
-        control = loop.control_lines(part, stop_ns)
+    for stop_ns in (None, 20.0):
+        control = loop.control_lines(stop_ns)
         assert control[0] == "stop when time > 20p" and control[1].startswith("tran ")
         assert control.count("resume") >= 1
 
@@ -550,15 +568,14 @@ def test_the_bench_fails_on_a_deck_that_did_not_converge(tmp_path, monkeypatch):
         loop.simulate("* deck\n.end\n", tmp_path / "run")
 
 
-def test_step_and_ripple_decks_differ_only_in_ripple_and_control():
-    step_text = loop.deck("header.sp", "* cells", 1.8, 1.78412)
-    ripple_text = loop.deck("header.sp", "* cells", 1.8, 1.78412, part="ripple")
-    assert "vripple vdd vsupply 0\n" in step_text
-    assert f"sin(0 0.005 2.5e+07 {loop.RIPPLE_START_NS:g}n)" in ripple_text
-    assert "stop when v(crossed) > 0.5" in step_text and "stop when v(crossed)" not in ripple_text
-    assert ripple_text.count(".ic ") == step_text.count(".ic ")
-    with pytest.raises(ValueError):
-        loop.deck("header.sp", "* cells", 1.8, 1.78412, part="both")
+def test_the_deck_parks_the_ripple_and_starts_it_after_the_held_cycles():
+    text = loop.deck("header.sp", "* cells", 1.8, 1.78412)
+    assert "vripple vdd vsupply sin(0 0.005 2.5e+07 1)\n" in text
+    control = text[text.index(".control"):]
+    crossing = control.index("stop when v(crossed) > 0.5")
+    ripple = control.index("alter @vripple[sin] = [ 0 0.005 2.5e+07 $&ripple ]")
+    assert crossing < control.index(f"let ripple = halt + {12 * loop.PERIOD:g}") < ripple
+    assert ripple < control.index("stop when time > $&finish")
 
 
 def test_probes_of_the_deck_are_continuous():
@@ -570,7 +587,6 @@ def test_probes_of_the_deck_are_continuous():
 
 def test_loop_and_rail_decks_start_the_divider_and_detector_latch_in_one_state():
     for text in (loop.deck("header.sp", "* cells", 1.8, 1.78412),
-                 loop.deck("header.sp", "* cells", 1.8, 1.78412, part="ripple"),
                  loop.rail_deck("header.sp", "cells.sp", 1.8, 3, 49, 15)):
         assert "v(xcore.xdiv4.h1)=0" in text and "v(xcore.qb)=1.8" in text
     behavioural = loop.deck("header.sp", "* cells", 1.8, 1.78412, start_state=False)

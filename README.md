@@ -90,8 +90,8 @@ The transistor loop bench starts in tracking from the model's preset codes with 
 and runs no CAL, so its lock figures count no calibration (listed as `loop-lock-uncalibrated`);
 calibration is shown by the model's cold starts only, until the trim bench is built. Loop figures
 other than the lock come from ten reference cycles held on transistors after the first crossing
-of the step response, and the supply jitter from a second transistor deck started on the lock
-codes with two ripple periods. Settling is timed from the first decision to the detector's trip
+of the step response, and the supply jitter from two ripple periods that the same deck runs
+after those cycles. Settling is timed from the first decision to the detector's trip
 after trim. In CI 7911b62 the ff transistor line started 12.8 ps longer than the model's preset
 meant, and the model settled 61 ns sooner (listed); in loop run r11, with the model's fine curve
 linear between its measured codes, model_agreement was met at every corner (17.7, 9.5 and

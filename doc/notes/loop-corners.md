@@ -14,11 +14,12 @@ bench.
    detector latch in one start-up state (`startup.md`). Reset is released at 2 ns, as in the
    model, and the presets load on the first core clock after it. A crossing probe in the deck (q
    asking for a longer line, armed four core cycles after reset release, when the presets have
-   raced) halts the step deck, which then holds ten reference cycles from the next reference edge
+   raced) halts the deck, which then holds ten reference cycles from the next reference edge
    and one period more.
-3. The ripple deck is the same core in a second ngspice process beside the step deck, started
-   on the lock codes (the presets without the phase error). Two 25 MHz ripple periods of 10 mV pp
-   start seven core clocks after reset release (114 ns), and the deck stops at 194 ns.
+3. The same deck then runs two 25 MHz ripple periods of 10 mV pp on the supply, started by an
+   `alter` of the parked ripple source one period after the held cycles, with the loop tracking
+   on its own lock point. Up to commit 34b757a the ripple ran in a second deck from the lock codes
+   (`cpu-time.md`).
 
 `locked` is 1 when the model locked and the transistor run crossed before its latest settle
 (three core clocks and 24 decisions after release), gave exactly 30 output rising edges in the
@@ -26,8 +27,9 @@ ten held cycles, and moved its codes against the sign of the line error at every
 while that error exceeded 12 ps, with at least three such decisions. The line error of the held
 cycles is judged by `static_error` (|mean| over the ten cycles), and `held_error_max_ps` and
 `held_within_limit` report its largest value. Duty is the worse of the held cycles' and the
-ripple deck's worst output cycle, power the mean over the held cycles, and supply jitter the TIE
-of the output over the ripple. `model_error_pct` compares the settling times of the two runs,
+ripple span's worst output cycle, power the mean over the held cycles, and supply jitter the TIE
+of the output over the ripple. The bench fails when the supply in the ripple span departs from
+the 10 mV pp sine started at its time by more than a tenth of its swing. `model_error_pct` compares the settling times of the two runs,
 each from its first decision (the third core clock after reset release) to the first time the
 line error reaches the detector's trip after trim (the race's `trip_after_ps`), because a
 bang-bang loop comes to rest on its trip, which can lie on one side of zero. Runs up to r10 timed

@@ -314,6 +314,18 @@ def test_settled_rail_from_three_period_means(final, step):
     assert abs(means[-1] - final) > 0.02 * abs(step)
 
 
+def test_six_periods_give_the_rail_of_ten_at_ff():
+    rows = [line for line in (ROOT / "tests" / "cases" / "rail_means_ff.txt").read_text().splitlines()
+            if line and not line.startswith("#")]
+    means = np.array(rows[0].split(), dtype=float)
+    assert means.size == 10
+    ten = loop.settled_value(means, 3)
+    assert ten == pytest.approx(1.89 - 15.595e-3, abs=0.005e-3)
+    assert loop.settled_value(means[:loop.RAIL_PERIODS], loop.RAIL_SPACING) == pytest.approx(ten, abs=0.01e-3)
+    # the last of six means alone lies 0.6 mV above the settled rail
+    assert means[loop.RAIL_PERIODS - 1] - ten > 0.5e-3
+
+
 def test_a_rail_that_does_not_settle_fails():
     t = np.linspace(0, 1e-9 + loop.RAIL_PERIODS * T, 401)
     for v in (1.8 - 1e5 * t, np.full(t.size, 1.79)):

@@ -27,7 +27,7 @@ import line  # noqa: E402
 import pdrace  # noqa: E402
 import startup  # noqa: E402
 from measure import edges, waves  # noqa: E402
-from model import blocks, fit, prior  # noqa: E402
+from model import blocks, fit  # noqa: E402
 from model import run as model_run  # noqa: E402
 
 F_REF = 250e6
@@ -224,16 +224,14 @@ def rail_voltage(header, netlist, folder, vdd, coarse, fine, pd_trim):
     return settled_value(means, RAIL_SPACING), usage["cpu_s"]
 
 
-def fit_on_rail(header, netlist, folder, vdd, race, supply, corner=None):
+def fit_on_rail(header, netlist, folder, vdd, race, supply):
     """Line fit and lock codes with the segments on the filtered rail, and that rail's settled voltage.
 
     The first fit is made on supply, the rail a prior expects at lock. The rail run then holds the
     segments on the fitted lock code; where it lands more than RAIL_KEEP from the rail of the fit,
-    the line is refitted on the rail run's voltage, at most RAIL_RUNS rail runs in all. corner names
-    the prior that guesses the lock coarse code and sizes the table slots, as in the model bench.
+    the line is refitted on the rail run's voltage, at most RAIL_RUNS rail runs in all.
     """
-    parameters = blocks.measure(header, netlist, folder / "model0", PERIOD, race=race, segment_supply=supply,
-                                corner=corner)
+    parameters = blocks.measure(header, netlist, folder / "model0", PERIOD, race=race, segment_supply=supply)
     codes = lock_codes(parameters["line"])
     print(f"fit0_drop_mv = {(vdd - supply) * 1e3:.4g}")
     for attempt in range(RAIL_RUNS):
@@ -249,7 +247,7 @@ def fit_on_rail(header, netlist, folder, vdd, race, supply, corner=None):
                                f"{abs(rail - supply) * 1e3:.3g} mV from the fit's after {RAIL_RUNS} rail runs")
         supply = rail
         parameters = blocks.measure(header, netlist, folder / f"model{attempt + 1}", PERIOD, race=race,
-                                    segment_supply=supply, corner=corner)
+                                    segment_supply=supply)
         codes = lock_codes(parameters["line"])
         print(f"fit{attempt + 1}_drop_mv = {(vdd - supply) * 1e3:.4g}")
     print(f"rail_runs = {attempt + 1}")
@@ -859,9 +857,9 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # block benches and the model fit at this corner, the line's on its filtered rail
-    race = pdrace.preset_trim(args.header, args.netlist, folder / "pdrace", prior=prior.TRIPS.get(args.corner))
+    race = pdrace.preset_trim(args.header, args.netlist, folder / "pdrace")
     rail, parameters, codes = fit_on_rail(args.header, args.netlist, folder, vdd, race,
-                                          first_supply(args.corner, vdd), corner=args.corner)
+                                          first_supply(args.corner, vdd))
     presets = preset_codes(codes["coarse"], codes["fine"])
     pd_trim = 0 if "bbpd" in behavioural else race["pd_trim"]
     trip = 0.0 if "bbpd" in behavioural else race["trip_after_ps"] * 1e-12

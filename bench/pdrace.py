@@ -19,9 +19,6 @@ MID_CODE = 16
 # that are compared resolve 0.1 ps
 SPANS = {"low": (50.0, 7), "mid": (25.0, 6), "final": (3.125, 4), "next": (3.125, 4),
          "repeated": (1.5625, 5), "single": (12.5, 8)}
-# bracket around a trip that a prior predicts (ps, races), resolving 0.78 ps as low and mid do; a
-# trip in its outer cell is searched again in the label's own wide bracket
-NARROW = (3.125, 3)
 # the low bracket runs from -75 to +25 ps, because the trip at code 0 lies near -50 ps at ss and -40 C
 LOW_CENTRE_PS = -25.0
 # the mid bracket is centred this far above the trip at code 0 (16 steps of 2.1 to 3.0 ps)
@@ -127,32 +124,17 @@ let centre = trip_mid
 """
 
 
-def search(label, wide_centre, centre, vdd, race_lines=None):
-    """Control lines of one trip: the label's wide bracket, or a narrow one around centre (an expression
-    in ps) that falls back to the wide bracket when the trip lies in its outer cell."""
-    if centre is None:
-        return f"let centre = {wide_centre}\n" + bisection(label, vdd, race_lines=race_lines)
-    cell = 2 * NARROW[0] / 2 ** NARROW[1]
-    return f"""let centre = {centre}
-{bisection(label, vdd, *NARROW, race_lines)}
-if (lo - first_lo < {cell / 2}e-12) | (first_hi - hi < {cell / 2}e-12)
-let centre = {wide_centre}
-{bisection(label + "_wide", vdd, *SPANS[label], race_lines)}
-end
-"""
-
-
-def control(vdd, compare=False, race_lines=None, single_lines=None, prior=None):
-    """Control block of the trim search; race_lines and single_lines replace the races of race(vdd).
-
-    prior, (trip at code 0, trim step) in ps, centres narrow brackets for the trips at codes 0 and 16."""
-    low = None if prior is None else f"{prior[0]}e-12"
-    mid = None if prior is None else f"trip_low + {MID_CODE * prior[1]}e-12"
+def control(vdd, compare=False, race_lines=None, single_lines=None):
+    """Control block of the trim search; race_lines and single_lines replace the races of race(vdd)."""
     return f""".control
 let code = 0
-{search("low", f"{LOW_CENTRE_PS}e-12", low, vdd, race_lines)}let trip_low = (lo + hi) / 2
+let centre = {LOW_CENTRE_PS}e-12
+{bisection("low", vdd, race_lines=race_lines)}
+let trip_low = (lo + hi) / 2
 let code = {MID_CODE}
-{search("mid", f"trip_low + {MID_OFFSET_PS}e-12", mid, vdd, race_lines)}let trip_mid = (lo + hi) / 2
+let centre = trip_low + {MID_OFFSET_PS}e-12
+{bisection("mid", vdd, race_lines=race_lines)}
+let trip_mid = (lo + hi) / 2
 let slope = (trip_mid - trip_low) / {MID_CODE}
 
 * the trip is near linear in the code, so the code nearest zero skew is predicted from the two trips
@@ -190,7 +172,7 @@ end
 """
 
 
-def deck(header, netlist, vdd, compare=False, prior=None):
+def deck(header, netlist, vdd, compare=False):
     select = " ".join(["vdd" if i == 0 else "0" for i in range(7)] + ["vdd" if i == 6 else "0" for i in range(7)])
     static = "\n".join(f"rt{i} t{i} 0 50\ncw_t{i} t{i} 0 10f" for i in range(1, 6))
     code_bits = "\n".join(f"vk{j} k{j} 0 0" for j in range(5))
@@ -221,7 +203,7 @@ cw_q q 0 3f
 cw_qb qb 0 3f
 .tran 10p {stop:g}n 0 {kit.STEP_CEILING:.3g}
 
-{control(vdd, compare, prior=prior)}"""
+{control(vdd, compare)}"""
 
 
 def parse(log):
@@ -230,27 +212,13 @@ def parse(log):
     for label, width in re.findall(r"^race_undecided (\w+) (\S+)", log, re.M):
         if float(width) > UNDECIDED_PS * 1e-12:
             raise RuntimeError(f"latch left undecided in the {label} search with a {float(width) * 1e12:.1f} ps bracket")
-    found = {}
+    trips = {}
     for label, code, low, high, first_low, first_high in re.findall(
             r"^trip (\w+) (\S+) (\S+) (\S+) (\S+) (\S+)", log, re.M):
         low, high, first_low, first_high = (float(value) * 1e12 for value in (low, high, first_low, first_high))
-        outside = min(abs(low - first_low), abs(high - first_high)) < 1e-3
-        found[label] = (int(round(float(code))), (low + high) / 2, outside, first_low, first_high)
-    # a narrow search that went on in the wide bracket counts by its wide trip
-    trips = {}
-    for label in found:
-        if label.endswith("_wide") or f"{label}_wide" in found and label in ("low", "mid"):
-            continue
-        code, trip, outside, first_low, first_high = found[label]
-        if outside:
+        if min(abs(low - first_low), abs(high - first_high)) < 1e-3:
             raise RuntimeError(f"trip skew of {label} lies outside {first_low:.2f} to {first_high:.2f} ps")
-        trips[label] = (code, trip)
-    for label in ("low", "mid"):
-        if f"{label}_wide" in found:
-            code, trip, outside, first_low, first_high = found[f"{label}_wide"]
-            if outside:
-                raise RuntimeError(f"trip skew of {label} lies outside {first_low:.2f} to {first_high:.2f} ps")
-            trips[label] = (code, trip)
+        trips[label] = (int(round(float(code))), (low + high) / 2)
     found = re.search(r"^guess (\S+)", log, re.M)
     if not found or not {"low", "mid", "final"} <= trips.keys():
         raise RuntimeError("race log incomplete")
@@ -275,12 +243,11 @@ def vdd_of(header_text):
     raise RuntimeError("no supply level in the header or SIGNOFF_VDD")
 
 
-def preset_trim(header, netlist, folder, compare=False, prior=None):
+def preset_trim(header, netlist, folder, compare=False):
     """Race tap0 against tap6 and return the trim code that puts the trip skew nearest zero.
 
     With compare, the trip at code 16 is also bisected finely in repeated cycles and in single
-    races from the operating point. prior, (trip at code 0, trim step) in ps, centres the first two
-    searches in narrow brackets.
+    races from the operating point.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -291,7 +258,7 @@ def preset_trim(header, netlist, folder, compare=False, prior=None):
         header_lines = f"{header}\n.include {folder / 'supply.sp'}"
     else:
         header_lines = str(header)
-    log = kit.run(deck(header_lines, Path(netlist).resolve(), vdd, compare, prior), folder)
+    log = kit.run(deck(header_lines, Path(netlist).resolve(), vdd, compare), folder)
     return summary(parse(log), compare)
 
 

@@ -443,7 +443,7 @@ class RailBench:
     and each fit puts lock at the next code."""
 
     def __init__(self, monkeypatch, rails, locks):
-        self.rails, self.locks, self.runs, self.fits, self.corners = list(rails), list(locks), [], [], []
+        self.rails, self.locks, self.runs, self.fits = list(rails), list(locks), [], []
         monkeypatch.setattr(loop, "rail_voltage", self.rail_voltage)
         monkeypatch.setattr(loop.blocks, "measure", self.measure)
         monkeypatch.setattr(loop, "lock_codes", lambda line_fit: line_fit)
@@ -452,9 +452,8 @@ class RailBench:
         self.runs.append((coarse, fine))
         return self.rails[len(self.runs) - 1], 100.0
 
-    def measure(self, header, netlist, folder, period, race=None, segment_supply=None, corner=None):
+    def measure(self, header, netlist, folder, period, race=None, segment_supply=None):
         self.fits.append(segment_supply)
-        self.corners.append(corner)
         coarse, fine = self.locks[len(self.fits) - 1]
         return {"line": {"coarse": coarse, "fine": fine, "lsb": 1e-12, "preset_error": 40e-12}}
 
@@ -463,7 +462,7 @@ PRIOR = 1.78352
 
 
 def fit(tmp_path):
-    return loop.fit_on_rail("header.sp", "cells.sp", tmp_path, 1.8, {"pd_trim": 12}, PRIOR, corner="tt")
+    return loop.fit_on_rail("header.sp", "cells.sp", tmp_path, 1.8, {"pd_trim": 12}, PRIOR)
 
 
 def test_first_fit_on_the_prior_rail_is_kept_when_the_rail_run_agrees(tmp_path, monkeypatch):
@@ -478,7 +477,6 @@ def test_refit_on_the_rail_run_when_it_lands_away_from_the_prior(tmp_path, monke
     bench = RailBench(monkeypatch, [PRIOR + offset, PRIOR + offset + 0.05e-3], [(3, 49), (3, 47)])
     rail, _, codes = fit(tmp_path)
     assert bench.fits == [PRIOR, PRIOR + offset] and bench.runs == [(3, 49), (3, 47)]
-    assert bench.corners == ["tt", "tt"]
     assert rail == PRIOR + offset + 0.05e-3 and (codes["coarse"], codes["fine"]) == (3, 47)
 
 

@@ -1,4 +1,3 @@
-import re
 import shutil
 import subprocess
 import sys
@@ -110,17 +109,15 @@ def fake_race(trip0, trip16):
             f"  let qbn = {VDD} - qn\n")
 
 
-def run_control(tmp_path, trip0, trip16, history=0.0, prior=None):
+def run_control(tmp_path, trip0, trip16, history=0.0):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path")
     sources = "".join(f"vk{j} k{j} 0 0\n" for j in range(5))
     text = "* control block of the trim search\nr1 a 0 1\nv1 a 0 1\n" + sources
     single = fake_race(trip0 + history, trip16 + history)
-    (tmp_path / "race.sp").write_text(text + pdrace.control(VDD, True, fake_race(trip0, trip16), single, prior))
+    (tmp_path / "race.sp").write_text(text + pdrace.control(VDD, True, fake_race(trip0, trip16), single))
     done = subprocess.run(["ngspice", "-b", "race.sp"], cwd=tmp_path, capture_output=True, text=True)
-    result = pdrace.summary(pdrace.parse(done.stdout + done.stderr), compare=True)
-    result["labels"] = sorted(set(re.findall(r"^trip (\w+)", done.stdout, re.M)))
-    return result
+    return pdrace.summary(pdrace.parse(done.stdout + done.stderr), compare=True)
 
 
 @pytest.mark.parametrize("trip0, trip16, code", [(-36.3, 3.4, 15), (-56.4, -4.1, 17), (-31.6, 8.9, 12)])
@@ -133,28 +130,6 @@ def test_search_finds_the_code_nearest_zero(tmp_path, trip0, trip16, code):
     assert result["pd_trim"] == code
     assert result["trip_after_ps"] == pytest.approx(trip0 + code * step, abs=0.2)
     assert result["history_ps"] == pytest.approx(0.0, abs=0.1)
-
-
-# the prior of the model fit at tt and a prior 20 ps off, whose narrow brackets miss both trips
-@pytest.mark.parametrize("prior, wide", [((-37.9, 2.51), []), ((-17.9, 1.0), ["low_wide", "mid_wide"])])
-@pytest.mark.parametrize("trip0, trip16, code", [(-36.3, 3.4, 15), (-36.0, 4.0, 14)])
-def test_search_from_a_prior_finds_the_same_code(tmp_path, prior, wide, trip0, trip16, code):
-    result = run_control(tmp_path, trip0, trip16, prior=prior)
-    assert result["trip_code0_ps"] == pytest.approx(trip0, abs=0.4)
-    assert result["trip_before_ps"] == pytest.approx(trip16, abs=0.4)
-    assert result["pd_trim"] == code
-    # the final bracket resolves 0.39 ps
-    assert result["trip_after_ps"] == pytest.approx(run_control(tmp_path, trip0, trip16)["trip_after_ps"], abs=0.4)
-    assert [label for label in result["labels"] if label.endswith("_wide")] == wide
-
-
-def test_parse_takes_the_wide_trip_after_a_narrow_bracket_missed():
-    text = log(extra="trip low_wide 0 -3.61e-11 -3.53e-11 -7.5e-11 2.5e-11")
-    text = text.replace("trip low 0 -2.06e-11 -2.04e-11 -5e-11 5e-11", "trip low 0 -2.06e-11 -2.04e-11 -2.06e-11 -1.44e-11")
-    assert pdrace.parse(text)["low"] == (0, pytest.approx(-35.7))
-    # without the wide search, the narrow trip at its bracket edge fails
-    with pytest.raises(RuntimeError, match="outside"):
-        pdrace.parse(text.replace("trip low_wide", "trip other_wide").replace("other_wide 0 -3.61e-11 -3.53e-11", "x"))
 
 
 @pytest.mark.parametrize("history", [2.7, -1.3])

@@ -1,4 +1,199 @@
-# CPU time of the transistor loop
+# CPU time of CI
+
+CI (`.ci/run`) runs `make test`, which is the unit tests beside `signoff run signoff/kawa.toml`.
+The signoff run makes every bench at every setting of its rows and then reruns the rows that each
+`[[fault]]` names in a patched copy of the project. `.ci/run` prints its wall time, its CPU total
+(user and system time of every finished child process) and each bench's `bench_cpu_s` and
+`bench_wall_s`. The budget is 200 core-minutes, and the benches below must take 130 (7,800 s) or
+less so that the trim bench fits beside them. Running benches side by side shortens the wall time
+only, so the CPU is set by each bench's form: the simulated time of its decks, the CPU that a
+simulated ns costs in each deck, and the number of runs.
+
+CPU seconds depend on the load of the machine. The ff loop bench of 34b757a took 2,486 CPU s here
+beside two to six other ngspice processes and 3,170 s in the CI rehearsal of 7911b62 with eight
+jobs at once, so figures measured here are multiplied by 1.28 where a CI total is estimated.
+
+## Cost of every bench
+
+| bench and deck | runs in CI | simulated a run (ns) | CPU a simulated ns (s) | CPU a run (s) | source |
+|---|---|---|---|---|---|
+| loop: detector race (`bench/pdrace.py`, 21 races of 5.8 ns) | 3 | 122 | 0.6 to 0.7 | 68 to 85 | L1, L3 |
+| loop: div4 | 3 | 161 | 0.03 | 4 to 6 | L1 |
+| loop: line table of the model fit, two transients (the first at coarse 4) | 3 | 121 to 163 | 1.0 to 1.1 | 131 to 160 | L1, L3 |
+| loop: rail run, 6 periods (10 before) | 3 | 25 (41) | 6.2 to 7.1 with the operating point (5.4) | 156 to 178 (220) | L1 to L3 |
+| loop: model's settling run | 3 | 3,200 | digital | 3 to 5 | L1 |
+| loop: transistor deck, step, ten held cycles and two ripple periods | 3 | 286 to 346 | 2.3 to 3.9 | 795 to 1,127 | L2, TT3, SS3 |
+| loop: ripple deck of its own (before) | 3 | 194 | 4.1 | 800 | L1 |
+| line: table transient | 5 | about 160 | about 1.0 | 150 to 200 | `line-bench.md` (0ea61fd) |
+| line: rail runs at fmax and fmin (not at the crossings) | 3 | 53 and 68 | about 1.0 | 115 to 150 | `line-bench.md` |
+| line: fine sweep, 10 ps ceiling | 5 | 115 | 1.5 to 1.7 | 173 to 196 | `line-bench.md` |
+| line: predecessor transient, 10 ps (not at the crossings) | 3 | | | 94 at ss | `predecessor.md` (S1) |
+| line: power-up transient | 5 | | | not yet measured | |
+| model: race (6 races), div4, one or two table transients, model deck | 9 | table 62 to 82 | table 0.7 to 1.2 | 67 to 178 | `model-fine-curve.md` (p1 to p6, r5) |
+| model fault: the same on the patched segment | 9 | two tables, 70 and 32 | 1.0 | 130 at ff, 250 MHz; 149 at tt | F1, `model-fine-curve.md` |
+| logic bench and its fault | 1 | | | 96 in CI | CI 7911b62 |
+| unit tests | 1 | | | about 256 in CI | CI 7911b62, the rest of its total |
+| trim bench, a seed (estimate) | 23 | race or fitted die, then about 28 of spur deck | 0.7 and 2 to 7 | 130 to 310 | below |
+
+Runs: L1 is `signoff sim -j 1 signoff/kawa.toml loop --corner ff` at 34b757a. L2 is the same at
+af87a1b, which holds the one-deck form, the six-period rail run and the reset input of f9ee6d4
+(and a detector race and fit from the corner's prior, since taken out, below). L3 is the same at
+c9d4f07 (the branch merged with main 73ad153), which stopped in the model's settling run (below).
+T2 and S2 are L2 at tt and ss, TT3 and SS3 L3 at tt and ss. F1 is `signoff sim -j 1
+signoff/kawa.toml model --corner ff --at fref_mhz=250` in a copy of af87a1b with
+`tests/faults/segment_fine_bit.patch` applied. All are schematic, beside two to six other ngspice
+processes on the machine.
+
+| bench | CI 7911b62 (CPU s) | expected with the cuts (CPU s) |
+|---|---|---|
+| loop, tt / ss / ff | 2,384 / 1,716 / 3,170 (7,270) | 1,525 / 1,358 / 1,998 (4,881) |
+| line, five settings | 2,892 | 3,250 with the predecessor transient, the power-up transient not counted |
+| model, nine runs | 1,416 | 1,416 |
+| model fault, nine runs | 1,282 | 1,282 |
+| logic and its fault | 96 | 96 |
+| unit tests | 256 | 256 |
+| all | 13,212 (220 core-minutes) | 11,184 (186 core-minutes) |
+
+The expected loop figures are TT3 and SS3, and at ff L3's tables with L2's deck, multiplied by
+1.28. With the cuts of this note CI stays about 56 core-minutes over 130, before the trim bench
+and the power-up transient.
+
+### Trim bench and extracted combiner (estimates)
+
+A trim bench seed needs its die's trims and then the trimmed line into the combiner and driver.
+The trims come either from one race deck on that die's netlist (21 races, 68 to 85 s at ff
+in L1 and L3) or from a model fitted to that die (6 races and one table transient, 67 to 115 s in
+the model runs at 250 MHz). The spur part needs the rail started at its level, two periods
+to settle and two windows of two periods (line 12 ps long, then 12 ps short) with one period
+between them, about 28 ns. As the whole core with the codes held and no logic, like the rail run
+(6 to 7 CPU s a simulated ns with its operating point), that is 170 to 200 s; with the line,
+refbuf, combiner and driver alone it is estimated at 60 to 90 s. A seed then costs 130 to 310 s
+here, and the 23 runs (ten seeds at tt and ss, three nominal corners) 3,800 to 9,100 s in CI's
+load (64 to 152 core-minutes), against the 70 core-minutes that 130 leaves. Only the cheaper end
+fits: a fitted die or a race deck of the model's 6 races, and a spur deck without the detector
+and divider. Each further window period costs 10 to 30 s a seed.
+
+No layout exists yet, so the extracted combiner was not run. An extraction of capacitance only
+adds capacitors to the combiner's nets and no transistors, and the combiner holds 64 of the loop
+deck's transistors (about 4 %), so it is estimated at a few per cent more CPU in each deck that
+holds a combiner (loop, rail run, detector race, line decks and the trim bench), about 5 % of the
+total or 6 to 9 core-minutes.
+
+## Cuts in the loop bench
+
+The transistor step deck and the supply ripple are now one deck. The ripple source is parked at
+t = 1 s and started with `alter` one period after the ten held cycles, and the deck stops two
+ripple periods later, so the ripple costs 80 ns of the step deck instead of a second deck of
+194 ns with its own operating point (about 60 s at ff). The rail run of the model fit runs six periods
+instead of ten and extrapolates from periods 1, 3 and 5: on the ff rail of L1 that gives 15.592
+mV of drop against 15.595 mV from ten periods (`tests/cases/rail_means_ff.txt`), 0.01 ps of line.
+
+| part at ff | L1, before | L2, after |
+|---|---|---|
+| detector race | 21 races, 68 s | 14 races, 61 s (prior's brackets, since taken out) |
+| line table of the fit | two transients, 120.6 ns, 131 s | one transient and a re-measurement, 70.0 ns, 79 s (prior's slots, since taken out) |
+| rail run | 41 ns, 219.6 s | 25 ns, 156.2 s |
+| tables in all | 423.8 s | 300.9 s |
+| step deck | 309.8 ns, 47,391 time points, 1,256.7 s (4.06 s a ns) | step, held cycles and ripple: 285.9 ns, 43,952 time points, 1,126.5 s (3.94 s a ns), the ripple span 28 % of the written points |
+| ripple deck | 194.0 ns, 29,569 time points, 800.3 s (4.13 s a ns) | none |
+| bench CPU, wall (s) | 2,485.9, 1,689.6 | 1,432.5, 1,434.8 |
+
+| figure at ff | L1 | L2 |
+|---|---|---|
+| lock code, fine LSB (ps), rail drop (mV) | (7, 44), 0.936, 15.60 | (7, 40), 0.935, 15.44 |
+| pd_trim, trip after trim (ps) | 17, +0.10 | 17, +1.16 |
+| preset error in the model, initial error on transistors (ps) | 35.89, 48.73 | 36.65, 26.98 |
+| settling, model and transistors (ns); decisions | 151.5, 212.5; 14 | 135.6, 109.0; 7 |
+| locked | 1 | 1 |
+| static error (ps) | 1.20 | 0.90 |
+| duty (%) | 48.91 | 49.04 |
+| supply jitter (ps pp) | 18.37 | 19.62 |
+| power (mW) | 3.70 | 3.71 |
+| model_error_pct | 28.69 | 24.34 |
+
+The supply jitter moved by +1.25 ps and the duty by 0.13 points when the ripple moved from a deck on
+the model's lock codes to the loop's own lock point after its held cycles. The other moves at ff
+are not from the one-deck form. The reset input of f9ee6d4 moved the fitted lock code to (7, 41)
+and the model's preset to 40.36 ps (a run of f9ee6d4's own tables, `bench/loop.py --timing-ns 1`),
+and at ss to (0, 57) and 62.89 ps, against (0, 58) and 51.4 ps in r11.
+
+Two further cuts were tried in L2, T2 and S2 and taken out again. The detector race centred its
+first two searches on the corner's prior (`model/prior.py`) in brackets of +/-3.1 ps, and the fit
+passed the corner to `model/blocks.py`, so that the first table transient sat at the prior's lock
+coarse code with slots sized to 1.2 times the prior's delays. Together they took 123 s off the ff
+tables, but the race's trip at the chosen code moved by 1.06 ps at ff and the trim code moved from
+16 to 15 at tt, because a trip of the 20 ps race moves by about 1 ps with the place of its
+bisection points. The fitted line at ss came out about 1 ps a segment longer than f9ee6d4's own
+tables gave it (59.88 ps of preset error at (0, 62) against 62.89 ps at (0, 63), where one fine
+code is 9.1 ps of line), the slot dependence listed as `table-low-time` in `signoff/pending`,
+and that opened the gap between model and transistors there.
+
+| figure (L2 form, T2 and S2) | tt | ss | ff |
+|---|---|---|---|
+| tables, deck, bench CPU (s) | 161.6, 798.3, 965.8 | 121.4, 594.5, 719.2 | 300.9, 1,126.5, 1,432.5 |
+| deck simulated (ns), CPU a ns (s) | 346.0, 2.31 | 298.3, 1.99 | 285.9, 3.94 |
+| static error (ps), duty (%), supply jitter (ps pp), power (mW) | 2.83, 49.07, 18.25, 3.24 | 6.38, 49.45, 17.19, 2.82 | 0.90, 49.04, 19.62, 3.71 |
+| initial gap, transistors less model (ps) | +3.67 | -21.96 | -9.67 |
+| model_error_pct | 16.67 | 30.37 | 24.34 |
+
+The branch's present form (the one-deck transistor run and the six-period rail run, with the
+race and fit of main) was run as L3, TT3 and SS3 on main 73ad153, which measures the model's carry
+codes (`model-fine-curve.md`), and the reset input of f9ee6d4:
+
+| figure | TT3 | SS3 | L3 (ff) |
+|---|---|---|---|
+| tables CPU (s) | 283.9 | 259.8 | 429.0 |
+| deck: simulated (ns), CPU (s), CPU a ns (s) | 334.0, 903.8, 2.71 | 346.3, 795.1, 2.30 | not run |
+| bench CPU (s) | 1,191.6 | 1,060.9 | stopped after the tables |
+| lock code, model's preset error (ps), pd_trim | (3, 47), 39.54, 16 | (0, 58), 51.75, 16 | (7, 43), 37.45, 17 |
+| crossing (ns), decisions to the trip | 206.0, 10 | 218.3, 10 | |
+| static error (ps), duty (%), supply jitter (ps pp), power (mW) | 1.14, 49.28, 16.74, 3.24 | 6.36, 49.44, 17.12, 2.82 | |
+| initial gap, transistors less model (ps) | +6.69 | +7.79 | |
+| model_error_pct | 13.53 | 11.42 | |
+| locked | 1 | 1 | |
+
+Every figure at tt and ss is met, against CI 7911b62's 17.3 and 9.5 % of model error and 19.42
+ps of supply jitter at both. L3 stopped in the model's settling run: the model's line came to rest
+dithering between +0.79 and +1.75 ps and never reached the race's trip at pd_trim 17, +0.10 ps.
+The model's detector trips on the line through its raced trips at codes 0 and 16, which puts code
+17 at about +1.27 ps, 1.2 ps from the race's own trip there. Main alone (its tables and settling
+run with its own cells, `bench/loop.py --timing-ns 1` at 73ad153) fitted (7, 40), where its model
+did reach the trip, so the stop appears where f9ee6d4 and 73ad153 meet, and any loop whose model
+rests on the far side of a detector trip that is not on that line stops the same way.
+
+## Model fault
+
+The fault reruns the model bench at the nine settings of `cold_lock`, 1,282 CPU s in CI 7911b62
+(109 to 187 s a run). F1 caught it at ff and 250 MHz (cold_lock 0, every trim more than 2 codes
+from the offsets) in 129.8 CPU s: race 18.8 s, div4 3.8 s, two table transients 69.6 and 30.5 s
+(the patched line ends the search one coarse code from the prior's guess) and the model 6.9 s.
+Signoff reruns every setting of the row that a fault names, and every model row of the limits file
+(`cold_lock`, `cal_trim_error`) has the same nine settings, so no honest form of this fault is
+cheaper here. The patch also makes the fine steps at 31 to 32, 63 to 64 and 95 to 96 negative
+(bit 4 then weighs more than bit 5), so the one setting of `fine_monotonic_cold` (line bench at ss, 1.71 V,
+-40 C, about 340 s) would catch it, but that is a row of the line and not of the model, and it
+was not run.
+
+## What remains over the budget
+
+The loop's step deck is near its floor: three core clocks of start-up (48 ns), 8 to 14
+decisions of step response, twelve reference periods held and the two ripple periods, 286 to 346
+ns at 2.3 to 3.9 CPU s a ns here. The held cycles could run under the first ripple period (40 ns
+a corner), but the static error would then be measured under a ripple that its row does not name,
+so that was not done. What else would cut CI, none of it made here:
+
+| candidate | saving in CI (estimate) | what it costs |
+|---|---|---|
+| loop: no rail run; the fit on the prior's rail and the bench failing when the loop deck's held rail lies more than 0.25 mV from it | 60 to 180 s a corner, about 7 core-minutes | a stale prior fails CI until it is renewed |
+| loop: the fit's table transient at the prior's lock coarse code with slots sized to the prior, as in the model bench | 50 to 130 s a corner | moved the fitted line by about 1 ps a segment at ss (S2) until the slot dependence of `table-low-time` is settled |
+| model and model fault: one operating point a trim code in the race instead of one a race | about a third of a race, 100 to 300 s in all | `bench/pdrace.py` and `model/race.py` |
+| line: rail runs started at a level (the loop's `.ic`) instead of the operating point | about 80 s a setting at three settings | `bench/line.py` |
+| line: fine sweep at a 14 ps ceiling | about 19 % of the sweep, 35 s a setting | single steps move by up to 0.08 ps |
+
+Together these are about 20 core-minutes, so CI would still stand near 160 core-minutes before
+the trim bench.
+
+## The whole transistor loop
 
 The loop bench runs the whole core as transistors (1,277 kit devices in the first loop) with the
 logic through d_cosim and 90 output bridges, from preset codes until the lock flag rises. It then

@@ -101,7 +101,9 @@ linear between its measured codes, model_agreement was met at every corner (17.7
 
 CI's CPU is over its budget (listed as `ci-cpu-budget`): the rehearsal of 7911b62 printed 220
 core-minutes in 2,720 s of wall time on 8 cores (loop benches 2,384, 1,716 and 3,170 CPU s at tt,
-ss and ff, line benches 451 to 770 s a setting, model benches 118 to 236 s a run). The
+ss and ff, line benches 451 to 770 s a setting, model benches 118 to 236 s a run). With the ripple
+in the step deck and a six-period rail run the loop bench took 1,192, 1,061 and 1,433 CPU s, and
+CI is expected at about 186 core-minutes (`doc/notes/cpu-time.md`, which costs every bench). The
 delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png` and the step response
 of loop run r5 at tt in `doc/plots/lock_tt.png`.
 

@@ -133,22 +133,15 @@ def lock_codes(line_fit, error_codes=PHASE_ERROR_CODES):
             "preset_error": SEGMENTS * delays[preset] - PERIOD}
 
 
+# reset
 
-# the segments' code latches at the operating point
+def reset_source(net):
+    """The logic's reset, active low, released at RESET_RELEASE_NS. While it is low every segment's
+    strobe is held open, so the code latches take their bus from the operating point on whatever
+    state they would power up in (doc/notes/latch-startup.md)."""
+    release = RESET_RELEASE_NS
+    return f"v{net} {net} 0 pwl(0 0 {release:g}n 0 {release + 0.1:g}n {{vdd}})"
 
-def latch_ic(codes, vdd):
-    """.ic lines that start each segment's code latches on its code, {segment: (coarse, fine)}.
-
-    The latches are bistable and the operating point leaves them in any state; a segment whose
-    delay on that state exceeds half a period has no quiet interval and would never load
-    (doc/notes/latch-startup.md). The decks start the latches on the code the bus holds at t = 0."""
-    lines = ["* code latches start on the code on their bus (latch-startup note)"]
-    for k, (coarse, fine) in sorted(codes.items()):
-        if not (1 <= k <= SEGMENTS and 0 <= coarse <= 15 and 0 <= fine <= FINE_MAX):
-            raise ValueError(f"segment {k} code ({coarse}, {fine}) is outside the line")
-        nodes = [(f"cs{i}", coarse >> i & 1) for i in range(4)] + [(f"fs{i}", fine >> i & 1) for i in range(7)]
-        lines.append(".ic " + " ".join(f"v(xcore.xline.xseg{k}.{node})={vdd * level:g}" for node, level in nodes))
-    return lines
 
 # the line's filtered rail
 
@@ -172,14 +165,14 @@ def rail_deck(header, netlist, vdd, coarse, fine, pd_trim):
         "vsup vdd 0 {vdd}",
         f"vref src 0 pulse(0 {{vdd}} 1n 100p 100p {half - 100e-12:g} {PERIOD:g})",
         "rsrc src ref 50",
-        f"xcore ref out clk_core clk_phase q cal ld vdd {pd_ports}",
+        f"xcore ref out clk_core clk_phase q cal ld rstn {pd_ports}",
         "+ " + " ".join(name for name, _ in codes),
         "+ vdd 0 kawa_top",
         "cload out 0 200f",
         "vcal cal 0 0",
         "vld ld 0 {vdd}",
+        reset_source("rstn"),
         *[f"v{name} {name} 0 {{vdd*{level}}}" for name, level in codes + selects],
-        *latch_ic({k: (coarse, fine) for k in range(1, SEGMENTS + 1)}, vdd),
         *startup.startup_ic(vdd),
         ".control",
         "set wr_singlescale",
@@ -293,7 +286,7 @@ def logic_lines():
         cosim_ports.model_line(delay=100e-12),
         cosim_ports.adc_bridge_model(delay=20e-12),
         cosim_ports.dac_bridge_model(edge=100e-12),
-        "vrst rst 0 pwl(0 0 {0}n 0 {1}n {{vdd}})".format(RESET_RELEASE_NS, RESET_RELEASE_NS + 0.1),
+        reset_source("rst"),
         *cosim_ports.adc_bridge_lines(["clk_core", "clk_phase", "q", "rst"],
                                       ["clk_core_d", "clk_phase_d", "q_d", "rst_d"]),
         cosim_ports.element_line("alogic", cosim_ports.inputs(clk="clk_core_d", q="q_d", rst="rst_d",
@@ -505,7 +498,7 @@ def control_lines(stop_ns=None):
     ]
 
 
-def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, start_state=True):
+def deck(header, netlist_text, vdd, rail, stop_ns=None, start_state=True):
     """Closed-loop deck that settles from the presets, holds ten cycles and then runs under supply ripple."""
     codes_line = " ".join(" ".join([f"c{k}_{i}" for i in range(4)] + [f"f{k}_{i}" for i in range(7)])
                           for k in range(1, SEGMENTS + 1))
@@ -521,8 +514,6 @@ def deck(header, netlist_text, vdd, rail, stop_ns=None, transistor_line=True, st
         "",
         "* line's filtered rail at its settled voltage",
         f".ic v({RAIL_NODE})={rail:.6g}",
-        # the logic drives (0, GUARD) on every bus from t = 0 (kawa_ctrl's reset code)
-        *(latch_ic({k: (0, GUARD) for k in range(1, SEGMENTS + 1)}, vdd) if transistor_line else []),
         *(startup.startup_ic(vdd) if start_state else []),
         "",
         "* supply, ripple parked until the control block starts it",
@@ -891,10 +882,9 @@ def main():
     step_folder = folder / "loop"
     step_folder.mkdir(exist_ok=True)
     write_preset(step_folder / "preset.hex", presets, pd_trim)
-    transistor_line = "line" not in behavioural
     start_state = not {"div4", "bbpd"} & set(behavioural)
-    record = simulate(deck(args.header, netlist_text, vdd, rail, args.timing_ns, transistor_line,
-                           start_state=start_state), step_folder)
+    record = simulate(deck(args.header, netlist_text, vdd, rail, args.timing_ns, start_state=start_state),
+                      step_folder)
     if args.timing_ns:
         print(f"timed_ns = {args.timing_ns:g}")
         print(f"loop_timepoints = {record['timepoints']}")

@@ -409,39 +409,43 @@ def warm_periods(count):
     return [TABLE_PERIOD] * WARM_SLOTS + [None] * (count - WARM_SLOTS)
 
 
-def table_schedule(codes, period=None):
-    """One warm slot, one dropped slot, then one slot a code.
+def table_schedule(codes, period=LOCK_PERIOD, bound=delay_bound, high=None):
+    """One warm slot, one dropped slot, then one slot a code, in the order given.
 
-    Each slot is sized to its code's delay bound: high for the bound and a full load, low until the
-    second segment's quiet interval has ended before the next ld-low window. With `period` every
-    slot after the warm one lasts that long instead, high for half of it.
+    Every slot is low for half of period, as the loop holds its input low, because a segment reads
+    longer the longer its input was low before the edge. A code too long to end its load in that
+    time, which the loop at that period never holds, stays low until it has. The reference is high
+    for the code's bound and a full load, or for `high` where that is given.
     """
     slots = [codes[0], codes[0], *codes]
     highs, periods = [TABLE_PERIOD / 2], [TABLE_PERIOD]
-    for code in slots[1:]:
-        if period:
-            high, low = period / 2, period / 2
-        else:
-            high, low = delay_bound(code) + LOAD_ROOM, delay_bound(code) + FALL_ROOM
-        highs.append(high)
-        periods.append(high + low)
+    for n, code in enumerate(slots[1:], 1):
+        now, following = bound(code), bound(slots[min(n + 1, len(slots) - 1)])
+        # The first segment loads the next code while this slot is high, and its falling edge
+        # already takes that code. A shorter code would cut the second segment's load short and a
+        # longer one would end it inside the next ld-low window, so the slot makes room for both.
+        rise = high or now + LOAD_ROOM + max(0.0, now - following)
+        low = max(period / 2, max(now, following) + FALL_ROOM)
+        highs.append(rise)
+        periods.append(rise + low)
     return Schedule([slots] * (TABLE_SEGMENT + 1), periods, highs, settle=2)
 
 
-def sweep(header, netlist, folder, codes, slow=True, segment_supply=None):
+def sweep(header, netlist, folder, codes, slow=True, segment_supply=None, period=LOCK_PERIOD):
     """Delay of one segment for each (coarse, fine), its neighbours on the same code.
 
-    One transient, each code in a slot sized to its delay bound. A code that does not load cleanly
-    there is measured again in a second transient of 6.4 ns slots. segment_supply, in volts, runs
-    the segments on a rail of their own.
+    One transient from the shortest code to the longest, each slot low for half of period. A code
+    that does not load cleanly there is measured again in a second transient whose slots stay high
+    for half of 6.4 ns. segment_supply, in volts, runs the segments on a rail of their own.
     """
     codes = list(dict.fromkeys(codes))
-    table = table_from(simulate(header, netlist, Path(folder) / "codes", table_schedule(codes),
-                                segment_supply=segment_supply), codes, complete=False)
-    remaining = [code for code in codes if code not in table]
+    ordered = sorted(codes, key=delay_bound)
+    table = table_from(simulate(header, netlist, Path(folder) / "codes", table_schedule(ordered, period),
+                                segment_supply=segment_supply), ordered, complete=False)
+    remaining = [code for code in ordered if code not in table]
     if remaining and slow:
-        records = simulate(header, netlist, Path(folder) / "long", table_schedule(remaining, TABLE_PERIOD),
-                           segment_supply=segment_supply)
+        records = simulate(header, netlist, Path(folder) / "long",
+                           table_schedule(remaining, period, high=TABLE_PERIOD / 2), segment_supply=segment_supply)
         table.update(table_from(records, remaining))
     return {code: table[code] for code in codes if code in table}
 
@@ -607,11 +611,11 @@ def fine_ranges(segments=FINE_SEGMENTS):
     return [(int(bounds[k]), int(bounds[k + 1])) for k in range(segments)]
 
 
-def fine_schedule(coarse, longest):
+def fine_schedule(coarse, longest, period=LOCK_PERIOD):
     """One warm slot, one dropped slot, then one fine code a slot in each segment, all on tap0.
 
     longest is the longest delay expected in the sweep. The reference stays high for it and a full
-    load, and low for it and the falling edge, as in a table slot.
+    load, and low for half of period, as in a table slot.
     """
     ranges = fine_ranges()
     length = max(high - low for low, high in ranges) + 1
@@ -619,7 +623,7 @@ def fine_schedule(coarse, longest):
     for low, high in ranges:
         fines = [min(low + n, high) for n in range(length)]
         columns.append([(coarse, fines[0])] * 2 + [(coarse, fine) for fine in fines])
-    high, low = longest + LOAD_ROOM, longest + FALL_ROOM
+    high, low = longest + LOAD_ROOM, max(period / 2, longest + FALL_ROOM)
     count = len(columns[0])
     return Schedule(columns, [TABLE_PERIOD] + [high + low] * (count - 1),
                     [TABLE_PERIOD / 2] + [high] * (count - 1), settle=2, parallel=True)
@@ -746,12 +750,12 @@ def lock_codes(header, netlist, folder, period_s, guard=GUARD):
     middle = FINE_MAX // 2 + 1
     # a code too long to load at 250 MHz is far beyond T/6 at any reference, so it is left out
     centres = sweep(header, netlist, Path(folder) / "centres", [(c, middle) for c in range(COARSE_MAX + 1)],
-                    slow=False)
+                    slow=False, period=period_s)
     if not centres:
         raise RuntimeError("no coarse code loaded at 250 MHz")
     coarse = min(centres, key=lambda code: abs(centres[code] - target))[0]
 
-    ends = sweep(header, netlist, Path(folder) / "ends", [(coarse, 0), (coarse, FINE_MAX)])
+    ends = sweep(header, netlist, Path(folder) / "ends", [(coarse, 0), (coarse, FINE_MAX)], period=period_s)
     low, high = ends[coarse, 0], ends[coarse, FINE_MAX]
     lsb = (high - low) / FINE_MAX
     fine = (target - low) / lsb
@@ -760,7 +764,7 @@ def lock_codes(header, netlist, folder, period_s, guard=GUARD):
 
     # one secant step on the bank's slight bow
     guess = int(round(fine))
-    point = sweep(header, netlist, Path(folder) / "refine", [(coarse, guess)])[coarse, guess]
+    point = sweep(header, netlist, Path(folder) / "refine", [(coarse, guess)], period=period_s)[coarse, guess]
     fine = min(max(round(guess + (target - point) / lsb), guard), FINE_MAX - guard)
     return coarse, int(fine), lsb
 

@@ -24,46 +24,31 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def table_schedule(codes, bound):
-    """line.table_schedule with every slot sized to bound(code) in place of line.delay_bound, and
-    to the code of the slot after it."""
-    slots = [codes[0], codes[0], *codes]
-    highs, periods = [line.TABLE_PERIOD / 2], [line.TABLE_PERIOD]
-    for n, code in enumerate(slots[1:], 1):
-        now, following = bound(code), bound(slots[min(n + 1, len(slots) - 1)])
-        # The first segment loads the next code while this slot is high, and its falling edge
-        # already takes that code. A shorter code would cut the second segment's load short and a
-        # longer one would end it inside the next ld-low window, so the slot makes room for both.
-        high = now + line.LOAD_ROOM + max(0.0, now - following)
-        low = max(now, following) + line.FALL_ROOM
-        highs.append(high)
-        periods.append(high + low)
-    return line.Schedule([slots] * (line.TABLE_SEGMENT + 1), periods, highs, settle=2)
-
-
-def sweep(header, netlist, folder, codes, segment_supply=None, corner=None):
+def sweep(header, netlist, folder, codes, period, segment_supply=None, corner=None):
     """line.sweep, with slots sized to the corner's prior where it has one.
 
-    The codes are measured from the shortest to the longest, so each code change is small. A code
-    that does not load cleanly in its slot is measured again by line.sweep itself.
+    Every slot is low for half of period, the reference period the run models. The codes are
+    measured from the shortest to the longest, so each code change is small. A code that does not
+    load cleanly in its slot is measured again by line.sweep itself.
     """
     bound = lambda code: prior.delay_bound(corner, code) or line.delay_bound(code)
     if not any(prior.delay_bound(corner, code) for code in codes):
-        return line.sweep(header, netlist, folder, codes, segment_supply=segment_supply)
+        return line.sweep(header, netlist, folder, codes, segment_supply=segment_supply, period=period)
     codes = list(dict.fromkeys(codes))
     ordered = sorted(codes, key=bound)
-    records = line.simulate(header, netlist, Path(folder) / "codes", table_schedule(ordered, bound),
+    records = line.simulate(header, netlist, Path(folder) / "codes", line.table_schedule(ordered, period, bound),
                             segment_supply=segment_supply)
     table = line.table_from(records, ordered, complete=False)
     remaining = [code for code in ordered if code not in table]
     if remaining:
-        table.update(line.sweep(header, netlist, Path(folder) / "bound", remaining, segment_supply=segment_supply))
+        table.update(line.sweep(header, netlist, Path(folder) / "bound", remaining, segment_supply=segment_supply,
+                                period=period))
     return {code: table[code] for code in codes if code in table}
 
 
-def timed_sweep(name, cpu, simulated, header, netlist, folder, codes, segment_supply, corner=None):
+def timed_sweep(name, cpu, simulated, header, netlist, folder, codes, period, segment_supply, corner=None):
     started, first = children_cpu(), len(line.PROFILE)
-    table = sweep(header, netlist, Path(folder) / name, codes, segment_supply=segment_supply, corner=corner)
+    table = sweep(header, netlist, Path(folder) / name, codes, period, segment_supply=segment_supply, corner=corner)
     cpu[name] = children_cpu() - started
     simulated[name] = sum(run["ns"] for run in line.PROFILE[first:])
     return table
@@ -104,7 +89,7 @@ def measure(header, netlist, folder, period, race=None, span=None, coarse=None, 
         codes = [code for code in fit.lock_codes(centre) if code not in table]
         if codes:
             table.update(timed_sweep(f"line_table{attempt}", cpu, simulated, header, netlist, folder, codes,
-                                     segment_supply, corner))
+                                     middle, segment_supply, corner))
         missing = [code for code in fit.lock_codes(centre) if code not in table]
         if missing:
             raise RuntimeError(f"no delay for codes {missing}")

@@ -102,6 +102,7 @@ def main():
     parser.add_argument("--fit", required=True, help="fit.json of a model bench run")
     parser.add_argument("--corner", required=True, help="corner of that run")
     parser.add_argument("--dir", required=True)
+    parser.add_argument("--fref-mhz", type=float, default=250, help="reference of that run")
     parser.add_argument("--table", action="store_true",
                         help="also measure every fine code in one table transient, as the model measures its codes")
     parser.add_argument("--steps", help="steps.csv of an earlier check at the same corner and coarse code, "
@@ -109,6 +110,7 @@ def main():
     args = parser.parse_args()
     started = time.time()
     folder = Path(args.dir).resolve()
+    period = 1e-6 / args.fref_mhz
     fit = json.loads(Path(args.fit).read_text())
     coarse, model, measured = model_curve(fit)
     header, netlist = corner_files(args.corner, folder)
@@ -118,7 +120,7 @@ def main():
         steps = read_steps(args.steps, coarse)
     else:
         longest = line.FINE_MARGIN * max(model[0], model[FINE_MAX])
-        records = line.simulate(header, netlist, folder / "fine", line.fine_schedule(coarse, longest),
+        records = line.simulate(header, netlist, folder / "fine", line.fine_schedule(coarse, longest, period),
                                 ceiling=line.FINE_STEP_CEILING)
         steps = line.fine_steps(line.fine_delays(records, coarse))
         write_steps(folder / "steps.csv", steps, coarse)
@@ -144,7 +146,7 @@ def main():
     print(f"fine_end_error_ps = {(sweep[FINE_MAX] - model[FINE_MAX]) * 1e12:.3f}")
     if args.table:
         codes = [(coarse, f) for f in range(FINE_MAX + 1)]
-        table = blocks.sweep(header, netlist, folder / "table", codes, corner=args.corner)
+        table = blocks.sweep(header, netlist, folder / "table", codes, period, corner=args.corner)
         missing = [code for code in codes if code not in table]
         if missing:
             raise RuntimeError(f"no table delay for fine codes {[f for _, f in missing][:4]}")

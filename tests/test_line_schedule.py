@@ -41,17 +41,34 @@ def quiet_after_window(schedule, delay_of, segment):
     return room
 
 
-def test_table_slots_follow_the_bound():
-    schedule = line.table_schedule(CODES)
+@pytest.mark.parametrize("period", [4 * NS, 5 * NS])
+def test_table_slots_hold_half_the_period(period):
+    schedule = line.table_schedule(CODES, period)
     assert schedule.settle == 2
     assert schedule.periods[0] == pytest.approx(line.TABLE_PERIOD)
-    for code, high, period in zip(CODES, schedule.highs[2:], schedule.periods[2:]):
-        bound = line.delay_bound(code)
-        assert high == pytest.approx(bound + line.LOAD_ROOM)
-        assert period - high == pytest.approx(bound + line.FALL_ROOM)
-    # the longest code gets the longest slot, the shortest the shortest
-    assert max(schedule.periods[2:]) == schedule.periods[-1]
-    assert min(schedule.periods[2:]) == schedule.periods[2]
+    slots = [CODES[0], *CODES, CODES[-1]]
+    for n, (high, length) in enumerate(zip(schedule.highs[2:], schedule.periods[2:]), 1):
+        now, following = line.delay_bound(slots[n]), line.delay_bound(slots[n + 1])
+        assert high == pytest.approx(now + line.LOAD_ROOM + max(0.0, now - following))
+        assert length - high == pytest.approx(max(period / 2, max(now, following) + line.FALL_ROOM))
+    # every code the loop can hold at that period is low for exactly half of it
+    lows = [length - high for high, length in zip(schedule.highs[2:], schedule.periods[2:])]
+    assert lows[:3] == pytest.approx([period / 2] * 3)
+    # (15, 127) cannot end its load in 2 ns, so its slot stays low until it has
+    assert lows[-1] == pytest.approx(line.delay_bound((15, 127)) + line.FALL_ROOM)
+    assert lows[-1] > period / 2
+
+
+def test_table_slot_before_a_longer_code_holds_both():
+    short, long = (0, 0), (15, 0)
+    for codes in ([short, long], [long, short]):
+        schedule = line.table_schedule(codes)
+        now, following = line.delay_bound(codes[0]), line.delay_bound(codes[1])
+        high, length = schedule.highs[2], schedule.periods[2]
+        assert high == pytest.approx(now + line.LOAD_ROOM + max(0.0, now - following))
+        assert length - high == pytest.approx(max(line.LOCK_PERIOD / 2, line.delay_bound(long) + line.FALL_ROOM))
+        # the second segment loads from its output rise to the first segment's fall at the next code
+        assert high + following - 2 * now >= line.LOAD_ROOM - 1e-15
 
 
 def test_every_table_code_loads_and_reads_back():
@@ -80,10 +97,22 @@ def test_a_code_beyond_its_bound_leaves_the_next_code_unknown():
         line.table_from(records, CODES)
 
 
-def test_uniform_slots_for_the_long_rerun():
-    schedule = line.table_schedule(CODES, line.TABLE_PERIOD)
-    assert schedule.periods == pytest.approx([line.TABLE_PERIOD] * len(schedule.periods))
-    assert schedule.highs == pytest.approx([line.TABLE_PERIOD / 2] * len(schedule.periods))
+def test_long_rerun_stays_high_longer_and_low_for_half_the_period():
+    schedule = line.table_schedule(CODES[:3], line.LOCK_PERIOD, high=line.TABLE_PERIOD / 2)
+    assert schedule.highs[1:] == pytest.approx([line.TABLE_PERIOD / 2] * (len(schedule.periods) - 1))
+    lows = [length - high for high, length in zip(schedule.highs, schedule.periods)]
+    assert lows[1:] == pytest.approx([line.LOCK_PERIOD / 2] * (len(schedule.periods) - 1))
+
+
+def test_sweep_runs_from_the_shortest_code_at_its_period(monkeypatch):
+    schedules = []
+    monkeypatch.setattr(line, "simulate", lambda *args, **options: schedules.append(args[3]))
+    monkeypatch.setattr(line, "table_from", lambda records, codes, complete=True: {code: 1.0 for code in codes})
+    codes = [(15, 127), (0, 127), (1, 0), (0, 0)]
+    assert list(line.sweep("h", "n", "/nonexistent", codes, period=5 * NS)) == codes
+    assert schedules[0].codes[line.TABLE_SEGMENT][2:] == [(0, 0), (1, 0), (0, 127), (15, 127)]
+    lows = [length - high for high, length in zip(schedules[0].highs, schedules[0].periods)]
+    assert lows[2] == pytest.approx(2.5 * NS)
 
 
 def parallel_edges_of(schedule, delay_of):
@@ -103,7 +132,7 @@ def test_fine_slots_leave_a_full_load_and_a_falling_edge(longest):
     assert schedule.parallel
     high, period = schedule.highs[2], schedule.periods[2]
     assert high == pytest.approx(longest + line.LOAD_ROOM)
-    assert period - high == pytest.approx(longest + line.FALL_ROOM)
+    assert period - high == pytest.approx(line.LOCK_PERIOD / 2)
     for n, (start, high) in enumerate(zip(schedule.starts[2:], schedule.highs[2:]), 2):
         # every segment is quiet from its output edge to the fall of tap0
         begin = max(start + BUFFER_DELAY + longest, schedule.windows[n][1])
@@ -140,8 +169,18 @@ def test_parallel_deck_feeds_every_segment_from_tap0():
 def test_fine_slots_grow_with_the_delay():
     short, long = line.fine_schedule(3, 0.6 * NS), line.fine_schedule(3, 0.9 * NS)
     assert long.periods[2] > short.periods[2]
+    # a longest delay past the half period keeps the falling edge's room
+    beyond = line.fine_schedule(3, 1.6 * NS)
+    assert beyond.periods[2] - beyond.highs[2] == pytest.approx(1.6 * NS + line.FALL_ROOM)
     ranges = line.fine_ranges(line.FINE_SEGMENTS)
     assert len(short.periods) == len(long.periods) == 2 + max(high - low for low, high in ranges) + 1
+
+
+@pytest.mark.parametrize("period", [4 * NS, 5 * NS])
+def test_fine_slots_hold_half_the_period(period):
+    schedule = line.fine_schedule(3, 0.8 * NS, period)
+    lows = [length - high for high, length in zip(schedule.highs[2:], schedule.periods[2:])]
+    assert lows == pytest.approx([period / 2] * len(lows))
 
 
 def test_garbled_schedules_fail():

@@ -26,11 +26,12 @@ def true_delay(bend):
 
 class FakeSweep:
     def __init__(self, delay, drop=()):
-        self.delay, self.drop, self.calls, self.supplies = delay, set(drop), [], []
+        self.delay, self.drop, self.calls, self.supplies, self.periods = delay, set(drop), [], [], []
 
-    def __call__(self, header, netlist, folder, codes, segment_supply=None, corner=None):
+    def __call__(self, header, netlist, folder, codes, period, segment_supply=None, corner=None):
         self.calls.append(list(codes))
         self.supplies.append(segment_supply)
+        self.periods.append(period)
         return {code: self.delay(code) for code in codes if code not in self.drop}
 
 
@@ -111,16 +112,14 @@ def test_segment_supply_reaches_the_table(monkeypatch):
     assert sweep.supplies == [1.788]
 
 
-def test_slots_follow_the_bound():
-    bounds = {(0, 0): 400 * PS, (5, 64): 900 * PS}
-    schedule = blocks.table_schedule([(0, 0), (5, 64)], bounds.get)
-    room = blocks.line.LOAD_ROOM + blocks.line.FALL_ROOM
-    assert schedule.periods[0] == blocks.line.TABLE_PERIOD
-    # the slot before (5, 64) stays low for the longer code's falling edge
-    assert schedule.periods[1:] == pytest.approx([800 * PS + room, 1300 * PS + room, 1800 * PS + room])
-    assert schedule.highs[2] == pytest.approx(400 * PS + blocks.line.LOAD_ROOM)
-    assert schedule.highs[3] == pytest.approx(900 * PS + blocks.line.LOAD_ROOM)
-    assert schedule.codes[blocks.line.TABLE_SEGMENT] == [(0, 0), (0, 0), (0, 0), (5, 64)]
+def test_table_slots_hold_half_the_modelled_period(monkeypatch):
+    monkeypatch.setattr(blocks, "FIRST_GUESS", 3)
+    sweep = FakeSweep(true_delay(0.0))
+    measure(monkeypatch, sweep, 6 * 790 * PS)
+    assert sweep.periods == [pytest.approx(6 * 790 * PS)]
+    sweep = FakeSweep(true_delay(0.0))
+    measure(monkeypatch, sweep, 6 * 790 * PS, span=(4.4e-9, 5.0e-9), coarse=3)
+    assert sweep.periods == [pytest.approx(4.7e-9)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -129,7 +128,7 @@ def test_slot_before_a_change_holds_both_codes(order):
     # longer, so the second segment loads for at least LOAD_ROOM either way
     bounds = {(0, 0): 400 * PS, (15, 0): 1500 * PS}
     codes = [(0, 0), (15, 0)][::order]
-    schedule = blocks.table_schedule(codes, bounds.get)
+    schedule = blocks.line.table_schedule(codes, 3e-9, bounds.get)
     now, following = bounds[codes[0]], bounds[codes[1]]
     high, period = schedule.highs[2], schedule.periods[2]
     assert high == pytest.approx(now + blocks.line.LOAD_ROOM + max(0, now - following))
@@ -145,15 +144,17 @@ def test_sized_sweep_measures_unloaded_codes_again(monkeypatch):
     schedules, again = [], []
     monkeypatch.setattr(blocks.line, "simulate", lambda *args, **options: schedules.append(args[3]))
     monkeypatch.setattr(blocks.line, "table_from", lambda records, codes, complete: {(0, 0): 1.0, (3, 0): 2.0})
-    monkeypatch.setattr(blocks.line, "sweep", lambda h, n, f, codes, segment_supply=None:
-                        again.append(codes) or {code: 3.0 for code in codes})
-    table = blocks.sweep("h", "n", "/nonexistent", [(0, 0), (3, 0), (3, 127), (3, 0)], corner="test")
+    monkeypatch.setattr(blocks.line, "sweep", lambda h, n, f, codes, segment_supply=None, period=None:
+                        again.append((codes, period)) or {code: 3.0 for code in codes})
+    table = blocks.sweep("h", "n", "/nonexistent", [(0, 0), (3, 0), (3, 127), (3, 0)], 3e-9, corner="test")
     assert table == {(0, 0): 1.0, (3, 0): 2.0, (3, 127): 3.0}
-    assert again == [[(3, 127)]]
-    # every slot is sized to 1.2 times the prior's delay, a swapped end would size (3, 127) to 765 ps
-    room = blocks.line.LOAD_ROOM + blocks.line.FALL_ROOM
-    assert schedules[0].periods[-1] == pytest.approx(2 * 1.2 * 905 * PS + room)
-    assert schedules[0].periods[1] == pytest.approx(2 * 1.2 * 600 * PS + room)
+    assert again == [([(3, 127)], 3e-9)]
+    # every slot is high for 1.2 times the prior's delay and a full load, a swapped end would size
+    # (3, 127) to 765 ps; the short codes are low for half of 3 ns, the long one for its fall
+    assert schedules[0].highs[-1] == pytest.approx(1.2 * 905 * PS + blocks.line.LOAD_ROOM)
+    assert schedules[0].periods[-1] - schedules[0].highs[-1] == pytest.approx(1.2 * 905 * PS + blocks.line.FALL_ROOM)
+    assert schedules[0].highs[1] == pytest.approx(1.2 * 600 * PS + blocks.line.LOAD_ROOM)
+    assert schedules[0].periods[1] - schedules[0].highs[1] == pytest.approx(1.5e-9)
     assert blocks.prior.delay_bound("test", (3, 64)) == pytest.approx(1.2 * (765 + 140 * 64 / 127) * PS)
 
 
@@ -164,16 +165,17 @@ def test_sized_sweep_runs_from_the_shortest_code(monkeypatch):
     monkeypatch.setattr(blocks.line, "simulate", lambda *args, **options: schedules.append(args[3]))
     monkeypatch.setattr(blocks.line, "table_from", lambda records, codes, complete: {code: 1.0 for code in codes})
     codes = [(0, 0), (15, 0), (3, 127), (3, 0), (2, 127), (3, 64)]
-    table = blocks.sweep("h", "n", "/nonexistent", codes, corner="test")
+    table = blocks.sweep("h", "n", "/nonexistent", codes, 4e-9, corner="test")
     assert list(table) == codes
     assert schedules[0].codes[blocks.line.TABLE_SEGMENT][2:] == [(0, 0), (3, 0), (3, 64), (2, 127), (3, 127), (15, 0)]
 
 
 def test_sweep_without_prior_is_the_line_bench(monkeypatch):
     calls = []
-    monkeypatch.setattr(blocks.line, "sweep", lambda h, n, f, codes, segment_supply=None: calls.append(codes) or {})
-    blocks.sweep("h", "n", "/nonexistent", [(0, 0)], corner="other")
-    assert calls == [[(0, 0)]]
+    monkeypatch.setattr(blocks.line, "sweep", lambda h, n, f, codes, segment_supply=None, period=None:
+                        calls.append((codes, period)) or {})
+    blocks.sweep("h", "n", "/nonexistent", [(0, 0)], 5e-9, corner="other")
+    assert calls == [([(0, 0)], 5e-9)]
 
 
 def test_figures_leave_out_a_residual_that_was_not_raced(monkeypatch):

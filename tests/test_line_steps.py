@@ -127,3 +127,49 @@ def test_table_needs_the_neighbour_on_the_same_code():
     with pytest.raises(RuntimeError):
         line.table_from(records, [(1, 7)])
     assert line.table_from(records, [(1, 0), (1, 7)], complete=False) == {(1, 0): pytest.approx(610 * PS)}
+
+
+def driven_edges(schedule, odd_steps, driver_step):
+    """Edges of driven segments: each driver adds 500 ps plus driver_step a fine code before its segment."""
+    tap_rise = np.array([start + BUFFER_DELAY for start in schedule.starts])
+    tap_fall = np.array([start + high + BUFFER_DELAY for start, high in zip(schedule.starts, schedule.highs)])
+    outputs, drivers = [], []
+    for column in schedule.codes:
+        driver = np.array([500 * PS + driver_step * code[1] for code in column])
+        delays = np.array([delay_of(code[1], odd_steps) for code in column])
+        drivers.append((tap_rise + driver, tap_fall + driver))
+        outputs.append((tap_rise + driver + delays, tap_fall + driver + delays))
+    return [(tap_rise, tap_fall), *outputs, *drivers]
+
+
+def test_driven_segments_are_timed_from_their_drivers():
+    # a driver 0.3 ps a code slower would add 30 % to every step if the segment were timed from tap0
+    schedule = line.fine_schedule(COARSE, LONGEST, driven=True)
+    records = line.measure(schedule, driven_edges(schedule, {40: 0.5}, 0.3 * PS))
+    result = line.step_figures(line.fine_steps(line.fine_delays(records, COARSE)))
+    assert result["fine_step_min_at"] == 40
+    assert result["fine_lsb_mean_ps"] == pytest.approx((line.FINE_MAX - 0.5) / line.FINE_MAX, rel=1e-6)
+
+
+def test_driven_edges_without_the_drivers_fail():
+    schedule = line.fine_schedule(COARSE, LONGEST, driven=True)
+    edges = driven_edges(schedule, {}, 0.0)
+    with pytest.raises(ValueError):
+        line.measure(schedule, edges[:line.FINE_SEGMENTS + 1])
+
+
+def test_driven_deck_feeds_each_segment_from_its_own_driver():
+    schedule = line.fine_schedule(COARSE, LONGEST, driven=True)
+    text = line.deck("header.sp", "cells.sp", 1.8, schedule)
+    rows = [words.split() for words in text.splitlines() if words.startswith("xs")]
+    assert len(rows) == 2 * line.FINE_SEGMENTS
+    drivers, measured = rows[:line.FINE_SEGMENTS], rows[line.FINE_SEGMENTS:]
+    assert [words[1] for words in drivers] == ["tap0"] * line.FINE_SEGMENTS
+    assert [words[16] for words in drivers] == [words[1] for words in measured]
+    assert [words[16] for words in measured] == [f"tap{k + 1}" for k in range(line.FINE_SEGMENTS)]
+    # a driver and its segment read the same bus, so they hold the same code
+    assert [words[5:16] for words in drivers] == [words[5:16] for words in measured]
+    detector = [words for words in text.splitlines() if words.startswith("xpd")][0].split()
+    assert detector[1:1 + line.FINE_SEGMENTS + 1] == ["tap0", *[words[16] for words in drivers]]
+    saved = [words for words in text.splitlines() if words.startswith("wrdata waves.txt")][0].split()[2:]
+    assert saved == [f"v(tap{k})" for k in range(line.FINE_SEGMENTS + 1)] + [f"v({words[16]})" for words in drivers]

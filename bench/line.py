@@ -104,14 +104,12 @@ class Schedule:
     interval after that edge and no quiet interval is cut by the ld-low window. The reference is high
     for highs[n] of slot n (half the period unless given), and the first `settle` slots are not measured.
     With `parallel` every segment takes its input from tap0 and its tap ends in the line's tap6 load,
-    instead of forming a chain. With `driven` as well, each of those segments takes its input from a
-    segment of its own on the same code, as a segment does in the line.
+    instead of forming a chain.
     """
 
-    def __init__(self, codes, periods, highs=None, settle=SETTLE_SLOTS, parallel=False, driven=False):
+    def __init__(self, codes, periods, highs=None, settle=SETTLE_SLOTS, parallel=False):
         self.codes = [list(map(tuple, column)) for column in codes]
-        self.parallel = parallel or driven
-        self.driven = driven
+        self.parallel = parallel
         self.periods = list(periods)
         self.highs = list(highs) if highs is not None else [period / 2 for period in self.periods]
         self.settle = settle
@@ -176,20 +174,15 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
         rail = "vline"
     segments = len(schedule.codes)
     terminations = []
-    drivers = [f"drv{k}" for k in range(segments)] if schedule.driven else []
     if schedule.parallel:
         taps = [f"tap{k}" for k in range(segments + 1)]
         chain = [(k, "tap0", f"tap{k + 1}") for k in range(segments)]
-        if drivers:
-            chain = [(k, "tap0", drivers[k]) for k in range(segments)] + \
-                [(k, drivers[k], f"tap{k + 1}") for k in range(segments)]
         for k in range(1, segments + 1):
             terminations += termination_lines(f"tap{k}", f"t{k}", rail)
     else:
         taps = [f"tap{k}" for k in range(segments + 2)]
         chain = [(k, f"tap{k}", f"tap{k + 1}") for k in range(segments)] + [(None, f"tap{segments}", f"tap{segments + 1}")]
-    # a driven segment's input carries a tap's loads, its output only the tap6 load
-    inputs = ((["tap0", *drivers] if drivers else taps) + ["0"] * 7)[:7]
+    inputs = (taps + ["0"] * 7)[:7]
     select = ["vdd"] + ["0"] * 6 + ["0"] * 6 + ["vdd"]
     lines = [
         "* line bench, segment delay per code with the loop's tap loads",
@@ -229,7 +222,7 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
         f"xcomb {' '.join(inputs[:6])} lat latb vdd 0 combiner",
         "xdrv lat latb out vdd 0 outdrv",
         "cload out 0 200f",
-        *[f"cw_{tap} {tap} 0 5f" for tap in taps + drivers],
+        *[f"cw_{tap} {tap} 0 5f" for tap in taps],
         "",
         "* load enable and code buses",
     ]
@@ -239,13 +232,13 @@ def deck(header, netlist, vdd, schedule, stimulus=None, ceiling=STEP_CEILING, se
             stimulus += [bus_source(f"s{k}{name}", schedule, k, bit, vdd) for bit, name in enumerate(BIT_NAMES)]
     lines += stimulus
     lines += [
-        ".save " + " ".join(f"v({tap})" for tap in taps[:segments + 1] + drivers) + (" v(vline)" if filtered is not None else ""),
+        ".save " + " ".join(f"v({tap})" for tap in taps[:segments + 1]) + (" v(vline)" if filtered is not None else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 10p {schedule.stop:.6g} 0 {ceiling:.3g}",
         "rusage tranpoints",
-        "wrdata waves.txt " + " ".join(f"v({tap})" for tap in taps[:segments + 1] + drivers),
+        "wrdata waves.txt " + " ".join(f"v({tap})" for tap in taps[:segments + 1]),
         *(["wrdata rail.txt v(vline)"] if filtered is not None else []),
         ".endc",
         ".end",
@@ -380,12 +373,11 @@ def measure(schedule, edges):
     is dropped as well.
     """
     begin = schedule.starts[min(schedule.settle, len(schedule.starts) - 1)]
-    segments = len(schedule.codes)
-    if len(edges) != segments + 1 + segments * schedule.driven:
-        raise ValueError(f"{len(edges)} taps for {segments} segments")
+    if len(edges) != len(schedule.codes) + 1:
+        raise ValueError(f"{len(edges)} taps for {len(schedule.codes)} segments")
     result = {}
-    for k in range(segments):
-        source = edges[segments + 1 + k] if schedule.driven else edges[0] if schedule.parallel else edges[k]
+    for k in range(len(schedule.codes)):
+        source = edges[0] if schedule.parallel else edges[k]
         records = segment_records(*source, *edges[k + 1], schedule.high_stretches(k))
         result[k] = [record for record in records if record[0] >= begin]
     return result
@@ -619,12 +611,11 @@ def fine_ranges(segments=FINE_SEGMENTS):
     return [(int(bounds[k]), int(bounds[k + 1])) for k in range(segments)]
 
 
-def fine_schedule(coarse, longest, period=LOCK_PERIOD, driven=False):
+def fine_schedule(coarse, longest, period=LOCK_PERIOD):
     """One warm slot, one dropped slot, then one fine code a slot in each segment, all on tap0.
 
     longest is the longest delay expected in the sweep. The reference stays high for it and a full
-    load, and low for half of period, as in a table slot. With `driven` each segment is fed by a
-    segment of its own on the same code, so its input edge follows the code as in the line.
+    load, and low for half of period, as in a table slot.
     """
     ranges = fine_ranges()
     length = max(high - low for low, high in ranges) + 1
@@ -632,11 +623,10 @@ def fine_schedule(coarse, longest, period=LOCK_PERIOD, driven=False):
     for low, high in ranges:
         fines = [min(low + n, high) for n in range(length)]
         columns.append([(coarse, fines[0])] * 2 + [(coarse, fine) for fine in fines])
-    # a driven segment's input falls one delay late as well, so it loads as long as a table slot's
     high, low = longest + LOAD_ROOM, max(period / 2, longest + FALL_ROOM)
     count = len(columns[0])
     return Schedule(columns, [TABLE_PERIOD] + [high + low] * (count - 1),
-                    [TABLE_PERIOD / 2] + [high] * (count - 1), settle=2, parallel=True, driven=driven)
+                    [TABLE_PERIOD / 2] + [high] * (count - 1), settle=2, parallel=True)
 
 
 def fine_delays(records, coarse):

@@ -120,7 +120,7 @@ def main():
         steps = read_steps(args.steps, coarse)
     else:
         longest = line.FINE_MARGIN * max(model[0], model[FINE_MAX])
-        records = line.simulate(header, netlist, folder / "fine", line.fine_schedule(coarse, longest, period, driven=True),
+        records = line.simulate(header, netlist, folder / "fine", line.fine_schedule(coarse, longest, period),
                                 ceiling=line.FINE_STEP_CEILING)
         steps = line.fine_steps(line.fine_delays(records, coarse))
         write_steps(folder / "steps.csv", steps, coarse)

@@ -19,11 +19,11 @@ Every transient starts with one warm slot of 6.4 ns, so the latches leave whatev
 
 ### Delay table
 
-The table holds D(c, 0) and D(c, 127) for every coarse code c, with D(0, m) and D(15, 127 - m) for the range rows (guard m below). Two segments share one code bus and the second one is measured, so its input edge comes from a segment on the same code, as in the loop. All 34 codes are measured in one transient, one code a slot, and each slot is sized to a delay bound of its code:
+The table holds D(c, 0) and D(c, 127) for every coarse code c, with D(0, m) and D(15, 127 - m) for the range rows (guard m below). Two segments share one code bus and the second one is measured, so its input edge comes from a segment on the same code, as in the loop. All 34 codes are measured in one transient, one code a slot, from the shortest bound to the longest, and each slot is sized to a delay bound of its code and of the code after it:
 
     bound = 0.65 ns + 90 ps x coarse + 2 ps x fine
 
-The bound lies above every setting of the limits file. At ss, (15, 115) reads 1.86 ns (fmin 89.7 MHz in the CI run of 7dced8d) against a bound of 2.23 ns. The reference is high for the bound and 1.0 ns, so the second segment is quiet for more than 0.9 ns after its edge, and low for the bound and 0.6 ns, so its quiet interval has ended before the next ld-low window and the falling edge has left both segments. The slots run from 2.9 ns at (0, 0) to 6.1 ns at (15, 127). A code that still does not load, or whose two segments differ by more than 15 ps (a sign of a partial load), is measured again in a second transient of 6.4 ns slots. None did at tt and ff.
+The bound lies above every setting of the limits file. At ss, (15, 115) reads 1.86 ns (fmin 89.7 MHz in the CI run of 7dced8d) against a bound of 2.23 ns. The reference is high for the bound and 1.0 ns, and for the excess of the bound over the next code's, so the second segment is quiet for more than 0.9 ns after its edge (`model-fine-curve.md`). It is low for half the 4 ns lock period, as the loop holds its input, because a segment reads longer the longer its input was low before the edge (`predecessor.md`). Where the longer of the two bounds and 0.6 ns exceed that (from (9, 0) and (6, 127) up), the slot stays low for them, so the quiet interval has ended before the next ld-low window and the falling edge has left both segments. The slots run from 3.65 ns at (0, 0) to 6.1 ns at (15, 127). A code that still does not load, or whose two segments differ by more than 15 ps (a sign of a partial load), is measured again in a second transient whose slots are high for 3.2 ns and low as above.
 
 `fmin_mhz` and `fmax_mhz` are taken at the guarded codes, D(15, 127 - m) and D(0, m) with the guard m of `rtl/kawa_pkg.sv` (27 at 1495c6e), and on the filtered rail (below). The table's own values on the main rail are printed as `fmin_ideal_mhz` and `fmax_ideal_mhz`. `overlap_pct` is the smallest (D(c, 127) - D(c + 1, 0)) / (D(c + 1, 0) - D(c, 0)) of the table.
 
@@ -33,7 +33,7 @@ The coarse code of lock at 250 MHz is the one whose guarded fine range holds T/6
 
 The four segments all take their input from tap0, and each tap ends in the tap6 load of `line.spice`, so every measured tap carries the loads of the table above. Before 0ea61fd each tap drove a real next segment on code (0, 0). Only the steps are used, so the next segment's own delay is not needed, and the load costs 4 MOSFETs instead of 227 (CPU of the bench, under Results). The steps must not be taken in a chain. There the input edge of a later segment moves by the steps of the segments before it, about 1 ps a slot, and its delay error at a 10 ps ceiling changes with the place of that edge on the time grid, by up to 1.2 ps at ff (`fine-bank.md`). An input edge that keeps its place after the reference breakpoint carries nearly the same error from one code to the next, so the error drops out of the step. With four segment inputs on tap0 its edge rises in about 110 ps (20 to 80 %) instead of 60 ps, and at ff the swept segments read about 15 ps longer than one segment on tap0. With real next segments their steps agreed with that one-segment bench (`bench/finebank.py`) to 0.007 ps at ff.
 
-The slot length comes from the table. With L the longer of D(c, 0) and D(c, 127), raised by 5 % for the slower tap0 edge, the reference is high for L + 1.0 ns and low for L + 0.6 ns, as in a table slot. At ff this gives 3.17 ns slots.
+The slot length comes from the table. With L the longer of D(c, 0) and D(c, 127), raised by 5 % for the slower tap0 edge, the reference is high for L + 1.0 ns and low for half the lock period, or for L + 0.6 ns where that is longer, as in a table slot. At ff this gives 3.77 ns slots.
 
 `delay_table.csv` in the run folder holds every measured code. The table codes are the measured delays. The 128 fine codes of the lock coarse code are D(c, 0) from the table plus the measured steps, because the sweep's absolute delays carry the slower tap0 edge. `fine_end_error_ps` prints the anchored D(c, 127) less the table's, as a check of the two transients against each other.
 

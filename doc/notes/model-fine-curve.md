@@ -181,3 +181,96 @@ takes its delays from the table, which is measured as the loop deck runs (a chai
 ceiling), and the sweep runs at 10 ps. The difference is listed (`model-fine-curve` in
 `signoff/pending`). Closing it needs the table's codes at a finer ceiling, with the loop deck at the
 same one, which `deck-tolerances` already lists.
+
+## Second attempt
+
+A segment reads longer the longer its input was low before the edge (`predecessor.md`), and the
+loop holds its input low for half its period. Every table slot of the model run is now low for
+half the period that the run models (2 ns at 250 MHz, half the middle period of a sweep of
+references), and so is every slot of the line bench's table and fine sweep at its 4 ns lock period
+(`line.table_schedule()`, `line.fine_schedule()`). The slot's high time and the order of the codes
+follow the rule above. A code whose load cannot end within the half period stays low until it has.
+The loop at that period never holds such a code, and in the model's runs only (15, 0) at tt and ss
+does (2.06 and 2.57 ns at 250 MHz). The slot sizing lives in `line.table_schedule()` alone, and
+`model.blocks` passes its bound and period to it.
+
+Runs n1 to n3: `bench/model.py --corner C --fref-mhz 250 --dir DIR` at commit 3ac4c6e, schematic.
+Runs k4 to k6: `tools/fine_curve_check.py --corner C --fit FIT --dir DIR` on the fits of n1 to n3,
+same commit, each with a new sweep. Both ran three at a time beside other work on the machine.
+
+| figure | tt (n1, k4) | ss (n2, k5) | ff (n3, k6) |
+|---|---|---|---|
+| cold_lock | 1 | 1 | 1 |
+| c* | 3 | 0 | 7 |
+| trims written by CAL | -10 10 -10 10 -10 10 | -8 8 -8 8 -8 8 | -13 12 -13 12 -13 12 |
+| trim_error_codes | 0 | 0 | 0 |
+| static error (ps) | 1.16 | 1.05 | 1.66 |
+| table simulated (ns), time points | 80.0, 7,993 | 70.4, 6,009 | 79.4, 9,828 |
+| bench_cpu_s | 124.6 | 109.6 | 143.1 |
+| fine LSB at c* (ps) | 1.161 | 1.490 | 0.934 |
+| largest error against the sweep (LSB, code) | 0.56 (95) | 2.47 (127) | 1.45 (47) |
+| largest error at a measured code (LSB, code) | 0.56 (95) | 2.47 (127) | 1.45 (47) |
+| shape error, every code (LSB, code) | 0.25 (16) | 0.34 (17) | 0.23 (24) |
+| steps of the model's curve that run backwards | 0 | 0 | 1 (47 to 48) |
+| sweep's fine 127 less the model's (ps) | 0.00 | -3.67 | 0.67 |
+| sweep CPU (s), simulated (ns) | 167.4, 136.0 | 152.0, 136.4 | 197.0, 135.7 |
+
+Against the first attempt the error fell from 1.07 to 0.56 LSB at tt, from 3.10 to 2.47 at ss and
+from 2.13 to 1.45 at ff, and it still lies at the measured codes. At ss the sweep's range stays
+3.7 ps short of the table's. At ff the table read (7, 47) 0.49 ps above (7, 48), and the model's
+curve, exact at both, runs backwards there.
+
+### What separates the table from the sweep
+
+Scratch transients x1 to x12 measured fine 0, 31, 32, 63, 64, 95, 96 and 127 at c* in table slots
+of 4 ns with a 2 ns low, through `line.deck()` at commit 3ac4c6e (x10 and x11 at 4141944, which
+added the driven segments below), schematic. Each row changes one thing against the table's chain.
+
+| run | corner | deck | ceiling (ps) | fine 0 (ps) | fine 127 (ps) | range (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| x1 | ss | chain, second segment (the table) | 20 | 565.95 | 754.93 | 188.99 | 34.3 |
+| x2 | ss | chain, second segment | 10 | 565.45 | 754.81 | 189.36 | 42.5 |
+| x3 | ss | chain, the segment after on the same code | 20 | 565.95 | 755.00 | 189.06 | 29.9 |
+| x2 | ss | chain, first segment (input from tap0) | 10 | 568.80 | 753.77 | 184.97 | |
+| x4 | ss | one segment on tap0 | 10 | 569.27 | 754.83 | 185.55 | 14.6 |
+| x5 | ss | four segments on tap0 (the sweep) | 10 | 605.95 | 791.55 | 185.61 | 53.6 |
+| x6 | ss | four on tap0, each tap into a segment | 10 | 605.48 | 790.51 | 185.03 | 109.3 |
+| x10 | ss | one segment fed by a segment on its code | 10 | 553.42 | 740.00 | 186.58 | 21.8 |
+| x11 | ss | four segments so fed | 10 | 553.47 | 739.94 | 186.47 | 96.8 |
+| x7 | tt | chain, second segment | 10 | 598.15 | 746.37 | 148.22 | 42.9 |
+| x8 | ff | chain, second segment | 20 | 616.80 | 737.22 | 120.42 | 49.2 |
+| x9 | ff | chain, second segment | 10 | 616.05 | 735.52 | 119.47 | 40.5 |
+| x12 | ff | four segments on tap0 | 10 | 633.62 | 752.95 | 119.33 | 66.5 |
+
+Two things separate them. The first is where the segment's input edge comes from. In the line and
+in the table a segment is fed by a segment on the same code, whose output edge slows with the fine
+code (20 to 80 %: 88.9 ps at fine 0 and 109.2 ps at fine 127 at ss, 58.3 and 68.0 ps at ff, x2
+and x9), and the next segment's delay follows that edge. At ss this widens the range by 4.4 ps
+(x2, second segment against first), at tt by about 0.8 ps (x7 against the sweep of k4) and at ff
+by 0.1 ps (x9 against x12). The sweep's segments take tap0, whose edge does not move with the code.
+Neither the rest of the tap0 load (x4 against x5), the segment after the measured one (x6, x3), nor
+a segment on the same code in front of each swept segment with the tap6 load behind it (x10, x11)
+gives the chain's range. A sweep with the line's own loads on both sides of every swept segment
+would need three segments and a detector and combiner input for each, about three times the
+sweep's CPU. The swept segments' input edges would then also move with the step of the segment in
+front, which the sweep avoids on purpose (`line-bench.md`).
+
+The second is the ceiling. Against 10 ps the table at 20 ps reads the eight codes 0.12 to 0.55 ps
+long at ss (x1 against x2) and 0.28 to 2.15 ps long at ff (x8 against x9), and the excess changes
+from code to code. At ff that alone is up to 2 LSB. The segment after the measured one makes no
+difference (x3 against x1, within 0.19 ps at every code).
+
+Measured this way, the table at 10 ps would cost 13 to 35 % more time points (x9 against x8, x2
+against x1) and would model a line at 10 ps, while the loop deck runs at 20 ps, where the excess shifts every
+segment (0.37 ps at ss and 1.3 ps at ff on average over the eight codes). Neither change was made.
+The driven sweep of x10 and x11 was run as the check's reference at every corner (commit 4141944,
+tt, ss and ff on the fits of n1 to n3) and gave 1.30, 2.00 and 1.83 LSB at 2.3 times the sweep's
+CPU, so it was taken out again.
+
+### Cost
+
+The half-period low adds 14 to 16 % simulated time and 7 to 8 % time points to the model's table
+transient (n1 to n3 against a1 to a3) and 18 % simulated time to the fine sweep (k4 to k6 against
+k1 to k3). Side by side at ss (runs p7 and p8 of `predecessor.md`) the table took 44.2 s before
+and 45.6 s after (5,553 and 6,009 time points), and the whole bench 78.6 and 76.2 s, within the
+detector race's own scatter (25.5 and 20.9 s).

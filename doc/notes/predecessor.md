@@ -121,10 +121,25 @@ in the same order with slots sized so (commit a7f7661, ss, schematic) every code
 and 31.1 CPU s, where the three transients before took 33.6, 19.2 and 14.7 s. It read (15, 0) as
 1645.76 ps and fine 15 at coarse 0 as 588.77 ps after a 1.60 ns low.
 
-Every table still holds its codes at slot low times set by their delay bounds (1.3 to 1.6 ns for
-the model's codes at ss), not at half the period of the loop that uses them, so its delays read
-about 0.5 to 0.9 ps a segment short of the loop's at ss and 250 MHz and 0.9 to 1.4 ps short at
-200 MHz, and a code measured again in 6.4 ns slots reads about 1.0 ps long against 250 MHz (5 ps
-figures of the table above, listed as `table-low-time`). A table slot whose low time is half the
-model's reference period, with the high time sized as above, would measure every code as the loop
-sees it.
+The table slots held their codes at low times set by their delay bounds (1.3 to 1.6 ns for the
+model's codes at ss), not at half the period of the loop that uses them, so their delays read about
+0.5 to 0.9 ps a segment short of the loop's at ss and 250 MHz and 0.9 to 1.4 ps short at 200 MHz,
+and a code measured again in 6.4 ns slots read about 1.0 ps long against 250 MHz (5 ps figures of
+the table above).
+
+## Table slots at the loop's low time
+
+Every table slot is now low for half the period the table stands for: the reference period that
+a model run models, and the 4 ns lock period in the line bench, its fine sweep and a code measured
+again. A code too long to end its load within that time stays low until it has, and the loop at
+that period never holds it. The model's runs at 250 MHz read every code within CAL's reach after
+a 2.0 ns low (runs n1 to n3 of `model-fine-curve.md`, commit 3ac4c6e, schematic). Runs p7 and p8
+ran the model bench at ss and 250 MHz side by side before the change (commit 73ad153) and after it
+(commit f2f2919, the same bench code as 3ac4c6e), schematic. Every code within CAL's reach read
+0.66 to 1.26 ps longer after it, (1, 127) 1.56 ps longer and (15, 0) 0.49 ps shorter, as the low
+times above predict. The trims and trim_error_codes did not change (-8 and 8, 0).
+
+The line bench's range table holds codes from (9, 0) and (6, 127) up, which stand for references
+below 250 MHz, at the low time that their load needs (2.0 to 2.85 ns), short of half their own
+period (up to 5.6 ns at (15, 127) at ss). At ss a segment reads 0.5 ps longer from 2.6 to 3.2 ns
+of low time (the table above), while the overlap and the range rows read steps of 35 to 90 ps.

@@ -215,10 +215,30 @@ same commit, each with a new sweep. Both ran three at a time beside other work o
 | sweep's fine 127 less the model's (ps) | 0.00 | -3.67 | 0.67 |
 | sweep CPU (s), simulated (ns) | 167.4, 136.0 | 152.0, 136.4 | 197.0, 135.7 |
 
-Against the first attempt the error fell from 1.07 to 0.56 LSB at tt, from 3.10 to 2.47 at ss and
-from 2.13 to 1.45 at ff, and it still lies at the measured codes. At ss the sweep's range stays
-3.7 ps short of the table's. At ff the table read (7, 47) 0.49 ps above (7, 48), and the model's
-curve, exact at both, runs backwards there.
+The same runs were made again after the segment gained its reset input (runs n4 to n6 and k7 to
+k9, commit 82e1a2e, schematic), and these are the figures of the second attempt:
+
+| figure | tt (n4, k7) | ss (n5, k8) | ff (n6, k9) |
+|---|---|---|---|
+| cold_lock | 1 | 1 | 1 |
+| trims written by CAL | -10 10 -11 10 -11 10 | -8 8 -8 8 -8 8 | -13 13 -13 13 -13 13 |
+| trims the offsets need on the model's line | -10 10 -10 10 -10 10 | -8 8 -8 8 -8 8 | -14 13 -14 13 -14 13 |
+| trim_error_codes | 1 | 0 | 1 |
+| static error (ps) | 0.86 | 0.58 | 0.83 |
+| bench_cpu_s | 130.5 | 106.5 | 155.8 |
+| fine LSB at c* (ps) | 1.165 | 1.490 | 0.947 |
+| largest error against the sweep (LSB, code) | 0.83 (95) | 2.47 (127) | 1.04 (127) |
+| shape error, every code (LSB, code) | 0.25 (16) | 0.34 (17) | 0.23 (24) |
+| steps of the model's curve that run backwards | 0 | 0 | 1 (47 to 48) |
+| sweep's fine 127 less the model's (ps) | -0.52 | -3.68 | -0.98 |
+| sweep CPU (s) | 194.2 | 205.3 | 188.6 |
+
+Against the first attempt the error fell from 1.07 to 0.83 LSB at tt, from 3.10 to 2.47 at ss and
+from 2.13 to 1.04 at ff, and all of it still lies at the measured codes. At ss the sweep's range
+stays 3.7 ps short of the table's. At ff the table read fine 48 below fine 47 in both pairs of runs
+(0.49 ps in n3), and the model's curve, exact at both, runs backwards there. CAL wrote trims one
+code off at tt and ff in n4 and n6, within the 1 code of cal_trim_error. Between n1 and n4 the
+error at tt moved from 0.56 to 0.83 LSB, which is the size of the 20 ps ceiling's scatter below.
 
 ### What separates the table from the sweep
 

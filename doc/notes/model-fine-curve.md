@@ -294,3 +294,16 @@ transient (n1 to n3 against a1 to a3) and 18 % simulated time to the fine sweep 
 k1 to k3). Side by side at ss (runs p7 and p8 of `predecessor.md`) the table took 44.2 s before
 and 45.6 s after (5,553 and 6,009 time points), and the whole bench 78.6 and 76.2 s, within the
 detector race's own scatter (25.5 and 20.9 s).
+
+Runs l1 and l2 ran the line bench at tt side by side before the change (commit 73ad153) and after
+it (commit f2f2919), schematic (`bench/line.py --corner tt`, headers of `kit.header()`):
+
+| transient | simulated before, after (ns) | time points before, after | CPU before, after (s) |
+|---|---|---|---|
+| table (`codes`) | 163.4, 170.9 | 15,947, 16,357 | 141.4, 131.6 |
+| fine sweep | 115.0, 136.0 | 13,142, 15,265 | 165.9, 197.7 |
+| whole bench | | | 520.2, 529.1 |
+
+Neither run needed the second table transient. The fine sweep costs about 32 s more a line bench,
+or about 160 s over the five line benches of CI, and the model bench about 1 s more. No saving was
+found beside it.

@@ -240,6 +240,12 @@ stays 3.7 ps short of the table's. At ff the table read fine 48 below fine 47 in
 code off at tt and ff in n4 and n6, within the 1 code of cal_trim_error. Between n1 and n4 the
 error at tt moved from 0.56 to 0.83 LSB, which is the size of the 20 ps ceiling's scatter below.
 
+The fault of `tests/faults/segment_fine_bit.patch` is still caught. Runs f2 and f3: `bench/model.py
+--corner tt --fref-mhz 250` in copies of commits f2f2919 and 82e1a2e with the patch applied,
+schematic. Both read fine bit 4 as 44.8 ps, wrote trims of -5, 10, -13, 10, -13 and 10 where the
+line needs -8, 7, -8, 7, -8 and 7, and gave cold_lock 0 and trim_error_codes 5 (static error 26.1
+and 26.5 ps, 154.6 and 156.5 CPU s).
+
 ### What separates the table from the sweep
 
 Scratch transients x1 to x12 measured fine 0, 31, 32, 63, 64, 95, 96 and 127 at c* in table slots

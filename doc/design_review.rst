@@ -432,6 +432,101 @@ transistor deck traced. R28, R31 and R34 are built in part, and what is left of 
        ``tests/test_loop_figures.py`` (logs with the line at the flush stop, without stepping and
        later, and a stand-in ngspice that prints it).
 
+Review of calibration and the model per code
+--------------------------------------------
+
+The landing that calibrated every model cold start was rerun on a clean clone, twelve cold starts
+were made at references off CI's grid, and two transistor loops were run outside CI. R41 to R43
+came from one fresh reviewer of the changed plan and belong to the trim bench, which is not built;
+their tests are pending and the same items stand in ``signoff/pending`` (``trim-bench``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R37
+     - The model's fine curve was the bit sum of weights measured at fine 15, 16, 32, 64 and 96. At
+       a carry it ran backwards where the bank does not (ff, 247.3 MHz: -1.33 ps from fine 63 to 64
+       against +1.21 ps on transistors), and CAL's raw trips lie across the carries 31/32 to 95/96.
+     - model trims one or two codes off
+     - The model measures both sides of every carry into bit 4 and above within 64 +/- (2
+       TRIM_LIMIT + 2) in its table transient, and the curve is straight between measured codes.
+       The bench prints ``trim_error_codes`` (row cal_trim_error).
+     - Model runs at 200, 225 and 250 MHz at every corner: ``trim_error_codes`` 0 at all nine
+       settings after the change (1, 1 and 2 before at 250 MHz), and 1, 0 and 1 at tt, ss and ff
+       with the half-period table slots (runs n4 to n6). The model fault is still caught
+       (cold_lock 0, trim_error_codes 5). Against every fine code of the line bench's fine sweep
+       the curve is 0.83, 2.47 and 1.04 LSB off at tt, ss and ff, second attempt, all of it at the
+       measured codes, where the table's chained input edge and the loop's 20 ps ceiling differ
+       from the sweep (listed, ``model-fine-curve``, ``doc/notes/model-fine-curve.md``).
+       ``tests/test_model_codes.py``, ``tests/test_model_trims.py``,
+       ``tests/test_fine_curve_check.py``.
+   * - R38
+     - The code latches have no start-up state. From the operating point at ss, 250 MHz, two
+       segments sat on (15, 127), whose delay is half the period, so they had no quiet interval and
+       never loaded. The loop and rail decks hid this with ``.ic`` on every latch node.
+     - no lock from power-up
+     - Reset input ``rstn`` on the segment, line and kawa_top, driven by the logic's reset:
+       stb = rst OR NOR(lb, xb, ob), a minimum pfet beside the series pull-up and a 1.68 um nfet
+       under the pull-downs, which grew to 0.55 um. Each latch follows its bus while reset is
+       asserted. No deck sets a code latch by ``.ic`` (commits f9ee6d4, dcee774).
+     - ``bench/powerup.py`` in the line bench: every latch on (15, 127), reset for two periods at
+       250 MHz with ld low. ``powerup_loaded`` is 6 at tt, ss, ff and both crossings, every latch
+       loaded 0.68 to 1.23 ns after assertion, and 0 on the segment without the reset. The strobe
+       closes 14 to 17 ps sooner at ss. ``bench/codeload.py`` core mode gives mixed_core 0 at tt and
+       at ss, 1.71 V, -40 C (``doc/notes/latch-startup.md``). ``tests/test_powerup.py``.
+   * - R39
+     - One code read two delays at ss (coarse 0, fine 15: 589.75 and 587.80 ps), and codes
+       (15, 0) and (0, 15) did not load in their first table slot.
+     - biased steps and trims, extra table transients
+     - The delay depends on the low time before the edge, not on the code before it. Table slots
+       are sized for their own code and the next one, shortest code first. Every table and fine-sweep slot is low for half the period it stands for, as in the loop, except the line bench's range table at its longest codes (listed, ``table-low-time``).
+     - The line bench prints ``predecessor_spread_ps``, fine 63 and 64 after fine 32, 62, 65 and
+       96 with one and eight periods of settling at 250 MHz: 0.056 ps at ss (commit a7f7661,
+       ``signoff sim`` of the line bench) and 0.034 ps at ff (scratch run). The first and eighth
+       edge after a load differ by 0.031 ps or less, so CAL needs no settling time
+       (``doc/notes/predecessor.md``). ``tests/test_predecessor.py``.
+   * - R40
+     - CI took 3,272 s of wall time and 211 core-minutes, with the trim bench, the jitter bench,
+       the extracted combiner, the flow and two faults still to come.
+     - CI out of its budget
+     - A costed table of every bench (``doc/notes/cpu-time.md``). The supply ripple runs in the
+       step deck after its held cycles, so each corner has one transistor deck, and the rail run
+       of the fit holds six periods instead of ten. A race and fit started from the corner's prior
+       were tried and taken out, because they moved the trim code at tt and the fitted line by
+       about 1 ps a segment at ss.
+     - ff loop bench 2,486 to 1,433 CPU s (runs L1 and L2); CI expected at about 186
+       core-minutes against 130, before the trim bench (``doc/notes/cpu-time.md``). Listed
+       (``ci-cpu-budget``); the printed total is that of the last CI run.
+   * - R41
+     - If each deck of a seed draws its own mismatch, die X's trims land on die Y: about 22 ps on
+       tap 3 for the worst of ten seeds.
+     - spacing row missed
+     - Every deck of a seed holds the same netlist in the same order, or one deck carries the races
+       and the spacing window.
+     - Pending (trim bench): segment k's delay at one code in the race and spacing decks agrees
+       within 0.2 ps, printed per seed.
+   * - R42
+     - Centred trims leave the line's own length as mismatch made it (12.7 ps sigma at ss), so a
+       spur window set on the nominal period applies up to 37 ps of static error.
+     - spur row misjudged
+     - The trim bench measures the line's tap0-to-tap6 delay at the applied codes and sets the
+       reference period to it +/-12 ps; spacing is measured against the line's own length.
+     - Pending (trim bench): the static error applied in each window is printed and must be
+       12.0 +/- 0.5 ps.
+   * - R43
+     - The spacing and spur budgets were per segment, but a tap's error sums its segments' less
+       k/6 of the line's; the combiner's own input mismatch had no line.
+     - spur margin overstated
+     - Budgets per tap in the plan; the combiner's channel skew (1 ps, drawn) is counted in the
+       spur.
+     - Pending (trim bench): spacing per tap and the spur of each seed, printed.
+
 Review of the trim scheme
 -------------------------
 

@@ -163,6 +163,40 @@ settle, and the deck had run 97 minutes without finishing when signoff stopped t
 120-minute limit. The change was therefore taken out again (ad84157, b43b6af), and the figures
 of the results table above stand.
 
+## Sixth attempt: run m6
+
+Run m6 is `signoff sim -j 1 --corner C signoff/kawa.toml loop` at commit ba18051, the three
+corners side by side, schematic. Since r11 the segment has its reset input and no deck sets a
+latch by `.ic` (`latch-startup.md`), the ripple runs in the step deck after its held cycles, the
+rail run holds six periods (`cpu-time.md`), the model's fine curve is measured on both sides of
+every carry within CAL's reach with table slots low for half the period (`model-fine-curve.md`),
+and the model's detector passes through the trip raced at the applied trim code.
+
+The last change is the one that let ff run. The model's detector is a line through the trips raced
+at trim codes 0 and 16, and at ff that line put code 17 at about +1.27 ps, where the race gave
++0.10 ps. The model's line came to rest dithering between +0.79 and +1.75 ps, never reached the
+race's trip, and the bench stopped in the model's settling run (run L3 of `cpu-time.md`). The line
+now keeps its slope and is moved to the raced trip where the trim code was raced, which the loop
+bench's race does and the model bench's does not.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| rail runs, drop (mV) | 1, 17.05 | 1, 18.97 | 1, 15.55 |
+| lock code, fine LSB (ps) | (3, 47), 1.176 | (0, 58), 1.505 | (7, 42), 0.939 |
+| pd_trim, trip after trim (ps) | 16, +1.41 | 16, -0.35 | 17, +0.10 |
+| preset error, model; initial error, transistors (ps) | 41.11; 45.82 | 57.97; 59.22 | 29.57; 37.37 |
+| settling, model and transistors (ns); decisions | 135.6, 153.7; 10 | 151.4, 155.0; 10 | 137.2, 155.7; 10 |
+| model_agreement (%) | 11.73 | 2.34 | 11.87 |
+| crossing (ns) | 202.0 | 218.3 | 201.9 |
+| static error (ps), duty (%) | 0.65, 49.12 | 6.54, 49.44 | 0.97, 49.00 |
+| supply jitter (ps pp), power (mW) | 18.35, 3.25 | 16.71, 2.82 | 18.54, 3.71 |
+| locked | 1 | 1 | 1 |
+| tables, deck, bench (CPU s); deck CPU a simulated ns | 262, 1,736, 2,002; 5.26 | 217, 743, 966; 2.15 | 397, 1,281, 1,684; 3.88 |
+
+The loop locked and model_agreement was met at every corner, the sixth attempt at ff. The tt deck
+cost twice its CPU a simulated ns of TT3 (2.71) on the same form; its operating point now needs
+dynamic gmin stepping (`latch-startup.md`), and the cause of the rest was not traced.
+
 ## Fifth attempt: run r11
 
 Run r11 is `signoff sim signoff/kawa.toml loop --corner C` in clones of commit 9ef78a6, one a

@@ -41,41 +41,55 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 
 | run | command | commit |
 |---|---|---|
-| CI 7911b62 | `.ci/run` on a clean clone with an empty HOME (rehearsal): `signoff run signoff/kawa.toml`, every row below unless another run is named | 7911b62 |
+| CI ef0b809 | `.ci/run` on a clean clone with an empty HOME (rehearsal): `signoff run signoff/kawa.toml`, every row below unless another run is named | ef0b809 |
+| loop m6 | `signoff sim -j 1 --corner C signoff/kawa.toml loop` (`doc/notes/loop-corners.md`), the sixth attempt at model_agreement at ff, with the same figures as CI ef0b809 | ba18051 |
 | coldlock a4ac6a1 | `make coldlock` (`bench/model.py --sweep 200 250 0.5` at each corner, `doc/notes/model-coldlock.md`) | a4ac6a1 |
-| loop r11 | `signoff sim signoff/kawa.toml loop --corner C` (`doc/notes/loop-corners.md`), the fifth attempt at lock and model_agreement, with the model's fine curve linear between fine 32, 64 and 96 | 9ef78a6 |
+| fine curve k7 to k9 | `tools/fine_curve_check.py` at each corner, second attempt (`doc/notes/model-fine-curve.md`) | 82e1a2e |
 
 | row | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|
-| ref_range_low, fmin on the filtered rail (MHz) | 200 or less | 123.5 | 91.8 | 161.9 | met | CI 7911b62 |
-| ref_range_high, fmax on the filtered rail (MHz) | 250 or more | 345.8 | 269.3 | 442.8 | met | CI 7911b62 |
-| coarse_overlap (%) | 50 or more | 166.4 | 149.5 | 180.9 | met | CI 7911b62 |
-| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 75.0 | | met | CI 7911b62 |
-| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 160.3 | met | CI 7911b62 |
-| fine_monotonic (LSB) | 0.25 or more | 0.86 | 0.75 | 0.88 | met | CI 7911b62 |
-| fine_monotonic_cold (LSB) | 0.25 or more | | 0.93 | | met | CI 7911b62 |
-| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.72 | met | CI 7911b62 |
+| ref_range_low, fmin on the filtered rail (MHz) | 200 or less | 123.5 | 91.8 | 161.8 | met | CI ef0b809 |
+| ref_range_high, fmax on the filtered rail (MHz) | 250 or more | 345.7 | 269.3 | 442.8 | met | CI ef0b809 |
+| coarse_overlap (%) | 50 or more | 167.1 | 151.2 | 175.9 | met | CI ef0b809 |
+| coarse_overlap_cold, ss 1.71 V -40 C (%) | 50 or more | | 78.2 | | met | CI ef0b809 |
+| coarse_overlap_hot_low, ff 1.71 V 125 C (%) | 50 or more | | | 163.6 | met | CI ef0b809 |
+| fine_monotonic (LSB) | 0.25 or more | 0.86 | 0.74 | 0.87 | met | CI ef0b809 |
+| fine_monotonic_cold (LSB) | 0.25 or more | | 0.95 | | met | CI ef0b809 |
+| fine_monotonic_hot_low (LSB) | 0.25 or more | | | 0.73 | met | CI ef0b809 |
+| powerup_load (segments on the reset code after power-up on (15, 127)) | 6 or more | 6 | 6 | 6 | met | CI ef0b809 |
+| powerup_load_cold, ss 1.71 V -40 C | 6 or more | | 6 | | met | CI ef0b809 |
+| powerup_load_hot_low, ff 1.71 V 125 C | 6 or more | | | 6 | met | CI ef0b809 |
 | spacing_trimmed, spacing_trimmed_corners, spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) | |
 | ref_spur, ref_spur_corners, ref_spur_stretch | -30 (-35) dBc or lower | | | | unbuilt (trim bench) | |
-| lock_typical | 1 | 1 | | | met | CI 7911b62 |
-| lock | 1 | 1 | 1 | 1 | met | CI 7911b62 |
-| static_error (ps) | 12 or less | 1.1 | 4.7 | 1.2 | met | CI 7911b62 |
-| duty_cycle (%) | 45 to 55 | 49.2 | 49.4 | 48.9 | met | CI 7911b62 |
-| supply_jitter (ps pp) | 30 or less | 19.4 | 19.4 | 18.4 | met | CI 7911b62 |
-| power (mW, tt) | 8 or less | 3.24 | 2.82 | 3.70 | met | CI 7911b62 |
-| model_agreement (%) | 20 or less | 17.3 | 9.5 | 28.7 | unmet at ff (15.4 in loop r11) | CI 7911b62 |
-| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, every run calibrated (cal_fail 0, trims as the offsets need) | CI 7911b62 |
+| lock_typical | 1 | 1 | | | met | CI ef0b809 |
+| lock | 1 | 1 | 1 | 1 | met | CI ef0b809 |
+| static_error (ps) | 12 or less | 0.7 | 6.5 | 1.0 | met | CI ef0b809 |
+| duty_cycle (%) | 45 to 55 | 49.1 | 49.4 | 49.0 | met | CI ef0b809 |
+| supply_jitter (ps pp) | 30 or less | 18.3 | 16.7 | 18.5 | met | CI ef0b809 |
+| power (mW, tt) | 8 or less | 3.25 | 2.82 | 3.71 | met | CI ef0b809 |
+| model_agreement (%) | 20 or less | 11.7 | 2.3 | 11.9 | met | CI ef0b809 |
+| cold_lock at 200, 225, 250 MHz (model) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | met, every run calibrated (cal_fail 0) | CI ef0b809 |
+| cal_trim_error at 200, 225, 250 MHz (model, codes) | 1 or less | 0, 1, 1 | 0, 0, 0 | 1, 0, 1 | met | CI ef0b809 |
 | random_jitter, random_jitter_stretch (model estimate) | 5 (3.5) ps rms or less | | | | unbuilt (noise budget) | |
-| logic_bench (failures) | 0 | 0 | | | met | CI 7911b62 |
-| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) | CI 7911b62 |
+| logic_bench (failures) | 0 | 0 | | | met | CI ef0b809 |
+| logic_reset (unknown outputs) | 0 | 0 | | | met (Icarus) | CI ef0b809 |
 | flow_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | | | | unbuilt (OpenROAD flow script) | |
+
+The line bench also prints `predecessor_spread_ps`, the spread of fine 63 and 64 at the lock
+coarse code after predecessors 32, 62, 65 and 96 with one and eight periods of settling at
+250 MHz: 0.062, 0.056 and 0.034 ps at tt, ss and ff in CI ef0b809. A segment's delay does not
+remember the code before it, but it grows with the time its input was low before the edge, so
+every table and fine-sweep slot is low for half the period it stands for (`doc/notes/predecessor.md`;
+the longest codes of the range table are listed as `table-low-time`). The model's fine curve
+against every fine code of the line bench's sweep is 0.83, 2.47 and 1.04 LSB off at tt, ss and ff,
+against the plan's 0.5 (fine curve k7 to k9, listed as `model-fine-curve`).
 
 Every compared deck (line, races, model fit, loop) runs at one option set, `kit.DECK_OPTIONS`
 (abstol 1e-10, trtol 1), and a 20 ps ceiling, the line bench's fine sweep at 10 ps. The tap6
 termination's dummy outputs and the fine bank's channel nodes are held both ways, and the loop and
-rail decks start the code latches on their bus code and div4 and the detector latch in one state
-(`doc/notes/startup.md`), because those have no start-up state of their own (listed as
-`latch-startup`). fmin and fmax are measured on three segments fed through the filter's own
+rail decks start div4 and the detector latch in one state (`doc/notes/startup.md`). The code
+latches start through the line's reset input `rstn`, which holds every strobe open while the
+logic's reset is asserted (`doc/notes/latch-startup.md`), and no deck sets them by `.ic`. fmin and fmax are measured on three segments fed through the filter's own
 devices at the code's own period; the overlap comes from the table on the main rail (listed).
 
 The loop model's segment is exact at every code that its run measures around the lock coarse
@@ -83,8 +97,8 @@ code, with the coarse codes between interpolated. Its fine curve is measured on 
 every carry into bit 4 and above that CAL can cross (fine 31/32 to 95/96) and is straight between
 measured codes (`doc/notes/model-loop.md`, `doc/notes/model-fine-curve.md`). `table_error_ps`,
 the largest difference between the model deck's segment and those measured delays, was below
-2e-6 ps in every model run but one, and 2.14 ps at ff and 200 MHz, where the search moved from
-coarse 11 to 12 and the fine points measured at 11 are then interpolated. The whole table (every
+7e-6 ps in every model run of CI ef0b809 but one, and 0.91 ps at ff and 200 MHz, where the search
+ended on another coarse code than the one measured and its fine points are interpolated. The whole table (every
 coarse code, every fine code) cost about 570 CPU s a run and is not measured in CI (listed as
 `model-per-code`).
 
@@ -94,16 +108,15 @@ calibration is shown by the model's cold starts only, until the trim bench is bu
 other than the lock come from ten reference cycles held on transistors after the first crossing
 of the step response, and the supply jitter from two ripple periods that the same deck runs
 after those cycles. Settling is timed from the first decision to the detector's trip
-after trim. In CI 7911b62 the ff transistor line started 12.8 ps longer than the model's preset
-meant, and the model settled 61 ns sooner (listed); in loop run r11, with the model's fine curve
-linear between its measured codes, model_agreement was met at every corner (17.7, 9.5 and
-15.4 %). The ff closed deck now costs 4 to 6 CPU s a simulated ns, against 15 to 21 before.
+after trim. With the model's detector passing through the trip raced at the applied trim code,
+model_agreement was met at every corner in CI ef0b809 (11.7, 2.3 and 11.9 %), the sixth attempt
+at ff (`doc/notes/loop-corners.md`).
 
-CI's CPU is over its budget (listed as `ci-cpu-budget`): the rehearsal of 7911b62 printed 220
-core-minutes in 2,720 s of wall time on 8 cores (loop benches 2,384, 1,716 and 3,170 CPU s at tt,
-ss and ff, line benches 451 to 770 s a setting, model benches 118 to 236 s a run). With the ripple
-in the step deck and a six-period rail run the loop bench took 1,192, 1,061 and 1,433 CPU s, and
-CI is expected at about 186 core-minutes (`doc/notes/cpu-time.md`, which costs every bench). The
+CI's CPU is over its budget (listed as `ci-cpu-budget`): the rehearsal of ef0b809 printed 191
+core-minutes in 2,962 s of wall time on 8 cores (loop benches 2,391, 1,131 and 1,976 CPU s at tt,
+ss and ff with the supply ripple in the step deck, line benches 349 to 813 s a setting, model
+benches 80 to 251 s a run), against 220 in the rehearsal of 7911b62 (`doc/notes/cpu-time.md`,
+which costs every bench). The
 delay-against-code curve of the line at tt is in `doc/plots/tuning_tt.png` and the step response
 of loop run r5 at tt in `doc/plots/lock_tt.png`.
 

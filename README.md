@@ -25,7 +25,7 @@ guard, nulls the detector's skew (PDCAL), equalises the segments with swapped ra
 calibration launch (CAL) and then tracks with a thermometer pointer, re-centring one segment at a
 time as the temperature drifts. CAL measures every segment against segment 1 and then takes the
 rounded mean of the six trims from each, so a trim covers a segment's offset from the mean of its
-die and the trims leave the line's length alone. The guard is 27 codes and a centred trim may reach
+die and the trims leave the line's length alone. In CAL segment 6 keeps the tap6 termination while taps 1 to 5 lose the next segment's input, so its trim also holds that load, which the loop model, with one delay a code in both modes, does not carry. The guard is 27 codes and a centred trim may reach
 +/-21 codes before cal_fail is set; both live in `rtl/kawa_pkg.sv`, which the benches and the model
 read. Every code change reaches the segments through the load enable `ld`, which is high in the
 second and third reference periods of a core cycle (gated by the divider's second toggle), so it
@@ -59,7 +59,8 @@ unmet or unbuilt stand in `signoff/pending` with their reasons. The runs are:
 | powerup_load (segments on the reset code after power-up on (15, 127)) | 6 or more | 6 | 6 | 6 | met | CI ef0b809 |
 | powerup_load_cold, ss 1.71 V -40 C | 6 or more | | 6 | | met | CI ef0b809 |
 | powerup_load_hot_low, ff 1.71 V 125 C | 6 or more | | | 6 | met | CI ef0b809 |
-| spacing_trimmed, spacing_trimmed_corners, spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) | |
+| spacing_trimmed, spacing_trimmed_corners | 6 ps or less | | | | unmet as built (CAL loads segment 6 more than the others); trim bench not built | |
+| spacing_untrimmed | 6 ps or less | | | | unbuilt (trim bench) | |
 | ref_spur, ref_spur_corners, ref_spur_stretch | -30 (-35) dBc or lower | | | | unbuilt (trim bench) | |
 | lock_typical | 1 | 1 | | | met | CI ef0b809 |
 | lock | 1 | 1 | 1 | 1 | met | CI ef0b809 |
@@ -103,8 +104,9 @@ coarse code, every fine code) cost about 570 CPU s a run and is not measured in 
 `model-per-code`).
 
 The transistor loop bench starts in tracking from the model's preset codes with every trim at 0
-and runs no CAL, so its lock figures count no calibration (listed as `loop-lock-uncalibrated`);
-calibration is shown by the model's cold starts only, until the trim bench is built. Loop figures
+and runs no CAL and takes pd_trim from a race of tap0 against tap6, not from PDCAL's race of tap1
+against tap1, so static_error counts no PDCAL error, and its lock figures count no calibration
+(listed as `loop-lock-uncalibrated`); calibration is shown by the model's cold starts only, until the trim bench is built. Loop figures
 other than the lock come from ten reference cycles held on transistors after the first crossing
 of the step response, and the supply jitter from two ripple periods that the same deck runs
 after those cycles. Settling is timed from the first decision to the detector's trip

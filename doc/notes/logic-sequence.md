@@ -17,7 +17,7 @@ of lock are described in the tracking note.
 | TRACK | 4 | A = tap0, B = tap6, fine = m + trim at entry | RESET, HOLD | loss of lock, or mode 1 or 2 |
 | HOLD | 5 | codes frozen (mode 1) or manual (mode 2) | TRACK | mode 0 |
 
-m is the parameter `GUARD` (12). The unused codes 6 and 7 return to RESET. A `restart` pulse sends
+m is the parameter `GUARD` (27). The unused codes 6 and 7 return to RESET. A `restart` pulse sends
 every state to RESET and clears lol. With `cal_off` set, COARSE goes straight to TRACK, the trims
 stay zero and pd_trim stays at 16, the code of the fixed twin after mux B.
 
@@ -91,7 +91,7 @@ either sign has room. For segment k = 2 to 6, fine_k is found bit by bit with A 
 (a bit is kept when q = 0), then again with the inputs swapped (kept when q = 1). Each search is a
 settle cycle and seven decisions. A fine code reaches the segment through `ld` in the same cycle,
 and the race at the last reference edge before the next capture uses it. The trim is the mean of
-the two results, rounded up, less 64. Swapping the inputs cancels the flop offset and the skew.
+the two results, rounded up, less 64. Swapping the inputs cancels the flop offset and the skew. It does not cancel the tap6 termination, which loads segment 6 during CAL while taps 1 to 5 lose the next segment's input.
 
 These trims are against segment 1. After the last search the rounded mean of the six (segment 1's
 zero included, half away from zero) is taken from every trim, segment 1's as well, so each trim

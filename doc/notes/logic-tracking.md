@@ -38,7 +38,7 @@ and the hold and manual modes are in the sequence note.
 | state | 3 | out | sequencer state (RESET 0, COARSE 1, PDCAL 2, CAL 3, TRACK 4, HOLD 5) |
 | trim | 6 x 8 | out | trim of each segment, two's complement |
 
-The only parameter is `GUARD` (12), the fine guard m. No port was added to the agreed list.
+The only parameter is `GUARD` (27), the fine guard m. No port was added to the agreed list.
 
 ## Reset
 
